@@ -1,0 +1,46 @@
+PYTHON ?= python3
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+LEAF_SCH := $(wildcard ip/leaf/*.sch)
+BLOCK_SP := $(wildcard ip/*.sp)
+NETLISTS := $(patsubst ip/leaf/%.sch,build/netlist/%.spice,$(LEAF_SCH)) \
+            $(patsubst ip/%.sp,build/netlist/%.spice,$(BLOCK_SP))
+
+.PHONY: all netlists channels plots-channel clean hybrid-corners
+
+all: netlists channels
+
+netlists: $(NETLISTS)
+
+# xschem wants a .xschem folder in HOME, and several runs at once want undo in memory
+build/netlist/%.spice: ip/leaf/%.sch $(wildcard ip/leaf/*.sym)
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x -o $(@D) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; set XSCHEM_LIBRARY_PATH "$(CURDIR)/ip/leaf:/usr/local/share/xschem/xschem_library"' $<
+	@test -s $@
+
+build/netlist/%.spice: ip/%.sp
+	@mkdir -p $(@D)
+	cp $< $@
+
+CHANNELS := build/channel/channel_long.sp build/channel/channel_short.sp
+
+channels: $(CHANNELS)
+
+$(CHANNELS) &: model/channel.py
+	$(PYTHON) model/channel.py build/channel
+
+plots-channel: model/channel.py
+	$(PYTHON) model/channel.py --plots doc/img
+
+# slow and fast corners of the hybrid bench, full waves both ways
+hybrid-corners: netlists
+	@for corner in ss_cold ss_hot ff_hot; do \
+	  signoff sim signoff/lane.toml hybrid_tb --corner $$corner || exit 1; \
+	done
+
+clean:
+	rm -rf build
+
+.PHONY: test
+test: all
+	$(PYTHON) -m pytest -q tests
