@@ -26,7 +26,8 @@ CK4_START = 50e-12
 RESET_RELEASE = 400e-12
 FCLK_SKEW = 20e-12
 CM = 0.35
-STEP = 0.5e-12
+STEP = 1e-12
+MAX_STEP = 4e-12
 SETTLE_SYMBOLS = 24
 
 
@@ -134,7 +135,7 @@ class Lane:
         nodes = ["0" if port == "vss" else port for port in ports.replace("\n+", " ").split()]
         lines += ["xlane " + " ".join(nodes) + " lane", "ctx_clk2g tx_clk2g 0 2f", "crx_clk2g rx_clk2g 0 2f",
                   *[f"crxd{i} rxd{i} 0 2f" for i in range(24)]]
-        lines += [f".tran {STEP:.3e} {stop:.4e}", ".control", "set wr_singlescale", "set wr_vecnames",
+        lines += [".options klu", f".tran {STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}", ".control", "set wr_singlescale", "set wr_vecnames",
                   "option numdgt=7", "save " + " ".join(saves), "run", f"linearize {' '.join(saves)}",
                   f"wrdata {name}.data " + " ".join(saves), ".endc", ".end"]
         return "\n".join(lines) + "\n"
@@ -209,7 +210,7 @@ class Lane:
         lines += [f"vtxrst txrsts 0 pwl(0 {vdd} {RESET_RELEASE:.4e} {vdd} {RESET_RELEASE + 20e-12:.4e} 0)", "rtxrst txrsts txrst 1k"]
         lines += ["x1 " + " ".join(["0"] * 16) + " ck4_0 ck4_90 ck4_180 ck4_270 txrst q0 q1 q2 q3 q4 q5 q6 q7 clk2g vdd 0 ser2",
                   *[f"cq{i} q{i} 0 2f" for i in range(8)], "cclk clk2g 0 2f",
-                  f".tran {STEP:.3e} 3n", ".control", "set wr_singlescale", "set wr_vecnames", "run", "linearize v(clk2g)",
+                  ".options klu", f".tran {STEP:.3e} 3n 0 {MAX_STEP:.3e}", ".control", "set wr_singlescale", "set wr_vecnames", "run", "linearize v(clk2g)",
                   "wrdata ser2clock.data v(clk2g)", ".endc", ".end"]
         (folder / "ser2clock.sp").write_text("\n".join(lines) + "\n")
         done = subprocess.run(["ngspice", "-b", "ser2clock.sp"], cwd=folder, capture_output=True, text=True)

@@ -1,0 +1,176 @@
+.subckt hybrid padp padn vsp vsn w0 w1 w2 w3 w4 w5 rp0 rp1 rp2 outp outn nb_hyb vdd vss
+
+* sensing resistors
+Rrp vsp padp {25*rspread}
+Rrn vsn padn {25*rspread}
+
+* vs pole match
+* the ideal resistor carries most of the pole so that it barely moves with the signal, and the fingers trim the rest
+Rmp vsp vfp {240*rspread}
+Rmn vsn vfn {240*rspread}
+Cmp vfp vss {9.3f*cspread}
+Cmn vfn vss {9.3f*cspread}
+Xirp0 rp0 rpb0 vdd vss inv
+Xirp1 rp1 rpb1 vdd vss inv
+Xirp2 rp2 rpb2 vdd vss inv
+Ntp0 vsp rpb0 vfp vdd pmos_lvt l=20n nfin=4 $ 5.4k per side, lsb of the pole trim
+Ntn0 vsn rpb0 vfn vdd pmos_lvt l=20n nfin=4 $ 5.4k per side, lsb of the pole trim
+Ntp1 vsp rpb1 vfp vdd pmos_lvt l=20n nfin=8 $ twice bit 0
+Ntn1 vsn rpb1 vfn vdd pmos_lvt l=20n nfin=8 $ twice bit 0
+Ntp2 vsp rpb2 vfp vdd pmos_lvt l=20n nfin=16 $ four times bit 0
+Ntn2 vsn rpb2 vfn vdd pmos_lvt l=20n nfin=16 $ four times bit 0
+
+* dividers, k = 0.5
+* the third leg pulls the gate common mode down to 0.48 V, which splits the headroom between pairs and tails
+R1vp padp gvp {1.4k*rspread}
+R2vp gvp vdd {1.6k*rspread}
+R3vp gvp vss {10.9k*rspread}
+R1vn padn gvn {1.4k*rspread}
+R2vn gvn vdd {1.6k*rspread}
+R3vn gvn vss {10.9k*rspread}
+R1sp vfp gsp {2.53k*rspread}
+R2sp gsp vdd {2.9k*rspread}
+R3sp gsp vss {19.7k*rspread}
+R1sn vfn gsn {2.53k*rspread}
+R2sn gsn vdd {2.9k*rspread}
+R3sn gsn vss {19.7k*rspread}
+
+* miller neutralisation, equal to the pairs' gate-drain overlap
+Cnvp gvp outp {4.1f*cspread}
+Cnvn gvn outn {4.1f*cspread}
+Cnsp gsp outn {2.3f*cspread}
+Cnsn gsn outp {2.3f*cspread}
+
+* tail bias at 1.25 uA per fin
+Nbm pbias nb_hyb vss vss nmos_lvt l=20n nfin=2 $ copies the 10 uA reference
+Nbp pbias pbias vdd vdd pmos_lvt l=20n nfin=4 $ diode for the 10 uA copy
+Nbq ntail pbias vdd vdd pmos_lvt l=20n nfin=4 $ returns 10 uA to the tail diode
+Nbd ntail ntail vss vss nmos_lvt l=20n nfin=8 $ sets tail density low for vdsat
+
+* v pair, base slice of 111 units
+Nvbp outn gvp svbp vss nmos_lvt l=20n nfin=222 $ 2 fins a unit, 2.5 uA per fin
+Nvbn outp gvn svbn vss nmos_lvt l=20n nfin=222 $ 2 fins a unit, 2.5 uA per fin
+Rvb svbp svbn {252*rspread}
+Ntvbp svbp ntail vss vss nmos_lvt l=20n nfin=444 $ 555 uA tail side
+Ntvbn svbn ntail vss vss nmos_lvt l=20n nfin=444 $ 555 uA tail side
+
+* v pair weight slices
+Xiw0 w0 wb0 vdd vss inv
+Nsw0 ntail w0 gt0 vss nmos_lvt l=20n nfin=1 $ passes bias, carries no dc
+Noff0 gt0 wb0 vss vss nmos_lvt l=20n nfin=1 $ holds the slice off
+Nv0p outn gvp sv0p vss nmos_lvt l=20n nfin=2 $ 1 unit
+Nv0n outp gvn sv0n vss nmos_lvt l=20n nfin=2 $ 1 unit
+Rv0 sv0p sv0n {28000*rspread}
+Ntv0p sv0p gt0 vss vss nmos_lvt l=20n nfin=4 $ 5 uA tail side
+Ntv0n sv0n gt0 vss vss nmos_lvt l=20n nfin=4 $ 5 uA tail side
+Xiw1 w1 wb1 vdd vss inv
+Nsw1 ntail w1 gt1 vss nmos_lvt l=20n nfin=1 $ passes bias, carries no dc
+Noff1 gt1 wb1 vss vss nmos_lvt l=20n nfin=1 $ holds the slice off
+Nv1p outn gvp sv1p vss nmos_lvt l=20n nfin=4 $ 2 units
+Nv1n outp gvn sv1n vss nmos_lvt l=20n nfin=4 $ 2 units
+Rv1 sv1p sv1n {14000*rspread}
+Ntv1p sv1p gt1 vss vss nmos_lvt l=20n nfin=8 $ 10 uA tail side
+Ntv1n sv1n gt1 vss vss nmos_lvt l=20n nfin=8 $ 10 uA tail side
+Xiw2 w2 wb2 vdd vss inv
+Nsw2 ntail w2 gt2 vss nmos_lvt l=20n nfin=1 $ passes bias, carries no dc
+Noff2 gt2 wb2 vss vss nmos_lvt l=20n nfin=1 $ holds the slice off
+Nv2p outn gvp sv2p vss nmos_lvt l=20n nfin=8 $ 4 units
+Nv2n outp gvn sv2n vss nmos_lvt l=20n nfin=8 $ 4 units
+Rv2 sv2p sv2n {7000*rspread}
+Ntv2p sv2p gt2 vss vss nmos_lvt l=20n nfin=16 $ 20 uA tail side
+Ntv2n sv2n gt2 vss vss nmos_lvt l=20n nfin=16 $ 20 uA tail side
+Xiw3 w3 wb3 vdd vss inv
+Nsw3 ntail w3 gt3 vss nmos_lvt l=20n nfin=1 $ passes bias, carries no dc
+Noff3 gt3 wb3 vss vss nmos_lvt l=20n nfin=1 $ holds the slice off
+Nv3p outn gvp sv3p vss nmos_lvt l=20n nfin=16 $ 8 units
+Nv3n outp gvn sv3n vss nmos_lvt l=20n nfin=16 $ 8 units
+Rv3 sv3p sv3n {3500*rspread}
+Ntv3p sv3p gt3 vss vss nmos_lvt l=20n nfin=32 $ 40 uA tail side
+Ntv3n sv3n gt3 vss vss nmos_lvt l=20n nfin=32 $ 40 uA tail side
+Xiw4 w4 wb4 vdd vss inv
+Nsw4 ntail w4 gt4 vss nmos_lvt l=20n nfin=1 $ passes bias, carries no dc
+Noff4 gt4 wb4 vss vss nmos_lvt l=20n nfin=1 $ holds the slice off
+Nv4p outn gvp sv4p vss nmos_lvt l=20n nfin=32 $ 16 units
+Nv4n outp gvn sv4n vss nmos_lvt l=20n nfin=32 $ 16 units
+Rv4 sv4p sv4n {1750*rspread}
+Ntv4p sv4p gt4 vss vss nmos_lvt l=20n nfin=64 $ 80 uA tail side
+Ntv4n sv4n gt4 vss vss nmos_lvt l=20n nfin=64 $ 80 uA tail side
+Xiw5 w5 wb5 vdd vss inv
+Nsw5 ntail w5 gt5 vss nmos_lvt l=20n nfin=1 $ passes bias, carries no dc
+Noff5 gt5 wb5 vss vss nmos_lvt l=20n nfin=1 $ holds the slice off
+Nv5p outn gvp sv5p vss nmos_lvt l=20n nfin=64 $ 32 units
+Nv5n outp gvn sv5n vss nmos_lvt l=20n nfin=64 $ 32 units
+Rv5 sv5p sv5n {875*rspread}
+Ntv5p sv5p gt5 vss vss nmos_lvt l=20n nfin=128 $ 160 uA tail side
+Ntv5n sv5n gt5 vss vss nmos_lvt l=20n nfin=128 $ 160 uA tail side
+
+* vs pair, 100 units against 143 nominal in the v pair
+Nsp outp gsp ssp vss nmos_lvt l=20n nfin=200 $ 2 fins a unit, as in the v pair
+Nsn outn gsn ssn vss nmos_lvt l=20n nfin=200 $ 2 fins a unit, as in the v pair
+Rs ssp ssn {280*rspread}
+Ntsp ssp ntail vss vss nmos_lvt l=20n nfin=400 $ 500 uA tail side
+Ntsn ssn ntail vss vss nmos_lvt l=20n nfin=400 $ 500 uA tail side
+
+* shared load
+Rlp vdd outp {1k*rspread}
+Rln vdd outn {1k*rspread}
+Nlp outp pg vdd vdd pmos_lvt l=20n nfin=500 $ about 1 mA at low density for vdsat
+Nln outn pg vdd vdd pmos_lvt l=20n nfin=500 $ about 1 mA at low density for vdsat
+
+* cmfb, reference at 0.643 vdd
+Rcp outp cm {8k*rspread}
+Rcn outn cm {8k*rspread}
+Rft vdd ref {20k*rspread}
+Rfb ref vss {36k*rspread}
+Nct ta ntail vss vss nmos_lvt l=20n nfin=16 $ 20 uA tail
+Nc1 cd cm ta vss nmos_lvt l=20n nfin=4 $ sense side
+Nc2 pg ref ta vss nmos_lvt l=20n nfin=4 $ reference side
+Ncd cd cd vdd vdd pmos_lvt l=20n nfin=4 $ mirror diode
+Ncm pg cd vdd vdd pmos_lvt l=20n nfin=4 $ mirror output
+
+* wire loads
+Cw_vfp vfp vss {cwire}
+Cw_vfn vfn vss {cwire}
+Cw_rpb0 rpb0 vss {cwire}
+Cw_rpb1 rpb1 vss {cwire}
+Cw_rpb2 rpb2 vss {cwire}
+Cw_gvp gvp vss {cwire}
+Cw_gvn gvn vss {cwire}
+Cw_gsp gsp vss {cwire}
+Cw_gsn gsn vss {cwire}
+Cw_pbias pbias vss {cwire}
+Cw_ntail ntail vss {cwire}
+Cw_svbp svbp vss {cwire}
+Cw_svbn svbn vss {cwire}
+Cw_wb0 wb0 vss {cwire}
+Cw_gt0 gt0 vss {cwire}
+Cw_sv0p sv0p vss {cwire}
+Cw_sv0n sv0n vss {cwire}
+Cw_wb1 wb1 vss {cwire}
+Cw_gt1 gt1 vss {cwire}
+Cw_sv1p sv1p vss {cwire}
+Cw_sv1n sv1n vss {cwire}
+Cw_wb2 wb2 vss {cwire}
+Cw_gt2 gt2 vss {cwire}
+Cw_sv2p sv2p vss {cwire}
+Cw_sv2n sv2n vss {cwire}
+Cw_wb3 wb3 vss {cwire}
+Cw_gt3 gt3 vss {cwire}
+Cw_sv3p sv3p vss {cwire}
+Cw_sv3n sv3n vss {cwire}
+Cw_wb4 wb4 vss {cwire}
+Cw_gt4 gt4 vss {cwire}
+Cw_sv4p sv4p vss {cwire}
+Cw_sv4n sv4n vss {cwire}
+Cw_wb5 wb5 vss {cwire}
+Cw_gt5 gt5 vss {cwire}
+Cw_sv5p sv5p vss {cwire}
+Cw_sv5n sv5n vss {cwire}
+Cw_ssp ssp vss {cwire}
+Cw_ssn ssn vss {cwire}
+Cw_pg pg vss {cwire}
+Cw_cm cm vss {cwire}
+Cw_ref ref vss {cwire}
+Cw_ta ta vss {cwire}
+Cw_cd cd vss {cwire}
+.ends
