@@ -29,6 +29,7 @@ CM = 0.35
 STEP = 1e-12
 MAX_STEP = 4e-12
 SETTLE_SYMBOLS = 24
+BIAS_NODES = ["nb_hyb", "nb_fir", "nb_ctle", "nb_thr", "nb_clk"]
 
 
 class LaneError(Exception):
@@ -94,6 +95,7 @@ class Corner:
 class Lane:
     def __init__(self, corner, route, standin, cwire, stop):
         self.corner, self.route, self.standin, self.cwire, self.stop = corner, route, set(standin), cwire, stop
+        self.bias_state = None
         count = int(stop / UI) + 16
         self.far = m.pam4_symbols(count, FAR_SEED)
         self.ours = m.pam4_symbols(count + 64, OUR_SEED)
@@ -103,7 +105,7 @@ class Lane:
     def deck(self, name, codes, stop, saves, tx_clk2g_rise):
         vdd, lines = self.corner.vdd, [f"lane {name}"]
         if self.standin:
-            lines += [f".include {ROOT / 'bench/standin.sp'}", self.generated_standins(codes, stop)]
+            lines += [standin_text(self.standin), self.generated_standins(codes, stop)]
         lines += [f".include {self.corner.header}", f".include {self.corner.netlist}",
                   f".include {ROOT / 'ip/lane.sp'}", f".include {ROOT / 'build/channel' / f'channel_{self.route}.sp'}",
                   f".param cwire={self.cwire}", f"vsupply vdd 0 {vdd}", "iref vdd iref 10u"]
@@ -135,10 +137,41 @@ class Lane:
         nodes = ["0" if port == "vss" else port for port in ports.replace("\n+", " ").split()]
         lines += ["xlane " + " ".join(nodes) + " lane", "ctx_clk2g tx_clk2g 0 2f", "crx_clk2g rx_clk2g 0 2f",
                   *[f"crxd{i} rxd{i} 0 2f" for i in range(24)]]
-        lines += [".options klu", f".tran {STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}", ".control", "set wr_singlescale", "set wr_vecnames",
+        lines += [self.start_state("xlane."), ".options klu", f".tran {STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
                   "option numdgt=7", "save " + " ".join(saves), "run", f"linearize {' '.join(saves)}",
                   f"wrdata {name}.data " + " ".join(saves), ".endc", ".end"]
         return "\n".join(lines) + "\n"
+
+    def start_state(self, prefix):
+        """Initial conditions for a run that starts without an operating point.
+
+        The whole lane has no reliable operating point in ngspice (gmin and source stepping fail, or land on a state
+        with the bias mirrors off), so its runs start from these values with uic. The bias nodes carry 1 pF and
+        10 uA, too slow to settle inside a run, so they start where a run of the bias block alone puts them.
+        """
+        if self.bias_state is None:
+            self.bias_state = self.bias_operating_point()
+        values = {"vdd": self.corner.vdd, "iref": self.bias_state["iref"]}
+        values |= {f"{prefix}{name}": self.bias_state[name] for name in BIAS_NODES}
+        values[f"{prefix}xbias.pgate"] = self.bias_state["xbias.pgate"]
+        return ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in values.items())
+
+    def bias_operating_point(self):
+        if "bias" in self.standin:
+            return {"iref": 0.3, "xbias.pgate": 0.4, **{name: 0.3 for name in BIAS_NODES}}
+        folder = self.corner.folder
+        nodes = ["iref", "xbias.pgate", *BIAS_NODES]
+        lines = ["lane bias operating point", f".include {self.corner.header}", f".include {self.corner.netlist}",
+                 f".param cwire={self.cwire}", f"vsupply vdd 0 {self.corner.vdd}", "iref vdd iref 10u",
+                 "xbias iref " + " ".join(BIAS_NODES) + " vdd 0 bias", ".op", ".control", "run",
+                 "print " + " ".join(f"v({node})" for node in nodes), ".endc", ".end"]
+        (folder / "biasop.sp").write_text("\n".join(lines) + "\n")
+        done = subprocess.run(["ngspice", "-b", "biasop.sp"], cwd=folder, capture_output=True, text=True)
+        (folder / "biasop.log").write_text(done.stdout + done.stderr)
+        found = dict(re.findall(r"(?m)^v\(([\w.]+)\) = (\S+)", done.stdout))
+        if done.returncode != 0 or set(found) != set(nodes):
+            raise LaneError(f"the bias operating point did not solve; see {folder / 'biasop.log'}")
+        return {node: float(value) for node, value in found.items()}
 
     def txd_sources(self, rise, stop):
         """Our words on txd, each launched 60 ps after a rising edge of tx_clk2g, through 200 ohm."""
@@ -188,11 +221,15 @@ class Lane:
     # running
 
     def simulate(self, name, codes, stop, saves, tx_clk2g_rise):
+        (self.corner.folder / f"{name}.sp").write_text(self.deck(name, codes, stop, saves, tx_clk2g_rise))
+        return self.run_deck(name, stop)
+
+    def run_deck(self, name, stop):
+        """Run NAME.sp in the run folder; its wrdata file NAME.data must reach `stop`."""
         folder = self.corner.folder
-        (folder / f"{name}.sp").write_text(self.deck(name, codes, stop, saves, tx_clk2g_rise))
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-        (folder / f"{name}.log").write_text(done.stdout + done.stderr)
         log = done.stdout + done.stderr
+        (folder / f"{name}.log").write_text(log)
         if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", log):
             raise LaneError(f"ngspice failed in run {name}; see {folder / (name + '.log')}")
         return read_table(folder / f"{name}.data", stop)
@@ -213,11 +250,7 @@ class Lane:
                   ".options klu", f".tran {STEP:.3e} 3n 0 {MAX_STEP:.3e}", ".control", "set wr_singlescale", "set wr_vecnames", "run", "linearize v(clk2g)",
                   "wrdata ser2clock.data v(clk2g)", ".endc", ".end"]
         (folder / "ser2clock.sp").write_text("\n".join(lines) + "\n")
-        done = subprocess.run(["ngspice", "-b", "ser2clock.sp"], cwd=folder, capture_output=True, text=True)
-        (folder / "ser2clock.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b", done.stdout + done.stderr):
-            raise LaneError(f"ngspice failed in the ser2 clock run; see {folder / 'ser2clock.log'}")
-        table = read_table(folder / "ser2clock.data", 3e-9)
+        table = self.run_deck("ser2clock", 3e-9)
         edges = crossings(table["time"], table["v(clk2g)"], vdd / 2, rising=True)
         edges = edges[edges > RESET_RELEASE + 100e-12]
         if edges.size < 3:
@@ -226,6 +259,16 @@ class Lane:
         if abs(period - 8 * UI) > 5e-12:
             raise LaneError(f"tx_clk2g period is {period * 1e12:.1f} ps, not 500 ps")
         return edges[0] + period * np.arange(int((stop - edges[0]) / period) + 3)
+
+
+def standin_text(blocks):
+    """The models and the chosen blocks' subcircuits of the stand-in file, so that the other blocks stay transistors."""
+    text = (ROOT / "bench/standin.sp").read_text()
+    kept = re.findall(r"(?m)^\.model .*$", text)
+    for body, name in re.findall(r"(?ms)^(\.subckt (\w+)\b.*?^\.ends \2\b)", text):
+        if name in blocks:
+            kept.append(body)
+    return "\n".join(kept)
 
 
 def read_table(path, stop):

@@ -118,6 +118,42 @@ def choose_delay(edge_by_code, sample_time):
     return int(candidates[good][np.argmin(np.abs(candidates[good] - 64))]), float(np.polyval(fit, 127) - np.polyval(fit, 0))
 
 
+def threshold_step(lane, common_mode):
+    """Slicer-input volts per threshold code and the offset, from banks of slicers at codes +100 and -100."""
+    import lane as top
+    vdd, nominal = lane.corner.vdd, 100 * 2.3e-3
+    levels = nominal * np.linspace(0.85, 1.15, 41)
+    lines = ["lane threshold step", f".include {lane.corner.header}", f".include {lane.corner.netlist}",
+             f".param cwire={lane.cwire}", f"vsupply vdd 0 {vdd}", "iref vdd iref 10u",
+             "xbias iref nb_hyb nb_fir nb_ctle nb_thr nb_clk vdd 0 bias",
+             f"vclock clocks 0 pulse(0 {vdd} 20p 15p 15p 47.5p 125p)", "rclock clocks clk 50"]
+    for sign, name in ((1, "pos"), (-1, "neg")):
+        bits = top.sign_magnitude(100 * sign, 7)
+        lines += [f"vcode_{name}{i} code_{name}{i} 0 {vdd * bit}" for i, bit in enumerate(bits)]
+        lines.append(f"xdac_{name} " + " ".join(f"code_{name}{i}" for i in range(8)) + f" thp_{name} thn_{name} nb_thr vdd 0 thr_dac")
+        for k, level in enumerate(levels):
+            volts = sign * level
+            lines += [f"vin_{name}{k}p in_{name}{k}p 0 {common_mode + volts / 2:.6f}",
+                      f"vin_{name}{k}n in_{name}{k}n 0 {common_mode - volts / 2:.6f}",
+                      f"xs_{name}{k} in_{name}{k}p in_{name}{k}n thp_{name} thn_{name} clk q_{name}{k} vdd 0 slicer",
+                      f"cq_{name}{k} q_{name}{k} 0 0.3f"]
+    names = [f"v(q_{name}{k})" for name in ("pos", "neg") for k in range(len(levels))]
+    lines += [lane.start_state(""), ".options klu", f".tran 1p 1.5n 0 {top.MAX_STEP:.3e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
+              "run", "linearize " + " ".join(names), "wrdata threshold.data " + " ".join(names), ".endc", ".end"]
+    (lane.corner.folder / "threshold.sp").write_text("\n".join(lines) + "\n")
+    table = lane.run_deck("threshold", 1.5e-9)
+    read = lambda name, k: np.interp(1.47e-9, table["time"], table[f"v(q_{name}{k})"]) > vdd / 2
+    positive = [read("pos", k) for k in range(len(levels))]
+    negative = [not read("neg", k) for k in range(len(levels))]
+    edges = []
+    for sign, decided in ((1, positive), (-1, negative)):
+        if decided[0] or not decided[-1] or any(a and not b for a, b in zip(decided, decided[1:])):
+            raise m.MeasureError(f"the threshold bank at code {100 * sign} does not switch once inside its range")
+        k = decided.index(True)
+        edges.append(sign * (levels[k - 1] + levels[k]) / 2)
+    return (edges[0] - edges[1]) / 200, (edges[0] + edges[1]) / 2
+
+
 def find_codes(lane, rise):
     """Weight, taps, thresholds and delay from three probe runs of the lane at this corner."""
     runs = probe_runs(lane, rise)
@@ -136,7 +172,10 @@ def find_codes(lane, rise):
     cursor_value = a[best]["inbound"][cursor] + weight_step * per_weight_inbound
     offset = a[best]["offset"] + weight_step * (b[best]["offset"] - a[best]["offset"]) / WEIGHT_STEP
     volts = [offset - 2 * cursor_value, offset, offset + 2 * cursor_value]
-    thresholds = [int(np.clip(np.round(v * 1e3 / 2), -127, 127)) for v in volts] * 2
+    table = runs["probe_a"][0]
+    common_mode = float(np.mean((table["v(xlane.slp)"] + table["v(xlane.sln)"]) / 2))
+    step, zero = threshold_step(lane, common_mode)
+    thresholds = [int(np.clip(np.round((v - zero) / step), -127, 127)) for v in volts] * 2
 
     vdd = lane.corner.vdd
     reference = rising_edges(runs["probe_a"][0], vdd, start)[0]
@@ -150,4 +189,5 @@ def find_codes(lane, rise):
 
     return dict(weight=WEIGHT_NOMINAL + weight_step, rp=RP_NOMINAL, long=lane.route == "long", taps=taps, lag=lag, half=0,
                 thresholds=thresholds, delay=delay, delay_range_ps=delay_range * 1e12,
-                probe_eye_mV=eye_estimate(a[best]["inbound"])[0] * 2e3, probe_cursor_mV=cursor_value * 1e3)
+                probe_eye_mV=eye_estimate(a[best]["inbound"])[0] * 2e3, probe_cursor_mV=cursor_value * 1e3,
+                threshold_step_mV=step * 1e3)

@@ -1,4 +1,6 @@
-.subckt lane txrx_p txrx_n fclk_p fclk_n ck4_0 ck4_90 ck4_180 ck4_270
+* supplies lead the port list: ngspice takes a node past about the 90th port of an instance
+* for a parameter when a .param of that name exists, and every corner defines vdd
+.subckt lane vdd vss txrx_p txrx_n fclk_p fclk_n ck4_0 ck4_90 ck4_180 ck4_270
 + txd_msb0 txd_msb1 txd_msb2 txd_msb3 txd_msb4 txd_msb5 txd_msb6 txd_msb7
 + txd_lsb0 txd_lsb1 txd_lsb2 txd_lsb3 txd_lsb4 txd_lsb5 txd_lsb6 txd_lsb7
 + tx_clk2g rx_clk2g
@@ -19,7 +21,7 @@
 + thr4_0 thr4_1 thr4_2 thr4_3 thr4_4 thr4_5 thr4_6 thr4_7
 + thr5_0 thr5_1 thr5_2 thr5_3 thr5_4 thr5_5 thr5_6 thr5_7
 + ckdly0 ckdly1 ckdly2 ckdly3 ckdly4 ckdly5 ckdly6
-+ txrst rxrst iref vdd vss
++ txrst rxrst iref
 
 * reference and bias
 xbias iref nb_hyb nb_fir nb_ctle nb_thr nb_clk vdd vss bias
