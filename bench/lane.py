@@ -137,7 +137,7 @@ class Lane:
         nodes = ["0" if port == "vss" else port for port in ports.replace("\n+", " ").split()]
         lines += ["xlane " + " ".join(nodes) + " lane", "ctx_clk2g tx_clk2g 0 2f", "crx_clk2g rx_clk2g 0 2f",
                   *[f"crxd{i} rxd{i} 0 2f" for i in range(24)]]
-        lines += [self.start_state("xlane."), ".options klu", f".tran {STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
+        lines += [self.start_state("xlane."), ".options klu method=gear", f".tran {STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
                   "option numdgt=7", "save " + " ".join(saves), "run", f"linearize {' '.join(saves)}",
                   f"wrdata {name}.data " + " ".join(saves), ".endc", ".end"]
         return "\n".join(lines) + "\n"
@@ -316,6 +316,7 @@ def main():
     parser.add_argument("--wire", type=float, default=0.15e-15, help="wire load on every block net, farad")
     parser.add_argument("--stop", type=float, default=12e-9)
     parser.add_argument("--standin", default="", help="comma-separated blocks played by behavioural stand-ins")
+    parser.add_argument("--corners", default="", help="comma-separated corners at which the lane is simulated; others end the bench")
     parser.add_argument("--corner")
     parser.add_argument("--kit")
     parser.add_argument("--header")
@@ -327,6 +328,8 @@ def main():
         fail(f"no block named {', '.join(unknown)}")
     try:
         corner = Corner(args)
+        if args.corners and corner.name not in args.corners.split(","):
+            raise LaneError(f"the transistor lane is simulated at {args.corners} only, so {corner.name} has no figures")
         if not (ROOT / "build/channel" / f"channel_{args.route}.sp").is_file():
             raise LaneError(f"build/channel/channel_{args.route}.sp is missing; run make channels")
         figures = run(Lane(corner, args.route, standin, args.wire, args.stop))

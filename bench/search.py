@@ -10,7 +10,7 @@ WEIGHT_NOMINAL, WEIGHT_STEP = 32, 8
 FIR_PROBE = 16
 RP_NOMINAL = 4
 APERTURE = 3e-12
-PROBE_STOP = 7e-9
+PROBE_STOP = 5.5e-9
 PHASES = 16
 
 
@@ -138,7 +138,7 @@ def threshold_step(lane, common_mode):
                       f"xs_{name}{k} in_{name}{k}p in_{name}{k}n thp_{name} thn_{name} clk q_{name}{k} vdd 0 slicer",
                       f"cq_{name}{k} q_{name}{k} 0 0.3f"]
     names = [f"v(q_{name}{k})" for name in ("pos", "neg") for k in range(len(levels))]
-    lines += [lane.start_state(""), ".options klu", f".tran 1p 1.5n 0 {top.MAX_STEP:.3e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [lane.start_state(""), ".options klu method=gear", f".tran 1p 1.5n 0 {top.MAX_STEP:.3e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
               "run", "linearize " + " ".join(names), "wrdata threshold.data " + " ".join(names), ".endc", ".end"]
     (lane.corner.folder / "threshold.sp").write_text("\n".join(lines) + "\n")
     table = lane.run_deck("threshold", 1.5e-9)
