@@ -44,3 +44,8 @@ clean:
 .PHONY: test
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# the eye plot is drawn from a lane run's waveforms; RUN names the folder that bench/lane.py wrote
+.PHONY: plots-eye
+plots-eye:
+	$(PYTHON) bench/plot_eye.py $(RUN)/lane.data doc/img/eye_tt.png

@@ -31,6 +31,7 @@ def probe_runs(lane, rise):
                               thresholds=[0] * 6, delay=setting["delay"])
         return name, lane.simulate(name, codes, PROBE_STOP, saves, rise)
 
+    lane.start_state("xlane.")
     with ThreadPoolExecutor(max_workers=3) as pool:
         return {name: (table, settings[name]) for name, table in pool.map(one, settings)}
 

@@ -122,4 +122,27 @@ See ``doc/channel.rst``. The long route loses 3.10 dB and the short route 1.05 d
 Lane
 ----
 
-LANE_SECTION
+The lane (``ip/lane.sp``) holds every block of the data path in transistors, about 6100 in all, and ``bench/lane.py`` carries a PRBS7 PAM4 sequence both ways through the pads and the long ladder, with the far end and the forwarded clock from the same timebase. Its measurements are in ``bench/measure.py`` and tested in ``tests/test_measure.py``.
+
+On behavioural stand-ins for every block (``--standin`` with all eleven blocks, tt, a working run of the bench before its threshold-step bank and start state were added), the bench closed with no errors over 166 received symbols and 149 symbols decoded at the far end, an eye of 18.4 mV and 0.47 UI at the slicer input, and codes found by its own search (weight 25, thresholds at ±33 codes, delay code 53). This checks the bench, the far-end decode and the measurements. It is not a transistor figure.
+
+The transistor lane has not produced figures yet. In the CI run the bench ended before its lane run, and in working runs ngspice stopped some runs with "timestep too small" (``doc/failures/lane-start.rst``). A 12 ns run costs about an hour of CPU (``doc/failures/simulation-cost.rst``), so CI simulates the lane at tt only for now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - block
+     - transistors in the lane
+   * - echo_fir
+     - 3126
+   * - demux
+     - 916
+   * - ser2, ser4 x2
+     - 680, 2 x 236
+   * - clk_rx
+     - 459
+   * - thr_dac x6, slicer x6
+     - 6 x 30, 6 x 25
+   * - hybrid, sst_driver, bias, ctle
+     - 79, 36, 13, 5

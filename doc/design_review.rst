@@ -39,7 +39,7 @@ Serious findings
      - The echo budget does not close with the weight alone: the long line's input impedance and the far end's pad reflect our wave back.
      - serious
      - Four-tap echo FIR from our own symbols into the hybrid load, lag window from 0 and a half-UI timing select.
-     - ``echo_fir`` built. ``tests/test_measure.py::test_reflection_of_pad_load`` reads 0.185 at 8 GHz (pass). Lane eye rows: LANE_EYE_RESULT Model eye at ss: not built (model).
+     - ``echo_fir`` built. ``tests/test_measure.py::test_reflection_of_pad_load`` reads 0.185 at 8 GHz (pass). Lane eye rows: open, because the transistor lane has not closed (see the datasheet). Model eye at ss: not built (model).
    * - 6
      - Nothing tracks the sampling phase through the ramps; the clock path drifts 0.13 to 0.26 UI with supply.
      - serious
@@ -54,7 +54,7 @@ Serious findings
      - CI would take about 50 minutes.
      - serious
      - Each bench characterises only what it needs; the lane run is cut to 12 ns; the doubled-wire lane runs at the slow corners alone.
-     - CPU_RESULT
+     - Open. The first transistor lane holds about 6100 transistors, half of them in the echo FIR, and a 12 ns run takes about an hour of CPU, so CI simulates the lane at tt only (``doc/failures/simulation-cost.rst``).
    * - 9
      - The lag search has nothing tying it to the cursor that the weight moves.
      - serious
@@ -74,7 +74,7 @@ Serious findings
      - CI was budgeted at 45 minutes with no figure per job.
      - serious
      - Target 30 minutes, one characterisation a job, CPU time printed.
-     - The lane bench prints ``cpu_s``. CPU_RESULT
+     - The lane bench prints ``cpu_s``, and CI prints its wall time. The per-job table is not built yet.
 
 Minor findings
 --------------

@@ -23,7 +23,20 @@ Tsunagi-duplex is one end of a simultaneous bidirectional die-to-die lane for ch
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the `signoff run` of `.ci/run` on a clean clone unless the row names a unit bench (`signoff sim signoff/lane.toml BENCH --corner C`). "Transistors" and "schematic" name what was simulated; no model figure exists yet.
+
+| figure | result | limit | source |
+|---|---|---|---|
+| channel loss at 8 GHz, long / short route | 3.10 / 1.05 dB | 3.0 to 3.2 / 1.0 to 1.1 dB | ngspice ac of the generated ladders, channel bench |
+| pad return loss, worst DC to 8 GHz | 14.3 (tt), 12.2 (ss_cold), 11.8 (ss_hot), 15.2 (ff_hot) dB | 10 dB or more | schematic, termination bench |
+| echo suppression with the hybrid's tt codes | 43.4 (tt), 23.5 (ss_cold), 22.9 (ss_hot), 21.0 (ff_hot) dB | 20 dB with the logic's weight | schematic, hybrid_tb; the row waits for the logic |
+| PRBS both ways, long route, tt | not measured: the lane bench ends before its lane run | 0 errors in 127 symbols or more | transistors, lane bench |
+| slicer-input eye, ss_cold and ss_hot | not measured | 18 mV and 0.28 UI | transistors, lane bench |
+| energy at tt | not measured; the blocks' unit benches add up to about 14.7 mW (0.46 pJ/bit), a sum and not a lane figure | 0.8 pJ/bit | transistors, lane bench |
+| slicer offset after trim | not built | 5 mV | transistors |
+| model agreement, ramps, logic, flow | not built | see `signoff/pending` | model, logic |
+
+The verdict of that run is `SIGNOFF OPEN`: every figure that fails stands in `signoff/pending` with its reason. Nothing is signed off yet.
 
 Only `SIGNOFF PASS` from `signoff run` is signed off. Everything that is not met yet, and every part that is not built, is listed with its reason in `signoff/pending`, which CI prints.
 
