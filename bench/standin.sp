@@ -1,6 +1,3 @@
-* behavioural stand-ins with the ports of the blocks, for closing the lane bench before the transistors
-* lane.py writes the stand-ins that play a sequence (sst_driver, ser2, clk_rx, demux) itself
-
 .model standin_high sw vt=0.35 vh=0.01 ron=200 roff=1e12
 .model standin_low sw vt=-0.35 vh=0.01 ron=200 roff=1e12
 
