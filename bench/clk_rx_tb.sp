@@ -47,6 +47,7 @@ Nd nbx nbx 0 0 nmos_lvt l=20n nfin=2
 
 * each output carries three slicer clock inputs (4 fF in all) and the demux clock input
 * (4.5 fF, its charge per clock edge in the demux testbench at tt)
+* codes on both sides of every carry from bit 3 upwards, and the ends
 
 * code 0
 Rsp0 srcp lp0 50
@@ -73,6 +74,84 @@ Csp1 clk1 0 4f
 Csn1 clkb1 0 4f
 Cdp1 clk1 0 4.5f
 Cdn1 clkb1 0 4.5f
+
+* code 7
+Rsp7 srcp lp7 50
+Rsn7 srcn ln7 50
+xlp7 lp7 padp7 line
+xln7 ln7 padn7 line
+Cpp7 padp7 0 150f
+Cpn7 padn7 0 150f
+x7 padp7 padn7 vdd vdd vdd 0 0 0 0 clk7 clkb7 nbx vdd 0 clk_rx
+Csp7 clk7 0 4f
+Csn7 clkb7 0 4f
+Cdp7 clk7 0 4.5f
+Cdn7 clkb7 0 4.5f
+
+* code 8
+Rsp8 srcp lp8 50
+Rsn8 srcn ln8 50
+xlp8 lp8 padp8 line
+xln8 ln8 padn8 line
+Cpp8 padp8 0 150f
+Cpn8 padn8 0 150f
+x8 padp8 padn8 0 0 0 vdd 0 0 0 clk8 clkb8 nbx vdd 0 clk_rx
+Csp8 clk8 0 4f
+Csn8 clkb8 0 4f
+Cdp8 clk8 0 4.5f
+Cdn8 clkb8 0 4.5f
+
+* code 15
+Rsp15 srcp lp15 50
+Rsn15 srcn ln15 50
+xlp15 lp15 padp15 line
+xln15 ln15 padn15 line
+Cpp15 padp15 0 150f
+Cpn15 padn15 0 150f
+x15 padp15 padn15 vdd vdd vdd vdd 0 0 0 clk15 clkb15 nbx vdd 0 clk_rx
+Csp15 clk15 0 4f
+Csn15 clkb15 0 4f
+Cdp15 clk15 0 4.5f
+Cdn15 clkb15 0 4.5f
+
+* code 16
+Rsp16 srcp lp16 50
+Rsn16 srcn ln16 50
+xlp16 lp16 padp16 line
+xln16 ln16 padn16 line
+Cpp16 padp16 0 150f
+Cpn16 padn16 0 150f
+x16 padp16 padn16 0 0 0 0 vdd 0 0 clk16 clkb16 nbx vdd 0 clk_rx
+Csp16 clk16 0 4f
+Csn16 clkb16 0 4f
+Cdp16 clk16 0 4.5f
+Cdn16 clkb16 0 4.5f
+
+* code 31
+Rsp31 srcp lp31 50
+Rsn31 srcn ln31 50
+xlp31 lp31 padp31 line
+xln31 ln31 padn31 line
+Cpp31 padp31 0 150f
+Cpn31 padn31 0 150f
+x31 padp31 padn31 vdd vdd vdd vdd vdd 0 0 clk31 clkb31 nbx vdd 0 clk_rx
+Csp31 clk31 0 4f
+Csn31 clkb31 0 4f
+Cdp31 clk31 0 4.5f
+Cdn31 clkb31 0 4.5f
+
+* code 32
+Rsp32 srcp lp32 50
+Rsn32 srcn ln32 50
+xlp32 lp32 padp32 line
+xln32 ln32 padn32 line
+Cpp32 padp32 0 150f
+Cpn32 padn32 0 150f
+x32 padp32 padn32 0 0 0 0 0 vdd 0 clk32 clkb32 nbx vdd 0 clk_rx
+Csp32 clk32 0 4f
+Csn32 clkb32 0 4f
+Cdp32 clk32 0 4.5f
+Cdn32 clkb32 0 4.5f
 
 * code 63
 Rsp63 srcp lp63 50
@@ -101,6 +180,32 @@ Csn64 clkb64 0 4f
 Cdp64 clk64 0 4.5f
 Cdn64 clkb64 0 4.5f
 
+* code 95
+Rsp95 srcp lp95 50
+Rsn95 srcn ln95 50
+xlp95 lp95 padp95 line
+xln95 ln95 padn95 line
+Cpp95 padp95 0 150f
+Cpn95 padn95 0 150f
+x95 padp95 padn95 vdd vdd vdd vdd vdd 0 vdd clk95 clkb95 nbx vdd 0 clk_rx
+Csp95 clk95 0 4f
+Csn95 clkb95 0 4f
+Cdp95 clk95 0 4.5f
+Cdn95 clkb95 0 4.5f
+
+* code 96
+Rsp96 srcp lp96 50
+Rsn96 srcn ln96 50
+xlp96 lp96 padp96 line
+xln96 ln96 padn96 line
+Cpp96 padp96 0 150f
+Cpn96 padn96 0 150f
+x96 padp96 padn96 0 0 0 0 0 vdd vdd clk96 clkb96 nbx vdd 0 clk_rx
+Csp96 clk96 0 4f
+Csn96 clkb96 0 4f
+Cdp96 clk96 0 4.5f
+Cdn96 clkb96 0 4.5f
+
 * code 126
 Rsp126 srcp lp126 50
 Rsn126 srcn ln126 50
@@ -127,39 +232,57 @@ Csn127 clkb127 0 4f
 Cdp127 clk127 0 4.5f
 Cdn127 clkb127 0 4.5f
 
-.tran 0.5p 1.9n
+* klu is left off because the operating point at ff_hot diverges under it
+* a 4 ps cap moved duty and steps by up to 0.5 ps, and the loaded line at ss needs about 3 ns to settle
+.tran 0.5p 3.7n 0 1p
 
 * delay from the source's rising zero crossing
-.meas tran tsrc when v(srcd)=0 rise=11
-.meas tran tr0 when v(clk0)={vdd/2} rise=11
-.meas tran tr1 when v(clk1)={vdd/2} rise=11
-.meas tran tr63 when v(clk63)={vdd/2} rise=11
-.meas tran tr64 when v(clk64)={vdd/2} rise=11
-.meas tran tr126 when v(clk126)={vdd/2} rise=11
-.meas tran tr127 when v(clk127)={vdd/2} rise=11
-.meas tran tf0 when v(clk0)={vdd/2} fall=11
-.meas tran tn0 when v(clk0)={vdd/2} rise=12
-.meas tran bf0 when v(clkb0)={vdd/2} fall=11
-.meas tran br0 when v(clkb0)={vdd/2} rise=11
-.meas tran tf64 when v(clk64)={vdd/2} fall=11
-.meas tran tn64 when v(clk64)={vdd/2} rise=12
-.meas tran bf64 when v(clkb64)={vdd/2} fall=11
-.meas tran br64 when v(clkb64)={vdd/2} rise=11
-.meas tran tf127 when v(clk127)={vdd/2} fall=11
-.meas tran tn127 when v(clk127)={vdd/2} rise=12
-.meas tran bf127 when v(clkb127)={vdd/2} fall=11
-.meas tran br127 when v(clkb127)={vdd/2} rise=11
+.meas tran tsrc when v(srcd)=0 rise=25
+.meas tran tr0 when v(clk0)={vdd/2} rise=25
+.meas tran tr1 when v(clk1)={vdd/2} rise=25
+.meas tran tr7 when v(clk7)={vdd/2} rise=25
+.meas tran tr8 when v(clk8)={vdd/2} rise=25
+.meas tran tr15 when v(clk15)={vdd/2} rise=25
+.meas tran tr16 when v(clk16)={vdd/2} rise=25
+.meas tran tr31 when v(clk31)={vdd/2} rise=25
+.meas tran tr32 when v(clk32)={vdd/2} rise=25
+.meas tran tr63 when v(clk63)={vdd/2} rise=25
+.meas tran tr64 when v(clk64)={vdd/2} rise=25
+.meas tran tr95 when v(clk95)={vdd/2} rise=25
+.meas tran tr96 when v(clk96)={vdd/2} rise=25
+.meas tran tr126 when v(clk126)={vdd/2} rise=25
+.meas tran tr127 when v(clk127)={vdd/2} rise=25
+.meas tran tf0 when v(clk0)={vdd/2} fall=25
+.meas tran tn0 when v(clk0)={vdd/2} rise=26
+.meas tran bf0 when v(clkb0)={vdd/2} fall=25
+.meas tran br0 when v(clkb0)={vdd/2} rise=25
+.meas tran tf64 when v(clk64)={vdd/2} fall=25
+.meas tran tn64 when v(clk64)={vdd/2} rise=26
+.meas tran bf64 when v(clkb64)={vdd/2} fall=25
+.meas tran br64 when v(clkb64)={vdd/2} rise=25
+.meas tran tf127 when v(clk127)={vdd/2} fall=25
+.meas tran tn127 when v(clk127)={vdd/2} rise=26
+.meas tran bf127 when v(clkb127)={vdd/2} fall=25
+.meas tran br127 when v(clkb127)={vdd/2} rise=25
 .meas tran delay_code0_ps param='(tr0-tsrc)*1e12'
 .meas tran delay_code64_ps param='(tr64-tsrc)*1e12'
 .meas tran delay_code127_ps param='(tr127-tsrc)*1e12'
 .meas tran range_ps param='(tr127-tr0)*1e12'
 
-* steps at the low end, the carry into the msb and the top
+* steps at every carry and at the ends
 .meas tran step_low_ps param='(tr1-tr0)*1e12'
+.meas tran step_carry8_ps param='(tr8-tr7)*1e12'
+.meas tran step_carry16_ps param='(tr16-tr15)*1e12'
+.meas tran step_carry32_ps param='(tr32-tr31)*1e12'
 .meas tran step_mid_ps param='(tr64-tr63)*1e12'
+.meas tran step_carry96_ps param='(tr96-tr95)*1e12'
 .meas tran step_top_ps param='(tr127-tr126)*1e12'
-.meas tran step_max_ps param='max(max(step_low_ps,step_mid_ps),step_top_ps)'
-.meas tran step_min_ps param='min(min(step_low_ps,step_mid_ps),step_top_ps)'
+.meas tran step_max_ps param='max(max(max(step_low_ps,step_carry8_ps),max(step_carry16_ps,step_carry32_ps)),max(max(step_mid_ps,step_carry96_ps),step_top_ps))'
+.meas tran step_min_ps param='min(min(min(step_low_ps,step_carry8_ps),min(step_carry16_ps,step_carry32_ps)),min(min(step_mid_ps,step_carry96_ps),step_top_ps))'
+
+* mean step over each run of codes between the measured pairs
+* a clock pulse lost at start-up moves the edge count of one code by a period and shows here
+.meas tran step_mean_max_ps param='max(max(max((tr7-tr1)/6,(tr15-tr8)/7),max((tr31-tr16)/15,(tr63-tr32)/31)),max((tr95-tr64)/31,(tr126-tr96)/30))*1e12'
 
 * duty and clk to clkb crossing, worst of codes 0, 64 and 127
 .meas tran duty0 param='abs((tf0-tr0)-(tn0-tr0)/2)*1e12'
@@ -172,10 +295,10 @@ Cdn127 clkb127 0 4.5f
 .meas tran skew_clk_clkb_ps param='max(max(skew0,skew64),skew127)'
 
 * edges and power at code 64
-.meas tran rise64 trig v(clk64) val={0.2*vdd} rise=11 targ v(clk64) val={0.8*vdd} rise=11
-.meas tran fall64 trig v(clk64) val={0.8*vdd} fall=11 targ v(clk64) val={0.2*vdd} fall=11
+.meas tran rise64 trig v(clk64) val={0.2*vdd} rise=25 targ v(clk64) val={0.8*vdd} rise=25
+.meas tran fall64 trig v(clk64) val={0.8*vdd} fall=25 targ v(clk64) val={0.2*vdd} fall=25
 .meas tran edge_rise_ps param='rise64*1e12'
 .meas tran edge_fall_ps param='fall64*1e12'
-.meas tran ivdd avg i(Vdd64) from=0.875n to=1.875n
+.meas tran ivdd avg i(Vdd64) from=2.625n to=3.625n
 .meas tran power_mW param='-ivdd*vdd*1e3'
 .end

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 import argparse
+import json
 import os
 import re
 import resource
-import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -12,24 +12,29 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import chain as ch  # noqa: E402
 import measure as m  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import pulses as pp  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = m.UI
 CORNERS = {"tt", "ss_cold", "ss_hot", "ff_hot"}
 KITS = {"asap7"}
-BLOCKS = ["bias", "ser2", "ser4", "sst_driver", "hybrid", "echo_fir", "ctle", "thr_dac", "slicer", "clk_rx", "demux"]
+CELLS = ["bias", "ser2", "ser4", "sst_driver", "hybrid", "echo_fir", "ctle", "thr_dac", "slicer", "clk_rx", "demux"]
 
-FAR_SEED, OUR_SEED = 0x5A, 0x13
-FAR_START = 100e-12
 CK4_START = 50e-12
 RESET_RELEASE = 400e-12
-FCLK_SKEW = 20e-12
-CM = 0.35
-STEP = 1e-12
-MAX_STEP = 4e-12
-SETTLE_SYMBOLS = 24
-BIAS_NODES = ["nb_hyb", "nb_fir", "nb_ctle", "nb_thr", "nb_clk"]
+TX_TIMING_STOP = 3.5e-9
+SER2_CLOCK_STOP = 3e-9
+SETTLE_TIME = 2.5e-9
+FAR_SETTLE = 8
+LATENCY_SLACK = 3
+CTLE_REFERENCE = {"long": (3e9, 12e9), "short": (6e9, 16e9)}
+TRANSMIT_PATH = ("xser2", "xsermsb", "xserlsb", "xdriver")
+FIR_REFERENCES = ("vhi", "vb", "vmid", "pref", "ven")
+START_NODES = ("xbias.", "xhybrid.", "xctle.", "xthr", "nb_", "hyb_", "slp", "sln", "thp", "thn", "iref")
 
 
 class LaneError(Exception):
@@ -39,38 +44,6 @@ class LaneError(Exception):
 def fail(message):
     print(f"lane: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def bits_of(value, count):
-    return [(int(value) >> i) & 1 for i in range(count)]
-
-
-def sign_magnitude(value, magnitude_bits):
-    limit = (1 << magnitude_bits) - 1
-    magnitude = min(abs(int(round(value))), limit)
-    return bits_of(magnitude, magnitude_bits) + [1 if value < 0 and magnitude else 0]
-
-
-def pwl(points):
-    return " ".join(f"{t:.4e} {v:.5f}" for t, v in points)
-
-
-def symbol_pwl(levels, start, edge, low, step, before=None):
-    """Piecewise-linear wave of PAM4 levels, one UI each, linear edges of `edge` seconds."""
-    value = lambda level: low + step * level
-    points = [(0.0, value(levels[0] if before is None else before))]
-    for n, level in enumerate(levels):
-        t = start + n * UI
-        points += [(t, points[-1][1]), (t + edge, value(level))]
-    return points
-
-
-def clock_pwl(start, period, stop, high, low, edge):
-    points, t = [(0.0, low)], start
-    while t < stop:
-        points += [(t, low), (t + edge, high), (t + period / 2, high), (t + period / 2 + edge, low)]
-        t += period
-    return points
 
 
 class Corner:
@@ -92,86 +65,66 @@ class Corner:
         self.folder.mkdir(parents=True, exist_ok=True)
 
 
+def lane_source():
+    return re.sub(r"\n\+", " ", (ROOT / "ip/lane.sp").read_text())
+
+
+def lane_ports():
+    header = re.search(r"(?m)^\.subckt lane (.*)$", lane_source())
+    return header[1].split()
+
+
+def lane_instances(names):
+    """Instance lines of the lane, by name, with vss as ground, for decks that run part of the transmit path."""
+    lines = []
+    for line in lane_source().splitlines():
+        words = line.split()
+        if words and words[0] in names:
+            lines.append(" ".join("0" if w == "vss" else w for w in words))
+    if len(lines) != len(names):
+        raise LaneError(f"ip/lane.sp lacks one of {', '.join(names)}")
+    return lines
+
+
+def code_nets(weight, rp, long, taps, half, thresholds, delay):
+    codes = {f"hyb_w{i}": b for i, b in enumerate(m.bits_of(weight, 6))}
+    codes |= {f"hyb_rp{i}": b for i, b in enumerate(m.bits_of(rp, 3))}
+    codes["ctle_long"] = int(long)
+    for t, tap in enumerate(taps):
+        codes |= {f"fir_c{t}_{i}": b for i, b in enumerate(m.sign_magnitude(tap, 5))}
+    codes["fir_half"] = int(half)
+    for s, threshold in enumerate(thresholds):
+        codes |= {f"thr{s}_{i}": b for i, b in enumerate(m.sign_magnitude(threshold, 7))}
+    codes |= {f"ckdly{i}": b for i, b in enumerate(m.bits_of(delay, 7))}
+    return codes
+
+
 class Lane:
-    def __init__(self, corner, route, standin, cwire, stop):
-        self.corner, self.route, self.standin, self.cwire, self.stop = corner, route, set(standin), cwire, stop
-        self.bias_state = None
-        count = int(stop / UI) + 16
-        self.far = m.pam4_symbols(count, FAR_SEED)
-        self.ours = m.pam4_symbols(count + 64, OUR_SEED)
+    def __init__(self, corner, route, cwire, stop):
+        self.corner, self.route, self.cwire, self.stop = corner, route, cwire, stop
+        count = int(stop / UI) + 64
+        self.far = m.pam4_symbols(count, ch.FAR_SEED, order=7)
+        self.ours = m.pam4_symbols(count, ch.OUR_SEED, order=15)
 
-    # deck text
+    def header(self, title):
+        return [title, f".include {self.corner.header}", f".include {self.corner.netlist}",
+                f".include {ROOT / 'build/channel' / f'channel_{self.route}.sp'}", f".param cwire={self.cwire}"]
 
-    def deck(self, name, codes, stop, saves, tx_clk2g_rise):
-        vdd, lines = self.corner.vdd, [f"lane {name}"]
-        if self.standin:
-            lines += [standin_text(self.standin), self.generated_standins(codes, stop)]
-        lines += [f".include {self.corner.header}", f".include {self.corner.netlist}",
-                  f".include {ROOT / 'ip/lane.sp'}", f".include {ROOT / 'build/channel' / f'channel_{self.route}.sp'}",
-                  f".param cwire={self.cwire}", f"vsupply vdd 0 {vdd}", "iref vdd iref 10u"]
-
-        far = symbol_pwl(self.far, FAR_START, 0.3 * UI, 0, 1)
-        lines += [f"bfarp fsp 0 v = {CM} + 0.075*(2*v(farlevel) - 3)", f"bfarn fsn 0 v = {CM} - 0.075*(2*v(farlevel) - 3)",
-                  f"vfarlevel farlevel 0 pwl({pwl(far)})",
-                  "rfarp fsp farp 50", "rfarn fsn farn 50", "cfarp farp 0 150f", "cfarn farn 0 150f",
-                  f"xline farp farn txrx_p txrx_n channel_{self.route}"]
-
-        fclk = clock_pwl(FAR_START + UI / 2 + FCLK_SKEW, 2 * UI, stop + 2 * UI, 1, 0, 0.3 * UI)
-        lines += [f"vfclk fclklevel 0 pwl({pwl(fclk)})",
-                  f"bfclkp fcsp 0 v = {CM} + 0.15*(2*v(fclklevel) - 1)", f"bfclkn fcsn 0 v = {CM} - 0.15*(2*v(fclklevel) - 1)",
-                  "rfclkp fcsp fcfp 50", "rfclkn fcsn fcfn 50", "cfclkp fcfp 0 150f", "cfclkn fcfn 0 150f",
-                  f"xfline fcfp fcfn fclk_p fclk_n channel_{self.route}"]
-
+    def clock_sources(self, stop):
+        """Quarter-rate clocks in phase from the first instant: ck4_180 and ck4_270 start high, because with
+        every phase low no FIR slot is open and its stream nodes float."""
+        vdd, lines = self.corner.vdd, []
         for k, phase in enumerate((0, 90, 180, 270)):
-            wave = clock_pwl(CK4_START + k * UI, 4 * UI, stop + 4 * UI, vdd, 0, 15e-12)
-            lines += [f"vck{phase} ck{phase}s 0 pwl({pwl(wave)})", f"rck{phase} ck{phase}s ck4_{phase} 50"]
+            wave = ch.clock_pwl(CK4_START + k * UI - 4 * UI, 4 * UI, stop + 4 * UI, vdd, 0, ch.CLOCK_EDGE)
+            wave = [(0.0, float(np.interp(0.0, *zip(*wave[1:]))))] + [point for point in wave[1:] if point[0] > 0]
+            lines += [f"vck{phase} ck{phase}s 0 pwl({ch.pwl(wave)})", f"rck{phase} ck{phase}s ck4_{phase} 50"]
+        return lines
 
-        lines += self.txd_sources(tx_clk2g_rise, stop)
-        for reset in ("txrst", "rxrst"):
-            lines += [f"v{reset} {reset}s 0 pwl(0 {vdd} {RESET_RELEASE:.4e} {vdd} {RESET_RELEASE + 20e-12:.4e} 0)",
-                      f"r{reset} {reset}s {reset} 1k"]
-        for net, bit in codes.items():
-            lines.append(f"vcode_{net} {net} 0 {vdd if bit else 0}")
-
-        ports = (ROOT / "ip/lane.sp").read_text().split(".subckt lane", 1)[1].split("\n*", 1)[0]
-        nodes = ["0" if port == "vss" else port for port in ports.replace("\n+", " ").split()]
-        lines += ["xlane " + " ".join(nodes) + " lane", "ctx_clk2g tx_clk2g 0 2f", "crx_clk2g rx_clk2g 0 2f",
-                  *[f"crxd{i} rxd{i} 0 2f" for i in range(24)]]
-        lines += [self.start_state("xlane."), ".options klu method=gear", f".tran {STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e} uic", ".control", "set wr_singlescale", "set wr_vecnames",
-                  "option numdgt=7", "save " + " ".join(saves), "run", f"linearize {' '.join(saves)}",
-                  f"wrdata {name}.data " + " ".join(saves), ".endc", ".end"]
-        return "\n".join(lines) + "\n"
-
-    def start_state(self, prefix):
-        """Initial conditions for a run that starts without an operating point.
-
-        The whole lane has no reliable operating point in ngspice (gmin and source stepping fail, or land on a state
-        with the bias mirrors off), so its runs start from these values with uic. The bias nodes carry 1 pF and
-        10 uA, too slow to settle inside a run, so they start where a run of the bias block alone puts them.
-        """
-        if self.bias_state is None:
-            self.bias_state = self.bias_operating_point()
-        values = {"vdd": self.corner.vdd, "iref": self.bias_state["iref"]}
-        values |= {f"{prefix}{name}": self.bias_state[name] for name in BIAS_NODES}
-        values[f"{prefix}xbias.pgate"] = self.bias_state["xbias.pgate"]
-        return ".ic " + " ".join(f"v({node})={value:.6f}" for node, value in values.items())
-
-    def bias_operating_point(self):
-        if "bias" in self.standin:
-            return {"iref": 0.3, "xbias.pgate": 0.4, **{name: 0.3 for name in BIAS_NODES}}
-        folder = self.corner.folder
-        nodes = ["iref", "xbias.pgate", *BIAS_NODES]
-        lines = ["lane bias operating point", f".include {self.corner.header}", f".include {self.corner.netlist}",
-                 f".param cwire={self.cwire}", f"vsupply vdd 0 {self.corner.vdd}", "iref vdd iref 10u",
-                 "xbias iref " + " ".join(BIAS_NODES) + " vdd 0 bias", ".op", ".control", "run",
-                 "print " + " ".join(f"v({node})" for node in nodes), ".endc", ".end"]
-        (folder / "biasop.sp").write_text("\n".join(lines) + "\n")
-        done = subprocess.run(["ngspice", "-b", "biasop.sp"], cwd=folder, capture_output=True, text=True)
-        (folder / "biasop.log").write_text(done.stdout + done.stderr)
-        found = dict(re.findall(r"(?m)^v\(([\w.]+)\) = (\S+)", done.stdout))
-        if done.returncode != 0 or set(found) != set(nodes):
-            raise LaneError(f"the bias operating point did not solve; see {folder / 'biasop.log'}")
-        return {node: float(value) for node, value in found.items()}
+    def reset_sources(self, names):
+        vdd = self.corner.vdd
+        return [line for reset in names for line in
+                (f"v{reset} {reset}s 0 pwl(0 {vdd} {RESET_RELEASE:.4e} {vdd} {RESET_RELEASE + 20e-12:.4e} 0)",
+                 f"r{reset} {reset}s {reset} 1k")]
 
     def txd_sources(self, rise, stop):
         """Our words on txd, each launched 60 ps after a rising edge of tx_clk2g, through 200 ohm."""
@@ -184,138 +137,198 @@ class Lane:
                     if t > stop:
                         break
                     points += [(t + 60e-12, points[-1][1]), (t + 80e-12, vdd * bits[w])]
-                lines += [f"vtxd_{rail}{i} txd_{rail}{i}s 0 pwl({pwl(points)})", f"rtxd_{rail}{i} txd_{rail}{i}s txd_{rail}{i} 200"]
+                lines += [f"vtxd_{rail}{i} txd_{rail}{i}s 0 pwl({ch.pwl(points)})",
+                          f"rtxd_{rail}{i} txd_{rail}{i}s txd_{rail}{i} 200"]
         return lines
 
-    def generated_standins(self, codes, stop):
-        """Stand-ins that play a sequence: the transmitter plays our symbols, the clocks are ideal."""
-        vdd, text = self.corner.vdd, []
-        if "sst_driver" in self.standin:
-            ours = symbol_pwl(self.ours, self.our_start, 0.3 * UI, 0, 1)
-            text += [".subckt sst_driver msb msbb lsb lsbb outp outn vdd vss", f"vlevel level vss pwl({pwl(ours)})",
-                     f"bp op vss v = {CM} + 0.075*(2*v(level) - 3)", f"bn on vss v = {CM} - 0.075*(2*v(level) - 3)",
-                     "rp op outp 25", "rn on outn 25", ".ends sst_driver"]
-        if "ser2" in self.standin:
-            wave = clock_pwl(CK4_START + 4 * UI, 8 * UI, stop + 8 * UI, vdd, 0, 15e-12)
-            text += [".subckt ser2 " + " ".join([f"dm{i}" for i in range(8)] + [f"dl{i}" for i in range(8)])
-                     + " ck4_0 ck4_90 ck4_180 ck4_270 txrst qm0 qm1 qm2 qm3 ql0 ql1 ql2 ql3 clk2g vdd vss",
-                     f"vclk clk2g vss pwl({pwl(wave)})",
-                     *[f"r{q} {q} vss 10k" for q in ("qm0", "qm1", "qm2", "qm3", "ql0", "ql1", "ql2", "ql3")], ".ends ser2"]
-        if "clk_rx" in self.standin:
-            code = sum(codes[f"ckdly{i}"] << i for i in range(7))
-            start = FAR_START + UI / 2 + FCLK_SKEW + 40e-12 + 1e-12 * code
-            clk = clock_pwl(start, 2 * UI, stop + 2 * UI, vdd, 0, 15e-12)
-            clkb = [(t, vdd - v) for t, v in clk]
-            text += [".subckt clk_rx fclkp fclkn " + " ".join(f"dly{i}" for i in range(7)) + " clk clkb nb_clk vdd vss",
-                     f"vclk clk vss pwl({pwl(clk)})", f"vclkb clkb vss pwl({pwl(clkb)})",
-                     "rtp fclkp vss 50", "rtn fclkn vss 50", ".ends clk_rx"]
-        if "demux" in self.standin:
-            text += [".subckt demux d0 d1 d2 d3 d4 d5 clk clkb rxrst " + " ".join(f"q{i}" for i in range(24)) + " clk2g vdd vss",
-                     *[f"rq{i} q{i} vss 10k" for i in range(24)], "rclk2g clk2g vss 10k", ".ends demux"]
-        return "\n".join(text)
+    def run(self, name, lines, stop, saves, start="op"):
+        try:
+            return ch.simulate(self.corner.folder, name, lines, stop, saves, start)
+        except ch.ChainError as error:
+            raise LaneError(str(error)) from None
 
-    @property
-    def our_start(self):
-        return CK4_START + 1e-9
+    # transmit timing
 
-    # running
-
-    def simulate(self, name, codes, stop, saves, tx_clk2g_rise):
-        (self.corner.folder / f"{name}.sp").write_text(self.deck(name, codes, stop, saves, tx_clk2g_rise))
-        return self.run_deck(name, stop)
-
-    def run_deck(self, name, stop):
-        """Run NAME.sp in the run folder; its wrdata file NAME.data must reach `stop`."""
-        folder = self.corner.folder
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (folder / f"{name}.log").write_text(log)
-        if done.returncode != 0 or re.search(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", log):
-            raise LaneError(f"ngspice failed in run {name}; see {folder / (name + '.log')}")
-        return read_table(folder / f"{name}.data", stop)
-
-    def ser2_clock(self, stop):
+    def ser2_clock(self):
         """Rising edges of tx_clk2g from a run of ser2 alone at this corner."""
-        if "ser2" in self.standin:
-            return np.arange(CK4_START + 4 * UI, stop + 16 * UI, 8 * UI)
-        folder, vdd = self.corner.folder, self.corner.vdd
-        lines = ["lane ser2 clock", f".include {self.corner.header}", f".include {self.corner.netlist}",
-                 f".param cwire={self.cwire}", f"vsupply vdd 0 {vdd}"]
-        for k, phase in enumerate((0, 90, 180, 270)):
-            wave = clock_pwl(CK4_START + k * UI, 4 * UI, 3e-9, vdd, 0, 15e-12)
-            lines += [f"vck{phase} ck{phase}s 0 pwl({pwl(wave)})", f"rck{phase} ck{phase}s ck4_{phase} 50"]
-        lines += [f"vtxrst txrsts 0 pwl(0 {vdd} {RESET_RELEASE:.4e} {vdd} {RESET_RELEASE + 20e-12:.4e} 0)", "rtxrst txrsts txrst 1k"]
+        lines = self.header("lane ser2 clock") + [f"vsupply vdd 0 {self.corner.vdd}"]
+        lines += self.clock_sources(SER2_CLOCK_STOP) + self.reset_sources(["txrst"])
         lines += ["x1 " + " ".join(["0"] * 16) + " ck4_0 ck4_90 ck4_180 ck4_270 txrst q0 q1 q2 q3 q4 q5 q6 q7 clk2g vdd 0 ser2",
-                  *[f"cq{i} q{i} 0 2f" for i in range(8)], "cclk clk2g 0 2f",
-                  ".options klu", f".tran {STEP:.3e} 3n 0 {MAX_STEP:.3e}", ".control", "set wr_singlescale", "set wr_vecnames", "run", "linearize v(clk2g)",
-                  "wrdata ser2clock.data v(clk2g)", ".endc", ".end"]
-        (folder / "ser2clock.sp").write_text("\n".join(lines) + "\n")
-        table = self.run_deck("ser2clock", 3e-9)
-        edges = crossings(table["time"], table["v(clk2g)"], vdd / 2, rising=True)
+                  *[f"cq{i} q{i} 0 2f" for i in range(8)], "cclk clk2g 0 2f"]
+        table = self.run("ser2clock", lines, SER2_CLOCK_STOP, ["v(clk2g)"])
+        edges = m.crossings(table["time"], table["v(clk2g)"], self.corner.vdd / 2, rising=True)
         edges = edges[edges > RESET_RELEASE + 100e-12]
         if edges.size < 3:
             raise LaneError("tx_clk2g does not toggle after reset in the ser2 clock run")
         period = float(np.median(np.diff(edges)))
         if abs(period - 8 * UI) > 5e-12:
             raise LaneError(f"tx_clk2g period is {period * 1e12:.1f} ps, not 500 ps")
-        return edges[0] + period * np.arange(int((stop - edges[0]) / period) + 3)
+        return edges[0] + period * np.arange(int((self.stop + 2e-9 - edges[0]) / period) + 3)
+
+    def transmit_timing(self, rise):
+        """Centre of our symbol 0 at the driver output, from the transmit path alone into a matched pad."""
+        lines = self.header("lane transmit timing") + [f"vsupply vdd 0 {self.corner.vdd}"]
+        lines += self.clock_sources(TX_TIMING_STOP) + self.reset_sources(["txrst"]) + self.txd_sources(rise, TX_TIMING_STOP)
+        lines += lane_instances(TRANSMIT_PATH)
+        lines += ["rrp vsp padp {25*rspread}", "rrn vsn padn {25*rspread}", "cpadp padp 0 {150f*cspread}",
+                  "cpadn padn 0 {150f*cspread}", f"vterm term 0 {ch.CM}", "rtp padp term 50", "rtn padn term 50"]
+        table = self.run("transmit", lines, TX_TIMING_STOP, ["v(vsp)", "v(vsn)"])
+        driver = table["v(vsp)"] - table["v(vsn)"]
+        try:
+            return ch.grid_zero(table["time"], driver, self.ours, CK4_START, lags=range(0, 40))
+        except ch.ChainError as error:
+            raise LaneError(f"transmit timing: {error}") from None
+
+    # the lane
+
+    def start_values(self, chain_point, clock_point):
+        """Initial conditions from the blocks' own operating points: the analog front end from the chain's,
+        the clock receiver from the clock table's first receiver. The rest of the lane starts from its supply."""
+        values = {}
+        for node, volts in chain_point.items():
+            if "#" in node:
+                continue
+            if node.startswith(START_NODES):
+                values[node if node == "iref" else f"xlane.{node}"] = volts
+            elif node.startswith("xtap") and node.split(".")[-1] in FIR_REFERENCES:
+                values[f"xlane.xfir.xt{node[4]}.{node.split('.', 1)[1]}"] = volts
+        for node, volts in clock_point.items():
+            if node.startswith("xclk0.") and "#" not in node:
+                values["xlane.xclkrx." + node.split(".", 1)[1]] = volts
+        return values
+
+    def deck(self, codes, rise, start):
+        vdd = self.corner.vdd
+        lines = self.header("lane") + [f"vsupply vdd 0 {vdd}", "iref vdd iref 10u"]
+        lines += ch.far_end_lines(self.far, self.route, ("txrx_p", "txrx_n"), "far")
+        lines += ch.fclk_lines(self.stop, self.route, ("fclk_p", "fclk_n"), "fc")
+        lines += self.clock_sources(self.stop) + self.reset_sources(["txrst", "rxrst"]) + self.txd_sources(rise, self.stop)
+        lines += [f"vcode_{net} {net} 0 {vdd if bit else 0}" for net, bit in codes.items()]
+        nodes = ["0" if port == "vss" else port for port in lane_ports()]
+        lines += ["xlane " + " ".join(nodes) + " lane", "ctx_clk2g tx_clk2g 0 2f", "crx_clk2g rx_clk2g 0 2f",
+                  *[f"crxd{i} rxd{i} 0 2f" for i in range(24)]]
+        lines.append(ch.initial_conditions(start))
+        saves = ["v(xlane.slp)", "v(xlane.sln)", "v(farp)", "v(farn)", "v(farsp)", "v(farsn)", "v(rx_clk2g)", "v(xlane.clk)",
+                 "i(vsupply)"] + [f"v(rxd{i})" for i in range(24)] + [f"v(xlane.d{s})" for s in range(6)]
+        return self.run("lane", lines, self.stop, saves, start="uic")
 
 
-def standin_text(blocks):
-    """The models and the chosen blocks' subcircuits of the stand-in file, so that the other blocks stay transistors."""
-    text = (ROOT / "bench/standin.sp").read_text()
-    kept = re.findall(r"(?m)^\.model .*$", text)
-    for body, name in re.findall(r"(?ms)^(\.subckt (\w+)\b.*?^\.ends \2\b)", text):
-        if name in blocks:
-            kept.append(body)
-    return "\n".join(kept)
-
-
-def read_table(path, stop):
+def characterise(lane, rise):
+    """Transmit timing, clock table and the two chain runs, side by side, then the model and the codes."""
+    folder, corner = lane.corner.folder, lane.corner
+    chain = ch.Chain(corner, lane.route, lane.cwire, folder)
+    weights = (ch.WEIGHT_REFERENCE, ch.WEIGHT_REFERENCE + ch.WEIGHT_STEP)
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        timing = pool.submit(lane.transmit_timing, rise)
+        clocks = pool.submit(ch.clock_table, corner, lane.route, lane.cwire, folder)
+        runs = [pool.submit(chain.run, f"chain_{key}", weight, ch.SLICER_CODES[key]) for key, weight in zip("ab", weights)]
+        try:
+            our_zero, (table, clock_point), runs = timing.result(), clocks.result(), [run.result() for run in runs]
+        except ch.ChainError as error:
+            raise LaneError(str(error)) from None
     try:
-        with open(path) as handle:
-            names = handle.readline().split()
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise LaneError(f"can't read {path}: {error}") from None
-    if table.shape[1] != len(names) or table.shape[0] < 10:
-        raise LaneError(f"{path} is garbled")
-    if table[-1, 0] < stop * 0.999:
-        raise LaneError(f"{path} ends at {table[-1, 0] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
-    return {name: table[:, i] for i, name in enumerate(names)}
+        model = ch.identify(chain, runs, weights)
+        codes = ch.solve_codes(model, table, our_zero, lane.route)
+    except ch.ChainError as error:
+        raise LaneError(f"characterisation: {error}") from None
+    try:
+        pulses = ch.pulse_set(model, table, our_zero, corner.name, lane.route)
+    except ValueError as error:
+        raise LaneError(f"the pulse set is not valid: {error}") from None
+    return pulses, codes, our_zero, lane.start_values(runs[0][1], clock_point)
 
 
-def crossings(time, value, level, rising):
-    above = value > level
-    index = np.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+def model_eye(pulses, codes, lane, our_zero, first, count, centre):
+    """The model's eye on the lane run's own symbols and codes: noise-free samples from the pulse set, scanned
+    like the transistor eye."""
+    weight, taps, half = codes["weight"], codes["taps"], codes["half"]
+    cursor = codes["cursor_index"] - ch.PRE
+    k = np.arange(pulses.length)
+    far, ours = m.level_amplitude(lane.far), m.level_amplitude(lane.ours)
+    openings = []
+    for offset in (np.arange(32) - 16) * UI / 32:
+        at = ch.FAR_START + (first + cursor + np.arange(count)) * UI + centre + offset
+        inbound, far_shift = pp.rows(pulses.inbound_at(weight), at - ch.FAR_START, UI)
+        echo, our_shift = pp.rows(pulses.echo_at(weight, taps, half), at - (our_zero - UI / 2), UI)
+        value = np.sum(inbound * far[far_shift[:, None] - k + pulses.pre], axis=1)
+        value += np.sum(echo * ours[our_shift[:, None] - k + pulses.pre], axis=1)
+        value += pp.phase_value(pulses.offset, at - ch.FAR_START, UI)
+        openings.append(m.eye_openings(value, lane.far[first:first + count]))
+    return m.eye_figures(np.array(openings), 1 / 32)
 
 
-def code_nets(weight, rp, long, taps, lag, half, thresholds, delay):
-    codes = {}
-    codes.update({f"hyb_w{i}": b for i, b in enumerate(bits_of(weight, 6))})
-    codes.update({f"hyb_rp{i}": b for i, b in enumerate(bits_of(rp, 3))})
-    codes["ctle_long"] = int(long)
-    for t, tap in enumerate(taps):
-        codes.update({f"fir_c{t}_{i}": b for i, b in enumerate(sign_magnitude(tap, 5))})
-    codes.update({f"fir_lag{i}": b for i, b in enumerate(bits_of(lag, 3))})
-    codes["fir_half"] = int(half)
-    for s, threshold in enumerate(thresholds):
-        codes.update({f"thr{s}_{i}": b for i, b in enumerate(sign_magnitude(threshold, 7))})
-    codes.update({f"ckdly{i}": b for i, b in enumerate(bits_of(delay, 7))})
-    return codes
+def judge(lane, table, codes, our_zero, pulses):
+    time, vdd = table["time"], lane.corner.vdd
+    cursor = codes["cursor_index"] - ch.PRE
+    centre = ch.circular_mean([t * 1e-12 for t in codes["sample_ps"]], UI)
+
+    # eye at the slicer input against the far end's symbols
+    slicer = table["v(xlane.slp)"] - table["v(xlane.sln)"]
+    first = int(np.ceil((SETTLE_TIME - ch.FAR_START) / UI))
+    eye_start = ch.FAR_START + (first + cursor) * UI
+    count = int((time[-1] - eye_start) / UI) - 2
+    _, openings = m.eye_scan(time, slicer, eye_start, lane.far[first:first + count], phases=32, centre=centre)
+    height, width = m.eye_figures(openings, 1 / 32)
+    model_height, model_width = model_eye(pulses, codes, lane, our_zero, first, count, centre)
+
+    # our decisions through the demultiplexer, against the far end's symbols
+    clock = m.crossings(time, table["v(rx_clk2g)"], vdd / 2, rising=True)
+    clock = clock[(clock > SETTLE_TIME) & (clock < time[-1] - 1e-12)]
+    words = [sum(int(np.interp(t, time, table[f"v(rxd{i})"]) > vdd / 2) << i for i in range(24)) for t in clock]
+    received = m.rxd_to_levels(words)
+    expected = expected_latency(lane, table, codes, received, cursor)
+    lags = range(expected - LATENCY_SLACK, expected + LATENCY_SLACK + 1)
+    rx_errors, rx_symbols, rx_lag = m.align_errors(received, lane.far, lags, settle=0)
+
+    # our symbols at the far-end reference receiver
+    zero, pole = CTLE_REFERENCE[lane.route]
+    our_start = our_zero - UI / 2
+    settle = FAR_SETTLE + int(np.ceil((SETTLE_TIME - our_start) / UI))
+    far_errors, far_symbols = m.far_decode(time, table["v(farp)"] - table["v(farn)"], table["v(farsp)"] - table["v(farsn)"],
+                                           lane.ours, our_start, lane.far, ch.FAR_START, zero, pole, settle, lags=range(0, 4))
+
+    power = m.average_power(time, -table["i(vsupply)"], vdd, SETTLE_TIME, time[-1])
+    return {"errors": rx_errors + far_errors, "symbols": min(rx_symbols, far_symbols),
+            "rx_errors": rx_errors, "rx_symbols": rx_symbols, "far_errors": far_errors, "far_symbols": far_symbols,
+            "rx_latency_symbols": rx_lag, "eye_height_mV": height * 1e3, "eye_width_UI": width,
+            "model_eye_height_mV": model_height * 1e3, "model_eye_width_UI": model_width,
+            "model_error_pct": abs(model_height - height) / abs(height) * 100 if height else float("inf"),
+            "power_mW": power * 1e3, "energy_pJ_per_bit": power / 32e9 * 1e12}
 
 
-SLICER_IN = "v(xlane.slp)"
+def expected_latency(lane, table, codes, received, cursor):
+    """Latency (received index less far index) from the lane's own timing.
+
+    The demultiplexer repeats the slicers' decisions in order, so the first received symbol is found among the
+    slicer outputs; its clock edge and the sampling instant then name the far symbol that it decided.
+    """
+    time, vdd, clk = table["time"], lane.corner.vdd, table["v(xlane.clk)"]
+    start = SETTLE_TIME - 1.5e-9
+    outputs = [table[f"v(xlane.d{s})"] for s in range(6)]
+    decided = m.slicer_levels(time, clk, outputs, vdd / 2, start, delay=UI)
+    edges = np.sort(np.concatenate([m.crossings(time, clk, vdd / 2, rising=rising) for rising in (True, False)]))
+    edges = edges[(edges >= start) & (edges + UI <= time[-1])]
+    if edges.size != decided.size or decided.size < received.size:
+        raise LaneError("the slicer decisions do not cover the demultiplexer's words")
+
+    best = None
+    for shift in range(decided.size - received.size + 1):
+        matches = int(np.count_nonzero(decided[shift:shift + received.size] == received))
+        if best is None or matches > best[0]:
+            best = (matches, shift)
+    if best[0] < 0.9 * received.size:
+        raise LaneError(f"the demultiplexer's words repeat at most {best[0]} of {received.size} slicer decisions")
+
+    aperture = codes["aperture_ps"][0] * 1e-12
+    instant = edges[best[1]] + aperture
+    return -(int(np.floor((instant - ch.FAR_START) / UI)) - cursor)
 
 
 def main():
-    parser = argparse.ArgumentParser(description="transistor lane with a PAM4 PRBS both ways")
+    parser = argparse.ArgumentParser(description="transistor lane with PAM4 PRBS both ways")
     parser.add_argument("--route", choices=["long", "short"], default="long")
     parser.add_argument("--wire", type=float, default=0.15e-15, help="wire load on every block net, farad")
     parser.add_argument("--stop", type=float, default=12e-9)
-    parser.add_argument("--standin", default="", help="comma-separated blocks played by behavioural stand-ins")
     parser.add_argument("--corners", default="", help="comma-separated corners at which the lane is simulated; others end the bench")
     parser.add_argument("--corner")
     parser.add_argument("--kit")
@@ -323,16 +336,13 @@ def main():
     parser.add_argument("--netlist")
     parser.add_argument("--folder")
     args = parser.parse_args()
-    standin = [b for b in args.standin.split(",") if b]
-    if unknown := [b for b in standin if b not in BLOCKS]:
-        fail(f"no block named {', '.join(unknown)}")
     try:
         corner = Corner(args)
         if args.corners and corner.name not in args.corners.split(","):
             raise LaneError(f"the transistor lane is simulated at {args.corners} only, so {corner.name} has no figures")
         if not (ROOT / "build/channel" / f"channel_{args.route}.sp").is_file():
             raise LaneError(f"build/channel/channel_{args.route}.sp is missing; run make channels")
-        figures = run(Lane(corner, args.route, standin, args.wire, args.stop))
+        figures = run(Lane(corner, args.route, args.wire, args.stop))
     except (LaneError, m.MeasureError) as error:
         fail(str(error))
     for name, value in figures.items():
@@ -340,98 +350,22 @@ def main():
 
 
 def run(lane):
-    import search
-    rise = lane.ser2_clock(lane.stop)
-    codes = search.find_codes(lane, rise)
-    saves = ["v(xlane.slp)", "v(xlane.sln)", "v(farp)", "v(farn)", "v(fsp)", "v(fsn)", "v(xlane.vsp)", "v(xlane.vsn)",
-             "v(rx_clk2g)", "v(xlane.clk)", "i(vsupply)"] + [f"v(rxd{i})" for i in range(24)] + [f"v(xlane.d{s})" for s in range(6)]
-    wanted = ("weight", "rp", "long", "taps", "lag", "half", "thresholds", "delay")
-    table = lane.simulate("lane", code_nets(**{k: codes[k] for k in wanted}), lane.stop, saves, rise)
-    figures = judge(lane, table)
-    figures.update({f"code_{k}": v for k, v in codes.items() if not isinstance(v, (list, tuple))})
-    for s, threshold in enumerate(codes["thresholds"]):
-        figures[f"code_thr{s}"] = threshold
-    for t, tap in enumerate(codes["taps"]):
-        figures[f"code_fir_c{t}"] = tap
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figures["cpu_s"] = usage.ru_utime + usage.ru_stime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    rise = lane.ser2_clock()
+    pulses, codes, our_zero, start = characterise(lane, rise)
+    (lane.corner.folder / "codes.json").write_text(json.dumps(codes, indent=1) + "\n")
+    pp.save(pulses, lane.corner.folder / "pulses.json")
+    nets = code_nets(**{key: codes[key] for key in ("weight", "rp", "long", "taps", "half", "thresholds", "delay")})
+    table = lane.deck(nets, rise, start)
+    figures = judge(lane, table, codes, our_zero, pulses)
+    figures |= {f"code_{key}": codes[key] for key in ("weight", "half", "delay")}
+    figures |= {f"code_fir_c{t}": tap for t, tap in enumerate(codes["taps"])}
+    figures |= {f"code_thr{s}": threshold for s, threshold in enumerate(codes["thresholds"])}
+    figures |= {"chain_cursor_mV": codes["cursor_mV"], "chain_isi_mV": codes["isi_mV"],
+                "chain_echo_residue_mV": codes["echo_residue_mV"], "chain_fit_residue_mV": codes["fit_residue_mV"],
+                "threshold_step_mV": pulses.threshold_step * 1e3}
+    children, own = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    figures["cpu_s"] = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
     return figures
-
-
-def judge(lane, table):
-    time, vdd = table["time"], lane.corner.vdd
-    far_levels, settle_time = lane.far, lane.our_start + 1.5e-9
-
-    # eye at the slicer input against the far end's symbols
-    slicer = table["v(xlane.slp)"] - table["v(xlane.sln)"]
-    first = int(np.ceil((settle_time - FAR_START) / UI))
-    lag, phase, _ = m.best_alignment(time, slicer, FAR_START + first * UI, far_levels[first:], range(0, 12))
-    count = int((time[-1] - FAR_START - (first + lag + 1) * UI) / UI)
-    grid, openings = m.eye_scan(time, slicer, FAR_START + (first + lag) * UI, far_levels[first:first + count], phases=32)
-    height, width = m.eye_figures(openings, 1 / 32)
-
-    # our decisions
-    if "demux" in lane.standin:
-        received = slicer_decisions(table, vdd, lane)
-    else:
-        clock = crossings(time, table["v(rx_clk2g)"], vdd / 2, rising=True)
-        clock = clock[clock > settle_time]
-        words = [sum(int(np.interp(t, time, table[f"v(rxd{i})"]) > vdd / 2) << i for i in range(24)) for t in clock]
-        received = m.rxd_to_levels(words)
-    rx_errors, rx_symbols, _ = m.align_errors(received, far_levels, range(-far_levels.size, far_levels.size), settle=8)
-
-    # our symbols at the far-end reference receiver
-    far_errors, far_symbols = far_decode(lane, table)
-
-    supply = -table["i(vsupply)"]
-    power = m.average_power(time, supply, vdd, settle_time, time[-1])
-    return {"errors": rx_errors + far_errors, "symbols": min(rx_symbols, far_symbols),
-            "rx_errors": rx_errors, "rx_symbols": rx_symbols, "far_errors": far_errors, "far_symbols": far_symbols,
-            "eye_height_mV": height * 1e3, "eye_width_UI": width, "sample_phase_ps": phase * 1e12,
-            "power_mW": power * 1e3, "energy_pJ_per_bit": power / 32e9 * 1e12}
-
-
-def slicer_decisions(table, vdd, lane):
-    """Levels in time order from the six slicer outputs, read half a clock after each of their edges."""
-    time = table["time"]
-    rising = crossings(time, table["v(xlane.clk)"], vdd / 2, rising=True)
-    falling = crossings(time, table["v(xlane.clk)"], vdd / 2, rising=False)
-    edges = sorted([(t, 0) for t in rising] + [(t, 1) for t in falling])
-    levels = []
-    for t, phase in edges:
-        at = t + UI
-        if at > time[-1] or t < lane.our_start:
-            continue
-        bits = [int(np.interp(at, time, table[f"v(xlane.d{3 * phase + s})"]) > vdd / 2) for s in range(3)]
-        levels.append(int(m.thermometer(*bits)))
-    return np.array(levels)
-
-
-def far_decode(lane, table):
-    """The far end's pad less its own launch through the pad pole, less its own echo, through a reference CTLE."""
-    time = table["time"]
-    pad = table["v(farp)"] - table["v(farn)"]
-    source = table["v(fsp)"] - table["v(fsn)"]
-    inbound = pad - m.one_pole(time, source / 2, 25 * 150e-15)
-    zero, pole = (3e9, 12e9) if lane.route == "long" else (6e9, 16e9)
-    equalised = m.reference_ctle(time, inbound, zero, pole)
-    ours, start = lane.ours, lane.our_start
-    lag, phase, _ = m.best_alignment(time, equalised, start, ours, range(0, 40))
-    count = int((time[-1] - start - (lag + 1) * UI) / UI)
-    samples = m.sample_grid(time, equalised, start + lag * UI, count, phase)
-    at = start + lag * UI + phase + UI * np.arange(count)
-    far_index = np.floor((at - FAR_START) / UI).astype(int)
-    our_index = np.arange(count)
-    pulses, offset, _ = m.fit_pulses(samples, [(m.level_amplitude(lane.ours), our_index), (m.level_amplitude(lane.far), far_index)], taps=12, pre=2)
-    own = sum(pulses[1][k] * np.where((far_index - k + 2 >= 0) & (far_index - k + 2 < lane.far.size),
-                                      m.level_amplitude(lane.far)[np.clip(far_index - k + 2, 0, lane.far.size - 1)], 0) for k in range(12))
-    cleaned = samples - own - offset
-    skip = SETTLE_SYMBOLS
-    means = [cleaned[skip:][ours[skip:count] == level].mean() for level in range(4)]
-    thresholds = [(means[k] + means[k + 1]) / 2 for k in range(3)]
-    decided = sum((cleaned > threshold).astype(int) for threshold in thresholds)
-    errors, compared, _ = m.align_errors(decided, ours[:count], range(-4, 5), settle=skip)
-    return errors, compared
 
 
 if __name__ == "__main__":

@@ -1,28 +1,85 @@
+import re
+
 import numpy as np
 
 UI = 62.5e-12
 GRAY_TO_LEVEL = {0b00: 0, 0b01: 1, 0b11: 2, 0b10: 3}
+PAD_POLE = 25 * 150e-15
+COARSE_PHASES = 16
+RECENTRE_PASSES = 4
+FIT_TAPS, FIT_PRE = 12, 2
+ALIGN_SLACK = 2
+KIT_MODEL = re.compile(r"^\s*\.model\s+[np]mos_(lvt|rvt|slvt|sram)\s+bsimcmg_va\b", re.IGNORECASE)
+VOIDING = re.compile(r"error|fatal|unknown subckt|undefined parameter|simulation\(s\) aborted|timestep too small|"
+                     r"could not find|unable to find|no such vector|unrecognized|not found", re.IGNORECASE)
+SINGULAR = re.compile(r"singular matrix|matrix is singular", re.IGNORECASE)
+ABORT = re.compile(r"simulation\(s\) aborted|timestep too small|op failed|iteration limit reached", re.IGNORECASE)
+MEASURED = re.compile(r"^\s*[\w.()\[\]]+\s*=\s*[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(\s|$)")
 
 
 class MeasureError(Exception):
     pass
 
 
+def waveforms(time, *values):
+    """Time and value arrays checked for one common, increasing, finite time base."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size < 2 or not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
+        raise MeasureError("waveform time is missing, garbled or not increasing")
+    arrays = []
+    for value in values:
+        value = np.asarray(value, dtype=float)
+        if value.shape != time.shape:
+            raise MeasureError(f"a waveform has {value.size} points against {time.size} time points")
+        if not np.all(np.isfinite(value)):
+            raise MeasureError("a waveform holds a value that is not a number")
+        arrays.append(value)
+    return (time, *arrays)
+
+
+def symbol_array(levels, name, bubble=False):
+    """Integer PAM4 levels 0..3 (and -1 for a bubble where allowed)."""
+    levels = np.asarray(levels)
+    if levels.ndim != 1 or levels.size == 0:
+        raise MeasureError(f"{name} holds no symbols")
+    if not np.issubdtype(levels.dtype, np.number) or not np.all(np.isfinite(levels)) or np.any(levels != np.round(levels)):
+        raise MeasureError(f"{name} holds a value that is not a level")
+    levels = levels.astype(int)
+    if np.any(levels > 3) or np.any(levels < (-1 if bubble else 0)):
+        raise MeasureError(f"{name} holds a level outside 0..3")
+    return levels
+
+
+# sequences
+
+def lfsr(count, seed, order, name):
+    """Bits of a Fibonacci LFSR with x^order + x^(order - 1) + 1, from a nonzero seed."""
+    mask = (1 << order) - 1
+    if not 0 < seed <= mask:
+        raise MeasureError(f"{name} seed {seed} is not a nonzero {order}-bit state")
+    state, bits = seed, np.empty(count, dtype=int)
+    for n in range(count):
+        bits[n] = state & 1
+        new = ((state >> (order - 1)) ^ (state >> (order - 2))) & 1
+        state = ((state << 1) | new) & mask
+    return bits
+
+
 def prbs7(count, seed):
-    """PRBS7 bits, x^7 + x^6 + 1, from a nonzero 7-bit seed."""
-    if not 0 < seed < 128:
-        raise MeasureError(f"prbs7 seed {seed} is not a nonzero 7-bit state")
-    state, bits = seed, []
-    for _ in range(count):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        bits.append(state & 1)
-        state = ((state << 1) | new) & 0x7F
-    return np.array(bits, dtype=int)
+    """PRBS7 bits, x^7 + x^6 + 1."""
+    return lfsr(count, seed, 7, "prbs7")
 
 
-def pam4_symbols(count, seed):
-    """Levels 0..3 from pairs of PRBS7 bits through the Gray map (first bit is the MSB)."""
-    bits = prbs7(2 * count, seed)
+def prbs15(count, seed):
+    """PRBS15 bits, x^15 + x^14 + 1."""
+    return lfsr(count, seed, 15, "prbs15")
+
+
+def pam4_symbols(count, seed, order=7):
+    """Levels 0..3 from pairs of PRBS bits through the Gray map (first bit is the MSB)."""
+    if order not in (7, 15):
+        raise MeasureError(f"no PRBS of order {order}")
+    bits = (prbs7 if order == 7 else prbs15)(2 * count, seed)
     return np.array([GRAY_TO_LEVEL[(bits[2 * k] << 1) | bits[2 * k + 1]] for k in range(count)], dtype=int)
 
 
@@ -30,6 +87,8 @@ def level_amplitude(levels):
     """-3, -1, +1, +3 for levels 0..3."""
     return 2 * np.asarray(levels) - 3
 
+
+# decisions
 
 def thermometer(low, mid, high):
     """Level 0..3 from the three slicer decisions; a bubble gives -1."""
@@ -54,36 +113,64 @@ def rxd_to_levels(words):
     return np.array(levels, dtype=int)
 
 
-def align_errors(received, sent, lags, settle=0, least=32):
-    """Fewest symbol errors over latencies; returns (errors, compared, lag).
+def slicer_levels(time, clock, outputs, threshold, start, delay=UI):
+    """Levels in time order from the six slicer outputs.
 
-    received[n] is compared with sent[n - lag] for n from settle on; a bubble (-1) is an error.
-    Only latencies that leave at least `least` symbols to compare are tried; the lowest error rate wins.
+    Slicers 0..2 decide on the rising clock edge and 3..5 on the falling one; each is read `delay` after its edge.
+    Edges before `start`, or whose read falls past the waveform, are left out.
     """
-    received, sent = np.asarray(received), np.asarray(sent)
-    if received.size == 0 or sent.size == 0:
-        raise MeasureError("no symbols to compare")
+    if len(outputs) != 6:
+        raise MeasureError(f"six slicer outputs are needed, not {len(outputs)}")
+    time, clock, *outputs = waveforms(time, clock, *outputs)
+    edges = [(t, 0) for t in crossings(time, clock, threshold, rising=True)]
+    edges += [(t, 1) for t in crossings(time, clock, threshold, rising=False)]
+    levels = []
+    for edge, phase in sorted(edges):
+        if edge < start or edge + delay > time[-1]:
+            continue
+        bits = [int(np.interp(edge + delay, time, outputs[3 * phase + s]) > threshold) for s in range(3)]
+        levels.append(int(thermometer(*bits)))
+    if not levels:
+        raise MeasureError("the slicer clock has no edge after the start")
+    return np.array(levels, dtype=int)
+
+
+def align_errors(received, sent, lags, settle):
+    """(errors, compared, lag) of the latency with the fewest symbol errors.
+
+    received[n] is compared with sent[n - lag] for every n from settle to the end of received; a bubble (-1) is an error.
+    """
+    received = symbol_array(received, "the received sequence", bubble=True)
+    sent = symbol_array(sent, "the sent sequence")
+    lags = [int(lag) for lag in lags]
+    if not lags:
+        raise MeasureError("no latency to try")
+    if not 0 <= settle < received.size:
+        raise MeasureError(f"settling over {settle} symbols leaves none of {received.size} to compare")
+
+    # every lag must compare the whole span
+    last = received.size - 1
+    for lag in lags:
+        if settle - lag < 0 or last - lag > sent.size - 1:
+            raise MeasureError(f"latency {lag} compares symbols {settle - lag} to {last - lag}, outside the "
+                               f"{sent.size} sent")
+
+    span = received[settle:]
     best = None
     for lag in lags:
-        start, stop = max(settle, lag), min(received.size, sent.size + lag)
-        if stop - start < least:
-            continue
-        errors = int(np.count_nonzero(received[start:stop] != sent[start - lag:stop - lag]))
-        key = (errors / (stop - start), -(stop - start))
-        if best is None or key < best[0]:
-            best = (key, errors, stop - start, lag)
-    if best is None:
-        raise MeasureError(f"no latency leaves {least} symbols to compare")
-    return best[1], best[2], best[3]
+        errors = int(np.count_nonzero(span != sent[settle - lag:last - lag + 1]))
+        if best is None or errors < best[0]:
+            best = (errors, lag)
+    return best[0], span.size, best[1]
 
+
+# eye
 
 def sample_grid(time, value, start, count, phase, period=UI):
     """Values at start + phase + n * period by linear interpolation."""
-    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
-    if time.size < 2 or np.any(np.diff(time) < 0):
-        raise MeasureError("waveform time is missing or not increasing")
+    time, value = waveforms(time, value)
     at = start + phase + period * np.arange(count)
-    if at[0] < time[0] or at[-1] > time[-1]:
+    if count < 1 or at[0] < time[0] or at[-1] > time[-1]:
         raise MeasureError("sampling grid runs outside the waveform")
     return np.interp(at, time, value)
 
@@ -102,45 +189,84 @@ def eye_openings(samples, levels):
     return np.array(openings)
 
 
-def eye_scan(time, value, start, levels, phases=32, period=UI):
-    """Openings of the three eyes at each of `phases` sampling points across one UI (rows: phase)."""
-    levels = np.asarray(levels)
-    grid = np.arange(phases) * period / phases
-    return grid, np.array([eye_openings(sample_grid(time, value, start, levels.size, phase, period), levels) for phase in grid])
+def open_run(flags, middle):
+    """(first, last) index of the run of true flags holding `middle`, or None when it is closed."""
+    if not flags[middle]:
+        return None
+    first, last = middle, middle
+    while first > 0 and flags[first - 1]:
+        first -= 1
+    while last < flags.size - 1 and flags[last + 1]:
+        last += 1
+    return first, last
+
+
+def eye_scan(time, value, start, levels, phases=32, centre=None, period=UI):
+    """(phases, openings) over one UI centred on `centre`; rows of openings are phases, columns the three eyes.
+
+    levels[n] is sampled at start + n * period + phase. Without a centre the scan is placed on the largest summed
+    opening of a coarse pass over [0, period) and moved onto the open eye, so the waveform must cover one period
+    before start and one period after the last symbol.
+    """
+    levels = symbol_array(levels, "the eye's levels")
+    if phases < 4:
+        raise MeasureError(f"an eye scan needs at least 4 phases, not {phases}")
+    offsets = (np.arange(phases) - phases // 2) * period / phases
+
+    def scan(grid):
+        return np.array([eye_openings(sample_grid(time, value, start, levels.size, phase, period), levels)
+                         for phase in grid])
+
+    if centre is not None:
+        grid = centre + offsets
+        return grid, scan(grid)
+
+    # coarse pass
+    coarse = np.arange(COARSE_PHASES) * period / COARSE_PHASES
+    summed = scan(coarse).sum(axis=1)
+    best = np.isclose(summed, summed.max(), rtol=1e-6, atol=1e-9)
+    first, last = open_run(best, int(np.argmax(summed)))
+    centre = (coarse[first] + coarse[last]) / 2
+
+    # an eye with flat tops ties over a plateau that the coarse window may cut, so the scan follows the open run
+    for _ in range(RECENTRE_PASSES):
+        grid = centre + offsets
+        openings = scan(grid)
+        run = open_run(openings.min(axis=1) > 0, phases // 2)
+        if run is None or (run[0] > 0 and run[1] < phases - 1):
+            break
+        centre = (grid[run[0]] + grid[run[1]]) / 2
+    return grid, openings
 
 
 def eye_figures(openings, period_fraction):
     """(smallest height, smallest width in UI) of the three eyes from an eye_scan.
 
-    Height is each eye's best opening; width is the longest run of open phases, wrapping round the UI.
+    Height is each eye's best opening. Width is the run of open phases that holds the scan's middle phase.
     """
     openings = np.asarray(openings, dtype=float)
     if openings.ndim != 2 or openings.shape[1] != 3 or openings.shape[0] < 2:
         raise MeasureError("an eye scan needs phases by three eyes")
-    heights = openings.max(axis=0)
+    if not np.all(np.isfinite(openings)):
+        raise MeasureError("the eye scan holds a value that is not a number")
+    if not period_fraction > 0:
+        raise MeasureError(f"phase step {period_fraction} UI is not positive")
+    middle = openings.shape[0] // 2
     widths = []
     for eye in range(3):
-        open_phase = openings[:, eye] > 0
-        if open_phase.all():
-            widths.append(openings.shape[0])
-            continue
-        doubled, run, longest = np.concatenate([open_phase, open_phase]), 0, 0
-        for flag in doubled:
-            run = run + 1 if flag else 0
-            longest = max(longest, run)
-        widths.append(min(longest, openings.shape[0]))
-    return float(heights.min()), float(min(widths) * period_fraction)
+        run = open_run(openings[:, eye] > 0, middle)
+        widths.append(0 if run is None else run[1] - run[0] + 1)
+    return float(openings.max(axis=0).min()), float(min(widths) * period_fraction)
 
 
 def best_alignment(time, value, start, levels, lags, phases=16, period=UI):
     """(lag, phase, correlation) at which value, sampled at start + (n + lag) UI + phase, best follows levels[n]."""
-    levels = np.asarray(levels)
-    amplitude = level_amplitude(levels).astype(float)
+    time, value = waveforms(time, value)
+    amplitude = level_amplitude(symbol_array(levels, "the alignment's levels")).astype(float)
     best = None
-    time = np.asarray(time, dtype=float)
     for lag in lags:
         for phase in np.arange(phases) * period / phases:
-            count = min(levels.size - lag, int((time[-1] - start - lag * period - phase) / period) + 1)
+            count = min(amplitude.size, int((time[-1] - start - lag * period - phase) / period - 1e-9) + 1)
             if count < 16:
                 continue
             samples = sample_grid(time, value, start + lag * period, count, phase, period)
@@ -151,6 +277,8 @@ def best_alignment(time, value, start, levels, lags, phases=16, period=UI):
         raise MeasureError("no alignment left enough symbols")
     return best[1], best[2], best[0]
 
+
+# responses
 
 def fit_pulses(samples, streams, taps, pre=2):
     """Least-squares symbol responses: samples[n] = sum over streams and k of h[k] a[i[n] - k + pre] + c.
@@ -165,17 +293,28 @@ def fit_pulses(samples, streams, taps, pre=2):
         if indices.size != samples.size:
             raise MeasureError("a stream's indices and the samples differ in length")
         for k in range(taps):
-            at = indices - k + pre
-            inside = (at >= 0) & (at < amplitudes.size)
-            columns.append(np.where(inside, amplitudes[np.clip(at, 0, amplitudes.size - 1)], 0.0))
+            columns.append(stream_response(np.eye(taps)[k], amplitudes, indices, pre))
     columns.append(np.ones(samples.size))
     matrix = np.array(columns).T
     if samples.size <= 2 * matrix.shape[1]:
         raise MeasureError("too few samples for the pulse fit")
+    if not np.all(np.isfinite(samples)):
+        raise MeasureError("the pulse fit's samples hold a value that is not a number")
     solution, *_ = np.linalg.lstsq(matrix, samples, rcond=None)
     residue = samples - matrix @ solution
     pulses = [solution[i * taps:(i + 1) * taps] for i in range(len(streams))]
     return pulses, float(solution[-1]), float(np.sqrt(np.mean(residue ** 2)))
+
+
+def stream_response(pulse, amplitudes, indices, pre=2):
+    """sum over k of pulse[k] a[i[n] - k + pre], symbols outside the sequence counting as 0."""
+    amplitudes, indices = np.asarray(amplitudes, dtype=float), np.asarray(indices, dtype=int)
+    total = np.zeros(indices.size)
+    for k, weight in enumerate(pulse):
+        at = indices - k + pre
+        inside = (at >= 0) & (at < amplitudes.size)
+        total += weight * np.where(inside, amplitudes[np.clip(at, 0, amplitudes.size - 1)], 0.0)
+    return total
 
 
 def one_pole(time, value, tau):
@@ -200,6 +339,162 @@ def reference_ctle(time, value, zero_hz, pole_hz):
     return lowpass + tau_z * one_pole(time, derivative, tau_p)
 
 
+def far_inbound(time, pad, source):
+    """Inbound wave at the far pad: the pad voltage less the far end's own launch through the pad pole."""
+    time, pad, source = waveforms(time, pad, source)
+    return pad - one_pole(time, source / 2, PAD_POLE)
+
+
+def far_decode(time, pad, source, our_levels, our_start, far_levels, far_start, zero_hz, pole_hz, settle,
+               lags=range(0, 40), period=UI):
+    """(errors, compared) of our symbols decided by the far end's reference receiver.
+
+    pad and source are the far end's differential pad and source voltages. our_levels[n] leaves our driver at
+    our_start + n * period and far_levels[n] the far source at far_start + n * period. The latency is searched
+    over `lags` symbols.
+    """
+    time, pad, source = waveforms(time, pad, source)
+    ours = symbol_array(our_levels, "our levels")
+    far = symbol_array(far_levels, "the far end's levels")
+
+    equalised = reference_ctle(time, far_inbound(time, pad, source), zero_hz, pole_hz)
+
+    # latency and sampling phase
+    lag, phase, _ = best_alignment(time, equalised, our_start, ours, lags, period=period)
+    first = our_start + lag * period + phase
+    count = min(int((time[-1] - first) / period - 1e-9) + 1, ours.size - ALIGN_SLACK)
+    samples = sample_grid(time, equalised, first, count, 0.0, period)
+
+    # far end's own echo
+    far_index = np.floor((first + period * np.arange(count) - far_start) / period).astype(int)
+    streams = [(level_amplitude(ours), np.arange(count)), (level_amplitude(far), far_index)]
+    (_, own), offset, _ = fit_pulses(samples, streams, FIT_TAPS, FIT_PRE)
+    cleaned = samples - stream_response(own, level_amplitude(far), far_index, FIT_PRE) - offset
+
+    # decisions against thresholds between the level means
+    means = []
+    for level in range(4):
+        chosen = cleaned[settle:][ours[settle:count] == level]
+        if chosen.size == 0:
+            raise MeasureError(f"level {level} is never sent after settling")
+        means.append(chosen.mean())
+    thresholds = [(means[k] + means[k + 1]) / 2 for k in range(3)]
+    decided = sum((cleaned > threshold).astype(int) for threshold in thresholds)
+    errors, compared, _ = align_errors(decided, ours, range(-ALIGN_SLACK, ALIGN_SLACK + 1), settle)
+    return errors, compared
+
+
+# edges and tables
+
+def crossings(time, value, level, rising):
+    """Times at which value crosses level upward (rising) or downward, by linear interpolation."""
+    time, value = waveforms(time, value)
+    above = value > level
+    index = np.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def read_table(path, stop):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames, as {name: array}.
+
+    The table must start with a time column and reach `stop`.
+    """
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    if not names or names[0] != "time" or len(set(names)) != len(names):
+        raise MeasureError(f"{path} has no header of distinct vector names after time")
+    if table.shape[1] != len(names) or table.shape[0] < 2:
+        raise MeasureError(f"{path} has {table.shape[1]} columns and {table.shape[0]} rows for {len(names)} names")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) < 0):
+        raise MeasureError(f"{path} holds a value that is not a number or a time that does not increase")
+    if table[-1, 0] < stop * (1 - 1e-3):
+        raise MeasureError(f"{path} ends at {table[-1, 0] * 1e9:.3f} ns, before {stop * 1e9:.3f} ns")
+    return {name: table[:, i] for i, name in enumerate(names)}
+
+
+def ngspice_errors(text):
+    """Lines of an ngspice log that void its run.
+
+    The kit's device cards raise a model warning with ignored parameters on every run, so those blocks are passed.
+    A singular matrix counts only when the run aborts after it, because gmin stepping reports them on healthy runs.
+    """
+    lines = text.splitlines()
+    if not text.strip():
+        raise MeasureError("the ngspice log is empty")
+    voiding, kit_block = [], False
+    for n, line in enumerate(lines):
+        if re.match(r"^\s*warning: model issue", line, re.IGNORECASE):
+            kit_block = n + 1 < len(lines) and bool(KIT_MODEL.match(lines[n + 1]))
+            if kit_block:
+                continue
+        elif kit_block and (KIT_MODEL.match(line) or re.match(r"^\s*unrecognized parameter \(\w+\) - ignored\s*$", line)):
+            continue
+        else:
+            kit_block = False
+
+        if SINGULAR.search(line):
+            if any(ABORT.search(later) for later in lines[n + 1:]):
+                voiding.append(line)
+        elif VOIDING.search(line) and not MEASURED.match(line):
+            voiding.append(line)
+    return voiding
+
+
+# codes
+
+def round_code(value, name):
+    value = float(value)
+    if not np.isfinite(value):
+        raise MeasureError(f"{name} code is not a number ({value})")
+    return int(np.sign(value) * np.floor(abs(value) + 0.5))
+
+
+def signed_code(value, step, magnitude_bits, name):
+    """round(value / step) for a sign-magnitude DAC; a code at or past either end fails."""
+    if not step > 0:
+        raise MeasureError(f"{name} step {step} is not positive")
+    code = round_code(value / step, name)
+    end = (1 << magnitude_bits) - 1
+    if abs(code) >= end:
+        raise MeasureError(f"{name} code {code} reaches the {'upper' if code > 0 else 'lower'} end "
+                           f"({'+' if code > 0 else '-'}{end}) of its DAC")
+    return code
+
+
+def unsigned_code(value, bits, name):
+    """round(value) for an unsigned DAC of `bits`; code 0 and the top code are ends and fail."""
+    code = round_code(value, name)
+    top = (1 << bits) - 1
+    if code <= 0 or code >= top:
+        raise MeasureError(f"{name} code {code} reaches the {'lower' if code <= 0 else 'upper'} end "
+                           f"({0 if code <= 0 else top}) of its DAC")
+    return code
+
+
+def bits_of(code, bits):
+    """Bits of an unsigned code, LSB first."""
+    if int(code) != code or not 0 <= code < (1 << bits):
+        raise MeasureError(f"code {code} does not fit {bits} unsigned bits")
+    return [(int(code) >> i) & 1 for i in range(bits)]
+
+
+def sign_magnitude(code, magnitude_bits):
+    """Bits LSB first, magnitude then sign (bit magnitude_bits is 1 for a negative code)."""
+    if int(code) != code:
+        raise MeasureError(f"code {code} is not an integer")
+    code = int(code)
+    if abs(code) > (1 << magnitude_bits) - 1:
+        raise MeasureError(f"code {code} does not fit {magnitude_bits} magnitude bits")
+    return [(abs(code) >> i) & 1 for i in range(magnitude_bits)] + [int(code < 0)]
+
+
+# supply and ports
+
 def reflection(z_load, z_ref=50.0):
     """|(Z - Zref) / (Z + Zref)|."""
     z_load = np.asarray(z_load, dtype=complex)
@@ -212,21 +507,10 @@ def parallel_rc(resistance, capacitance, frequency):
 
 def average_power(time, current, volts, start, stop):
     """Mean supply power between start and stop from a supply current waveform (positive into the circuit)."""
-    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    time, current = waveforms(time, current)
     if start < time[0] or stop > time[-1] or stop <= start:
         raise MeasureError("power window lies outside the waveform")
     inside = (time >= start) & (time <= stop)
     grid = np.concatenate([[start], time[inside], [stop]])
     values = np.interp(grid, time, current)
     return float(volts * np.trapezoid(values, grid) / (stop - start))
-
-
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file (time, value pairs for each vector) as {name: (time, value)}."""
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasureError(f"can't read {path}: {error}") from None
-    if table.shape[1] != 2 * len(names) or table.shape[0] < 2:
-        raise MeasureError(f"{path} has {table.shape[1]} columns for {len(names)} vectors")
-    return {name: (table[:, 2 * i], table[:, 2 * i + 1]) for i, name in enumerate(names)}

@@ -10,6 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import chain as ch  # noqa: E402
 import lane  # noqa: E402
 import measure as m  # noqa: E402
 
@@ -21,14 +22,14 @@ def main():
     parser.add_argument("--title", default="slicer input, long route, tt")
     args = parser.parse_args()
     try:
-        table = lane.read_table(Path(args.data), 11e-9)
-    except lane.LaneError as error:
+        table = m.read_table(Path(args.data), 11e-9)
+    except m.MeasureError as error:
         sys.exit(f"plot_eye: {error}")
     time = table["time"]
     slicer = (table["v(xlane.slp)"] - table["v(xlane.sln)"]) * 1e3
-    start = lane.CK4_START + 1e-9 + 1.5e-9
+    start = lane.SETTLE_TIME
     keep = time > start
-    phase = ((time[keep] - lane.FAR_START) % (2 * m.UI)) * 1e12
+    phase = ((time[keep] - ch.FAR_START) % (2 * m.UI)) * 1e12
 
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
     order = np.argsort(time[keep])

@@ -56,8 +56,8 @@ rdl7 sdl7 dl7 200
 * serialisers
 xser2 dm0 dm1 dm2 dm3 dm4 dm5 dm6 dm7 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7 ck4_0 ck4_90 ck4_180 ck4_270 txrst
 + qm0 qm1 qm2 qm3 ql0 ql1 ql2 ql3 clk2g vdd vss ser2
-xsermsb qm0 qm1 qm2 qm3 ck4_0 ck4_90 ck4_180 ck4_270 msb msbb vdd vss ser4
-xserlsb ql0 ql1 ql2 ql3 ck4_0 ck4_90 ck4_180 ck4_270 lsb lsbb vdd vss ser4
+xsermsb qm0 qm1 qm2 qm3 ck4_0 ck4_90 ck4_180 ck4_270 msb msbb rm0 rm1 rm2 rm3 vdd vss ser4
+xserlsb ql0 ql1 ql2 ql3 ck4_0 ck4_90 ck4_180 ck4_270 lsb lsbb rl0 rl1 rl2 rl3 vdd vss ser4
 
 * predriver inputs and the logic
 cmsb msb vss 3f
@@ -66,8 +66,21 @@ clsb lsb vss 3f
 clsbb lsbb vss 3f
 cclk2g clk2g vss 5f
 
+* FIR inputs on the retimed bits
+crm0 rm0 vss 1f
+crm1 rm1 vss 1f
+crm2 rm2 vss 1f
+crm3 rm3 vss 1f
+crl0 rl0 vss 1f
+crl1 rl1 vss 1f
+crl2 rl2 vss 1f
+crl3 rl3 vss 1f
+
+* solver
+.options klu
+
 .control
-tran 0.5p 6575p
+tran 0.5p 6575p 0 4p
 
 * thresholds and figures in the transient plot
 meas tran vsupply find v(vdd) at=100p
@@ -126,14 +139,30 @@ echo "width_min_ps = $&width_min_ps"
 echo "width_max_ps = $&width_max_ps"
 echo "slot_error_ps = $&slot_error_ps"
 
-* capture margins: input word, ser2 word into ser4, ser4 data into its slot
+* capture margins: input word into the latches and launch flops, ser2 word into ser4,
+* ser4 data into its slot
 meas tran tin when v(dm0)=$&vth td=3380p cross=1
-meas tran tcap when v(xser2.cap)=$&vth td=3380p rise=1
-let setup_in_ps = (tcap - tin)*1e12
+meas tran tclose when v(xser2.cap)=$&vth td=3380p fall=1
+meas tran tprev when v(xser2.cap)=$&vth td=3200p fall=1
+meas tran tsel when v(xser2.sel)=$&vth td=3380p fall=1
+meas tran tlaunch when v(xser2.c270)=$&vth td=$&tsel rise=1
+let setup_latch_ps = (tclose - tin)*1e12
+let setup_direct_ps = (tlaunch - tin)*1e12
+let setup_in_ps = setup_latch_ps
+if setup_direct_ps lt setup_in_ps
+  let setup_in_ps = setup_direct_ps
+end
+let hold_latch_ps = (tin - tprev)*1e12
+let hold_direct_ps = (tin + 500p - tlaunch)*1e12
+let hold_in_ps = hold_latch_ps
+if hold_direct_ps lt hold_in_ps
+  let hold_in_ps = hold_direct_ps
+end
+echo "hold_in_ps = $&hold_in_ps"
 meas tran tword when v(qm0)=$&vth td=2977.5p cross=1
 meas tran tcapw when v(xsermsb.cf90)=$&vth td=2987.5p rise=1
 let setup_word_ps = (tcapw - tword)*1e12
-meas tran tslotd when v(xsermsb.a0b)=$&vth td=3050p cross=1
+meas tran tslotd when v(xsermsb.b0b)=$&vth td=3050p cross=1
 meas tran tslot when v(xsermsb.cm180)=$&vth td=3050p rise=1
 let setup_slot_ps = (tslot - tslotd)*1e12
 let setup_ps = setup_in_ps

@@ -1,7 +1,7 @@
 Logic
 =====
 
-The logic is not built yet. This page holds the rules that it must follow when it is, including those that the second review of the plan added. Until it exists, the lane bench finds its codes by a search on probe runs (see the datasheet), and ``signoff/pending`` lists the logic, its bench and its flow.
+The logic drives the lane's codes and closes every calibration loop of our end. It is synthesisable SystemVerilog under ``rtl/``. The core runs on clk1g, which is tx_clk2g divided by two, with a 32-bit word (16 symbols) each cycle. A 2:1 stage in each direction meets the lane's 2 GHz ports, and received words cross into clk1g through a four-entry mesochronous FIFO. Bring-up is a fixed program of steps, each bounded by a time-out, and every calibrated code that ends at either end of its DAC is a failure.
 
 Modules
 -------
@@ -9,48 +9,166 @@ Modules
 ======================  =====================================================================
 module                  function
 ======================  =====================================================================
-``tsu_tx``              PAM4 PRBS7 and PRBS15 generator, Gray map, 2:1 to 2 GHz
-``tsu_rx``              2:1 from 2 GHz, FIFO to clk1g, thermometer decode with bubble check
-``tsu_prbs_check``      self-synchronising PAM4 checkers for PRBS7 and PRBS15
-``tsu_occupancy``       per-slicer hit counters, and counters conditioned on our outbound
-                        symbol at a set lag
-``tsu_train``           bring-up sequencer with a time-out on every state, delay search,
-                        threshold, weight and tap loops, tracking windows
+``tsu_tx``              PAM4 PRBS7 and PRBS15 generators, Gray map, 2:1 to tx_clk2g
+``tsu_rx``              2:1 from rx_clk2g, FIFO to clk1g, bubble flag
+``tsu_prbs_check``      self-synchronising PRBS7 and PRBS15 checkers on the decoded symbols,
+                        window error count and the error and symbol counters
+``tsu_occupancy``       hit counter of each slicer, and eight correlators of the decisions with
+                        our own symbols at eight consecutive lags
+``tsu_train``           bring-up program, measurement windows, tracking windows and sideband
 ``tsu_regs``            register block on a 32-bit synchronous bus
+``tsu_logic``           top level, reset synchronisers and the clk1g divider
 ======================  =====================================================================
 
-Bring-up between two ends
--------------------------
+Yosys (``read_slang``, then ``synth -flatten -noabc``) maps the top level to 22645 generic cells, of which 1653 are flip-flops. Abc did not finish within 20 minutes on this machine, so no mapped gate count is given.
 
-Both ends of a link are Tsunagi-duplex, so each must train against the other. A register-set role (``leader`` or ``follower``) orders the work. The leader trains first while the follower sends PRBS7; then the follower trains while the leader sends PRBS7; each end sends PRBS15 while its own echo loops run. Each end has checkers for both PRBS7 and PRBS15, and the delay searches count errors with the checker of the pattern that the other end is known to send in that phase. A bench case joins two logic instances through the model and must reach trained at both ends.
+Ports
+-----
 
-Bring-up steps
---------------
+=========================================  =====  ================================================================
+port                                       dir    meaning
+=========================================  =====  ================================================================
+rst_n                                      in     asynchronous reset, active low, synchronised in every clock domain
+tx_clk2g, rx_clk2g                         in     2 GHz clocks from the lane
+clk1g                                      out    tx_clk2g divided by two, clock of the core and the register bus
+txd_msb[7:0], txd_lsb[7:0]                 out    8 symbols a tx_clk2g cycle, bit 0 first, level 2 msb + lsb
+rxd[23:0]                                  in     decisions, bit 6t + 3p + s is slicer s of phase p in slot t
+hyb_w[5:0]                                 out    hybrid weight 0 to 63
+hyb_rp[2:0], ctle_long                     out    Vs resistor and CTLE setting from the control register
+fir_c0[5:0] .. fir_c3[5:0]                 out    echo taps, sign-magnitude with bit 5 negative
+fir_half                                   out    half-UI select of the taps
+thr0[7:0] .. thr5[7:0]                     out    thresholds, sign-magnitude with bit 7 negative
+ckdly[6:0]                                 out    sampling clock delay
+bus_valid, bus_write, bus_address[7:0]     in     register access, sampled on clk1g
+bus_wdata[31:0]                            in     write data
+bus_rdata[31:0]                            out    read data, valid on the cycle after the access
+trained                                    out    bring-up has finished without a failure
+rx_valid                                   out    inbound data is valid, so no tracking window is open at either end
+sb_trained, sb_request, sb_acknowledge     out    sideband to the far end
+far_trained, far_request, far_acknowledge  in     sideband from the far end, synchronised to clk1g
+=========================================  =====  ================================================================
 
-1. Reset and bias settle, then send the pattern that the role asks for.
-2. Wait for inbound activity on the outer slicers.
-3. Threshold search by level occupancy at the reset delay code.
-4. Coarse delay search by fewest checker errors, in steps of 4 codes or less.
-5. Lag search anchored to the weight (weight stepped by 8 codes), then weight, taps and timing select.
-6. Threshold search, then the delay search that centres the error-free window. Among windows, the one centred nearest mid-range is taken, so that drift has room on both sides.
-7. The weight-anchored lag search again at the final delay code, because the delay search can move the sample by a whole symbol. Then weight, taps and timing select, thresholds and a short error-free check.
-8. Report trained.
+Our transmitter sends PRBS7 when trained and while a follower waits for its leader, and PRBS15 during bring-up and during the echo loop of its own tracking windows. Both generators use b(n) = b(n-7) ^ b(n-6) and b(n) = b(n-15) ^ b(n-14), and the Gray map sends pairs 00, 01, 11 and 10 as levels 0 to 3 with the first bit of the pair as the MSB.
+
+Registers
+---------
+
+Addresses are byte addresses of 32-bit registers. Writes take effect on the clk1g edge that samples them.
+
+=======  ==================  ======  ===========================================================================
+address  name                access  fields
+=======  ==================  ======  ===========================================================================
+0x00     CONTROL             rw      0 restart (write 1), 1 follower, 2 ctle_long (reset 1), 3 tracking enable,
+                                     4 request one tracking window (write 1), 5 clear counters (write 1),
+                                     6 force the half-UI select, 7 forced value, 10:8 hyb_rp (reset 4),
+                                     11 far end sends PRBS15
+0x04     TRACKING            rw      15:0 cycles between tracking windows (reset 4096), 23:16 signed offset
+                                     added to the coarse delay result, for tests only (reset 0)
+0x08     STATUS              ro      3:0 step, 4 trained, 5 rx_valid, 15:8 failure code, 21:16 cursor lag
+0x0c     STICKY              w1c     0 tracking window time-out, 1 tracking window restored its codes,
+                                     2 FIFO ran empty, 3 bubble while trained
+0x10     CODES               ro      5:0 weight, 6 half, 14:8 delay, 18:16 hyb_rp, 19 ctle_long
+0x14     TAPS                ro      fir_c0 to fir_c3 in bits 5:0, 13:8, 21:16 and 29:24
+0x18     THRESHOLDS_LOW      ro      thr0 to thr3, one byte each
+0x1c     THRESHOLDS_HIGH     ro      thr4 and thr5, one byte each
+0x20     ERRORS7             ro      PRBS7 checker flags while rx_valid
+0x24     ERRORS15            ro      PRBS15 checker flags while rx_valid
+0x28     SYMBOLS             ro      symbols checked while rx_valid
+0x2c     LAGS                ro      5:0 cursor lag, tap lags of the chosen half in 10:8, 14:12, 18:16, 22:20
+0x30     WINDOWS             ro      15:0 tracking windows completed
+=======  ==================  ======  ===========================================================================
+
+A write that changes ctle_long restarts bring-up at the first threshold search and keeps the other codes. A checker flags every bit that disagrees with the two bits its polynomial names, so one wrong symbol shows as up to six flags in ERRORS7. The counters saturate.
+
+Measurements
+------------
+
+Every search and loop works on measurement windows. After a code changes, the counters are held clear for 12 cycles, which covers the lane's and the logic's pipeline, and then count for the window's length.
+
+============================  ======  =================================================
+window                        cycles  counts
+============================  ======  =================================================
+activity                      64      hits of the outer slicers
+threshold search step         32      hits of every slicer (256 decisions each)
+delay code                    16      checker flags (256 symbols)
+lag scan                      128     correlation at eight lags
+lag refine and local search   512     correlation at eight lags
+tap lag                       128     correlation at eight lags
+echo loop iteration           128     correlation at eight lags
+residue                       128     correlation at eight lags
+final check                   256     checker flags (4096 symbols)
+tracking echo loop            256     correlation at eight lags
+============================  ======  =================================================
+
+The correlators use the 16 symbols of each word. A symbol adds (2s - 1)(2h - 3), where s is the sign of our symbol at the correlator's lag and h the number of slicers (0 to 3) that decided high. During the echo steps every slicer is parked at its upper level median, so a symbol of the far end's level that straddles a parked slicer moves h with our echo. Subtracting the mean 3/2 from h halves the variance that the far end's other levels add. Lags count symbols from our transmitted word to the received word inside the logic. The correlator window starts at LAG_MIN + 1 + lag_select, with the parameter LAG_MIN at 54, so the lag search covers lags 55 to 102.
+
+Bring-up
+--------
+
+=====  =========================================================================================================
+step   work
+=====  =========================================================================================================
+1      64 cycles of settling. A follower then sends PRBS7 and waits for far_trained.
+2      Activity: both outer slicers of both phases at the reset thresholds (codes -45 and 45) must each hit
+       between 1/16 and 7/16 of the time (low slicer 9/16 to 15/16), repeated until it holds.
+3      Threshold search at the reset delay code 64. Each slicer finds the medians of its two levels by
+       successive approximation against 1/8, 3/8, 5/8 and 7/8 of its decisions, and sits midway.
+4      Coarse delay search over codes 0 to 124 in steps of 4. The runs of codes at the fewest checker flags
+       are found, and the centre of the one nearest code 64 is taken.
+5      Thresholds again, then the lag search, then for each half-UI setting the tap lags, the echo loop and
+       the residue. The half setting with the smaller residue is kept.
+6      Thresholds again, then the delay search in steps of 2 codes. Of the error-free runs of 5 codes or more
+       that touch neither end of the range, the one centred nearest code 64 is taken.
+7      Thresholds again, the lag search repeated locally at the final delay code, the tap lags, echo loop and
+       residue for each half setting and the choice between them, thresholds once more, and a final check
+       with no checker flag allowed.
+8      Trained. Our end sends PRBS7 and opens tracking windows when tracking is enabled.
+=====  =========================================================================================================
+
+The lag search steps the weight by +8 and then -8 codes and takes the move of each correlator between the two windows. In step 5 it scans 48 lags in six groups of eight, then measures the eight lags that end at the largest move again with the longer window. The cursor is the earliest lag there whose move has the sign of the largest and at least half its size, and that sign gives the weight's polarity. A move of the other sign is taken for noise. If no move reaches 1000, the search starts again from weight 56 and then from weight 8, because near a distant null the echo pins every parked slicer and nothing moves. In step 7 the search measures only the eight lags from the cursor less 4.
+
+Each tap's lag is found the same way by stepping that tap by 8 codes, over the eight lags from the cursor less 1, at each half setting. A tap is held at zero when its largest move is under 500, when its lag is the cursor's, or when a lower tap has the same lag, because two loops on one correlation drift apart along it.
+
+The echo loop updates the weight and every free tap by sign-sign steps against their own correlations, with steps of 4, 2 and 1 code four times each in step 5, and 2 twice and 1 six times in step 7. A half setting whose loop ends with the weight or a tap at its end is dropped and its starting codes come back. Bring-up fails only when both half settings are dropped, or the forced one is.
+
+The residue of a half setting is the sum of the magnitudes of the eight correlations at its trained codes.
+
+Failure codes
+-------------
+
+The failure code is the cause in the upper nibble and the step in the lower nibble. Bring-up stops at the first failure and holds its codes.
+
+=====  ======================================================================================
+cause  meaning
+=====  ======================================================================================
+0x1    time-out: 4096 cycles in step 2, 65535 cycles of waiting for the leader, 32767 in any
+       other step
+0x2    a level median at -127 or 127 (or below)
+0x3    the weight at 0 or 63 at the end of the echo loops
+0x4    a tap at -31 or 31 at the end of the echo loops
+0x5    the coarse delay result at 0 or 127
+0x6    no lag moves by 1000 or more in the lag search
+0x7    no error-free window in the delay search
+0x8    checker flags in the final check
+=====  ======================================================================================
+
+A silent far end ends in 0x12. A link whose weight null lies past code 63 ends in 0x35.
 
 Tracking windows
 ----------------
 
-A tracking window replaces data with a training pattern, so the far end must know about it. An end requests a window on the sideband (``trk_req``) and opens it only after the far end's acknowledge (``trk_ack``), with the pattern that each end sends named in the request. Only one window is open on a link at a time, and both ends flag their data invalid for its length. A bench case with two joined instances opens windows from both ends at once and checks that only one is granted and that no window's data is delivered as valid.
+A data slicer in an open eye carries no error information, so a trained end keeps its codes right by short tracking windows. A window replaces data with training patterns at both ends, so an end requests it on the sideband (sb_request) and opens it only after the far end's acknowledge. The window then holds four parts:
 
-Covering cases
---------------
+1. one echo loop iteration with steps of one code, our end sending PRBS15, with the lags kept,
+2. one slicer's two medians moved by one code each toward their targets, the slicers taken in turn,
+3. the checker flags counted at the delay code less and plus the eye's half width plus 2, and
+4. a one-code delay step toward the side with fewer flags.
 
-=========================================  ==================================================
-case                                       status
-=========================================  ==================================================
-two joined ends train each other           not built (``review2-two-ends``)
-two eyes in the delay range, lag repeated  not built (``review2-lag-after-delay``)
-drift of 0.38 UI after training cold       clk_rx range held, logic case not built
-                                           (``review2-delay-range``)
-worst transmit-to-receive phase            not built (``review2-phase-sweep``)
-window request and acknowledge             not built (``review2-window-handshake``)
-=========================================  ==================================================
+The acknowledging end sends PRBS7. Both ends hold rx_valid low while the window is open and for 48 cycles after, because the last symbols of the window are still in flight. A window that ends with any code at its end restores the codes it started with and sets sticky bit 1. A request that is not acknowledged within 512 cycles is dropped and sets sticky bit 0, and the codes stay as they were.
+
+Only one window is open on a link at a time. An end acknowledges the far end's request only while it has no window of its own open. When both ends request at once, the follower withdraws its request, acknowledges the leader's, and requests again once the leader's window has closed.
+
+Bring-up between two ends
+-------------------------
+
+Both ends of a link are Tsunagi-duplex, so each trains against the other. The leader (CONTROL bit 1 clear) trains first while the follower sends PRBS7. The follower starts its own bring-up when far_trained rises, while the leader, now trained, sends PRBS7. Each end sends PRBS15 while its own echo loops run, and the delay searches count flags with the PRBS7 checker. CONTROL bit 11 selects the PRBS15 checker for a far end that sends PRBS15.

@@ -31,153 +31,91 @@ xc4 dly4 dlyb4 vdd vss inv
 xc5 dly5 dlyb5 vdd vss inv
 xc6 dly6 dlyb6 vdd vss inv
 
-* switched-load line, 127 unit loads spread evenly over 16 stages, the one short stage kept away from the ends
+* binary-weighted line, bits 4 to 6 on every node and each low-bit unit on a node of its own
+* low bits sit on even and odd nodes alike so that their rise and fall delays cancel in the duty
 xs0 bp s0 vdd vss clk_inv4
-xl0_0 s0 dly6 dlyb6 vdd vss clk_load
-xl0_1 s0 dly6 dlyb6 vdd vss clk_load
-xl0_2 s0 dly6 dlyb6 vdd vss clk_load
-xl0_3 s0 dly6 dlyb6 vdd vss clk_load
-xl0_4 s0 dly5 dlyb5 vdd vss clk_load
-xl0_5 s0 dly5 dlyb5 vdd vss clk_load
-xl0_6 s0 dly4 dlyb4 vdd vss clk_load
-xl0_7 s0 dly2 dlyb2 vdd vss clk_load
+xl0_6 s0 dly6 dlyb6 vdd vss clk_load4
+xl0_5 s0 dly5 dlyb5 vdd vss clk_load2
+xl0_4 s0 dly4 dlyb4 vdd vss clk_load
+xl0_3 s0 dly3 dlyb3 vdd vss clk_load
 xs1 s0 s1 vdd vss clk_inv4
-xl1_0 s1 dly6 dlyb6 vdd vss clk_load
-xl1_1 s1 dly6 dlyb6 vdd vss clk_load
-xl1_2 s1 dly6 dlyb6 vdd vss clk_load
-xl1_3 s1 dly6 dlyb6 vdd vss clk_load
-xl1_4 s1 dly5 dlyb5 vdd vss clk_load
-xl1_5 s1 dly5 dlyb5 vdd vss clk_load
-xl1_6 s1 dly4 dlyb4 vdd vss clk_load
-xl1_7 s1 dly2 dlyb2 vdd vss clk_load
+xl1_6 s1 dly6 dlyb6 vdd vss clk_load4
+xl1_5 s1 dly5 dlyb5 vdd vss clk_load2
+xl1_4 s1 dly4 dlyb4 vdd vss clk_load
+xl1_3 s1 dly3 dlyb3 vdd vss clk_load
 xs2 s1 s2 vdd vss clk_inv4
-xl2_0 s2 dly6 dlyb6 vdd vss clk_load
-xl2_1 s2 dly6 dlyb6 vdd vss clk_load
-xl2_2 s2 dly6 dlyb6 vdd vss clk_load
-xl2_3 s2 dly6 dlyb6 vdd vss clk_load
-xl2_4 s2 dly5 dlyb5 vdd vss clk_load
-xl2_5 s2 dly5 dlyb5 vdd vss clk_load
-xl2_6 s2 dly4 dlyb4 vdd vss clk_load
-xl2_7 s2 dly2 dlyb2 vdd vss clk_load
+xl2_6 s2 dly6 dlyb6 vdd vss clk_load4
+xl2_5 s2 dly5 dlyb5 vdd vss clk_load2
+xl2_4 s2 dly4 dlyb4 vdd vss clk_load
+xl2_2 s2 dly2 dlyb2 vdd vss clk_load
 xs3 s2 s3 vdd vss clk_inv4
-xl3_0 s3 dly6 dlyb6 vdd vss clk_load
-xl3_1 s3 dly6 dlyb6 vdd vss clk_load
-xl3_2 s3 dly6 dlyb6 vdd vss clk_load
-xl3_3 s3 dly6 dlyb6 vdd vss clk_load
-xl3_4 s3 dly5 dlyb5 vdd vss clk_load
-xl3_5 s3 dly5 dlyb5 vdd vss clk_load
-xl3_6 s3 dly4 dlyb4 vdd vss clk_load
-xl3_7 s3 dly2 dlyb2 vdd vss clk_load
+xl3_6 s3 dly6 dlyb6 vdd vss clk_load4
+xl3_5 s3 dly5 dlyb5 vdd vss clk_load2
+xl3_4 s3 dly4 dlyb4 vdd vss clk_load
+xl3_2 s3 dly2 dlyb2 vdd vss clk_load
 xs4 s3 s4 vdd vss clk_inv4
-xl4_0 s4 dly6 dlyb6 vdd vss clk_load
-xl4_1 s4 dly6 dlyb6 vdd vss clk_load
-xl4_2 s4 dly6 dlyb6 vdd vss clk_load
-xl4_3 s4 dly6 dlyb6 vdd vss clk_load
-xl4_4 s4 dly5 dlyb5 vdd vss clk_load
-xl4_5 s4 dly5 dlyb5 vdd vss clk_load
-xl4_6 s4 dly4 dlyb4 vdd vss clk_load
-xl4_7 s4 dly1 dlyb1 vdd vss clk_load
+xl4_6 s4 dly6 dlyb6 vdd vss clk_load4
+xl4_5 s4 dly5 dlyb5 vdd vss clk_load2
+xl4_4 s4 dly4 dlyb4 vdd vss clk_load
+xl4_3 s4 dly3 dlyb3 vdd vss clk_load
 xs5 s4 s5 vdd vss clk_inv4
-xl5_0 s5 dly6 dlyb6 vdd vss clk_load
-xl5_1 s5 dly6 dlyb6 vdd vss clk_load
-xl5_2 s5 dly6 dlyb6 vdd vss clk_load
-xl5_3 s5 dly6 dlyb6 vdd vss clk_load
-xl5_4 s5 dly5 dlyb5 vdd vss clk_load
-xl5_5 s5 dly5 dlyb5 vdd vss clk_load
-xl5_6 s5 dly4 dlyb4 vdd vss clk_load
-xl5_7 s5 dly1 dlyb1 vdd vss clk_load
+xl5_6 s5 dly6 dlyb6 vdd vss clk_load4
+xl5_5 s5 dly5 dlyb5 vdd vss clk_load2
+xl5_4 s5 dly4 dlyb4 vdd vss clk_load
+xl5_3 s5 dly3 dlyb3 vdd vss clk_load
 xs6 s5 s6 vdd vss clk_inv4
-xl6_0 s6 dly6 dlyb6 vdd vss clk_load
-xl6_1 s6 dly6 dlyb6 vdd vss clk_load
-xl6_2 s6 dly6 dlyb6 vdd vss clk_load
-xl6_3 s6 dly6 dlyb6 vdd vss clk_load
-xl6_4 s6 dly5 dlyb5 vdd vss clk_load
-xl6_5 s6 dly5 dlyb5 vdd vss clk_load
-xl6_6 s6 dly4 dlyb4 vdd vss clk_load
-xl6_7 s6 dly0 dlyb0 vdd vss clk_load
+xl6_6 s6 dly6 dlyb6 vdd vss clk_load4
+xl6_5 s6 dly5 dlyb5 vdd vss clk_load2
+xl6_4 s6 dly4 dlyb4 vdd vss clk_load
+xl6_1 s6 dly1 dlyb1 vdd vss clk_load
 xs7 s6 s7 vdd vss clk_inv4
-xl7_0 s7 dly6 dlyb6 vdd vss clk_load
-xl7_1 s7 dly6 dlyb6 vdd vss clk_load
-xl7_2 s7 dly6 dlyb6 vdd vss clk_load
-xl7_3 s7 dly6 dlyb6 vdd vss clk_load
-xl7_4 s7 dly5 dlyb5 vdd vss clk_load
-xl7_5 s7 dly5 dlyb5 vdd vss clk_load
-xl7_6 s7 dly4 dlyb4 vdd vss clk_load
+xl7_6 s7 dly6 dlyb6 vdd vss clk_load4
+xl7_5 s7 dly5 dlyb5 vdd vss clk_load2
+xl7_4 s7 dly4 dlyb4 vdd vss clk_load
+xl7_0 s7 dly0 dlyb0 vdd vss clk_load
 xs8 s7 s8 vdd vss clk_inv4
-xl8_0 s8 dly6 dlyb6 vdd vss clk_load
-xl8_1 s8 dly6 dlyb6 vdd vss clk_load
-xl8_2 s8 dly6 dlyb6 vdd vss clk_load
-xl8_3 s8 dly6 dlyb6 vdd vss clk_load
-xl8_4 s8 dly5 dlyb5 vdd vss clk_load
-xl8_5 s8 dly5 dlyb5 vdd vss clk_load
-xl8_6 s8 dly4 dlyb4 vdd vss clk_load
-xl8_7 s8 dly3 dlyb3 vdd vss clk_load
+xl8_6 s8 dly6 dlyb6 vdd vss clk_load4
+xl8_5 s8 dly5 dlyb5 vdd vss clk_load2
+xl8_4 s8 dly4 dlyb4 vdd vss clk_load
 xs9 s8 s9 vdd vss clk_inv4
-xl9_0 s9 dly6 dlyb6 vdd vss clk_load
-xl9_1 s9 dly6 dlyb6 vdd vss clk_load
-xl9_2 s9 dly6 dlyb6 vdd vss clk_load
-xl9_3 s9 dly6 dlyb6 vdd vss clk_load
-xl9_4 s9 dly5 dlyb5 vdd vss clk_load
-xl9_5 s9 dly5 dlyb5 vdd vss clk_load
-xl9_6 s9 dly4 dlyb4 vdd vss clk_load
-xl9_7 s9 dly3 dlyb3 vdd vss clk_load
+xl9_6 s9 dly6 dlyb6 vdd vss clk_load4
+xl9_5 s9 dly5 dlyb5 vdd vss clk_load2
+xl9_4 s9 dly4 dlyb4 vdd vss clk_load
+xl9_1 s9 dly1 dlyb1 vdd vss clk_load
 xs10 s9 s10 vdd vss clk_inv4
-xl10_0 s10 dly6 dlyb6 vdd vss clk_load
-xl10_1 s10 dly6 dlyb6 vdd vss clk_load
-xl10_2 s10 dly6 dlyb6 vdd vss clk_load
-xl10_3 s10 dly6 dlyb6 vdd vss clk_load
-xl10_4 s10 dly5 dlyb5 vdd vss clk_load
-xl10_5 s10 dly5 dlyb5 vdd vss clk_load
-xl10_6 s10 dly4 dlyb4 vdd vss clk_load
-xl10_7 s10 dly3 dlyb3 vdd vss clk_load
+xl10_6 s10 dly6 dlyb6 vdd vss clk_load4
+xl10_5 s10 dly5 dlyb5 vdd vss clk_load2
+xl10_4 s10 dly4 dlyb4 vdd vss clk_load
+xl10_3 s10 dly3 dlyb3 vdd vss clk_load
 xs11 s10 s11 vdd vss clk_inv4
-xl11_0 s11 dly6 dlyb6 vdd vss clk_load
-xl11_1 s11 dly6 dlyb6 vdd vss clk_load
-xl11_2 s11 dly6 dlyb6 vdd vss clk_load
-xl11_3 s11 dly6 dlyb6 vdd vss clk_load
-xl11_4 s11 dly5 dlyb5 vdd vss clk_load
-xl11_5 s11 dly5 dlyb5 vdd vss clk_load
-xl11_6 s11 dly4 dlyb4 vdd vss clk_load
-xl11_7 s11 dly3 dlyb3 vdd vss clk_load
+xl11_6 s11 dly6 dlyb6 vdd vss clk_load4
+xl11_5 s11 dly5 dlyb5 vdd vss clk_load2
+xl11_4 s11 dly4 dlyb4 vdd vss clk_load
+xl11_3 s11 dly3 dlyb3 vdd vss clk_load
 xs12 s11 s12 vdd vss clk_inv4
-xl12_0 s12 dly6 dlyb6 vdd vss clk_load
-xl12_1 s12 dly6 dlyb6 vdd vss clk_load
-xl12_2 s12 dly6 dlyb6 vdd vss clk_load
-xl12_3 s12 dly6 dlyb6 vdd vss clk_load
-xl12_4 s12 dly5 dlyb5 vdd vss clk_load
-xl12_5 s12 dly5 dlyb5 vdd vss clk_load
-xl12_6 s12 dly4 dlyb4 vdd vss clk_load
-xl12_7 s12 dly3 dlyb3 vdd vss clk_load
+xl12_6 s12 dly6 dlyb6 vdd vss clk_load4
+xl12_5 s12 dly5 dlyb5 vdd vss clk_load2
+xl12_4 s12 dly4 dlyb4 vdd vss clk_load
+xl12_2 s12 dly2 dlyb2 vdd vss clk_load
 xs13 s12 s13 vdd vss clk_inv4
-xl13_0 s13 dly6 dlyb6 vdd vss clk_load
-xl13_1 s13 dly6 dlyb6 vdd vss clk_load
-xl13_2 s13 dly6 dlyb6 vdd vss clk_load
-xl13_3 s13 dly6 dlyb6 vdd vss clk_load
-xl13_4 s13 dly5 dlyb5 vdd vss clk_load
-xl13_5 s13 dly5 dlyb5 vdd vss clk_load
-xl13_6 s13 dly4 dlyb4 vdd vss clk_load
-xl13_7 s13 dly3 dlyb3 vdd vss clk_load
+xl13_6 s13 dly6 dlyb6 vdd vss clk_load4
+xl13_5 s13 dly5 dlyb5 vdd vss clk_load2
+xl13_4 s13 dly4 dlyb4 vdd vss clk_load
+xl13_2 s13 dly2 dlyb2 vdd vss clk_load
 xs14 s13 s14 vdd vss clk_inv4
-xl14_0 s14 dly6 dlyb6 vdd vss clk_load
-xl14_1 s14 dly6 dlyb6 vdd vss clk_load
-xl14_2 s14 dly6 dlyb6 vdd vss clk_load
-xl14_3 s14 dly6 dlyb6 vdd vss clk_load
-xl14_4 s14 dly5 dlyb5 vdd vss clk_load
-xl14_5 s14 dly5 dlyb5 vdd vss clk_load
-xl14_6 s14 dly4 dlyb4 vdd vss clk_load
-xl14_7 s14 dly3 dlyb3 vdd vss clk_load
+xl14_6 s14 dly6 dlyb6 vdd vss clk_load4
+xl14_5 s14 dly5 dlyb5 vdd vss clk_load2
+xl14_4 s14 dly4 dlyb4 vdd vss clk_load
+xl14_3 s14 dly3 dlyb3 vdd vss clk_load
 xs15 s14 s15 vdd vss clk_inv4
-xl15_0 s15 dly6 dlyb6 vdd vss clk_load
-xl15_1 s15 dly6 dlyb6 vdd vss clk_load
-xl15_2 s15 dly6 dlyb6 vdd vss clk_load
-xl15_3 s15 dly6 dlyb6 vdd vss clk_load
-xl15_4 s15 dly5 dlyb5 vdd vss clk_load
-xl15_5 s15 dly5 dlyb5 vdd vss clk_load
-xl15_6 s15 dly4 dlyb4 vdd vss clk_load
-xl15_7 s15 dly3 dlyb3 vdd vss clk_load
+xl15_6 s15 dly6 dlyb6 vdd vss clk_load4
+xl15_5 s15 dly5 dlyb5 vdd vss clk_load2
+xl15_4 s15 dly4 dlyb4 vdd vss clk_load
+xl15_3 s15 dly3 dlyb3 vdd vss clk_load
 
 * phase split and drivers
-xs16 s15 s16 vdd vss clk_inv4
+* the last stage has a low trip point, which gives clk back the high time that the loaded nodes take from it
+xs16 s15 s16 vdd vss clk_skew
 xsp s16 dp vdd vss clk_inv4
 xsn s16 dn vdd vss clk_pass
 xkdp dp dn vdd vss clk_keep

@@ -1,38 +1,49 @@
 .subckt ctle inp inn long outp outn nb_ctle vdd vss
 
-* load
-Rlp outp vdd {210*rspread} $ 1 mA drop puts output cm near 0.49 V
-Rln outn vdd {210*rspread} $ 1 mA drop puts output cm near 0.49 V
-Cop outp vss {20f*cspread} $ with the slicers, a pole near 20 GHz limits noise
-Con outn vss {20f*cspread} $ with the slicers, a pole near 20 GHz limits noise
+* peaking stage load
+Rl1p m1p vdd {560*rspread} $ 0.4 mA drop puts the gain stage input near 0.48 V
+Rl1n m1n vdd {560*rspread} $ 0.4 mA drop puts the gain stage input near 0.48 V
 
 * input pair
-Nip outn inp srcp vss nmos_slvt l=20n nfin=160 $ low vgs keeps 0.16 V on the tail
-Nin outp inn srcn vss nmos_slvt l=20n nfin=160 $ low vgs keeps 0.16 V on the tail
+Nip m1n inp s1p vss nmos_slvt l=20n nfin=80 $ low vgs keeps the tail in saturation under a 0.44 V input
+Nin m1p inn s1n vss nmos_slvt l=20n nfin=80 $ low vgs keeps the tail in saturation under a 0.44 V input
 
-* split tails
-Ntp srcp nb_ctle vss vss nmos_lvt l=20n nfin=220 $ 1 mA from the 10 uA reference at 0.16 V vds
-Ntn srcn nb_ctle vss vss nmos_lvt l=20n nfin=220 $ 1 mA from the 10 uA reference at 0.16 V vds
+* split tails, same fin density as the bias diode
+Ntp s1p nb_ctle vss vss nmos_lvt l=20n nfin=80 $ 0.4 mA at 5 uA per fin
+Ntn s1n nb_ctle vss vss nmos_lvt l=20n nfin=80 $ 0.4 mA at 5 uA per fin
 
 * degeneration and short peaking
-Rs srcp srcn {400*rspread} $ sets dc gain near -1.7 dB
-Rzs srcp zs {465*rspread} $ flattens the short boost above 8 GHz
-Cs zs srcn {110f*cspread} $ zero for 2 dB at 8 GHz
+Rs s1p s1n {1250*rspread}
+Rzs s1p zs {930*rspread}
+Cs zs s1n {55f*cspread}
 
 * long peaking
-Rzlp srcp pzp {35*rspread} $ with the switch, flattens the long boost above 8 GHz
-Rzln srcn pzn {35*rspread} $ with the switch, flattens the long boost above 8 GHz
-Cpkp pzp pkp {350f*cspread} $ two in series add the long zero
-Cpkn pzn pkn {350f*cspread} $ two in series add the long zero
-Nsw pkp long pkn vss nmos_lvt l=20n nfin=96 $ about 60 ohm on, small beside the caps at 8 GHz
-Rbp pkp vss {20k*rspread} $ holds the switch at vss, far above the cap reactance
-Rbn pkn vss {20k*rspread} $ holds the switch at vss, far above the cap reactance
+Rzlp s1p pzp {70*rspread}
+Rzln s1n pzn {70*rspread}
+Cpkp pzp pkp {175f*cspread}
+Cpkn pzn pkn {175f*cspread}
+Nsw pkp long pkn vss nmos_lvt l=20n nfin=48 $ about 120 ohm on, small beside the caps at 8 GHz
+Rbp pkp vss {20k*rspread}
+Rbn pkn vss {20k*rspread}
 
-Cw_srcp srcp vss {cwire}
-Cw_srcn srcn vss {cwire}
+* gain stage
+Rl2p outp vdd {330*rspread} $ keeps the slicer common mode at 0.45 V or more at ss
+Rl2n outn vdd {330*rspread} $ keeps the slicer common mode at 0.45 V or more at ss
+Ngp outn m1p s2p vss nmos_slvt l=20n nfin=160 $ low density for gm, its gate load is small beside the first stage
+Ngn outp m1n s2n vss nmos_slvt l=20n nfin=160 $ low density for gm, its gate load is small beside the first stage
+Nt2p s2p nb_ctle vss vss nmos_lvt l=20n nfin=120 $ 0.6 mA at 5 uA per fin, the larger share for the larger swing
+Nt2n s2n nb_ctle vss vss nmos_lvt l=20n nfin=120 $ 0.6 mA at 5 uA per fin, the larger share for the larger swing
+Rs2 s2p s2n {80*rspread}
+
+Cw_m1p m1p vss {cwire}
+Cw_m1n m1n vss {cwire}
+Cw_s1p s1p vss {cwire}
+Cw_s1n s1n vss {cwire}
 Cw_zs zs vss {cwire}
 Cw_pzp pzp vss {cwire}
 Cw_pzn pzn vss {cwire}
 Cw_pkp pkp vss {cwire}
 Cw_pkn pkn vss {cwire}
+Cw_s2p s2p vss {cwire}
+Cw_s2n s2n vss {cwire}
 .ends

@@ -1,113 +1,86 @@
 .subckt demux d0 d1 d2 d3 d4 d5 clk clkb rxrst q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 clk2g vdd vss
 
-* divide by 4 on clkb
-xrst rxrst rstb vdd vss inv
-xj0 j1b clkb clk rxrst rstb j0 vdd vss demux_dffr
-xj1 j0 clkb clk rxrst rstb j1 vdd vss demux_dffr
-xj1b j1 j1b vdd vss inv
-xj1c j1b j1c vdd vss inv
-xck4 j1b ck4 vdd vss demux_buf
-xck4b ck4 ck4b vdd vss demux_buf
-xclk2g j1c clk2g vdd vss demux_buf
+* divide by 4
+xrst rxrst rstb vdd vss demux_inv
+xj0 p3 clk clkb rxrst rstb j0 vdd vss demux_dffr
+xj1 j0 clk clkb rxrst rstb j1 vdd vss demux_dffr
 
-* clk slicers, five flops on clk
-xa0_0 d0 clk clkb a0_0 vdd vss demux_dff
-xa0_1 a0_0 clk clkb a0_1 vdd vss demux_dff
-xa0_2 a0_1 clk clkb a0_2 vdd vss demux_dff
-xa0_3 a0_2 clk clkb a0_3 vdd vss demux_dff
-xa0_4 a0_3 clk clkb a0_4 vdd vss demux_dff
-xa1_0 d1 clk clkb a1_0 vdd vss demux_dff
-xa1_1 a1_0 clk clkb a1_1 vdd vss demux_dff
-xa1_2 a1_1 clk clkb a1_2 vdd vss demux_dff
-xa1_3 a1_2 clk clkb a1_3 vdd vss demux_dff
-xa1_4 a1_3 clk clkb a1_4 vdd vss demux_dff
-xa2_0 d2 clk clkb a2_0 vdd vss demux_dff
-xa2_1 a2_0 clk clkb a2_1 vdd vss demux_dff
-xa2_2 a2_1 clk clkb a2_2 vdd vss demux_dff
-xa2_3 a2_2 clk clkb a2_3 vdd vss demux_dff
-xa2_4 a2_3 clk clkb a2_4 vdd vss demux_dff
+* quarter-rate phases
+xn0 j0 n0 vdd vss demux_inv
+xm0 n0 m0 vdd vss demux_inv
+xp0 n0 p0 vdd vss demux_buf
+xp2 m0 p2 vdd vss demux_buf
+xn1 j1 n1 vdd vss demux_inv
+xm1 n1 m1 vdd vss demux_inv
+xp1 n1 p1 vdd vss demux_buf
+xp3 m1 p3 vdd vss demux_buf
 
-* clkb slicers, one flop on clkb then four on clk
-xb0 d3 clkb clk b0 vdd vss demux_dff
-xc0_0 b0 clk clkb c0_0 vdd vss demux_dff
-xc0_1 c0_0 clk clkb c0_1 vdd vss demux_dff
-xc0_2 c0_1 clk clkb c0_2 vdd vss demux_dff
-xc0_3 c0_2 clk clkb c0_3 vdd vss demux_dff
-xb1 d4 clkb clk b1 vdd vss demux_dff
-xc1_0 b1 clk clkb c1_0 vdd vss demux_dff
-xc1_1 c1_0 clk clkb c1_1 vdd vss demux_dff
-xc1_2 c1_1 clk clkb c1_2 vdd vss demux_dff
-xc1_3 c1_2 clk clkb c1_3 vdd vss demux_dff
-xb2 d5 clkb clk b2 vdd vss demux_dff
-xc2_0 b2 clk clkb c2_0 vdd vss demux_dff
-xc2_1 c2_0 clk clkb c2_1 vdd vss demux_dff
-xc2_2 c2_1 clk clkb c2_2 vdd vss demux_dff
-xc2_3 c2_2 clk clkb c2_3 vdd vss demux_dff
+* word clock
+* taken from p2 through three stages, so it rises with p0 but about as far behind it as q is behind its own phase
+xg0 p2 g0 vdd vss demux_inv
+xg1 g0 g1 vdd vss demux_inv
+xclk2g g1 clk2g vdd vss demux_buf
 
-* word register, slot 0 is the earliest
-* it loads just after a clkb edge, half a clk period clear of the shift registers, and clk2g
-* rises two clkb periods later, so q is settled on both sides of that edge
-xq0 a0_4 ck4 ck4b q0 vdd vss demux_dff
-xq1 a1_4 ck4 ck4b q1 vdd vss demux_dff
-xq2 a2_4 ck4 ck4b q2 vdd vss demux_dff
-xq3 c0_3 ck4 ck4b q3 vdd vss demux_dff
-xq4 c1_3 ck4 ck4b q4 vdd vss demux_dff
-xq5 c2_3 ck4 ck4b q5 vdd vss demux_dff
-xq6 a0_3 ck4 ck4b q6 vdd vss demux_dff
-xq7 a1_3 ck4 ck4b q7 vdd vss demux_dff
-xq8 a2_3 ck4 ck4b q8 vdd vss demux_dff
-xq9 c0_2 ck4 ck4b q9 vdd vss demux_dff
-xq10 c1_2 ck4 ck4b q10 vdd vss demux_dff
-xq11 c2_2 ck4 ck4b q11 vdd vss demux_dff
-xq12 a0_2 ck4 ck4b q12 vdd vss demux_dff
-xq13 a1_2 ck4 ck4b q13 vdd vss demux_dff
-xq14 a2_2 ck4 ck4b q14 vdd vss demux_dff
-xq15 c0_1 ck4 ck4b q15 vdd vss demux_dff
-xq16 c1_1 ck4 ck4b q16 vdd vss demux_dff
-xq17 c2_1 ck4 ck4b q17 vdd vss demux_dff
-xq18 a0_1 ck4 ck4b q18 vdd vss demux_dff
-xq19 a1_1 ck4 ck4b q19 vdd vss demux_dff
-xq20 a2_1 ck4 ck4b q20 vdd vss demux_dff
-xq21 c0_0 ck4 ck4b q21 vdd vss demux_dff
-xq22 c1_0 ck4 ck4b q22 vdd vss demux_dff
-xq23 c2_0 ck4 ck4b q23 vdd vss demux_dff
+* clk slicers
+* each latch holds its decision until the next clkb edge, so both phases of a slot can be captured on one quarter-rate edge
+xh0 d0 clk clkb s0 vdd vss demux_lat
+xh1 d1 clk clkb s1 vdd vss demux_lat
+xh2 d2 clk clkb s2 vdd vss demux_lat
+
+* clkb slicers
+xi3 d3 s3 vdd vss demux_inv
+xi4 d4 s4 vdd vss demux_inv
+xi5 d5 s5 vdd vss demux_inv
+
+* slot flops
+* slots 0 and 2 are captured on p0 and p2 but move q one phase later, together with slots 1 and 3,
+* so q changes twice a word and clk2g rises 125 ps clear of both changes
+xf0_0 s0 p0 p2 p1 p3 q0 vdd vss demux_late
+xf0_1 s1 p0 p2 p1 p3 q1 vdd vss demux_late
+xf0_2 s2 p0 p2 p1 p3 q2 vdd vss demux_late
+xf0_3 s3 p0 p2 p1 p3 q3 vdd vss demux_late
+xf0_4 s4 p0 p2 p1 p3 q4 vdd vss demux_late
+xf0_5 s5 p0 p2 p1 p3 q5 vdd vss demux_late
+
+xf1_0 s0 p1 p3 q6 vdd vss demux_dff
+xf1_1 s1 p1 p3 q7 vdd vss demux_dff
+xf1_2 s2 p1 p3 q8 vdd vss demux_dff
+xf1_3 s3 p1 p3 q9 vdd vss demux_dff
+xf1_4 s4 p1 p3 q10 vdd vss demux_dff
+xf1_5 s5 p1 p3 q11 vdd vss demux_dff
+
+xf2_0 s0 p2 p0 p3 p1 q12 vdd vss demux_late
+xf2_1 s1 p2 p0 p3 p1 q13 vdd vss demux_late
+xf2_2 s2 p2 p0 p3 p1 q14 vdd vss demux_late
+xf2_3 s3 p2 p0 p3 p1 q15 vdd vss demux_late
+xf2_4 s4 p2 p0 p3 p1 q16 vdd vss demux_late
+xf2_5 s5 p2 p0 p3 p1 q17 vdd vss demux_late
+
+xf3_0 s0 p3 p1 q18 vdd vss demux_dff
+xf3_1 s1 p3 p1 q19 vdd vss demux_dff
+xf3_2 s2 p3 p1 q20 vdd vss demux_dff
+xf3_3 s3 p3 p1 q21 vdd vss demux_dff
+xf3_4 s4 p3 p1 q22 vdd vss demux_dff
+xf3_5 s5 p3 p1 q23 vdd vss demux_dff
 
 * wire loads
 Cw_rstb rstb vss {cwire}
 Cw_j0 j0 vss {cwire}
 Cw_j1 j1 vss {cwire}
-Cw_j1b j1b vss {cwire}
-Cw_j1c j1c vss {cwire}
-Cw_ck4 ck4 vss {cwire}
-Cw_ck4b ck4b vss {cwire}
-Cw_a0_0 a0_0 vss {cwire}
-Cw_a0_1 a0_1 vss {cwire}
-Cw_a0_2 a0_2 vss {cwire}
-Cw_a0_3 a0_3 vss {cwire}
-Cw_a0_4 a0_4 vss {cwire}
-Cw_a1_0 a1_0 vss {cwire}
-Cw_a1_1 a1_1 vss {cwire}
-Cw_a1_2 a1_2 vss {cwire}
-Cw_a1_3 a1_3 vss {cwire}
-Cw_a1_4 a1_4 vss {cwire}
-Cw_a2_0 a2_0 vss {cwire}
-Cw_a2_1 a2_1 vss {cwire}
-Cw_a2_2 a2_2 vss {cwire}
-Cw_a2_3 a2_3 vss {cwire}
-Cw_a2_4 a2_4 vss {cwire}
-Cw_b0 b0 vss {cwire}
-Cw_c0_0 c0_0 vss {cwire}
-Cw_c0_1 c0_1 vss {cwire}
-Cw_c0_2 c0_2 vss {cwire}
-Cw_c0_3 c0_3 vss {cwire}
-Cw_b1 b1 vss {cwire}
-Cw_c1_0 c1_0 vss {cwire}
-Cw_c1_1 c1_1 vss {cwire}
-Cw_c1_2 c1_2 vss {cwire}
-Cw_c1_3 c1_3 vss {cwire}
-Cw_b2 b2 vss {cwire}
-Cw_c2_0 c2_0 vss {cwire}
-Cw_c2_1 c2_1 vss {cwire}
-Cw_c2_2 c2_2 vss {cwire}
-Cw_c2_3 c2_3 vss {cwire}
+Cw_n0 n0 vss {cwire}
+Cw_m0 m0 vss {cwire}
+Cw_n1 n1 vss {cwire}
+Cw_m1 m1 vss {cwire}
+Cw_p0 p0 vss {cwire}
+Cw_p1 p1 vss {cwire}
+Cw_p2 p2 vss {cwire}
+Cw_p3 p3 vss {cwire}
+Cw_g0 g0 vss {cwire}
+Cw_g1 g1 vss {cwire}
+Cw_s0 s0 vss {cwire}
+Cw_s1 s1 vss {cwire}
+Cw_s2 s2 vss {cwire}
+Cw_s3 s3 vss {cwire}
+Cw_s4 s4 vss {cwire}
+Cw_s5 s5 vss {cwire}
 .ends

@@ -20,115 +20,116 @@ Ntn1 vsn rpb1 vfn vdd pmos_lvt l=20n nfin=8 $ twice bit 0
 Ntp2 vsp rpb2 vfp vdd pmos_lvt l=20n nfin=16 $ four times bit 0
 Ntn2 vsn rpb2 vfn vdd pmos_lvt l=20n nfin=16 $ four times bit 0
 
-* dividers, k = 0.5
-* the third leg pulls the gate common mode down to 0.48 V, which splits the headroom between pairs and tails
-R1vp padp gvp {1.4k*rspread}
-R2vp gvp vdd {1.6k*rspread}
-R3vp gvp vss {10.9k*rspread}
-R1vn padn gvn {1.4k*rspread}
-R2vn gvn vdd {1.6k*rspread}
-R3vn gvn vss {10.9k*rspread}
-R1sp vfp gsp {2.53k*rspread}
-R2sp gsp vdd {2.9k*rspread}
-R3sp gsp vss {19.7k*rspread}
-R1sn vfn gsn {2.53k*rspread}
-R2sn gsn vdd {2.9k*rspread}
-R3sn gsn vss {19.7k*rspread}
+* dividers, k = 0.35
+* the leg to vss holds the gate common mode near 0.46 V, which keeps pair and tail margins alike at the trough of both waves
+R1vp padp gvp {2k*rspread}
+R2vp gvp vdd {1.45k*rspread}
+R3vp gvp vss {4.17k*rspread}
+R1vn padn gvn {2k*rspread}
+R2vn gvn vdd {1.45k*rspread}
+R3vn gvn vss {4.17k*rspread}
+* the vs dividers are 1.38 times the v dividers, as the v pair carries 1.38 times the gate load, so both gate poles match
+R1sp vfp gsp {2.76k*rspread}
+R2sp gsp vdd {2.0k*rspread}
+R3sp gsp vss {5.75k*rspread}
+R1sn vfn gsn {2.76k*rspread}
+R2sn gsn vdd {2.0k*rspread}
+R3sn gsn vss {5.75k*rspread}
 
 * miller neutralisation, equal to the pairs' gate-drain overlap
-Cnvp gvp outp {4.1f*cspread}
-Cnvn gvn outn {4.1f*cspread}
-Cnsp gsp outn {2.3f*cspread}
-Cnsn gsn outp {2.3f*cspread}
+Cnvp gvp outp {4.4f*cspread}
+Cnvn gvn outn {4.4f*cspread}
+Cnsp gsp outn {3.1f*cspread}
+Cnsn gsn outp {3.1f*cspread}
 
-* tail bias at 1.25 uA per fin
-Nbm pbias nb_hyb vss vss nmos_lvt l=20n nfin=2 $ copies the 10 uA reference
+* tail bias
+Nbm pbias nb_hyb vss vss nmos_lvt l=20n nfin=2 $ same diode as the bias output, 10 uA
 Nbp pbias pbias vdd vdd pmos_lvt l=20n nfin=4 $ diode for the 10 uA copy
-Nbq ntail pbias vdd vdd pmos_lvt l=20n nfin=4 $ returns 10 uA to the tail diode
-Nbd ntail ntail vss vss nmos_lvt l=20n nfin=8 $ sets tail density low for vdsat
+Nbq ntail pbias vdd vdd pmos_lvt l=20n nfin=3 $ 7.5 uA
+Nbd ntail ntail vss vss nmos_lvt l=20n nfin=7 $ 1.07 uA per fin, the density of every tail
 
-* v pair, base slice of 111 units
-Nvbp outn gvp svbp vss nmos_lvt l=20n nfin=222 $ 2 fins a unit, 2.5 uA per fin
-Nvbn outp gvn svbn vss nmos_lvt l=20n nfin=222 $ 2 fins a unit, 2.5 uA per fin
-Rvb svbp svbn {252*rspread}
-Ntvbp svbp ntail vss vss nmos_lvt l=20n nfin=444 $ 555 uA tail side
-Ntvbn svbn ntail vss vss nmos_lvt l=20n nfin=444 $ 555 uA tail side
+* v pair, base of 155 units of 3.2 uA
+Nvbp outn gvp svbp vss nmos_lvt l=20n nfin=310 $ 2 fins a unit
+Nvbn outp gvn svbn vss nmos_lvt l=20n nfin=310 $ 2 fins a unit
+Rvb svbp svbn {361*rspread}
+Ntvbp svbp ntail vss vss nmos_lvt l=20n nfin=465 $ 3 fins a unit, 498 uA
+Ntvbn svbn ntail vss vss nmos_lvt l=20n nfin=465 $ 3 fins a unit, 498 uA
 
 * v pair weight slices
+* every slice drops 0.18 V across its degeneration, as the base and the vs pair do, so the weight follows the unit count
 Xiw0 w0 wb0 vdd vss inv
 Nsw0 ntail w0 gt0 vss nmos_lvt l=20n nfin=1 $ passes bias, carries no dc
 Noff0 gt0 wb0 vss vss nmos_lvt l=20n nfin=1 $ holds the slice off
 Nv0p outn gvp sv0p vss nmos_lvt l=20n nfin=2 $ 1 unit
 Nv0n outp gvn sv0n vss nmos_lvt l=20n nfin=2 $ 1 unit
-Rv0 sv0p sv0n {28000*rspread}
-Ntv0p sv0p gt0 vss vss nmos_lvt l=20n nfin=4 $ 5 uA tail side
-Ntv0n sv0n gt0 vss vss nmos_lvt l=20n nfin=4 $ 5 uA tail side
+Rv0 sv0p sv0n {56000*rspread}
+Ntv0p sv0p gt0 vss vss nmos_lvt l=20n nfin=3 $ 3.21 uA
+Ntv0n sv0n gt0 vss vss nmos_lvt l=20n nfin=3 $ 3.21 uA
 Xiw1 w1 wb1 vdd vss inv
 Nsw1 ntail w1 gt1 vss nmos_lvt l=20n nfin=1 $ passes bias, carries no dc
 Noff1 gt1 wb1 vss vss nmos_lvt l=20n nfin=1 $ holds the slice off
 Nv1p outn gvp sv1p vss nmos_lvt l=20n nfin=4 $ 2 units
 Nv1n outp gvn sv1n vss nmos_lvt l=20n nfin=4 $ 2 units
-Rv1 sv1p sv1n {14000*rspread}
-Ntv1p sv1p gt1 vss vss nmos_lvt l=20n nfin=8 $ 10 uA tail side
-Ntv1n sv1n gt1 vss vss nmos_lvt l=20n nfin=8 $ 10 uA tail side
+Rv1 sv1p sv1n {28000*rspread}
+Ntv1p sv1p gt1 vss vss nmos_lvt l=20n nfin=6 $ 6.42 uA
+Ntv1n sv1n gt1 vss vss nmos_lvt l=20n nfin=6 $ 6.42 uA
 Xiw2 w2 wb2 vdd vss inv
 Nsw2 ntail w2 gt2 vss nmos_lvt l=20n nfin=1 $ passes bias, carries no dc
 Noff2 gt2 wb2 vss vss nmos_lvt l=20n nfin=1 $ holds the slice off
 Nv2p outn gvp sv2p vss nmos_lvt l=20n nfin=8 $ 4 units
 Nv2n outp gvn sv2n vss nmos_lvt l=20n nfin=8 $ 4 units
-Rv2 sv2p sv2n {7000*rspread}
-Ntv2p sv2p gt2 vss vss nmos_lvt l=20n nfin=16 $ 20 uA tail side
-Ntv2n sv2n gt2 vss vss nmos_lvt l=20n nfin=16 $ 20 uA tail side
+Rv2 sv2p sv2n {14000*rspread}
+Ntv2p sv2p gt2 vss vss nmos_lvt l=20n nfin=12 $ 12.8 uA
+Ntv2n sv2n gt2 vss vss nmos_lvt l=20n nfin=12 $ 12.8 uA
 Xiw3 w3 wb3 vdd vss inv
 Nsw3 ntail w3 gt3 vss nmos_lvt l=20n nfin=1 $ passes bias, carries no dc
 Noff3 gt3 wb3 vss vss nmos_lvt l=20n nfin=1 $ holds the slice off
 Nv3p outn gvp sv3p vss nmos_lvt l=20n nfin=16 $ 8 units
 Nv3n outp gvn sv3n vss nmos_lvt l=20n nfin=16 $ 8 units
-Rv3 sv3p sv3n {3500*rspread}
-Ntv3p sv3p gt3 vss vss nmos_lvt l=20n nfin=32 $ 40 uA tail side
-Ntv3n sv3n gt3 vss vss nmos_lvt l=20n nfin=32 $ 40 uA tail side
+Rv3 sv3p sv3n {7000*rspread}
+Ntv3p sv3p gt3 vss vss nmos_lvt l=20n nfin=24 $ 25.7 uA
+Ntv3n sv3n gt3 vss vss nmos_lvt l=20n nfin=24 $ 25.7 uA
 Xiw4 w4 wb4 vdd vss inv
 Nsw4 ntail w4 gt4 vss nmos_lvt l=20n nfin=1 $ passes bias, carries no dc
 Noff4 gt4 wb4 vss vss nmos_lvt l=20n nfin=1 $ holds the slice off
 Nv4p outn gvp sv4p vss nmos_lvt l=20n nfin=32 $ 16 units
 Nv4n outp gvn sv4n vss nmos_lvt l=20n nfin=32 $ 16 units
-Rv4 sv4p sv4n {1750*rspread}
-Ntv4p sv4p gt4 vss vss nmos_lvt l=20n nfin=64 $ 80 uA tail side
-Ntv4n sv4n gt4 vss vss nmos_lvt l=20n nfin=64 $ 80 uA tail side
+Rv4 sv4p sv4n {3500*rspread}
+Ntv4p sv4p gt4 vss vss nmos_lvt l=20n nfin=48 $ 51.4 uA
+Ntv4n sv4n gt4 vss vss nmos_lvt l=20n nfin=48 $ 51.4 uA
 Xiw5 w5 wb5 vdd vss inv
 Nsw5 ntail w5 gt5 vss nmos_lvt l=20n nfin=1 $ passes bias, carries no dc
 Noff5 gt5 wb5 vss vss nmos_lvt l=20n nfin=1 $ holds the slice off
 Nv5p outn gvp sv5p vss nmos_lvt l=20n nfin=64 $ 32 units
 Nv5n outp gvn sv5n vss nmos_lvt l=20n nfin=64 $ 32 units
-Rv5 sv5p sv5n {875*rspread}
-Ntv5p sv5p gt5 vss vss nmos_lvt l=20n nfin=128 $ 160 uA tail side
-Ntv5n sv5n gt5 vss vss nmos_lvt l=20n nfin=128 $ 160 uA tail side
+Rv5 sv5p sv5n {1750*rspread}
+Ntv5p sv5p gt5 vss vss nmos_lvt l=20n nfin=96 $ 103 uA
+Ntv5n sv5n gt5 vss vss nmos_lvt l=20n nfin=96 $ 103 uA
 
-* vs pair, 100 units against 143 nominal in the v pair
-Nsp outp gsp ssp vss nmos_lvt l=20n nfin=200 $ 2 fins a unit, as in the v pair
-Nsn outn gsn ssn vss nmos_lvt l=20n nfin=200 $ 2 fins a unit, as in the v pair
-Rs ssp ssn {280*rspread}
-Ntsp ssp ntail vss vss nmos_lvt l=20n nfin=400 $ 500 uA tail side
-Ntsn ssn ntail vss vss nmos_lvt l=20n nfin=400 $ 500 uA tail side
+* vs pair, 134 units, so the weight runs from about 2.43 at code 0 to 3.42 at code 63
+Nsp outp gsp ssp vss nmos_lvt l=20n nfin=268 $ 2 fins a unit
+Nsn outn gsn ssn vss nmos_lvt l=20n nfin=268 $ 2 fins a unit
+Rs ssp ssn {418*rspread}
+Ntsp ssp ntail vss vss nmos_lvt l=20n nfin=402 $ 3 fins a unit, 430 uA
+Ntsn ssn ntail vss vss nmos_lvt l=20n nfin=402 $ 3 fins a unit, 430 uA
 
 * shared load
 Rlp vdd outp {1k*rspread}
 Rln vdd outn {1k*rspread}
-Nlp outp pg vdd vdd pmos_lvt l=20n nfin=500 $ about 1 mA at low density for vdsat
-Nln outn pg vdd vdd pmos_lvt l=20n nfin=500 $ about 1 mA at low density for vdsat
+Nlp outp pg vdd vdd pmos_lvt l=20n nfin=900 $ about 0.8 mA at 0.9 uA per fin for a low vdsat
+Nln outn pg vdd vdd pmos_lvt l=20n nfin=900 $ about 0.8 mA at 0.9 uA per fin for a low vdsat
 
-* cmfb, reference at 0.643 vdd
+* cmfb, reference at 0.655 vdd
 Rcp outp cm {8k*rspread}
 Rcn outn cm {8k*rspread}
-Rft vdd ref {20k*rspread}
-Rfb ref vss {36k*rspread}
+Rft vdd ref {17.25k*rspread}
+Rfb ref vss {32.75k*rspread}
 Nct ta ntail vss vss nmos_lvt l=20n nfin=16 $ 20 uA tail
 Nc1 cd cm ta vss nmos_lvt l=20n nfin=4 $ sense side
 Nc2 pg ref ta vss nmos_lvt l=20n nfin=4 $ reference side
 Ncd cd cd vdd vdd pmos_lvt l=20n nfin=4 $ mirror diode
 Ncm pg cd vdd vdd pmos_lvt l=20n nfin=4 $ mirror output
 
-* wire loads
 Cw_vfp vfp vss {cwire}
 Cw_vfn vfn vss {cwire}
 Cw_rpb0 rpb0 vss {cwire}

@@ -12,7 +12,6 @@
 + fir_c1_0 fir_c1_1 fir_c1_2 fir_c1_3 fir_c1_4 fir_c1_5
 + fir_c2_0 fir_c2_1 fir_c2_2 fir_c2_3 fir_c2_4 fir_c2_5
 + fir_c3_0 fir_c3_1 fir_c3_2 fir_c3_3 fir_c3_4 fir_c3_5
-+ fir_lag0 fir_lag1 fir_lag2
 + fir_half
 + thr0_0 thr0_1 thr0_2 thr0_3 thr0_4 thr0_5 thr0_6 thr0_7
 + thr1_0 thr1_1 thr1_2 thr1_3 thr1_4 thr1_5 thr1_6 thr1_7
@@ -29,8 +28,8 @@ xbias iref nb_hyb nb_fir nb_ctle nb_thr nb_clk vdd vss bias
 * transmitter
 xser2 txd_msb0 txd_msb1 txd_msb2 txd_msb3 txd_msb4 txd_msb5 txd_msb6 txd_msb7 txd_lsb0 txd_lsb1 txd_lsb2 txd_lsb3 txd_lsb4 txd_lsb5 txd_lsb6 txd_lsb7 ck4_0 ck4_90 ck4_180 ck4_270 txrst
 + qm0 qm1 qm2 qm3 ql0 ql1 ql2 ql3 tx_clk2g vdd vss ser2
-xsermsb qm0 qm1 qm2 qm3 ck4_0 ck4_90 ck4_180 ck4_270 msb msbb vdd vss ser4
-xserlsb ql0 ql1 ql2 ql3 ck4_0 ck4_90 ck4_180 ck4_270 lsb lsbb vdd vss ser4
+xsermsb qm0 qm1 qm2 qm3 ck4_0 ck4_90 ck4_180 ck4_270 msb msbb rm0 rm1 rm2 rm3 vdd vss ser4
+xserlsb ql0 ql1 ql2 ql3 ck4_0 ck4_90 ck4_180 ck4_270 lsb lsbb rl0 rl1 rl2 rl3 vdd vss ser4
 xdriver msb msbb lsb lsbb vsp vsn vdd vss sst_driver
 
 * line pads
@@ -39,10 +38,10 @@ cpadn txrx_n vss {150f*cspread}
 
 * hybrid and echo taps on its shared load
 xhybrid txrx_p txrx_n vsp vsn hyb_w0 hyb_w1 hyb_w2 hyb_w3 hyb_w4 hyb_w5 hyb_rp0 hyb_rp1 hyb_rp2 hyb_p hyb_n nb_hyb vdd vss hybrid
-xfir qm0 qm1 qm2 qm3 ql0 ql1 ql2 ql3 ck4_0 ck4_90 ck4_180 ck4_270 tx_clk2g
+xfir rm0 rm1 rm2 rm3 rl0 rl1 rl2 rl3 ck4_0 ck4_90 ck4_180 ck4_270
 + fir_c0_0 fir_c0_1 fir_c0_2 fir_c0_3 fir_c0_4 fir_c0_5 fir_c1_0 fir_c1_1 fir_c1_2 fir_c1_3 fir_c1_4 fir_c1_5
 + fir_c2_0 fir_c2_1 fir_c2_2 fir_c2_3 fir_c2_4 fir_c2_5 fir_c3_0 fir_c3_1 fir_c3_2 fir_c3_3 fir_c3_4 fir_c3_5
-+ fir_lag0 fir_lag1 fir_lag2 fir_half hyb_p hyb_n nb_fir vdd vss echo_fir
++ fir_half hyb_p hyb_n nb_fir vdd vss echo_fir
 
 * equaliser
 xctle hyb_p hyb_n ctle_long slp sln nb_ctle vdd vss ctle
@@ -83,6 +82,14 @@ cw_ql0 ql0 vss {cwire}
 cw_ql1 ql1 vss {cwire}
 cw_ql2 ql2 vss {cwire}
 cw_ql3 ql3 vss {cwire}
+cw_rm0 rm0 vss {cwire}
+cw_rm1 rm1 vss {cwire}
+cw_rm2 rm2 vss {cwire}
+cw_rm3 rm3 vss {cwire}
+cw_rl0 rl0 vss {cwire}
+cw_rl1 rl1 vss {cwire}
+cw_rl2 rl2 vss {cwire}
+cw_rl3 rl3 vss {cwire}
 cw_msb msb vss {cwire}
 cw_msbb msbb vss {cwire}
 cw_lsb lsb vss {cwire}

@@ -1,4 +1,4 @@
-.subckt ser4 d0 d1 d2 d3 ck4_0 ck4_90 ck4_180 ck4_270 q qb vdd vss
+.subckt ser4 d0 d1 d2 d3 ck4_0 ck4_90 ck4_180 ck4_270 q qb r0 r1 r2 r3 vdd vss
 
 * clock buffers, loaded alike on every phase
 xc0 ck4_0 cb0 vdd vss inv
@@ -18,21 +18,24 @@ xf90 cb90 cf90 vdd vss inv
 xf180 cb180 cf180 vdd vss inv
 xf270 cb270 cf270 vdd vss inv
 
-* word capture on ck4_90, second half held to ck4_270
-xa0 d0 cf90 a0 a0b vdd vss ser_dff
-xa1 d1 cf90 a1 a1b vdd vss ser_dff
-xa2 d2 cf90 a2 a2b vdd vss ser_dff
-xa3 d3 cf90 a3 a3b vdd vss ser_dff
-xb2 a2 cf270 b2 b2b vdd vss ser_dff
-xb3 a3 cf270 b3 b3b vdd vss ser_dff
+* word capture, bits 2 and 3 held a second time
+xe0 d0 cf90 b0 b0b vdd vss ser_dff
+xe1 d1 cf180 b1 b1b vdd vss ser_dff
+xe2 d2 cf90 e2 e2b vdd vss ser_dff
+xe3 d3 cf180 e3 e3b vdd vss ser_dff
+
+* each bit is retimed one UI before its slot and holds for two UI after it, which the
+* FIR streams at lags of 0 and 1 UI rely on
+xb2 e2 cf270 b2 b2b vdd vss ser_dff
+xb3 e3 cf0 b3 b3b vdd vss ser_dff
 
 * slot gates, starting clock on top of the stack
-xp0 cm180 cm90 a0 p0 vdd vss ser_nand3
-xp1 cm270 cm180 a1 p1 vdd vss ser_nand3
+xp0 cm180 cm90 b0 p0 vdd vss ser_nand3
+xp1 cm270 cm180 b1 p1 vdd vss ser_nand3
 xp2 cm0 cm270 b2 p2 vdd vss ser_nand3
 xp3 cm90 cm0 b3 p3 vdd vss ser_nand3
-xn0 cm180 cm90 a0b n0 vdd vss ser_nand3
-xn1 cm270 cm180 a1b n1 vdd vss ser_nand3
+xn0 cm180 cm90 b0b n0 vdd vss ser_nand3
+xn1 cm270 cm180 b1b n1 vdd vss ser_nand3
 xn2 cm0 cm270 b2b n2 vdd vss ser_nand3
 xn3 cm90 cm0 b3b n3 vdd vss ser_nand3
 xpo p0 p1 p2 p3 qbpre vdd vss ser_nand4
@@ -43,6 +46,16 @@ Npq q qpre vdd vdd pmos_lvt l=20n nfin=4 $ one fin over the nmos evens rise and 
 Nnq q qpre vss vss nmos_lvt l=20n nfin=3 $ drives 3 fF of predriver
 Npqb qb qbpre vdd vdd pmos_lvt l=20n nfin=4 $ one fin over the nmos evens rise and fall
 Nnqb qb qbpre vss vss nmos_lvt l=20n nfin=3 $ drives 3 fF of predriver
+
+* retimed bits for the FIR
+Npr0 r0 b0b vdd vdd pmos_lvt l=20n nfin=2 $ drives two stream gates and a flop
+Nnr0 r0 b0b vss vss nmos_lvt l=20n nfin=2 $ drives two stream gates and a flop
+Npr1 r1 b1b vdd vdd pmos_lvt l=20n nfin=2 $ drives two stream gates and a flop
+Nnr1 r1 b1b vss vss nmos_lvt l=20n nfin=2 $ drives two stream gates and a flop
+Npr2 r2 b2b vdd vdd pmos_lvt l=20n nfin=2 $ drives two stream gates and a flop
+Nnr2 r2 b2b vss vss nmos_lvt l=20n nfin=2 $ drives two stream gates and a flop
+Npr3 r3 b3b vdd vdd pmos_lvt l=20n nfin=2 $ drives two stream gates and a flop
+Nnr3 r3 b3b vss vss nmos_lvt l=20n nfin=2 $ drives two stream gates and a flop
 
 Cw_cb0 cb0 vss {cwire}
 Cw_cb90 cb90 vss {cwire}
@@ -56,18 +69,18 @@ Cw_cf0 cf0 vss {cwire}
 Cw_cf90 cf90 vss {cwire}
 Cw_cf180 cf180 vss {cwire}
 Cw_cf270 cf270 vss {cwire}
-Cw_a0 a0 vss {cwire}
-Cw_a1 a1 vss {cwire}
-Cw_a2 a2 vss {cwire}
-Cw_a3 a3 vss {cwire}
-Cw_a0b a0b vss {cwire}
-Cw_a1b a1b vss {cwire}
-Cw_a2b a2b vss {cwire}
-Cw_a3b a3b vss {cwire}
+Cw_b0 b0 vss {cwire}
+Cw_b1 b1 vss {cwire}
 Cw_b2 b2 vss {cwire}
 Cw_b3 b3 vss {cwire}
+Cw_b0b b0b vss {cwire}
+Cw_b1b b1b vss {cwire}
 Cw_b2b b2b vss {cwire}
 Cw_b3b b3b vss {cwire}
+Cw_e2 e2 vss {cwire}
+Cw_e3 e3 vss {cwire}
+Cw_e2b e2b vss {cwire}
+Cw_e3b e3b vss {cwire}
 Cw_p0 p0 vss {cwire}
 Cw_p1 p1 vss {cwire}
 Cw_p2 p2 vss {cwire}

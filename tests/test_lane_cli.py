@@ -38,10 +38,6 @@ def test_no_corner_given(tmp_path):
     one_line_failure(lane("--header", str(HEADER), "--netlist", str(HEADER), "--folder", str(tmp_path)), ["unknown corner"])
 
 
-def test_unknown_standin_block(tmp_path):
-    one_line_failure(lane("--standin", "mixer"), ["no block named", "mixer"])
-
-
 def test_corner_outside_the_simulated_ones(tmp_path):
     one_line_failure(lane("--corners", "tt", "--corner", "ss_cold", "--header", str(HEADER), "--netlist", str(HEADER),
                           "--folder", str(tmp_path)), ["simulated at tt only", "ss_cold"])

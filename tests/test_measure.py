@@ -1,3 +1,4 @@
+import itertools
 import sys
 from pathlib import Path
 
@@ -8,7 +9,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import measure as m  # noqa: E402
 
 UI = m.UI
+CASES = Path(__file__).resolve().parent / "cases"
 
+
+def pam4_wave(levels, spacing, edge, offset=0.0, step=1e-12):
+    """PAM4 wave on a regular grid, levels centred on 0, linear edges of `edge` seconds starting at offset + n UI."""
+    corners = [offset]
+    values = [spacing * (levels[0] - 1.5)]
+    for n, level in enumerate(levels):
+        corners += [offset + n * UI + edge, offset + (n + 1) * UI]
+        values += [spacing * (level - 1.5)] * 2
+    time = np.arange(0.0, corners[-1], step)
+    return time, np.interp(time, corners, values)
+
+
+# sequences
 
 def test_prbs7_period_and_balance():
     bits = m.prbs7(254, seed=0x01)
@@ -17,17 +32,41 @@ def test_prbs7_period_and_balance():
     assert not np.array_equal(m.prbs7(127, 0x01), m.prbs7(127, 0x02))
 
 
-def test_prbs7_rejects_zero_seed():
+def test_prbs15_period_and_balance():
+    period = 2 ** 15 - 1
+    bits = m.prbs15(2 * period, seed=0x4D2)
+    assert np.array_equal(bits[:period], bits[period:])
+    assert bits[:period].sum() == 2 ** 14
+
+    # 32767 = 7 * 31 * 151, so a shorter period would divide one of these
+    for divisor in (217, 1057, 4681):
+        assert not np.array_equal(bits[:period - divisor], bits[divisor:period])
+
+
+@pytest.mark.parametrize("generator, seed", [(m.prbs7, 0), (m.prbs15, 0), (m.prbs7, 128), (m.prbs15, 1 << 15)])
+def test_prbs_rejects_a_seed_outside_the_state(generator, seed):
     with pytest.raises(m.MeasureError):
-        m.prbs7(10, 0)
+        generator(10, seed)
+
+
+def test_pam4_symbols_of_both_orders():
+    short = m.pam4_symbols(127 + 40, 0x33)
+    assert np.array_equal(short[:40], short[127:])
+    long = m.pam4_symbols(2 ** 15 - 1 + 40, 0x33, order=15)
+    assert np.array_equal(long[:40], long[2 ** 15 - 1:])
+    assert not np.array_equal(long[:127], short[:127])
+    assert np.bincount(long[:2 ** 15 - 1]).tolist() == [8191, 8192, 8192, 8192]
+    with pytest.raises(m.MeasureError):
+        m.pam4_symbols(10, 0x33, order=9)
 
 
 def test_gray_map_and_amplitude():
     assert [m.GRAY_TO_LEVEL[code] for code in (0b00, 0b01, 0b11, 0b10)] == [0, 1, 2, 3]
     assert list(m.level_amplitude([0, 1, 2, 3])) == [-3, -1, 1, 3]
-    levels = m.pam4_symbols(127, 0x33)
-    assert set(levels) == {0, 1, 2, 3}
+    assert set(m.pam4_symbols(127, 0x33)) == {0, 1, 2, 3}
 
+
+# decisions
 
 def test_thermometer_and_bubbles():
     assert list(m.thermometer([0, 1, 1, 1], [0, 0, 1, 1], [0, 0, 0, 1])) == [0, 1, 2, 3]
@@ -55,35 +94,115 @@ def test_rxd_bubble_is_an_error():
     assert m.rxd_to_levels([0b010])[0] == -1
 
 
-def test_align_errors_finds_latency_and_counts():
-    sent = m.pam4_symbols(120, 0x11)
-    received = np.concatenate([[0] * 7, sent])
+def slicer_outputs(levels, first_edge, vdd=0.7, step=1e-12):
+    """Clock of two UI and six slicer outputs that show each symbol's thermometer code from 15 ps after its edge."""
+    stop = first_edge + (len(levels) + 2) * UI
+    time = np.arange(0.0, stop, step)
+    running = (time >= first_edge) & (time < first_edge + len(levels) * UI)
+    clock = np.where(((time - first_edge) % (2 * UI) < UI) & running, vdd, 0.0)
+    outputs = [np.zeros_like(time) for _ in range(6)]
+    for n, level in enumerate(levels):
+        since = first_edge + n * UI + 15e-12
+        window = (time >= since) & (time < since + 2 * UI)
+        for s in range(3):
+            outputs[3 * (n % 2) + s][window] = vdd * (level > s)
+    return time, clock, outputs
+
+
+def test_slicer_levels_in_time_order():
+    levels = m.pam4_symbols(40, 0x19)
+    time, clock, outputs = slicer_outputs(levels, 200e-12)
+    assert np.array_equal(m.slicer_levels(time, clock, outputs, 0.35, 0.0), levels)
+    swapped = m.slicer_levels(time, clock, outputs[3:] + outputs[:3], 0.35, 0.0)
+    assert not np.array_equal(swapped, levels)
+
+
+def test_slicer_levels_bubble_and_missing_output():
+    levels = [0, 1, 2, 3, 2, 1]
+    time, clock, outputs = slicer_outputs(levels, 200e-12)
+    outputs[0] = np.zeros_like(time)
+    found = m.slicer_levels(time, clock, outputs, 0.35, 0.0)
+    assert list(found) == [0, 1, -1, 3, -1, 1]
+    with pytest.raises(m.MeasureError):
+        m.slicer_levels(time, clock, outputs[:5], 0.35, 0.0)
+
+
+# latency and errors
+
+def test_align_errors_finds_a_positive_latency_and_counts():
+    sent = m.pam4_symbols(300, 0x11)
+    received = np.concatenate([[0] * 7, sent[:193]])
     received[50] = (received[50] + 1) % 4
     received[90] = (received[90] + 2) % 4
-    errors, compared, lag = m.align_errors(received, sent, range(-20, 20))
-    assert (errors, lag) == (2, 7)
-    assert compared == 120
+    assert m.align_errors(received, sent, range(0, 11), settle=10) == (2, 190, 7)
 
 
 def test_align_errors_negative_latency():
-    sent = m.pam4_symbols(120, 0x11)
-    errors, compared, lag = m.align_errors(sent[13:], sent, range(-20, 20))
-    assert (errors, lag, compared) == (0, -13, 107)
+    sent = m.pam4_symbols(200, 0x11)
+    assert m.align_errors(sent[13:150], sent, range(-16, -8), settle=0) == (0, 137, -13)
+
+
+def test_align_errors_best_lag_in_either_order():
+    sent = m.pam4_symbols(300, 0x27)
+    near = sent[17:217].copy()
+    near[60] = (near[60] + 1) % 4
+    far = np.concatenate([[1] * 3, sent[:197]])
+    for lags in ([-17, 3], [3, -17]):
+        assert m.align_errors(near, sent, lags, settle=20) == (1, 180, -17)
+        errors, compared, lag = m.align_errors(far, sent, lags, settle=20)
+        assert (errors, lag) == (0, 3)
+
+
+def test_align_errors_one_error_at_the_last_symbol():
+    sent = m.pam4_symbols(160, 0x21)
+    received = sent[:150].copy()
+    received[-1] = (received[-1] + 1) % 4
+    assert m.align_errors(received, sent, range(-2, 3), settle=24) == (1, 126, 0)
 
 
 def test_align_errors_bubble_counts():
     sent = m.pam4_symbols(64, 0x21)
-    received = sent.copy()
+    received = sent[:60].copy()
     received[40] = -1
-    assert m.align_errors(received, sent, range(0, 1))[0] == 1
+    assert m.align_errors(received, sent, range(0, 1), settle=0)[0] == 1
 
 
-def test_align_errors_needs_symbols():
+OUR_SEED, FAR_SEED = 0x13, 0x5A
+
+
+def silent_far_end(kind, count):
+    """Decisions of a receiver that hears no far end: our own PRBS15 echo, its inverse, or a constant."""
+    ours = m.pam4_symbols(count + 8, OUR_SEED, order=15)
+    return {"own echo": ours[8:], "inverted own echo": 3 - ours[5:count + 5], "constant": np.full(count, 1),
+            "bubbles": np.full(count, -1)}[kind]
+
+
+@pytest.mark.parametrize("kind", ["own echo", "inverted own echo", "constant", "bubbles"])
+def test_align_errors_silent_far_end_gives_errors(kind):
+    far = m.pam4_symbols(260, FAR_SEED)
+    received = silent_far_end(kind, 200)
+    errors, compared, _ = m.align_errors(received, far, range(0, 40), settle=40)
+    assert compared == 160 and errors > compared / 2
+
+
+@pytest.mark.parametrize("received, sent, lags, settle", [
+    ([], [1, 2], range(0, 2), 0),
+    ([1, 2, 3], [], range(0, 1), 0),
+    ([1, 2, 3], [1, 2, 3, 0], [], 0),
+    ([1, 2, 3], [1, 2, 3], range(0, 2), 0),
+    ([1, 2, 3], [1, 2, 3], range(-1, 1), 1),
+    ([1, 2, 3], [1, 2, 3], range(0, 1), 3),
+    ([1, np.nan, 3], [1, 2, 3], range(0, 1), 0),
+    ([1, 2, 3], [1, 5, 3], range(0, 1), 0),
+    ([1, 2.5, 3], [1, 2, 3], range(0, 1), 0),
+], ids=["no received", "none sent", "no lag", "lag past the start", "lag past the end", "settled out", "nan",
+        "level 5", "fraction"])
+def test_align_errors_rejects_input(received, sent, lags, settle):
     with pytest.raises(m.MeasureError):
-        m.align_errors([], [1, 2], range(0, 2))
-    with pytest.raises(m.MeasureError):
-        m.align_errors([1, 2, 3], [1, 2, 3], range(0, 2))
+        m.align_errors(received, sent, lags, settle)
 
+
+# eye
 
 def test_eye_openings_known_levels():
     levels = np.array([0, 1, 2, 3] * 10)
@@ -112,37 +231,72 @@ def test_eye_openings_missing_level_fails():
         m.eye_openings([0.1, 0.2], [0, 0])
 
 
-def pam4_wave(levels, spacing, rise):
-    """Piecewise-linear PAM4 wave, levels centred on 0, edges of `rise` seconds."""
-    time, value = [0.0], [spacing * (levels[0] - 1.5)]
-    for n, level in enumerate(levels):
-        time += [n * UI + rise, (n + 1) * UI]
-        value += [spacing * (level - 1.5)] * 2
-    return np.array(time), np.array(value)
+# a full-swing edge of 0.3 UI keeps every eye open for its first and last quarter, so 0.85 UI in all
+EDGE, OPEN_WIDTH, OPEN_MIDDLE = 0.3 * UI, 0.85, 0.65 * UI
 
 
-def test_eye_figures_height_and_width():
+def placed_eye(centre, lead=4):
+    """Wave and start at which the eye of levels[n] is centred on start + n UI + centre."""
     levels = m.pam4_symbols(127, 0x45)
-    time, value = pam4_wave(levels, 0.09, UI / 4)
-    grid, openings = m.eye_scan(time, value, 0.0, levels[:120], phases=32)
+    everything = np.concatenate([levels[levels.size - lead:], levels, levels[:lead]])
+    time, value = pam4_wave(everything, 0.09, EDGE)
+    return time, value, lead * UI + OPEN_MIDDLE - centre, levels
+
+
+@pytest.mark.parametrize("centre", [0.0, UI / 2, 0.9 * UI])
+@pytest.mark.parametrize("given", [True, False], ids=["given centre", "found centre"])
+def test_eye_width_does_not_depend_on_where_the_eye_falls(centre, given):
+    time, value, start, levels = placed_eye(centre)
+    grid, openings = m.eye_scan(time, value, start, levels, phases=32, centre=centre if given else None)
     height, width = m.eye_figures(openings, 1 / 32)
     assert height == pytest.approx(0.09, abs=1e-9)
-    # a full-swing edge of UI/4 closes every eye for the first 3/16 UI, so phases 7 to 31 of 32 stay open
-    assert width == pytest.approx(25 / 32)
+    assert abs(width - OPEN_WIDTH) <= 1 / 32
+    assert abs(grid[16] - centre) <= (UI / 32 if given else 0.1 * UI)
 
 
-def test_eye_figures_smallest_eye_either_order():
-    base = np.tile(np.array([[0.05, 0.02, 0.03]]), (8, 1))
-    base[6:, 1] = -0.01
-    height, width = m.eye_figures(base, 1 / 8)
-    assert (height, width) == (pytest.approx(0.02), pytest.approx(0.75))
-    flipped = base[:, ::-1].copy()
-    assert m.eye_figures(flipped, 1 / 8) == (pytest.approx(0.02), pytest.approx(0.75))
-
-
-def test_eye_figures_garbled_scan_fails():
+def test_eye_scan_needs_the_waveform_around_every_symbol():
+    time, value, start, levels = placed_eye(UI / 2, lead=0)
     with pytest.raises(m.MeasureError):
-        m.eye_figures(np.zeros((4, 2)), 0.25)
+        m.eye_scan(time, value, start, levels, phases=32)
+    with pytest.raises(m.MeasureError):
+        m.eye_scan(time, value, start + 4 * UI, levels, phases=32, centre=0.0)
+    with pytest.raises(m.MeasureError):
+        m.eye_scan(time, value, start - 4 * UI, levels, phases=2, centre=0.0)
+
+
+def scan_of(heights, runs, phases):
+    """Openings of three eyes, each of the given best height and open over its (first, last) run of phases."""
+    openings = np.full((phases, 3), -0.01)
+    for eye, (height, (first, last)) in enumerate(zip(heights, runs)):
+        openings[first:last + 1, eye] = np.linspace(0.5, 1.0, last - first + 1) * height
+    return openings
+
+
+@pytest.mark.parametrize("heights", list(itertools.permutations([0.02, 0.035, 0.05])))
+def test_eye_figures_smallest_height_in_every_position(heights):
+    height, width = m.eye_figures(scan_of(heights, [(2, 13)] * 3, 16), 1 / 16)
+    assert height == pytest.approx(0.02) and width == pytest.approx(12 / 16)
+
+
+@pytest.mark.parametrize("runs", list(itertools.permutations([(5, 10), (3, 12), (1, 14)])))
+def test_eye_figures_smallest_width_in_every_position(runs):
+    height, width = m.eye_figures(scan_of([0.03] * 3, runs, 16), 1 / 16)
+    assert width == pytest.approx(6 / 16) and height == pytest.approx(0.03)
+
+
+def test_eye_figures_width_is_the_run_at_the_middle_phase():
+    openings = scan_of([0.03] * 3, [(0, 7)] * 3, 8)
+    openings[2, 1] = -0.001
+    assert m.eye_figures(openings, 1 / 8)[1] == pytest.approx(5 / 8)
+    openings[4, 0] = -0.001
+    assert m.eye_figures(openings, 1 / 8)[1] == 0
+
+
+@pytest.mark.parametrize("openings", [np.zeros((4, 2)), np.zeros((1, 3)), np.full((4, 3), np.nan)],
+                         ids=["two eyes", "one phase", "nan"])
+def test_eye_figures_garbled_scan_fails(openings):
+    with pytest.raises(m.MeasureError):
+        m.eye_figures(openings, 0.25)
 
 
 def test_sample_grid_outside_fails():
@@ -154,13 +308,14 @@ def test_sample_grid_outside_fails():
 
 def test_best_alignment_finds_lag_and_sign():
     levels = m.pam4_symbols(127, 0x2B)
-    delayed = np.concatenate([[0] * 5, levels])
-    time, value = pam4_wave(delayed, 0.09, UI / 4)
+    time, value = pam4_wave(np.concatenate([[0] * 5, levels]), 0.09, UI / 4)
     lag, phase, score = m.best_alignment(time, value, 0.0, levels[:100], range(0, 10))
     assert lag == 5 and score > 0.99
     lag, phase, score = m.best_alignment(time, -value, 0.0, levels[:100], range(0, 10))
     assert score < 0.5
 
+
+# responses
 
 def test_fit_pulses_recovers_two_responses():
     rng = np.random.default_rng(7)
@@ -173,11 +328,21 @@ def test_fit_pulses_recovers_two_responses():
     (fh, fg), offset, residue = m.fit_pulses(samples, [(a, index), (b, index)], taps=5, pre=2)
     assert np.allclose(fh, h, atol=1e-9) and np.allclose(fg, g, atol=1e-9)
     assert offset == pytest.approx(0.003) and residue < 1e-9
+    assert np.allclose(m.stream_response(h, a, index, 2) + m.stream_response(g, b, index, 2) + 0.003, samples)
+
+
+def test_stream_response_edges_count_as_zero():
+    assert list(m.stream_response([1.0, 0.5], [3, -1, 1], [0, 1, 2, 3], pre=0)) == [3, 0.5, 0.5, 0.5]
 
 
 def test_fit_pulses_too_short_fails():
     with pytest.raises(m.MeasureError):
         m.fit_pulses([0.1] * 5, [(np.ones(5), np.arange(5))], taps=4)
+
+
+def test_fit_pulses_stream_of_the_wrong_length_fails():
+    with pytest.raises(m.MeasureError):
+        m.fit_pulses(np.zeros(200), [(np.ones(200), np.arange(199))], taps=4)
 
 
 def test_one_pole_step():
@@ -201,16 +366,221 @@ def test_reference_ctle_dc_and_peaking():
     assert expect > 1.8
 
 
+def test_reference_ctle_zero_lifts_the_step():
+    zero, pole = 3e9, 12e9
+    tau_z, tau_p = 1 / (2 * np.pi * zero), 1 / (2 * np.pi * pole)
+    time = np.linspace(-20e-12, 200e-12, 22001)
+    step = np.where(time > 0, 1.0, 0.0)
+    lift = m.reference_ctle(time, step, zero, pole) - m.one_pole(time, m.one_pole(time, step, tau_p), tau_p)
+
+    # the zero adds tau_z times the slope of the double low pass, tau_z t / tau_p^2 exp(-t / tau_p)
+    at = np.searchsorted(time, tau_p)
+    assert lift[at] == pytest.approx(tau_z / tau_p * np.exp(-1), rel=0.05)
+
+
 def test_reflection_of_pad_load():
     assert m.reflection(m.parallel_rc(50, 150e-15, 8e9)) == pytest.approx(0.185, abs=0.001)
     assert m.reflection(50.0) == pytest.approx(0)
     assert m.reflection(m.parallel_rc(50, 300e-15, 8e9)) > 0.3
 
 
+# far-end reference receiver
+
+FAR_START, OUR_START = 100e-12, 1.05e-9
+
+
+def far_pad(with_ours=True, count=320, stop=22e-9):
+    """Far pad and source: its own launch through the pad pole, its echo and our symbols through a known pulse."""
+    far = m.pam4_symbols(400, FAR_SEED)
+    ours = m.pam4_symbols(count, OUR_SEED, order=15)
+    time, source = pam4_wave(far, 0.3, EDGE, offset=FAR_START)
+    time, source = time[time < stop], source[time < stop]
+    pad = m.one_pole(time, source / 2, m.PAD_POLE)
+
+    # echo of the far launch, bigger than our half level spacing
+    delayed = np.interp(time - 6.4 * UI, time, source / 2, left=source[0] / 2)
+    pad += 0.5 * m.one_pole(time, delayed, 15e-12)
+
+    if with_ours:
+        our_time, our_wave = pam4_wave(ours, 0.06, EDGE, offset=OUR_START + 9.3 * UI)
+        pad += m.one_pole(time, np.interp(time, our_time, our_wave, left=our_wave[0], right=our_wave[-1]), 35e-12)
+    return time, pad, source, ours, far
+
+
+def test_far_inbound_removes_the_launch_through_the_pad_pole():
+    time, source = pam4_wave(m.pam4_symbols(40, FAR_SEED), 0.3, EDGE)
+    inbound = 0.02 * np.sin(2 * np.pi * 3e9 * time)
+    pad = m.one_pole(time, source / 2, 25 * 150e-15) + inbound
+    assert np.allclose(m.far_inbound(time, pad, source), inbound, atol=1e-6)
+    assert not np.allclose(m.far_inbound(time, pad, -source), inbound, atol=0.01)
+
+
+def test_far_decode_known_answer():
+    time, pad, source, ours, far = far_pad()
+    errors, compared = m.far_decode(time, pad, source, ours, OUR_START, far, FAR_START, 3e9, 12e9, 24, range(0, 20))
+    assert errors == 0 and compared == 318 - 24
+
+
+def test_far_decode_silent_gives_errors():
+    time, pad, source, ours, far = far_pad(with_ours=False)
+    errors, compared = m.far_decode(time, pad, source, ours, OUR_START, far, FAR_START, 3e9, 12e9, 24, range(0, 20))
+    assert compared > 200 and errors > compared / 2
+
+
+def test_far_decode_garbled_input_fails():
+    time, pad, source, ours, far = far_pad(count=200, stop=14e-9)
+    with pytest.raises(m.MeasureError):
+        m.far_decode(time, pad[:-1], source, ours, OUR_START, far, FAR_START, 3e9, 12e9, 24, range(0, 20))
+    pad[500] = np.nan
+    with pytest.raises(m.MeasureError):
+        m.far_decode(time, pad, source, ours, OUR_START, far, FAR_START, 3e9, 12e9, 24, range(0, 20))
+
+
+# edges and tables
+
+def test_crossings_of_a_known_ramp():
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    value = np.array([0.0, 1.0, 0.0, 0.0])
+    assert m.crossings(time, value, 0.25, rising=True) == pytest.approx([0.25e-9])
+    assert m.crossings(time, value, 0.25, rising=False) == pytest.approx([1.75e-9])
+    assert m.crossings(time, value, 1.5, rising=True).size == 0
+    with pytest.raises(m.MeasureError):
+        m.crossings(time, value[:3], 0.25, rising=True)
+
+
+def test_read_table_columns():
+    table = m.read_table(CASES / "table_healthy.data", 1e-9)
+    assert list(table) == ["time", "v(out)", "i(vsupply)"]
+    assert table["time"][-1] == pytest.approx(1e-9)
+    assert table["v(out)"][3] == pytest.approx(0.38) and table["i(vsupply)"][10] == pytest.approx(-1.1e-3)
+
+
+@pytest.mark.parametrize("name", ["absent.data", "table_garbled_row.data", "table_short_row.data",
+                                  "table_ends_early.data", "table_nan_value.data"])
+def test_read_table_rejects_a_bad_table(name):
+    with pytest.raises(m.MeasureError):
+        m.read_table(CASES / name, 1e-9)
+
+
+def test_read_table_needs_a_time_header(tmp_path):
+    text = (CASES / "table_healthy.data").read_text().splitlines()
+    (tmp_path / "headless.data").write_text("\n".join(text[1:]) + "\n")
+    with pytest.raises(m.MeasureError):
+        m.read_table(tmp_path / "headless.data", 1e-9)
+
+
+# ngspice logs
+
+@pytest.mark.parametrize("name", ["ngspice_bias_tt.log", "ngspice_transient_healthy.log"])
+def test_ngspice_healthy_log_passes(name):
+    assert m.ngspice_errors((CASES / name).read_text()) == []
+
+
+VOIDING_LINES = [
+    "Error: lengths too small to interpolate.",
+    "Fatal: Number of finger = 0 is smaller than one.",
+    "Error: unknown subckt: xlane.xfir xlane.a xlane.b fir_tap",
+    "Undefined parameter [cwire]",
+    "run simulation(s) aborted",
+    'doAnalyses: TRAN:  Timestep too small; time = 8.1e-11, timestep = 1.25e-22: trouble with node "iref"',
+    "Error: Could not find include file /work/absent.spice",
+    "Unable to find definition of model nmos_xvt",
+    "Error: no such vector v(xlane.slp)",
+    "MIF: unrecognized parameter (rise_delay) - ignored",
+    "'v(xlane.dq)' vector not found",
+]
+
+
+@pytest.mark.parametrize("line", VOIDING_LINES)
+def test_ngspice_error_line_voids_the_run(line):
+    healthy = (CASES / "ngspice_bias_tt.log").read_text()
+    assert m.ngspice_errors(healthy + line + "\n") == [line]
+
+
+def test_ngspice_singular_matrix_voids_only_before_an_abort():
+    healthy = (CASES / "ngspice_bias_tt.log").read_text()
+    singular = "Warning: singular matrix:  check node iref"
+    assert m.ngspice_errors(healthy + singular + "\n") == []
+    aborted = m.ngspice_errors(healthy + singular + "\nrun simulation(s) aborted\n")
+    assert aborted == [singular, "run simulation(s) aborted"]
+
+
+def test_ngspice_ignored_parameter_outside_the_kit_models_voids():
+    text = ("Warning: Model issue on line 3 :\n  .model dpad d isx=1e-15\nunrecognized parameter (isx) - ignored\n\n"
+            "Warning: Model issue on line 35 :\n  .model nmos_lvt bsimcmg_va type=1 version=107\n"
+            "unrecognized parameter (version) - ignored\n")
+    assert m.ngspice_errors(text) == ["unrecognized parameter (isx) - ignored"]
+
+
+def test_ngspice_measured_figure_is_not_an_error():
+    assert m.ngspice_errors("Circuit: lane\nrx_errors = 0.000000e+00\nNo. of Data Rows : 10\n") == []
+
+
+def test_ngspice_empty_log_fails():
+    with pytest.raises(m.MeasureError):
+        m.ngspice_errors("  \n")
+
+
+# codes
+
+def test_signed_code_inside_the_dac():
+    assert m.signed_code(0.3, 0.01, 5, "fir_c0") == 30
+    assert m.signed_code(-0.3, 0.01, 5, "fir_c0") == -30
+    assert m.signed_code(-0.0049, 0.01, 5, "fir_c0") == 0
+
+
+@pytest.mark.parametrize("value, end", [(0.31, "upper"), (-0.31, "lower"), (0.45, "upper"), (-2.0, "lower")])
+def test_signed_code_at_or_past_an_end_fails(value, end):
+    with pytest.raises(m.MeasureError, match=f"fir_c2 .*{end} end"):
+        m.signed_code(value, 0.01, 5, "fir_c2")
+
+
+@pytest.mark.parametrize("value, step", [(np.nan, 0.01), (0.1, 0.0), (0.1, np.nan)])
+def test_signed_code_garbled_fails(value, step):
+    with pytest.raises(m.MeasureError, match="thr1"):
+        m.signed_code(value, step, 7, "thr1")
+
+
+def test_unsigned_code_inside_and_at_the_ends():
+    assert m.unsigned_code(32.4, 6, "hyb_w") == 32
+    assert m.unsigned_code(1, 6, "hyb_w") == 1 and m.unsigned_code(62, 6, "hyb_w") == 62
+    for value, end in ((63, "upper"), (62.6, "upper"), (80, "upper"), (0, "lower"), (0.4, "lower"), (-3, "lower")):
+        with pytest.raises(m.MeasureError, match=f"hyb_w .*{end} end"):
+            m.unsigned_code(value, 6, "hyb_w")
+    with pytest.raises(m.MeasureError, match="ckdly"):
+        m.unsigned_code(np.nan, 7, "ckdly")
+
+
+def test_sign_magnitude_bits():
+    assert m.sign_magnitude(5, 5) == [1, 0, 1, 0, 0, 0]
+    assert m.sign_magnitude(-5, 5) == [1, 0, 1, 0, 0, 1]
+    assert m.sign_magnitude(0, 5) == [0] * 6
+    assert m.sign_magnitude(-31, 5) == [1] * 6
+    for code in (32, -32, 2.5):
+        with pytest.raises(m.MeasureError):
+            m.sign_magnitude(code, 5)
+
+
+def test_unsigned_bits():
+    assert m.bits_of(37, 6) == [1, 0, 1, 0, 0, 1]
+    assert m.bits_of(0, 3) == [0, 0, 0] and m.bits_of(127, 7) == [1] * 7
+    for code in (64, -1, 2.5):
+        with pytest.raises(m.MeasureError):
+            m.bits_of(code, 6)
+
+
+# supply
+
 def test_average_power():
     time = np.linspace(0, 1e-9, 101)
     current = np.where(time < 0.5e-9, 1e-3, 3e-3)
     assert m.average_power(time, current, 0.7, 0.5e-9, 1e-9) == pytest.approx(2.1e-3, rel=0.02)
     assert m.average_power(time, current, 0.7, 0, 0.4e-9) == pytest.approx(0.7e-3)
+
+
+@pytest.mark.parametrize("start, stop", [(0.5e-9, 2e-9), (-0.1e-9, 0.5e-9), (0.6e-9, 0.4e-9)],
+                         ids=["past the end", "before the start", "reversed"])
+def test_average_power_window_outside_fails(start, stop):
+    time = np.linspace(0, 1e-9, 101)
     with pytest.raises(m.MeasureError):
-        m.average_power(time, current, 0.7, 0.5e-9, 2e-9)
+        m.average_power(time, np.full(101, 1e-3), 0.7, start, stop)

@@ -1,10 +1,12 @@
 Lane runs that do not start or do not finish
 ============================================
 
-Three faults kept the first whole transistor lane from producing a waveform.
+Four faults kept transistor runs of the lane and its characterisation from producing a waveform.
 
-Operating point. With every block in transistors, ngspice's operating point fails (dynamic and true gmin stepping, source stepping and the transient fallback all fail), or it converges on a state in which the bias mirror's PMOS diode sits near 0 V and carries almost nothing. A run of the bias block alone solves at once. Fix taken: lane runs start with ``uic`` from the supply and from the bias nodes of a run of the bias block alone at the same corner, because the bias decoupling (1 pF at 10 uA) would not settle inside a run otherwise. With ``.ic v(vdd)`` included, a bias-only check holds its nodes within 1 mV over 2 ns.
+Operating point. With every block in transistors, ngspice finds no operating point for the whole lane: dynamic and true gmin stepping, source stepping and the transient fallback all fail, also with every analog node given a ``.nodeset`` from the characterisation chain's own operating point (first slim lane, tt). The chain alone (driver, hybrid, taps, equaliser, six slicers with their DACs, bias) solves at once, and a deck of clock receivers solves by source stepping. Fix taken: the chain's transient starts from its own operating point. The lane starts with ``uic`` from initial conditions taken from the blocks' operating points (the bias, hybrid, equaliser, threshold DACs and the FIR taps' local references from the chain, the clock receiver from the clock table's first receiver), with the supply up from the first step and a 1 ps step cap through the first 200 ps. An all-zero ``uic`` start is never used.
 
-Time step too small. Runs with trapezoidal integration and a 4 ps largest step stop at 2.78 ns with "timestep too small", after singular-matrix warnings at internal nodes of stacked devices in the echo FIR's tap-stream multiplexers. ``rshunt`` and a larger ``gmin`` did not help. Gear integration, or a 2 ps largest step, passed the same point in a 3.2 ns probe, so the lane decks use Gear. The CI run then stopped the probe with a FIR tap code (tap 0 at +16) at 81 ps with the same message, after singular-matrix warnings at a stack node inside a tap-stream multiplexer and at a tap stream, so this fault is still open.
+Initial conditions under KLU. A deck with ``.ic`` on every node of the clock receivers stopped with "out of memory" before its first step. The log showed the cause: KLU can't give an initial condition to a node that has no matrix entry of its own, such as a node held by a voltage source. Fix taken: initial conditions are set only on nodes inside blocks and lines, and ``.ic`` is written a few nodes a line.
 
-Bias start computed three times at once. The three probe runs start side by side, and each asked for the bias state, so three ngspice runs wrote the same deck and log at the same time and the bench ended with "the bias operating point did not solve" (CI run of the lane at tt). Fix taken: the bias state is computed once before the probe runs start. A run of the lane bench at tt afterwards wrote all three probe decks from one bias run.
+Time step too small. Several decks stop with "timestep too small" and a collapse of the step to 5e-24 s under a 4 ps cap. The characterisation chain stopped at 0.21 ns under the trapezoidal rule with 15 ps clock edges through 50 ohm into the slicers, and at 2.7 ns under Gear's method. The transmit-timing deck (ser2, both ser4 and the driver) stopped at 1.85 ns and 2.28 ns under both methods, with the first slim serialisers. Each of these passed with Gear's method and a 2 ps cap, and the chain also passed under the trapezoidal rule with its bench clocks behind 200 ohm, which gives edges near those of the clock receiver. Fix taken: every transistor run of the lane bench uses Gear's method with a 2 ps cap after the first 200 ps. A run that still stops this way is repeated once under the trapezoidal rule, and a second stop fails the bench. The 2 ps cap costs more CPU than the 4 ps of the plan, and the lane's CPU figure in the datasheet is taken with it.
+
+Bias start computed three times at once. The first bench's three probe runs started side by side and each asked for the bias state, so three ngspice runs wrote the same deck and log at once. The probe runs are gone. The characterisation runs that now run side by side each write decks of their own names.

@@ -9,7 +9,7 @@ C {devices/ipin.sym} -300 40 0 0 {name=p2 lab=en}
 C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=enb}
 C {devices/iopin.sym} 300 120 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} 300 160 0 0 {name=p5 lab=vss}
-C {nfet.sym} 0 200 0 0 {name=Nn model=nmos_lvt l=20n nfin="1 $ one fin keeps the off-state load small"
+C {nfet.sym} 0 200 0 0 {name=Nn model=nmos_lvt l=20n nfin="1 $ one fin per unit, so the switch scales with its capacitor"
 spiceprefix=""}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l1 lab=en}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l2 lab=vss}
@@ -21,15 +21,12 @@ C {devices/lab_pin.sym} 180 200 0 0 {name=l5 lab=enb}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} 220 170 0 0 {name=l7 lab=c}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l8 lab=y}
-C {nfet.sym} 400 200 0 0 {name=Nr model=nmos_lvt l=20n nfin="1 $ holds the unused capacitor at vss"
-spiceprefix=""}
-C {devices/lab_pin.sym} 380 200 0 0 {name=l9 lab=enb}
-C {devices/lab_pin.sym} 420 200 0 0 {name=l10 lab=vss}
-C {devices/lab_pin.sym} 420 170 0 0 {name=l11 lab=c}
-C {devices/lab_pin.sym} 420 230 0 0 {name=l12 lab=vss}
-C {devices/capa.sym} 600 200 0 0 {name=Cu value="\{0.2f*cspread\} $ 0.7 to 1.1 ps a step at ff_hot" m=1}
+C {devices/capa.sym} 600 200 0 0 {name=Cu value="\{0.2f*cspread\} $ one code step, about 1 ps at ff_hot" m=1}
 C {devices/lab_pin.sym} 600 170 0 0 {name=l13 lab=c}
 C {devices/lab_pin.sym} 600 230 0 0 {name=l14 lab=vss}
 C {devices/capa.sym} 800 200 0 0 {name=Cw_c value="\{cwire\}" m=1}
 C {devices/lab_pin.sym} 800 170 0 0 {name=l15 lab=c}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l16 lab=vss}
+C {devices/res.sym} 1000 200 0 0 {name=Rb value="\{1000k*rspread\} $ bleeds the unused capacitor to vss, the off switches alone leave it floating at ss_cold" m=1}
+C {devices/lab_pin.sym} 1000 170 0 0 {name=l17 lab=c}
+C {devices/lab_pin.sym} 1000 230 0 0 {name=l18 lab=vss}

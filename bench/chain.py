@@ -1,0 +1,570 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure as m
+
+ROOT = Path(__file__).resolve().parent.parent
+UI = m.UI
+
+FAR_SEED, OUR_SEED = 0x5A, 0x2B4D
+FAR_START = 200e-12
+OUR_START = 212e-12
+FCLK_SKEW = 20e-12
+CM = 0.35
+FAR_SWING = 0.45
+FCLK_SWING = 0.3
+EDGE = 0.3 * UI
+CLOCK_EDGE = 15e-12
+MAX_STEP = 2e-12
+START_STEP = 1e-12
+START_SPAN = 200e-12
+
+TAPS, PRE = 12, 2
+PHASES = 16
+TAP_STREAM_OFFSET = 3000
+CHAIN_SYMBOLS = 150
+SETTLE = 1.2e-9
+
+WEIGHT_REFERENCE = 32
+WEIGHT_STEP = 8
+TAP_PROBE = 20
+SLICER_CODES = {"a": [-55, -25, 25, -25, 5, 55], "b": [-25, 5, 55, -55, -25, 25]}
+DELAY_CODES = [0, 16, 32, 48, 64, 80, 96, 112, 127]
+CLOCK_TABLE_STOP = 1.6e-9
+CLOCK_LOAD = 12e-15
+APERTURES = np.arange(-10, 31) * 1e-12
+DECISION_DELAY = 50e-12
+
+
+class ChainError(Exception):
+    pass
+
+
+# stimulus
+
+def pwl(points):
+    return " ".join(f"{t:.4e} {v:.5f}" for t, v in points)
+
+
+def symbol_pwl(levels, start, edge, low=0.0, step=1.0):
+    """Piecewise-linear wave of levels, one UI each, linear edges of `edge` seconds."""
+    points = [(0.0, low + step * levels[0])]
+    for n, level in enumerate(levels):
+        t = start + n * UI
+        points += [(t, points[-1][1]), (t + edge, low + step * level)]
+    return points
+
+
+def clock_pwl(start, period, stop, high, low, edge):
+    points, t = [(0.0, low)], start
+    while t < stop:
+        points += [(t, low), (t + edge, high), (t + period / 2, high), (t + period / 2 + edge, low)]
+        t += period
+    return points
+
+
+def step_cap_lines():
+    """A dead source whose corners hold the time step to START_STEP through the first START_SPAN."""
+    count = int(round(START_SPAN / START_STEP))
+    points = " ".join(f"{k * START_STEP:.4e} 0" for k in range(count + 1))
+    return [f"vstepcap stepcap 0 pwl({points})", "rstepcap stepcap 0 1k"]
+
+
+def transient_lines(stop, saves, name, start="op", extra=(), method="trap"):
+    """Transient under the plan's step caps; `start` is "op" or "uic" (initial conditions given elsewhere)."""
+    uic = " uic" if start == "uic" else ""
+    lines = step_cap_lines()
+    lines += [f".options klu method={method}", f".tran {START_STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e}{uic}", ".control",
+              "set wr_singlescale", "set wr_vecnames", "option numdgt=7", *extra,
+              "save " + " ".join(saves), "run", f"linearize {' '.join(saves)}", f"wrdata {name}.data " + " ".join(saves),
+              ".endc", ".end"]
+    return lines
+
+
+def launch_lines(prefix, wave, unit, middle, route, pads):
+    """A far-end source: a level wave scaled to unit volts per side a step about `middle`, behind 50 ohm and
+    150 fF per pin, launched into the route."""
+    return [f"v{prefix}level {prefix}level 0 pwl({pwl(wave)})",
+            f"b{prefix}p {prefix}sp 0 v = {CM} + {unit:.6f}*(2*v({prefix}level) - {middle})",
+            f"b{prefix}n {prefix}sn 0 v = {CM} - {unit:.6f}*(2*v({prefix}level) - {middle})",
+            f"r{prefix}p {prefix}sp {prefix}p 50", f"r{prefix}n {prefix}sn {prefix}n 50",
+            f"c{prefix}p {prefix}p 0 150f", f"c{prefix}n {prefix}n 0 150f",
+            f"x{prefix}line {prefix}p {prefix}n {pads[0]} {pads[1]} channel_{route}"]
+
+
+def far_end_lines(far, route, pads, prefix):
+    """The far end: PAM4 levels 0.45 Vppd into a matched line."""
+    return launch_lines(prefix, symbol_pwl(far, FAR_START, EDGE), FAR_SWING / 6, 3, route, pads)
+
+
+def fclk_lines(stop, route, pads, prefix):
+    """The forwarded clock from the far end's timebase, through its own pads and route."""
+    wave = clock_pwl(FAR_START + UI / 2 + FCLK_SKEW, 2 * UI, stop + 2 * UI, 1, 0, EDGE)
+    return launch_lines(prefix, wave, FCLK_SWING / 2, 1, route, pads)
+
+
+def stream_lines(levels, start, vdd, names, prefix):
+    """PAM4 levels as msb, msbb, lsb, lsbb rails, each from a source through 200 ohm and an inverter."""
+    msb = [level >> 1 for level in levels]
+    lsb = [level & 1 for level in levels]
+    lines = []
+    for net, bits in zip(names, (msb, [1 - b for b in msb], lsb, [1 - b for b in lsb])):
+        wave = symbol_pwl([1 - b for b in bits], start, 12e-12, 0.0, vdd)
+        lines += [f"v{prefix}_{net} {prefix}_{net}s 0 pwl({pwl(wave)})",
+                  f"r{prefix}_{net} {prefix}_{net}s {prefix}_{net}i 200",
+                  f"x{prefix}_{net} {prefix}_{net}i {net} vdd 0 inv"]
+    return lines
+
+
+def code_lines(prefix, bits, vdd):
+    return [f"v{prefix}{i} {prefix}{i} 0 {vdd if bit else 0}" for i, bit in enumerate(bits)]
+
+
+# running
+
+def run_deck(folder, name, stop):
+    """Run NAME.sp in folder; the log must be clean and its wrdata file NAME.data must reach `stop`."""
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    try:
+        bad = m.ngspice_errors(log)
+    except m.MeasureError as error:
+        raise ChainError(f"run {name}: {error}") from None
+    if done.returncode != 0 or bad:
+        first = bad[0].strip() if bad else f"exit code {done.returncode}"
+        raise ChainError(f"ngspice failed in run {name} ({first}); see {folder / (name + '.log')}")
+    return m.read_table(folder / f"{name}.data", stop)
+
+
+def simulate(folder, name, body, stop, saves, start="op", extra=()):
+    """Transient of the deck lines `body`, Gear's method first.
+
+    Some of these decks stop with "timestep too small" under one integration method and pass under the other,
+    so a run that stops that way is repeated once with the trapezoidal rule. Any other failure, or a second
+    stop, fails the run.
+    """
+    for method in ("gear", "trap"):
+        (folder / f"{name}.sp").write_text("\n".join([*body, *transient_lines(stop, saves, name, start, extra, method)]) + "\n")
+        try:
+            return run_deck(folder, name, stop)
+        except ChainError as error:
+            stopped = "timestep too small" in (folder / f"{name}.log").read_text().lower()
+            if method == "trap" or not stopped:
+                raise
+            (folder / f"{name}.log").rename(folder / f"{name}.gear.log")
+
+
+def operating_point(folder, name, body):
+    """Node voltages of the deck lines `body` at their operating point (ngspice's op, with its own stepping)."""
+    lines = [*body, ".options klu", ".control", "op", f"print all > {name}.op", ".endc", ".end"]
+    (folder / f"{name}_op.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", f"{name}_op.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}_op.log").write_text(log)
+    if done.returncode != 0 or m.ngspice_errors(log):
+        raise ChainError(f"the operating point of {name} did not solve; see {folder / (name + '_op.log')}")
+    return read_operating_point(folder / f"{name}.op")
+
+
+def initial_conditions(values, prefix=""):
+    """.ic lines from node voltages, device-internal nodes left out, a few nodes a line (ngspice runs out of
+    memory on one very long .ic line)."""
+    items = [f"v({prefix}{node})={volts:.6f}" for node, volts in values.items() if "#" not in node]
+    return "\n".join(".ic " + " ".join(items[k:k + 16]) for k in range(0, len(items), 16))
+
+
+def read_operating_point(path):
+    """Node voltages of an ngspice `print all` after `op`, as {node: volts}; branch currents are left out."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ChainError(f"can't read the operating point {path}: {error}") from None
+    values = {}
+    for node, value in re.findall(r"(?m)^\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", text):
+        values[node.lower()] = float(value)
+    if not values:
+        raise ChainError(f"no operating point in {path}")
+    return values
+
+
+# the chain
+
+class Chain:
+    """The front end between pads and slicers: the characterisation run of the lane."""
+
+    def __init__(self, corner, route, cwire, folder):
+        self.corner, self.route, self.cwire, self.folder = corner, route, cwire, folder
+        self.far = m.pam4_symbols(CHAIN_SYMBOLS + 40, FAR_SEED, order=7)
+        sequence = m.pam4_symbols(TAP_STREAM_OFFSET + CHAIN_SYMBOLS + 40, OUR_SEED, order=15)
+        self.ours = sequence[:CHAIN_SYMBOLS + 40]
+        self.tap_stream = sequence[TAP_STREAM_OFFSET:]
+        self.stop = FAR_START + SETTLE + CHAIN_SYMBOLS * UI
+
+    def deck(self, name, weight, slicer_codes):
+        vdd, long = self.corner.vdd, self.route == "long"
+        lines = [f"chain {name}", f".include {self.corner.header}", f".include {self.corner.netlist}",
+                 f".include {ROOT / 'build/channel' / f'channel_{self.route}.sp'}", f".param cwire={self.cwire}",
+                 f"vsupply vdd 0 {vdd}", "iref vdd iref 10u", "xbias iref nb_hyb nb_fir nb_ctle nb_thr nb_clk vdd 0 bias"]
+        lines += far_end_lines(self.far, self.route, ("txrx_p", "txrx_n"), "far")
+        lines += ["cpadp txrx_p 0 {150f*cspread}", "cpadn txrx_n 0 {150f*cspread}"]
+
+        # our driver, from a stream with real edges
+        lines += stream_lines(self.ours, OUR_START, vdd, ["msb", "msbb", "lsb", "lsbb"], "our")
+        lines += ["xdriver msb msbb lsb lsbb vsp vsn vdd 0 sst_driver"]
+        lines += code_lines("w", m.bits_of(weight, 6), vdd) + code_lines("rp", m.bits_of(4, 3), vdd)
+        lines += ["xhybrid txrx_p txrx_n vsp vsn w0 w1 w2 w3 w4 w5 rp0 rp1 rp2 hyb_p hyb_n nb_hyb vdd 0 hybrid"]
+
+        # tap 0 on a stream of its own, the other three idle, tap 0's current through a 0 V probe
+        lines += stream_lines(self.tap_stream, OUR_START, vdd, ["t0m", "t0mb", "t0l", "t0lb"], "tap")
+        lines += code_lines("c0_", m.sign_magnitude(TAP_PROBE, 5), vdd)
+        lines += ["vtapp hyb_p tap_p 0", "vtapn hyb_n tap_n 0",
+                  "xtap0 t0m t0mb t0l t0lb c0_0 c0_1 c0_2 c0_3 c0_4 c0_5 tap_p tap_n nb_fir vdd 0 fir_tap"]
+        for tap in (1, 2, 3):
+            lines += [f"xtap{tap} 0 vdd 0 vdd 0 0 0 0 0 0 hyb_p hyb_n nb_fir vdd 0 fir_tap"]
+
+        lines += [f"vlong long 0 {vdd if long else 0}", "xctle hyb_p hyb_n long slp sln nb_ctle vdd 0 ctle"]
+
+        # six slicers with their DACs as the equaliser's load, clocked from the bench
+        clock = clock_pwl(FAR_START, 2 * UI, self.stop + 2 * UI, vdd, 0, CLOCK_EDGE)
+        lines += [f"vclk clks 0 pwl({pwl(clock)})", "rclk clks clk 200",
+                  f"vclkb clkbs 0 pwl({pwl([(t, vdd - v) for t, v in clock])})", "rclkb clkbs clkb 200"]
+        for s, code in enumerate(slicer_codes):
+            clock_net = "clk" if s < 3 else "clkb"
+            lines += code_lines(f"th{s}_", m.sign_magnitude(code, 7), vdd)
+            lines += [f"xthr{s} " + " ".join(f"th{s}_{i}" for i in range(8)) + f" thp{s} thn{s} nb_thr vdd 0 thr_dac",
+                      f"xslicer{s} slp sln thp{s} thn{s} {clock_net} d{s} vdd 0 slicer", f"cd{s} d{s} 0 1f"]
+        for net in ("vsp", "vsn", "hyb_p", "hyb_n", "slp", "sln", "tap_p", "tap_n"):
+            lines.append(f"cw_{net} {net} 0 {{cwire}}")
+
+        return lines
+
+    def run(self, name, weight, slicer_codes):
+        saves = ["v(slp)", "v(sln)", "v(vsp)", "v(vsn)", "i(vtapp)", "i(vtapn)", "v(clk)", "v(clkb)", "i(vsupply)"]
+        saves += [f"v(d{s})" for s in range(6)]
+        table = simulate(self.folder, name, self.deck(name, weight, slicer_codes), self.stop, saves,
+                         extra=["op", f"print all > {name}.op"])
+        return table, read_operating_point(self.folder / f"{name}.op")
+
+
+def clock_table(corner, route, cwire, folder, name="clocks"):
+    """Edges of clk and clkb at each of DELAY_CODES, one clock receiver per code behind its own pads and route."""
+    vdd = corner.vdd
+    lines = [f"clock table {name}", f".include {corner.header}", f".include {corner.netlist}",
+             f".include {ROOT / 'build/channel' / f'channel_{route}.sp'}", f".param cwire={cwire}",
+             f"vsupply vdd 0 {vdd}", "iref vdd iref 10u", "xbias iref nb_hyb nb_fir nb_ctle nb_thr nb_clk vdd 0 bias"]
+    saves = []
+    for k, code in enumerate(DELAY_CODES):
+        lines += fclk_lines(CLOCK_TABLE_STOP, route, (f"fp{k}", f"fn{k}"), f"fc{k}")
+        lines += [f"cfp{k} fp{k} 0 {{150f*cspread}}", f"cfn{k} fn{k} 0 {{150f*cspread}}"]
+        lines += code_lines(f"d{k}_", m.bits_of(code, 7), vdd)
+        lines += [f"xclk{k} fp{k} fn{k} " + " ".join(f"d{k}_{i}" for i in range(7)) + f" clk{k} clkb{k} nb_clk vdd 0 clk_rx",
+                  f"cclk{k} clk{k} 0 {CLOCK_LOAD:.3e}", f"cclkb{k} clkb{k} 0 {CLOCK_LOAD:.3e}"]
+        saves += [f"v(clk{k})", f"v(clkb{k})"]
+    # the receivers' op needs source stepping, which the transient's own op does not reach, so it starts from them
+    # KLU takes an initial condition only on a node that has its own matrix entry, which a node held by a source
+    # lacks, so only nodes inside the blocks and lines are set
+    operating = {node: volts for node, volts in operating_point(folder, name, lines).items() if "." in node}
+    table = simulate(folder, name, [*lines, initial_conditions(operating)], CLOCK_TABLE_STOP, saves, start="uic")
+
+    edges = {"clk": [], "clkb": []}
+    for k, code in enumerate(DELAY_CODES):
+        for net in edges:
+            found = m.crossings(table["time"], table[f"v({net}{k})"], vdd / 2, rising=True)
+            found = found[found > CLOCK_TABLE_STOP - 0.6e-9]
+            if found.size < 2:
+                raise ChainError(f"{net} does not toggle at delay code {code} in the clock table run")
+            edges[net].append(circular_mean((found - FAR_START) % (2 * UI), 2 * UI))
+    return {net: unwrap(np.array(times), 2 * UI) for net, times in edges.items()}, operating
+
+
+def circular_mean(values, period):
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(values) / period)))
+    return float(angle % (2 * np.pi) / (2 * np.pi) * period)
+
+
+def unwrap(times, period):
+    return np.unwrap(times * 2 * np.pi / period) * period / (2 * np.pi)
+
+
+# identification
+
+class Pulse:
+    """A symbol response sampled at arbitrary times after its symbol's reference instant."""
+
+    def __init__(self, times, values):
+        order = np.argsort(times)
+        self.times, self.values = np.asarray(times)[order], np.asarray(values)[order]
+
+    def at(self, offset):
+        """Response vector over k (cursor at PRE) for a sample `offset` seconds after its own symbol's instant."""
+        return np.interp((np.arange(TAPS) - PRE) * UI + offset, self.times, self.values, left=0.0, right=0.0)
+
+    def __add__(self, other):
+        return Pulse(self.times, self.values + np.interp(self.times, other.times, other.values))
+
+    def scaled(self, factor):
+        return Pulse(self.times, self.values * factor)
+
+
+def grid_zero(time, wave, levels, start, lags=range(0, 24), phases=64):
+    """Centre of symbol 0 of `levels` in `wave`: the lag and phase of the best correlation, then the middle of the
+    run of phases about it whose correlation stays within 1 % of the correlation's swing from the peak. The
+    scan spans a UI either side, because the first phase of a flat-topped eye already correlates best."""
+    lag, phase, score = m.best_alignment(time, wave, start, levels, lags, phases=16)
+    if score < 0.8:
+        raise ChainError(f"a symbol stream is not found in its waveform (correlation {score:.2f})")
+    amplitude = m.level_amplitude(levels).astype(float)
+    grid = (np.arange(2 * phases) - phases) * UI / phases
+    base = start + lag * UI + phase
+    count = min(len(levels) - 1, int((time[-1] - base) / UI) - 2)
+    scores = np.array([np.corrcoef(m.sample_grid(time, wave, base, count, offset), amplitude[:count])[0, 1]
+                       for offset in grid])
+    flat = scores >= scores.max() - 0.01 * (scores.max() - scores.min())
+    run = m.open_run(flat, int(np.argmax(scores)))
+    if run[0] == 0 or run[1] == grid.size - 1:
+        raise ChainError("a symbol stream correlates over more than a UI of phases")
+    return base + (grid[run[0]] + grid[run[1]]) / 2
+
+
+def fit_run(chain, table, zeros=None):
+    """Inbound, echo and tap-0 pulses at the slicer input, each on its own stream's grid, and the offset by phase."""
+    time = table["time"]
+    slicer = table["v(slp)"] - table["v(sln)"]
+    if zeros is None:
+        zeros = (grid_zero(time, table["v(vsp)"] - table["v(vsn)"], chain.ours, OUR_START - UI),
+                 grid_zero(time, table["i(vtapp)"] - table["i(vtapn)"], chain.tap_stream, OUR_START - UI))
+    our_zero, tap_zero = zeros
+
+    first = int(np.ceil(SETTLE / UI))
+    index = first + np.arange(CHAIN_SYMBOLS - 4)
+    samples = {name: ([], []) for name in ("inbound", "echo", "tap")}
+    offsets, residues = [], []
+    for p in range(PHASES):
+        delay = p * UI / PHASES
+        at = FAR_START + index * UI + delay
+        our_index = np.floor((at - our_zero + UI / 2) / UI).astype(int)
+        tap_index = np.floor((at - tap_zero + UI / 2) / UI).astype(int)
+        streams = [(m.level_amplitude(chain.far), index), (m.level_amplitude(chain.ours), our_index),
+                   (m.level_amplitude(chain.tap_stream), tap_index)]
+        responses, offset, residue = m.fit_pulses(np.interp(at, time, slicer), streams, TAPS, PRE)
+        instants = {"inbound": delay,
+                    "echo": (at[0] - our_zero + UI / 2) % UI - UI / 2,
+                    "tap": (at[0] - tap_zero + UI / 2) % UI - UI / 2}
+        for name, response in zip(("inbound", "echo", "tap"), responses):
+            samples[name][0].extend((np.arange(TAPS) - PRE) * UI + instants[name])
+            samples[name][1].extend(response)
+        offsets.append(offset)
+        residues.append(residue)
+    pulses = {name: Pulse(*values) for name, values in samples.items()}
+    return pulses, np.array(offsets), np.array(residues), zeros
+
+
+def slicer_thresholds(table, codes, vdd):
+    """Effective threshold (V at the slicer input) and aperture of each slicer from its own decisions.
+
+    For each aperture the clock edges are moved by, a slicer's decisions split its sampled inputs. The three
+    slicers of a clock phase share one aperture: where some apertures leave a gap between the two sets for all
+    three, the middle of that run of apertures is taken, otherwise the aperture with the least overlap. Each
+    threshold sits in the middle of its slicer's gap there.
+    """
+    time = table["time"]
+    slicer = table["v(slp)"] - table["v(sln)"]
+    result = []
+    for group, clock in (((0, 1, 2), table["v(clk)"]), ((3, 4, 5), table["v(clkb)"])):
+        edges = m.crossings(time, clock, vdd / 2, rising=True)
+        edges = edges[(edges > FAR_START + SETTLE) & (edges + DECISION_DELAY < time[-1])]
+        sampled = np.array([np.interp(edges + aperture, time, slicer) for aperture in APERTURES])
+        splits = []
+        for s in group:
+            decisions = np.interp(edges + DECISION_DELAY, time, table[f"v(d{s})"]) > vdd / 2
+            if decisions.all() or not decisions.any():
+                raise ChainError(f"slicer {s} at threshold code {codes[s]} decides one way only in the chain")
+            low = np.array([row[~decisions].max() for row in sampled])
+            high = np.array([row[decisions].min() for row in sampled])
+            splits.append((low, high))
+        least = np.min([high - low for low, high in splits], axis=0)
+        chosen = int(np.argmax(least))
+        if least[chosen] > 0:
+            first, last = m.open_run(least > 0, chosen)
+            chosen = (first + last) // 2
+        for s, (low, high) in zip(group, splits):
+            result.append(dict(code=codes[s], threshold=(low[chosen] + high[chosen]) / 2, aperture=APERTURES[chosen],
+                               gap=high[chosen] - low[chosen]))
+    return result
+
+
+def slicer_table(first, second):
+    """Threshold step (V per code), the offset of each clock phase's slicers and the two apertures.
+
+    Each slicer's decisions bound its threshold to the gap between the inputs it decided low and high, and a gap
+    is wide where the levels leave few samples, so the step and offsets are fitted to the middle of every gap,
+    each weighted by its narrowness. The six slicers and their DACs are alike, so they share one step, and
+    each clock phase has one offset.
+    """
+    rows, targets, weights = [], [], []
+    for run in (first, second):
+        for s, found in enumerate(run):
+            rows.append([found["code"], s < 3, s >= 3])
+            targets.append(found["threshold"])
+            weights.append(1 / (max(found["gap"], 0) / 2 + 1e-3))
+    rows, targets, weights = np.array(rows, dtype=float), np.array(targets), np.array(weights)
+    (step, offset_clk, offset_clkb), *_ = np.linalg.lstsq(rows * weights[:, None], targets * weights, rcond=None)
+    if not step > 0:
+        raise ChainError(f"the threshold step is {step * 1e3:.3f} mV a code, not positive")
+    fitted = rows @ np.array([step, offset_clk, offset_clkb])
+    halves = np.array([max(found["gap"], 0) / 2 for run in (first, second) for found in run])
+    outside = float(np.max(np.abs(fitted - targets) - halves))
+    apertures = [np.mean([run[s]["aperture"] for run in (first, second) for s in group]) for group in ((0, 1, 2), (3, 4, 5))]
+    return dict(step=float(step), offsets=[float(offset_clk)] * 3 + [float(offset_clkb)] * 3, apertures=apertures,
+                gaps=[min(run[s]["gap"] for run in (first, second)) for s in range(6)], outside=outside)
+
+
+def identify(chain, runs, weights):
+    """Pulses, weight and tap sensitivities, offsets and the slicer table from the two chain runs."""
+    (table_a, _), (table_b, _) = runs
+    pulses_a, offsets_a, residues_a, zeros = fit_run(chain, table_a)
+    pulses_b, offsets_b, residues_b, _ = fit_run(chain, table_b, zeros)
+    step = weights[1] - weights[0]
+    vdd = chain.corner.vdd
+    slicers = slicer_table(slicer_thresholds(table_a, SLICER_CODES["a"], vdd), slicer_thresholds(table_b, SLICER_CODES["b"], vdd))
+    return dict(
+        weight_reference=weights[0],
+        inbound=pulses_a["inbound"], echo=pulses_a["echo"],
+        per_weight=(pulses_b["echo"] + pulses_a["echo"].scaled(-1)).scaled(1 / step),
+        inbound_per_weight=(pulses_b["inbound"] + pulses_a["inbound"].scaled(-1)).scaled(1 / step),
+        tap=(pulses_a["tap"] + pulses_b["tap"]).scaled(0.5 / TAP_PROBE),
+        offset=offsets_a, offset_per_weight=(offsets_b - offsets_a) / step,
+        residue=float(max(residues_a.max(), residues_b.max())),
+        slicers=slicers, our_zero=zeros[0], tap_zero=zeros[1])
+
+
+# codes
+
+def echo_terms(model, our_offset):
+    """Echo at the weight reference, per weight code and per code of each tap (half 0 and 1), as vectors over k."""
+    per_tap = {}
+    for half in (0, 1):
+        for j in range(4):
+            per_tap[j, half] = model["tap"].at(our_offset - (j + half / 2) * UI)
+    return model["echo"].at(our_offset), model["per_weight"].at(our_offset), per_tap
+
+
+def solve_echo(model, our_offset):
+    """Weight and tap codes that null the echo at one sampling instant, with the half select that leaves the
+    smaller residue; a code at a DAC end rules its select out, and the solve fails when both are ruled out.
+
+    Returns (weight, taps, half, residue vector over k).
+    """
+    echo, per_weight, per_tap = echo_terms(model, our_offset)
+    best, failure = None, None
+    for half in (0, 1):
+        columns = np.array([per_weight] + [per_tap[j, half] for j in range(4)]).T
+        solution, *_ = np.linalg.lstsq(columns, -echo, rcond=None)
+        try:
+            weight = m.unsigned_code(model["weight_reference"] + solution[0], 6, "hybrid weight")
+            taps = [m.signed_code(solution[1 + j], 1.0, 5, f"echo tap {j}") for j in range(4)]
+        except m.MeasureError as error:
+            failure = failure or error
+            continue
+        residue = echo + (weight - model["weight_reference"]) * per_weight + sum(c * per_tap[j, half] for j, c in enumerate(taps))
+        if best is None or np.sum(residue ** 2) < np.sum(best[3] ** 2):
+            best = (weight, taps, half, residue)
+    if best is None:
+        raise failure
+    return best
+
+
+def levels_at(model, delay, weight):
+    """Cursor, residual inbound ISI and offset at `delay` after the far end's symbol boundary, at a weight."""
+    inbound = model["inbound"].at(delay) + (weight - model["weight_reference"]) * model["inbound_per_weight"].at(delay)
+    cursor = int(np.argmax(inbound))
+    phase = delay / UI * PHASES
+    offset = np.interp(phase, np.arange(PHASES + 1), np.append(model["offset"], model["offset"][0]))
+    offset += (weight - model["weight_reference"]) * np.interp(phase, np.arange(PHASES + 1),
+                                                                np.append(model["offset_per_weight"], model["offset_per_weight"][0]))
+    return inbound[cursor], np.sum(np.abs(np.delete(inbound, cursor))), offset, cursor
+
+
+def eye_estimate(model, delay, our_offset):
+    """Worst-case vertical opening (V) at one sampling instant after the echo is solved there, or -inf where the
+    echo needs a code past a DAC end."""
+    try:
+        weight, taps, half, residue = solve_echo(model, our_offset)
+    except m.MeasureError:
+        return -np.inf
+    cursor, isi, _, _ = levels_at(model, delay, weight)
+    return 2 * cursor - 6 * (isi + np.sum(np.abs(residue)))
+
+
+def choose_delay(table, apertures, target):
+    """Delay code whose two sampling instants fall nearest `target` (modulo a UI), nearest mid-range among the best.
+
+    table: {"clk": edge times, "clkb": edge times} at DELAY_CODES, unwrapped; target is measured from the far
+    end's symbol boundary.
+    """
+    codes = np.arange(128)
+    misses = []
+    for net, aperture in zip(("clk", "clkb"), apertures):
+        instant = np.interp(codes, DELAY_CODES, table[net]) + aperture
+        misses.append((instant - target + UI / 2) % UI - UI / 2)
+    worst = np.maximum(np.abs(misses[0]), np.abs(misses[1]))
+    good = worst <= worst.min() + 1.5e-12
+    code = int(codes[good][np.argmin(np.abs(codes[good] - 64))])
+    instants = [float((target + miss[code]) % UI) for miss in misses]
+    return code, instants
+
+
+def solve_codes(model, table, lane_our_zero, route):
+    """Every code of the lane from the chain's model and the clock table, the way a least-squares trainer sets them."""
+    def our_offset(delay):
+        return (FAR_START + delay - lane_our_zero + UI / 2) % UI - UI / 2
+
+    delays = np.arange(PHASES) * UI / PHASES
+    estimates = [eye_estimate(model, d, our_offset(d)) for d in delays]
+    target = float(delays[int(np.argmax(estimates))])
+    delay_code, instants = choose_delay(table, model["slicers"]["apertures"], target)
+    middle = circular_mean(instants, UI)
+    weight, taps, half, residue = solve_echo(model, our_offset(middle))
+
+    slicers = model["slicers"]
+    thresholds = []
+    for s in range(6):
+        cursor, isi, offset, _ = levels_at(model, instants[s // 3], weight)
+        volts = offset + (-2, 0, 2)[s % 3] * cursor
+        thresholds.append(m.signed_code(volts - slicers["offsets"][s], slicers["step"], 7, f"threshold {s}"))
+    cursor, isi, offset, cursor_index = levels_at(model, middle, weight)
+    return dict(weight=weight, rp=4, long=int(route == "long"), taps=taps, half=half, thresholds=thresholds,
+                delay=delay_code, target_ps=target * 1e12, sample_ps=[t * 1e12 for t in instants],
+                aperture_ps=[a * 1e12 for a in slicers["apertures"]],
+                cursor_mV=cursor * 1e3, isi_mV=isi * 1e3, echo_residue_mV=float(np.sum(np.abs(residue))) * 1e3,
+                cursor_index=cursor_index, estimate_mV=float(max(estimates)) * 1e3, fit_residue_mV=model["residue"] * 1e3)
+
+
+# the model's pulse set
+
+def pulse_set(model, table, lane_our_zero, corner, route):
+    """The characterisation as the model's pulse set: rows on the far grid for the inbound wave and on our grid
+    for the echo, at PHASES phases, in the lane's own timing."""
+    sys.path.insert(0, str(ROOT))
+    from model import pulses as pp
+
+    phases = np.arange(PHASES) * UI / PHASES
+    ours = phases - UI / 2
+    tap = np.array([[[model["tap"].at(offset - (j + half / 2) * UI) for offset in ours] for half in (0, 1)]
+                    for j in range(4)])
+    instants = np.array(table["clk"]) + model["slicers"]["apertures"][0]
+    return pp.PulseSet(
+        corner=corner, route=route, ui=UI, pre=PRE, phases=PHASES,
+        inbound=np.array([model["inbound"].at(delay) for delay in phases]),
+        echo=np.array([model["echo"].at(offset) for offset in ours]),
+        weight_ref=int(model["weight_reference"]),
+        per_weight=np.array([model["per_weight"].at(offset) for offset in ours]),
+        inbound_per_weight=np.array([model["inbound_per_weight"].at(delay) for delay in phases]),
+        tap=tap, offset=np.array(model["offset"]), our_offset=float((lane_our_zero - UI / 2 - FAR_START) % UI),
+        threshold_step=model["slicers"]["step"], slicer_offset=np.array(model["slicers"]["offsets"]),
+        delay_code=np.arange(128), delay_time=np.interp(np.arange(128), DELAY_CODES, instants - FAR_START))

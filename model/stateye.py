@@ -1,0 +1,250 @@
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.signal import fftconvolve
+from scipy.special import ndtr
+
+from .pulses import AMPLITUDES, DELAY_CODES, SLICERS, TAP_COUNT, TAP_LIMIT, THRESHOLD_LIMIT, WEIGHT_CODES
+from .pulses import CodeError, check_codes, phase_value, rows
+
+TARGET = 1e-12
+JITTER_SPAN = 7
+NOISE_SPAN = 8.5
+
+
+@dataclass
+class Eye:
+    height: np.ndarray
+    width: np.ndarray
+    peak: np.ndarray
+    margin: np.ndarray
+    residue: float
+    scan: np.ndarray
+    bottom: np.ndarray = None
+    top: np.ndarray = None
+
+    @property
+    def smallest_height(self):
+        return float(np.min(self.height))
+
+    @property
+    def smallest_width(self):
+        return float(np.min(self.width))
+
+    @property
+    def worst_slicer(self):
+        return int(np.argmin(self.margin))
+
+    @property
+    def worst_margin(self):
+        return float(np.min(self.margin))
+
+
+def unpack(codes):
+    missing = [name for name in ("weight", "taps", "half", "thresholds", "delay") if name not in codes]
+    if missing:
+        raise CodeError(f"codes lack {', '.join(missing)}")
+    far_phase = float(codes.get("far_phase", 0.0))
+    weight, taps, half, thresholds, delay = check_codes(
+        codes["weight"], codes["taps"], codes["half"], codes["thresholds"], codes["delay"])
+    return weight, taps, half, thresholds, delay, far_phase
+
+
+def jitter_nodes(jitter, ui):
+    """Offsets (s) and weights that stand for Gaussian jitter, one node per sigma out to the span."""
+    if jitter <= 0:
+        return np.zeros(1), np.ones(1)
+    z = np.arange(-JITTER_SPAN, JITTER_SPAN + 1, dtype=float)
+    upper = np.append(ndtr(z[:-1] + 0.5), 1.0)
+    lower = np.insert(ndtr(z[1:] - 0.5), 0, 0.0)
+    return z * jitter * ui, upper - lower
+
+
+def interference(taps, resolution):
+    """Distribution of sum(h * a) over independent equiprobable PAM4 amplitudes, on a grid of `resolution`.
+
+    Returns (probabilities, centre index). Each tap is rounded to the grid, which puts at most half a
+    step of error on every tap of an extreme pattern.
+    """
+    steps = [(int(round(abs(h) / resolution)), int(round(3 * abs(h) / resolution))) for h in taps]
+    steps = [pair for pair in steps if pair[1] > 0]
+    centre = sum(outer for _, outer in steps)
+    density = np.zeros(2 * centre + 1)
+    density[centre] = 1.0
+    for inner, outer in steps:
+        spread = np.zeros_like(density)
+        for move in (-outer, -inner, inner, outer):
+            if move >= 0:
+                spread[move:] += density[:density.size - move]
+            else:
+                spread[:move] += density[-move:]
+        density = 0.25 * spread
+    return density, centre
+
+
+def below(density, noise, resolution):
+    """P(X + n <= v_j) on the grid for Gaussian n of rms `noise`."""
+    total = np.cumsum(density)
+    if noise <= 0:
+        return total
+    reach = int(np.ceil(NOISE_SPAN * noise / resolution))
+    m = np.arange(-reach, reach + 1)
+    kernel = ndtr(m * resolution / noise) - (m >= 1)
+    before = np.insert(total[:-1], 0, 0.0)
+    return np.clip(before + fftconvolve(density, kernel, mode="same"), 0.0, None)
+
+
+def lower_edge(values, probability, target, smooth):
+    """Lowest voltage at which the probability below it reaches the target."""
+    j = int(np.argmax(probability > target))
+    if probability[j] <= target:
+        return values[-1]
+    if not smooth or j == 0:
+        return values[j]
+    low, high = np.log(max(probability[j - 1], 1e-300)), np.log(probability[j])
+    return values[j - 1] + (values[j] - values[j - 1]) * (np.log(target) - low) / (high - low)
+
+
+def level_edges(pulses, inbound, echo, instant, skew, noise, nodes, weights, target, resolution):
+    """Lower and upper edge (V) of each of the four levels at one far-grid sampling instant."""
+    ui, pre = pulses.ui, pulses.pre
+    far_rows, shift = rows(inbound, instant + nodes, ui)
+    our_rows, _ = rows(echo, instant + nodes - skew, ui)
+    offsets = phase_value(pulses.offset, instant + nodes, ui)
+
+    # cursor of the decided symbol at every node
+    index = pre + shift
+    inside = (index >= 0) & (index < far_rows.shape[1])
+    cursor = np.where(inside, far_rows[np.arange(nodes.size), np.clip(index, 0, far_rows.shape[1] - 1)], 0.0)
+    far_rows = far_rows.copy()
+    far_rows[np.arange(nodes.size)[inside], index[inside]] = 0.0
+    spreads = [interference(np.concatenate([far_rows[i], our_rows[i]]), resolution) for i in range(nodes.size)]
+
+    centre_node = int(np.argmin(np.abs(nodes)))
+    reach = int(np.ceil(NOISE_SPAN * noise / resolution)) + 1
+    lower, upper = np.empty(4), np.empty(4)
+    for level, amplitude in enumerate(AMPLITUDES):
+        means = cursor * amplitude + offsets
+        base = means[centre_node]
+        moves = np.round((means - base) / resolution).astype(int)
+        span = max(c + abs(m) for (_, c), m in zip(spreads, moves)) + reach
+        mixture = np.zeros(2 * span + 1)
+        for weight, (density, centre), move in zip(weights, spreads, moves):
+            start = span + move - centre
+            mixture[start:start + density.size] += weight * density
+        values = base + (np.arange(mixture.size) - span) * resolution
+        smooth = noise > 0
+        lower[level] = lower_edge(values, below(mixture, noise, resolution), target, smooth)
+        upper[level] = -lower_edge(-values[::-1], below(mixture[::-1], noise, resolution), target, smooth)
+    return lower, upper
+
+
+def open_widths(scan):
+    """Longest run of open phases of each eye, wrapping round the UI, with its ends interpolated (UI)."""
+    steps = scan.shape[0]
+    widths = []
+    for opening in scan.T:
+        is_open = opening > 0
+        if is_open.all():
+            widths.append(1.0)
+            continue
+        if not is_open.any():
+            widths.append(0.0)
+            continue
+        first_closed = int(np.argmin(is_open))
+        opening = np.roll(opening, -first_closed)
+        is_open = opening > 0
+        longest, j = 0.0, 1
+        while j < steps:
+            if not is_open[j]:
+                j += 1
+                continue
+            start = j
+            while j < steps and is_open[j]:
+                j += 1
+            stop = j - 1
+            after = opening[j % steps]
+            run = stop - start
+            run += opening[start] / (opening[start] - opening[start - 1])
+            run += opening[stop] / (opening[stop] - after)
+            longest = max(longest, run)
+        widths.append(longest / steps)
+    return np.array(widths)
+
+
+def eye(pulses, codes, target=TARGET, *, noise=None, jitter=None, resolution=10e-6, oversample=1):
+    """Statistical PAM4 eye at the slicer input for one set of lane codes.
+
+    codes holds weight, taps, half, thresholds, delay and optionally far_phase (UI), which moves the
+    sampling instant against the far end's symbols and leaves it in place against our own. Heights and
+    margins are in volts, widths in UI, each at `target` probability on each side of a level. The
+    figures are estimates: besides the pulse set's ISI, echo and offsets, they assume Gaussian noise
+    of `noise` V rms and Gaussian random jitter of `jitter` UI rms (the pulse set's values unless
+    given). Height, margins and each level's bottom and top edge are taken at the delay code's
+    instant, peak is the best height over the scan, and width is the longest open run of the scan
+    over one UI. residue is the largest echo at that instant, our own symbols all at full amplitude.
+    """
+    weight, taps, half, thresholds, delay, far_phase = unpack(codes)
+    noise = pulses.noise if noise is None else float(noise)
+    jitter = pulses.jitter if jitter is None else float(jitter)
+    ui = pulses.ui
+    inbound = pulses.inbound_at(weight)
+    echo = pulses.echo_at(weight, taps, half)
+    skew = far_phase * ui + pulses.our_offset
+    nodes, weights = jitter_nodes(jitter, ui)
+
+    def edges(instant):
+        return level_edges(pulses, inbound, echo, instant, skew, noise, nodes, weights, target, resolution)
+
+    # eye at the sampling instant
+    instant = np.mod(pulses.delay(delay) + far_phase * ui, ui)
+    bottom, top = edges(instant)
+    height = bottom[1:] - top[:-1]
+    levels = pulses.thresholds(thresholds)
+    margin = np.array([min(levels[s] - top[s % 3], bottom[s % 3 + 1] - levels[s]) for s in range(SLICERS)])
+    echo_row, _ = rows(echo, instant - skew, ui)
+    residue = 3 * float(np.abs(echo_row).sum())
+
+    # scan over one UI
+    steps = pulses.phases * oversample
+    scan = []
+    for phase in np.arange(steps) * ui / steps:
+        lower, upper = edges(phase)
+        scan.append(lower[1:] - upper[:-1])
+    scan = np.array(scan)
+    return Eye(height=height, width=open_widths(scan), peak=np.maximum(scan.max(axis=0), height),
+               margin=margin, residue=residue, scan=scan, bottom=bottom, top=top)
+
+
+def reference_codes(pulses, far_phase=0.0):
+    """Codes by least squares on the pulse set, a yardstick for trained codes.
+
+    At every delay code the weight and taps (each half select) null the echo at the sampling instant;
+    the delay code with the largest noiseless opening is kept, and every threshold sits midway between
+    the mean levels, offsets included.
+    """
+    ui, pre = pulses.ui, pulses.pre
+    skew = far_phase * ui + pulses.our_offset
+    best = None
+    for delay in range(DELAY_CODES):
+        instant = np.mod(pulses.delay(delay) + far_phase * ui, ui)
+        for half in (0, 1):
+            tables = [pulses.per_weight] + [pulses.tap[j, half] for j in range(TAP_COUNT)]
+            basis = np.array([rows(table, instant - skew, ui)[0][0] for table in tables]).T
+            echo = rows(pulses.echo, instant - skew, ui)[0][0]
+            solution = np.linalg.lstsq(basis, -echo, rcond=None)[0]
+            weight = int(np.clip(pulses.weight_ref + round(solution[0]), 0, WEIGHT_CODES - 1))
+            taps = [int(np.clip(round(x), -TAP_LIMIT, TAP_LIMIT)) for x in solution[1:]]
+            residue = rows(pulses.echo_at(weight, taps, half), instant - skew, ui)[0][0]
+            far = rows(pulses.inbound_at(weight), instant, ui)[0][0]
+            opening = 2 * far[pre] - 6 * (np.abs(far).sum() - abs(far[pre]) + np.abs(residue).sum())
+            if best is None or opening > best[0]:
+                best = (opening, delay, weight, taps, half, far[pre], instant)
+    _, delay, weight, taps, half, cursor, instant = best
+    offset = float(phase_value(pulses.offset, instant, ui)[0])
+    thresholds = []
+    for s in range(SLICERS):
+        level = cursor * (AMPLITUDES[s % 3] + 1) + offset
+        code = round((level - pulses.slicer_offset[s]) / pulses.threshold_step)
+        thresholds.append(int(np.clip(code, -THRESHOLD_LIMIT, THRESHOLD_LIMIT)))
+    return dict(weight=weight, taps=taps, half=half, thresholds=thresholds, delay=delay, far_phase=far_phase)

@@ -1,0 +1,217 @@
+import numpy as np
+from cocotb.triggers import ReadOnly, RisingEdge
+
+from model.pulses import rows
+
+CODE_BITS = 86
+CONTROL, TRACKING, STATUS, STICKY = 0x00, 0x04, 0x08, 0x0C
+CODES, TAPS, THRESHOLDS_LOW, THRESHOLDS_HIGH = 0x10, 0x14, 0x18, 0x1C
+ERRORS7, ERRORS15, SYMBOLS, LAGS, WINDOWS = 0x20, 0x24, 0x28, 0x2C, 0x30
+
+CTLE_LONG = 1 << 2
+FOLLOWER = 1 << 1
+TRACK_ENABLE = 1 << 3
+TRACK_NOW = 1 << 4
+CLEAR_COUNTERS = 1 << 5
+FORCE_HALF = 1 << 6
+FORCED_HALF = 1 << 7
+RP_RESET = 4 << 8
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def sign_magnitude(value, width):
+    magnitude = value & ((1 << (width - 1)) - 1)
+    return -magnitude if value >> (width - 1) & 1 else magnitude
+
+
+def decode_codes(vector):
+    """Lane codes from the 86-bit port vector of one end, as the lane's integers."""
+    field = lambda low, width: (vector >> low) & ((1 << width) - 1)
+    return dict(
+        weight=field(0, 6),
+        taps=[sign_magnitude(field(6 + 6 * j, 6), 6) for j in range(4)],
+        half=field(30, 1),
+        thresholds=[sign_magnitude(field(31 + 8 * s, 8), 8) for s in range(6)],
+        delay=field(79, 7),
+    )
+
+
+def residue_volts(pulses, codes, echo_scale=1.0):
+    """Peak echo left at the slicer after weight and taps: all of our symbols at amplitude 3."""
+    table = pulses.echo_at(codes["weight"], codes["taps"], codes["half"], echo_scale)
+    instant = pulses.delay(codes["delay"]) - pulses.our_offset
+    values, _ = rows(table, [instant], pulses.ui)
+    return 3.0 * float(np.abs(values).sum())
+
+
+class SymbolDelay:
+    """Extra latency of whole symbols on our own stream, ahead of the link."""
+
+    def __init__(self, symbols):
+        self.symbols = symbols
+        self.msb = 0
+        self.lsb = 0
+
+    def __call__(self, msb, lsb):
+        self.msb |= msb << self.symbols
+        self.lsb |= lsb << self.symbols
+        out = self.msb & 0xFF, self.lsb & 0xFF
+        self.msb >>= 8
+        self.lsb >>= 8
+        return out
+
+
+class Bench:
+    """Drives every logic end of the testbench, each closed around its own link engine."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.ends = len(dut.rst_n)
+        self.links = [None] * self.ends
+        self.delays = [SymbolDelay(0) for _ in range(self.ends)]
+        self.control = [CTLE_LONG | RP_RESET] * self.ends
+        self.joined = False
+        self.cycles = 0
+        self.codes = [None] * self.ends
+        self.vector = None
+        self.monitor = None
+
+    def attach(self, links, delays=(), joined=False):
+        self.links = list(links) + [None] * (self.ends - len(links))
+        delays = list(delays) + [0] * (self.ends - len(delays))
+        self.delays = [SymbolDelay(d) for d in delays]
+        self.joined = joined
+        self.dut.joined.value = int(joined)
+        self.codes = [None] * self.ends
+        self.vector = None
+        self.apply_codes()
+
+    def apply_codes(self):
+        vector = int(self.dut.codes.value)
+        if vector == self.vector:
+            return
+        for e, link in enumerate(self.links):
+            if link is None:
+                continue
+            codes = decode_codes((vector >> (CODE_BITS * e)) & ((1 << CODE_BITS) - 1))
+            if codes != self.codes[e]:
+                link.set_codes(**codes)
+                self.codes[e] = codes
+        self.vector = vector
+
+    async def follow_codes(self):
+        while True:
+            await self.dut.codes.value_change
+            self.apply_codes()
+
+    async def drive(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.tx_clk2g)
+            txd = int(dut.txd.value)
+            words = [((txd >> (16 * e)) & 0xFF, (txd >> (16 * e + 8)) & 0xFF) for e in range(self.ends)]
+            rxd = 0
+            for e, link in enumerate(self.links):
+                if link is None:
+                    continue
+                ours = self.delays[e](*words[e])
+                theirs = words[1 - e] if self.joined and e < 2 else ()
+                rxd |= link.word(*ours, *theirs) << (24 * e)
+            dut.rxd.value = rxd
+            self.cycles += 1
+            if self.monitor is not None:
+                self.monitor()
+
+    async def write(self, address, data, ends):
+        dut = self.dut
+        await RisingEdge(dut.clk1g)
+        dut.bus_valid.value = sum(1 << e for e in ends)
+        dut.bus_write.value = 1
+        dut.bus_address.value = address
+        dut.bus_wdata.value = data & 0xFFFFFFFF
+        await RisingEdge(dut.clk1g)
+        dut.bus_valid.value = 0
+        dut.bus_write.value = 0
+
+    async def write_control(self, ends, extra=0):
+        """The control register of each end with its own settings, plus one-shot bits."""
+        values = {}
+        for e in ends:
+            values.setdefault(self.control[e] | extra, []).append(e)
+        for value, group in values.items():
+            await self.write(CONTROL, value, group)
+
+    async def read(self, address):
+        """One register of every end."""
+        dut = self.dut
+        await RisingEdge(dut.clk1g)
+        dut.bus_valid.value = (1 << self.ends) - 1
+        dut.bus_write.value = 0
+        dut.bus_address.value = address
+        await RisingEdge(dut.clk1g)
+        dut.bus_valid.value = 0
+        await RisingEdge(dut.clk1g)
+        await ReadOnly()
+        data = dut.bus_rdata.value
+        if not data.is_resolvable:
+            raise BenchError(f"register {address:#04x} reads unknown bits: {data}")
+        value = int(data)
+        await RisingEdge(dut.clk1g)
+        return [(value >> (32 * e)) & 0xFFFFFFFF for e in range(self.ends)]
+
+    async def status(self):
+        words = await self.read(STATUS)
+        return [dict(step=w & 0xF, trained=bool(w >> 4 & 1), rx_valid=bool(w >> 5 & 1),
+                     failure=w >> 8 & 0xFF, cursor=w >> 16 & 0x3F) for w in words]
+
+    async def registers(self):
+        """Codes, lags and counters of every end, read over the bus."""
+        names = dict(codes=CODES, taps=TAPS, low=THRESHOLDS_LOW, high=THRESHOLDS_HIGH, lags=LAGS,
+                     sticky=STICKY, windows=WINDOWS)
+        words = {name: await self.read(address) for name, address in names.items()}
+        result = []
+        for e in range(self.ends):
+            codes, taps, lags = words["codes"][e], words["taps"][e], words["lags"][e]
+            thresholds = [(words["low"][e] >> (8 * s)) & 0xFF for s in range(4)] + \
+                [(words["high"][e] >> (8 * s)) & 0xFF for s in range(2)]
+            result.append(dict(
+                weight=codes & 0x3F, half=codes >> 6 & 1, delay=codes >> 8 & 0x7F,
+                taps=[sign_magnitude(taps >> (8 * j) & 0x3F, 6) for j in range(4)],
+                thresholds=[sign_magnitude(t, 8) for t in thresholds],
+                cursor=lags & 0x3F, tap_lags=[lags >> (8 + 4 * j) & 0x7 for j in range(4)],
+                sticky=words["sticky"][e], windows=words["windows"][e] & 0xFFFF,
+            ))
+        return result
+
+    async def reset(self, ends):
+        """Every end held in reset, then the listed ones released; bus idle."""
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.bus_valid.value = 0
+        dut.bus_write.value = 0
+        dut.bus_address.value = 0
+        dut.bus_wdata.value = 0
+        for _ in range(8):
+            await RisingEdge(dut.tx_clk2g)
+        dut.rst_n.value = sum(1 << e for e in ends)
+        self.cycles = 0
+        for _ in range(8):
+            await RisingEdge(dut.clk1g)
+
+    async def wait_trained(self, ends, limit, poll=128):
+        """Per end, (clk1g cycles, status) once trained or failed, or None at the limit."""
+        done = {}
+        start = self.cycles
+        elapsed = 0
+        while elapsed < limit and len(done) < len(ends):
+            for _ in range(poll):
+                await RisingEdge(self.dut.clk1g)
+            states = await self.status()
+            elapsed = (self.cycles - start) // 2
+            for e in ends:
+                if e not in done and (states[e]["trained"] or states[e]["failure"]):
+                    done[e] = (elapsed, states[e])
+        return [done.get(e) for e in ends]

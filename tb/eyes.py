@@ -1,0 +1,62 @@
+import numpy as np
+
+from model.link import Link
+
+DELAY_CODES = 128
+
+
+class EyeError(ValueError):
+    pass
+
+
+def levels_of(word):
+    """Levels 0..3 of the 8 symbols of a 24-bit rxd word; a bubble reads as -1."""
+    levels = []
+    for symbol in range(8):
+        low, middle, high = ((word >> (3 * symbol + s)) & 1 for s in range(3))
+        levels.append(-1 if middle > low or high > middle else low + middle + high)
+    return levels
+
+
+def symbol_errors(pulses, codes, far_phase=0.0, words=48, settle=8, seed=11, **options):
+    """Symbols that differ from the far end's over `words` words, at the given codes.
+
+    The delay code moves the sampling instant over more than one symbol, so the decisions are compared
+    with the far end's symbols at each alignment from one symbol early to three late, and the best counts.
+    """
+    names = ("weight", "taps", "half", "thresholds", "delay")
+    missing = [name for name in names if name not in codes]
+    if missing:
+        raise EyeError(f"codes lack {', '.join(missing)}")
+    link = Link(pulses, seed, far_phase=far_phase, **options)
+    link.set_codes(**{name: codes[name] for name in names})
+    ours = np.random.default_rng(seed).integers(0, 256, size=(settle + words, 2))
+    received = []
+    for w, (msb, lsb) in enumerate(ours):
+        word = link.word(int(msb), int(lsb))
+        if w >= settle:
+            received += levels_of(word)
+    first = 8 * (settle - link.rx_latency)
+    received = np.array(received)
+    return min(int(np.sum(received != link.far_symbols(first + shift, received.size))) for shift in range(-1, 4))
+
+
+def open_windows(pulses, codes, far_phase=0.0, **options):
+    """Runs of delay codes with no symbol error, as (first, last); runs at either end of the range are left out."""
+    clean = [symbol_errors(pulses, {**codes, "delay": code}, far_phase, **options) == 0 for code in range(DELAY_CODES)]
+    windows, start = [], None
+    for code, ok in enumerate(clean + [False]):
+        if ok and start is None:
+            start = code
+        elif not ok and start is not None:
+            if start > 0 and code < DELAY_CODES:
+                windows.append((start, code - 1))
+            start = None
+    return windows
+
+
+def nearest_mid_range(windows):
+    """The window whose centre lies nearest code 64."""
+    if not windows:
+        raise EyeError("no error-free window in the delay range")
+    return min(windows, key=lambda window: abs((window[0] + window[1]) / 2 - DELAY_CODES / 2))

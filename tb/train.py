@@ -1,0 +1,48 @@
+import argparse
+import json
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "tb")]
+
+from run import build, simulate
+
+
+def main():
+    parser = argparse.ArgumentParser(description="One bring-up of the logic on a pulse set; writes the trained codes.")
+    parser.add_argument("--pulses", type=Path, required=True, help="pulse set file written by model/pulses.py")
+    parser.add_argument("--far-phase", type=float, default=0.0, help="far end's phase against ours, in UI")
+    parser.add_argument("--out", type=Path, required=True, help="JSON file for the codes or the failure code")
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--work", type=Path, default=ROOT / "build" / "logic" / "train")
+    args = parser.parse_args()
+
+    from model.pulses import PulseError, load
+    try:
+        load(args.pulses)
+    except PulseError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+    build_dir = args.work / "build"
+    build("tsu_bench", build_dir, {"ENDS": 1}, always=True)
+    environment = {"TSU_PULSES": str(args.pulses.resolve()), "TSU_FAR_PHASE": repr(args.far_phase),
+                   "TSU_SEED": str(args.seed)}
+    try:
+        record = simulate("tsu_bench", {"ENDS": 1}, "test_train", build_dir, args.work / "run", environment)
+    except Exception as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(json.dumps(record, indent=1) + "\n")
+    if not record["trained"]:
+        print(f"bring-up failed: failure code {record['failure']}, {record['cycles']} cycles", file=sys.stderr)
+        return 1
+    print(f"trained in {record['cycles']} cycles: weight {record['weight']} taps {record['taps']} half {record['half']} "
+          f"delay {record['delay']} thresholds {record['thresholds']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

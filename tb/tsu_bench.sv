@@ -1,0 +1,78 @@
+`timescale 1ps / 1ps
+
+module tsu_bench #(
+    parameter int ENDS = 2,
+    parameter int LAG_MIN = 54
+) (
+    input  logic [ENDS-1:0]      rst_n,
+    input  logic                 joined,
+    input  logic [24*ENDS-1:0]   rxd,
+    input  logic [ENDS-1:0]      bus_valid,
+    input  logic                 bus_write,
+    input  logic [7:0]           bus_address,
+    input  logic [31:0]          bus_wdata,
+    output logic [32*ENDS-1:0]   bus_rdata,
+    output logic [16*ENDS-1:0]   txd,
+    output logic [86*ENDS-1:0]   codes,
+    output logic [ENDS-1:0]      trained,
+    output logic [ENDS-1:0]      rx_valid,
+    output logic [ENDS-1:0]      request,
+    output logic [ENDS-1:0]      acknowledge,
+    output logic                 tx_clk2g,
+    output logic                 rx_clk2g,
+    output logic                 clk1g
+);
+
+    logic [ENDS-1:0] clocks1g, sb_trained, far_trained, far_request, far_acknowledge, bench_acknowledge;
+
+    // 2 GHz clocks, the receive clock lagging by a fixed skew
+    initial begin
+        tx_clk2g = 1'b0;
+        forever #250 tx_clk2g = ~tx_clk2g;
+    end
+
+    initial begin
+        rx_clk2g = 1'b0;
+        #170;
+        forever #250 rx_clk2g = ~rx_clk2g;
+    end
+
+    assign clk1g = clocks1g[0];
+
+    // a bench far end grants every window request a cycle later
+    initial bench_acknowledge = '0;
+
+    always_ff @(posedge clk1g)
+        bench_acknowledge <= request & rst_n;
+
+    // ends 0 and 1 face each other when joined
+    always_comb begin
+        far_trained = '1;
+        far_request = '0;
+        far_acknowledge = bench_acknowledge;
+        if (joined && ENDS > 1) begin
+            far_trained[1:0] = {sb_trained[0], sb_trained[1]};
+            far_request[1:0] = {request[0], request[1]};
+            far_acknowledge[1:0] = {acknowledge[0], acknowledge[1]};
+        end
+    end
+
+    for (genvar e = 0; e < ENDS; e++) begin : lane
+        tsu_logic #(.LAG_MIN(LAG_MIN)) dut (
+            .rst_n(rst_n[e]), .tx_clk2g, .rx_clk2g, .clk1g(clocks1g[e]),
+            .txd_msb(txd[16 * e +: 8]), .txd_lsb(txd[16 * e + 8 +: 8]), .rxd(rxd[24 * e +: 24]),
+            .hyb_w(codes[86 * e +: 6]), .hyb_rp(), .ctle_long(),
+            .fir_c0(codes[86 * e + 6 +: 6]), .fir_c1(codes[86 * e + 12 +: 6]),
+            .fir_c2(codes[86 * e + 18 +: 6]), .fir_c3(codes[86 * e + 24 +: 6]),
+            .fir_half(codes[86 * e + 30]),
+            .thr0(codes[86 * e + 31 +: 8]), .thr1(codes[86 * e + 39 +: 8]), .thr2(codes[86 * e + 47 +: 8]),
+            .thr3(codes[86 * e + 55 +: 8]), .thr4(codes[86 * e + 63 +: 8]), .thr5(codes[86 * e + 71 +: 8]),
+            .ckdly(codes[86 * e + 79 +: 7]),
+            .bus_valid(bus_valid[e]), .bus_write, .bus_address, .bus_wdata, .bus_rdata(bus_rdata[32 * e +: 32]),
+            .trained(trained[e]), .rx_valid(rx_valid[e]),
+            .sb_trained(sb_trained[e]), .sb_request(request[e]), .sb_acknowledge(acknowledge[e]),
+            .far_trained(far_trained[e]), .far_request(far_request[e]), .far_acknowledge(far_acknowledge[e])
+        );
+    end
+
+endmodule

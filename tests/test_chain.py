@@ -1,0 +1,246 @@
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import chain as ch  # noqa: E402
+import measure as m  # noqa: E402
+
+UI = m.UI
+CASES = ROOT / "tests/cases"
+
+
+def triangle(times, width):
+    return np.clip(1 - np.abs(times) / width, 0, None)
+
+
+def wave_of(levels, start, step=1e-12, stop=None):
+    """A PAM4 amplitude wave (-3..3) with 10 ps edges, symbol n starting at start + n UI."""
+    stop = stop or start + (len(levels) + 2) * UI
+    time = np.arange(0, stop, step)
+    points = ch.symbol_pwl(list(m.level_amplitude(levels)), start, 10e-12)
+    times, values = zip(*points)
+    return time, np.interp(time, times, values)
+
+
+def response(time, levels, start, pulse):
+    """Sum over symbols of pulse(t - start - n UI) * amplitude."""
+    total = np.zeros_like(time)
+    for n, amplitude in enumerate(m.level_amplitude(levels)):
+        total += amplitude * pulse(time - start - n * UI)
+    return total
+
+
+# pulses
+
+def test_pulse_reads_its_samples():
+    pulse = ch.Pulse(np.arange(-2, 10) * UI, np.arange(12) * 1.0)
+    assert np.allclose(pulse.at(0.0), np.arange(12))
+    assert np.allclose(pulse.at(UI / 2)[:11], np.arange(11) + 0.5)
+    assert pulse.at(UI / 2)[11] == 0
+
+
+def test_pulse_sum_and_scale():
+    times = np.arange(-2, 10) * UI
+    total = (ch.Pulse(times, np.ones(12)) + ch.Pulse(times, 2 * np.ones(12)).scaled(-1)).scaled(3)
+    assert np.allclose(total.at(0.0), -3)
+
+
+# grids and fits
+
+def chain_stub(seed=3):
+    far = m.pam4_symbols(190, ch.FAR_SEED, order=7)
+    sequence = m.pam4_symbols(ch.TAP_STREAM_OFFSET + 190, ch.OUR_SEED + seed, order=15)
+    return SimpleNamespace(far=far, ours=sequence[:190], tap_stream=sequence[ch.TAP_STREAM_OFFSET:],
+                           stop=ch.FAR_START + ch.SETTLE + ch.CHAIN_SYMBOLS * UI, corner=SimpleNamespace(vdd=0.7))
+
+
+def test_grid_zero_finds_the_symbol_centre():
+    stub = chain_stub()
+    time, wave = wave_of(stub.ours, 300e-12)
+    assert ch.grid_zero(time, wave, stub.ours, 250e-12) == pytest.approx(305e-12 + UI / 2, abs=2.5e-12)
+
+
+def test_grid_zero_refuses_an_unrelated_wave():
+    stub = chain_stub()
+    time, wave = wave_of(stub.far, 300e-12)
+    with pytest.raises(ch.ChainError):
+        ch.grid_zero(time, wave, stub.ours, 250e-12)
+
+
+def synthetic_table(stub, inbound, echo, tap, our_start=280e-12, tap_start=310e-12):
+    time = np.arange(0, stub.stop + 2 * UI, 1e-12)
+    _, driver = wave_of(stub.ours, our_start, stop=time[-1] + 1e-12)
+    _, stream = wave_of(stub.tap_stream, tap_start, stop=time[-1] + 1e-12)
+    slicer = response(time, stub.far, ch.FAR_START, inbound)
+    slicer += response(time, stub.ours, our_start + 5e-12 + UI / 2, echo)
+    slicer += response(time, stub.tap_stream, tap_start + 5e-12 + UI / 2, tap)
+    return {"time": time, "v(slp)": 0.5 + slicer / 2, "v(sln)": 0.5 - slicer / 2, "v(vsp)": driver[:time.size],
+            "v(vsn)": 0 * time, "i(vtapp)": stream[:time.size], "i(vtapn)": 0 * time}
+
+
+def test_fit_run_recovers_each_stream_on_its_own_grid():
+    stub = chain_stub()
+    inbound = lambda t: 0.05 * triangle(t - 1.2 * UI, UI)
+    echo = lambda t: -0.004 * triangle(t - 0.4 * UI, UI)
+    tap = lambda t: 0.002 * triangle(t, 0.8 * UI)
+    pulses, offsets, residues, zeros = ch.fit_run(stub, synthetic_table(stub, inbound, echo, tap))
+    assert zeros[0] == pytest.approx(285e-12 + UI / 2, abs=2.5e-12)
+    assert zeros[1] == pytest.approx(315e-12 + UI / 2, abs=2.5e-12)
+    assert np.allclose(offsets, 0, atol=1e-4)
+    assert pulses["inbound"].at(0.2 * UI).max() == pytest.approx(0.05, rel=0.05)
+    assert np.argmax(pulses["inbound"].at(0.2 * UI)) == ch.PRE + 1
+    assert pulses["echo"].at(0.4 * UI).min() == pytest.approx(-0.004, rel=0.1)
+    assert pulses["tap"].at(0.0).max() == pytest.approx(0.002, rel=0.1)
+    assert np.argmax(pulses["tap"].at(0.0)) == ch.PRE
+
+
+# slicers
+
+def slicer_run(threshold, aperture, clock_start):
+    """A slow sine at the slicer input, a bench clock and the decisions that a slicer of that threshold makes."""
+    time = np.arange(0, 8e-9, 1e-12)
+    signal = 0.12 * np.sin(2 * np.pi * time / 1.37e-9) + 0.05 * np.sin(2 * np.pi * time / 0.31e-9)
+    signal += 0.06 * np.sin(2 * np.pi * time / 0.093e-9)
+    clock = 0.7 * (((time - clock_start) % (2 * UI)) < UI)
+    edges = clock_start + 2 * UI * np.arange(int(8e-9 / (2 * UI)))
+    edges = edges[edges + 60e-12 < time[-1]]
+    decided = np.interp(edges + aperture, time, signal) > threshold
+    level = np.zeros_like(time)
+    for edge, bit in zip(edges, decided):
+        level[(time >= edge + 20e-12) & (time < edge + 20e-12 + 2 * UI)] = 0.7 * bit
+    return time, signal, clock, level
+
+
+def slicer_table_from(thresholds, aperture=3e-12):
+    table = {}
+    for s, threshold in enumerate(thresholds):
+        time, signal, clock, level = slicer_run(threshold, aperture, ch.FAR_START + (UI if s >= 3 else 0))
+        table |= {"time": time, "v(slp)": signal / 2, "v(sln)": -signal / 2, f"v(d{s})": level}
+        table["v(clk)" if s < 3 else "v(clkb)"] = clock
+    return table
+
+
+def test_slicer_thresholds_find_threshold_and_aperture():
+    found = ch.slicer_thresholds(slicer_table_from([-0.08, 0.0, 0.06, -0.05, 0.02, 0.09]), [0] * 6, 0.7)
+    for result, threshold in zip(found, [-0.08, 0.0, 0.06, -0.05, 0.02, 0.09]):
+        assert 0 < result["gap"] < 0.03
+        assert abs(result["threshold"] - threshold) <= result["gap"] / 2 + 0.5e-3
+        assert result["aperture"] == pytest.approx(3e-12, abs=4e-12)
+    assert found[1]["gap"] < 0.015
+
+
+def test_slicer_deciding_one_way_fails():
+    with pytest.raises(ch.ChainError, match="one way"):
+        ch.slicer_thresholds(slicer_table_from([-0.08, 0.0, 0.5, -0.05, 0.02, 0.09]), [0] * 6, 0.7)
+
+
+def intervals(codes, step, offsets, gaps):
+    return [dict(code=c, threshold=o + c * step, aperture=1e-12, gap=g) for c, o, g in zip(codes, offsets, gaps)]
+
+
+def test_slicer_table_step_and_offsets():
+    first = intervals([-55, -25, 25, -25, 5, 55], 2e-3, [3e-3] * 3 + [-1e-3] * 3, [4e-3] * 6)
+    second = intervals([-25, 5, 55, -55, -25, 25], 2e-3, [3e-3] * 3 + [-1e-3] * 3, [2e-3] * 6)
+    table = ch.slicer_table(first, second)
+    assert table["step"] == pytest.approx(2e-3, rel=1e-6)
+    assert table["offsets"] == pytest.approx([3e-3] * 3 + [-1e-3] * 3, abs=1e-9)
+    assert table["outside"] <= 0
+
+
+def test_slicer_table_trusts_narrow_gaps_over_wide_ones():
+    first = intervals([-55, -25, 25, -25, 5, 55], 2e-3, [0.0] * 6, [2e-3] * 6)
+    second = intervals([-25, 5, 55, -55, -25, 25], 2e-3, [0.0] * 6, [2e-3] * 6)
+    second[2]["threshold"] += 0.012
+    second[2]["gap"] = 0.04
+    assert ch.slicer_table(first, second)["step"] == pytest.approx(2e-3, rel=0.05)
+
+
+def test_slicer_table_refuses_a_falling_step():
+    first = intervals([-55, -25, 25, -25, 5, 55], -2e-3, [0.0] * 6, [2e-3] * 6)
+    second = intervals([-25, 5, 55, -55, -25, 25], -2e-3, [0.0] * 6, [2e-3] * 6)
+    with pytest.raises(ch.ChainError, match="not positive"):
+        ch.slicer_table(first, second)
+
+
+# codes
+
+def echo_model(weight_codes, tap_codes):
+    """A model whose echo is nulled by exactly the given weight step and tap codes."""
+    dense = np.arange(-2 * UI, 10 * UI, UI / 16)
+    per_weight = ch.Pulse(dense, -1e-4 * triangle(dense - 2.5 * UI, 4 * UI))
+    tap = ch.Pulse(dense, 1e-3 * triangle(dense, 0.6 * UI))
+    echo = per_weight.scaled(-weight_codes)
+    for j, code in enumerate(tap_codes):
+        echo = echo + ch.Pulse(dense + j * UI, -code * 1e-3 * triangle(dense, 0.6 * UI))
+    return dict(weight_reference=32, echo=echo, per_weight=per_weight, tap=tap)
+
+
+def test_solve_echo_recovers_the_codes():
+    weight, taps, half, residue = ch.solve_echo(echo_model(-7, [5, -3, 2, 0]), 0.0)
+    assert (weight, taps, half) == (25, [5, -3, 2, 0], 0)
+    assert np.max(np.abs(residue)) < 1e-6
+
+
+def test_solve_echo_fails_past_a_tap_end():
+    with pytest.raises(m.MeasureError, match="echo tap 1"):
+        ch.solve_echo(echo_model(-7, [5, 40, 2, 0]), 0.0)
+
+
+def test_solve_echo_fails_at_the_weight_end():
+    with pytest.raises(m.MeasureError, match="hybrid weight"):
+        ch.solve_echo(echo_model(60, [5, 3, 2, 0]), 0.0)
+
+
+def clock_table(slope=0.9e-12, start=40e-12, skew=62.5e-12):
+    clk = start + slope * np.array(ch.DELAY_CODES)
+    return {"clk": clk, "clkb": clk + skew}
+
+
+def test_choose_delay_hits_the_target():
+    code, instants = ch.choose_delay(clock_table(), [2e-12, 2e-12], target=30e-12)
+    assert code == 57
+    assert all(abs((t - 30e-12 + UI / 2) % UI - UI / 2) < 1.5e-12 for t in instants)
+
+
+def test_choose_delay_prefers_mid_range():
+    code, _ = ch.choose_delay(clock_table(), [0.0, 0.0], target=40e-12)
+    assert code == pytest.approx(69, abs=1)
+
+
+def test_choose_delay_weighs_both_phases():
+    one, _ = ch.choose_delay(clock_table(skew=62.5e-12 + 10e-12), [0.0, 0.0], target=30e-12)
+    other, _ = ch.choose_delay(clock_table(skew=62.5e-12 - 10e-12), [0.0, 0.0], target=30e-12)
+    assert one - other == pytest.approx(-11, abs=1.5)
+
+
+def test_circular_mean_across_the_wrap():
+    assert ch.circular_mean([UI - 1e-12, 1e-12], UI) % UI == pytest.approx(0, abs=1e-15)
+    assert ch.circular_mean([10e-12, 20e-12], UI) == pytest.approx(15e-12)
+
+
+# operating points and initial conditions
+
+def test_read_operating_point(tmp_path):
+    path = tmp_path / "run.op"
+    path.write_text("vsupply#branch = -1.2e-03\nnb_hyb = 3.37e-01\nxhybrid.pg = 3.9e-01\n")
+    assert ch.read_operating_point(path) == {"nb_hyb": 0.337, "xhybrid.pg": 0.39}
+
+
+def test_read_operating_point_garbled_fails(tmp_path):
+    path = tmp_path / "run.op"
+    path.write_text("no values here\n")
+    with pytest.raises(ch.ChainError):
+        ch.read_operating_point(path)
+    with pytest.raises(ch.ChainError):
+        ch.read_operating_point(tmp_path / "absent.op")
+
+
+def test_initial_conditions_leave_out_device_nodes():
+    lines = ch.initial_conditions({f"x{k}.a": 0.1 * k for k in range(20)} | {"n.x1.nd#t": 0.3}).splitlines()
+    assert len(lines) == 2 and all(line.startswith(".ic ") for line in lines)
+    assert "#" not in "".join(lines) and "v(x19.a)=1.900000" in lines[1]

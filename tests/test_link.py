@@ -1,0 +1,345 @@
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
+
+import measure  # noqa: E402
+from model.link import Link, LinkError, far_levels, prbs  # noqa: E402
+from model.pulses import CodeError, PulseSet, synthetic  # noqa: E402
+from model.stateye import reference_codes  # noqa: E402
+
+UI = 62.5e-12
+PHASES = 16
+LENGTH = 6
+PRE = 2
+CURSOR = 40e-3
+
+
+def plain(inbound=CURSOR, echo=0.0, our_offset=0.0):
+    """Flat cursors on both grids, no offsets, and a delay of one UI per 64 codes."""
+    table = np.zeros((PHASES, LENGTH))
+    inbound_table, echo_table = table.copy(), table.copy()
+    inbound_table[:, PRE] = inbound
+    echo_table[:, PRE] = echo
+    return PulseSet(
+        corner="tt", route="long", ui=UI, pre=PRE, phases=PHASES,
+        inbound=inbound_table, echo=echo_table, weight_ref=32, per_weight=table, inbound_per_weight=table,
+        tap=np.zeros((4, 2, PHASES, LENGTH)), offset=np.zeros(PHASES), our_offset=our_offset,
+        threshold_step=2e-3, slicer_offset=np.zeros(6), delay_code=[0, 127], delay_time=[0.0, 127 * UI / 64],
+        noise=0.0, jitter=0.0,
+    )
+
+
+MIDDLE = [-40, 0, 40, -40, 0, 40]
+
+
+def run(link, words, seed=3):
+    sent = np.random.default_rng(seed).integers(0, 256, (words, 2))
+    return [link.word(msb, lsb) for msb, lsb in sent.tolist()], sent
+
+
+def received(rxd):
+    return measure.rxd_to_levels(rxd)
+
+
+def words_to_levels(sent):
+    """Levels 2 * msb + lsb of txd word pairs, bit 0 first."""
+    return (2 * ((sent[:, :1] >> np.arange(8)) & 1) + ((sent[:, 1:] >> np.arange(8)) & 1)).reshape(-1)
+
+
+def apply(link, codes):
+    link.set_codes(codes["weight"], codes["taps"], codes["half"], codes["thresholds"], codes["delay"])
+
+
+def errors_against_far(link, pulses, codes, rxd, far_phase=0.0):
+    """Symbol errors of every decision against the far symbol that its sampling instant falls on."""
+    levels = received(rxd)
+    shift = int(np.floor((pulses.delay(codes["delay"]) + far_phase * pulses.ui) / pulses.ui))
+    first = -8 * link.rx_latency + shift
+    return int(np.count_nonzero(levels != link.far_symbols(first, levels.size))), levels.size
+
+
+# far sequence
+
+@pytest.mark.parametrize("seed", [0x5A, 0x33, 0x01])
+def test_prbs7_levels_match_the_bench(seed):
+    assert np.array_equal(far_levels(7, seed), measure.pam4_symbols(127, seed))
+
+
+def test_prbs15_recurrence_and_period():
+    bits = prbs(15, 2 * 32767, 0x1234).astype(int)
+    assert np.array_equal(bits[:32767], bits[32767:])
+    assert bits[:32767].sum() == 16384
+    assert np.array_equal(bits[15:200], bits[:185] ^ bits[1:186])
+    assert far_levels(15, 0x1234).size == 32767
+
+
+@pytest.mark.parametrize("order, seed", [(7, 0), (15, 0), (7, 128), (9, 1)])
+def test_prbs_refuses_bad_order_or_seed(order, seed):
+    with pytest.raises(LinkError):
+        prbs(order, 10, seed)
+
+
+def test_far_order_15_is_sent():
+    link = Link(plain(), 1, far_order=15, far_seed=0x4321)
+    link.set_codes(32, [0] * 4, 0, MIDDLE, 32)
+    rxd, _ = run(link, 200)
+    assert np.array_equal(received(rxd), far_levels(15, 0x4321)[np.arange(1600) - 32])
+
+
+# bit order and latency
+
+def test_far_symbols_land_on_documented_bits():
+    link = Link(plain(), 1, far_seed=0x2B)
+    link.set_codes(32, [0] * 4, 0, MIDDLE, 32)
+    rxd, _ = run(link, 40)
+    far = link.far_symbols(-8 * link.rx_latency, 8 * 40)
+    for w, word in enumerate(rxd):
+        for t in range(4):
+            for p in range(2):
+                level = far[8 * w + 2 * t + p]
+                for s in range(3):
+                    assert (word >> (6 * t + 3 * p + s)) & 1 == int(level > s)
+
+
+def test_our_symbols_land_on_documented_bits():
+    link = Link(plain(inbound=0.0, echo=CURSOR), 1, far_silent=True, tx_latency=2, rx_latency=4)
+    link.set_codes(32, [0] * 4, 0, MIDDLE, 32)
+    words = [(0, 0)] * 20
+    words[10] = (0b00001000, 0b01000000)
+    rxd = [link.word(msb, lsb) for msb, lsb in words]
+    assert rxd[16] == (0b011 << 9) | (0b001 << 18)
+    assert all(word == 0 for w, word in enumerate(rxd[6:], 6) if w != 16)
+
+
+@pytest.mark.parametrize("our_offset, far_phase, heard", [
+    (0.25, 0.0, True),
+    (0.25, 0.5, True),
+    (0.75, 0.0, False),
+])
+def test_echo_is_sampled_on_our_own_grid(our_offset, far_phase, heard):
+    pulses = plain(inbound=0.0, echo=CURSOR, our_offset=our_offset * UI)
+    pulses.echo[PHASES // 2:, PRE] = 0.0
+    link = Link(pulses, 1, far_silent=True, far_phase=far_phase)
+    link.set_codes(32, [0] * 4, 0, MIDDLE, 32)
+    rxd, sent = run(link, 60)
+    ours = words_to_levels(sent)
+    latency = 8 * (link.tx_latency + link.rx_latency)
+    matches = np.array_equal(received(rxd)[latency:], ours[:-latency])
+    assert matches == heard
+
+
+def test_far_offset_delays_the_far_sequence():
+    early = Link(plain(), 1, far_offset=0)
+    late = Link(plain(), 1, far_offset=5)
+    for link in (early, late):
+        link.set_codes(32, [0] * 4, 0, MIDDLE, 32)
+    first, second = received(run(early, 50)[0]), received(run(late, 50)[0])
+    assert np.array_equal(first[:-5], second[5:])
+    assert not np.array_equal(first, second)
+
+
+# trained codes and faults
+
+@pytest.mark.parametrize("corner, route, far_phase, far_offset", [
+    ("tt", "long", 0.0, 0),
+    ("tt", "short", 0.0, 0),
+    ("ss_cold", "long", 0.5, 60),
+    ("ff_hot", "short", 0.8125, 63),
+])
+def test_reference_codes_give_no_errors(corner, route, far_phase, far_offset):
+    pulses = synthetic(corner, route)
+    codes = reference_codes(pulses, far_phase)
+    link = Link(pulses, 11, far_phase=far_phase, far_offset=far_offset)
+    apply(link, codes)
+    rxd, _ = run(link, 500)
+    errors, count = errors_against_far(link, pulses, codes, rxd, far_phase)
+    assert count == 4000 and errors == 0
+
+
+def test_silent_far_end_does_not_match():
+    pulses = synthetic()
+    codes = reference_codes(pulses)
+    link = Link(pulses, 11, far_silent=True, echo_scale=8.0)
+    apply(link, codes)
+    rxd, _ = run(link, 300)
+    levels = received(rxd)
+    far = far_levels(7, 0x5A)
+    index = np.arange(levels.size)
+    fewest = min(np.count_nonzero(levels != far[(index - lag) % far.size]) for lag in range(far.size))
+    assert fewest > 0.5 * levels.size
+
+
+def test_silent_far_end_leaves_outer_slicers_quiet():
+    pulses = synthetic()
+    link = Link(pulses, 11, far_silent=True)
+    apply(link, reference_codes(pulses))
+    rxd, _ = run(link, 300)
+    levels = received(rxd)
+    assert set(np.unique(levels)) <= {1, 2}
+
+
+def test_threshold_past_the_outer_level_gives_errors():
+    pulses = synthetic()
+    codes = reference_codes(pulses)
+    codes["thresholds"][2] = 127
+    link = Link(pulses, 11)
+    apply(link, codes)
+    rxd, _ = run(link, 300)
+    levels = received(rxd)
+    shift = int(np.floor(pulses.delay(codes["delay"]) / UI))
+    far = link.far_symbols(-8 * link.rx_latency + shift, levels.size)
+    wrong = levels != far
+    even = np.arange(levels.size) % 2 == 0
+    assert np.array_equal(wrong, even & (far == 3))
+    assert wrong.sum() > 100
+
+
+def test_echo_scale_moves_the_null_past_the_codes():
+    pulses = synthetic()
+    codes = reference_codes(pulses)
+    link = Link(pulses, 11, echo_scale=12.0)
+    apply(link, codes)
+    rxd, _ = run(link, 300)
+    errors, _ = errors_against_far(link, pulses, codes, rxd)
+    assert errors > 100
+
+
+# noise, jitter, drift and seeds
+
+def test_same_seed_same_decisions():
+    pulses = synthetic()
+    codes = reference_codes(pulses)
+    results = []
+    for seed in (7, 7, 8):
+        link = Link(pulses, seed, noise=15e-3)
+        apply(link, codes)
+        results.append(run(link, 200)[0])
+    assert results[0] == results[1]
+    assert results[0] != results[2]
+
+
+def test_noise_rms_sets_the_error_rate():
+    sigma = 6e-3
+    link = Link(plain(), 5, noise=sigma)
+    thresholds = list(MIDDLE)
+    thresholds[1] = round((CURSOR - sigma) / 2e-3)
+    link.set_codes(32, [0] * 4, 0, thresholds, 32)
+    rxd, _ = run(link, 3000)
+    levels = received(rxd)
+    far = link.far_symbols(-8 * link.rx_latency, levels.size)
+    on_clk = np.arange(levels.size) % 2 == 0
+    target = on_clk & (far == 2)
+    rate = np.count_nonzero(levels[target] != 2) / target.sum()
+    assert rate == pytest.approx(0.1587, abs=0.015)
+
+
+def test_jitter_closes_a_narrow_eye():
+    pulses = plain()
+    pulses.inbound[PHASES // 2:, PRE] = 0.0
+    for jitter, expect_errors in ((0.0, False), (0.1, True)):
+        link = Link(pulses, 5, jitter=jitter)
+        link.set_codes(32, [0] * 4, 0, MIDDLE, 24)
+        rxd, _ = run(link, 300)
+        errors = np.count_nonzero(received(rxd) != link.far_symbols(-32, 2400))
+        assert (errors > 0) == expect_errors
+
+
+def test_drift_moves_the_sampling_instant():
+    pulses = plain()
+    pulses.inbound[PHASES // 2:, PRE] = 0.0
+    drift = UI / PHASES / 10 / 1e-12
+    link = Link(pulses, 5, drift_ps_per_word=drift)
+    link.set_codes(32, [0] * 4, 0, MIDDLE, 8)
+    rxd, _ = run(link, 100)
+    wrong = (received(rxd) != link.far_symbols(-32, 800)).reshape(100, 8).any(axis=1)
+    assert not wrong[:51].any()
+    assert wrong[60:].all()
+
+
+def test_drift_past_the_held_symbols_fails():
+    link = Link(plain(inbound=0.0, echo=CURSOR), 5, drift_ps_per_word=UI / 1e-12)
+    link.set_codes(32, [0] * 4, 0, MIDDLE, 32)
+    with pytest.raises(LinkError):
+        run(link, 100)
+
+
+# interface
+
+def test_codes_are_needed_and_checked():
+    link = Link(plain(), 1)
+    with pytest.raises(LinkError):
+        link.word(0, 0)
+    with pytest.raises(CodeError):
+        link.set_codes(64, [0] * 4, 0, MIDDLE, 32)
+    link.set_codes(32, [0] * 4, 0, MIDDLE, 32)
+    with pytest.raises(LinkError):
+        link.word(256, 0)
+
+
+def test_latency_too_short_for_the_echo_fails():
+    with pytest.raises(LinkError):
+        Link(plain(), 1, tx_latency=0, rx_latency=0)
+
+
+def test_word_is_fast():
+    pulses = synthetic()
+    link = Link(pulses, 3)
+    apply(link, reference_codes(pulses))
+    sent = np.random.default_rng(1).integers(0, 256, (20000, 2)).tolist()
+    start = time.process_time()
+    for msb, lsb in sent:
+        link.word(msb, lsb)
+    assert (time.process_time() - start) / len(sent) < 150e-6
+
+
+# two ends joined
+
+
+@pytest.mark.parametrize("far_offset", [0, 3])
+def test_external_far_end_is_heard_after_the_latency(far_offset):
+    link = Link(plain(), 1, far_external=True, far_offset=far_offset)
+    link.set_codes(32, [0] * 4, 0, MIDDLE, 32)
+    theirs = np.random.default_rng(9).integers(0, 256, (80, 2))
+    rxd = [link.word(0x55, 0x0F, msb, lsb) for msb, lsb in theirs.tolist()]
+    latency = 8 * (link.tx_latency + link.rx_latency) + far_offset
+    assert np.array_equal(received(rxd)[latency:], words_to_levels(theirs)[:-latency])
+
+
+def test_joined_ends_hear_each_other():
+    pulses = synthetic()
+    trained = reference_codes(pulses)
+    ends = [Link(pulses, seed, far_external=True) for seed in (1, 2)]
+    for link in ends:
+        apply(link, trained)
+    sent = np.random.default_rng(4).integers(0, 256, (2, 300, 2))
+    rxd = [[], []]
+    for w in range(300):
+        a, b = sent[0, w].tolist(), sent[1, w].tolist()
+        rxd[0].append(ends[0].word(*a, *b))
+        rxd[1].append(ends[1].word(*b, *a))
+    shift = int(np.floor(pulses.delay(trained["delay"]) / UI))
+    latency = 8 * (2 + 4) - shift
+    for end in (0, 1):
+        heard = received(rxd[end])[latency:]
+        assert np.array_equal(heard, words_to_levels(sent[1 - end])[:heard.size])
+
+
+def test_external_far_words_are_required_exactly_when_external():
+    external, internal = Link(plain(), 1, far_external=True), Link(plain(), 1)
+    for link in (external, internal):
+        link.set_codes(32, [0] * 4, 0, MIDDLE, 32)
+    with pytest.raises(LinkError):
+        external.word(0, 0)
+    with pytest.raises(LinkError):
+        internal.word(0, 0, 1, 1)
+    with pytest.raises(LinkError):
+        external.far_symbols(0, 8)
+    with pytest.raises(LinkError):
+        Link(plain(), 1, far_external=True, far_silent=True)

@@ -1,0 +1,264 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT))
+
+from model.link import Link  # noqa: E402
+from model.pulses import CodeError, PulseError, PulseSet, load, synthetic  # noqa: E402
+from model.stateye import Eye, eye, open_widths, reference_codes  # noqa: E402
+
+UI = 62.5e-12
+PHASES = 16
+LENGTH = 6
+PRE = 2
+CURSOR = 40e-3
+STEP = 10e-6
+Q_1E12 = 7.0345
+Q_1E6 = 4.7534
+
+
+def flat(isi=None, echo=None, noise=0.0, jitter=0.0):
+    """A cursor flat across the UI, optional ISI and echo taps {k: volts}, one UI per 64 delay codes."""
+    table = np.zeros((PHASES, LENGTH))
+    inbound, echo_table = table.copy(), table.copy()
+    inbound[:, PRE] = CURSOR
+    for k, value in (isi or {}).items():
+        inbound[:, k] = value
+    for k, value in (echo or {}).items():
+        echo_table[:, k] = value
+    return PulseSet(
+        corner="tt", route="long", ui=UI, pre=PRE, phases=PHASES,
+        inbound=inbound, echo=echo_table, weight_ref=32, per_weight=table.copy(),
+        inbound_per_weight=table.copy(), tap=np.zeros((4, 2, PHASES, LENGTH)), offset=np.zeros(PHASES),
+        our_offset=0.0, threshold_step=2e-3, slicer_offset=np.zeros(6), delay_code=[0, 127],
+        delay_time=[0.0, 127 * UI / 64], noise=noise, jitter=jitter,
+    )
+
+
+def codes(weight=32, taps=(0, 0, 0, 0), half=0, thresholds=(-40, 0, 40, -40, 0, 40), delay=32, far_phase=0.0):
+    return dict(weight=weight, taps=list(taps), half=half, thresholds=list(thresholds), delay=delay,
+                far_phase=far_phase)
+
+
+# known answers
+
+def test_single_cursor_gives_the_textbook_eye():
+    result = eye(flat(), codes())
+    assert result.height == pytest.approx([2 * CURSOR] * 3, abs=1e-9)
+    assert result.width == pytest.approx([1.0] * 3)
+    assert result.margin == pytest.approx([CURSOR] * 6, abs=1e-9)
+
+
+@pytest.mark.parametrize("k, h", [(PRE + 1, 4.3e-3), (PRE + 1, -4.3e-3), (PRE - 1, 2.7e-3), (PRE + 3, 6.1e-3)])
+def test_one_isi_tap_closes_every_eye_by_six_times_its_size(k, h):
+    # the neighbour's amplitude reaches 3|h| above and below, so both edges move by 3|h|
+    result = eye(flat(isi={k: h}), codes())
+    assert result.height == pytest.approx([2 * CURSOR - 6 * abs(h)] * 3, abs=STEP)
+
+
+def test_isi_taps_add_in_the_worst_case():
+    result = eye(flat(isi={PRE - 1: 1.1e-3, PRE + 1: -3.2e-3, PRE + 2: 0.9e-3}), codes())
+    assert result.height == pytest.approx([2 * CURSOR - 6 * (1.1e-3 + 3.2e-3 + 0.9e-3)] * 3, abs=3 * STEP)
+
+
+def test_echo_closes_like_isi_and_the_weight_nulls_it():
+    e = 3.0e-3
+    pulses = flat(echo={PRE: e})
+    pulses.per_weight[:, PRE] = -e / 5
+    assert eye(pulses, codes(weight=32)).height == pytest.approx([2 * CURSOR - 6 * e] * 3, abs=STEP)
+    assert eye(pulses, codes(weight=37)).height == pytest.approx([2 * CURSOR] * 3, abs=STEP)
+    assert eye(pulses, codes(weight=27)).height == pytest.approx([2 * CURSOR - 12 * e] * 3, abs=STEP)
+
+
+def test_fir_tap_nulls_a_lagged_echo_with_its_half_select():
+    e = 2.0e-3
+    pulses = flat(echo={PRE + 1: e})
+    pulses.tap[1, 1, :, PRE + 1] = -e / 4
+    assert eye(pulses, codes(taps=(0, 4, 0, 0), half=1)).height == pytest.approx([2 * CURSOR] * 3, abs=STEP)
+    assert eye(pulses, codes(taps=(0, -4, 0, 0), half=1)).height == pytest.approx([2 * CURSOR - 12 * e] * 3, abs=STEP)
+    assert eye(pulses, codes(taps=(0, 4, 0, 0), half=0)).height == pytest.approx([2 * CURSOR - 6 * e] * 3, abs=STEP)
+
+
+def test_noise_closes_each_side_by_the_gaussian_factor():
+    sigma = 0.6e-3
+    single = eye(flat(noise=sigma), codes())
+    double = eye(flat(noise=2 * sigma), codes())
+    assert single.height == pytest.approx([2 * CURSOR - 2 * Q_1E12 * sigma] * 3, abs=2e-6)
+    assert single.height - double.height == pytest.approx([2 * Q_1E12 * sigma] * 3, rel=0.01)
+
+
+def test_target_rate_sets_the_gaussian_factor():
+    sigma = 1e-3
+    result = eye(flat(noise=sigma), codes(), target=1e-6)
+    assert result.height == pytest.approx([2 * CURSOR - 2 * Q_1E6 * sigma] * 3, abs=2e-6)
+
+
+def sloped(offset_slope):
+    """Cursor rising by 20 mV per UI through 40 mV at mid-UI, with an offset sloped as given (V per UI)."""
+    pulses = flat()
+    position = (np.arange(PHASES) / PHASES - 0.5)
+    pulses.inbound[:, PRE] = CURSOR + 20e-3 * position
+    pulses.offset = offset_slope * position
+    return pulses
+
+
+def test_jitter_closes_the_outer_eyes_more():
+    # noiseless, the target falls on the outermost jitter node at 7 sigma
+    sigma = 0.02
+    shift = 7 * sigma * 20e-3
+    result = eye(sloped(0.0), codes(), jitter=sigma)
+    assert result.height == pytest.approx([2 * CURSOR - 4 * shift, 2 * CURSOR - 2 * shift, 2 * CURSOR - 4 * shift],
+                                          abs=2 * STEP)
+    assert result.smallest_height == pytest.approx(2 * CURSOR - 4 * shift, abs=2 * STEP)
+
+
+@pytest.mark.parametrize("offset_slope, worst", [(20e-3, 2), (-20e-3, 0)])
+def test_smallest_eye_is_picked_in_either_order(offset_slope, worst):
+    # the offset adds its slope to every level, so one outer eye moves twice and the other not at all
+    sigma = 0.02
+    shift = 7 * sigma * 20e-3
+    result = eye(sloped(offset_slope), codes(), jitter=sigma)
+    expected = np.full(3, 2 * CURSOR - 2 * shift)
+    expected[worst] = 2 * CURSOR - 6 * shift
+    assert result.height == pytest.approx(expected, abs=2 * STEP)
+    assert result.smallest_height == pytest.approx(expected[worst], abs=2 * STEP)
+    assert int(np.argmin(result.height)) == worst
+
+
+@pytest.mark.parametrize("thresholds, worst, margin", [
+    ((-30, 0, 40, -40, 0, 40), 0, 20e-3),
+    ((-40, 0, 40, -40, 0, 50), 5, 20e-3),
+    ((-40, 3, 40, -40, 0, 40), 1, 34e-3),
+])
+def test_worst_slicer_margin_in_either_order(thresholds, worst, margin):
+    result = eye(flat(), codes(thresholds=thresholds))
+    assert result.worst_slicer == worst
+    assert result.worst_margin == pytest.approx(margin, abs=1e-9)
+
+
+def test_slicer_offset_enters_the_margin():
+    pulses = flat()
+    pulses.slicer_offset = np.array([0.0, 0.0, 0.0, 0.0, -7e-3, 0.0])
+    result = eye(pulses, codes())
+    assert result.worst_slicer == 4 and result.worst_margin == pytest.approx(33e-3, abs=1e-9)
+
+
+def test_threshold_outside_the_eye_has_a_negative_margin():
+    result = eye(flat(), codes(thresholds=(-40, 0, 70, -40, 0, 40)))
+    assert result.margin[2] == pytest.approx(-20e-3, abs=1e-9)
+
+
+def test_far_phase_moves_the_inbound_instant_and_not_the_echo():
+    pulses = sloped(0.0)
+    pulses.echo[:, PRE] = np.linspace(0.0, 3e-3, PHASES)
+    moved = eye(pulses, codes(delay=16, far_phase=0.25), jitter=0.0)
+    same_far = eye(pulses, codes(delay=32, far_phase=0.0), jitter=0.0)
+    same_ours = eye(pulses, codes(delay=16, far_phase=0.0), jitter=0.0)
+    assert moved.residue == pytest.approx(same_ours.residue)
+    assert moved.residue != pytest.approx(same_far.residue)
+    assert moved.height[1] == pytest.approx(2 * CURSOR - 2 * moved.residue, abs=STEP)
+
+
+# widths from an eye scan
+
+def test_width_of_a_run_is_interpolated_at_its_ends():
+    scan = np.zeros((8, 3))
+    scan[:, 0] = [-1, 1, 3, 3, 1, -1, -1, -1]
+    scan[:, 1] = [1, -1, -1, -1, -1, -1, 1, 3]
+    scan[:, 2] = -1
+    widths = open_widths(scan)
+    assert widths == pytest.approx([(3 + 0.5 + 0.5) / 8, (2 + 0.5 + 0.5) / 8, 0.0])
+
+
+@pytest.mark.parametrize("first, second", [(2, 4), (4, 2)])
+def test_longest_run_is_taken_in_either_order(first, second):
+    opening = -np.ones(12)
+    opening[1:1 + first] = 1.0
+    opening[7:7 + second] = 1.0
+    scan = np.repeat(opening[:, None], 3, axis=1)
+    assert open_widths(scan) == pytest.approx([(max(first, second) - 1 + 1.0) / 12] * 3)
+
+
+@pytest.mark.parametrize("order", [(20e-3, 30e-3, 40e-3), (40e-3, 30e-3, 20e-3)])
+def test_smallest_figures_in_either_order(order):
+    result = Eye(height=np.array(order), width=np.array(order) * 10, peak=np.array(order),
+                 margin=np.array(order + order), residue=0.0, scan=np.zeros((4, 3)))
+    assert result.smallest_height == pytest.approx(20e-3)
+    assert result.smallest_width == pytest.approx(0.2)
+    assert result.worst_slicer == (0 if order[0] < order[2] else 2)
+
+
+# inputs
+
+def test_garbled_pulse_file_fails():
+    with pytest.raises(PulseError):
+        load(CASES / "pulses_garbled.json")
+
+
+def test_codes_out_of_range_fail():
+    with pytest.raises(CodeError):
+        eye(flat(), codes(weight=64))
+    with pytest.raises(CodeError):
+        eye(flat(), codes(taps=(0, 0, 32, 0)))
+
+
+def test_missing_code_fails():
+    partial = codes()
+    del partial["delay"]
+    with pytest.raises(CodeError, match="delay"):
+        eye(flat(), partial)
+
+
+# synthetic sets and the link
+
+@pytest.mark.parametrize("route", ["long", "short"])
+def test_reference_codes_null_the_echo(route):
+    pulses = synthetic("tt", route)
+    trained = reference_codes(pulses)
+    untrained = dict(trained, weight=pulses.weight_ref, taps=[0, 0, 0, 0])
+    good, poor = eye(pulses, trained), eye(pulses, untrained)
+    assert good.residue < 1e-3 < 5e-3 < poor.residue
+    assert good.smallest_height > poor.smallest_height + 5e-3
+    assert good.worst_margin > 0.4 * good.smallest_height / 2
+    assert 0.3 < good.smallest_width < 0.8
+
+
+def test_noiseless_margin_bounds_the_link():
+    pulses = synthetic("ss_cold", "long")
+    pulses.noise, pulses.jitter = 0.0, 0.0
+    trained = reference_codes(pulses)
+    result = eye(pulses, trained)
+    assert result.worst_margin > 0
+    link = Link(pulses, 4)
+    link.set_codes(trained["weight"], trained["taps"], trained["half"], trained["thresholds"], trained["delay"])
+    sent = np.random.default_rng(2).integers(0, 256, (400, 2)).tolist()
+    rxd = [link.word(msb, lsb) for msb, lsb in sent]
+    shift = int(np.floor(pulses.delay(trained["delay"]) / pulses.ui))
+    far = link.far_symbols(-8 * link.rx_latency + shift, 8 * len(rxd))
+    bits = np.array([[(word >> b) & 1 for b in range(24)] for word in rxd]).reshape(-1, 3)
+    assert np.array_equal(bits.sum(axis=1), far)
+
+
+@pytest.mark.parametrize("level, slicer", [(2, 1), (3, 2)])
+def test_link_errors_follow_the_statistical_edge(level, slicer):
+    # at a reachable rate, a threshold placed on a level's bottom edge must clip that share of its symbols
+    rate, sigma = 0.05, 6e-3
+    pulses = synthetic("ss_cold", "long")
+    trained = reference_codes(pulses)
+    edge = eye(pulses, trained, target=rate, noise=sigma).bottom[level]
+    offsets = pulses.slicer_offset.copy()
+    offsets[slicer] = edge - trained["thresholds"][slicer] * pulses.threshold_step
+    link = Link(pulses, 6, noise=sigma, slicer_offset=offsets)
+    link.set_codes(trained["weight"], trained["taps"], trained["half"], trained["thresholds"], trained["delay"])
+    sent = np.random.default_rng(8).integers(0, 256, (3000, 2)).tolist()
+    rxd = np.array([link.word(msb, lsb) for msb, lsb in sent])
+    shift = int(np.floor(pulses.delay(trained["delay"]) / pulses.ui))
+    far = link.far_symbols(-8 * link.rx_latency + shift, 8 * rxd.size)
+    fired = np.array([(rxd >> (3 * j + slicer)) & 1 for j in range(8)]).T.reshape(-1)
+    chosen = (far == level) & (np.arange(far.size) % 2 == 0)
+    assert 1 - fired[chosen].mean() == pytest.approx(rate, abs=0.012)
