@@ -5,9 +5,18 @@ BLOCK_SP := $(wildcard ip/*.sp)
 NETLISTS := $(patsubst ip/leaf/%.sch,build/netlist/%.spice,$(LEAF_SCH)) \
             $(patsubst ip/%.sp,build/netlist/%.spice,$(BLOCK_SP))
 
-.PHONY: all netlists channels plots-channel clean hybrid-corners
+PACKAGES := numpy scipy scikit-rf matplotlib pytest cocotb
 
-all: netlists channels
+.PHONY: all netlists channels plots-channel clean hybrid-corners packages lane-tt cost
+
+all: packages netlists channels
+
+# python packages from the registry, once per build folder
+packages: build/.packages
+
+build/.packages:
+	$(PYTHON) -m pip install -q $(PACKAGES)
+	@mkdir -p $(@D) && touch $@
 
 netlists: $(NETLISTS)
 
@@ -26,10 +35,10 @@ CHANNELS := build/channel/channel_long.sp build/channel/channel_short.sp
 
 channels: $(CHANNELS)
 
-$(CHANNELS) &: model/channel.py
+$(CHANNELS) &: model/channel.py build/.packages
 	$(PYTHON) model/channel.py build/channel
 
-plots-channel: model/channel.py
+plots-channel: model/channel.py build/.packages
 	$(PYTHON) model/channel.py --plots doc/img
 
 # slow and fast corners of the hybrid bench, full waves both ways
@@ -44,6 +53,19 @@ clean:
 .PHONY: test
 test: all
 	$(PYTHON) -m pytest -q tests
+
+# the transistor lane at the typical corner
+lane-tt: all
+	signoff sim signoff/lane.toml lane --corner tt
+
+# the logic's testbench on the link model
+.PHONY: logic
+logic: packages
+	$(PYTHON) tb/run.py
+
+# transistors per block, and CPU per simulated ns of a lane slice at ss_cold
+cost: all
+	$(PYTHON) bench/cost.py --slice ss_cold
 
 # the eye plot is drawn from a lane run's waveforms; RUN names the folder that bench/lane.py wrote
 .PHONY: plots-eye

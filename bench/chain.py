@@ -29,15 +29,20 @@ TAP_STREAM_OFFSET = 3000
 CHAIN_SYMBOLS = 150
 SETTLE = 1.2e-9
 
+# the long peaking over-equalises the long route (29 mV of post-cursor ISI against 15 mV with the short
+# setting, chain runs at tt), so both routes run the short setting until the logic trains the choice
+CTLE_LONG = {"long": False, "short": False}
 WEIGHT_REFERENCE = 32
 WEIGHT_STEP = 8
 TAP_PROBE = 20
 SLICER_CODES = {"a": [-55, -25, 25, -25, 5, 55], "b": [-25, 5, 55, -55, -25, 25]}
-DELAY_CODES = [0, 16, 32, 48, 64, 80, 96, 112, 127]
-CLOCK_TABLE_STOP = 1.6e-9
+DELAY_CODES = [0, 32, 64, 96, 127]
+# the loaded delay line takes about 3 ns to settle at the slow corners, so edges are read after it
+CLOCK_TABLE_STOP = 3.6e-9
 CLOCK_LOAD = 12e-15
 APERTURES = np.arange(-10, 31) * 1e-12
 DECISION_DELAY = 50e-12
+TAP_SKEW = 10e-12
 
 
 class ChainError(Exception):
@@ -206,7 +211,7 @@ class Chain:
         self.stop = FAR_START + SETTLE + CHAIN_SYMBOLS * UI
 
     def deck(self, name, weight, slicer_codes):
-        vdd, long = self.corner.vdd, self.route == "long"
+        vdd, long = self.corner.vdd, CTLE_LONG[self.route]
         lines = [f"chain {name}", f".include {self.corner.header}", f".include {self.corner.netlist}",
                  f".include {ROOT / 'build/channel' / f'channel_{self.route}.sp'}", f".param cwire={self.cwire}",
                  f"vsupply vdd 0 {vdd}", "iref vdd iref 10u", "xbias iref nb_hyb nb_fir nb_ctle nb_thr nb_clk vdd 0 bias"]
@@ -267,9 +272,10 @@ def clock_table(corner, route, cwire, folder, name="clocks"):
         saves += [f"v(clk{k})", f"v(clkb{k})"]
     # the receivers' op needs source stepping, which the transient's own op does not reach, so it starts from them
     # KLU takes an initial condition only on a node that has its own matrix entry, which a node held by a source
-    # lacks, so only nodes inside the blocks and lines are set
-    operating = {node: volts for node, volts in operating_point(folder, name, lines).items() if "." in node}
-    table = simulate(folder, name, [*lines, initial_conditions(operating)], CLOCK_TABLE_STOP, saves, start="uic")
+    # alone lacks, so only the supply and the nodes inside the blocks and lines are set
+    operating = operating_point(folder, name, lines)
+    start = {node: volts for node, volts in operating.items() if "." in node or node == "vdd"}
+    table = simulate(folder, name, [*lines, initial_conditions(start)], CLOCK_TABLE_STOP, saves, start="uic")
 
     edges = {"clk": [], "clkb": []}
     for k, code in enumerate(DELAY_CODES):
@@ -445,38 +451,48 @@ def identify(chain, runs, weights):
 
 # codes
 
-def echo_terms(model, our_offset):
-    """Echo at the weight reference, per weight code and per code of each tap (half 0 and 1), as vectors over k."""
+def echo_terms(model, our_offset, skew=0.0):
+    """Echo at the weight reference, per weight code and per code of each tap (half 0 and 1), as vectors over k,
+    with the taps `skew` seconds late against the driver."""
     per_tap = {}
     for half in (0, 1):
         for j in range(4):
-            per_tap[j, half] = model["tap"].at(our_offset - (j + half / 2) * UI)
+            per_tap[j, half] = model["tap"].at(our_offset - (j + half / 2) * UI - skew)
     return model["echo"].at(our_offset), model["per_weight"].at(our_offset), per_tap
 
 
-def solve_echo(model, our_offset):
-    """Weight and tap codes that null the echo at one sampling instant, with the half select that leaves the
-    smaller residue; a code at a DAC end rules its select out, and the solve fails when both are ruled out.
+def solve_echo(model, our_offsets):
+    """Weight and tap codes that null the echo at the given sampling instants, with the half select that leaves
+    the smaller residue; a code at a DAC end rules its select out, and the solve fails when both are ruled out.
 
-    Returns (weight, taps, half, residue vector over k).
+    The taps' streams may sit up to TAP_SKEW from the driver's edge, and the tap pulse is sharp, so the codes
+    are solved over skews across that range at every instant. Returns (weight, taps, half, residue vector
+    over k at the nominal skew and the first instant).
     """
-    echo, per_weight, per_tap = echo_terms(model, our_offset)
     best, failure = None, None
     for half in (0, 1):
-        columns = np.array([per_weight] + [per_tap[j, half] for j in range(4)]).T
-        solution, *_ = np.linalg.lstsq(columns, -echo, rcond=None)
+        rows, targets = [], []
+        for offset in np.atleast_1d(our_offsets):
+            for skew in np.linspace(-TAP_SKEW, TAP_SKEW, 5):
+                echo, per_weight, per_tap = echo_terms(model, offset, skew)
+                rows.append(np.array([per_weight] + [per_tap[j, half] for j in range(4)]).T)
+                targets.append(-echo)
+        solution, *_ = np.linalg.lstsq(np.vstack(rows), np.concatenate(targets), rcond=None)
         try:
             weight = m.unsigned_code(model["weight_reference"] + solution[0], 6, "hybrid weight")
             taps = [m.signed_code(solution[1 + j], 1.0, 5, f"echo tap {j}") for j in range(4)]
         except m.MeasureError as error:
             failure = failure or error
             continue
-        residue = echo + (weight - model["weight_reference"]) * per_weight + sum(c * per_tap[j, half] for j, c in enumerate(taps))
-        if best is None or np.sum(residue ** 2) < np.sum(best[3] ** 2):
-            best = (weight, taps, half, residue)
+        codes = np.array([weight - model["weight_reference"], *taps])
+        spread = np.sum((np.vstack(rows) @ codes - np.concatenate(targets)) ** 2)
+        echo, per_weight, per_tap = echo_terms(model, np.atleast_1d(our_offsets)[0])
+        residue = echo + codes[0] * per_weight + sum(c * per_tap[j, half] for j, c in enumerate(taps))
+        if best is None or spread < best[0]:
+            best = (spread, (weight, taps, half, residue))
     if best is None:
         raise failure
-    return best
+    return best[1]
 
 
 def levels_at(model, delay, weight):
@@ -529,7 +545,7 @@ def solve_codes(model, table, lane_our_zero, route):
     target = float(delays[int(np.argmax(estimates))])
     delay_code, instants = choose_delay(table, model["slicers"]["apertures"], target)
     middle = circular_mean(instants, UI)
-    weight, taps, half, residue = solve_echo(model, our_offset(middle))
+    weight, taps, half, residue = solve_echo(model, [our_offset(instant) for instant in instants])
 
     slicers = model["slicers"]
     thresholds = []
@@ -538,7 +554,7 @@ def solve_codes(model, table, lane_our_zero, route):
         volts = offset + (-2, 0, 2)[s % 3] * cursor
         thresholds.append(m.signed_code(volts - slicers["offsets"][s], slicers["step"], 7, f"threshold {s}"))
     cursor, isi, offset, cursor_index = levels_at(model, middle, weight)
-    return dict(weight=weight, rp=4, long=int(route == "long"), taps=taps, half=half, thresholds=thresholds,
+    return dict(weight=weight, rp=4, long=int(CTLE_LONG[route]), taps=taps, half=half, thresholds=thresholds,
                 delay=delay_code, target_ps=target * 1e12, sample_ps=[t * 1e12 for t in instants],
                 aperture_ps=[a * 1e12 for a in slicers["apertures"]],
                 cursor_mV=cursor * 1e3, isi_mV=isi * 1e3, echo_residue_mV=float(np.sum(np.abs(residue))) * 1e3,

@@ -1,4 +1,4 @@
-ctle behind the hybrid and ahead of six slicers: gain, peaking, common mode, compression, power, noise
+ctle between the hybrid and six slicers
 .param cwire=0.15f
 .param far_vppd=0.32
 .csparam vddc={vdd}

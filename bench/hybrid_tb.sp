@@ -1,4 +1,4 @@
-hybrid with its real neighbours: headroom, compression, weight, own-symbol residue, gains, cmfb loop, power
+hybrid in the front-end chain
 .param cwire=0.15f
 .param far_vppd=0.32
 .csparam vddc={vdd}
@@ -112,6 +112,9 @@ X2 pad2p pad2n vs2p vs2n w0 w1 w2 w3 w4 w5 rp0 rp1 rp2 out2p out2n nb_hyb vdd 0 
 Vpg2 x2.pg 0 {vdd}
 
 .control
+* a shunt on every node keeps the operating points from stalling on the taps' and dacs' idle nodes
+option rshunt=1e9
+
 * quiet point, outbound at +1 and the far end at mid level
 let code = 38
 let wgt = 1
@@ -233,9 +236,10 @@ foreach fl -3 -1 1 3
   let y1 = 1000*(v(cp)[1]-v(cn)[1])
   let y2 = 1000*(v(cp)[2]-v(cn)[2])
   let y3 = 1000*(v(cp)[3]-v(cn)[3])
-  set ylist = "$ylist $&y0 $&y1 $&y2 $&y3"
+  set ylist = "$ylist ($&y0) ($&y1) ($&y2) ($&y3)"
 end
 alter vfd dc=0
+echo levels at the ctle output mV $ylist
 compose yv values $ylist
 let c = ((-3)*yv[0] + (-1)*yv[1] + (1)*yv[2] + (3)*yv[3] + (-3)*yv[4] + (-1)*yv[5] + (1)*yv[6] + (3)*yv[7] + (-3)*yv[8] + (-1)*yv[9] + (1)*yv[10] + (3)*yv[11] + (-3)*yv[12] + (-1)*yv[13] + (1)*yv[14] + (3)*yv[15])/80
 let mean0 = (yv[0]+yv[1]+yv[2]+yv[3])/4
@@ -393,7 +397,9 @@ save @n.x1.nvbp[vdssat] @n.x1.nvbp[ids] @n.x1.nvbn[vdssat] @n.x1.nvbn[ids] @n.x1
 + @n.x1.nct[vdssat] @n.x1.nct[ids] @n.x1.nc1[vdssat] @n.x1.nc1[ids] @n.x1.nc2[vdssat] @n.x1.nc2[ids]
 + @n.x1.ncd[vdssat] @n.x1.ncd[ids] @n.x1.ncm[vdssat] @n.x1.ncm[ids] @n.x1.nbm[vdssat] @n.x1.nbm[ids]
 + @n.x1.nbp[vdssat] @n.x1.nbp[ids] @n.x1.nbq[vdssat] @n.x1.nbq[ids] @n.x1.nbd[vdssat] @n.x1.nbd[ids]
-tran 1p 2.25n 0.2n 4p
+* the slicers regenerate within a few ps at the fast corners, and newton stalls there under a longer step
+option method=gear
+tran 1p 2.25n 0.2n 1p
 let worst = 1e3
 let pair_margin = 1e3
 let mg = 1000*vecmin(v(outn)-v(x1.svbp)-@n.x1.nvbp[vdssat]) + 1000*(mean(abs(@n.x1.nvbp[ids])) lt 1e-6)

@@ -182,19 +182,30 @@ class Lane:
     # the lane
 
     def start_values(self, chain_point, clock_point):
-        """Initial conditions from the blocks' own operating points: the analog front end from the chain's,
-        the clock receiver from the clock table's first receiver. The rest of the lane starts from its supply."""
-        values = {}
+        """Initial conditions from the blocks' own operating points: the analog front end, the pads and the line
+        from the chain's, the clock receiver and its pads and line from the clock table's first receiver. The
+        supply is set too, because uic takes a capacitor to vdd (the bias mirror's gate filter) as charged to
+        the difference of its two nodes' initial values. The rest of the lane starts from its supply."""
+        values = {"vdd": self.corner.vdd}
         for node, volts in chain_point.items():
             if "#" in node:
                 continue
             if node.startswith(START_NODES):
                 values[node if node == "iref" else f"xlane.{node}"] = volts
+            elif node.startswith(("txrx_", "xfarline.")) or node in ("farp", "farn"):
+                values[node] = volts
             elif node.startswith("xtap") and node.split(".")[-1] in FIR_REFERENCES:
                 values[f"xlane.xfir.xt{node[4]}.{node.split('.', 1)[1]}"] = volts
+        renames = {"fp0": "fclk_p", "fn0": "fclk_n", "fc0p": "fcp", "fc0n": "fcn"}
         for node, volts in clock_point.items():
-            if node.startswith("xclk0.") and "#" not in node:
+            if "#" in node:
+                continue
+            if node.startswith("xclk0."):
                 values["xlane.xclkrx." + node.split(".", 1)[1]] = volts
+            elif node.startswith("xfc0line."):
+                values["xfcline." + node.split(".", 1)[1]] = volts
+            elif node in renames:
+                values[renames[node]] = volts
         return values
 
     def deck(self, codes, rise, start):

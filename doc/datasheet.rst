@@ -18,92 +18,106 @@ tx_clk2g, rx_clk2g                     out    2 GHz clocks to the logic
 rxd[23:0]                              out    raw decisions; bit 6t + 3p + s is slicer s (0 low, 1 middle, 2 high)
                                               of phase p (0 on clk, 1 on clkb) in time slot t
 hyb_w[5:0], hyb_rp[2:0], ctle_long     in     hybrid weight, Vs trim, long-route peaking
-fir_c0..fir_c3[5:0]                    in     echo taps, sign-magnitude (bit 5 = negative)
-fir_lag[2:0], fir_half                 in     first tap's lag after the weight's cursor (0 to 7 UI), half-UI select
+fir_c0..fir_c3[5:0]                    in     echo taps at fixed lags of 0 to 3 UI after the weight's cursor,
+                                              sign-magnitude (bit 5 = negative)
+fir_half                               in     half-UI select, moves all four taps half a UI later
 thr0..thr5[7:0]                        in     thresholds, sign-magnitude (bit 7 = negative)
 ckdly[6:0]                             in     receive clock delay
 txrst, rxrst                           in     asynchronous resets, high active; txrst is synchronised to ck4 in ser2
 iref                                   in     10 uA bias reference from the SoC
 =====================================  =====  ==================================================================
 
-``vdd`` and ``vss`` lead the lane's port list because ngspice reads a node far down a long port list as a parameter of the same name (see ``doc/failures/lane-supply-port.rst``).
+``vdd`` and ``vss`` lead the lane's port list because ngspice reads a node far down a long port list as a parameter of the same name (design failure note "Lane supply left floating").
 
 Codes are static while the lane runs. PAM4 levels are sent as 2·msb + lsb, so the logic applies the Gray map.
 
 Levels
 ------
 
-Differential peak-to-peak, long route, typical corner, as planned. The measured figures of the blocks follow.
+Differential peak-to-peak, long route, typical corner. The far-end launch is the testbench's. The pad and Vs figures are planned values. The slicer-input figures come from the characterisation chain of the lane run named in the Lane section.
 
 =============================  ==========================  ==========================
 point                          outbound                    inbound
 =============================  ==========================  ==========================
 far-end launch into 100 ohm    \                           0.45 V (testbench)
-pad V                          0.45 V                      about 0.32 V main cursor
-node Vs                        0.68 V                      half of the pad inbound
-hybrid output                  residue                     about 0 dB from the pad
-slicer input                   residue                     outer levels near ±135 mV
+pad V                          0.45 V (planned)            about 0.32 V main cursor (planned)
+node Vs                        0.68 V (planned)            half of the pad inbound
+slicer input, short peaking    residue after the taps      main cursor CHAIN_CURSOR mV a unit of far-end amplitude
 =============================  ==========================  ==========================
 
 Blocks
 ------
+
+Figures from each block's unit bench (``signoff sim signoff/lane.toml BENCH --corner C``, transistors). The hybrid and CTLE benches drive the hybrid from the real driver with both waves at the pads and load it with four FIR taps, the CTLE and six slicers.
 
 .. list-table::
    :header-rows: 1
    :widths: 14 38 16 16 16
 
    * - block
-     - figure (unit bench, transistors)
+     - figure (unit bench)
      - tt
      - ss_cold
      - ff_hot
+   * - ser2, ser4 x2
+     - slot widths ps / setup margin ps / input hold ps / power uW (ser_tb)
+     - 61.2 to 63.7 / 37.6 / 64.7 / 218
+     - 60.8 to 64.0 / 32.8 / 55.9 / 178
+     - 61.0 to 63.9 / 40.5 / 68.9 / 280
+   * - echo_fir
+     - tap-to-cursor skew ps / tap delay with half select ps / mismatched symbols / power uW (echo_fir_tb)
+     - 7.2 / 25 to 33 / 0 of 85 per tap / 276
+     - 7.9 / 32 to 42 / 0 of 86 per tap / 225
+     - 7.2 / 22 to 29 / 0 of 86 per tap / 346
    * - sst_driver
      - pad swing, mVppd / level linearity / output ohm per side / power mW (sst_driver_tb)
      - 453 / 0.994 / 25.1 / 8.72
      - 403 / 0.993 / 30.0 / 6.53
      - 510 / 0.995 / 21.4 / 11.45
    * - hybrid
-     - suppression dB at weight 32, Vs trim 4 / inbound gain dB at DC and 8 GHz (hybrid_tb)
-     - 43.4 / -0.54, -2.26
-     - 23.5 / -0.16, -1.34
-     - 21.0 / -1.67, -3.51
+     - inbound gain pad to CTLE output at DC, 8 GHz / weight a at codes 0, 32, 63 / null code (hybrid_tb)
+     - 0.905, 1.656 / 2.429, 2.934, 3.423 / 37.4
+     - 1.112, 1.846 / 2.435, 2.941, 3.431 / 46.2
+     - 0.643, 1.187 / 2.430, 2.929, 3.413 / 28.5
    * - hybrid
-     - output CM V / smallest Vds margin mV / compression % / power mW (hybrid_tb)
-     - 0.451 / 24.9 / 6.6 / 2.09
-     - 0.428 / 14.0 / 6.4 / 1.74
-     - 0.474 / -4.7 / 6.7 / 2.62
+     - output CM V / smallest Vds margin mV / compression V, Vs % / own-symbol residue mV / weight step mV / CMFB phase margin deg / power mW (hybrid_tb)
+     - 0.461 / 61.9 / 2.00, 1.99 / 1.67 / 1.60 / 120.6 / 1.95
+     - 0.438 / 27.0 / 2.20, 2.01 / not measured / 1.78 / 120.0 / 1.54
+     - 0.486 / 62.4 / 1.81, 1.97 / 1.32 / 1.25 / 122.3 / 2.65
    * - ctle
-     - DC gain dB / peaking long, short dB / output CM V / power mW (ctle_tb)
-     - -1.68 / 5.12, 2.07 / 0.492 / 1.39
-     - -0.91 / 4.45, 1.55 / 0.437 / 1.26
-     - -2.50 / 4.93, 2.17 / 0.551 / 1.52
+     - DC gain dB / peaking long, short dB from the pad / output CM V / level spacing at weight code 0 mV / compression % / power mW (ctle_tb)
+     - 4.07 / 5.04, 1.71 / 0.511 / 71.8 / 1.33 / 1.38
+     - 5.37 / 4.11, 0.93 / 0.472 / 87.4 / 1.72 / 1.16
+     - 2.15 / 5.20, 2.12 / 0.548 / 51.4 / 0.96 / 1.69
    * - slicer
-     - clock to q ps (20 mV) / 5 mV resolved ps / kickback mV (slicer_tb)
+     - clock to q ps (20 mV) / 5 mV resolved ps / kickback mV (slicer_tb, first lane)
      - 16.5 / 19.4 / 1.78
      - 20.3 / 24.1 / 1.41
      - 14.5 / 16.8 / 1.85
    * - thr_dac
-     - step at the slicer input mV / range at ±127 mV (slicer_tb)
+     - step at the slicer input mV / range at ±127 mV (slicer_tb, first lane)
      - 2.34 / ±300
      - 2.46 / ±329
      - 2.04 / +259, -265
    * - clk_rx
      - delay code 0 / range / largest step / duty error, ps (clk_rx_tb)
-     - 123.7 / 170.8 / 1.49 / 1.11
-     - 145.7 / 227.3 / 2.00 / 4.57
-     - 111.1 / 133.2 / 1.15 / 1.16
+     - 120.0 / 159.2 / 1.41 / 0.42
+     - 141.5 / 211.9 / 1.94 / 0.67
+     - 107.9 / 124.0 / 1.08 / 0.23
    * - demux
-     - errors in 96 bits / setup margin ps / power uW (demux_tb)
-     - 0 / 70 / 88
-     - 0 / 68 / 72
-     - 0 / 70 / 113
+     - errors in 288 bits / q setup, hold margin about rx_clk2g ps / power uW (demux_tb)
+     - 0 / 72, 74 / 49.6
+     - 0 / 66, 71 / 44.3
+     - 0 / 75, 74 / 60.1
    * - bias
      - current of each output uA / power uW (bias_tb)
      - 10.005 / 49
      - 9.257 / 44
      - 11.148 / 56
 
-Misses at the block level are open: the hybrid's compression (6.4 to 6.7 % against 1 %) and Vds margin (below 50 mV), the clock receiver's duty error at ss_cold with code 127, and the CTLE's compression of 2.3 % at ss_hot.
+At ss_hot the hybrid keeps 34.1 mV of Vds margin and the CTLE 60.8 mV of level spacing at weight code 0 (hybrid_tb, ctle_tb). The clock receiver's delay there is 150.6 ps at code 0 and its largest measured step 1.96 ps; codes 126 and 127 lose clock pulses while the line starts and are not measured (clk_rx_tb). The demultiplexer's outputs change twice a word: slots 0 and 1 change together 109 to 150 ps after a rising edge of rx_clk2g, and slots 2 and 3 together 105 to 132 ps before the next one (demux_tb, every corner).
+
+Misses at the block level are open and listed in ``signoff/pending``: the hybrid's Vds margin at the slow corners, its weight step at tt and ss_cold, the CTLE's level spacing at ss_hot and its peaking at the slow corners, and the clock receiver's top codes at ss_hot.
 
 Termination
 -----------
@@ -113,36 +127,10 @@ The pad's differential return loss with the driver at an inner level, the hybrid
 Channels
 --------
 
-See ``doc/channel.rst``. The long route loses 3.10 dB and the short route 1.05 dB at 8 GHz between 50 ohm ports (channel bench, ngspice ac of the generated ladders).
+The lines are described in the document "Interposer channels". The long route loses 3.10 dB and the short route 1.05 dB at 8 GHz between 50 ohm ports (channel bench, ngspice ac of the generated ladders).
 
 .. image:: img/channel_loss.png
 
 .. image:: img/channel_zin.png
 
-Lane
-----
-
-The lane (``ip/lane.sp``) holds every block of the data path in transistors, about 6100 in all, and ``bench/lane.py`` carries a PRBS7 PAM4 sequence both ways through the pads and the long ladder, with the far end and the forwarded clock from the same timebase. Its measurements are in ``bench/measure.py`` and tested in ``tests/test_measure.py``.
-
-On behavioural stand-ins for every block (``--standin`` with all eleven blocks, tt, a working run of the bench before its threshold-step bank and start state were added), the bench closed with no errors over 166 received symbols and 149 symbols decoded at the far end, an eye of 18.4 mV and 0.47 UI at the slicer input, and codes found by its own search (weight 25, thresholds at ±33 codes, delay code 53). This checks the bench, the far-end decode and the measurements. It is not a transistor figure.
-
-The transistor lane has not produced figures yet. In the CI run the bench ended before its lane run, and in working runs ngspice stopped some runs with "timestep too small" (``doc/failures/lane-start.rst``). A 12 ns run costs about an hour of CPU (``doc/failures/simulation-cost.rst``), so CI simulates the lane at tt only for now.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 60
-
-   * - block
-     - transistors in the lane
-   * - echo_fir
-     - 3126
-   * - demux
-     - 916
-   * - ser2, ser4 x2
-     - 680, 2 x 236
-   * - clk_rx
-     - 459
-   * - thr_dac x6, slicer x6
-     - 6 x 30, 6 x 25
-   * - hybrid, sst_driver, bias, ctle
-     - 79, 36, 13, 5
+LANE_SECTION

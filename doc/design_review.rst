@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan, and a second time after the echo FIR and the new bring-up order were added. A later reading of the plan raised five more cases (R1 to R5). The architecture carries the fixes of the first two passes. This table keeps each finding, its severity, the fix, and the test or run that covers it with its result. Figures name the run that made them. Where the covering part is not built yet, the row says so and ``signoff/pending`` lists it.
+The plan was reviewed before design work by reviewers who had only the specification and the plan, a second time after the echo FIR and the new bring-up order were added, and a third time after the first lane landed, when the FIR took fixed lags and the lane took per-block transistor counts. A later reading of the plan raised five more cases (R1 to R5), and the review of the first lane raised the cases L1 to L6, F1 to F5, C1 to C4 and D1 to D3. The architecture carries the fixes of every pass. These tables keep each finding, its severity, the fix, and the test or run that covers it with its result. Figures name the run that made them. Where the covering part is not built yet, the row says so and ``signoff/pending`` lists it.
 
 Serious findings
 ----------------
@@ -19,7 +19,7 @@ Serious findings
      - The hybrid's shared load has no headroom: at 0 dB with k = 0.5 the resistive load would drop 0.6 to 1.0 V, putting the output common mode near 0.17 V at ss_cold.
      - serious
      - PMOS sources carry about 80 % of the pairs' current and a CMFB holds the output near 0.45 V.
-     - ``make hybrid-corners`` (hybrid_tb at ss_cold, ss_hot, ff_hot): output CM 0.428, 0.428, 0.474 V; CMFB phase margin 112, 116, 117 degrees. Open: the smallest Vds margin is 14.0, -1.6 and -4.7 mV against 50 mV, and each pair compresses by 6.1 to 6.7 % against 1 %.
+     - hybrid_tb at tt, ss_cold, ss_hot, ff_hot with the driver, both waves, the FIR taps, the CTLE and six slicers: output CM 0.461, 0.438, 0.440, 0.486 V; CMFB phase margin 121, 120, 122, 122 degrees; compression 1.8 to 2.2 %. Open: the smallest Vds margin is 61.9, 27.0, 34.1 and 62.4 mV against 50 mV (tails at ss_cold and ss_hot, ``hybrid-headroom``).
    * - 2
      - A 7-bit threshold DAC cannot reach the outer level medians with offset; a clipped code leaves 14.5 mV of offset.
      - serious
@@ -38,13 +38,13 @@ Serious findings
    * - 5
      - The echo budget does not close with the weight alone: the long line's input impedance and the far end's pad reflect our wave back.
      - serious
-     - Four-tap echo FIR from our own symbols into the hybrid load, lag window from 0 and a half-UI timing select.
-     - ``echo_fir`` built. ``tests/test_measure.py::test_reflection_of_pad_load`` reads 0.185 at 8 GHz (pass). Lane eye rows: open, because the transistor lane has not closed (see the datasheet). Model eye at ss: not built (model).
+     - Four-tap echo FIR from our own symbols into the hybrid load, fixed lags of 0 to 3 UI after the weight's cursor and a half-UI timing select.
+     - ``echo_fir`` built. ``tests/test_measure.py::test_reflection_of_pad_load`` reads 0.185 at 8 GHz (pass). Lane eye rows: simulated at tt only (see the datasheet); the slow corners wait for the logic's codes. Model eye at ss: not run.
    * - 6
      - Nothing tracks the sampling phase through the ramps; the clock path drifts 0.13 to 0.26 UI with supply.
      - serious
      - Tracking windows take one-code phase steps. Delay code of 7 bits.
-     - clk_rx_tb at codes 0, 64 and 127: 123.7, 202.9 and 294.4 ps at tt, 145.7, 252.6 and 372.9 ps at ss_cold, 111.1, 173.9 and 244.3 ps at ff_hot. ``ramp_width`` and the 10 ps drift case: not built (model, logic).
+     - clk_rx_tb at codes 0, 64 and 127: 120.0, 194.3 and 279.2 ps at tt, 141.5, 241.7 and 353.4 ps at ss_cold, 107.9, 166.6 and 231.8 ps at ff_hot, and 150.6 and 259.2 ps at codes 0 and 64 at ss_hot (code 127 unmeasured there, ``clk_rx-ss-hot-start``). ``ramp_width``: not built (``ramp.py``).
    * - 7
      - The planned hybrid fault (r = Z0/3) is trimmed out by the weight loop.
      - serious
@@ -54,7 +54,7 @@ Serious findings
      - CI would take about 50 minutes.
      - serious
      - Each bench characterises only what it needs; the lane run is cut to 12 ns; the doubled-wire lane runs at the slow corners alone.
-     - Open. The first transistor lane holds about 6100 transistors, half of them in the echo FIR, and a 12 ns run takes about an hour of CPU, so CI simulates the lane at tt only (``doc/failures/simulation-cost.rst``).
+     - The slim lane holds LANE_COUNT transistors (``bench/cost.py``), and the lane bench at tt takes LANE_CPU CPU seconds (lane bench, tt). CI simulates the lane at tt only; the corners wait for the logic's codes.
    * - 9
      - The lag search has nothing tying it to the cursor that the weight moves.
      - serious
@@ -64,17 +64,17 @@ Serious findings
      - Echo at lag 0 lies outside a FIR window that starts at 1 UI.
      - serious
      - The FIR's first lag can be 0.
-     - ``echo_fir`` has lags 0 to 7. hybrid_tb with the tt codes (weight 32, Vs trim 4) reads 43.4 dB at tt and 23.5, 22.9 and 21.0 dB at ss_cold, ss_hot and ff_hot, so 20 dB holds without the taps. Logic cases: not built.
+     - ``echo_fir`` has fixed lags of 0 to 3 UI after the weight's cursor (finding 13). The echo_suppression row waits for the plan's hybrid bench (``lane:spec:echo_suppression``). Logic cases: see the results in the document "Logic".
    * - 11
      - Echo codes trained at the coarse delay code are wrong after the sampling point moves.
      - serious
      - Weight, taps and timing select are trained again at the final delay code.
-     - The lane bench's search takes all echo codes at the sampling phase that it then chooses for the delay code. Logic case: not built.
+     - The lane bench solves the echo codes at the sampling instants of the delay code that it chooses. Logic case: see the results in the document "Logic".
    * - 12
      - CI was budgeted at 45 minutes with no figure per job.
      - serious
      - Target 30 minutes, one characterisation a job, CPU time printed.
-     - The lane bench prints ``cpu_s``, and CI prints its wall time. The per-job table is not built yet.
+     - The lane bench prints ``cpu_s``, and CI prints the wall and CPU time of its build, tests and sign-off. The per-bench table is not built yet (``cpu-table``).
 
 Minor findings
 --------------
@@ -102,7 +102,7 @@ Minor findings
    * - A timed-out tracking window would drop the link.
      - Previous codes kept, sticky flag (logic, not built).
    * - A failed training would pass partial codes.
-     - The lane bench exits non-zero with the reason when its search finds no codes.
+     - The lane bench exits non-zero with the reason when its solve needs a code at a DAC end (``tests/test_chain.py``).
    * - The far-end decode would see the bench's own edges.
      - The decode subtracts half the source through the 25 ohm and 150 fF pad pole and the far end's own echo fitted on its own symbols.
 
@@ -128,7 +128,7 @@ Second reading of the plan
    * - R3
      - A 1.5 UI delay range leaves 0.25 UI for a 0.38 UI drift.
      - clk_rx range of 1.8 UI or more at every corner; the window nearest mid-range is taken.
-     - Holds for the plan. DELAY_slicer_tb with the DAC at codes +127 and -127: thresholds of +300/-300 mV at tt, +329/-329 at ss_cold and +259/-265 at ff_hot, all beyond the 170 mV outer level with 40 mV of offset. The lane bench takes the delay code nearest mid-range. Logic and ramp parts: ``review2-delay-range``.
+     - Holds for the plan. clk_rx_tb gives a range of 159.2 ps (2.5 UI) at tt, 211.9 ps at ss_cold and 124.0 ps (2.0 UI) at ff_hot. The lane bench takes the delay code nearest mid-range among the best. Logic and ramp parts: ``review2-delay-range``.
    * - R4
      - Eye and ramp rows are judged at one transmit-to-receive phase.
      - The model sweeps the far end's phase over 1 UI and the lane runs at the worst one.
@@ -137,3 +137,125 @@ Second reading of the plan
      - Nothing tells the far end that a tracking window has replaced the data.
      - Request and acknowledge between the ends, one window at a time.
      - Holds for the plan. Not built; ``review2-window-handshake``.
+
+Third pass: the slim lane
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - failing case
+     - severity
+     - fix taken
+     - covering test or run, result
+   * - 13
+     - Fixed lags of 1 to 4 UI undo finding 10: the short route's reflection and the long line's near echo fall on the cursor, and a weight sized for r alone hits a code end.
+     - serious
+     - Lags of 0 to 3 UI. The weight covers a = 2.45 to 3.4, and the CTLE's DC gain keeps the level spacing.
+     - hybrid_tb: a = 2.429 to 3.423 at tt, 2.435 to 3.431 at ss_cold, 2.432 to 3.420 at ss_hot and 2.430 to 3.413 at ff_hot over codes 0 to 63. ctle_tb: level spacing at code 0 of 71.8, 87.4, 60.8 and 51.4 mV at tt, ss_cold, ss_hot and ff_hot; ss_hot misses 72 mV (``ctle-spacing``). Logic cases over 16 phases: see the results in the document "Logic".
+   * - 14
+     - A retimed bit holds one symbol for 4 UI, so a lag of 3 UI reads the next word for its last quarter.
+     - serious
+     - Each bit is retimed one UI before its own slot, and eight previous-word flops feed the lags that outlive a retimed bit.
+     - echo_fir_tb with every bit toggling at every word boundary: 0 mismatched symbols on each of the four taps, select off and on, at tt, ss_cold, ss_hot and ff_hot; the same check against a wrong lag reads 85 or 86 mismatches.
+   * - 15
+     - With k = 0.4 the compression falls only to about 4 %, and 1 % needs k near 0.2.
+     - serious
+     - Budget set by the eye: own-symbol residue 4 mV or less, compression 3 % or less, 50 mV of Vds margin. k = 0.35, and the CTLE has a second stage.
+     - hybrid_tb: compression 1.8 to 2.2 %, own-symbol residue 1.67, 1.33 and 1.32 mV at tt, ss_hot and ff_hot (ss_cold not measured, ``hybrid-bench-op``). Vds margin open at the slow corners (``hybrid-headroom``). Lane energy at tt: LANE_ENERGY pJ/bit (lane bench).
+   * - 16
+     - With the half-UI select on, a logic that correlates tap j with symbol n - j trains nothing at the long route's main reflection.
+     - serious
+     - The logic finds each tap's lag by stepping that tap, at each select setting.
+     - Logic case with the select forced on: see the results in the document "Logic".
+   * - 17
+     - The CPU budget assumed 20 ms a transistor-ns; loaded runs cost 32 to 49.
+     - serious
+     - The lane aims at 2500 transistors, a slice is timed at ss_cold, and pulses come by least squares from two PRBS runs.
+     - ``bench/cost.py``: LANE_COUNT transistors in the lane; a 1 ns slice at ss_cold takes LANE_SLICE (``make cost``). The lane bench characterises with two chain runs and prints ``cpu_s``.
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - case
+     - fix taken
+     - covering test or run, result
+   * - L1
+     - The probe-run code search could never finish.
+     - Probe runs are gone. Codes come from two runs of the front-end chain, a clock table and a transmit timing run.
+     - The lane bench reached its lane run at tt and printed figures (see the datasheet).
+   * - L2
+     - A receiver hearing only its own echo scored 0 errors.
+     - Our end sends PRBS15. The latency search is bounded to three symbols either side of the latency that the slicer decisions and the sampling instant give. Errors count over the whole span after settling.
+     - ``tests/test_measure.py``: a silent far end (our echo, its inverse, a constant, bubbles) gives errors on more than half the symbols; one error at the last symbol counts as 1.
+   * - L3
+     - The eye width depended on where the eye fell in the phase scan.
+     - The scan is centred on the sampling instant and the width is the open run that holds it.
+     - ``tests/test_measure.py``: the same eye centred at phase 0, mid-UI and 0.9 UI reads the same width within 1/32 UI.
+   * - L4
+     - Tests could not fail, and several functions had none.
+     - A known-answer and a garbled-input test for each measurement, with the worst in each position.
+     - ``tests/test_measure.py`` and ``tests/test_chain.py``; each test of ``measure.py`` was checked against planted single faults.
+   * - L5
+     - Codes were clipped at the DAC ends without a word.
+     - A code at a DAC end fails the bench with its name and end.
+     - ``tests/test_measure.py`` (code ends) and ``tests/test_chain.py`` (a solve that needs a tap or weight past its end fails).
+   * - L6
+     - The threshold step was measured on one DAC with ideal inputs, and ``run_deck`` missed error lines.
+     - The step and offsets are fitted to the six slicers' own decisions in the chain. Every voiding ngspice line fails a run.
+     - ``tests/test_chain.py`` (slicer thresholds from decisions); ``tests/test_measure.py`` (one case for each voiding line, a healthy log passes).
+   * - F1
+     - Suppression was a small-signal figure at a zero outbound symbol.
+     - The plan's hybrid bench with transients at the four outbound levels.
+     - Not built (``lane:spec:echo_suppression``).
+   * - F2
+     - The hybrid had no Vds margin at ss and ff and compressed by 6.5 %.
+     - k = 0.35, lower gate common mode, degeneration at 0.18 V a unit, CTLE second stage.
+     - hybrid_tb: see finding 15.
+   * - F3
+     - Benches did not load blocks with their neighbours.
+     - hybrid_tb and ctle_tb drive from the real driver and hybrid into four FIR taps, the CTLE and six slicers. The chain is the reference for the front end.
+     - hybrid_tb and ctle_tb at every corner (datasheet).
+   * - F4
+     - The driver's split segments burnt most of the power budget.
+     - The lane's energy is measured first.
+     - Lane bench at tt: LANE_POWER mW, LANE_ENERGY pJ/bit against 0.8.
+   * - F5
+     - Tail currents were mirrored from 20 nm diodes into large devices.
+     - Hybrid tails from a diode at the tails' density and length; CTLE tails at the bias diode's density.
+     - hybrid_tb and ctle_tb at every corner.
+   * - C1
+     - The lane held 6116 transistors.
+     - Per-block counts: FIR on the serialisers' retimed bits, binary-weighted clock delay, demux flops on four phases.
+     - ``bench/cost.py``: LANE_COUNT transistors.
+   * - C2
+     - The lane stopped with "timestep too small" from an all-zero ``uic`` start.
+     - Initial conditions from the blocks' operating points, 1 ps cap through 200 ps, Gear's method with a 2 ps cap after (design failure note "Lane runs that do not start or do not finish").
+     - The lane bench at tt ran to 12 ns.
+   * - C3
+     - The FIR taps' local references started at 0 and took nanoseconds to settle.
+     - Each tap's references, the bias and the front end start from the chain's operating point, and the bias mirror's gate from the supply.
+     - Lane run at tt: the CTLE output common mode holds within 2 mV from 1 ns to the end.
+   * - C4
+     - The echo_fir bench ran at a 0.5 ps cap.
+     - 4 ps cap in the unit benches that converge with it.
+     - echo_fir_tb: 2.5 to 2.8 CPU minutes a corner.
+   * - D1
+     - Figures without their run, a fixed Vs trim called searched, a sum of block powers, planned levels beside measured ones, a placeholder in R3.
+     - Every figure names its run; the Vs trim is stated as fixed at code 4; planned levels are marked; R3 corrected.
+     - The datasheet and this table.
+   * - D2
+     - The pending list lacked the crossed-corner target, the CPU table, the noise figures and clk_rx's duty error.
+     - Listed (``crossed-corners``, ``cpu-table``, ``noise-figures``); clk_rx's duty error is 0.15 to 0.67 ps at tt, ss_cold and ff_hot.
+     - ``signoff/pending``.
+   * - D3
+     - Documents cited other documents by file name.
+     - Citations by title and section.
+     - The datasheet and this table.

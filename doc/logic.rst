@@ -20,7 +20,7 @@ module                  function
 ``tsu_logic``           top level, reset synchronisers and the clk1g divider
 ======================  =====================================================================
 
-Yosys (``read_slang``, then ``synth -flatten -noabc``) maps the top level to 22645 generic cells, of which 1653 are flip-flops. Abc did not finish within 20 minutes on this machine, so no mapped gate count is given.
+Yosys (``read_slang``, then ``synth -flatten -noabc``) maps the top level to 24257 generic gates and flip-flops, 1693 of them flip-flops. Mapped alone, tsu_train takes 13521 of them, tsu_occupancy 7347, tsu_prbs_check 1890, tsu_regs 715, tsu_rx 598 and tsu_tx 208. The technology mapping with abc did not finish within 20 minutes on this machine, so these counts are of generic cells and not of the kit's cells.
 
 Ports
 -----
@@ -93,7 +93,7 @@ threshold search step         32      hits of every slicer (256 decisions each)
 delay code                    16      checker flags (256 symbols)
 lag scan                      128     correlation at eight lags
 lag refine and local search   512     correlation at eight lags
-tap lag                       128     correlation at eight lags
+tap lag                       256     correlation at eight lags
 echo loop iteration           128     correlation at eight lags
 residue                       128     correlation at eight lags
 final check                   256     checker flags (4096 symbols)
@@ -117,8 +117,8 @@ step   work
        are found, and the centre of the one nearest code 64 is taken.
 5      Thresholds again, then the lag search, then for each half-UI setting the tap lags, the echo loop and
        the residue. The half setting with the smaller residue is kept.
-6      Thresholds again, then the delay search in steps of 2 codes. Of the error-free runs of 5 codes or more
-       that touch neither end of the range, the one centred nearest code 64 is taken.
+6      Thresholds again, then the delay search in steps of 2 codes. Of the error-free runs that span 4 codes
+       or more and touch neither end of the range, the one centred nearest code 64 is taken.
 7      Thresholds again, the lag search repeated locally at the final delay code, the tap lags, echo loop and
        residue for each half setting and the choice between them, thresholds once more, and a final check
        with no checker flag allowed.
@@ -127,9 +127,9 @@ step   work
 
 The lag search steps the weight by +8 and then -8 codes and takes the move of each correlator between the two windows. In step 5 it scans 48 lags in six groups of eight, then measures the eight lags that end at the largest move again with the longer window. The cursor is the earliest lag there whose move has the sign of the largest and at least half its size, and that sign gives the weight's polarity. A move of the other sign is taken for noise. If no move reaches 1000, the search starts again from weight 56 and then from weight 8, because near a distant null the echo pins every parked slicer and nothing moves. In step 7 the search measures only the eight lags from the cursor less 4.
 
-Each tap's lag is found the same way by stepping that tap by 8 codes, over the eight lags from the cursor less 1, at each half setting. A tap is held at zero when its largest move is under 500, when its lag is the cursor's, or when a lower tap has the same lag, because two loops on one correlation drift apart along it.
+Each tap's lag is found by stepping that tap by 8 codes the same way, over the eight lags from the cursor less 1, at each half setting. A tap takes the lag of its own largest move of the largest move's sign, leaving out the cursor's lag, which belongs to the weight. The earliest-lag rule of the weight is not used here, because with the select on a tap's pulse straddles two lags and its earlier side is often the weaker one, which would put two taps on one lag. A tap is held at zero when its largest move is under 700, when its move at the chosen lag is under half its largest, when that lag lies more than one symbol from the cursor plus the tap's number, or when a lower tap has the same lag. Two loops on one correlation drift apart along it, and a tap trained on a lag where it has little effect walks toward its end.
 
-The echo loop updates the weight and every free tap by sign-sign steps against their own correlations, with steps of 4, 2 and 1 code four times each in step 5, and 2 twice and 1 six times in step 7. A half setting whose loop ends with the weight or a tap at its end is dropped and its starting codes come back. Bring-up fails only when both half settings are dropped, or the forced one is.
+The echo loop updates the weight and every free tap by sign-sign steps against their own correlations, with steps of 4, 2 and 1 code four times each in step 5, and 2 twice and 1 six times in step 7. Step 7 ends on the mean of the last four codes of each loop, rounded, because a sign-sign loop dithers about its null. A half setting whose loop ends with the weight or a tap at its end is dropped and its starting codes come back. Bring-up fails only when both half settings are dropped, or the forced one is.
 
 The residue of a half setting is the sum of the magnitudes of the eight correlations at its trained codes.
 
@@ -144,22 +144,22 @@ cause  meaning
 0x1    time-out: 4096 cycles in step 2, 65535 cycles of waiting for the leader, 32767 in any
        other step
 0x2    a level median at -127 or 127 (or below)
-0x3    the weight at 0 or 63 at the end of the echo loops
-0x4    a tap at -31 or 31 at the end of the echo loops
+0x3    the weight at 0 or 63 after the echo loops of both half settings, or of the forced one
+0x4    a tap at -31 or 31 after the echo loops of both half settings, or of the forced one
 0x5    the coarse delay result at 0 or 127
 0x6    no lag moves by 1000 or more in the lag search
 0x7    no error-free window in the delay search
 0x8    checker flags in the final check
 =====  ======================================================================================
 
-A silent far end ends in 0x12. A link whose weight null lies past code 63 ends in 0x35.
+A silent far end ends in 0x12, and a link whose weight null lies past code 63 ends with cause 0x3 in step 5 or 7.
 
 Tracking windows
 ----------------
 
 A data slicer in an open eye carries no error information, so a trained end keeps its codes right by short tracking windows. A window replaces data with training patterns at both ends, so an end requests it on the sideband (sb_request) and opens it only after the far end's acknowledge. The window then holds four parts:
 
-1. one echo loop iteration with steps of one code, our end sending PRBS15, with the lags kept,
+1. one echo loop iteration with steps of one code, our end sending PRBS15, with the lags kept, in which a code moves only when its correlation exceeds 300 so that codes at their null do not walk from window to window,
 2. one slicer's two medians moved by one code each toward their targets, the slicers taken in turn,
 3. the checker flags counted at the delay code less and plus the eye's half width plus 2, and
 4. a one-code delay step toward the side with fewer flags.
@@ -172,3 +172,76 @@ Bring-up between two ends
 -------------------------
 
 Both ends of a link are Tsunagi-duplex, so each trains against the other. The leader (CONTROL bit 1 clear) trains first while the follower sends PRBS7. The follower starts its own bring-up when far_trained rises, while the leader, now trained, sends PRBS7. Each end sends PRBS15 while its own echo loops run, and the delay searches count flags with the PRBS7 checker. CONTROL bit 11 selects the PRBS15 checker for a far end that sends PRBS15.
+
+Testbench
+---------
+
+The testbench is a cocotb bench under Icarus Verilog. Its top level (``tb/tsu_bench.sv``) holds 16 instances of ``tsu_logic`` on common 2 GHz clocks, with rx_clk2g 170 ps behind tx_clk2g, and each instance has its own reset and its own link engine from ``model/link.py``. On every tx_clk2g cycle the bench hands each instance's txd to its engine and drives the returned decisions back on rxd, and it applies an instance's code ports to the engine whenever they change. Cases with the same needs run side by side in the instances, and the bench reads every result over the register bus. Two instances can face each other through engines whose far end is the other instance's txd, with the sideband crossed. A bench far end acknowledges every window request one cycle later.
+
+``python3 tb/run.py`` builds the bench, runs the cases in two simulator processes and the reset test in a third short one, and prints one line for each case and the figures below. ``--cases`` runs a named subset, and ``--strict`` also exits non-zero when a case misses. A simulation that cannot run, a case with no result and a case that reaches its cycle limit (45000 cycles for a bring-up) count as failures, and a simulation that cannot run makes the script exit non-zero.
+
+=========================  ====================================================================
+figure                     meaning
+=========================  ====================================================================
+cases                      cases run
+failures                   cases that missed, including those not run
+reset_unknown_bits         output bits of ``tsu_logic`` that are x or z 32 tx_clk2g cycles after
+                           reset is released, with both clocks running and every input at 0
+cpu_s, wall_s              CPU time of the simulator processes and the run's wall time
+=========================  ====================================================================
+
+The pulse sets are the model's synthetic ones for tt, ss_cold and ff_hot on both routes, until measured sets exist. A case passes when its bring-up ends as expected and every check named for it holds.
+
+====================  ==========================================================================================
+check                 condition
+====================  ==========================================================================================
+margins               the weight, every tap, every threshold and the delay at least 4 codes from either end
+residue               3 times the sum of the magnitudes of the echo pulse left after weight and taps, at the
+                      trained sampling instant, 12 mV or less
+PRBS7 check           no checker flag over 2048 cycles (32768 symbols) after training
+null                  with no echo in the pulse set, the weight within 2 codes of the pulse set's reference
+same weight           the weight within 1 code of the review4_far_offset_0 case
+mid-range window      the delay inside the error-free window nearest code 64 and within 3 codes of its centre,
+                      the windows coming from the link engine at every delay code (384 symbols a code), less
+                      those that touch either end
+====================  ==========================================================================================
+
+===============================  ==============================================================  =====  ======
+case names                       condition                                                       cases  passed
+===============================  ==============================================================  =====  ======
+trained_tt_long                  tt long, far phase 0, margins, residue, PRBS7 check, mid-range  1      1
+                                 window
+silent_far_end                   no far end, failure code 0x12                                   1      1
+weight_null_past_63              the weight's null moved 30 codes up, failure cause 0x3          1      1
+echo_scale_6_fails               the model's echo scaled by 6, any failure code                  1      1
+sweep_long_CORNER_pNN            long route at tt, ss_cold and ff_hot, far phase 0 to 15/16 UI,  48     48
+                                 margins and residue
+sweep_short_CORNER_pNN           short route, as the long one                                    48     48
+review2_outer_170mV_offset_40mV  ff_hot short with a 56.7 mV cursor (170 mV outer level) and     1      1
+                                 -40 mV on every slicer, margins and PRBS7 check
+review3_offsets_CORNER           long route at ss_cold and ff_hot, slicer offsets of 25 mV       2      2
+                                 alternating in sign, reset weight, margins and PRBS7 check
+review4_no_echo                  no echo, null                                                   1      1
+review4_far_offset_N             far end offset by 0, 60, 63 and 64 symbols, same weight         4      4
+review4_latency_N                2, 8 and 16 more symbols of latency on our side, same weight    3      3
+review9_tracking_500_windows     tt long, 500 tracking windows 32 cycles apart, weight and taps  1      0
+                                 within 2 codes of their trained values, no sticky flag,
+                                 rx_valid low in every window cycle
+review11_coarse_off_centre       ss_cold long with the coarse result moved by 0.25 UI (14        1      1
+                                 codes), margins, residue and PRBS7 check
+review16_half_forced_pNN         tt long with the half select forced on, far phase 0 to 15/16    16     16
+                                 UI, margins and the select still on
+ctle_long_write_retrains         a write of ctle_long drops trained, and the end trains again    1      1
+two_ends_joined                  tt and ss_cold ends joined at far phases 0.3 and 0.7 UI, both   1      1
+                                 train with margins and a mid-range window, both ask for a
+                                 window at once, each gets one, never both open, rx_valid low
+                                 while one is open
+===============================  ==============================================================  =====  ======
+
+The table comes from one run of ``python3 tb/run.py`` on this version. Of its 131 cases 130 passed, no output bit was unknown after reset, and the simulator processes took 1000 s of CPU in 577 s of wall time. Bring-up ended within 26136 cycles (26.1 µs, seen by a status poll every 132 cycles) in every case that trained alone, within 18216 with the half select forced, and within 52140 for two joined ends one after the other.
+
+One case misses. In review9_tracking_500_windows, tap 0 moved from -7 to -10 over 501 windows and the weight from 39 to 37, while the echo residue of those codes fell from 5.5 to 0.9 mV. The tracking windows carried the codes toward the null, and the miss shows that bring-up left tap 0 three codes short of it at that phase, where the half select splits the tap's pulse over two lags.
+
+The link engine does not model the CTLE setting, so ctle_long_write_retrains checks the restart and not a change of codes.
+
+``tb/train.py --pulses FILE --far-phase X --out codes.json`` runs one bring-up on a pulse set file and writes the trained codes, or the failure code and a non-zero exit.

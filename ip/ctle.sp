@@ -1,21 +1,21 @@
 .subckt ctle inp inn long outp outn nb_ctle vdd vss
 
 * peaking stage load
-Rl1p m1p vdd {560*rspread} $ 0.4 mA drop puts the gain stage input near 0.48 V
-Rl1n m1n vdd {560*rspread} $ 0.4 mA drop puts the gain stage input near 0.48 V
+Rl1p m1p vdd {500*rspread} $ 0.45 mA drop puts the gain stage input near 0.48 V
+Rl1n m1n vdd {500*rspread} $ 0.45 mA drop puts the gain stage input near 0.48 V
 
 * input pair
 Nip m1n inp s1p vss nmos_slvt l=20n nfin=80 $ low vgs keeps the tail in saturation under a 0.44 V input
 Nin m1p inn s1n vss nmos_slvt l=20n nfin=80 $ low vgs keeps the tail in saturation under a 0.44 V input
 
 * split tails, same fin density as the bias diode
-Ntp s1p nb_ctle vss vss nmos_lvt l=20n nfin=80 $ 0.4 mA at 5 uA per fin
-Ntn s1n nb_ctle vss vss nmos_lvt l=20n nfin=80 $ 0.4 mA at 5 uA per fin
+Ntp s1p nb_ctle vss vss nmos_lvt l=20n nfin=90 $ 0.45 mA at 5 uA per fin
+Ntn s1n nb_ctle vss vss nmos_lvt l=20n nfin=90 $ 0.45 mA at 5 uA per fin
 
 * degeneration and short peaking
-Rs s1p s1n {1250*rspread}
-Rzs s1p zs {930*rspread}
-Cs zs s1n {55f*cspread}
+Rs s1p s1n {1500*rspread}
+Rzs s1p zs {700*rspread}
+Cs zs s1n {80f*cspread}
 
 * long peaking
 Rzlp s1p pzp {70*rspread}
@@ -33,7 +33,7 @@ Ngp outn m1p s2p vss nmos_slvt l=20n nfin=160 $ low density for gm, its gate loa
 Ngn outp m1n s2n vss nmos_slvt l=20n nfin=160 $ low density for gm, its gate load is small beside the first stage
 Nt2p s2p nb_ctle vss vss nmos_lvt l=20n nfin=120 $ 0.6 mA at 5 uA per fin, the larger share for the larger swing
 Nt2n s2n nb_ctle vss vss nmos_lvt l=20n nfin=120 $ 0.6 mA at 5 uA per fin, the larger share for the larger swing
-Rs2 s2p s2n {80*rspread}
+Rs2 s2p s2n {30*rspread}
 
 Cw_m1p m1p vss {cwire}
 Cw_m1n m1n vss {cwire}

@@ -48,12 +48,12 @@ Nbp pbias pbias vdd vdd pmos_lvt l=20n nfin=4 $ diode for the 10 uA copy
 Nbq ntail pbias vdd vdd pmos_lvt l=20n nfin=3 $ 7.5 uA
 Nbd ntail ntail vss vss nmos_lvt l=20n nfin=7 $ 1.07 uA per fin, the density of every tail
 
-* v pair, base of 155 units of 3.2 uA
-Nvbp outn gvp svbp vss nmos_lvt l=20n nfin=310 $ 2 fins a unit
-Nvbn outp gvn svbn vss nmos_lvt l=20n nfin=310 $ 2 fins a unit
-Rvb svbp svbn {361*rspread}
-Ntvbp svbp ntail vss vss nmos_lvt l=20n nfin=465 $ 3 fins a unit, 498 uA
-Ntvbn svbn ntail vss vss nmos_lvt l=20n nfin=465 $ 3 fins a unit, 498 uA
+* v pair, base of 154 units of 3.2 uA
+Nvbp outn gvp svbp vss nmos_lvt l=20n nfin=308 $ 2 fins a unit
+Nvbn outp gvn svbn vss nmos_lvt l=20n nfin=308 $ 2 fins a unit
+Rvb svbp svbn {364*rspread}
+Ntvbp svbp ntail vss vss nmos_lvt l=20n nfin=462 $ 3 fins a unit, 494 uA
+Ntvbn svbn ntail vss vss nmos_lvt l=20n nfin=462 $ 3 fins a unit, 494 uA
 
 * v pair weight slices
 * every slice drops 0.18 V across its degeneration, as the base and the vs pair do, so the weight follows the unit count
@@ -106,7 +106,7 @@ Rv5 sv5p sv5n {1750*rspread}
 Ntv5p sv5p gt5 vss vss nmos_lvt l=20n nfin=96 $ 103 uA
 Ntv5n sv5n gt5 vss vss nmos_lvt l=20n nfin=96 $ 103 uA
 
-* vs pair, 134 units, so the weight runs from about 2.43 at code 0 to 3.42 at code 63
+* vs pair, 134 units, so the weight runs from about 2.43 at code 0 to 3.43 at code 63
 Nsp outp gsp ssp vss nmos_lvt l=20n nfin=268 $ 2 fins a unit
 Nsn outn gsn ssn vss nmos_lvt l=20n nfin=268 $ 2 fins a unit
 Rs ssp ssn {418*rspread}

@@ -35,10 +35,11 @@ module tsu_occupancy #(
 
     // hits of each slicer in this word
     always_comb begin
+        logic [47:0] x;
+        x = '0;
         word_hits = '0;
         if (count_hits)
             for (int s = 0; s < 6; s++) begin
-                logic [47:0] x;
                 x = slices >> s;
                 x = (x & 48'o0001_0001_0001_0001) + ((x >> 6) & 48'o0001_0001_0001_0001);
                 x = (x & 48'o00000007_00000007) + ((x >> 12) & 48'o00000007_00000007);

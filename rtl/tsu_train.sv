@@ -70,9 +70,9 @@ module tsu_train (
     localparam int REQUEST_LIMIT = 512;
     localparam int QUIET_CYCLES = 48;
     localparam logic [9:0] W_ACTIVITY = 10'd64, W_THRESH = 10'd32, W_ERRORS = 10'd16, W_SCAN = 10'd128,
-                           W_REFINE = 10'd512, W_TAP = 10'd128, W_LOOP = 10'd128, W_RESIDUE = 10'd128,
+                           W_REFINE = 10'd512, W_TAP = 10'd256, W_LOOP = 10'd128, W_RESIDUE = 10'd128,
                            W_CHECK = 10'd256, W_TRACK = 10'd256;
-    localparam logic [15:0] CURSOR_FLOOR = 16'd1000, TAP_FLOOR = 16'd500;
+    localparam logic [15:0] CURSOR_FLOOR = 16'd1000, TAP_FLOOR = 16'd700, TRACK_DEAD_BAND = 16'd300;
 
     localparam logic [1:0] THR_DATA = 2'd0, THR_SEARCH = 2'd1, THR_PARK = 2'd2, THR_PROBE = 2'd3;
 
@@ -188,6 +188,10 @@ module tsu_train (
     logic [15:0] residue [0:1];
     logic [15:0] sum;
     logic [5:0]  saved_weight;
+    logic [7:0]  weight_sum;
+    logic signed [7:0] tap_sum [0:3];
+    logic [5:0]  weight_next;
+    logic signed [5:0] tap_next [0:3];
     logic [1:0]  unusable;
     logic [7:0]  end_cause;
     logic signed [5:0] saved_tap [0:3];
@@ -210,7 +214,7 @@ module tsu_train (
     logic        last_code, run_closes;
     logic [6:0]  placed, centre, moved;
     logic [2:0]  size;
-    logic [7:0]  corr_negative, corr_zero;
+    logic [7:0]  corr_negative, corr_zero, corr_large;
     logic [127:0] corr_flat;
 
     assign corr_flat = corr;
@@ -250,8 +254,10 @@ module tsu_train (
             if (tap[j] == 6'sd31 || tap[j] == -6'sd31)
                 taps_at_end = 1'b1;
 
-        // a tap is held at zero when it barely moves anything or shares its lag with the weight or a lower tap
-        hold = largest < TAP_FLOOR || lag_of[arg[0]][tap_index] == 3'd1;
+        // a tap is held at zero when it barely moves anything, when its largest move off the cursor is under half
+        // its largest, when that lag is more than one symbol from where the FIR puts it, or when a lower tap has it
+        hold = largest < TAP_FLOOR || sum < (largest >> 1) || lag_of[arg[0]][tap_index] < 3'(tap_index)
+               || lag_of[arg[0]][tap_index] > 3'(tap_index) + 3'd2;
         for (int j = 0; j < 4; j++)
             if (2'(j) < tap_index && lag_of[arg[0]][j] == lag_of[arg[0]][tap_index])
                 hold = 1'b1;
@@ -259,6 +265,15 @@ module tsu_train (
         placed = clamp_delay(9'(best_code) + 9'($signed(coarse_skew)));
         centre = 7'((8'(run_start) + 8'(run_last)) >> 1);
         size = loop_step(arg[1], iteration);
+    end
+
+    always_comb begin
+        weight_next = corr_zero[1] ? weight
+                    : clamp_weight((corr_negative[1] ^ weight_sign) ? 8'(weight) + 8'(size) : 8'(weight) - 8'(size));
+        for (int j = 0; j < 4; j++)
+            tap_next[j] = held[arg[0]][j] || corr_zero[lag_of[arg[0]][j]] ? tap[j]
+                        : clamp_tap((corr_negative[lag_of[arg[0]][j]] ^ sign_of[arg[0]][j]) ? 8'(tap[j]) + 8'(size)
+                                                                                             : 8'(tap[j]) - 8'(size));
     end
 
     always_comb begin
@@ -274,6 +289,7 @@ module tsu_train (
         for (int k = 0; k < 8; k++) begin
             corr_negative[k] = corr_flat[16 * k + 15];
             corr_zero[k] = corr_flat[16 * k +: 16] == 16'd0;
+            corr_large[k] = magnitude(corr_flat[16 * k +: 16]) > TRACK_DEAD_BAND;
         end
     assign probe_distance = 7'(eye_half) + 7'd2;
 
@@ -315,6 +331,7 @@ module tsu_train (
                 tap[j] <= '0;
                 saved_tap[j] <= '0;
                 window_tap[j] <= '0;
+                tap_sum[j] <= '0;
             end
             for (int s = 0; s < 6; s++) begin
                 thr[s] <= (s % 3 == 0) ? -8'sd45 : (s % 3 == 1) ? 8'sd0 : 8'sd45;
@@ -358,6 +375,7 @@ module tsu_train (
             weight_sign <= 1'b0;
             sum <= '0;
             saved_weight <= '0;
+            weight_sum <= '0;
             unusable <= '0;
             end_cause <= '0;
             track_timer <= '0;
@@ -725,13 +743,16 @@ module tsu_train (
                                 scan <= scan + 4'd1;
                                 if (scan == 4'd7) begin
                                     scan <= '0;
-                                    found <= 1'b0;
+                                    sum <= '0;
                                     sub <= 4'd3;
                                 end
                             end
+                            // A tap takes the lag of its own largest move, leaving out the cursor's lag, which
+                            // belongs to the weight. With the select on, a tap's pulse straddles two lags and the
+                            // earlier side is often the weaker, which would put two taps on one lag.
                             4'd3: begin
-                                if (!found && selected[15] == largest_sign && magnitude(selected) >= (largest >> 1)) begin
-                                    found <= 1'b1;
+                                if (scan != 4'd1 && selected[15] == largest_sign && magnitude(selected) > sum) begin
+                                    sum <= magnitude(selected);
                                     lag_of[arg[0]][tap_index] <= scan[2:0];
                                     sign_of[arg[0]][tap_index] <= selected[15];
                                 end
@@ -772,18 +793,33 @@ module tsu_train (
                             measure(W_LOOP, 1'b0);
                             sub <= 4'd1;
                         end else if (sub == 4'd1) begin
-                            if (!corr_zero[1])
-                                weight <= clamp_weight((corr_negative[1] ^ weight_sign) ? 8'(weight) + 8'(size)
-                                                                                       : 8'(weight) - 8'(size));
+                            weight <= weight_next;
                             for (int j = 0; j < 4; j++)
-                                if (!held[arg[0]][j] && !corr_zero[lag_of[arg[0]][j]])
-                                    tap[j] <= clamp_tap((corr_negative[lag_of[arg[0]][j]] ^ sign_of[arg[0]][j])
-                                                        ? 8'(tap[j]) + 8'(size) : 8'(tap[j]) - 8'(size));
+                                tap[j] <= tap_next[j];
+
+                            // the second pass ends on the mean of its last four codes, which halves the dither
+                            if (iteration[2]) begin
+                                weight_sum <= weight_sum + 8'(weight_next);
+                                for (int j = 0; j < 4; j++)
+                                    tap_sum[j] <= tap_sum[j] + 8'(tap_next[j]);
+                            end else begin
+                                weight_sum <= '0;
+                                for (int j = 0; j < 4; j++)
+                                    tap_sum[j] <= '0;
+                            end
+
                             iteration <= iteration + 5'd1;
                             if (iteration != (arg[1] ? 5'd7 : 5'd11))
                                 measure(W_LOOP, 1'b0);
                             else
                                 sub <= 4'd2;
+                        end else if (sub == 4'd2) begin
+                            if (arg[1]) begin
+                                weight <= 6'((weight_sum + 8'd2) >> 2);
+                                for (int j = 0; j < 4; j++)
+                                    tap[j] <= 6'((tap_sum[j] + 8'sd2) >>> 2);
+                            end
+                            sub <= 4'd3;
                         // a half setting that drives a code to its end is dropped and gets its starting codes
                         // back. It fails bring-up only when forced or when the other half is dropped too.
                         end else if (weight == 6'd0 || weight == 6'd63 || taps_at_end) begin
@@ -904,11 +940,13 @@ module tsu_train (
                                         window_timeout <= 1'b1;
                                     end
                                 4'd1: begin
-                                    if (corr[1] != 16'd0)
-                                        weight <= clamp_weight((corr[1][15] ^ weight_sign) ? 8'(weight) + 8'd1
-                                                                                          : 8'(weight) - 8'd1);
+                                    // a window moves a code only for a correlation past the dead band, so that
+                                    // codes at their null do not random-walk from window to window
+                                    if (corr_large[1])
+                                        weight <= clamp_weight((corr_negative[1] ^ weight_sign) ? 8'(weight) + 8'd1
+                                                                                               : 8'(weight) - 8'd1);
                                     for (int j = 0; j < 4; j++)
-                                        if (!held[half][j] && !corr_zero[lag_of[half][j]])
+                                        if (!held[half][j] && corr_large[lag_of[half][j]])
                                             tap[j] <= clamp_tap((corr_negative[lag_of[half][j]] ^ sign_of[half][j])
                                                                 ? 8'(tap[j]) + 8'd1 : 8'(tap[j]) - 8'd1);
                                     thr_mode <= THR_PROBE;

@@ -57,7 +57,7 @@ def all_cases():
         cases.append(Case(f"review16_half_forced_p{p:02d}", far_phase=p / PHASES, control=(1 << 6) | (1 << 7),
                           checks=("margins", "forced_half"), process=0))
     cases += [
-        Case("review9_tracking_500_windows", kind="tracking", checks=("margins", "tracking"), process=1),
+        Case("review9_tracking_500_windows", kind="tracking", checks=("margins", "tracking"), process=0),
         Case("ctle_long_write_retrains", kind="retrain", checks=("margins",), process=1),
         Case("two_ends_joined", kind="joined", far_phase=0.3, checks=("margins", "mid_window"), process=1),
     ]

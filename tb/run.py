@@ -51,6 +51,7 @@ def main():
     parser = argparse.ArgumentParser(description="Runs the logic's testbench on the link model and prints its figures.")
     parser.add_argument("--cases", default="", help="comma-separated case names (default: every case)")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "logic")
+    parser.add_argument("--strict", action="store_true", help="exit non-zero when a case misses as well")
     args = parser.parse_args()
 
     args.out.mkdir(parents=True, exist_ok=True)
@@ -88,7 +89,6 @@ def main():
             failed_runs.append(str(error))
             reset = None
 
-    cpu = sum(results.pop("_cpu_s", 0.0) for _ in range(1))
     failures = 0
     for case in cases:
         entry = results.get(case.name)
@@ -110,7 +110,7 @@ def main():
     print(f"wall_s = {time.time() - wall:.0f}")
     for message in failed_runs:
         print(f"error: {message}", file=sys.stderr)
-    return 1 if failed_runs else 0
+    return 1 if failed_runs or (args.strict and failures) else 0
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@ import dataclasses
 import json
 import os
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -119,9 +118,9 @@ class Runner:
             misses += margin_misses(codes)
         if "residue" in case.checks:
             residue = residue_volts(pulses, codes, echo_scale)
-            if residue > RESIDUE_LIMIT:
-                misses.append(f"residue {1e3 * residue:.1f} mV")
             checks_done.append(f"residue {1e3 * residue:.1f} mV")
+            if residue > RESIDUE_LIMIT:
+                misses.append(f"residue over {1e3 * RESIDUE_LIMIT:.0f} mV")
         if "null" in case.checks and abs(codes["weight"] - pulses.weight_ref) > 2:
             misses.append(f"weight {codes['weight']} against null {pulses.weight_ref}")
         if "forced_half" in case.checks and codes["half"] != 1:
@@ -316,7 +315,6 @@ class Runner:
 
 @cocotb.test()
 async def logic_cases(dut):
-    started = time.process_time()
     process = int(os.environ["TSU_PROCESS"])
     chosen = os.environ.get("TSU_CASES", "")
     cases = [case for case in all_cases() if case.process == process and (not chosen or case.name in chosen.split(","))]
@@ -332,5 +330,4 @@ async def logic_cases(dut):
             await getattr(runner, case.kind)(case)
 
     runner.results.pop("_codes", None)
-    runner.results["_cpu_s"] = time.process_time() - started
     Path(os.environ["TSU_RESULTS"]).write_text(json.dumps(runner.results, indent=1) + "\n")

@@ -180,10 +180,19 @@ def echo_model(weight_codes, tap_codes):
     return dict(weight_reference=32, echo=echo, per_weight=per_weight, tap=tap)
 
 
-def test_solve_echo_recovers_the_codes():
+def test_solve_echo_recovers_the_codes(monkeypatch):
+    monkeypatch.setattr(ch, "TAP_SKEW", 0.0)
     weight, taps, half, residue = ch.solve_echo(echo_model(-7, [5, -3, 2, 0]), 0.0)
     assert (weight, taps, half) == (25, [5, -3, 2, 0], 0)
     assert np.max(np.abs(residue)) < 1e-6
+
+
+def test_solve_echo_holds_under_tap_skew():
+    model = echo_model(-7, [5, -3, 2, 0])
+    skewed = lambda codes: np.abs(ch.echo_terms(model, 0.0, 8e-12)[0] + (codes[0] - 32) * ch.echo_terms(model, 0.0)[1]
+                                  + sum(c * ch.echo_terms(model, 0.0, 8e-12)[2][j, codes[2]] for j, c in enumerate(codes[1]))).sum()
+    robust = ch.solve_echo(model, 0.0)
+    assert skewed(robust) < skewed((25, [5, -3, 2, 0], 0))
 
 
 def test_solve_echo_fails_past_a_tap_end():
