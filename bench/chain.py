@@ -39,7 +39,9 @@ SLICER_CODES = {"a": [-55, -25, 25, -25, 5, 55], "b": [-25, 5, 55, -55, -25, 25]
 DELAY_CODES = [0, 32, 64, 96, 127]
 # the loaded delay line takes about 3 ns to settle at the slow corners, so edges are read after it
 CLOCK_TABLE_STOP = 3.6e-9
-CLOCK_LOAD = 12e-15
+# the gates that a clock phase drives in the lane: three slicers (32 nmos and 8 pmos fins each) and the
+# demultiplexer's 14 one-fin gates, as devices with their channels at the rails
+CLOCK_LOAD_FINS = (3 * 32 + 7, 3 * 8 + 7)
 APERTURES = np.arange(-10, 31) * 1e-12
 DECISION_DELAY = 50e-12
 TAP_SKEW = 10e-12
@@ -267,8 +269,10 @@ def clock_table(corner, route, cwire, folder, name="clocks"):
         lines += fclk_lines(CLOCK_TABLE_STOP, route, (f"fp{k}", f"fn{k}"), f"fc{k}")
         lines += [f"cfp{k} fp{k} 0 {{150f*cspread}}", f"cfn{k} fn{k} 0 {{150f*cspread}}"]
         lines += code_lines(f"d{k}_", m.bits_of(code, 7), vdd)
-        lines += [f"xclk{k} fp{k} fn{k} " + " ".join(f"d{k}_{i}" for i in range(7)) + f" clk{k} clkb{k} nb_clk vdd 0 clk_rx",
-                  f"cclk{k} clk{k} 0 {CLOCK_LOAD:.3e}", f"cclkb{k} clkb{k} 0 {CLOCK_LOAD:.3e}"]
+        lines += [f"xclk{k} fp{k} fn{k} " + " ".join(f"d{k}_{i}" for i in range(7)) + f" clk{k} clkb{k} nb_clk vdd 0 clk_rx"]
+        for net in (f"clk{k}", f"clkb{k}"):
+            lines += [f"Nload_{net}_n 0 {net} 0 0 nmos_lvt l=20n nfin={CLOCK_LOAD_FINS[0]}",
+                      f"Nload_{net}_p vdd {net} vdd vdd pmos_lvt l=20n nfin={CLOCK_LOAD_FINS[1]}", f"cw_{net} {net} 0 {{cwire}}"]
         saves += [f"v(clk{k})", f"v(clkb{k})"]
     # the receivers' op needs source stepping, which the transient's own op does not reach, so it starts from them
     # KLU takes an initial condition only on a node that has its own matrix entry, which a node held by a source

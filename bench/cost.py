@@ -64,7 +64,7 @@ def corner_header(name, folder):
     lines += [f".param {key}={value}" for key, value in corner["params"].items()]
     (folder / "header.spice").write_text("\n".join(lines) + "\n")
     (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {kit / 'models/osdi/bsimcmg.osdi'}\n")
-    netlist = "\n".join(path.read_text() for path in sorted((ROOT / "build/netlist").glob("*.spice")))
+    netlist = "\n".join(path.read_text() for path in sorted((ROOT / "build/netlist").glob("*.spice")) if path.stem != "lane")
     (folder / "netlist.spice").write_text(netlist.replace("\n.end\n", "\n"))
 
 

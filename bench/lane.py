@@ -210,7 +210,7 @@ class Lane:
 
     def deck(self, codes, rise, start):
         vdd = self.corner.vdd
-        lines = self.header("lane") + [f"vsupply vdd 0 {vdd}", "iref vdd iref 10u"]
+        lines = self.header("lane") + [f".include {ROOT / 'ip/lane.sp'}", f"vsupply vdd 0 {vdd}", "iref vdd iref 10u"]
         lines += ch.far_end_lines(self.far, self.route, ("txrx_p", "txrx_n"), "far")
         lines += ch.fclk_lines(self.stop, self.route, ("fclk_p", "fclk_n"), "fc")
         lines += self.clock_sources(self.stop) + self.reset_sources(["txrst", "rxrst"]) + self.txd_sources(rise, self.stop)

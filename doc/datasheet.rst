@@ -133,4 +133,84 @@ The lines are described in the document "Interposer channels". The long route lo
 
 .. image:: img/channel_zin.png
 
-LANE_SECTION
+Lane
+----
+
+The lane (``ip/lane.sp``) holds every block of the data path in transistors, 2647 in all. ``bench/lane.py`` carries PAM4 both ways through the pads and the long ladder: the far end sends PRBS7 and our end PRBS15, with the far end's forwarded clock from the same timebase. Before the lane run it characterises the front end at the same corner (two chain runs, a clock table and a transmit timing run) and sets every code by a least-squares solve on the chain's pulses (see the README). The lane run starts from the blocks' operating points and simulates 12 ns. Received symbols are read from rxd at the rising edges of rx_clk2g, and our symbols are decoded at the far end by a reference receiver. Errors count over the whole span after settling, at the latency that the slicer decisions and the sampling instant give, searched three symbols either way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - figure (lane bench at tt, long route, transistors)
+     - result
+     - limit
+   * - errors both ways / symbols compared
+     - LANE_ERRORS / LANE_SYMBOLS
+     - 0 / 127 or more
+   * - received symbols compared, errors
+     - LANE_RX_SYMBOLS, LANE_RX
+     -
+   * - our symbols decoded at the far end, errors
+     - LANE_FAR_SYMBOLS, LANE_FAR
+     -
+   * - smallest slicer-input eye, height / width
+     - LANE_HEIGHT mV / LANE_WIDTH UI
+     - 18 mV / 0.28 UI at ss_cold and ss_hot
+   * - the pulse model's eye on the same symbols and codes / difference
+     - LANE_MODEL_HEIGHT mV / LANE_MODEL %
+     - 20 %
+   * - supply power / energy
+     - LANE_POWER mW / LANE_ENERGY pJ/bit
+     - 0.8 pJ/bit
+   * - CPU of the whole bench
+     - LANE_CPU s
+     -
+
+The codes of that run were weight LANE_WEIGHT, taps LANE_TAPS with the half select LANE_HALF, thresholds LANE_THRESHOLDS, delay code LANE_DELAY, Vs trim 4 and the CTLE's short peaking. The slow and fast corners are not simulated in transistors yet, so the eye rows, which the specification holds at ss_cold and ss_hot, are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - block
+     - transistors
+     - in the lane
+   * - ser2
+     - 424
+     - 1
+   * - ser4
+     - 244
+     - 2
+   * - echo_fir (with four fir_tap of 77)
+     - 694
+     - 1
+   * - demux
+     - 370
+     - 1
+   * - clk_rx
+     - 204
+     - 1
+   * - thr_dac
+     - 30
+     - 6
+   * - slicer
+     - 25
+     - 6
+   * - hybrid
+     - 79
+     - 1
+   * - sst_driver
+     - 36
+     - 1
+   * - bias
+     - 13
+     - 1
+   * - ctle
+     - 9
+     - 1
+   * - lane
+     - 2647
+     - 
+
+The counts come from ``make cost`` (``bench/cost.py``), which reads the built netlists. The same script timed a 1 ns slice of the lane at ss_cold with mid-range codes: 98.3 CPU seconds, 37.1 ms a transistor for each simulated ns under the 2 ps step cap.

@@ -54,7 +54,7 @@ Serious findings
      - CI would take about 50 minutes.
      - serious
      - Each bench characterises only what it needs; the lane run is cut to 12 ns; the doubled-wire lane runs at the slow corners alone.
-     - The slim lane holds LANE_COUNT transistors (``bench/cost.py``), and the lane bench at tt takes LANE_CPU CPU seconds (lane bench, tt). CI simulates the lane at tt only; the corners wait for the logic's codes.
+     - The slim lane holds 2647 transistors (``bench/cost.py``), and the lane bench at tt takes LANE_CPU CPU seconds (lane bench, tt). CI simulates the lane at tt only; the corners wait for the logic's codes.
    * - 9
      - The lag search has nothing tying it to the cursor that the weight moves.
      - serious
@@ -174,7 +174,7 @@ Third pass: the slim lane
      - The CPU budget assumed 20 ms a transistor-ns; loaded runs cost 32 to 49.
      - serious
      - The lane aims at 2500 transistors, a slice is timed at ss_cold, and pulses come by least squares from two PRBS runs.
-     - ``bench/cost.py``: LANE_COUNT transistors in the lane; a 1 ns slice at ss_cold takes LANE_SLICE (``make cost``). The lane bench characterises with two chain runs and prints ``cpu_s``.
+     - ``bench/cost.py``: 2647 transistors in the lane; a 1 ns slice at ss_cold takes 98.3 CPU seconds, 37.1 ms a transistor for each simulated ns (``make cost``). The lane bench characterises with two chain runs and prints ``cpu_s``.
 
 Review of the first lane
 ------------------------
@@ -234,7 +234,7 @@ Review of the first lane
    * - C1
      - The lane held 6116 transistors.
      - Per-block counts: FIR on the serialisers' retimed bits, binary-weighted clock delay, demux flops on four phases.
-     - ``bench/cost.py``: LANE_COUNT transistors.
+     - ``bench/cost.py``: 2647 transistors.
    * - C2
      - The lane stopped with "timestep too small" from an all-zero ``uic`` start.
      - Initial conditions from the blocks' operating points, 1 ps cap through 200 ps, Gear's method with a 2 ps cap after (design failure note "Lane runs that do not start or do not finish").

@@ -31,13 +31,13 @@ Tsunagi-duplex is one end of a simultaneous bidirectional die-to-die lane for ch
 | slicer-input eye, long route, tt | LANE_HEIGHT mV, LANE_WIDTH UI | 18 mV and 0.28 UI at ss_cold and ss_hot | transistors, lane bench; the slow corners are not simulated yet |
 | energy at tt | LANE_ENERGY pJ/bit (LANE_POWER mW) | 0.8 pJ/bit | transistors, lane bench |
 | model against transistors, smallest eye height, tt | LANE_MODEL % | 20 % | model (pulses from the chain) and transistors, lane bench |
-| lane size | LANE_COUNT transistors | 3000 or fewer, 2500 aimed at | `bench/cost.py` |
+| lane size | 2647 transistors | 3000 or fewer, 2500 aimed at | `bench/cost.py` |
 | channel loss at 8 GHz, long / short route | 3.10 / 1.05 dB | 3.0 to 3.2 / 1.0 to 1.1 dB | ngspice ac of the generated ladders, channel bench |
 | pad return loss, worst DC to 8 GHz | RL_FIGURES | 10 dB or more | schematic, termination bench |
 | hybrid weight range a | 2.43 to 3.42 over codes 0 to 63, every corner | 2.45 to 3.4 | transistors, hybrid_tb |
 | echo suppression with the logic's weight | not built | 20 dB | schematic, the plan's hybrid bench |
 | slicer offset after trim | not built | 5 mV | transistors |
-| logic bench | LOGIC_FIGURES | 0 failures, 4 cases or more, 0 unknown bits | logic on the model |
+| logic bench | 131 cases, 1 failure (a listed miss, the 500-window tracking case), 0 unknown output bits after reset | 0 failures, 4 cases or more, 0 unknown bits | logic on the model |
 | ramps, flow | not built | see `signoff/pending` | model, logic |
 
 The verdict of that run is `SIGNOFF OPEN`: every figure that fails stands in `signoff/pending` with its reason. Nothing is signed off yet.
