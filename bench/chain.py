@@ -33,10 +33,13 @@ SETTLE = 1.2e-9
 # setting, chain runs at tt), so both routes run the short setting until the logic trains the choice
 CTLE_LONG = {"long": False, "short": False}
 WEIGHT_REFERENCE = 32
-WEIGHT_STEP = 8
+WEIGHT_STEP = -8
 TAP_PROBE = 20
-SLICER_CODES = {"a": [-55, -25, 25, -25, 5, 55], "b": [-25, 5, 55, -55, -25, 25]}
+# each slicer is measured once inside the inner levels' spread and once inside the outer levels', where the
+# decisions bound a threshold tightly, and the thresholds in between are interpolated
+SLICER_CODES = {"a": [-110, -34, 34, -34, 34, 110], "b": [-34, 34, 110, -110, -34, 34]}
 DELAY_CODES = [0, 32, 64, 96, 127]
+CHAIN_DELAY_CODE = 64
 # the loaded delay line takes about 3 ns to settle at the slow corners, so edges are read after it
 CLOCK_TABLE_STOP = 3.6e-9
 # the gates that a clock phase drives in the lane: three slicers (32 nmos and 8 pmos fins each) and the
@@ -178,6 +181,26 @@ def operating_point(folder, name, body):
     return read_operating_point(folder / f"{name}.op")
 
 
+def held_nodes(lines):
+    """Nodes of the deck's top level that only voltage sources (ngspice's V and B elements) touch."""
+    sources, others = set(), set()
+    for line in lines:
+        words = [word for word in line.split() if "=" not in word]
+        if not words or words[0][0] in ".*+":
+            continue
+        kind = words[0][0].lower()
+        nodes = words[1:-1] if kind == "x" else words[1:5] if kind == "n" else words[1:3]
+        (sources if kind in "vb" else others).update(node.lower() for node in nodes)
+    return sources - others - {"0"}
+
+
+def start_from(operating, lines):
+    """Initial conditions from an operating point for every node that KLU can take one on: a node held by a
+    source alone has no matrix entry of its own, so the supply is kept and the other held nodes are left out."""
+    held = held_nodes(lines) - {"vdd"}
+    return {node: volts for node, volts in operating.items() if node not in held}
+
+
 def initial_conditions(values, prefix=""):
     """.ic lines from node voltages, device-internal nodes left out, a few nodes a line (ngspice runs out of
     memory on one very long .ic line)."""
@@ -237,9 +260,15 @@ class Chain:
         lines += [f"vlong long 0 {vdd if long else 0}", "xctle hyb_p hyb_n long slp sln nb_ctle vdd 0 ctle"]
 
         # six slicers with their DACs as the equaliser's load, clocked from the bench
-        clock = clock_pwl(FAR_START, 2 * UI, self.stop + 2 * UI, vdd, 0, CLOCK_EDGE)
-        lines += [f"vclk clks 0 pwl({pwl(clock)})", "rclk clks clk 200",
-                  f"vclkb clkbs 0 pwl({pwl([(t, vdd - v) for t, v in clock])})", "rclkb clkbs clkb 200"]
+        # the slicers are clocked by the clock receiver itself, from the forwarded clock through its own route,
+        # so that their apertures and thresholds are those of the lane; the demultiplexer's gates load the clocks
+        lines += fclk_lines(self.stop, self.route, ("fclk_p", "fclk_n"), "fc")
+        lines += ["cfclkp fclk_p 0 {150f*cspread}", "cfclkn fclk_n 0 {150f*cspread}"]
+        lines += code_lines("dly", m.bits_of(CHAIN_DELAY_CODE, 7), vdd)
+        lines += ["xclkrx fclk_p fclk_n " + " ".join(f"dly{i}" for i in range(7)) + " clk clkb nb_clk vdd 0 clk_rx"]
+        for net in ("clk", "clkb"):
+            lines += [f"Nload_{net}_n 0 {net} 0 0 nmos_lvt l=20n nfin=7", f"Nload_{net}_p vdd {net} vdd vdd pmos_lvt l=20n nfin=7",
+                      f"cw_{net} {net} 0 {{cwire}}"]
         for s, code in enumerate(slicer_codes):
             clock_net = "clk" if s < 3 else "clkb"
             lines += code_lines(f"th{s}_", m.sign_magnitude(code, 7), vdd)
@@ -253,9 +282,11 @@ class Chain:
     def run(self, name, weight, slicer_codes):
         saves = ["v(slp)", "v(sln)", "v(vsp)", "v(vsn)", "i(vtapp)", "i(vtapn)", "v(clk)", "v(clkb)", "i(vsupply)"]
         saves += [f"v(d{s})" for s in range(6)]
-        table = simulate(self.folder, name, self.deck(name, weight, slicer_codes), self.stop, saves,
-                         extra=["op", f"print all > {name}.op"])
-        return table, read_operating_point(self.folder / f"{name}.op")
+        lines = self.deck(name, weight, slicer_codes)
+        operating = operating_point(self.folder, name, lines)
+        table = simulate(self.folder, name, [*lines, initial_conditions(start_from(operating, lines))], self.stop, saves,
+                         start="uic")
+        return table, operating
 
 
 def clock_table(corner, route, cwire, folder, name="clocks"):
@@ -275,11 +306,9 @@ def clock_table(corner, route, cwire, folder, name="clocks"):
                       f"Nload_{net}_p vdd {net} vdd vdd pmos_lvt l=20n nfin={CLOCK_LOAD_FINS[1]}", f"cw_{net} {net} 0 {{cwire}}"]
         saves += [f"v(clk{k})", f"v(clkb{k})"]
     # the receivers' op needs source stepping, which the transient's own op does not reach, so it starts from them
-    # KLU takes an initial condition only on a node that has its own matrix entry, which a node held by a source
-    # alone lacks, so only the supply and the nodes inside the blocks and lines are set
     operating = operating_point(folder, name, lines)
-    start = {node: volts for node, volts in operating.items() if "." in node or node == "vdd"}
-    table = simulate(folder, name, [*lines, initial_conditions(start)], CLOCK_TABLE_STOP, saves, start="uic")
+    table = simulate(folder, name, [*lines, initial_conditions(start_from(operating, lines))], CLOCK_TABLE_STOP, saves,
+                     start="uic")
 
     edges = {"clk": [], "clkb": []}
     for k, code in enumerate(DELAY_CODES):
@@ -450,7 +479,19 @@ def identify(chain, runs, weights):
         tap=(pulses_a["tap"] + pulses_b["tap"]).scaled(0.5 / TAP_PROBE),
         offset=offsets_a, offset_per_weight=(offsets_b - offsets_a) / step,
         residue=float(max(residues_a.max(), residues_b.max())),
-        slicers=slicers, our_zero=zeros[0], tap_zero=zeros[1])
+        slicers=slicers, our_zero=zeros[0], tap_zero=zeros[1], edges=edge_phases(table_a, vdd))
+
+
+def edge_phases(table, vdd):
+    """Rising-edge phase of clk and clkb against the far end's timebase, modulo two UI."""
+    phases = {}
+    for net in ("clk", "clkb"):
+        edges = m.crossings(table["time"], table[f"v({net})"], vdd / 2, rising=True)
+        edges = edges[edges > FAR_START + SETTLE]
+        if edges.size < 4:
+            raise ChainError(f"{net} does not toggle in the chain")
+        phases[net] = circular_mean((edges - FAR_START) % (2 * UI), 2 * UI)
+    return phases
 
 
 # codes
@@ -539,6 +580,16 @@ def choose_delay(table, apertures, target):
     return code, instants
 
 
+def anchored(table, edges):
+    """The clock table moved onto the chain's own edges at CHAIN_DELAY_CODE: the table gives how the edge moves
+    with the code, and the chain, whose receiver drives the real slicers, where it lies."""
+    moved = {}
+    for net, times in table.items():
+        offset = (edges[net] - np.interp(CHAIN_DELAY_CODE, DELAY_CODES, times) + UI) % (2 * UI) - UI
+        moved[net] = np.asarray(times) + offset
+    return moved
+
+
 def solve_codes(model, table, lane_our_zero, route):
     """Every code of the lane from the chain's model and the clock table, the way a least-squares trainer sets them."""
     def our_offset(delay):
@@ -547,7 +598,7 @@ def solve_codes(model, table, lane_our_zero, route):
     delays = np.arange(PHASES) * UI / PHASES
     estimates = [eye_estimate(model, d, our_offset(d)) for d in delays]
     target = float(delays[int(np.argmax(estimates))])
-    delay_code, instants = choose_delay(table, model["slicers"]["apertures"], target)
+    delay_code, instants = choose_delay(anchored(table, model["edges"]), model["slicers"]["apertures"], target)
     middle = circular_mean(instants, UI)
     weight, taps, half, residue = solve_echo(model, [our_offset(instant) for instant in instants])
 
@@ -577,7 +628,7 @@ def pulse_set(model, table, lane_our_zero, corner, route):
     ours = phases - UI / 2
     tap = np.array([[[model["tap"].at(offset - (j + half / 2) * UI) for offset in ours] for half in (0, 1)]
                     for j in range(4)])
-    instants = np.array(table["clk"]) + model["slicers"]["apertures"][0]
+    instants = np.array(anchored(table, model["edges"])["clk"]) + model["slicers"]["apertures"][0]
     return pp.PulseSet(
         corner=corner, route=route, ui=UI, pre=PRE, phases=PHASES,
         inbound=np.array([model["inbound"].at(delay) for delay in phases]),

@@ -34,7 +34,7 @@ LATENCY_SLACK = 3
 CTLE_REFERENCE = {"long": (3e9, 12e9), "short": (6e9, 16e9)}
 TRANSMIT_PATH = ("xser2", "xsermsb", "xserlsb", "xdriver")
 FIR_REFERENCES = ("vhi", "vb", "vmid", "pref", "ven")
-START_NODES = ("xbias.", "xhybrid.", "xctle.", "xthr", "nb_", "hyb_", "slp", "sln", "thp", "thn", "iref")
+START_NODES = ("xbias.", "xhybrid.", "xctle.", "xclkrx.", "xthr", "nb_", "hyb_", "slp", "sln", "thp", "thn", "iref")
 
 
 class LaneError(Exception):
@@ -181,31 +181,21 @@ class Lane:
 
     # the lane
 
-    def start_values(self, chain_point, clock_point):
-        """Initial conditions from the blocks' own operating points: the analog front end, the pads and the line
-        from the chain's, the clock receiver and its pads and line from the clock table's first receiver. The
-        supply is set too, because uic takes a capacitor to vdd (the bias mirror's gate filter) as charged to
-        the difference of its two nodes' initial values. The rest of the lane starts from its supply."""
+    def start_values(self, chain_point):
+        """Initial conditions from the blocks' own operating points in the chain: the bias, the front end, the
+        clock receiver, the pads and both lines. The supply is set too, because uic takes a capacitor to vdd (the
+        bias mirror's gate filter) as charged to the difference of its two nodes' initial values. The rest of
+        the lane starts from its supply."""
         values = {"vdd": self.corner.vdd}
         for node, volts in chain_point.items():
             if "#" in node:
                 continue
             if node.startswith(START_NODES):
                 values[node if node == "iref" else f"xlane.{node}"] = volts
-            elif node.startswith(("txrx_", "xfarline.")) or node in ("farp", "farn"):
+            elif node.startswith(("txrx_", "xfarline.", "fclk_", "xfcline.")) or node in ("farp", "farn", "fcp", "fcn"):
                 values[node] = volts
             elif node.startswith("xtap") and node.split(".")[-1] in FIR_REFERENCES:
                 values[f"xlane.xfir.xt{node[4]}.{node.split('.', 1)[1]}"] = volts
-        renames = {"fp0": "fclk_p", "fn0": "fclk_n", "fc0p": "fcp", "fc0n": "fcn"}
-        for node, volts in clock_point.items():
-            if "#" in node:
-                continue
-            if node.startswith("xclk0."):
-                values["xlane.xclkrx." + node.split(".", 1)[1]] = volts
-            elif node.startswith("xfc0line."):
-                values["xfcline." + node.split(".", 1)[1]] = volts
-            elif node in renames:
-                values[renames[node]] = volts
         return values
 
     def deck(self, codes, rise, start):
@@ -234,7 +224,7 @@ def characterise(lane, rise):
         clocks = pool.submit(ch.clock_table, corner, lane.route, lane.cwire, folder)
         runs = [pool.submit(chain.run, f"chain_{key}", weight, ch.SLICER_CODES[key]) for key, weight in zip("ab", weights)]
         try:
-            our_zero, (table, clock_point), runs = timing.result(), clocks.result(), [run.result() for run in runs]
+            our_zero, (table, _), runs = timing.result(), clocks.result(), [run.result() for run in runs]
         except ch.ChainError as error:
             raise LaneError(str(error)) from None
     try:
@@ -246,7 +236,7 @@ def characterise(lane, rise):
         pulses = ch.pulse_set(model, table, our_zero, corner.name, lane.route)
     except ValueError as error:
         raise LaneError(f"the pulse set is not valid: {error}") from None
-    return pulses, codes, our_zero, lane.start_values(runs[0][1], clock_point)
+    return pulses, codes, our_zero, lane.start_values(runs[0][1])
 
 
 def model_eye(pulses, codes, lane, our_zero, first, count, centre):

@@ -42,7 +42,7 @@ point                          outbound                    inbound
 far-end launch into 100 ohm    \                           0.45 V (testbench)
 pad V                          0.45 V (planned)            about 0.32 V main cursor (planned)
 node Vs                        0.68 V (planned)            half of the pad inbound
-slicer input, short peaking    residue after the taps      main cursor CHAIN_CURSOR mV a unit of far-end amplitude
+slicer input, short peaking    residue after the taps      main cursor 58.1 mV a unit of far-end amplitude
 =============================  ==========================  ==========================
 
 Blocks
@@ -122,7 +122,7 @@ Misses at the block level are open and listed in ``signoff/pending``: the hybrid
 Termination
 -----------
 
-The pad's differential return loss with the driver at an inner level, the hybrid at weight 32 and Vs trim 4, and the 150 fF pads (termination bench, schematic) is 14.3 dB at tt, 12.2 dB at ss_cold, 11.8 dB at ss_hot and 15.2 dB at ff_hot, worst at 8 GHz in every case. The limit is 10 dB.
+The pad's differential return loss with the driver at an inner level, the hybrid at weight 32 and Vs trim 4, and the 150 fF pads (termination bench, schematic) is 14.4 dB at tt, 12.2 dB at ss_cold, 11.8 dB at ss_hot and 15.3 dB at ff_hot, worst at 8 GHz in every case (termination bench in the sign-off run of CI on a clean clone). The limit is 10 dB.
 
 Channels
 --------
@@ -146,28 +146,28 @@ The lane (``ip/lane.sp``) holds every block of the data path in transistors, 264
      - result
      - limit
    * - errors both ways / symbols compared
-     - LANE_ERRORS / LANE_SYMBOLS
+     - 1 / 143
      - 0 / 127 or more
    * - received symbols compared, errors
-     - LANE_RX_SYMBOLS, LANE_RX
+     - 152, 1
      -
    * - our symbols decoded at the far end, errors
-     - LANE_FAR_SYMBOLS, LANE_FAR
+     - 143, 0
      -
    * - smallest slicer-input eye, height / width
-     - LANE_HEIGHT mV / LANE_WIDTH UI
+     - 49.6 mV / 0.34 UI
      - 18 mV / 0.28 UI at ss_cold and ss_hot
    * - the pulse model's eye on the same symbols and codes / difference
-     - LANE_MODEL_HEIGHT mV / LANE_MODEL %
+     - 49.6 mV / 0.1 %
      - 20 %
    * - supply power / energy
-     - LANE_POWER mW / LANE_ENERGY pJ/bit
+     - 14.0 mW / 0.44 pJ/bit
      - 0.8 pJ/bit
    * - CPU of the whole bench
-     - LANE_CPU s
+     - 1134 s
      -
 
-The codes of that run were weight LANE_WEIGHT, taps LANE_TAPS with the half select LANE_HALF, thresholds LANE_THRESHOLDS, delay code LANE_DELAY, Vs trim 4 and the CTLE's short peaking. The slow and fast corners are not simulated in transistors yet, so the eye rows, which the specification holds at ss_cold and ss_hot, are open.
+The codes of that run were weight 27, taps 3, 7, 0, -1 with the half select off, thresholds -81, -1, 79, -79, 1, 81, delay code 79, Vs trim 4 and the CTLE's short peaking. The slow and fast corners are not simulated in transistors yet, so the eye rows, which the specification holds at ss_cold and ss_hot, are open.
 
 .. list-table::
    :header-rows: 1

@@ -253,3 +253,12 @@ def test_initial_conditions_leave_out_device_nodes():
     lines = ch.initial_conditions({f"x{k}.a": 0.1 * k for k in range(20)} | {"n.x1.nd#t": 0.3}).splitlines()
     assert len(lines) == 2 and all(line.startswith(".ic ") for line in lines)
     assert "#" not in "".join(lines) and "v(x19.a)=1.900000" in lines[1]
+
+
+def test_held_nodes_are_those_only_sources_touch():
+    lines = ["chain", "vlevel level 0 pwl(0 0 1n 1)", "bfar far 0 v = 0.35 + v(level)", "rfar far pad 50",
+             "vw0 w0 0 0.7", "xh pad w0 out vdd 0 hybrid", "vtap out probe 0", "xt probe vdd 0 fir_tap",
+             "Nload 0 out 0 0 nmos_lvt l=20n nfin=7", ".ic v(out)=0.4"]
+    assert ch.held_nodes(lines) == {"level"}
+    start = ch.start_from({"level": 1.0, "far": 0.4, "out": 0.45, "vdd": 0.7}, lines)
+    assert start == {"far": 0.4, "out": 0.45, "vdd": 0.7}
