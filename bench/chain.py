@@ -442,7 +442,8 @@ def slicer_table(first, second):
 
     Each slicer's decisions bound its threshold to the gap between the inputs it decided low and high, and a gap
     is wide where the levels leave few samples, so the step and offsets are fitted to the middle of every gap,
-    each weighted by its narrowness. The six slicers and their DACs are alike, so they share one step, and
+    each weighted by its narrowness. A negative gap (decisions that no single threshold explains) is as
+    uncertain as a positive one of the same size. The six slicers and their DACs are alike, so they share one step, and
     each clock phase has one offset.
     """
     rows, targets, weights = [], [], []
@@ -450,7 +451,7 @@ def slicer_table(first, second):
         for s, found in enumerate(run):
             rows.append([found["code"], s < 3, s >= 3])
             targets.append(found["threshold"])
-            weights.append(1 / (max(found["gap"], 0) / 2 + 1e-3))
+            weights.append(1 / (abs(found["gap"]) / 2 + 1e-3))
     rows, targets, weights = np.array(rows, dtype=float), np.array(targets), np.array(weights)
     (step, offset_clk, offset_clkb), *_ = np.linalg.lstsq(rows * weights[:, None], targets * weights, rcond=None)
     if not step > 0:

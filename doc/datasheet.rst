@@ -42,7 +42,7 @@ point                          outbound                    inbound
 far-end launch into 100 ohm    \                           0.45 V (testbench)
 pad V                          0.45 V (planned)            about 0.32 V main cursor (planned)
 node Vs                        0.68 V (planned)            half of the pad inbound
-slicer input, short peaking    residue after the taps      main cursor 58.1 mV a unit of far-end amplitude
+slicer input, short peaking    residue after the taps      main cursor CHAIN_CURSOR mV a unit of far-end amplitude
 =============================  ==========================  ==========================
 
 Blocks
@@ -146,28 +146,28 @@ The lane (``ip/lane.sp``) holds every block of the data path in transistors, 264
      - result
      - limit
    * - errors both ways / symbols compared
-     - 1 / 143
+     - LANE_ERRORS / LANE_SYMBOLS
      - 0 / 127 or more
    * - received symbols compared, errors
-     - 152, 1
+     - LANE_RX_SYMBOLS, LANE_RX
      -
    * - our symbols decoded at the far end, errors
-     - 143, 0
+     - LANE_FAR_SYMBOLS, LANE_FAR
      -
    * - smallest slicer-input eye, height / width
-     - 49.6 mV / 0.34 UI
+     - LANE_HEIGHT mV / LANE_WIDTH UI
      - 18 mV / 0.28 UI at ss_cold and ss_hot
    * - the pulse model's eye on the same symbols and codes / difference
-     - 49.6 mV / 0.1 %
+     - LANE_MODEL_HEIGHT mV / LANE_MODEL %
      - 20 %
    * - supply power / energy
-     - 14.0 mW / 0.44 pJ/bit
+     - LANE_POWER mW / LANE_ENERGY pJ/bit
      - 0.8 pJ/bit
    * - CPU of the whole bench
-     - 1134 s
+     - LANE_CPU s
      -
 
-The codes of that run were weight 27, taps 3, 7, 0, -1 with the half select off, thresholds -81, -1, 79, -79, 1, 81, delay code 79, Vs trim 4 and the CTLE's short peaking. The slow and fast corners are not simulated in transistors yet, so the eye rows, which the specification holds at ss_cold and ss_hot, are open.
+The codes of that run were weight LANE_WEIGHT, taps LANE_TAPS with the half select LANE_HALF, thresholds LANE_THRESHOLDS, delay code LANE_DELAY, Vs trim 4 and the CTLE's short peaking. The slow and fast corners are not simulated in transistors yet, so the eye rows, which the specification holds at ss_cold and ss_hot, are open.
 
 .. list-table::
    :header-rows: 1
