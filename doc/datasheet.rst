@@ -42,7 +42,7 @@ point                          outbound                    inbound
 far-end launch into 100 ohm    \                           0.45 V (testbench)
 pad V                          0.45 V (planned)            about 0.32 V main cursor (planned)
 node Vs                        0.68 V (planned)            half of the pad inbound
-slicer input, short peaking    residue after the taps      main cursor CHAIN_CURSOR mV a unit of far-end amplitude
+slicer input, short peaking    residue after the taps      main cursor 57.9 mV a unit of far-end amplitude
 =============================  ==========================  ==========================
 
 Blocks
@@ -142,32 +142,34 @@ The lane (``ip/lane.sp``) holds every block of the data path in transistors, 264
    :header-rows: 1
    :widths: 50 25 25
 
-   * - figure (lane bench at tt, long route, transistors)
+   * - figure (lane bench at tt, long route, transistors, in the sign-off run of CI on a clean clone)
      - result
      - limit
    * - errors both ways / symbols compared
-     - LANE_ERRORS / LANE_SYMBOLS
+     - 0 / 143
      - 0 / 127 or more
    * - received symbols compared, errors
-     - LANE_RX_SYMBOLS, LANE_RX
+     - 152, 0
      -
    * - our symbols decoded at the far end, errors
-     - LANE_FAR_SYMBOLS, LANE_FAR
+     - 143, 0
      -
    * - smallest slicer-input eye, height / width
-     - LANE_HEIGHT mV / LANE_WIDTH UI
+     - 46.0 mV / 0.31 UI
      - 18 mV / 0.28 UI at ss_cold and ss_hot
    * - the pulse model's eye on the same symbols and codes / difference
-     - LANE_MODEL_HEIGHT mV / LANE_MODEL %
+     - 49.3 mV / 7.1 %
      - 20 %
    * - supply power / energy
-     - LANE_POWER mW / LANE_ENERGY pJ/bit
+     - 14.0 mW / 0.44 pJ/bit
      - 0.8 pJ/bit
    * - CPU of the whole bench
-     - LANE_CPU s
+     - 1308 s
      -
 
-The codes of that run were weight LANE_WEIGHT, taps LANE_TAPS with the half select LANE_HALF, thresholds LANE_THRESHOLDS, delay code LANE_DELAY, Vs trim 4 and the CTLE's short peaking. The slow and fast corners are not simulated in transistors yet, so the eye rows, which the specification holds at ss_cold and ss_hot, are open.
+The codes of that run were weight 27, taps 2, 6, 0, -1 with the half select off, thresholds -71, -1, 69, -77, -6, 64, delay code 79, Vs trim 4 and the CTLE's short peaking. The slow and fast corners are not simulated in transistors yet, so the eye rows, which the specification holds at ss_cold and ss_hot, are open. The eye below is drawn from the waveform of that run after 2.5 ns (``make plots-eye``); the small bumps near 38 ps and 100 ps are the slicers' kickback right after their sampling instants.
+
+.. image:: img/eye_tt.png
 
 .. list-table::
    :header-rows: 1

@@ -54,7 +54,7 @@ Serious findings
      - CI would take about 50 minutes.
      - serious
      - Each bench characterises only what it needs; the lane run is cut to 12 ns; the doubled-wire lane runs at the slow corners alone.
-     - The slim lane holds 2647 transistors (``bench/cost.py``), and the lane bench at tt takes LANE_CPU CPU seconds (lane bench, tt). CI simulates the lane at tt only; the corners wait for the logic's codes.
+     - The slim lane holds 2647 transistors (``bench/cost.py``), and the lane bench at tt takes 1308 CPU seconds (lane bench, tt). CI simulates the lane at tt only; the corners wait for the logic's codes.
    * - 9
      - The lag search has nothing tying it to the cursor that the weight moves.
      - serious
@@ -164,7 +164,7 @@ Third pass: the slim lane
      - With k = 0.4 the compression falls only to about 4 %, and 1 % needs k near 0.2.
      - serious
      - Budget set by the eye: own-symbol residue 4 mV or less, compression 3 % or less, 50 mV of Vds margin. k = 0.35, and the CTLE has a second stage.
-     - hybrid_tb: compression 1.8 to 2.2 %, own-symbol residue 1.67, 1.33 and 1.32 mV at tt, ss_hot and ff_hot (ss_cold not measured, ``hybrid-bench-op``). Vds margin open at the slow corners (``hybrid-headroom``). Lane energy at tt: LANE_ENERGY pJ/bit (lane bench).
+     - hybrid_tb: compression 1.8 to 2.2 %, own-symbol residue 1.67, 1.33 and 1.32 mV at tt, ss_hot and ff_hot (ss_cold not measured, ``hybrid-bench-op``). Vds margin open at the slow corners (``hybrid-headroom``). Lane energy at tt: 0.44 pJ/bit (lane bench).
    * - 16
      - With the half-UI select on, a logic that correlates tap j with symbol n - j trains nothing at the long route's main reflection.
      - serious
@@ -226,7 +226,7 @@ Review of the first lane
    * - F4
      - The driver's split segments burnt most of the power budget.
      - The lane's energy is measured first.
-     - Lane bench at tt: LANE_POWER mW, LANE_ENERGY pJ/bit against 0.8.
+     - Lane bench at tt: 14.0 mW, 0.44 pJ/bit against 0.8.
    * - F5
      - Tail currents were mirrored from 20 nm diodes into large devices.
      - Hybrid tails from a diode at the tails' density and length; CTLE tails at the bias diode's density.
@@ -242,7 +242,7 @@ Review of the first lane
    * - C3
      - The FIR taps' local references started at 0 and took nanoseconds to settle.
      - Each tap's references, the bias and the front end start from the chain's operating point, and the bias mirror's gate from the supply.
-     - Lane run at tt: the CTLE output common mode holds within 2 mV from 1 ns to the end.
+     - Working lane run at tt: the CTLE output common mode reads 0.495 V at 1 ns and 0.510 to 0.511 V from 3 ns to the end, where without the bias mirror's start it drifted by 90 mV.
    * - C4
      - The echo_fir bench ran at a 0.5 ps cap.
      - 4 ps cap in the unit benches that converge with it.

@@ -27,13 +27,13 @@ Tsunagi-duplex is one end of a simultaneous bidirectional die-to-die lane for ch
 
 | figure | result | limit | source |
 |---|---|---|---|
-| PRBS both ways, long route, tt | LANE_ERRORS errors in LANE_SYMBOLS symbols (LANE_RX received, LANE_FAR decoded at the far end) | 0 errors in 127 symbols or more | transistors, lane bench |
-| slicer-input eye, long route, tt | LANE_HEIGHT mV, LANE_WIDTH UI | 18 mV and 0.28 UI at ss_cold and ss_hot | transistors, lane bench; the slow corners are not simulated yet |
-| energy at tt | LANE_ENERGY pJ/bit (LANE_POWER mW) | 0.8 pJ/bit | transistors, lane bench |
-| model against transistors, smallest eye height, tt | LANE_MODEL % | 20 % | model (pulses from the chain) and transistors, lane bench |
+| PRBS both ways, long route, tt | 0 errors in 143 symbols (0 received, 0 decoded at the far end) | 0 errors in 127 symbols or more | transistors, lane bench |
+| slicer-input eye, long route, tt | 46.0 mV, 0.31 UI | 18 mV and 0.28 UI at ss_cold and ss_hot | transistors, lane bench; the slow corners are not simulated yet |
+| energy at tt | 0.44 pJ/bit (14.0 mW) | 0.8 pJ/bit | transistors, lane bench |
+| model against transistors, smallest eye height, tt | 7.1 % | 20 % | model (pulses from the chain) and transistors, lane bench |
 | lane size | 2647 transistors | 3000 or fewer, 2500 aimed at | `bench/cost.py` |
 | channel loss at 8 GHz, long / short route | 3.10 / 1.05 dB | 3.0 to 3.2 / 1.0 to 1.1 dB | ngspice ac of the generated ladders, channel bench |
-| pad return loss, worst DC to 8 GHz | RL_FIGURES | 10 dB or more | schematic, termination bench |
+| pad return loss, worst DC to 8 GHz | 14.4 (tt), 12.2 (ss_cold), 11.8 (ss_hot), 15.3 (ff_hot) dB | 10 dB or more | schematic, termination bench |
 | hybrid weight range a | 2.43 to 3.42 over codes 0 to 63, every corner | 2.45 to 3.4 | transistors, hybrid_tb |
 | echo suppression with the logic's weight | not built | 20 dB | schematic, the plan's hybrid bench |
 | slicer offset after trim | not built | 5 mV | transistors |
@@ -59,7 +59,7 @@ The project needs `signoff`, ngspice 45 with OSDI, xschem, Icarus Verilog, the A
 
 ## How the lane bench finds its codes
 
-The logic is written (`rtl/`, with its bench in `tb/`), but it does not train the transistor lane yet. Until it does, `bench/lane.py` sets the codes itself at the same corner inside the same bench run. Two PRBS runs of the front-end chain (driver, hybrid with four FIR taps, CTLE, six slicers with their DACs, pads, channel and far end) at two weight codes give the inbound, echo, weight and tap pulses by least squares, and the six slicers' own decisions give the threshold step and offsets. A clock-table run gives the sampling instant of every delay code, and a run of the transmit path gives the timing of our symbols. A least-squares solve then sets the weight, the taps, the half select, the thresholds and the delay, and a code at a DAC end fails the bench. The Vs trim is fixed at code 4, and both routes run the CTLE's short peaking (see `ctle-long-setting` in `signoff/pending`). `signoff/pending` keeps this open as `lane-codes-from-logic`.
+The logic is written (`rtl/`, with its bench in `tb/`), but it does not train the transistor lane yet. Until it does, `bench/lane.py` sets the codes itself at the same corner inside the same bench run. Two PRBS runs of the front-end chain (driver, hybrid with four FIR taps, CTLE, six slicers with their DACs clocked by the clock receiver behind the forwarded clock's route, pads, channel and far end) at two weight codes give the inbound, echo, weight and tap pulses by least squares, and the six slicers' own decisions give the threshold step and offsets. A clock-table run gives how the sampling instant moves with the delay code, anchored to the chain's own clock edges, and a run of the transmit path gives the timing of our symbols. A least-squares solve then sets the weight, the taps, the half select, the thresholds and the delay, and a code at a DAC end fails the bench. The Vs trim is fixed at code 4, and both routes run the CTLE's short peaking (see `ctle-long-setting` in `signoff/pending`). `signoff/pending` keeps this open as `lane-codes-from-logic`.
 
 ## Tree
 
