@@ -27,7 +27,7 @@ Tsunagi-duplex is one end of a simultaneous bidirectional die-to-die lane for ch
 
 | figure | result | limit | source |
 |---|---|---|---|
-| PRBS both ways, long route, tt | 0 errors in 143 symbols (0 received, 0 decoded at the far end) | 0 errors in 127 symbols or more | transistors, lane bench |
+| PRBS both ways, long route, tt | 0 errors: 0 in 152 received symbols, 0 in 143 of our symbols decoded at the far end | 0 errors in 127 symbols or more | transistors, lane bench |
 | slicer-input eye, long route, tt | 46.0 mV, 0.31 UI | 18 mV and 0.28 UI at ss_cold and ss_hot | transistors, lane bench; the slow corners are not simulated yet |
 | energy at tt | 0.44 pJ/bit (14.0 mW) | 0.8 pJ/bit | transistors, lane bench |
 | model against transistors, smallest eye height, tt | 7.1 % | 20 % | model (pulses from the chain) and transistors, lane bench |
