@@ -471,7 +471,7 @@ def test_read_table_needs_a_time_header(tmp_path):
 
 # ngspice logs
 
-@pytest.mark.parametrize("name", ["ngspice_bias_tt.log", "ngspice_transient_healthy.log"])
+@pytest.mark.parametrize("name", ["ngspice_bias_tt.txt", "ngspice_transient_healthy.txt"])
 def test_ngspice_healthy_log_passes(name):
     assert m.ngspice_errors((CASES / name).read_text()) == []
 
@@ -493,12 +493,12 @@ VOIDING_LINES = [
 
 @pytest.mark.parametrize("line", VOIDING_LINES)
 def test_ngspice_error_line_voids_the_run(line):
-    healthy = (CASES / "ngspice_bias_tt.log").read_text()
+    healthy = (CASES / "ngspice_bias_tt.txt").read_text()
     assert m.ngspice_errors(healthy + line + "\n") == [line]
 
 
 def test_ngspice_singular_matrix_voids_only_before_an_abort():
-    healthy = (CASES / "ngspice_bias_tt.log").read_text()
+    healthy = (CASES / "ngspice_bias_tt.txt").read_text()
     singular = "Warning: singular matrix:  check node iref"
     assert m.ngspice_errors(healthy + singular + "\n") == []
     aborted = m.ngspice_errors(healthy + singular + "\nrun simulation(s) aborted\n")
