@@ -318,7 +318,7 @@ def clock_table(corner, route, cwire, folder, name="clocks"):
             if found.size < 2:
                 raise ChainError(f"{net} does not toggle at delay code {code} in the clock table run")
             edges[net].append(circular_mean((found - FAR_START) % (2 * UI), 2 * UI))
-    return {net: unwrap(np.array(times), 2 * UI) for net, times in edges.items()}, operating
+    return {net: unwrap(np.array(times), 2 * UI) for net, times in edges.items()}
 
 
 def circular_mean(values, period):

@@ -224,7 +224,7 @@ def characterise(lane, rise):
         clocks = pool.submit(ch.clock_table, corner, lane.route, lane.cwire, folder)
         runs = [pool.submit(chain.run, f"chain_{key}", weight, ch.SLICER_CODES[key]) for key, weight in zip("ab", weights)]
         try:
-            our_zero, (table, _), runs = timing.result(), clocks.result(), [run.result() for run in runs]
+            our_zero, table, runs = timing.result(), clocks.result(), [run.result() for run in runs]
         except ch.ChainError as error:
             raise LaneError(str(error)) from None
     try:
