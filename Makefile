@@ -67,6 +67,12 @@ logic: packages
 cost: all
 	$(PYTHON) bench/cost.py --slice ss_cold
 
+# each block's shortest unit bench at the crossed corners and the locked corners they leave, two ngspice runs at a time;
+# run by hand and recorded in the datasheet, never part of all or test
+.PHONY: crossed-corners
+crossed-corners: netlists
+	$(PYTHON) bench/crossed.py --jobs 2 build/crossed/results.rst
+
 # the eye plot is drawn from a lane run's waveforms; RUN names the folder that bench/lane.py wrote
 .PHONY: plots-eye
 plots-eye:

@@ -35,9 +35,9 @@ CTLE_LONG = {"long": False, "short": False}
 WEIGHT_REFERENCE = 32
 WEIGHT_STEP = -8
 TAP_PROBE = 20
-# each slicer is measured once inside the inner levels' spread and once inside the outer levels', where the
-# decisions bound a threshold tightly, and the thresholds in between are interpolated
-SLICER_CODES = {"a": [-110, -34, 34, -34, 34, 110], "b": [-34, 34, 110, -110, -34, 34]}
+# each slicer is measured once inside the inner levels' spread and once near the outer thresholds, at codes that
+# stay within the signal for a step of 2.3 mV (ss_cold) to 3.5 mV (ff_hot) at the slicer input
+SLICER_CODES = {"a": [-48, -20, 20, -20, 20, 48], "b": [-20, 20, 48, -48, -20, 20]}
 DELAY_CODES = [0, 32, 64, 96, 127]
 CHAIN_DELAY_CODE = 64
 # the loaded delay line takes about 3 ns to settle at the slow corners, so edges are read after it
@@ -438,29 +438,31 @@ def slicer_thresholds(table, codes, vdd):
 
 
 def slicer_table(first, second):
-    """Threshold step (V per code), the offset of each clock phase's slicers and the two apertures.
+    """Threshold step (V per code), each slicer's offset and the two clock phases' apertures.
 
     Each slicer's decisions bound its threshold to the gap between the inputs it decided low and high, and a gap
     is wide where the levels leave few samples, so the step and offsets are fitted to the middle of every gap,
     each weighted by its narrowness. A negative gap (decisions that no single threshold explains) is as
-    uncertain as a positive one of the same size. The six slicers and their DACs are alike, so they share one step, and
-    each clock phase has one offset.
+    uncertain as a positive one of the same size. The six DACs are alike, so they share one step, and every
+    slicer has its own offset: the threshold bends with the code, and an offset fitted to a slicer's own two
+    codes holds midway between them, where its threshold is set.
     """
     rows, targets, weights = [], [], []
     for run in (first, second):
         for s, found in enumerate(run):
-            rows.append([found["code"], s < 3, s >= 3])
+            rows.append([found["code"]] + [float(s == k) for k in range(6)])
             targets.append(found["threshold"])
             weights.append(1 / (abs(found["gap"]) / 2 + 1e-3))
     rows, targets, weights = np.array(rows, dtype=float), np.array(targets), np.array(weights)
-    (step, offset_clk, offset_clkb), *_ = np.linalg.lstsq(rows * weights[:, None], targets * weights, rcond=None)
+    solution, *_ = np.linalg.lstsq(rows * weights[:, None], targets * weights, rcond=None)
+    step = float(solution[0])
     if not step > 0:
         raise ChainError(f"the threshold step is {step * 1e3:.3f} mV a code, not positive")
-    fitted = rows @ np.array([step, offset_clk, offset_clkb])
+    fitted = rows @ solution
     halves = np.array([max(found["gap"], 0) / 2 for run in (first, second) for found in run])
     outside = float(np.max(np.abs(fitted - targets) - halves))
     apertures = [np.mean([run[s]["aperture"] for run in (first, second) for s in group]) for group in ((0, 1, 2), (3, 4, 5))]
-    return dict(step=float(step), offsets=[float(offset_clk)] * 3 + [float(offset_clkb)] * 3, apertures=apertures,
+    return dict(step=step, offsets=[float(offset) for offset in solution[1:]], apertures=apertures,
                 gaps=[min(run[s]["gap"] for run in (first, second)) for s in range(6)], outside=outside)
 
 
@@ -495,50 +497,14 @@ def edge_phases(table, vdd):
     return phases
 
 
-# codes
+# sampling
 
-def echo_terms(model, our_offset, skew=0.0):
-    """Echo at the weight reference, per weight code and per code of each tap (half 0 and 1), as vectors over k,
-    with the taps `skew` seconds late against the driver."""
-    per_tap = {}
-    for half in (0, 1):
-        for j in range(4):
-            per_tap[j, half] = model["tap"].at(our_offset - (j + half / 2) * UI - skew)
-    return model["echo"].at(our_offset), model["per_weight"].at(our_offset), per_tap
-
-
-def solve_echo(model, our_offsets):
-    """Weight and tap codes that null the echo at the given sampling instants, with the half select that leaves
-    the smaller residue; a code at a DAC end rules its select out, and the solve fails when both are ruled out.
-
-    The taps' streams may sit up to TAP_SKEW from the driver's edge, and the tap pulse is sharp, so the codes
-    are solved over skews across that range at every instant. Returns (weight, taps, half, residue vector
-    over k at the nominal skew and the first instant).
-    """
-    best, failure = None, None
-    for half in (0, 1):
-        rows, targets = [], []
-        for offset in np.atleast_1d(our_offsets):
-            for skew in np.linspace(-TAP_SKEW, TAP_SKEW, 5):
-                echo, per_weight, per_tap = echo_terms(model, offset, skew)
-                rows.append(np.array([per_weight] + [per_tap[j, half] for j in range(4)]).T)
-                targets.append(-echo)
-        solution, *_ = np.linalg.lstsq(np.vstack(rows), np.concatenate(targets), rcond=None)
-        try:
-            weight = m.unsigned_code(model["weight_reference"] + solution[0], 6, "hybrid weight")
-            taps = [m.signed_code(solution[1 + j], 1.0, 5, f"echo tap {j}") for j in range(4)]
-        except m.MeasureError as error:
-            failure = failure or error
-            continue
-        codes = np.array([weight - model["weight_reference"], *taps])
-        spread = np.sum((np.vstack(rows) @ codes - np.concatenate(targets)) ** 2)
-        echo, per_weight, per_tap = echo_terms(model, np.atleast_1d(our_offsets)[0])
-        residue = echo + codes[0] * per_weight + sum(c * per_tap[j, half] for j, c in enumerate(taps))
-        if best is None or spread < best[0]:
-            best = (spread, (weight, taps, half, residue))
-    if best is None:
-        raise failure
-    return best[1]
+def echo_residue(model, our_offset, weight, taps, half):
+    """Echo left at the slicer input (vector over k) after the weight and the taps, at one instant on our grid."""
+    residue = model["echo"].at(our_offset) + (weight - model["weight_reference"]) * model["per_weight"].at(our_offset)
+    for j, code in enumerate(taps):
+        residue = residue + code * model["tap"].at(our_offset - (j + half / 2) * UI)
+    return residue
 
 
 def levels_at(model, delay, weight):
@@ -552,35 +518,6 @@ def levels_at(model, delay, weight):
     return inbound[cursor], np.sum(np.abs(np.delete(inbound, cursor))), offset, cursor
 
 
-def eye_estimate(model, delay, our_offset):
-    """Worst-case vertical opening (V) at one sampling instant after the echo is solved there, or -inf where the
-    echo needs a code past a DAC end."""
-    try:
-        weight, taps, half, residue = solve_echo(model, our_offset)
-    except m.MeasureError:
-        return -np.inf
-    cursor, isi, _, _ = levels_at(model, delay, weight)
-    return 2 * cursor - 6 * (isi + np.sum(np.abs(residue)))
-
-
-def choose_delay(table, apertures, target):
-    """Delay code whose two sampling instants fall nearest `target` (modulo a UI), nearest mid-range among the best.
-
-    table: {"clk": edge times, "clkb": edge times} at DELAY_CODES, unwrapped; target is measured from the far
-    end's symbol boundary.
-    """
-    codes = np.arange(128)
-    misses = []
-    for net, aperture in zip(("clk", "clkb"), apertures):
-        instant = np.interp(codes, DELAY_CODES, table[net]) + aperture
-        misses.append((instant - target + UI / 2) % UI - UI / 2)
-    worst = np.maximum(np.abs(misses[0]), np.abs(misses[1]))
-    good = worst <= worst.min() + 1.5e-12
-    code = int(codes[good][np.argmin(np.abs(codes[good] - 64))])
-    instants = [float((target + miss[code]) % UI) for miss in misses]
-    return code, instants
-
-
 def anchored(table, edges):
     """The clock table moved onto the chain's own edges at CHAIN_DELAY_CODE: the table gives how the edge moves
     with the code, and the chain, whose receiver drives the real slicers, where it lies."""
@@ -591,30 +528,20 @@ def anchored(table, edges):
     return moved
 
 
-def solve_codes(model, table, lane_our_zero, route):
-    """Every code of the lane from the chain's model and the clock table, the way a least-squares trainer sets them."""
-    def our_offset(delay):
-        return (FAR_START + delay - lane_our_zero + UI / 2) % UI - UI / 2
-
-    delays = np.arange(PHASES) * UI / PHASES
-    estimates = [eye_estimate(model, d, our_offset(d)) for d in delays]
-    target = float(delays[int(np.argmax(estimates))])
-    delay_code, instants = choose_delay(anchored(table, model["edges"]), model["slicers"]["apertures"], target)
+def sampling(model, table, lane_our_zero, codes):
+    """Where the lane samples with a set of codes: both clock groups' instants (modulo a UI after the far end's
+    symbol boundary), the cursor's index, size and residual ISI at their mean, and the echo left there."""
+    moved = anchored(table, model["edges"])
+    apertures = model["slicers"]["apertures"]
+    instants = [float((np.interp(codes["delay"], DELAY_CODES, moved[net]) + aperture) % UI)
+                for net, aperture in zip(("clk", "clkb"), apertures)]
     middle = circular_mean(instants, UI)
-    weight, taps, half, residue = solve_echo(model, [our_offset(instant) for instant in instants])
-
-    slicers = model["slicers"]
-    thresholds = []
-    for s in range(6):
-        cursor, isi, offset, _ = levels_at(model, instants[s // 3], weight)
-        volts = offset + (-2, 0, 2)[s % 3] * cursor
-        thresholds.append(m.signed_code(volts - slicers["offsets"][s], slicers["step"], 7, f"threshold {s}"))
-    cursor, isi, offset, cursor_index = levels_at(model, middle, weight)
-    return dict(weight=weight, rp=4, long=int(CTLE_LONG[route]), taps=taps, half=half, thresholds=thresholds,
-                delay=delay_code, target_ps=target * 1e12, sample_ps=[t * 1e12 for t in instants],
-                aperture_ps=[a * 1e12 for a in slicers["apertures"]],
-                cursor_mV=cursor * 1e3, isi_mV=isi * 1e3, echo_residue_mV=float(np.sum(np.abs(residue))) * 1e3,
-                cursor_index=cursor_index, estimate_mV=float(max(estimates)) * 1e3, fit_residue_mV=model["residue"] * 1e3)
+    cursor, isi, _, cursor_index = levels_at(model, middle, codes["weight"])
+    our_offset = (FAR_START + middle - lane_our_zero + UI / 2) % UI - UI / 2
+    residue = echo_residue(model, our_offset, codes["weight"], codes["taps"], codes["half"])
+    return dict(sample_ps=[t * 1e12 for t in instants], aperture_ps=[a * 1e12 for a in apertures],
+                cursor_index=cursor_index, cursor_mV=cursor * 1e3, isi_mV=isi * 1e3,
+                echo_residue_mV=float(np.sum(np.abs(residue))) * 1e3, fit_residue_mV=model["residue"] * 1e3)
 
 
 # the model's pulse set
@@ -629,14 +556,19 @@ def pulse_set(model, table, lane_our_zero, corner, route):
     ours = phases - UI / 2
     tap = np.array([[[model["tap"].at(offset - (j + half / 2) * UI) for offset in ours] for half in (0, 1)]
                     for j in range(4)])
+    inbound = np.array([model["inbound"].at(delay) for delay in phases])
+
+    # the set's pre is the cursor's index at the inbound peak, so that a sampling instant within the UI decides
+    # the symbol at pre; every instant moves back by as many UI, which leaves each sample reading the same symbols
+    cursor = int(np.unravel_index(np.argmax(inbound), inbound.shape)[1])
     instants = np.array(anchored(table, model["edges"])["clk"]) + model["slicers"]["apertures"][0]
     return pp.PulseSet(
-        corner=corner, route=route, ui=UI, pre=PRE, phases=PHASES,
-        inbound=np.array([model["inbound"].at(delay) for delay in phases]),
+        corner=corner, route=route, ui=UI, pre=cursor, phases=PHASES,
+        inbound=inbound,
         echo=np.array([model["echo"].at(offset) for offset in ours]),
         weight_ref=int(model["weight_reference"]),
         per_weight=np.array([model["per_weight"].at(offset) for offset in ours]),
         inbound_per_weight=np.array([model["inbound_per_weight"].at(delay) for delay in phases]),
         tap=tap, offset=np.array(model["offset"]), our_offset=float((lane_our_zero - UI / 2 - FAR_START) % UI),
         threshold_step=model["slicers"]["step"], slicer_offset=np.array(model["slicers"]["offsets"]),
-        delay_code=np.arange(128), delay_time=np.interp(np.arange(128), DELAY_CODES, instants - FAR_START))
+        delay_code=np.arange(128), delay_time=np.interp(np.arange(128), DELAY_CODES, instants - (cursor - PRE) * UI))

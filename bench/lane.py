@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 import argparse
+import importlib
 import json
 import os
 import re
 import resource
+import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -22,6 +24,7 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = m.UI
 CORNERS = {"tt", "ss_cold", "ss_hot", "ff_hot"}
 KITS = {"asap7"}
+PARTS = ("lane", "hybrid", "slicer", "ramp")
 CELLS = ["bias", "ser2", "ser4", "sst_driver", "hybrid", "echo_fir", "ctle", "thr_dac", "slicer", "clk_rx", "demux"]
 
 CK4_START = 50e-12
@@ -214,12 +217,12 @@ class Lane:
         return self.run("lane", lines, self.stop, saves, start="uic")
 
 
-def characterise(lane, rise):
-    """Transmit timing, clock table and the two chain runs, side by side, then the model and the codes."""
+def characterise(lane, rise, workers=4):
+    """Transmit timing, clock table and the two chain runs, side by side, then the model's pulse set."""
     folder, corner = lane.corner.folder, lane.corner
     chain = ch.Chain(corner, lane.route, lane.cwire, folder)
     weights = (ch.WEIGHT_REFERENCE, ch.WEIGHT_REFERENCE + ch.WEIGHT_STEP)
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         timing = pool.submit(lane.transmit_timing, rise)
         clocks = pool.submit(ch.clock_table, corner, lane.route, lane.cwire, folder)
         runs = [pool.submit(chain.run, f"chain_{key}", weight, ch.SLICER_CODES[key]) for key, weight in zip("ab", weights)]
@@ -229,21 +232,53 @@ def characterise(lane, rise):
             raise LaneError(str(error)) from None
     try:
         model = ch.identify(chain, runs, weights)
-        codes = ch.solve_codes(model, table, our_zero, lane.route)
     except ch.ChainError as error:
         raise LaneError(f"characterisation: {error}") from None
     try:
         pulses = ch.pulse_set(model, table, our_zero, corner.name, lane.route)
     except ValueError as error:
         raise LaneError(f"the pulse set is not valid: {error}") from None
-    return pulses, codes, our_zero, lane.start_values(runs[0][1])
+    return pulses, (model, table), our_zero, lane.start_values(runs[0][1])
+
+
+def train(lane, pulses):
+    """The lane's codes from one bring-up of the logic on the pulse set, through cocotb and Icarus. A failure
+    code, or a code at a DAC's end, fails the bench."""
+    folder = lane.corner.folder
+    pp.save(pulses, folder / "pulses.json")
+    record = folder / "trained.json"
+    command = [sys.executable, str(ROOT / "tb/train.py"), "--pulses", str(folder / "pulses.json"), "--out", str(record),
+               "--work", str(folder / "train"), "--ctle-long", str(int(ch.CTLE_LONG[lane.route]))]
+    done = subprocess.run(command, capture_output=True, text=True)
+    (folder / "train.log").write_text(done.stdout + done.stderr)
+    if not record.is_file():
+        last = (done.stderr.strip().splitlines() or ["no output"])[-1]
+        raise LaneError(f"the logic's bring-up did not run ({last}); see {folder / 'train.log'}")
+    trained = json.loads(record.read_text())
+    if not trained.get("trained"):
+        codes = ", ".join(map(str, trained.get("failures") or [trained.get("failure")]))
+        raise LaneError(f"the logic's bring-up ended in failure codes {codes} in {trained.get('attempts')} attempts, "
+                        f"{trained.get('cycles')} cycles ({trained.get('reason', 'a failure state')})")
+    if done.returncode != 0:
+        raise LaneError(f"tb/train.py exited {done.returncode}; see {folder / 'train.log'}")
+    try:
+        weight, taps, half, thresholds, delay = pp.check_codes(trained["weight"], trained["taps"], trained["half"],
+                                                               trained["thresholds"], trained["delay"])
+    except (KeyError, pp.CodeError) as error:
+        raise LaneError(f"the logic's codes are not usable: {error}") from None
+    ends = [f"weight {weight}"] * (weight in (0, 63)) + [f"tap {j} at {t}" for j, t in enumerate(taps) if abs(t) >= 31]
+    ends += [f"threshold {s} at {t}" for s, t in enumerate(thresholds) if abs(t) >= 127]
+    if ends:
+        raise LaneError(f"the logic left a code at a DAC's end: {', '.join(ends)}")
+    return dict(weight=weight, rp=trained["hyb_rp"], long=trained["ctle_long"], taps=taps, half=half,
+                thresholds=thresholds, delay=delay, cycles=trained["cycles"], attempts=trained["attempts"])
 
 
 def model_eye(pulses, codes, lane, our_zero, first, count, centre):
     """The model's eye on the lane run's own symbols and codes: noise-free samples from the pulse set, scanned
     like the transistor eye."""
     weight, taps, half = codes["weight"], codes["taps"], codes["half"]
-    cursor = codes["cursor_index"] - ch.PRE
+    cursor = codes["cursor_index"] - pulses.pre
     k = np.arange(pulses.length)
     far, ours = m.level_amplitude(lane.far), m.level_amplitude(lane.ours)
     openings = []
@@ -326,7 +361,9 @@ def expected_latency(lane, table, codes, received, cursor):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="transistor lane with PAM4 PRBS both ways")
+    parser = argparse.ArgumentParser(description="transistor benches of the lane: the lane with PAM4 PRBS both ways, "
+                                                 "the hybrid, the slicers with mismatch and the model's ramps")
+    parser.add_argument("--part", choices=PARTS, default="lane")
     parser.add_argument("--route", choices=["long", "short"], default="long")
     parser.add_argument("--wire", type=float, default=0.15e-15, help="wire load on every block net, farad")
     parser.add_argument("--stop", type=float, default=12e-9)
@@ -343,8 +380,11 @@ def main():
             raise LaneError(f"the transistor lane is simulated at {args.corners} only, so {corner.name} has no figures")
         if not (ROOT / "build/channel" / f"channel_{args.route}.sp").is_file():
             raise LaneError(f"build/channel/channel_{args.route}.sp is missing; run make channels")
-        figures = run(Lane(corner, args.route, args.wire, args.stop))
-    except (LaneError, m.MeasureError) as error:
+        if args.part == "lane":
+            figures = run(Lane(corner, args.route, args.wire, args.stop))
+        else:
+            figures = importlib.import_module(args.part).run(corner, args)
+    except (LaneError, ch.ChainError, m.MeasureError) as error:
         fail(str(error))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -352,16 +392,17 @@ def main():
 
 def run(lane):
     rise = lane.ser2_clock()
-    pulses, codes, our_zero, start = characterise(lane, rise)
+    pulses, (model, table), our_zero, start = characterise(lane, rise)
+    codes = train(lane, pulses)
+    codes |= ch.sampling(model, table, our_zero, codes)
     (lane.corner.folder / "codes.json").write_text(json.dumps(codes, indent=1) + "\n")
-    pp.save(pulses, lane.corner.folder / "pulses.json")
     nets = code_nets(**{key: codes[key] for key in ("weight", "rp", "long", "taps", "half", "thresholds", "delay")})
     table = lane.deck(nets, rise, start)
     figures = judge(lane, table, codes, our_zero, pulses)
     figures |= {f"code_{key}": codes[key] for key in ("weight", "half", "delay")}
     figures |= {f"code_fir_c{t}": tap for t, tap in enumerate(codes["taps"])}
     figures |= {f"code_thr{s}": threshold for s, threshold in enumerate(codes["thresholds"])}
-    figures |= {"chain_cursor_mV": codes["cursor_mV"], "chain_isi_mV": codes["isi_mV"],
+    figures |= {"train_cycles": codes["cycles"], "train_attempts": codes["attempts"], "chain_cursor_mV": codes["cursor_mV"], "chain_isi_mV": codes["isi_mV"],
                 "chain_echo_residue_mV": codes["echo_residue_mV"], "chain_fit_residue_mV": codes["fit_residue_mV"],
                 "threshold_step_mV": pulses.threshold_step * 1e3}
     children, own = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)

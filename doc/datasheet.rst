@@ -95,10 +95,10 @@ Figures from each block's unit bench (``signoff sim signoff/lane.toml BENCH --co
      - 20.3 / 24.1 / 1.41
      - 14.5 / 16.8 / 1.85
    * - thr_dac
-     - step at the slicer input mV / range at ±127 mV (slicer_tb, first lane)
-     - 2.34 / ±300
-     - 2.46 / ±329
-     - 2.04 / +259, -265
+     - step on the threshold pair mV / range at ±127 mV / INL, DNL LSB / settling ps (thr_dac_tb)
+     - 2.99 / ±379 / 0.74, 0.06 / 592
+     - 3.38 / ±429 / 1.73, 0.49 / 725
+     - 2.59 / ±329 / 0.49, 0.01 / 440
    * - clk_rx
      - delay code 0 / range / largest step / duty error, ps (clk_rx_tb)
      - 120.0 / 159.2 / 1.41 / 0.42
@@ -118,6 +118,203 @@ Figures from each block's unit bench (``signoff sim signoff/lane.toml BENCH --co
 At ss_hot the hybrid keeps 34.1 mV of Vds margin and the CTLE 60.8 mV of level spacing at weight code 0 (hybrid_tb, ctle_tb). The clock receiver's delay there is 150.6 ps at code 0 and its largest measured step 1.96 ps; codes 126 and 127 lose clock pulses while the line starts and are not measured (clk_rx_tb). The demultiplexer's outputs change twice a word: slots 0 and 1 change together 109 to 150 ps after a rising edge of rx_clk2g, and slots 2 and 3 together 105 to 132 ps before the next one (demux_tb, every corner).
 
 Misses at the block level are open and listed in ``signoff/pending``: the hybrid's Vds margin at the slow corners, its weight step at tt and ss_cold, the CTLE's level spacing at ss_hot and its peaking at the slow corners, and the clock receiver's top codes at ss_hot.
+
+Echo suppression
+----------------
+
+The hybrid bench (``hybrid``, schematic) places our driver, the hybrid with Vs trim 4, the four FIR taps at code 0, the CTLE with short peaking and the six slicers with their DACs at code 0, clocked at 8 GHz, behind pads of 150 fF each into a 50 ohm termination, with no channel. Two runs of our PRBS15 into the quiet termination, at weight codes 32 and 24, give the residue at the CTLE output, and the code nearest the least-squares null of its spectrum from DC to 8 GHz is taken. At that code one more PRBS run gives the outbound gain, the CTLE output over the outbound wave at the pad, fitted to both driver rails. Four runs with our driver held at each PAM4 level, while the termination's source sends a PRBS7 incident wave of 0.32 Vppd, give the inbound gain, the CTLE output over the incident wave. Gains are ratios of the spectra of symbol responses fitted by least squares at 16 samples a UI, and the suppression is the smallest inbound-to-outbound ratio over the four levels and DC to 8 GHz. The weight is the bench's own null, because the logic trains its weight only within a bring-up that first waits for inbound activity.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - suppression dB
+     - weight code
+     - worst point
+     - inbound gain DC, worst point
+     - outbound gain DC, worst point
+   * - tt
+     - 18.7
+     - 37
+     - 8 GHz, level 3
+     - 0.852, 1.011
+     - 0.0071, 0.117
+   * - ss_cold
+     - 17.5
+     - 37
+     - 8 GHz, level 3
+     - 1.039, 1.129
+     - 0.0092, 0.151
+   * - ss_hot
+     - 17.4
+     - 37
+     - 8 GHz, level 3
+     - 0.751, 0.781
+     - 0.0044, 0.106
+   * - ff_hot
+     - 20.2
+     - 37
+     - 8 GHz, level 3
+     - 0.617, 0.760
+     - 0.0039, 0.074
+
+The limit is 20 dB (26 dB stretch). At DC the suppression is 41 dB or more at every corner, and the miss at 8 GHz comes from the Vs path's pole, which is faster than the pad's pole that it must match (design failure note on the echo suppression). Figures are from working runs of the hybrid bench (``signoff sim signoff/lane.toml hybrid``); the sign-off run of CI repeats them.
+
+Slicer offset
+-------------
+
+Every transistor of the six slicers and their threshold DACs carries its own ``delvtrand``, drawn for each of 16 fixed seeds (1 to 16) from a normal distribution with a sigma of 25 mV divided by the root of its fin count (``bench/slicer.py``, run as ``python3 bench/lane.py --part slicer``). Each DAC's output at every code comes from a DC sweep. Each slicer's input-referred trip point at a code comes from a transient with ideal 8 GHz clocks, in which the input follows a binary search with one decision a clock cycle, under a 0.5 ps step cap. The raw offset is the trip point at code 0. The trimmed offset is the trip point at the code that the logic's threshold search sets with inputs at ±36 and ±108 mV, less the middle between the slicer's two levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (slicer bench, 16 seeds, working run at tt)
+     - tt
+     - limit
+   * - largest offset after trim, middle / outer slicers
+     - 20.7 / 15.6 mV
+     - 5 mV
+   * - largest offset before trim / sigma
+     - 66.3 / 27.5 mV
+     -
+   * - threshold step at the slicer input
+     - 3.46 mV
+     -
+   * - CPU of the bench
+     - 4725 s
+     -
+
+The threshold DAC's mismatch limits the trim. The step at its sign change spreads with a sigma of 6.2 codes and its major carries with up to 4.4 codes, and the midway between two level medians removes neither. The bench costs too much to run at four corners in CI, so it is not registered, and the slow and fast corners are not simulated yet.
+
+Crossed corners
+---------------
+
+Each block's shortest unit bench was run once outside CI at the crossings of the supply, temperature and passive ranges (``make crossed-corners``, ``bench/crossed.py``, transistors), and at the locked corners that they leave, with the same script. The 88 runs took 14479 CPU seconds. ss_cold_high is ss at 0 °C and 0.735 V, ff_hot_low is ff at 105 °C and 0.665 V, ss_cold_rc_low and ss_hot_rc_low are ss at 0.665 V with R and C at -15 %, and ff_hot_rc_high is ff at 0.735 V and 105 °C with R and C at +15 %. The targets are the block budgets of the plan. Every block runs and keeps its function there, and return loss keeps 12.4 dB or more. With the passives low at the slow corner the CTLE's level spacing, the hybrid's compression and the threshold range miss their targets (design failure notes "Level spacing lost with the passives low at the slow corner", "Hybrid pairs compress with the passives low at the slow corner" and "Threshold range short with the passives low at the slow corner"), and the cases are listed in ``signoff/pending``. The run used the circuits from before the threshold DAC and the hybrid's Vs resistor changed (design failure notes on the threshold DAC's range and on the echo suppression), so its hybrid, thr_dac and slicer rows are to be repeated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 12 10 10 10 10 10
+
+   * - block (bench)
+     - figure
+     - target
+     - ss_cold_high
+     - ss_cold_rc_low
+     - ss_hot_rc_low
+     - ff_hot_low
+     - ff_hot_rc_high
+   * - ser2, ser4 (ser_tb)
+     - errors / setup margin ps
+     - 0 / 15 or more
+     - 0 / 35.89
+     - 0 / 32.77
+     - 0 / 30.54
+     - 0 / 38.2
+     - 0 / 40.52
+   * - echo_fir (echo_fir_tb)
+     - tap-to-cursor skew ps
+     - 10 or less
+     - 8.51
+     - 7.85
+     - 8.603
+     - 6.675
+     - 7.287
+   * - sst_driver (sst_driver_tb)
+     - pad swing mVppd / output ohm per side
+     - \
+     - 445.2 / 28.91
+     - 469.4 / 25.95
+     - 462.5 / 28.02
+     - 461.5 / 22.12
+     - 442.8 / 26.03
+   * - hybrid (hybrid_tb)
+     - smallest Vds margin mV
+     - 50 or more
+     - 61.2
+     - 31.75
+     - 38.51
+     - 63.16
+     - 55.08
+   * - hybrid (hybrid_tb)
+     - compression V, Vs %
+     - 3 or less
+     - 1.537 / 1.517
+     - 3.991 / 3.976
+     - 3.069 / 3.18
+     - 2.299 / 2.359
+     - 1.111 / 1.274
+   * - hybrid (hybrid_tb)
+     - weight step mV / a at codes 0, 63
+     - 1.5 or less / 2.45, 3.4
+     - 1.865 / 2.43 / 3.424
+     - 1.368 / 2.433 / 3.429
+     - 0.9502 / 2.431 / 3.42
+     - 1.106 / 2.433 / 3.417
+     - 1.461 / 2.429 / 3.409
+   * - ctle (ctle_tb)
+     - level spacing at weight code 0 mV
+     - 72 or more at ss
+     - 83.81
+     - 55.06
+     - 38.09
+     - 49.76
+     - 70.03
+   * - ctle (ctle_tb)
+     - peaking long, short dB from the pad
+     - 5, 2
+     - 5.123 / 1.68
+     - 4.039 / 1.431
+     - 3.512 / 1.21
+     - 4.665 / 1.729
+     - 5.253 / 1.558
+   * - slicer (slicer_tb)
+     - threshold at codes +127, -127 mV / 5 mV resolved ps
+     - ±254 / 40 or less
+     - 331.3 / -333.3 / 20.57
+     - 251.6 / -251.8 / 24.56
+     - 250.1 / -245.4 / 25.73
+     - 259.9 / -258.5 / 19.07
+     - 342.3 / -345.8 / 16.62
+   * - thr_dac (thr_dac_tb)
+     - step mV at the DAC / DNL LSB
+     - \
+     - 2.407 / 0.06974
+     - 1.795 / 0.08666
+     - 1.784 / 0.0889
+     - 1.737 / 0.05817
+     - 2.329 / 0.1423
+   * - clk_rx (clk_rx_tb)
+     - range / largest step / duty error ps
+     - 112.5 / 2.5 / 2
+     - 191.2 / 1.741 / 0.3737
+     - 185.6 / 1.641 / 0.2376
+     - 196.6 / 1.908 / 1.14
+     - 136.7 / 1.178 / 0.2986
+     - 141.7 / 1.249 / 0.3841
+   * - demux (demux_tb)
+     - errors in 288 bits / setup, hold ps
+     - 0 / positive
+     - 0 / 68 / 72
+     - 0 / 71 / 72
+     - 0 / 69 / 71
+     - 0 / 74 / 74
+     - 0 / 72 / 75
+   * - bias (bias_tb)
+     - current of each output uA
+     - \
+     - 9.857
+     - 9.257
+     - 9.56
+     - 10.48
+     - 11.15
+   * - termination (termination)
+     - return loss dB
+     - 10 or more
+     - 12.38
+     - 15.67
+     - 15.48
+     - 15.38
+     - 12.84
 
 Termination
 -----------

@@ -24,7 +24,7 @@ Serious findings
      - A 7-bit threshold DAC cannot reach the outer level medians with offset; a clipped code leaves 14.5 mV of offset.
      - serious
      - 8-bit sign-magnitude DAC, 2 mV a step at the slicer input. A code at either end is a failure of the logic.
-     - slicer_tb with the DAC at codes +127 and -127: thresholds of +300/-300 mV at tt, +329/-329 at ss_cold and +259/-265 at ff_hot, all beyond the 170 mV outer level with 40 mV of offset. Logic case with a 170 mV outer level and -40 mV offset: not built (logic).
+     - The first DAC gave 1.65 mV a code at the slicer input at tt and 1.40 mV at ss_cold (chain of the lane bench), 178 mV at code 127 at ss_cold, and the logic's bring-up on the ss_cold pulse set failed with code 0x25 because the outer level's median lay near 221 mV (design failure note on the threshold DAC's range). The DAC now gives 3.0 mV a code on the threshold pair at tt and 3.4 mV at ss_cold (thr_dac_tb), 2.51 and 2.29 mV at the slicer input (chain of the lane bench at tt and ss_cold), and the ss_cold bring-up trains. Logic case with a 170 mV outer level and -40 mV offset: not built (logic).
    * - 3
      - The first delay search needs error-free data before offsets and echo are trimmed.
      - serious

@@ -6,8 +6,8 @@ Rrn vsn padn {25*rspread}
 
 * vs pole match
 * the ideal resistor carries most of the pole so that it barely moves with the signal, and the fingers trim the rest
-Rmp vsp vfp {240*rspread}
-Rmn vsn vfn {240*rspread}
+Rmp vsp vfp {340*rspread}
+Rmn vsn vfn {340*rspread}
 Cmp vfp vss {9.3f*cspread}
 Cmn vfn vss {9.3f*cspread}
 Xirp0 rp0 rpb0 vdd vss inv

@@ -13,6 +13,9 @@ from model.link import Link
 from model.pulses import load
 
 LIMIT = 45000
+RESTART = 1
+# bring-up is started again after a failure code, twice at most, as the link's firmware does
+ATTEMPTS = 3
 
 
 @cocotb.test()
@@ -23,15 +26,25 @@ async def train_once(dut):
     bench.attach([Link(pulses, int(os.environ.get("TSU_SEED", "1")), far_phase=float(os.environ["TSU_FAR_PHASE"]))])
     cocotb.start_soon(bench.drive())
     cocotb.start_soon(bench.follow_codes())
-    bench.control[0] = CTLE_LONG | RP_RESET
+    long = int(os.environ.get("TSU_CTLE_LONG", "1"))
+    bench.control[0] = (CTLE_LONG if long else 0) | RP_RESET
     await bench.write_control([0])
-    outcome = (await bench.wait_trained([0], LIMIT))[0]
-    if outcome is None:
-        record = dict(trained=False, failure=None, cycles=LIMIT, reason="no result within the cycle limit")
-    elif not outcome[1]["trained"]:
-        record = dict(trained=False, failure=f"{outcome[1]['failure']:#04x}", cycles=outcome[0])
-    else:
-        codes = (await bench.registers())[0]
-        record = dict(trained=True, cycles=outcome[0], weight=codes["weight"], taps=codes["taps"], half=codes["half"],
-                      thresholds=codes["thresholds"], delay=codes["delay"], hyb_rp=RP_RESET >> 8, ctle_long=1)
+    failures, cycles = [], 0
+    for attempt in range(ATTEMPTS):
+        if attempt:
+            await bench.write_control([0], extra=RESTART)
+        outcome = (await bench.wait_trained([0], LIMIT))[0]
+        if outcome is None:
+            record = dict(trained=False, failure=None, cycles=cycles + LIMIT, attempts=attempt + 1, failures=failures,
+                          reason="no result within the cycle limit")
+            break
+        cycles += outcome[0]
+        if outcome[1]["trained"]:
+            codes = (await bench.registers())[0]
+            record = dict(trained=True, cycles=cycles, attempts=attempt + 1, failures=failures, weight=codes["weight"],
+                          taps=codes["taps"], half=codes["half"], thresholds=codes["thresholds"], delay=codes["delay"],
+                          hyb_rp=RP_RESET >> 8, ctle_long=long)
+            break
+        failures.append(f"{outcome[1]['failure']:#04x}")
+        record = dict(trained=False, failure=failures[-1], cycles=cycles, attempts=attempt + 1, failures=failures)
     Path(os.environ["TSU_RESULTS"]).write_text(json.dumps(record, indent=1) + "\n")

@@ -14,6 +14,7 @@ def main():
     parser.add_argument("--pulses", type=Path, required=True, help="pulse set file written by model/pulses.py")
     parser.add_argument("--far-phase", type=float, default=0.0, help="far end's phase against ours, in UI")
     parser.add_argument("--out", type=Path, required=True, help="JSON file for the codes or the failure code")
+    parser.add_argument("--ctle-long", type=int, choices=(0, 1), default=1, help="CTLE setting written before bring-up")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "logic" / "train")
     args = parser.parse_args()
@@ -28,7 +29,7 @@ def main():
     build_dir = args.work / "build"
     build("tsu_bench", build_dir, {"ENDS": 1}, always=True)
     environment = {"TSU_PULSES": str(args.pulses.resolve()), "TSU_FAR_PHASE": repr(args.far_phase),
-                   "TSU_SEED": str(args.seed)}
+                   "TSU_SEED": str(args.seed), "TSU_CTLE_LONG": str(args.ctle_long)}
     try:
         record = simulate("tsu_bench", {"ENDS": 1}, "test_train", build_dir, args.work / "run", environment)
     except Exception as error:
@@ -37,9 +38,10 @@ def main():
     args.out.parent.mkdir(parents=True, exist_ok=True)
     args.out.write_text(json.dumps(record, indent=1) + "\n")
     if not record["trained"]:
-        print(f"bring-up failed: failure code {record['failure']}, {record['cycles']} cycles", file=sys.stderr)
+        print(f"bring-up failed: failure codes {', '.join(map(str, record['failures'] or [record['failure']]))}, "
+              f"{record['attempts']} attempts, {record['cycles']} cycles", file=sys.stderr)
         return 1
-    print(f"trained in {record['cycles']} cycles: weight {record['weight']} taps {record['taps']} half {record['half']} "
+    print(f"trained at attempt {record['attempts']} in {record['cycles']} cycles: weight {record['weight']} taps {record['taps']} half {record['half']} "
           f"delay {record['delay']} thresholds {record['thresholds']}")
     return 0
 

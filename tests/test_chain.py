@@ -152,6 +152,26 @@ def test_slicer_table_step_and_offsets():
     assert table["outside"] <= 0
 
 
+def test_slicer_table_gives_each_slicer_its_offset():
+    offsets = [4e-3, -2e-3, 9e-3, 1e-3, -6e-3, 12e-3]
+    first = intervals([-55, -25, 25, -25, 5, 55], 2e-3, offsets, [4e-3] * 6)
+    second = intervals([-25, 5, 55, -55, -25, 25], 2e-3, offsets, [2e-3] * 6)
+    table = ch.slicer_table(first, second)
+    assert table["step"] == pytest.approx(2e-3, rel=1e-6)
+    assert table["offsets"] == pytest.approx(offsets, abs=1e-9)
+
+
+def test_slicer_table_offset_holds_midway_on_a_bending_threshold():
+    bend = lambda code: 2e-3 * code + 4e-7 * code ** 3
+    codes_a, codes_b = [-55, -25, 25, -25, 5, 55], [-25, 5, 55, -55, -25, 25]
+    first = [dict(code=c, threshold=bend(c), aperture=1e-12, gap=2e-3) for c in codes_a]
+    second = [dict(code=c, threshold=bend(c), aperture=1e-12, gap=2e-3) for c in codes_b]
+    table = ch.slicer_table(first, second)
+    middle = (codes_a[2] + codes_b[2]) / 2
+    chord = (bend(codes_a[2]) + bend(codes_b[2])) / 2
+    assert middle * table["step"] + table["offsets"][2] == pytest.approx(chord, abs=0.2e-3)
+
+
 def test_slicer_table_trusts_narrow_gaps_over_wide_ones():
     first = intervals([-55, -25, 25, -25, 5, 55], 2e-3, [0.0] * 6, [2e-3] * 6)
     second = intervals([-25, 5, 55, -55, -25, 25], 2e-3, [0.0] * 6, [2e-3] * 6)
@@ -167,7 +187,7 @@ def test_slicer_table_refuses_a_falling_step():
         ch.slicer_table(first, second)
 
 
-# codes
+# sampling
 
 def echo_model(weight_codes, tap_codes):
     """A model whose echo is nulled by exactly the given weight step and tap codes."""
@@ -180,29 +200,29 @@ def echo_model(weight_codes, tap_codes):
     return dict(weight_reference=32, echo=echo, per_weight=per_weight, tap=tap)
 
 
-def test_solve_echo_recovers_the_codes(monkeypatch):
-    monkeypatch.setattr(ch, "TAP_SKEW", 0.0)
-    weight, taps, half, residue = ch.solve_echo(echo_model(-7, [5, -3, 2, 0]), 0.0)
-    assert (weight, taps, half) == (25, [5, -3, 2, 0], 0)
-    assert np.max(np.abs(residue)) < 1e-6
-
-
-def test_solve_echo_holds_under_tap_skew():
+def test_echo_residue_vanishes_at_the_nulling_codes():
     model = echo_model(-7, [5, -3, 2, 0])
-    skewed = lambda codes: np.abs(ch.echo_terms(model, 0.0, 8e-12)[0] + (codes[0] - 32) * ch.echo_terms(model, 0.0)[1]
-                                  + sum(c * ch.echo_terms(model, 0.0, 8e-12)[2][j, codes[2]] for j, c in enumerate(codes[1]))).sum()
-    robust = ch.solve_echo(model, 0.0)
-    assert skewed(robust) < skewed((25, [5, -3, 2, 0], 0))
+    assert np.max(np.abs(ch.echo_residue(model, 0.0, 25, [5, -3, 2, 0], 0))) < 1e-9
 
 
-def test_solve_echo_fails_past_a_tap_end():
-    with pytest.raises(m.MeasureError, match="echo tap 1"):
-        ch.solve_echo(echo_model(-7, [5, 40, 2, 0]), 0.0)
+def test_echo_residue_shows_a_wrong_tap_sign_and_weight():
+    model = echo_model(-7, [5, -3, 2, 0])
+    flipped = ch.echo_residue(model, 0.0, 25, [5, 3, 2, 0], 0)
+    assert np.max(np.abs(flipped)) == pytest.approx(6e-3, rel=0.02)
+    off = ch.echo_residue(model, 0.0, 32, [5, -3, 2, 0], 0)
+    assert np.max(np.abs(off)) == pytest.approx(7e-4 * triangle(np.array([0.5 * UI]), 4 * UI)[0], rel=0.05)
 
 
-def test_solve_echo_fails_at_the_weight_end():
-    with pytest.raises(m.MeasureError, match="hybrid weight"):
-        ch.solve_echo(echo_model(60, [5, 3, 2, 0]), 0.0)
+def front_end(cursor_at=ch.PRE + 1, apertures=(2e-12, 5e-12)):
+    """A whole chain model: a triangular inbound pulse whose cursor falls `cursor_at` symbols back, no echo."""
+    dense = np.arange(-3 * UI, 10 * UI, UI / 32)
+    peak = (cursor_at - ch.PRE) * UI + 0.5 * UI
+    inbound = ch.Pulse(dense, 0.06 * triangle(dense - peak, UI))
+    quiet = ch.Pulse(dense, np.zeros_like(dense))
+    return dict(weight_reference=32, inbound=inbound, inbound_per_weight=quiet, echo=quiet, per_weight=quiet,
+                tap=quiet, offset=np.zeros(ch.PHASES), offset_per_weight=np.zeros(ch.PHASES), residue=1e-3,
+                edges={"clk": 20e-12, "clkb": 20e-12 + UI},
+                slicers=dict(step=1.5e-3, offsets=[0.0] * 6, apertures=list(apertures)))
 
 
 def clock_table(slope=0.9e-12, start=40e-12, skew=62.5e-12):
@@ -210,21 +230,43 @@ def clock_table(slope=0.9e-12, start=40e-12, skew=62.5e-12):
     return {"clk": clk, "clkb": clk + skew}
 
 
-def test_choose_delay_hits_the_target():
-    code, instants = ch.choose_delay(clock_table(), [2e-12, 2e-12], target=30e-12)
-    assert code == 57
-    assert all(abs((t - 30e-12 + UI / 2) % UI - UI / 2) < 1.5e-12 for t in instants)
+def test_sampling_follows_the_delay_code_and_each_aperture():
+    model, table = front_end(), clock_table()
+    anchor = 20e-12 - (40e-12 + 0.9e-12 * ch.CHAIN_DELAY_CODE)
+    found = ch.sampling(model, table, 0.0, dict(delay=80, weight=32, taps=[0] * 4, half=0))
+    clk = (40e-12 + 0.9e-12 * 80 + anchor + 2e-12) % UI
+    assert found["sample_ps"][0] == pytest.approx(clk * 1e12, abs=0.01)
+    assert found["sample_ps"][1] == pytest.approx(((clk + 3e-12) % UI) * 1e12, abs=0.01)
+    later = ch.sampling(model, table, 0.0, dict(delay=90, weight=32, taps=[0] * 4, half=0))
+    assert later["sample_ps"][0] - found["sample_ps"][0] == pytest.approx(9.0, abs=0.01)
 
 
-def test_choose_delay_prefers_mid_range():
-    code, _ = ch.choose_delay(clock_table(), [0.0, 0.0], target=40e-12)
-    assert code == pytest.approx(69, abs=1)
+def test_sampling_finds_the_cursor_and_its_size():
+    model = front_end(cursor_at=ch.PRE + 1)
+    anchor = 20e-12 - (40e-12 + 0.9e-12 * ch.CHAIN_DELAY_CODE)
+    delay = int(round((0.5 * UI - 40e-12 - anchor - 3.5e-12) / 0.9e-12))
+    found = ch.sampling(model, clock_table(), 0.0, dict(delay=delay, weight=32, taps=[0] * 4, half=0))
+    assert found["cursor_index"] == ch.PRE + 1
+    assert found["cursor_mV"] == pytest.approx(60, abs=1.5)
+    assert found["isi_mV"] < 3
 
 
-def test_choose_delay_weighs_both_phases():
-    one, _ = ch.choose_delay(clock_table(skew=62.5e-12 + 10e-12), [0.0, 0.0], target=30e-12)
-    other, _ = ch.choose_delay(clock_table(skew=62.5e-12 - 10e-12), [0.0, 0.0], target=30e-12)
-    assert one - other == pytest.approx(-11, abs=1.5)
+def test_pulse_set_puts_the_cursor_at_pre_and_keeps_what_each_instant_reads():
+    sys.path.insert(0, str(ROOT))
+    from model import pulses as pp
+
+    model, table = front_end(cursor_at=ch.PRE + 1), clock_table()
+    pulses = ch.pulse_set(model, table, 0.0, "tt", "long")
+    assert pulses.pre == ch.PRE + 1
+    moved = ch.anchored(table, model["edges"])["clk"] + 2e-12
+    assert pulses.delay(64) == pytest.approx(np.interp(64, ch.DELAY_CODES, moved) - UI, abs=1e-15)
+
+    # the same physical instant reads the cursor's symbol in either frame
+    instant = 0.5 * UI
+    before, before_shift = pp.rows(np.array([model["inbound"].at(p * UI / 16) for p in range(16)]), [instant], UI)
+    after, after_shift = pp.rows(pulses.inbound, [instant - UI], UI)
+    assert before_shift[0] - (ch.PRE + 1) + ch.PRE == after_shift[0] - pulses.pre + pulses.pre
+    assert after[0, pulses.pre] == pytest.approx(before[0, ch.PRE + 1])
 
 
 def test_circular_mean_across_the_wrap():

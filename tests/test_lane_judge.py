@@ -78,3 +78,50 @@ def test_code_nets_fail_at_a_dac_end():
     assert [nets[f"hyb_w{i}"] for i in range(6)] == [1, 0, 1, 0, 0, 0]
     assert [nets[f"fir_c0_{i}"] for i in range(6)] == [1, 1, 0, 0, 0, 1]
     assert nets["thr0_7"] == 1 and nets["fir_half"] == 1 and all(nets[f"ckdly{i}"] for i in range(7))
+
+
+# the logic's codes
+
+def trained_lane(tmp_path, monkeypatch, record, returncode=0):
+    """A lane stub whose bring-up (tb/train.py) leaves `record` as its result."""
+    def run(command, **_):
+        out = Path(command[command.index("--out") + 1])
+        if record is not None:
+            out.write_text(__import__("json").dumps(record))
+        return SimpleNamespace(returncode=returncode, stdout="", stderr="bring-up output\n")
+    monkeypatch.setattr(ln.subprocess, "run", run)
+    return SimpleNamespace(corner=SimpleNamespace(folder=tmp_path), route="long")
+
+
+TRAINED = dict(trained=True, cycles=26136, attempts=1, failures=[], weight=21, taps=[0, 5, -2, 1], half=1,
+               thresholds=[-60, -2, 58, -61, 0, 60], delay=80, hyb_rp=4, ctle_long=0)
+
+
+def test_train_takes_the_logic_codes(tmp_path, monkeypatch):
+    codes = ln.train(trained_lane(tmp_path, monkeypatch, TRAINED), pulse_set(cursor_only(0.05)))
+    assert (codes["weight"], codes["taps"], codes["half"], codes["delay"]) == (21, [0, 5, -2, 1], 1, 80)
+    assert codes["thresholds"] == [-60, -2, 58, -61, 0, 60]
+    assert (codes["rp"], codes["long"], codes["attempts"]) == (4, 0, 1)
+
+
+def test_train_fails_on_a_failure_code(tmp_path, monkeypatch):
+    record = dict(trained=False, failure="0x76", cycles=90000, attempts=3, failures=["0x76", "0x25", "0x76"])
+    with pytest.raises(ln.LaneError, match="0x76, 0x25, 0x76 in 3 attempts"):
+        ln.train(trained_lane(tmp_path, monkeypatch, record, returncode=1), pulse_set(cursor_only(0.05)))
+
+
+@pytest.mark.parametrize("change, reason", [({"weight": 63}, "weight 63"), ({"taps": [0, 31, 0, 0]}, "tap 1 at 31"),
+                                            ({"thresholds": [-127, 0, 60, -60, 0, 60]}, "threshold 0 at -127")])
+def test_train_fails_on_a_code_at_a_dac_end(tmp_path, monkeypatch, change, reason):
+    with pytest.raises(ln.LaneError, match=reason):
+        ln.train(trained_lane(tmp_path, monkeypatch, TRAINED | change), pulse_set(cursor_only(0.05)))
+
+
+def test_train_fails_when_the_bench_leaves_no_record(tmp_path, monkeypatch):
+    with pytest.raises(ln.LaneError, match="did not run"):
+        ln.train(trained_lane(tmp_path, monkeypatch, None, returncode=2), pulse_set(cursor_only(0.05)))
+
+
+def test_train_refuses_an_out_of_range_code(tmp_path, monkeypatch):
+    with pytest.raises(ln.LaneError, match="not usable"):
+        ln.train(trained_lane(tmp_path, monkeypatch, TRAINED | {"delay": 140}), pulse_set(cursor_only(0.05)))

@@ -1,0 +1,298 @@
+import json
+import resource
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+import chain as ch
+import measure as m
+
+UI = m.UI
+FREQUENCIES = np.linspace(0.0, 8e9, 33)
+WEIGHTS = (ch.WEIGHT_REFERENCE, ch.WEIGHT_REFERENCE + ch.WEIGHT_STEP)
+VS_TRIM = 4
+LEVELS = (0, 1, 2, 3)
+TAPS, PRE = 10, 1
+PHASES = 16
+OUTBOUND_SYMBOLS = 48
+INBOUND_SYMBOLS = 28
+# with no channel the launch lands whole on the pad, so the long route's main cursor stands for it
+INBOUND_VPPD = 0.32
+WORKERS = 2
+
+# every source steps at START + n UI with the same edge, clocks included, because ngspice cuts its step at each
+# corner of a source and corners a few ps apart cost more than the devices
+START = 100e-12
+EDGE = 12e-12
+MAX_STEP = ch.MAX_STEP
+START_S, STEP_S = -PRE * UI, UI / PHASES
+SAVES = ["v(padp)", "v(padn)", "v(srcp)", "v(srcn)", "v(slp)", "v(sln)"]
+
+
+class HybridError(ch.ChainError):
+    pass
+
+
+# the front end behind the termination
+
+def stop_time(symbols):
+    return START + symbols * UI + EDGE
+
+
+def deck(corner, cwire, name, weight, ours, far):
+    """Our driver sends `ours` and the termination's source sends `far` (None for a quiet source), one level a UI."""
+    vdd, stop = corner.vdd, stop_time(len(ours))
+    lines = [f"hybrid bench {name}", f".include {corner.header}", f".include {corner.netlist}", f".param cwire={cwire}",
+             f"vsupply vdd 0 {vdd}", "iref vdd iref 10u", "xbias iref nb_hyb nb_fir nb_ctle nb_thr nb_clk vdd 0 bias"]
+
+    # driver, hybrid and the four taps at code 0
+    lines += stream_lines(ours, vdd)
+    lines += ["xdriver msb msbb lsb lsbb vsp vsn vdd 0 sst_driver"]
+    lines += ch.code_lines("w", m.bits_of(weight, 6), vdd) + ch.code_lines("rp", m.bits_of(VS_TRIM, 3), vdd)
+    lines += ["xhybrid padp padn vsp vsn w0 w1 w2 w3 w4 w5 rp0 rp1 rp2 hyb_p hyb_n nb_hyb vdd 0 hybrid"]
+    lines += [f"xtap{t} 0 vdd 0 vdd 0 0 0 0 0 0 hyb_p hyb_n nb_fir vdd 0 fir_tap" for t in range(4)]
+
+    # equaliser with short peaking, six slicers and their DACs at code 0
+    lines += ["vlong long 0 0", "xctle hyb_p hyb_n long slp sln nb_ctle vdd 0 ctle"]
+    for net, delay in (("clk", 0.0), ("clkb", UI)):
+        wave = ch.clock_pwl(START + delay, 2 * UI, stop, vdd, 0, EDGE)
+        lines += [f"v{net} {net}s 0 pwl({ch.pwl(wave)})", f"r{net} {net}s {net} 50"]
+    for s in range(6):
+        lines += [f"xthr{s} " + " ".join(["0"] * 8) + f" thp{s} thn{s} nb_thr vdd 0 thr_dac",
+                  f"xslicer{s} slp sln thp{s} thn{s} {'clk' if s < 3 else 'clkb'} d{s} vdd 0 slicer", f"cd{s} d{s} 0 1f"]
+
+    # pads into the termination, whose source launches the inbound wave
+    amplitude = [0] if far is None else list(m.level_amplitude(far))
+    for side, sign in (("p", 1), ("n", -1)):
+        wave = ch.symbol_pwl(amplitude, START, EDGE, ch.CM, sign * INBOUND_VPPD / 6)
+        lines += [f"vsrc{side} src{side} 0 pwl({ch.pwl(wave)})", f"rterm{side} src{side} pad{side} {{50*rspread}}",
+                  f"cpad{side} pad{side} 0 {{150f*cspread}}"]
+    lines += [f"cw_{net} {net} 0 {{cwire}}" for net in ("vsp", "vsn", "hyb_p", "hyb_n", "slp", "sln")]
+    return lines
+
+
+def stream_lines(levels, vdd):
+    """Our levels on the driver's four rails, each from a source through 200 ohm and an inverter."""
+    msb = np.asarray(levels) >> 1
+    lsb = np.asarray(levels) & 1
+    lines = []
+    for net, bits in zip(("msb", "msbb", "lsb", "lsbb"), (msb, 1 - msb, lsb, 1 - lsb)):
+        wave = ch.symbol_pwl(list(1 - bits), START, EDGE, 0.0, vdd)
+        lines += [f"v{net} {net}s 0 pwl({ch.pwl(wave)})", f"r{net} {net}s {net}i 200", f"x{net} {net}i {net} vdd 0 inv"]
+    return lines
+
+
+def simulate(corner, cwire, name, weight, ours, far):
+    """Transient from the operating point, Gear's method first and the trapezoidal rule where Gear stops short."""
+    stop = stop_time(len(ours))
+    body = deck(corner, cwire, name, weight, ours, far)
+    for method in ("gear", "trap"):
+        lines = [*body, f".options klu method={method}", f".tran {EDGE / 12:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
+                 ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "save " + " ".join(SAVES), "run",
+                 f"wrdata {name}.data " + " ".join(SAVES), ".endc", ".end"]
+        (corner.folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
+        try:
+            return ch.run_deck(corner.folder, name, stop)
+        except (ch.ChainError, m.MeasureError) as error:
+            stopped = "timestep too small" in (corner.folder / f"{name}.log").read_text().lower()
+            if method == "trap" or not stopped:
+                raise HybridError(str(error)) from None
+            (corner.folder / f"{name}.log").rename(corner.folder / f"{name}.gear.log")
+
+
+# responses and gains
+
+def fit(time, value, streams):
+    """Symbol responses of `value` to each stream, PHASES samples a UI from PRE UI before the symbol's edge, and the
+    largest rms misfit of a phase.
+
+    streams: amplitudes sent from START, one a UI, each held at its first value before START. Every phase has its
+    own offset in each half of the slicers' clock, because their kickback repeats every two UI.
+    """
+    time, value = m.waveforms(time, value)
+    count = int((time[-1] - START) / UI + 1e-6)
+    unknowns = TAPS * len(streams) + 2
+    if count < 2 * unknowns:
+        raise HybridError(f"the waveform holds {max(count, 0)} symbols, too few to fit {unknowns} terms")
+    histories = []
+    for amplitudes in streams:
+        amplitudes = np.asarray(amplitudes, dtype=float)
+        if amplitudes.ndim != 1 or amplitudes.size < count or not np.all(np.isfinite(amplitudes)):
+            raise HybridError(f"a stream holds {amplitudes.size} symbols or a value that is not a number, against "
+                              f"the {count} symbols of the waveform")
+        histories.append(np.concatenate([np.full(TAPS, amplitudes[0]), amplitudes]))
+    index = TAPS + np.arange(count)
+    parity = np.arange(count) % 2
+    columns = [m.stream_response(np.eye(TAPS)[k], history, index, PRE) for history in histories for k in range(TAPS)]
+    matrix = np.array(columns + [parity == 0, parity == 1], dtype=float).T
+    pulses = np.zeros((len(streams), TAPS * PHASES))
+    misfit = 0.0
+    for p in range(PHASES):
+        samples = np.interp(START + (np.arange(count) + p / PHASES) * UI, time, value)
+        solution, *_ = np.linalg.lstsq(matrix, samples, rcond=None)
+        misfit = max(misfit, float(np.sqrt(np.mean((samples - matrix @ solution) ** 2))))
+        for s in range(len(streams)):
+            pulses[s, p::PHASES] = solution[s * TAPS:(s + 1) * TAPS]
+    times = (np.arange(TAPS * PHASES) / PHASES - PRE) * UI
+    return [(times, pulse) for pulse in pulses], misfit
+
+
+def spectrum(pulse, frequencies=FREQUENCIES):
+    """Fourier transform of a pulse sampled evenly in time, at each frequency."""
+    times, values = (np.asarray(x, dtype=float) for x in pulse)
+    if times.ndim != 1 or times.shape != values.shape or times.size < 2:
+        raise HybridError("a pulse needs time and value rows of equal length, two samples or more")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise HybridError("a pulse holds a value that is not a number")
+    steps = np.diff(times)
+    if not steps[0] > 0 or not np.allclose(steps, steps[0], rtol=1e-6, atol=0):
+        raise HybridError("a pulse's samples are not evenly spaced in time")
+    return steps[0] * np.exp(-2j * np.pi * np.outer(frequencies, times)) @ values
+
+
+def gain(output, wave, frequencies=FREQUENCIES):
+    """Complex gain from a wave to an output, as the ratio of the spectra of their responses to the same symbols."""
+    reference = spectrum(wave, frequencies)
+    if not np.abs(reference).min() > 1e-3 * np.abs(reference).max():
+        raise HybridError("the reference wave has next to no content somewhere in the band")
+    return spectrum(output, frequencies) / reference
+
+
+def null_weight(residues, weights):
+    """Weight code, as a real number, at which the residue spectrum is least in the least-squares sense, from the
+    residue spectra at two codes and a residue linear in the code."""
+    first, second = (np.asarray(r, dtype=complex) for r in residues)
+    if first.shape != second.shape or first.ndim != 1:
+        raise HybridError("the two residue spectra differ in shape")
+    if not (np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise HybridError("a residue spectrum holds a value that is not a number")
+    slope = (second - first) / (weights[1] - weights[0])
+    if not np.vdot(slope, slope).real > 0:
+        raise HybridError("the residue does not move with the weight")
+    return weights[0] - np.vdot(slope, first).real / np.vdot(slope, slope).real
+
+
+def worst_ratio(inbound, outbound, frequencies=FREQUENCIES):
+    """(suppression dB, row, frequency) of the smallest |inbound| / |outbound| over rows (levels) and frequencies."""
+    inbound, outbound = np.abs(np.atleast_2d(inbound)), np.abs(np.atleast_2d(outbound))
+    if inbound.shape != outbound.shape or inbound.shape[1] != np.size(frequencies):
+        raise HybridError("the inbound and outbound gains differ in shape")
+    if not (np.all(np.isfinite(inbound)) and np.all(np.isfinite(outbound))):
+        raise HybridError("a gain is not a number")
+    if not np.all(outbound > 0) or not np.all(inbound > 0):
+        raise HybridError("a gain is zero, so the ratio has no value")
+    ratio = inbound / outbound
+    row, column = np.unravel_index(int(np.argmin(ratio)), ratio.shape)
+    return float(20 * np.log10(ratio[row, column])), int(row), float(np.asarray(frequencies)[column])
+
+
+# the bench
+
+def full_swing(rails):
+    """The response to a symbol that steps both rails, from each rail's own response."""
+    return rails[0][0], rails[0][1] + rails[1][1]
+
+
+def differential(table, net):
+    return table[f"v({net}p)"] - table[f"v({net}n)"]
+
+
+def outbound_run(corner, cwire, name, weight):
+    """Our PRBS into the quiet termination: the residue's response at the equaliser's output and the outbound wave's
+    at the pad, each to a symbol that steps both rails."""
+    ours = m.pam4_symbols(OUTBOUND_SYMBOLS, ch.OUR_SEED, order=15)
+    table = simulate(corner, cwire, name, weight, ours, None)
+    rails = [2 * (ours >> 1) - 1, 2 * (ours & 1) - 1]
+    residue, output_misfit = fit(table["time"], differential(table, "sl"), rails)
+    wave, pad_misfit = fit(table["time"], differential(table, "pad"), rails)
+    return {"weight": weight, "residue": list(full_swing(residue)[1]), "wave": list(full_swing(wave)[1]),
+            "output_misfit_mV": output_misfit * 1e3, "pad_misfit_mV": pad_misfit * 1e3}
+
+
+def inbound_run(corner, cwire, weight, level):
+    """Our driver held at `level` and a PRBS from the termination's source: the responses at the equaliser's output
+    and of the incident wave, half the source."""
+    far = m.pam4_symbols(INBOUND_SYMBOLS, ch.FAR_SEED, order=7)
+    table = simulate(corner, cwire, f"inbound{level}", weight, [level] * INBOUND_SYMBOLS, far)
+    amplitude = m.level_amplitude(far)
+    (output,), misfit = fit(table["time"], differential(table, "sl"), [amplitude])
+    (wave,), _ = fit(table["time"], differential(table, "src") / 2, [amplitude])
+    return {"level": level, "output": list(output[1]), "wave": list(wave[1]), "output_misfit_mV": misfit * 1e3}
+
+
+def characterise(corner, cwire):
+    """The two runs that place the weight, then the outbound run and the four inbound runs at that weight."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        nulls = list(pool.map(lambda weight: outbound_run(corner, cwire, f"null{weight}", weight), WEIGHTS))
+        weight = weight_code(nulls, START_S, STEP_S)
+        outbound = pool.submit(outbound_run, corner, cwire, "outbound", weight)
+        inbound = list(pool.map(lambda level: inbound_run(corner, cwire, weight, level), LEVELS))
+        outbound = outbound.result()
+    return {"corner": corner.name, "start_s": START_S, "step_s": STEP_S, "null": nulls, "outbound": outbound,
+            "inbound": inbound}
+
+
+def weight_code(nulls, start, step):
+    """The weight code nearest the residue's null; a code at a DAC end fails."""
+    found = null_weight([spectrum(pulse_of(run, "residue", start, step)) for run in nulls], [run["weight"] for run in nulls])
+    return m.unsigned_code(found, 6, "hybrid weight at the null of the outbound residue")
+
+
+# the record
+
+def pulse_of(part, key, start, step):
+    """A pulse of the record as (times, values)."""
+    try:
+        values = np.asarray(part[key], dtype=float)
+    except (KeyError, TypeError, ValueError):
+        raise HybridError(f"the record has no pulse '{key}' of numbers") from None
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise HybridError(f"the pulse '{key}' is not a row of two numbers or more")
+    return start + step * np.arange(values.size), values
+
+
+def load(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise HybridError(f"can't read the record {path}: {error}") from None
+
+
+def judge(record):
+    """The bench's figures from its record of pulses."""
+    try:
+        start, step, nulls = float(record["start_s"]), float(record["step_s"]), record["null"]
+        outbound, inbound = record["outbound"], sorted(record["inbound"], key=lambda run: run["level"])
+        weights = [int(run["weight"]) for run in [*nulls, outbound]]
+    except (KeyError, TypeError, ValueError) as error:
+        raise HybridError(f"the record lacks {error} or holds it garbled") from None
+    if not step > 0 or len(nulls) != 2 or weights[0] == weights[1]:
+        raise HybridError("the record needs a positive time step and two null runs at two weights")
+    if [run["level"] for run in inbound] != list(LEVELS):
+        raise HybridError(f"the inbound runs hold levels {[run['level'] for run in inbound]}, not each of "
+                          f"{list(LEVELS)} once")
+
+    found = null_weight([spectrum(pulse_of(run, "residue", start, step)) for run in nulls], weights[:2])
+    outbound_gain = gain(pulse_of(outbound, "residue", start, step), pulse_of(outbound, "wave", start, step))
+    inbound_gains = np.array([gain(pulse_of(run, "output", start, step), pulse_of(run, "wave", start, step))
+                              for run in inbound])
+    suppression, row, frequency = worst_ratio(inbound_gains, np.tile(outbound_gain, (len(LEVELS), 1)))
+    column = int(np.argmin(np.abs(FREQUENCIES - frequency)))
+    runs = [*nulls, outbound, *inbound]
+    return {"suppression_dB": suppression, "weight": weights[2], "weight_null": float(found),
+            "worst_GHz": frequency / 1e9, "worst_level": LEVELS[row],
+            "inbound_gain_dc": float(abs(inbound_gains[row, 0])), "outbound_gain_dc": float(abs(outbound_gain[0])),
+            "inbound_gain_worst": float(abs(inbound_gains[row, column])),
+            "outbound_gain_worst": float(abs(outbound_gain[column])),
+            "output_misfit_mV": max(float(run.get("output_misfit_mV", 0.0)) for run in runs),
+            "pad_misfit_mV": max(float(run.get("pad_misfit_mV", 0.0)) for run in runs)}
+
+
+def run(corner, args):
+    record = characterise(corner, args.wire)
+    (corner.folder / "hybrid.json").write_text(json.dumps(record, indent=1) + "\n")
+    figures = judge(record)
+    children, own = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    figures["cpu_s"] = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
+    return figures

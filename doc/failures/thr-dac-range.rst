@@ -1,0 +1,8 @@
+Threshold DAC too short for the outer level at ss_cold
+=====================================================
+
+At ss_cold the logic's bring-up on the chain's pulse set ended in failure code 0x25 (threshold search at a DAC end) after 2640 cycles (lane bench at ss_cold). The CTLE gives its largest gain there, so the outer level's median lay near 221 mV at the slicer input, while 127 codes of 1.40 mV reached only 178 mV. The least-squares codes had not shown it, because they set each threshold midway between levels and never asked a slicer for the outer median.
+
+Cause. The DAC gave 2.0 to 2.4 mV a code on the threshold pair, and the slicer turns that into 0.6 to 0.8 of it at the input, least at the slow corners where the pair's common mode is lowest. The plan asks for 2 mV a code at the slicer input and ±254 mV of range.
+
+Fix. The code current is raised by the length of its sources, 200 nm in place of 300 nm (0.76 µA a fin), and the fixed current that sets the common mode falls from 70 to 18 fins, so that the common mode stays at 0.48 V at tt and 0.41 V at ss_cold. The step on the pair is now 3.0 mV at tt, 3.4 at ss_cold and 2.6 at ff_hot, about 2 mV at the slicer input at ss_cold (thr_dac_tb, chain). The chain's measuring codes move from ±34 and ±110 to ±20 and ±48, because the step at the slicer input now spans 2.3 mV (ss_cold) to about 3.5 mV (ff_hot) and code 64 already lay beyond every sample at ff_hot.

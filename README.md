@@ -59,7 +59,7 @@ The project needs `signoff`, ngspice 45 with OSDI, xschem, Icarus Verilog, the A
 
 ## How the lane bench finds its codes
 
-The logic is written (`rtl/`, with its bench in `tb/`), but it does not train the transistor lane yet. Until it does, `bench/lane.py` sets the codes itself at the same corner inside the same bench run. Two PRBS runs of the front-end chain (driver, hybrid with four FIR taps, CTLE, six slicers with their DACs clocked by the clock receiver behind the forwarded clock's route, pads, channel and far end) at two weight codes give the inbound, echo, weight and tap pulses by least squares, and the six slicers' own decisions give the threshold step and offsets. A clock-table run gives how the sampling instant moves with the delay code, anchored to the chain's own clock edges, and a run of the transmit path gives the timing of our symbols. A least-squares solve then sets the weight, the taps, the half select, the thresholds and the delay, and a code at a DAC end fails the bench. The Vs trim is fixed at code 4, and both routes run the CTLE's short peaking (see `ctle-long-setting` in `signoff/pending`). `signoff/pending` keeps this open as `lane-codes-from-logic`.
+`bench/lane.py` characterises the front end at the bench's own corner, builds the model's pulse set from it, trains the logic on that model and runs the transistor lane with the logic's codes. Two PRBS runs of the front-end chain (driver, hybrid with four FIR taps, CTLE, six slicers with their DACs clocked by the clock receiver behind the forwarded clock's route, pads, channel and far end) at two weight codes give the inbound, echo, weight and tap pulses by least squares, and the six slicers' own decisions give the threshold step and each slicer's offset. A clock-table run gives how the sampling instant moves with the delay code, anchored to the chain's own clock edges, and a run of the transmit path gives the timing of our symbols. `tb/train.py` then runs one bring-up of the logic (`rtl/`) in Icarus through cocotb on the link model with that pulse set, and the lane takes the weight, taps, half select, thresholds and delay that the logic reports as trained. A bring-up that ends in a failure code is started again through the control register, twice at most, as the link's firmware does; the bench prints the attempts, and a third failure, or a code at a DAC end, fails the bench with its codes. The Vs trim is fixed at code 4, and both routes run the CTLE's short peaking (see `ctle-long-setting` in `signoff/pending`).
 
 ## Tree
 
