@@ -186,6 +186,23 @@ Every transistor of the six slicers and their threshold DACs carries its own ``d
 
 The threshold DAC's mismatch limits the trim. The step at its sign change spreads with a sigma of 6.2 codes and its major carries with up to 4.4 codes, and the midway between two level medians removes neither. The bench costs too much to run at four corners in CI, so it is not registered, and the slow and fast corners are not simulated yet.
 
+Ramps
+-----
+
+The model bench (``bench/ramp.py`` with ``model/ramp.py``) characterises the front end of both routes at two ends with the corner's process, 0 °C at 0.735 V and 105 °C at 0.665 V, the diagonal on which the receive clock's temperature and supply drifts add. The logic is brought up on the model at each end, and the model then ramps to the other end and back in 24 steps with every pulse table, the delay table and the transmit offset linear between the ends. Six tracking windows run before each step's statistical eye at 1e-12, which assumes 0.6 mV rms noise and 0.008 UI rms jitter, and the rows take the smallest height and width over both ramps and both routes. The bench is not registered in the sign-off, because a corner costs about 4700 CPU s, and in its working runs (tt, ss_cold, ff_hot) every run stopped in characterisation at one end or more, so no ramp figure exists. The ends that trained gave these eyes at 1e-12 (working runs of the model bench, the tt run with an earlier version of the bench).
+
+=========  ===========  ===============  ====================  =====================
+corner     route, end   bring-up         logic's codes         least-squares codes
+=========  ===========  ===============  ====================  =====================
+tt         long, cold   42.4 us          -36.7 mV, 0 UI        8.4 mV, 0.014 UI
+tt         short, hot   26.1 us          -10.7 mV, 0 UI        9.2 mV, 0.074 UI
+ss_cold    short, hot   39.2 us          -7.7 mV, 0 UI         8.3 mV, 0.050 UI
+ff_hot     long, hot    27.5 us          0.0 mV, 0.077 UI      12.4 mV, 0.108 UI
+ff_hot     short, hot   26.1 us          10.6 mV, 0.281 UI     13.9 mV, 0.096 UI
+=========  ===========  ===============  ====================  =====================
+
+From the cold end to the hot end, the receive clock arrives later by 0.27, 0.52 and 0.74 UI at delay codes 0, 64 and 127 at tt, and by 0.33, 0.64 and 0.83 UI at ss_cold (clock tables of the same runs), more than the 0.10 to 0.38 UI that the plan allows for.
+
 Crossed corners
 ---------------
 

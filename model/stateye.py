@@ -105,20 +105,25 @@ def lower_edge(values, probability, target, smooth):
     return values[j - 1] + (values[j] - values[j - 1]) * (np.log(target) - low) / (high - low)
 
 
-def level_edges(pulses, inbound, echo, instant, skew, noise, nodes, weights, target, resolution):
-    """Lower and upper edge (V) of each of the four levels at one far-grid sampling instant."""
+def cursor_and_interference(pulses, inbound, echo, instant, skew, nodes, resolution):
+    """At every jitter node about a far-grid instant: the decided symbol's cursor, the offset, and the
+    interference of every other far symbol and of our own symbols as (density, centre index)."""
     ui, pre = pulses.ui, pulses.pre
     far_rows, shift = rows(inbound, instant + nodes, ui)
     our_rows, _ = rows(echo, instant + nodes - skew, ui)
     offsets = phase_value(pulses.offset, instant + nodes, ui)
-
-    # cursor of the decided symbol at every node
     index = pre + shift
     inside = (index >= 0) & (index < far_rows.shape[1])
     cursor = np.where(inside, far_rows[np.arange(nodes.size), np.clip(index, 0, far_rows.shape[1] - 1)], 0.0)
     far_rows = far_rows.copy()
     far_rows[np.arange(nodes.size)[inside], index[inside]] = 0.0
     spreads = [interference(np.concatenate([far_rows[i], our_rows[i]]), resolution) for i in range(nodes.size)]
+    return cursor, offsets, spreads
+
+
+def level_edges(pulses, inbound, echo, instant, skew, noise, nodes, weights, target, resolution):
+    """Lower and upper edge (V) of each of the four levels at one far-grid sampling instant."""
+    cursor, offsets, spreads = cursor_and_interference(pulses, inbound, echo, instant, skew, nodes, resolution)
 
     centre_node = int(np.argmin(np.abs(nodes)))
     reach = int(np.ceil(NOISE_SPAN * noise / resolution)) + 1
