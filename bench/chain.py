@@ -35,8 +35,8 @@ CTLE_LONG = {"long": False, "short": False}
 WEIGHT_REFERENCE = 32
 WEIGHT_STEP = -8
 TAP_PROBE = 20
-# each slicer is measured once inside the inner levels' spread and once near the outer thresholds, at codes that
-# stay within the signal for a step of 2.3 mV (ss_cold) to 3.5 mV (ff_hot) at the slicer input
+# each slicer is measured once inside the inner levels' spread and once near the outer thresholds; code 64 left a
+# slicer deciding one way only in the ff_hot chain
 SLICER_CODES = {"a": [-48, -20, 20, -20, 20, 48], "b": [-20, 20, 48, -48, -20, 20]}
 DELAY_CODES = [0, 32, 64, 96, 127]
 CHAIN_DELAY_CODE = 64

@@ -42,7 +42,7 @@ point                          outbound                    inbound
 far-end launch into 100 ohm    \                           0.45 V (testbench)
 pad V                          0.45 V (planned)            about 0.32 V main cursor (planned)
 node Vs                        0.68 V (planned)            half of the pad inbound
-slicer input, short peaking    residue after the taps      main cursor 57.9 mV a unit of far-end amplitude
+slicer input, short peaking    residue after the taps      main cursor 55.3 mV a unit of far-end amplitude at tt
 =============================  ==========================  ==========================
 
 Blocks
@@ -134,31 +134,31 @@ The hybrid bench (``hybrid``, schematic) places our driver, the hybrid with Vs t
      - inbound gain DC, worst point
      - outbound gain DC, worst point
    * - tt
-     - 18.7
-     - 37
+     - 23.7
+     - 33
      - 8 GHz, level 3
-     - 0.852, 1.011
-     - 0.0071, 0.117
+     - 0.840, 0.997
+     - 0.0065, 0.065
    * - ss_cold
-     - 17.5
-     - 37
+     - 24.1
+     - 33
      - 8 GHz, level 3
-     - 1.039, 1.129
-     - 0.0092, 0.151
+     - 1.025, 1.116
+     - 0.0093, 0.069
    * - ss_hot
-     - 17.4
-     - 37
+     - 23.8
+     - 33
      - 8 GHz, level 3
-     - 0.751, 0.781
-     - 0.0044, 0.106
+     - 0.741, 0.774
+     - 0.0031, 0.050
    * - ff_hot
-     - 20.2
-     - 37
+     - 24.0
+     - 33
      - 8 GHz, level 3
-     - 0.617, 0.760
-     - 0.0039, 0.074
+     - 0.608, 0.750
+     - 0.0022, 0.047
 
-The limit is 20 dB (26 dB stretch). At DC the suppression is 41 dB or more at every corner, and the miss at 8 GHz comes from the Vs path's pole, which is faster than the pad's pole that it must match (design failure note on the echo suppression). Figures are from working runs of the hybrid bench (``signoff sim signoff/lane.toml hybrid``); the sign-off run of CI repeats them.
+The limit is 20 dB, met at every corner, and the stretch goal of 26 dB is missed at every corner (hybrid bench in the sign-off run of CI on a clean clone, 301 to 338 CPU s a corner). The residue that is left grows with frequency, because the Vs path's pole still differs from the pad's pole that it must match. With the first 240 ohm Vs resistor the bench gave 17.4 to 20.2 dB (design failure note on the echo suppression).
 
 Slicer offset
 -------------
@@ -350,38 +350,59 @@ The lines are described in the document "Interposer channels". The long route lo
 Lane
 ----
 
-The lane (``ip/lane.sp``) holds every block of the data path in transistors, 2647 in all. ``bench/lane.py`` carries PAM4 both ways through the pads and the long ladder: the far end sends PRBS7 and our end PRBS15, with the far end's forwarded clock from the same timebase. Before the lane run it characterises the front end at the same corner (two chain runs, a clock table and a transmit timing run) and sets every code by a least-squares solve on the chain's pulses (see the README). The lane run starts from the blocks' operating points and simulates 12 ns. Received symbols are read from rxd at the rising edges of rx_clk2g, and our symbols are decoded at the far end by a reference receiver. Errors count over the whole span after settling, at the latency that the slicer decisions and the sampling instant give, searched three symbols either way.
+The lane (``ip/lane.sp``) holds every block of the data path in transistors, 2647 in all. ``bench/lane.py`` carries PAM4 both ways through the pads and the long ladder: the far end sends PRBS7 and our end PRBS15, with the far end's forwarded clock from the same timebase. Before the lane run it characterises the front end at the same corner (two chain runs, a clock table and a transmit timing run), builds the model's pulse set, and runs one bring-up of the logic on the model (``tb/train.py``, Icarus through cocotb), whose trained codes the lane takes (see the README). The lane run starts from the blocks' operating points and simulates 12 ns. Received symbols are read from rxd at the rising edges of rx_clk2g, and our symbols are decoded at the far end by a reference receiver. Errors count over the whole span after settling, at the latency that the slicer decisions and the sampling instant give, searched three symbols either way.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 40 15 15 15 15
 
-   * - figure (lane bench at tt, long route, transistors, in the sign-off run of CI on a clean clone)
-     - result
-     - limit
-   * - errors both ways / symbols compared
-     - 0 / 143
-     - 0 / 127 or more
+   * - figure (lane bench, long route, transistors, sign-off run of CI on a clean clone)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - errors both ways / symbols compared (limit 0 / 127 or more)
+     - 2 / 143
+     - 3 / 144
+     - 0 / 144
+     - 2 / 143
    * - received symbols compared, errors
+     - 152, 2
+     - 152, 3
      - 152, 0
-     -
-   * - our symbols decoded at the far end, errors
-     - 143, 0
-     -
-   * - smallest slicer-input eye, height / width
-     - 46.0 mV / 0.31 UI
-     - 18 mV / 0.28 UI at ss_cold and ss_hot
-   * - the pulse model's eye on the same symbols and codes / difference
-     - 49.3 mV / 7.1 %
-     - 20 %
-   * - supply power / energy
-     - 14.0 mW / 0.44 pJ/bit
-     - 0.8 pJ/bit
+     - 152, 2
+   * - smallest slicer-input eye, height / width (limit 18 mV / 0.28 UI at ss_cold and ss_hot)
+     - 47.9 mV / 0.28 UI
+     - 21.8 mV / 0.22 UI
+     - 6.4 mV / 0.28 UI
+     - 20.2 mV / 0.25 UI
+   * - the pulse model's eye on the same symbols and codes / difference (limit 20 %)
+     - 48.5 mV / 1.3 %
+     - 39.0 mV / 79 %
+     - 41.7 mV / 548 %
+     - 31.7 mV / 56 %
+   * - supply power / energy (limit 0.8 pJ/bit at tt)
+     - 13.95 mW / 0.44 pJ/bit
+     - 10.82 mW / 0.34 pJ/bit
+     - 10.86 mW / 0.34 pJ/bit
+     - 17.99 mW / 0.56 pJ/bit
+   * - logic's codes: weight / taps, half / delay
+     - 17 / 0, 7, -1, 0, 1 / 83
+     - 21 / 0, 5, 2, 1, 0 / 54
+     - 31 / 9, 0, -1, 0, 1 / 78
+     - 11 / 0, 7, -2, 0, 1 / 41
+   * - threshold step at the slicer input (chain)
+     - 2.12 mV
+     - 2.12 mV
+     - 2.12 mV
+     - 2.36 mV
    * - CPU of the whole bench
-     - 1308 s
-     -
+     - 2426 s
+     - 2415 s
+     - 2321 s
+     - 2442 s
 
-The codes of that run were weight 27, taps 2, 6, 0, -1 with the half select off, thresholds -71, -1, 69, -77, -6, 64, delay code 79, Vs trim 4 and the CTLE's short peaking. The slow and fast corners are not simulated in transistors yet, so the eye rows, which the specification holds at ss_cold and ss_hot, are open. The eye below is drawn from the waveform of that run after 2.5 ns (``make plots-eye``); the small bumps near 38 ps and 100 ps are the slicers' kickback right after their sampling instants.
+Every bring-up trained at its first attempt. Every error is a received symbol, and all of our symbols decode right at the far end. At tt both errors fall in the lowest eye, because the lane's lower slicers sit 15 to 29 mV further out than the chain's slicer table puts them. At ss_hot the lowest eye stays under 6.4 mV at every phase while the middle eye opens 35.8 mV, which points at compression of the lowest level at the hybrid's and CTLE's headroom, and the linear pulse model, which leaves compression out, misses the slow corners' eyes by 79 and 548 %. These rows are open in ``signoff/pending``. The eye below is drawn from the tt waveform of the same run after 2.5 ns (``make plots-eye``).
 
 .. image:: img/eye_tt.png
 

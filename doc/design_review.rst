@@ -24,7 +24,7 @@ Serious findings
      - A 7-bit threshold DAC cannot reach the outer level medians with offset; a clipped code leaves 14.5 mV of offset.
      - serious
      - 8-bit sign-magnitude DAC, 2 mV a step at the slicer input. A code at either end is a failure of the logic.
-     - The first DAC gave 1.65 mV a code at the slicer input at tt and 1.40 mV at ss_cold (chain of the lane bench), 178 mV at code 127 at ss_cold, and the logic's bring-up on the ss_cold pulse set failed with code 0x25 because the outer level's median lay near 221 mV (design failure note on the threshold DAC's range). The DAC now gives 3.0 mV a code on the threshold pair at tt and 3.4 mV at ss_cold (thr_dac_tb), 2.51 and 2.29 mV at the slicer input (chain of the lane bench at tt and ss_cold), and the ss_cold bring-up trains. Logic case with a 170 mV outer level and -40 mV offset: not built (logic).
+     - The first DAC gave 1.65 mV a code at the slicer input at tt and 1.40 mV at ss_cold (chain of the lane bench), 178 mV at code 127 at ss_cold, and the logic's bring-up on the ss_cold pulse set failed with code 0x25 because the outer level's median lay near 221 mV (design failure note on the threshold DAC's range). The DAC now gives 3.0 mV a code on the threshold pair at tt and 3.4 mV at ss_cold (thr_dac_tb), 2.12 mV at the slicer input at both (chain of the lane bench), and the ss_cold bring-up trains at its first attempt. Logic case with a 170 mV outer level and -40 mV offset: not built (logic).
    * - 3
      - The first delay search needs error-free data before offsets and echo are trimmed.
      - serious
@@ -64,7 +64,7 @@ Serious findings
      - Echo at lag 0 lies outside a FIR window that starts at 1 UI.
      - serious
      - The FIR's first lag can be 0.
-     - ``echo_fir`` has fixed lags of 0 to 3 UI after the weight's cursor (finding 13). The echo_suppression row waits for the plan's hybrid bench (``lane:spec:echo_suppression``). Logic cases: see the results in the document "Logic".
+     - ``echo_fir`` has fixed lags of 0 to 3 UI after the weight's cursor (finding 13). The hybrid bench gives 23.7 to 24.1 dB of echo suppression at the four corners (sign-off run of CI). Logic cases: see the results in the document "Logic".
    * - 11
      - Echo codes trained at the coarse delay code are wrong after the sampling point moves.
      - serious
@@ -214,7 +214,7 @@ Review of the first lane
    * - F1
      - Suppression was a small-signal figure at a zero outbound symbol.
      - The plan's hybrid bench with transients at the four outbound levels.
-     - Not built (``lane:spec:echo_suppression``).
+     - Hybrid bench (``hybrid``, schematic): the inbound gain with our driver held at each of the four levels against the outbound gain, worst over levels and DC to 8 GHz, 23.7, 24.1, 23.8 and 24.0 dB at tt, ss_cold, ss_hot and ff_hot after the Vs resistor went from 240 to 340 ohm (sign-off run of CI). The weight is the bench's own null, not the logic's (``hybrid-weight-from-logic``).
    * - F2
      - The hybrid had no Vds margin at ss and ff and compressed by 6.5 %.
      - k = 0.35, lower gate common mode, degeneration at 0.18 V a unit, CTLE second stage.

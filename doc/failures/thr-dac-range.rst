@@ -5,4 +5,4 @@ At ss_cold the logic's bring-up on the chain's pulse set ended in failure code 0
 
 Cause. The DAC gave 2.0 to 2.4 mV a code on the threshold pair, and the slicer turns that into 0.6 to 0.8 of it at the input, least at the slow corners where the pair's common mode is lowest. The plan asks for 2 mV a code at the slicer input and ±254 mV of range.
 
-Fix. The code current is raised by the length of its sources, 200 nm in place of 300 nm (0.76 µA a fin), and the fixed current that sets the common mode falls from 70 to 18 fins, so that the common mode stays at 0.48 V at tt and 0.41 V at ss_cold. The step on the pair is now 3.0 mV at tt, 3.4 at ss_cold and 2.6 at ff_hot, about 2 mV at the slicer input at ss_cold (thr_dac_tb, chain). The chain's measuring codes move from ±34 and ±110 to ±20 and ±48, because the step at the slicer input now spans 2.3 mV (ss_cold) to about 3.5 mV (ff_hot) and code 64 already lay beyond every sample at ff_hot.
+Fix. The code current is raised by the length of its sources, 200 nm in place of 300 nm (0.76 µA a fin), and the fixed current that sets the common mode falls from 70 to 18 fins, so that the common mode stays at 0.48 V at tt and 0.41 V at ss_cold. The step on the pair is now 3.0 mV at tt, 3.4 at ss_cold and 2.6 at ff_hot (thr_dac_tb). The chain's measuring codes move from ±34 and ±110 to ±20 and ±48, because code 64 already left a slicer deciding one way only in the ff_hot chain. The chain then gives 2.12 mV a code at the slicer input at tt, ss_cold and ss_hot and 2.36 mV at ff_hot (lane bench).
