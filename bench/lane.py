@@ -266,8 +266,9 @@ def train(lane, pulses):
                                                                trained["thresholds"], trained["delay"])
     except (KeyError, pp.CodeError) as error:
         raise LaneError(f"the logic's codes are not usable: {error}") from None
-    ends = [f"weight {weight}"] * (weight in (0, 63)) + [f"tap {j} at {t}" for j, t in enumerate(taps) if abs(t) >= 31]
-    ends += [f"threshold {s} at {t}" for s, t in enumerate(thresholds) if abs(t) >= 127]
+    ends = [f"weight {weight}"] * (weight in (0, pp.WEIGHT_CODES - 1))
+    ends += [f"tap {j} at {t}" for j, t in enumerate(taps) if abs(t) >= pp.TAP_LIMIT]
+    ends += [f"threshold {s} at {t}" for s, t in enumerate(thresholds) if abs(t) >= pp.THRESHOLD_LIMIT]
     if ends:
         raise LaneError(f"the logic left a code at a DAC's end: {', '.join(ends)}")
     return dict(weight=weight, rp=trained["hyb_rp"], long=trained["ctle_long"], taps=taps, half=half,
