@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import crossed as c  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
-HEALTHY = (CASES / "crossed_bias_ss_cold.log").read_text()
+HEALTHY = (CASES / "crossed_bias_ss_cold.txt").read_text()
 BIAS_FIGURES = ["i_hyb_ua", "i_fir_ua", "i_ctle_ua", "i_thr_ua", "i_clk_ua", "power_uw", "fir_kick_mvpp", "hyb_kick_mvpp"]
 
 
@@ -135,7 +135,7 @@ def test_log_at_the_wrong_temperature_fails():
 
 
 def test_aborted_transient_fails():
-    text = (CASES / "crossed_bias_aborted.log").read_text()
+    text = (CASES / "crossed_bias_aborted.txt").read_text()
     found = c.problems(text, c.Corner("ss_cold", "ss", 0.665, 0, 1.15, 1.15), BIAS_FIGURES)
     assert any("Timestep too small" in line for line in found)
     assert any("aborted" in line for line in found)
@@ -143,7 +143,7 @@ def test_aborted_transient_fails():
 
 
 def test_failed_measure_fails():
-    text = (CASES / "crossed_bias_failed_measure.log").read_text()
+    text = (CASES / "crossed_bias_failed_measure.txt").read_text()
     assert c.failed_measures(text) == ["fir_kick_mvpp"]
     assert "fir_kick_mvpp" not in c.figures(text)[0]
     found = c.problems(text, c.Corner("ss_cold", "ss", 0.665, 0, 1.15, 1.15), BIAS_FIGURES)
@@ -156,7 +156,7 @@ def test_missing_figure_fails():
 
 
 def test_garbled_line_fails():
-    text = (CASES / "crossed_bias_garbled.log").read_text()
+    text = (CASES / "crossed_bias_garbled.txt").read_text()
     values, garbled = c.figures(text)
     assert "power_uw" not in values and garbled == ["power_uw = 4.38657557.70e+01"]
     found = c.problems(text, c.Corner("ss_cold", "ss", 0.665, 0, 1.15, 1.15), BIAS_FIGURES)
@@ -253,7 +253,7 @@ def test_every_figure_keeps_each_corner_in_its_column():
 
 
 def test_measures_that_find_no_edge_fail_with_their_followers():
-    text = (CASES / "crossed_clk_rx_ss_hot.log").read_text()
+    text = (CASES / "crossed_clk_rx_ss_hot.txt").read_text()
     corner = c.Corner("ss_hot", "ss", 0.665, 105, 1.15, 1.15)
     failed = c.failed_measures(text)
     assert failed[:2] == ["tr126", "tr127"] and "range_ps" in failed and "duty_error_ps" in failed
@@ -273,7 +273,7 @@ def test_deck_that_includes_a_file_fails(tmp_path):
 
 
 def test_abort_is_named_before_the_singular_warnings():
-    text = (CASES / "crossed_bias_aborted.log").read_text()
+    text = (CASES / "crossed_bias_aborted.txt").read_text()
     found = c.problems(text, c.Corner("ss_cold", "ss", 0.665, 0, 1.15, 1.15), BIAS_FIGURES)
     assert found[0].startswith("doAnalyses: TRAN:  Timestep too small") and found[1] == "tran simulation(s) aborted"
     assert found[2] == "Warning: singular matrix:  check node x1.pgate"
