@@ -201,11 +201,11 @@ def start_from(operating, lines):
     return {node: volts for node, volts in operating.items() if node not in held}
 
 
-def initial_conditions(values, prefix=""):
-    """.ic lines from node voltages, device-internal nodes left out, a few nodes a line (ngspice runs out of
-    memory on one very long .ic line)."""
+def initial_conditions(values, prefix="", card=".ic"):
+    """.ic (or .nodeset) lines from node voltages, device-internal nodes left out, a few nodes a line (ngspice
+    runs out of memory on one very long .ic line)."""
     items = [f"v({prefix}{node})={volts:.6f}" for node, volts in values.items() if "#" not in node]
-    return "\n".join(".ic " + " ".join(items[k:k + 16]) for k in range(0, len(items), 16))
+    return "\n".join(f"{card} " + " ".join(items[k:k + 16]) for k in range(0, len(items), 16))
 
 
 def read_operating_point(path):
@@ -235,7 +235,7 @@ class Chain:
         self.tap_stream = sequence[TAP_STREAM_OFFSET:]
         self.stop = FAR_START + SETTLE + CHAIN_SYMBOLS * UI
 
-    def deck(self, name, weight, slicer_codes):
+    def deck(self, name, weight, slicer_codes, taps=(TAP_PROBE, 0, 0, 0), delay=CHAIN_DELAY_CODE):
         vdd, long = self.corner.vdd, CTLE_LONG[self.route]
         lines = [f"chain {name}", f".include {self.corner.header}", f".include {self.corner.netlist}",
                  f".include {ROOT / 'build/channel' / f'channel_{self.route}.sp'}", f".param cwire={self.cwire}",
@@ -249,13 +249,14 @@ class Chain:
         lines += code_lines("w", m.bits_of(weight, 6), vdd) + code_lines("rp", m.bits_of(4, 3), vdd)
         lines += ["xhybrid txrx_p txrx_n vsp vsn w0 w1 w2 w3 w4 w5 rp0 rp1 rp2 hyb_p hyb_n nb_hyb vdd 0 hybrid"]
 
-        # tap 0 on a stream of its own, the other three idle, tap 0's current through a 0 V probe
+        # tap 0 on a stream of its own, the other three on steady data, tap 0's current through a 0 V probe
         lines += stream_lines(self.tap_stream, OUR_START, vdd, ["t0m", "t0mb", "t0l", "t0lb"], "tap")
-        lines += code_lines("c0_", m.sign_magnitude(TAP_PROBE, 5), vdd)
+        lines += code_lines("c0_", m.sign_magnitude(taps[0], 5), vdd)
         lines += ["vtapp hyb_p tap_p 0", "vtapn hyb_n tap_n 0",
                   "xtap0 t0m t0mb t0l t0lb c0_0 c0_1 c0_2 c0_3 c0_4 c0_5 tap_p tap_n nb_fir vdd 0 fir_tap"]
-        for tap in (1, 2, 3):
-            lines += [f"xtap{tap} 0 vdd 0 vdd 0 0 0 0 0 0 hyb_p hyb_n nb_fir vdd 0 fir_tap"]
+        for tap, code in zip((1, 2, 3), taps[1:]):
+            lines += code_lines(f"c{tap}_", m.sign_magnitude(code, 5), vdd)
+            lines += [f"xtap{tap} 0 vdd 0 vdd " + " ".join(f"c{tap}_{i}" for i in range(6)) + f" hyb_p hyb_n nb_fir vdd 0 fir_tap"]
 
         lines += [f"vlong long 0 {vdd if long else 0}", "xctle hyb_p hyb_n long slp sln nb_ctle vdd 0 ctle"]
 
@@ -264,7 +265,7 @@ class Chain:
         # so that their apertures and thresholds are those of the lane; the demultiplexer's gates load the clocks
         lines += fclk_lines(self.stop, self.route, ("fclk_p", "fclk_n"), "fc")
         lines += ["cfclkp fclk_p 0 {150f*cspread}", "cfclkn fclk_n 0 {150f*cspread}"]
-        lines += code_lines("dly", m.bits_of(CHAIN_DELAY_CODE, 7), vdd)
+        lines += code_lines("dly", m.bits_of(delay, 7), vdd)
         lines += ["xclkrx fclk_p fclk_n " + " ".join(f"dly{i}" for i in range(7)) + " clk clkb nb_clk vdd 0 clk_rx"]
         for net in ("clk", "clkb"):
             lines += [f"Nload_{net}_n 0 {net} 0 0 nmos_lvt l=20n nfin=7", f"Nload_{net}_p vdd {net} vdd vdd pmos_lvt l=20n nfin=7",
@@ -283,9 +284,11 @@ class Chain:
         saves = ["v(slp)", "v(sln)", "v(vsp)", "v(vsn)", "i(vtapp)", "i(vtapn)", "v(clk)", "v(clkb)", "i(vsupply)"]
         saves += [f"v(d{s})" for s in range(6)]
         lines = self.deck(name, weight, slicer_codes)
+        # the transient solves its own operating point from these: a uic start leaves the devices' internal nodes
+        # at 0 V, whose first step kicks the bias diodes by up to 18 mV, and their 1 pF filters take 10 ns to recover
         operating = operating_point(self.folder, name, lines)
-        table = simulate(self.folder, name, [*lines, initial_conditions(start_from(operating, lines))], self.stop, saves,
-                         start="uic")
+        table = simulate(self.folder, name, [*lines, initial_conditions(start_from(operating, lines), card=".nodeset")],
+                         self.stop, saves)
         return table, operating
 
 

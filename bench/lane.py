@@ -37,6 +37,8 @@ LATENCY_SLACK = 3
 CTLE_REFERENCE = {"long": (3e9, 12e9), "short": (6e9, 16e9)}
 TRANSMIT_PATH = ("xser2", "xsermsb", "xserlsb", "xdriver")
 FIR_REFERENCES = ("vhi", "vb", "vmid", "pref", "ven")
+HOLD_NODES = ("xlane.nb_hyb", "xlane.nb_fir", "xlane.nb_ctle", "xlane.nb_thr", "xlane.nb_clk", "xlane.xbias.pgate", "iref")
+HOLD_SWITCH = ".model holdsw sw vt={vt} vh=0 ron=1 roff=1e12"
 START_NODES = ("xbias.", "xhybrid.", "xctle.", "xclkrx.", "xthr", "nb_", "hyb_", "slp", "sln", "thp", "thn", "iref")
 
 
@@ -201,6 +203,19 @@ class Lane:
                 values[f"xlane.xfir.xt{node[4]}.{node.split('.', 1)[1]}"] = volts
         return values
 
+    def hold_lines(self, start):
+        """The bias and the FIR taps' references held at their operating point through the first START_SPAN.
+        A uic start leaves the devices' internal nodes at 0 V, and their first step kicks the bias diodes by up
+        to 18 mV, which their 1 pF filters would carry through the whole run."""
+        vdd = self.corner.vdd
+        held = [node for node in start if node in HOLD_NODES or
+                (node.startswith("xlane.xfir.xt") and node.split(".")[-1] in FIR_REFERENCES)]
+        lines = [HOLD_SWITCH.format(vt=vdd / 2),
+                 f"vholdctl holdctl 0 pwl(0 {vdd} {ch.START_SPAN:.4e} {vdd} {ch.START_SPAN + 1e-12:.4e} 0)"]
+        for k, node in enumerate(held):
+            lines += [f"vhold{k} hold{k} 0 {start[node]:.6f}", f"shold{k} {node} hold{k} holdctl 0 holdsw"]
+        return lines
+
     def deck(self, codes, rise, start):
         vdd = self.corner.vdd
         lines = self.header("lane") + [f".include {ROOT / 'ip/lane.sp'}", f"vsupply vdd 0 {vdd}", "iref vdd iref 10u"]
@@ -212,6 +227,7 @@ class Lane:
         lines += ["xlane " + " ".join(nodes) + " lane", "ctx_clk2g tx_clk2g 0 2f", "crx_clk2g rx_clk2g 0 2f",
                   *[f"crxd{i} rxd{i} 0 2f" for i in range(24)]]
         lines.append(ch.initial_conditions(start))
+        lines += self.hold_lines(start)
         saves = ["v(xlane.slp)", "v(xlane.sln)", "v(farp)", "v(farn)", "v(farsp)", "v(farsn)", "v(rx_clk2g)", "v(xlane.clk)",
                  "i(vsupply)"] + [f"v(rxd{i})" for i in range(24)] + [f"v(xlane.d{s})" for s in range(6)]
         return self.run("lane", lines, self.stop, saves, start="uic")
@@ -238,7 +254,19 @@ def characterise(lane, rise, workers=4):
         pulses = ch.pulse_set(model, table, our_zero, corner.name, lane.route)
     except ValueError as error:
         raise LaneError(f"the pulse set is not valid: {error}") from None
-    return pulses, (model, table), our_zero, lane.start_values(runs[0][1])
+    return pulses, (model, table), our_zero, chain
+
+
+def start_point(lane, chain, codes):
+    """Initial conditions of the lane from the chain's operating point at the lane's own codes. The bias
+    diodes' 1 pF filters settle over about 10 ns, so a start from other codes (the weight slices, the DACs'
+    switched tails, the clock receiver's loads) leaves a bias that drifts through the whole run."""
+    lines = chain.deck("start", codes["weight"], codes["thresholds"], codes["taps"], codes["delay"])
+    try:
+        point = ch.operating_point(lane.corner.folder, "start", lines)
+    except ch.ChainError as error:
+        raise LaneError(str(error)) from None
+    return lane.start_values(point)
 
 
 def train(lane, pulses):
@@ -393,12 +421,12 @@ def main():
 
 def run(lane):
     rise = lane.ser2_clock()
-    pulses, (model, table), our_zero, start = characterise(lane, rise)
+    pulses, (model, table), our_zero, chain = characterise(lane, rise)
     codes = train(lane, pulses)
     codes |= ch.sampling(model, table, our_zero, codes)
     (lane.corner.folder / "codes.json").write_text(json.dumps(codes, indent=1) + "\n")
     nets = code_nets(**{key: codes[key] for key in ("weight", "rp", "long", "taps", "half", "thresholds", "delay")})
-    table = lane.deck(nets, rise, start)
+    table = lane.deck(nets, rise, start_point(lane, chain, codes))
     figures = judge(lane, table, codes, our_zero, pulses)
     figures |= {f"code_{key}": codes[key] for key in ("weight", "half", "delay")}
     figures |= {f"code_fir_c{t}": tap for t, tap in enumerate(codes["taps"])}

@@ -206,7 +206,7 @@ From the cold end to the hot end, the receive clock arrives later by 0.27, 0.52 
 Crossed corners
 ---------------
 
-Each block's shortest unit bench was run once outside CI at the crossings of the supply, temperature and passive ranges (``make crossed-corners``, ``bench/crossed.py``, transistors), and at the locked corners that they leave, with the same script. The 88 runs took 14479 CPU seconds. ss_cold_high is ss at 0 °C and 0.735 V, ff_hot_low is ff at 105 °C and 0.665 V, ss_cold_rc_low and ss_hot_rc_low are ss at 0.665 V with R and C at -15 %, and ff_hot_rc_high is ff at 0.735 V and 105 °C with R and C at +15 %. The targets are the block budgets of the plan. Every block runs and keeps its function there, and return loss keeps 12.4 dB or more. With the passives low at the slow corner the CTLE's level spacing, the hybrid's compression and the threshold range miss their targets (design failure notes "Level spacing lost with the passives low at the slow corner", "Hybrid pairs compress with the passives low at the slow corner" and "Threshold range short with the passives low at the slow corner"), and the cases are listed in ``signoff/pending``. The run used the circuits from before the threshold DAC and the hybrid's Vs resistor changed (design failure notes on the threshold DAC's range and on the echo suppression), so its hybrid, thr_dac and slicer rows are to be repeated.
+Each block's shortest unit bench was run once outside CI at the crossings of the supply, temperature and passive ranges (``make crossed-corners``, ``bench/crossed.py``, transistors), and at the locked corners that they leave, with the same script. The 88 runs took 14479 CPU seconds. ss_cold_high is ss at 0 °C and 0.735 V, ff_hot_low is ff at 105 °C and 0.665 V, ss_cold_rc_low and ss_hot_rc_low are ss at 0.665 V with R and C at -15 %, and ff_hot_rc_high is ff at 0.735 V and 105 °C with R and C at +15 %. The targets are the block budgets of the plan. Every block runs and keeps its function there, and return loss keeps 12.4 dB or more. With the passives low at the slow corner the CTLE's level spacing and the hybrid's compression miss their targets (design failure notes "Level spacing lost with the passives low at the slow corner" and "Hybrid pairs compress with the passives low at the slow corner"), and the cases are listed in ``signoff/pending``. The hybrid, thr_dac and slicer rows come from a second run of the same script on those three benches alone, after the threshold DAC and the hybrid's Vs resistor changed (24 runs, 7035 CPU seconds, ``bench/crossed.py --benches hybrid_tb,thr_dac_tb,slicer_tb``). The threshold range, short with the first DAC (design failure note "Threshold range short with the passives low at the slow corner"), now reaches ±349 mV or more at every case. hybrid_tb at ss_cold_high stopped in an operating point of its weight sweep (trouble at iref, as at the locked corners now and then), so its figures, in parentheses, are not judged. The weight a at code 0 reads 2.47 to 2.49 at every case, above the plan's 2.45, since the Vs resistor went to 340 ohm.
 
 .. list-table::
    :header-rows: 1
@@ -247,27 +247,27 @@ Each block's shortest unit bench was run once outside CI at the crossings of the
    * - hybrid (hybrid_tb)
      - smallest Vds margin mV
      - 50 or more
-     - 61.2
-     - 31.75
-     - 38.51
-     - 63.16
-     - 55.08
+     - (61.2)
+     - 31.73
+     - 38.49
+     - 63.25
+     - 55.63
    * - hybrid (hybrid_tb)
      - compression V, Vs %
      - 3 or less
-     - 1.537 / 1.517
-     - 3.991 / 3.976
-     - 3.069 / 3.18
-     - 2.299 / 2.359
-     - 1.111 / 1.274
+     - (1.537 / 1.455)
+     - 3.991 / 3.579
+     - 3.069 / 3.031
+     - 2.299 / 2.298
+     - 1.111 / 1.442
    * - hybrid (hybrid_tb)
      - weight step mV / a at codes 0, 63
      - 1.5 or less / 2.45, 3.4
-     - 1.865 / 2.43 / 3.424
-     - 1.368 / 2.433 / 3.429
-     - 0.9502 / 2.431 / 3.42
-     - 1.106 / 2.433 / 3.417
-     - 1.461 / 2.429 / 3.409
+     - (1.458 / 2.481 / none)
+     - 1.361 / 2.490 / 3.508
+     - 0.945 / 2.482 / 3.492
+     - 1.099 / 2.481 / 3.485
+     - 1.453 / 2.471 / 3.468
    * - ctle (ctle_tb)
      - level spacing at weight code 0 mV
      - 72 or more at ss
@@ -287,19 +287,19 @@ Each block's shortest unit bench was run once outside CI at the crossings of the
    * - slicer (slicer_tb)
      - threshold at codes +127, -127 mV / 5 mV resolved ps
      - ±254 / 40 or less
-     - 331.3 / -333.3 / 20.57
-     - 251.6 / -251.8 / 24.56
-     - 250.1 / -245.4 / 25.73
-     - 259.9 / -258.5 / 19.07
-     - 342.3 / -345.8 / 16.62
+     - 471.7 / -474.6 / 20.34
+     - 355.6 / -357.1 / 24.23
+     - 355.5 / -349.1 / 25.45
+     - 364.8 / -365.4 / 18.92
+     - 476.8 / -484.5 / 16.49
    * - thr_dac (thr_dac_tb)
      - step mV at the DAC / DNL LSB
      - \
-     - 2.407 / 0.06974
-     - 1.795 / 0.08666
-     - 1.784 / 0.0889
-     - 1.737 / 0.05817
-     - 2.329 / 0.1423
+     - 3.495 / 0.117
+     - 2.622 / 0.386
+     - 2.593 / 0.360
+     - 2.537 / 0.044
+     - 3.383 / 0.059
    * - clk_rx (clk_rx_tb)
      - range / largest step / duty error ps
      - 112.5 / 2.5 / 2
@@ -350,59 +350,61 @@ The lines are described in the document "Interposer channels". The long route lo
 Lane
 ----
 
-The lane (``ip/lane.sp``) holds every block of the data path in transistors, 2647 in all. ``bench/lane.py`` carries PAM4 both ways through the pads and the long ladder: the far end sends PRBS7 and our end PRBS15, with the far end's forwarded clock from the same timebase. Before the lane run it characterises the front end at the same corner (two chain runs, a clock table and a transmit timing run), builds the model's pulse set, and runs one bring-up of the logic on the model (``tb/train.py``, Icarus through cocotb), whose trained codes the lane takes (see the README). The lane run starts from the blocks' operating points and simulates 12 ns. Received symbols are read from rxd at the rising edges of rx_clk2g, and our symbols are decoded at the far end by a reference receiver. Errors count over the whole span after settling, at the latency that the slicer decisions and the sampling instant give, searched three symbols either way.
+The lane (``ip/lane.sp``) holds every block of the data path in transistors, 2647 in all. ``bench/lane.py`` carries PAM4 both ways through the pads and the long ladder: the far end sends PRBS7 and our end PRBS15, with the far end's forwarded clock from the same timebase. Before the lane run it characterises the front end at the same corner (two chain runs, a clock table and a transmit timing run), builds the model's pulse set, and runs one bring-up of the logic on the model (``tb/train.py``, Icarus through cocotb), whose trained codes the lane takes (see the README). The lane run starts from the operating point of the characterisation chain at the lane's own codes, with the bias and the FIR taps' references held there through the first 200 ps (design failure note "Bias kicked at the start of every chain and lane run"), and simulates 12 ns. Received symbols are read from rxd at the rising edges of rx_clk2g, and our symbols are decoded at the far end by a reference receiver. Errors count over the whole span after settling, at the latency that the slicer decisions and the sampling instant give, searched three symbols either way.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - figure (lane bench, long route, transistors, sign-off run of CI on a clean clone)
+   * - figure (lane bench, long route, transistors, working runs of signoff sim on the committed sources)
      - tt
      - ss_cold
      - ss_hot
      - ff_hot
    * - errors both ways / symbols compared (limit 0 / 127 or more)
-     - 2 / 143
-     - 3 / 144
+     - 0 / 143
+     - 2 / 144
      - 0 / 144
-     - 2 / 143
+     - 0 / 143
    * - received symbols compared, errors
-     - 152, 2
-     - 152, 3
      - 152, 0
      - 152, 2
+     - 152, 0
+     - 152, 0
    * - smallest slicer-input eye, height / width (limit 18 mV / 0.28 UI at ss_cold and ss_hot)
-     - 47.9 mV / 0.28 UI
-     - 21.8 mV / 0.22 UI
-     - 6.4 mV / 0.28 UI
-     - 20.2 mV / 0.25 UI
+     - 42.9 mV / 0.31 UI
+     - 22.7 mV / 0.25 UI
+     - 17.0 mV / 0.34 UI
+     - 27.9 mV / 0.31 UI
    * - the pulse model's eye on the same symbols and codes / difference (limit 20 %)
-     - 48.5 mV / 1.3 %
-     - 39.0 mV / 79 %
-     - 41.7 mV / 548 %
-     - 31.7 mV / 56 %
+     - 51.1 mV / 19.0 %
+     - 55.8 mV / 146 %
+     - 44.8 mV / 164 %
+     - 35.1 mV / 25 %
    * - supply power / energy (limit 0.8 pJ/bit at tt)
-     - 13.95 mW / 0.44 pJ/bit
-     - 10.82 mW / 0.34 pJ/bit
-     - 10.86 mW / 0.34 pJ/bit
-     - 17.99 mW / 0.56 pJ/bit
+     - 13.87 mW / 0.43 pJ/bit
+     - 10.76 mW / 0.34 pJ/bit
+     - 10.78 mW / 0.34 pJ/bit
+     - 17.91 mW / 0.56 pJ/bit
    * - logic's codes: weight / taps, half / delay
-     - 17 / 0, 7, -1, 0, 1 / 83
-     - 21 / 0, 5, 2, 1, 0 / 54
-     - 31 / 9, 0, -1, 0, 1 / 78
-     - 11 / 0, 7, -2, 0, 1 / 41
+     - 27 / 6, 5, -1, 0, 1 / 81
+     - 27 / 5, 5, -2, 1, 1 / 53
+     - 34 / 9, 2, -1, 1, 1 / 78
+     - 24 / 9, 5, -1, 0, 1 / 43
    * - threshold step at the slicer input (chain)
-     - 2.12 mV
-     - 2.12 mV
-     - 2.12 mV
-     - 2.36 mV
+     - 2.80 mV
+     - 2.56 mV
+     - 2.65 mV
+     - 2.76 mV
    * - CPU of the whole bench
-     - 2426 s
-     - 2415 s
-     - 2321 s
-     - 2442 s
+     - 2326 s
+     - 2337 s
+     - 2242 s
+     - 2322 s
 
-Every bring-up trained at its first attempt. Every error is a received symbol, and all of our symbols decode right at the far end. At tt both errors fall in the lowest eye, because the lane's lower slicers sit 15 to 29 mV further out than the chain's slicer table puts them. At ss_hot the lowest eye stays under 6.4 mV at every phase while the middle eye opens 35.8 mV, which points at compression of the lowest level at the hybrid's and CTLE's headroom, and the linear pulse model, which leaves compression out, misses the slow corners' eyes by 79 and 548 %. These rows are open in ``signoff/pending``. The eye below is drawn from the tt waveform of the same run after 2.5 ns (``make plots-eye``).
+The short route at tt (lane_short bench, same run) carries PRBS both ways with 0 errors in 152 received and 142 of our symbols. Its smallest eye is 54.4 mV and 0.44 UI, the model's 61.3 mV (12.7 %), and it takes 0.44 pJ/bit, with weight 36, taps 0, 7, 0, 0, half 0 and delay 81, in 2321 CPU s.
+
+Every bring-up trained at its first attempt. Every error is a received symbol, and all of our symbols decode right at the far end. At ss_cold the three eyes open at different phases, the lowest one best 0.09 UI after the logic's sampling instant, where it is under 1 mV, and both errors fall there. At ss_hot the lowest eye peaks near 17 mV where the middle and upper ones reach about 51 and 41 mV, which points at compression of the outer levels at the hybrid's and CTLE's headroom. The linear pulse model leaves that compression and the late transitions of the outer levels out, and misses the slow corners' eyes by 146 and 164 %. These rows are open in ``signoff/pending``. Before the chain's and the lane's start was mended (design failure note "Bias kicked at the start of every chain and lane run") the same bench gave 2, 3, 0 and 2 errors, smallest eyes of 47.9, 21.8, 6.4 and 20.2 mV, and model differences of 1.3, 79, 548 and 56 %. The eye below is drawn from the tt waveform of the run in the table after 2.5 ns (``make plots-eye``).
 
 .. image:: img/eye_tt.png
 

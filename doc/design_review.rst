@@ -241,8 +241,8 @@ Review of the first lane
      - The lane bench at tt ran to 12 ns.
    * - C3
      - The FIR taps' local references started at 0 and took nanoseconds to settle.
-     - Each tap's references, the bias and the front end start from the chain's operating point, and the bias mirror's gate from the supply.
-     - Working lane run at tt: the CTLE output common mode reads 0.495 V at 1 ns and 0.510 to 0.511 V from 3 ns to the end, where without the bias mirror's start it drifted by 90 mV.
+     - Each tap's references, the bias and the front end start from the chain's operating point at the lane's own codes, and the bias and the taps' references are held there through the first 200 ps, because a uic start kicked ``nb_thr`` by 18 mV (design failure note "Bias kicked at the start of every chain and lane run").
+     - Working lane run at tt: the CTLE output common mode reads 0.495 V at 1 ns and 0.510 to 0.511 V from 3 ns to the end, where without the bias mirror's start it drifted by 90 mV. A 3 ns probe of the lane at tt with the holds keeps ``nb_thr`` at 0.3372 V against 0.3371 V at the operating point, where the uic start alone read 0.355 V.
    * - C4
      - The echo_fir bench ran at a 0.5 ps cap.
      - 4 ps cap in the unit benches that converge with it.

@@ -20,7 +20,7 @@ module                  function
 ``tsu_logic``           top level, reset synchronisers and the clk1g divider
 ======================  =====================================================================
 
-Yosys (``read_slang``, then ``synth -flatten -noabc``) maps the top level to 24257 generic gates and flip-flops, 1693 of them flip-flops. Mapped alone, tsu_train takes 13521 of them, tsu_occupancy 7347, tsu_prbs_check 1890, tsu_regs 715, tsu_rx 598 and tsu_tx 208. The technology mapping with abc did not finish within 20 minutes on this machine, so these counts are of generic cells and not of the kit's cells.
+Yosys (``read_slang``, then ``synth -flatten -noabc``) maps the top level to 25640 generic gates and flip-flops, 1752 of them flip-flops. Mapped alone, tsu_train takes 14910 of them, tsu_occupancy 7347, tsu_prbs_check 1890, tsu_regs 715, tsu_rx 598 and tsu_tx 208. The technology mapping with abc did not finish within 20 minutes on this machine, so these counts are of generic cells and not of the kit's cells.
 
 Ports
 -----
@@ -95,7 +95,10 @@ lag scan                      128     correlation at eight lags
 lag refine and local search   512     correlation at eight lags
 tap lag                       256     correlation at eight lags
 echo loop iteration           128     correlation at eight lags
+echo loop, step 7, 1-code     512     correlation at eight lags
 residue                       128     correlation at eight lags
+residue, step 7               512     correlation at eight lags
+delay window end, step 7      256     checker flags (4096 symbols)
 final check                   256     checker flags (4096 symbols)
 tracking echo loop            256     correlation at eight lags
 ============================  ======  =================================================
@@ -120,18 +123,22 @@ step   work
 6      Thresholds again, then the delay search in steps of 2 codes. Of the error-free runs that span 4 codes
        or more and touch neither end of the range, the one centred nearest code 64 is taken.
 7      Thresholds again, the lag search repeated locally at the final delay code, the tap lags, echo loop and
-       residue for each half setting and the choice between them, thresholds once more, and a final check
-       with no checker flag allowed.
+       residue for each half setting and the choice between them, thresholds, the local delay search,
+       thresholds once more, and a final check with no checker flag allowed.
 8      Trained. Our end sends PRBS7 and opens tracking windows when tracking is enabled.
 =====  =========================================================================================================
 
 The lag search steps the weight by +8 and then -8 codes and takes the move of each correlator between the two windows. In step 5 it scans 48 lags in six groups of eight, then measures the eight lags that end at the largest move again with the longer window. The cursor is the earliest lag there whose move has the sign of the largest and at least half its size, and that sign gives the weight's polarity. A move of the other sign is taken for noise. If no move reaches 1000, the search starts again from weight 56 and then from weight 8, because near a distant null the echo pins every parked slicer and nothing moves. In step 7 the search measures only the eight lags from the cursor less 4.
 
-Each tap's lag is found by stepping that tap by 8 codes the same way, over the eight lags from the cursor less 1, at each half setting. A tap takes the lag of its own largest move of the largest move's sign, leaving out the cursor's lag, which belongs to the weight. The earliest-lag rule of the weight is not used here, because with the select on a tap's pulse straddles two lags and its earlier side is often the weaker one, which would put two taps on one lag. A tap is held at zero when its largest move is under 700, when its move at the chosen lag is under half its largest, when that lag lies more than one symbol from the cursor plus the tap's number, or when a lower tap has the same lag. Two loops on one correlation drift apart along it, and a tap trained on a lag where it has little effect walks toward its end.
+Each tap's lag is found by stepping that tap by 8 codes the same way, over the eight lags from the cursor less 1, at each half setting. A tap takes the lag of its own largest move of the largest move's sign among the lags left free by the weight (the cursor's lag) and by the lower taps that are not held. The earliest-lag rule of the weight is not used here, because with the select on a tap's pulse straddles two lags and its earlier side is often the weaker one, which would put two taps on one lag. A tap is held at zero when its largest move is under 700, when its move at the chosen lag is under half its largest, or when that lag lies more than one symbol from the cursor plus the tap's number. A tap trained on a lag where it has little effect walks toward its end.
 
-The echo loop updates the weight and every free tap by sign-sign steps against their own correlations, with steps of 4, 2 and 1 code four times each in step 5, and 2 twice and 1 six times in step 7. Step 7 ends on the mean of the last four codes of each loop, rounded, because a sign-sign loop dithers about its null. A half setting whose loop ends with the weight or a tap at its end is dropped and its starting codes come back. Bring-up fails only when both half settings are dropped, or the forced one is.
+In step 7 with the select on, a tap 0 whose largest move lies on the cursor's lag and is not held for its size shares that lag with the weight. Its pulse lies half a UI after the weight's and covers the part of the echo that the weight's pulse misses at the sampling instant. Both loops then step on the cursor's correlation, starting from weight 32 and tap 0 at zero, so their equal steps split the cursor's echo between them. With the select off, tap 0 follows the weight's own pulse and stays held, so the weight alone meets the cursor's echo and a weight null past code 63 still ends in cause 0x3.
 
-The residue of a half setting is the sum of the magnitudes of the eight correlations at its trained codes.
+The echo loop updates the weight and every free tap by sign-sign steps against their own correlations. Step 5 uses steps of 4, 2 and 1 code four times each. Step 7 starts each half setting from the codes it reached in step 5, steps by 2 twice and by 1 ten times, measures the 1-code steps over 512 cycles, and ends on the mean of the last eight codes of each loop, rounded. On a long route one code off the null closes the 1e-12 eye by several millivolts, and a sign-sign loop dithers about its null. A half setting whose loop ends with the weight or a tap at its end is dropped and its starting codes come back. Bring-up fails only when both half settings are dropped, or the forced one is.
+
+The residue of a half setting is the sum of the magnitudes of the eight correlations at its trained codes. The setting with the smaller residue is kept, unless its loop left the weight or a tap within 4 codes of either end and the other setting's loop did not. Tracking windows move a code by one a window, so a code that close to its end soon reaches it.
+
+The local delay search of step 7 measures every code from 16 below to 16 above the delay, as the delay search does, and takes the error-free run of 4 codes or more whose centre is nearest the delay. It then measures each end of that run over 256 cycles and moves it inward until the end is free of flags, and the delay goes to the midpoint of the two ends, rounded down. A 16-cycle window sees the slow side of an eye as clean for a code or two too far, and on a long route the 1e-12 eye is about 3 codes wide.
 
 Failure codes
 -------------
@@ -148,7 +155,7 @@ cause  meaning
 0x4    a tap at -31 or 31 after the echo loops of both half settings, or of the forced one
 0x5    the coarse delay result at 0 or 127
 0x6    no lag moves by 1000 or more in the lag search
-0x7    no error-free window in the delay search
+0x7    no error-free window in the delay search or the local delay search
 0x8    checker flags in the final check
 =====  ======================================================================================
 
@@ -224,7 +231,7 @@ review3_offsets_CORNER           long route at ss_cold and ff_hot, slicer offset
 review4_no_echo                  no echo, null                                                   1      1
 review4_far_offset_N             far end offset by 0, 60, 63 and 64 symbols, same weight         4      4
 review4_latency_N                2, 8 and 16 more symbols of latency on our side, same weight    3      3
-review9_tracking_500_windows     tt long, 500 tracking windows 32 cycles apart, weight and taps  1      0
+review9_tracking_500_windows     tt long, 500 tracking windows 32 cycles apart, weight and taps  1      1
                                  within 2 codes of their trained values, no sticky flag,
                                  rx_valid low in every window cycle
 review11_coarse_off_centre       ss_cold long with the coarse result moved by 0.25 UI (14        1      1
@@ -238,9 +245,7 @@ two_ends_joined                  tt and ss_cold ends joined at far phases 0.3 an
                                  while one is open
 ===============================  ==============================================================  =====  ======
 
-The table comes from one run of ``python3 tb/run.py`` on this version. Of its 131 cases 130 passed, no output bit was unknown after reset, and the simulator processes took 1000 s of CPU in 577 s of wall time. Bring-up ended within 26136 cycles (26.1 µs, seen by a status poll every 132 cycles) in every case that trained alone, within 18216 with the half select forced, and within 52140 for two joined ends one after the other.
-
-One case misses. In review9_tracking_500_windows, tap 0 moved from -7 to -10 over 501 windows and the weight from 39 to 37, while the echo residue of those codes fell from 5.5 to 0.9 mV. The tracking windows carried the codes toward the null, and the miss shows that bring-up left tap 0 three codes short of it at that phase, where the half select splits the tap's pulse over two lags.
+The table comes from one run of ``python3 tb/run.py`` on this version. All 131 cases passed, no output bit was unknown after reset, and the simulator processes took 3348 s of CPU in 1871 s of wall time on a machine shared with other simulations. Bring-up ended within 38544 cycles (38.5 µs, seen by a status poll every 132 cycles) in every case that trained alone, within 26004 with the half select forced, and within 76164 for two joined ends one after the other. In review9_tracking_500_windows the weight stayed at 38 and tap 1 moved from -12 to -13 over 501 windows.
 
 The link engine does not model the CTLE setting, so ctle_long_write_retrains checks the restart and not a change of codes.
 

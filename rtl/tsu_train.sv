@@ -69,14 +69,16 @@ module tsu_train (
     localparam int STATE_LIMIT = 32767;
     localparam int REQUEST_LIMIT = 512;
     localparam int QUIET_CYCLES = 48;
+    localparam int LOCAL_REACH = 16;
+    localparam logic [5:0] HEADROOM = 6'd4;
     localparam logic [9:0] W_ACTIVITY = 10'd64, W_THRESH = 10'd32, W_ERRORS = 10'd16, W_SCAN = 10'd128,
                            W_REFINE = 10'd512, W_TAP = 10'd256, W_LOOP = 10'd128, W_RESIDUE = 10'd128,
-                           W_CHECK = 10'd256, W_TRACK = 10'd256;
+                           W_CHECK = 10'd256, W_TRACK = 10'd256, W_EDGE = 10'd256;
     localparam logic [15:0] CURSOR_FLOOR = 16'd1000, TAP_FLOOR = 16'd700, TRACK_DEAD_BAND = 16'd300;
 
     localparam logic [1:0] THR_DATA = 2'd0, THR_SEARCH = 2'd1, THR_PARK = 2'd2, THR_PROBE = 2'd3;
 
-    // bring-up program as step, operation and argument (bit 0 half, bit 1 second pass)
+    // bring-up program as step, operation and argument (bit 0 half or a local search, bit 1 second pass)
     function automatic logic [9:0] program_entry(input logic [4:0] pc);
         case (pc)
             5'd0:  return {4'd1, OP_SETTLE, 2'd0};
@@ -96,20 +98,22 @@ module tsu_train (
             5'd14: return {4'd6, OP_FINE, 2'd0};
             5'd15: return {4'd7, OP_THRESH, 2'd0};
             5'd16: return {4'd7, OP_CURSOR, 2'd1};
-            5'd17: return {4'd7, OP_TAPLAG, 2'd0};
+            5'd17: return {4'd7, OP_TAPLAG, 2'd2};
             5'd18: return {4'd7, OP_LOOP, 2'd2};
-            5'd19: return {4'd7, OP_RESIDUE, 2'd0};
-            5'd20: return {4'd7, OP_TAPLAG, 2'd1};
+            5'd19: return {4'd7, OP_RESIDUE, 2'd2};
+            5'd20: return {4'd7, OP_TAPLAG, 2'd3};
             5'd21: return {4'd7, OP_LOOP, 2'd3};
-            5'd22: return {4'd7, OP_RESIDUE, 2'd1};
+            5'd22: return {4'd7, OP_RESIDUE, 2'd3};
             5'd23: return {4'd7, OP_THRESH, 2'd0};
-            5'd24: return {4'd7, OP_CHECK, 2'd0};
-            5'd25: return {4'd8, OP_TRAINED, 2'd0};
+            5'd24: return {4'd7, OP_FINE, 2'd1};
+            5'd25: return {4'd7, OP_THRESH, 2'd0};
+            5'd26: return {4'd7, OP_CHECK, 2'd0};
+            5'd27: return {4'd8, OP_TRAINED, 2'd0};
             default: return {STEP_FAILED, OP_FAILED, 2'd0};
         endcase
     endfunction
 
-    // sign-sign steps of 4, 2 and 1 four times each, then 2 twice and 1 six times
+    // sign-sign steps of 4, 2 and 1 four times each, then 2 twice and 1 ten times
     function automatic logic [2:0] loop_step(input logic second, input logic [4:0] iteration);
         if (!second)
             return iteration < 5'd4 ? 3'd4 : iteration < 5'd8 ? 3'd2 : 3'd1;
@@ -171,6 +175,7 @@ module tsu_train (
     logic        in_run, run_at_end, have_window;
     logic [6:0]  run_start, run_last;
     logic [6:0]  best_distance;
+    logic [6:0]  origin, local_first, local_last, scan_last, run_end, run_centre, run_distance, edge_low, edge_high;
     logic [5:0]  eye_half;
 
     logic [5:0]  start_weight;
@@ -187,14 +192,14 @@ module tsu_train (
     logic        held [0:1][0:3];
     logic [15:0] residue [0:1];
     logic [15:0] sum;
-    logic [5:0]  saved_weight;
-    logic [7:0]  weight_sum;
-    logic signed [7:0] tap_sum [0:3];
+    logic [5:0]  half_weight [0:1];
+    logic [9:0]  weight_sum;
+    logic signed [9:0] tap_sum [0:3];
     logic [5:0]  weight_next;
     logic signed [5:0] tap_next [0:3];
-    logic [1:0]  unusable;
+    logic [1:0]  unusable, crowded;
     logic [7:0]  end_cause;
-    logic signed [5:0] saved_tap [0:3];
+    logic signed [5:0] half_tap [0:1][0:3];
 
     logic [15:0] track_timer;
     logic        pending;
@@ -211,10 +216,13 @@ module tsu_train (
     logic [15:0] selected;
     logic [5:0][7:0] kept;
     logic        medians_at_end, taps_at_end, thresholds_at_end, window_at_end, hold;
+    logic        on_cursor, share, restart_pair, crowding;
     logic        last_code, run_closes;
     logic [6:0]  placed, centre, moved;
     logic [2:0]  size;
     logic [7:0]  corr_negative, corr_zero, corr_large;
+    logic [7:0]  claimed;
+    logic signed [5:0] first_tap;
     logic [127:0] corr_flat;
 
     assign corr_flat = corr;
@@ -250,17 +258,27 @@ module tsu_train (
                 thresholds_at_end = 1'b1;
         end
         taps_at_end = 1'b0;
-        for (int j = 0; j < 4; j++)
+        crowding = weight < HEADROOM || weight > 6'd63 - HEADROOM;
+        for (int j = 0; j < 4; j++) begin
             if (tap[j] == 6'sd31 || tap[j] == -6'sd31)
                 taps_at_end = 1'b1;
+            if (tap[j] > $signed(6'd31 - HEADROOM) || tap[j] < -$signed(6'd31 - HEADROOM))
+                crowding = 1'b1;
+        end
 
-        // a tap is held at zero when it barely moves anything, when its largest move off the cursor is under half
-        // its largest, when that lag is more than one symbol from where the FIR puts it, or when a lower tap has it
+        // lags taken by the weight and the lower free taps
+        claimed = 8'b0000_0010;
+        for (int j = 0; j < 3; j++)
+            if (2'(j) < tap_index && !held[arg[0]][j])
+                claimed[lag_of[arg[0]][j]] = 1'b1;
+
+        // a tap is held at zero when it barely moves anything, when its largest move on a free lag is under half
+        // its largest, or when that lag is more than one symbol from where the FIR puts it
         hold = largest < TAP_FLOOR || sum < (largest >> 1) || lag_of[arg[0]][tap_index] < 3'(tap_index)
                || lag_of[arg[0]][tap_index] > 3'(tap_index) + 3'd2;
-        for (int j = 0; j < 4; j++)
-            if (2'(j) < tap_index && lag_of[arg[0]][j] == lag_of[arg[0]][tap_index])
-                hold = 1'b1;
+        first_tap = arg[1] ? half_tap[arg[0]][0] : tap[0];
+        share = arg == 2'd3 && tap_index == 2'd0 && on_cursor && largest >= TAP_FLOOR && sum < (largest >> 1);
+        restart_pair = op == OP_LOOP && arg[1] && !held[arg[0]][0] && lag_of[arg[0]][0] == 3'd1;
 
         placed = clamp_delay(9'(best_code) + 9'($signed(coarse_skew)));
         centre = 7'((8'(run_start) + 8'(run_last)) >> 1);
@@ -271,13 +289,19 @@ module tsu_train (
         weight_next = corr_zero[1] ? weight
                     : clamp_weight((corr_negative[1] ^ weight_sign) ? 8'(weight) + 8'(size) : 8'(weight) - 8'(size));
         for (int j = 0; j < 4; j++)
-            tap_next[j] = held[arg[0]][j] || corr_zero[lag_of[arg[0]][j]] ? tap[j]
-                        : clamp_tap((corr_negative[lag_of[arg[0]][j]] ^ sign_of[arg[0]][j]) ? 8'(tap[j]) + 8'(size)
-                                                                                             : 8'(tap[j]) - 8'(size));
+            tap_next[j] = held[half][j] || corr_zero[lag_of[half][j]] ? tap[j]
+                        : clamp_tap((corr_negative[lag_of[half][j]] ^ sign_of[half][j]) ? 8'(tap[j]) + 8'(size)
+                                                                                     : 8'(tap[j]) - 8'(size));
     end
 
     always_comb begin
-        last_code = code == 7'd126;
+        local_first = delay > 7'(LOCAL_REACH) ? delay - 7'(LOCAL_REACH) : 7'd0;
+        local_last = origin < 7'(126 - LOCAL_REACH) ? origin + 7'(LOCAL_REACH) : 7'd126;
+        scan_last = arg[0] ? local_last : 7'd126;
+        last_code = code == scan_last;
+        run_end = window_errors == 16'd0 ? code : run_last;
+        run_centre = 7'((8'(run_start) + 8'(run_end)) >> 1);
+        run_distance = !arg[0] ? from_mid(run_centre) : run_centre >= origin ? run_centre - origin : origin - run_centre;
         run_closes = in_run && (window_errors != 16'd0 || last_code);
         moved = errors_before < window_errors ? window_delay - 7'd1
               : window_errors < errors_before ? window_delay + 7'd1 : window_delay;
@@ -329,7 +353,6 @@ module tsu_train (
             tx_prbs15 <= 1'b0;
             for (int j = 0; j < 4; j++) begin
                 tap[j] <= '0;
-                saved_tap[j] <= '0;
                 window_tap[j] <= '0;
                 tap_sum[j] <= '0;
             end
@@ -342,6 +365,9 @@ module tsu_train (
             end
             for (int h = 0; h < 2; h++) begin
                 residue[h] <= '0;
+                half_weight[h] <= 6'd32;
+                for (int j = 0; j < 4; j++)
+                    half_tap[h][j] <= '0;
                 for (int j = 0; j < 4; j++) begin
                     lag_of[h][j] <= 3'd2 + 3'(j);
                     sign_of[h][j] <= 1'b0;
@@ -369,14 +395,18 @@ module tsu_train (
             largest <= '0;
             largest_lag <= '0;
             largest_sign <= 1'b0;
+            on_cursor <= 1'b0;
             found <= 1'b0;
             attempt <= '0;
             cursor <= 6'd1;
             weight_sign <= 1'b0;
             sum <= '0;
-            saved_weight <= '0;
+            origin <= '0;
+            edge_low <= '0;
+            edge_high <= '0;
             weight_sum <= '0;
             unusable <= '0;
+            crowded <= '0;
             end_cause <= '0;
             track_timer <= '0;
             pending <= 1'b0;
@@ -568,12 +598,16 @@ module tsu_train (
                             end
                         endcase
 
-                    // error-free windows in steps of 2 codes, the one centred nearest mid-range wins
+                    // Error-free windows in steps of 2 codes, the one centred nearest mid-range wins. The local search
+                    // steps by one code about the current delay, takes the window centred nearest it, and moves each
+                    // end inward until 256 cycles pass without a flag, because a 16-cycle window reads the slow side
+                    // of an eye as clean for a code or two too far.
                     OP_FINE:
                         if (sub == 4'd0) begin
                             thr_mode <= THR_DATA;
-                            code <= '0;
-                            delay <= '0;
+                            origin <= delay;
+                            code <= arg[0] ? local_first : 7'd0;
+                            delay <= arg[0] ? local_first : 7'd0;
                             in_run <= 1'b0;
                             have_window <= 1'b0;
                             measure(W_ERRORS, 1'b0);
@@ -588,24 +622,48 @@ module tsu_train (
                                 run_last <= code;
                             if (run_closes) begin
                                 in_run <= 1'b0;
-                                if (!run_at_end && !(last_code && window_errors == 16'd0) && run_last - run_start >= 7'd4
-                                        && (!have_window || from_mid(centre) < best_distance)) begin
+                                if ((arg[0] || !run_at_end && !(last_code && window_errors == 16'd0))
+                                        && run_end - run_start >= 7'd4 && (!have_window || run_distance < best_distance)) begin
                                     have_window <= 1'b1;
-                                    best_code <= centre;
-                                    best_distance <= from_mid(centre);
-                                    eye_half <= 6'((run_last - run_start) >> 1);
+                                    best_code <= run_centre;
+                                    best_distance <= run_distance;
+                                    eye_half <= 6'((run_end - run_start) >> 1);
+                                    edge_low <= run_start;
+                                    edge_high <= run_end;
                                 end
                             end
                             if (!last_code) begin
-                                code <= code + 7'd2;
-                                delay <= code + 7'd2;
+                                code <= code + (arg[0] ? 7'd1 : 7'd2);
+                                delay <= code + (arg[0] ? 7'd1 : 7'd2);
                                 measure(W_ERRORS, 1'b0);
                             end else
                                 sub <= 4'd2;
-                        end else if (!have_window)
-                            fail(FAIL_WINDOW);
-                        else begin
-                            delay <= best_code;
+                        end else if (sub == 4'd2) begin
+                            if (!have_window)
+                                fail(FAIL_WINDOW);
+                            else if (!arg[0]) begin
+                                delay <= best_code;
+                                advance();
+                            end else begin
+                                delay <= edge_low;
+                                measure(W_EDGE, 1'b0);
+                                sub <= 4'd3;
+                            end
+                        end else if (sub == 4'd3) begin
+                            if (window_errors != 16'd0 && edge_low != edge_high) begin
+                                edge_low <= edge_low + 7'd1;
+                                delay <= edge_low + 7'd1;
+                            end else begin
+                                delay <= edge_high;
+                                sub <= 4'd4;
+                            end
+                            measure(W_EDGE, 1'b0);
+                        end else if (window_errors != 16'd0 && edge_high != edge_low) begin
+                            edge_high <= edge_high - 7'd1;
+                            delay <= edge_high - 7'd1;
+                            measure(W_EDGE, 1'b0);
+                        end else begin
+                            delay <= 7'((8'(edge_low) + 8'(edge_high)) >> 1);
                             advance();
                         end
 
@@ -710,7 +768,9 @@ module tsu_train (
                             end
                         endcase
 
-                    // each tap stepped by +8 and -8 at this half setting
+                    // Each tap stepped by +8 and -8 at this half setting. The second pass starts from the codes
+                    // that this setting reached in the first, because the other setting's taps carry different
+                    // shares of the echo.
                     OP_TAPLAG:
                         if (force_half && forced_half != arg[0])
                             advance();
@@ -721,8 +781,13 @@ module tsu_train (
                                 half <= arg[0];
                                 lag_select <= cursor - 6'd1;
                                 tap_index <= '0;
-                                start_tap <= tap[0];
-                                tap[0] <= clamp_tap(8'(tap[0]) + 8'sd8);
+                                if (arg[1]) begin
+                                    weight <= half_weight[arg[0]];
+                                    for (int j = 1; j < 4; j++)
+                                        tap[j] <= half_tap[arg[0]][j];
+                                end
+                                start_tap <= first_tap;
+                                tap[0] <= clamp_tap(8'(first_tap) + 8'sd8);
                                 measure_subtract <= 1'b0;
                                 measure(W_TAP, 1'b0);
                                 sub <= 4'd1;
@@ -739,6 +804,7 @@ module tsu_train (
                                 if (magnitude(selected) > largest) begin
                                     largest <= magnitude(selected);
                                     largest_sign <= selected[15];
+                                    on_cursor <= scan == 4'd1;
                                 end
                                 scan <= scan + 4'd1;
                                 if (scan == 4'd7) begin
@@ -747,11 +813,11 @@ module tsu_train (
                                     sub <= 4'd3;
                                 end
                             end
-                            // A tap takes the lag of its own largest move, leaving out the cursor's lag, which
-                            // belongs to the weight. With the select on, a tap's pulse straddles two lags and the
-                            // earlier side is often the weaker, which would put two taps on one lag.
+                            // A tap takes the lag of its own largest move among those that the weight and the lower
+                            // free taps leave. With the select on, a tap's pulse straddles two lags and the earlier
+                            // side is often the weaker, so the weight's earliest-lag rule would put two taps on one lag.
                             4'd3: begin
-                                if (scan != 4'd1 && selected[15] == largest_sign && magnitude(selected) > sum) begin
+                                if (!claimed[scan[2:0]] && selected[15] == largest_sign && magnitude(selected) > sum) begin
                                     sum <= magnitude(selected);
                                     lag_of[arg[0]][tap_index] <= scan[2:0];
                                     sign_of[arg[0]][tap_index] <= selected[15];
@@ -760,8 +826,16 @@ module tsu_train (
                                 if (scan == 4'd7)
                                     sub <= 4'd4;
                             end
+                            // In the second pass with the select on, a tap 0 whose pulse still sits on the cursor's lag
+                            // shares that lag with the weight instead of being held. Its pulse is half a UI later than
+                            // the weight's and follows the echo's edge there. With the select off it follows the
+                            // weight's own pulse and stays held.
                             default: begin
-                                held[arg[0]][tap_index] <= hold;
+                                held[arg[0]][tap_index] <= hold && !share;
+                                if (share) begin
+                                    lag_of[arg[0]][0] <= 3'd1;
+                                    sign_of[arg[0]][0] <= largest_sign;
+                                end
                                 tap[tap_index] <= hold ? 6'sd0 : start_tap;
                                 measure_subtract <= 1'b0;
                                 if (tap_index != 2'd3) begin
@@ -790,6 +864,13 @@ module tsu_train (
                                 window_tap[j] <= tap[j];
                             if (!arg[0])
                                 unusable <= 2'b00;
+
+                            // a weight and tap 0 that share the cursor start from the reset weight and zero, so
+                            // that their equal steps split the cursor's echo between them
+                            if (restart_pair) begin
+                                weight <= 6'd32;
+                                tap[0] <= '0;
+                            end
                             measure(W_LOOP, 1'b0);
                             sub <= 4'd1;
                         end else if (sub == 4'd1) begin
@@ -797,11 +878,13 @@ module tsu_train (
                             for (int j = 0; j < 4; j++)
                                 tap[j] <= tap_next[j];
 
-                            // the second pass ends on the mean of its last four codes, which halves the dither
-                            if (iteration[2]) begin
-                                weight_sum <= weight_sum + 8'(weight_next);
+                            // The second pass ends on the mean of its last eight codes. Its steps of one code are
+                            // measured over 512 cycles, because the eye on a long route closes by several
+                            // millivolts for each code that a loop leaves off its null.
+                            if (iteration >= 5'd4) begin
+                                weight_sum <= weight_sum + 10'(weight_next);
                                 for (int j = 0; j < 4; j++)
-                                    tap_sum[j] <= tap_sum[j] + 8'(tap_next[j]);
+                                    tap_sum[j] <= tap_sum[j] + 10'(tap_next[j]);
                             end else begin
                                 weight_sum <= '0;
                                 for (int j = 0; j < 4; j++)
@@ -809,15 +892,15 @@ module tsu_train (
                             end
 
                             iteration <= iteration + 5'd1;
-                            if (iteration != (arg[1] ? 5'd7 : 5'd11))
-                                measure(W_LOOP, 1'b0);
+                            if (iteration != 5'd11)
+                                measure(arg[1] && iteration != 5'd0 ? W_REFINE : W_LOOP, 1'b0);
                             else
                                 sub <= 4'd2;
                         end else if (sub == 4'd2) begin
                             if (arg[1]) begin
-                                weight <= 6'((weight_sum + 8'd2) >> 2);
+                                weight <= 6'((weight_sum + 10'd4) >> 3);
                                 for (int j = 0; j < 4; j++)
-                                    tap[j] <= 6'((tap_sum[j] + 8'sd2) >>> 2);
+                                    tap[j] <= 6'((tap_sum[j] + 10'sd4) >>> 3);
                             end
                             sub <= 4'd3;
                         // a half setting that drives a code to its end is dropped and gets its starting codes
@@ -827,16 +910,25 @@ module tsu_train (
                             if (force_half)
                                 fail((weight == 6'd0 || weight == 6'd63) ? FAIL_WEIGHT : FAIL_TAP);
                             else begin
-                                unusable[arg[0]] <= 1'b1;
+                                unusable[half] <= 1'b1;
                                 weight <= window_weight;
-                                for (int j = 0; j < 4; j++)
+                                half_weight[half] <= window_weight;
+                                for (int j = 0; j < 4; j++) begin
                                     tap[j] <= window_tap[j];
+                                    half_tap[half][j] <= window_tap[j];
+                                end
                                 advance();
                             end
-                        end else
+                        end else begin
+                            crowded[half] <= crowding;
+                            half_weight[half] <= weight;
+                            for (int j = 0; j < 4; j++)
+                                half_tap[half][j] <= tap[j];
                             advance();
+                        end
 
-                    // residue at the trained codes, the cleaner half setting is kept
+                    // Residue at the trained codes, the cleaner half setting is kept. A setting with a code within
+                    // HEADROOM of its end loses to one without, since tracking would soon drive that code to the end.
                     OP_RESIDUE:
                         if (force_half)
                             advance();
@@ -845,32 +937,31 @@ module tsu_train (
                                 thr_mode <= THR_PARK;
                                 half <= arg[0];
                                 lag_select <= cursor - 6'd1;
-                                measure(W_RESIDUE, 1'b0);
+                                measure(arg[1] ? W_REFINE : W_RESIDUE, 1'b0);
                                 scan <= '0;
                                 sum <= '0;
                                 sub <= 4'd1;
                             end
                             4'd1: begin
-                                sum <= sum + magnitude(selected);
+                                sum <= 17'(sum) + 17'(magnitude(selected)) > 17'h0ffff ? 16'hffff
+                                                                                     : sum + magnitude(selected);
                                 scan <= scan + 4'd1;
                                 if (scan == 4'd7)
                                     sub <= 4'd2;
                             end
                             default: begin
                                 residue[arg[0]] <= sum;
-                                if (!arg[0]) begin
-                                    saved_weight <= weight;
-                                    for (int j = 0; j < 4; j++)
-                                        saved_tap[j] <= tap[j];
+                                if (!arg[0])
                                     advance();
-                                end else if (unusable == 2'b11)
+                                else if (unusable == 2'b11)
                                     fail(end_cause);
                                 else begin
-                                    if (unusable[1] || (!unusable[0] && residue[0] <= sum)) begin
+                                    if (unusable[1] || !unusable[0] && (crowded[1] && !crowded[0]
+                                                                         || crowded[0] == crowded[1] && residue[0] <= sum)) begin
                                         half <= 1'b0;
-                                        weight <= saved_weight;
+                                        weight <= half_weight[0];
                                         for (int j = 0; j < 4; j++)
-                                            tap[j] <= saved_tap[j];
+                                            tap[j] <= half_tap[0][j];
                                     end
                                     advance();
                                 end

@@ -295,6 +295,8 @@ def test_initial_conditions_leave_out_device_nodes():
     lines = ch.initial_conditions({f"x{k}.a": 0.1 * k for k in range(20)} | {"n.x1.nd#t": 0.3}).splitlines()
     assert len(lines) == 2 and all(line.startswith(".ic ") for line in lines)
     assert "#" not in "".join(lines) and "v(x19.a)=1.900000" in lines[1]
+    hints = ch.initial_conditions({"x1.a": 0.25}, card=".nodeset")
+    assert hints == ".nodeset v(x1.a)=0.250000"
 
 
 def test_held_nodes_are_those_only_sources_touch():

@@ -125,3 +125,28 @@ def test_train_fails_when_the_bench_leaves_no_record(tmp_path, monkeypatch):
 def test_train_refuses_an_out_of_range_code(tmp_path, monkeypatch):
     with pytest.raises(ln.LaneError, match="not usable"):
         ln.train(trained_lane(tmp_path, monkeypatch, TRAINED | {"delay": 140}), pulse_set(cursor_only(0.05)))
+
+
+def test_hold_lines_hold_bias_and_fir_references_until_the_step_cap_ends():
+    lane = SimpleNamespace(corner=SimpleNamespace(vdd=0.7))
+    start = {"vdd": 0.7, "iref": 0.337, "xlane.nb_thr": 0.3371, "xlane.slp": 0.51, "xlane.xfir.xt2.vhi": 0.41,
+             "xlane.xfir.xt2.tl0": 0.2, "xlane.xthr0.tail0": 0.45}
+    lines = ln.Lane.hold_lines(lane, start)
+    switches = [line.split() for line in lines if line.startswith("shold")]
+    assert sorted(words[1] for words in switches) == ["iref", "xlane.nb_thr", "xlane.xfir.xt2.vhi"]
+    held = {words[1]: words[2] for words in switches}
+    assert f"vhold{held['xlane.nb_thr'][4:]} {held['xlane.nb_thr']} 0 0.337100" in lines
+    control = next(line for line in lines if line.startswith("vholdctl"))
+    assert f"{ch.START_SPAN:.4e} 0.7 {ch.START_SPAN + 1e-12:.4e} 0)" in control
+
+
+def test_start_deck_carries_the_lanes_codes():
+    corner = SimpleNamespace(vdd=0.7, header=Path("h.spice"), netlist=Path("n.spice"))
+    chain = ch.Chain(corner, "long", 0.15e-15, Path("."))
+    lines = chain.deck("start", 17, [-52, -2, 50, -52, -2, 49], [3, 7, -1, 0], 83)
+    sources = {words[1]: float(words[3]) for words in (line.split() for line in lines) if words[0].startswith("v") and len(words) == 4}
+    assert [sources[f"dly{i}"] > 0 for i in range(7)] == [bool(83 >> i & 1) for i in range(7)]
+    assert [sources[f"w{i}"] > 0 for i in range(6)] == [bool(17 >> i & 1) for i in range(6)]
+    for tap, code in enumerate([3, 7, -1, 0]):
+        assert [sources[f"c{tap}_{i}"] > 0 for i in range(6)] == [bool(b) for b in m.sign_magnitude(code, 5)]
+    assert [sources[f"th3_{i}"] > 0 for i in range(8)] == [bool(b) for b in m.sign_magnitude(-52, 7)]

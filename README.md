@@ -23,24 +23,25 @@ Tsunagi-duplex is one end of a simultaneous bidirectional die-to-die lane for ch
 
 ## Results
 
-"Transistors", "schematic" and "model" name what was simulated. Each figure names the bench that made it. Figures of the lane, hybrid, termination, channel and logic benches come from the `signoff run` of `.ci/run` on a clean clone; the slicer bench's figure comes from a working run, because that bench is not registered; block figures come from the unit benches listed in the datasheet.
+"Transistors", "schematic" and "model" name what was simulated. Each figure names the bench that made it. Figures of the lane and lane_short benches come from working runs of `signoff sim` on the committed sources, and the logic bench's from a working run of `tb/run.py`; those of the hybrid, termination and channel benches come from the last `signoff run` of `.ci/run` on a clean clone, whose circuits they share; the slicer bench's figure comes from a working run, because that bench is not registered; block figures come from the unit benches listed in the datasheet.
 
 | figure | result | limit | source |
 |---|---|---|---|
-| PRBS both ways, long route, logic's codes | errors: 2 at tt, 3 at ss_cold, 0 at ss_hot, 2 at ff_hot, all in received symbols (152 compared), none in our 143 or 144 symbols decoded at the far end | 0 errors in 127 symbols or more | transistors, lane bench |
-| slicer-input eye, long route, smallest of three, height / width | 47.9 mV / 0.28 UI at tt, 21.8 mV / 0.22 UI at ss_cold, 6.4 mV / 0.28 UI at ss_hot, 20.2 mV / 0.25 UI at ff_hot | 18 mV and 0.28 UI at ss_cold and ss_hot | transistors, lane bench |
-| energy at tt | 0.44 pJ/bit (13.95 mW) | 0.8 pJ/bit | transistors, lane bench |
-| model against transistors, smallest eye height | 1.3 % at tt, 79 % at ss_cold, 548 % at ss_hot, 56 % at ff_hot | 20 % | model (pulses from the chain) and transistors, lane bench |
+| PRBS both ways, long route, logic's codes | errors: 0 at tt, 2 at ss_cold, 0 at ss_hot, 0 at ff_hot, all in received symbols (152 compared), none in our 143 or 144 symbols decoded at the far end | 0 errors in 127 symbols or more | transistors, lane bench |
+| PRBS both ways, short route, logic's codes, tt | 0 errors in 152 received and 142 of our symbols | 0 errors in 127 symbols or more | transistors, lane_short bench |
+| slicer-input eye, long route, smallest of three, height / width | 42.9 mV / 0.31 UI at tt, 22.7 mV / 0.25 UI at ss_cold, 17.0 mV / 0.34 UI at ss_hot, 27.9 mV / 0.31 UI at ff_hot | 18 mV and 0.28 UI at ss_cold and ss_hot | transistors, lane bench |
+| energy at tt | 0.43 pJ/bit (13.87 mW) | 0.8 pJ/bit | transistors, lane bench |
+| model against transistors, smallest eye height | 19.0 % at tt, 146 % at ss_cold, 164 % at ss_hot, 25 % at ff_hot | 20 % | model (pulses from the chain) and transistors, lane bench |
 | lane size | 2647 transistors | 3000 or fewer, 2500 aimed at | `bench/cost.py` |
 | channel loss at 8 GHz, long / short route | 3.10 / 1.05 dB | 3.0 to 3.2 / 1.0 to 1.1 dB | ngspice ac of the generated ladders, channel bench |
 | pad return loss, worst DC to 8 GHz | 14.4 (tt), 12.2 (ss_cold), 11.8 (ss_hot), 15.3 (ff_hot) dB | 10 dB or more | schematic, termination bench |
 | echo suppression, worst DC to 8 GHz and over the four outbound levels | 23.7 (tt), 24.1 (ss_cold), 23.8 (ss_hot), 24.0 (ff_hot) dB | 20 dB (26 dB stretch) | schematic, hybrid bench, weight at the bench's own null |
 | slicer offset after trim, 16 seeds | 20.7 mV at tt (raw 66.3 mV); other corners not run | 5 mV | transistors, slicer bench, working run (not registered: 4725 CPU s a corner) |
-| logic bench | 131 cases, 1 failure (a listed miss, the 500-window tracking case), 0 unknown output bits after reset | 0 failures, 4 cases or more, 0 unknown bits | logic on the model |
+| logic bench | 131 cases, 0 failures, 0 unknown output bits after reset | 0 failures, 4 cases or more, 0 unknown bits | logic on the model |
 | ramps | not measured: the model bench stops in characterisation at one ramp end or more at every corner and is not registered | 4 mV and 0.08 UI at 1e-12 | model |
 | flow | not built | see `signoff/pending` | logic |
 
-The verdict of that run is `SIGNOFF OPEN`: every figure that fails stands in `signoff/pending` with its reason. Nothing is signed off yet.
+The verdict of the sign-off run is `SIGNOFF OPEN`: every figure that fails stands in `signoff/pending` with its reason. Nothing is signed off yet.
 
 ## Sign-off
 
