@@ -24,7 +24,7 @@ ROOT = Path(__file__).resolve().parent.parent
 UI = m.UI
 CORNERS = {"tt", "ss_cold", "ss_hot", "ff_hot"}
 KITS = {"asap7"}
-PARTS = ("lane", "hybrid", "slicer", "ramp")
+PARTS = ("lane", "pulses", "hybrid", "slicer", "ramp")
 CELLS = ["bias", "ser2", "ser4", "sst_driver", "hybrid", "echo_fir", "ctle", "thr_dac", "slicer", "clk_rx", "demux"]
 
 CK4_START = 50e-12
@@ -402,6 +402,7 @@ def main():
     parser.add_argument("--header")
     parser.add_argument("--netlist")
     parser.add_argument("--folder")
+    parser.add_argument("--out", type=Path, help="pulse set file written by --part pulses")
     args = parser.parse_args()
     try:
         corner = Corner(args)
@@ -411,12 +412,25 @@ def main():
             raise LaneError(f"build/channel/channel_{args.route}.sp is missing; run make channels")
         if args.part == "lane":
             figures = run(Lane(corner, args.route, args.wire, args.stop))
+        elif args.part == "pulses":
+            figures = pulses_only(Lane(corner, args.route, args.wire, args.stop), args.out)
         else:
             figures = importlib.import_module(args.part).run(corner, args)
     except (LaneError, ch.ChainError, m.MeasureError) as error:
         fail(str(error))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def pulses_only(lane, out):
+    """The characterisation alone: the pulse set that the lane bench would train the logic on."""
+    out = out or lane.corner.folder / "pulses.json"
+    pulses, _, _, _ = characterise(lane, lane.ser2_clock())
+    out.parent.mkdir(parents=True, exist_ok=True)
+    pp.save(pulses, out)
+    children, own = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
+    return {"threshold_step_mV": pulses.threshold_step * 1e3,
+            "cpu_s": children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime}
 
 
 def run(lane):

@@ -2,7 +2,7 @@ from functools import lru_cache
 
 import numpy as np
 
-from .pulses import AMPLITUDES, check_codes, timeline
+from .pulses import AMPLITUDES, RP_CODES, check_codes, timeline
 
 GRAY_TO_LEVEL = {0b00: 0, 0b01: 1, 0b11: 2, 0b10: 3}
 WORD = 8
@@ -97,14 +97,16 @@ class Link:
         self.steps = self.lags * phases
         self.skew = self.far_phase * pulses.ui + pulses.our_offset
 
-    def set_codes(self, weight, taps, half, thresholds, delay):
+    def set_codes(self, weight, taps, half, thresholds, delay, rp=None):
         weight, taps, half, thresholds, delay = check_codes(weight, taps, half, thresholds, delay)
         pulses = self.pulses
-        codes = dict(weight=weight, taps=taps, half=half, thresholds=thresholds, delay=delay)
+        if rp is not None and not 0 <= int(rp) < RP_CODES:
+            raise LinkError(f"rp code {rp} is outside 0..{RP_CODES - 1}")
+        codes = dict(weight=weight, taps=taps, half=half, thresholds=thresholds, delay=delay, rp=rp)
         self.decision = pulses.thresholds(thresholds, self.slicer_offset).reshape(2, 3)[SYMBOL_PHASE]
-        if self.codes is None or any(codes[name] != self.codes[name] for name in ("weight", "taps", "half", "delay")):
+        if self.codes is None or any(codes[name] != self.codes[name] for name in ("weight", "taps", "half", "delay", "rp")):
             self.line_far = timeline(pulses.inbound_at(weight))
-            self.line_ours = timeline(pulses.echo_at(weight, taps, half, self.echo_scale))
+            self.line_ours = timeline(pulses.echo_at(weight, taps, half, self.echo_scale, rp))
             self.instant = pulses.delay(delay) + self.far_phase * pulses.ui
             self.ready_count, self.chunk = 0, FIRST_CHUNK
         self.codes = codes

@@ -14,6 +14,7 @@ TAP_COUNT = 4
 TAP_LIMIT = 31
 THRESHOLD_LIMIT = 127
 DELAY_CODES = 128
+RP_CODES = 8
 SLICERS = 6
 
 
@@ -46,6 +47,8 @@ class PulseSet:
     delay_time: np.ndarray
     noise: float = 0.6e-3
     jitter: float = 0.008
+    rp_ref: int = 4
+    per_rp: np.ndarray = None
 
     def __post_init__(self):
         validate(self)
@@ -58,9 +61,11 @@ class PulseSet:
         """Inbound pulse table with the V pair's weight applied."""
         return self.inbound + (weight - self.weight_ref) * self.inbound_per_weight
 
-    def echo_at(self, weight, taps, half, scale=1.0):
-        """Echo pulse table after weight and FIR taps; scale applies to the echo at the reference codes only."""
+    def echo_at(self, weight, taps, half, scale=1.0, rp=None):
+        """Echo pulse table after weight, Vs trim and FIR taps; scale applies to the echo at the reference codes only."""
         table = scale * self.echo + (weight - self.weight_ref) * self.per_weight
+        if rp is not None:
+            table = table + (rp - self.rp_ref) * self.per_rp
         for j, code in enumerate(taps):
             table = table + code * self.tap[j, half]
         return table
@@ -186,6 +191,12 @@ def validate(pulses):
 
     for name in ("echo", "per_weight", "inbound_per_weight"):
         setattr(pulses, name, _array(name, getattr(pulses, name), (phases, length)))
+    pulses.rp_ref = _number("rp_ref", pulses.rp_ref, integer=True)
+    if not 0 <= pulses.rp_ref < RP_CODES:
+        raise PulseError(f"rp_ref {pulses.rp_ref} is outside 0..{RP_CODES - 1}")
+    if pulses.per_rp is None:
+        pulses.per_rp = np.zeros((phases, length))
+    pulses.per_rp = _array("per_rp", pulses.per_rp, (phases, length))
     pulses.tap = _array("tap", pulses.tap, (TAP_COUNT, 2, phases, length))
     pulses.offset = _array("offset", pulses.offset, (phases,))
     pulses.slicer_offset = _array("slicer_offset", pulses.slicer_offset, (SLICERS,))
