@@ -1,3 +1,4 @@
+import os
 import re
 import subprocess
 import sys
@@ -48,6 +49,12 @@ CLOCK_LOAD_FINS = (3 * 32 + 7, 3 * 8 + 7)
 APERTURES = np.arange(-10, 31) * 1e-12
 DECISION_DELAY = 50e-12
 TAP_SKEW = 10e-12
+# the compression is fitted by repeated least squares on the previous pass's slicer input; the coefficients
+# settle to 0.1 % within three passes on the chain runs
+COMPRESSION_PASSES = 4
+
+
+LEVEL_NAMES = ("level_q2", "level_q3", "post_q2", "post_q3", "ours_q2")
 
 
 class ChainError(Exception):
@@ -136,22 +143,58 @@ def code_lines(prefix, bits, vdd):
 
 # running
 
-def run_deck(folder, name, stop):
+REFERENCE_VALUE = re.compile(r"Reference value\s*:\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)(?=\s)")
+
+
+def followed_environment(folder):
+    """ngspice's environment with the start-up file less its `set norefvalue`, which would silence the
+    reference values that progress is read from."""
+    environment = dict(os.environ)
+    given = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    if "SPICE_USERINIT_DIR" in os.environ and given.is_file():
+        lines = [line for line in given.read_text().splitlines() if line.split() != ["set", "norefvalue"]]
+        (folder / "followed").mkdir(exist_ok=True)
+        (folder / "followed" / ".spiceinit").write_text("\n".join(lines) + "\n")
+        environment["SPICE_USERINIT_DIR"] = str(folder / "followed")
+    return environment
+
+
+def followed(folder, name, stop, progress):
+    """ngspice's output read as it comes, with `progress` told of each nanosecond of simulated time."""
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, env=followed_environment(folder))
+    chunks, tail, reached = [], "", 0
+    while chunk := process.stdout.read1(65536):
+        chunks.append(chunk)
+        tail += chunk.decode(errors="replace")
+        values = REFERENCE_VALUE.findall(tail)
+        tail = tail[-80:]
+        if values and float(values[-1]) >= (reached + 1) * 1e-9:
+            reached = int(float(values[-1]) / 1e-9)
+            progress(f"{name} run at {reached} ns of {stop * 1e9:.1f} ns")
+    process.wait()
+    return process.returncode, b"".join(chunks).decode(errors="replace")
+
+
+def run_deck(folder, name, stop, progress=None):
     """Run NAME.sp in folder; the log must be clean and its wrdata file NAME.data must reach `stop`."""
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    if progress is None:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+        code, log = done.returncode, done.stdout + done.stderr
+    else:
+        code, log = followed(folder, name, stop, progress)
     (folder / f"{name}.log").write_text(log)
     try:
         bad = m.ngspice_errors(log)
     except m.MeasureError as error:
         raise ChainError(f"run {name}: {error}") from None
-    if done.returncode != 0 or bad:
-        first = bad[0].strip() if bad else f"exit code {done.returncode}"
+    if code != 0 or bad:
+        first = bad[0].strip() if bad else f"exit code {code}"
         raise ChainError(f"ngspice failed in run {name} ({first}); see {folder / (name + '.log')}")
     return m.read_table(folder / f"{name}.data", stop)
 
 
-def simulate(folder, name, body, stop, saves, start="op", extra=()):
+def simulate(folder, name, body, stop, saves, start="op", extra=(), progress=None):
     """Transient of the deck lines `body`, Gear's method first.
 
     Some of these decks stop with "timestep too small" under one integration method and pass under the other,
@@ -161,7 +204,7 @@ def simulate(folder, name, body, stop, saves, start="op", extra=()):
     for method in ("gear", "trap"):
         (folder / f"{name}.sp").write_text("\n".join([*body, *transient_lines(stop, saves, name, start, extra, method)]) + "\n")
         try:
-            return run_deck(folder, name, stop)
+            return run_deck(folder, name, stop, progress)
         except ChainError as error:
             stopped = "timestep too small" in (folder / f"{name}.log").read_text().lower()
             if method == "trap" or not stopped:
@@ -373,37 +416,72 @@ def grid_zero(time, wave, levels, start, lags=range(0, 24), phases=64):
     return base + (grid[run[0]] + grid[run[1]]) / 2
 
 
-def fit_run(chain, table, zeros=None):
-    """Inbound, echo and tap-0 pulses at the slicer input, each on its own stream's grid, and the offset by phase."""
+def fit_run(chain, table, zeros=None, lags=None):
+    """Inbound, echo and tap-0 pulses at the slicer input, each on its own stream's grid, the offset, the level
+    terms and the compression by phase.
+
+    A linear fit per phase first gives the cursor's index in the inbound table and that of the echo's largest
+    entry, unless `lags` gives both. The second fit adds the far symbol's orthogonal PAM4 terms at the cursor,
+    their products with the symbol before it, the cursor times our own symbol's q2 at the echo's index, and the
+    square and cube of the slicer input.
+    """
     time = table["time"]
     slicer = table["v(slp)"] - table["v(sln)"]
     if zeros is None:
         zeros = (grid_zero(time, table["v(vsp)"] - table["v(vsn)"], chain.ours, OUR_START - UI),
                  grid_zero(time, table["i(vtapp)"] - table["i(vtapn)"], chain.tap_stream, OUR_START - UI))
     our_zero, tap_zero = zeros
+    far, ours = m.level_amplitude(chain.far), m.level_amplitude(chain.ours)
 
     first = int(np.ceil(SETTLE / UI))
     index = first + np.arange(CHAIN_SYMBOLS - 4)
-    samples = {name: ([], []) for name in ("inbound", "echo", "tap")}
-    offsets, residues = [], []
+    setups, linear = [], []
     for p in range(PHASES):
         delay = p * UI / PHASES
         at = FAR_START + index * UI + delay
         our_index = np.floor((at - our_zero + UI / 2) / UI).astype(int)
         tap_index = np.floor((at - tap_zero + UI / 2) / UI).astype(int)
-        streams = [(m.level_amplitude(chain.far), index), (m.level_amplitude(chain.ours), our_index),
-                   (m.level_amplitude(chain.tap_stream), tap_index)]
-        responses, offset, residue = m.fit_pulses(np.interp(at, time, slicer), streams, TAPS, PRE)
+        streams = [(far, index), (ours, our_index), (m.level_amplitude(chain.tap_stream), tap_index)]
         instants = {"inbound": delay,
                     "echo": (at[0] - our_zero + UI / 2) % UI - UI / 2,
                     "tap": (at[0] - tap_zero + UI / 2) % UI - UI / 2}
+        samples = np.interp(at, time, slicer)
+        setups.append((samples, streams, instants))
+        linear.append(m.fit_pulses(samples, streams, TAPS, PRE))
+
+    if lags is None:
+        inbound = np.array([responses[0] for responses, _, _ in linear])
+        echo = np.array([responses[1] for responses, _, _ in linear])
+        lags = (int(np.unravel_index(np.argmax(inbound), inbound.shape)[1]),
+                int(np.unravel_index(np.argmax(np.abs(echo)), echo.shape)[1]))
+    cursor, echo_cursor = lags
+
+    samples_of = {name: ([], []) for name in ("inbound", "echo", "tap")}
+    offsets, residues = [], []
+    terms = {name: [] for name in (*LEVEL_NAMES, "square_gain", "cube_gain")}
+    for (samples, streams, instants), (responses, offset, _) in zip(setups, linear):
+        now = m.stream_response(np.eye(TAPS)[cursor], far, streams[0][1], PRE)
+        before = m.stream_response(np.eye(TAPS)[cursor + 1], far, streams[0][1], PRE)
+        ours_now = m.stream_response(np.eye(TAPS)[echo_cursor], ours, streams[1][1], PRE)
+        levels = [now ** 2 - 5, now ** 3 - 8.2 * now, (now ** 2 - 5) * before, (now ** 3 - 8.2 * now) * before,
+                  now * (ours_now ** 2 - 5)]
+        fitted = offset + sum(m.stream_response(h, *stream, PRE) for h, stream in zip(responses, streams))
+        for _ in range(COMPRESSION_PASSES):
+            responses, offset, residue, found = m.fit_pulses(samples, streams, TAPS, PRE,
+                                                             terms=[*levels, fitted ** 2, fitted ** 3])
+            fitted = offset + sum(m.stream_response(h, *stream, PRE) for h, stream in zip(responses, streams))
+            fitted += np.array(levels).T @ found[:len(levels)]
         for name, response in zip(("inbound", "echo", "tap"), responses):
-            samples[name][0].extend((np.arange(TAPS) - PRE) * UI + instants[name])
-            samples[name][1].extend(response)
+            samples_of[name][0].extend((np.arange(TAPS) - PRE) * UI + instants[name])
+            samples_of[name][1].extend(response)
+        for name, value in zip(terms, found):
+            terms[name].append(value)
         offsets.append(offset)
         residues.append(residue)
-    pulses = {name: Pulse(*values) for name, values in samples.items()}
-    return pulses, np.array(offsets), np.array(residues), zeros
+    pulses = {name: Pulse(*values) for name, values in samples_of.items()}
+    terms = {name: np.array(values) for name, values in terms.items()}
+    terms |= dict(cursor=cursor, echo_cursor=echo_cursor, linear_residue=np.array([fit[2] for fit in linear]))
+    return pulses, np.array(offsets), np.array(residues), zeros, terms
 
 
 def slicer_thresholds(table, codes, vdd):
@@ -472,8 +550,8 @@ def slicer_table(first, second):
 def identify(chain, runs, weights):
     """Pulses, weight and tap sensitivities, offsets and the slicer table from the two chain runs."""
     (table_a, _), (table_b, _) = runs
-    pulses_a, offsets_a, residues_a, zeros = fit_run(chain, table_a)
-    pulses_b, offsets_b, residues_b, _ = fit_run(chain, table_b, zeros)
+    pulses_a, offsets_a, residues_a, zeros, terms_a = fit_run(chain, table_a)
+    pulses_b, offsets_b, residues_b, _, terms_b = fit_run(chain, table_b, zeros, (terms_a["cursor"], terms_a["echo_cursor"]))
     step = weights[1] - weights[0]
     vdd = chain.corner.vdd
     slicers = slicer_table(slicer_thresholds(table_a, SLICER_CODES["a"], vdd), slicer_thresholds(table_b, SLICER_CODES["b"], vdd))
@@ -485,6 +563,9 @@ def identify(chain, runs, weights):
         tap=(pulses_a["tap"] + pulses_b["tap"]).scaled(0.5 / TAP_PROBE),
         offset=offsets_a, offset_per_weight=(offsets_b - offsets_a) / step,
         residue=float(max(residues_a.max(), residues_b.max())),
+        linear_residue=float(max(terms_a["linear_residue"].max(), terms_b["linear_residue"].max())),
+        terms={name: (terms_a[name] + terms_b[name]) / 2 for name in (*LEVEL_NAMES, "square_gain", "cube_gain")},
+        cursor=terms_a["cursor"], echo_cursor=terms_a["echo_cursor"],
         slicers=slicers, our_zero=zeros[0], tap_zero=zeros[1], edges=edge_phases(table_a, vdd))
 
 
@@ -549,21 +630,29 @@ def sampling(model, table, lane_our_zero, codes):
 
 # the model's pulse set
 
-def pulse_set(model, table, lane_our_zero, corner, route):
+def pulse_set(model, table, lane_our_zero, corner, route, tap_delays=None):
     """The characterisation as the model's pulse set: rows on the far grid for the inbound wave and on our grid
-    for the echo, at PHASES phases, in the lane's own timing."""
+    for the echo, at PHASES phases, in the lane's own timing. tap_delays (4 x 2, s) places each tap's pulse after
+    our symbol with the half select off and on; without it tap j lies (j + half / 2) UI after it."""
     sys.path.insert(0, str(ROOT))
     from model import pulses as pp
 
     phases = np.arange(PHASES) * UI / PHASES
     ours = phases - UI / 2
-    tap = np.array([[[model["tap"].at(offset - (j + half / 2) * UI) for offset in ours] for half in (0, 1)]
+    lags = np.array([[(j + half / 2) * UI for half in (0, 1)] for j in range(4)])
+    if tap_delays is not None:
+        lags = np.asarray(tap_delays, dtype=float)
+    if lags.shape != (4, 2):
+        raise ValueError(f"tap_delays has shape {lags.shape}, not (4, 2)")
+    tap = np.array([[[model["tap"].at(offset - lags[j, half]) for offset in ours] for half in (0, 1)]
                     for j in range(4)])
     inbound = np.array([model["inbound"].at(delay) for delay in phases])
 
     # the set's pre is the cursor's index at the inbound peak, so that a sampling instant within the UI decides
     # the symbol at pre; every instant moves back by as many UI, which leaves each sample reading the same symbols
     cursor = int(np.unravel_index(np.argmax(inbound), inbound.shape)[1])
+    if cursor != model["cursor"]:
+        raise ChainError(f"the level terms were fitted at index {model['cursor']}, not at the cursor's {cursor}")
     instants = np.array(anchored(table, model["edges"])["clk"]) + model["slicers"]["apertures"][0]
     return pp.PulseSet(
         corner=corner, route=route, ui=UI, pre=cursor, phases=PHASES,
@@ -574,4 +663,7 @@ def pulse_set(model, table, lane_our_zero, corner, route):
         inbound_per_weight=np.array([model["inbound_per_weight"].at(delay) for delay in phases]),
         tap=tap, offset=np.array(model["offset"]), our_offset=float((lane_our_zero - UI / 2 - FAR_START) % UI),
         threshold_step=model["slicers"]["step"], slicer_offset=np.array(model["slicers"]["offsets"]),
-        delay_code=np.arange(128), delay_time=np.interp(np.arange(128), DELAY_CODES, instants - (cursor - PRE) * UI))
+        delay_code=np.arange(128), delay_time=np.interp(np.arange(128), DELAY_CODES, instants - (cursor - PRE) * UI),
+        offset_per_weight=np.array(model["offset_per_weight"]), echo_cursor=model["echo_cursor"], residue=model["residue"],
+        **{name: np.array(values) for name, values in model["terms"].items()},
+        tap_delay=None if tap_delays is None else lags)

@@ -232,6 +232,7 @@ Csn127 clkb127 0 4f
 Cdp127 clk127 0 4.5f
 Cdn127 clkb127 0 4.5f
 
+* measure
 * klu is left off because the operating point at ff_hot diverges under it
 * a 4 ps cap moved duty and steps by up to 0.5 ps, and the loaded line at ss needs about 3 ns to settle
 .tran 0.5p 3.7n 0 1p
@@ -301,4 +302,5 @@ Cdn127 clkb127 0 4.5f
 .meas tran edge_fall_ps param='fall64*1e12'
 .meas tran ivdd avg i(Vdd64) from=2.625n to=3.625n
 .meas tran power_mW param='-ivdd*vdd*1e3'
+* end measure
 .end

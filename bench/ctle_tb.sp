@@ -55,6 +55,7 @@ Xs5 outp outn thp5 thn5 0 q5 vdd 0 slicer
 Xd5 0 0 0 0 0 0 0 0 thp5 thn5 nb_thr vdd 0 thr_dac
 
 .control
+* measure
 op
 let out_cm = (v(outp)+v(outn))/2
 let in_cm = (v(inp)+v(inn))/2
@@ -112,5 +113,6 @@ echo compression_pct = $&compression
 noise v(outp,outn) vfd dec 20 1meg 16g 1
 let noise_out = onoise_total*1e6
 echo noise_out_uVrms = $&noise_out
+* end measure
 .endc
 .end

@@ -95,6 +95,7 @@ Cg clk2g 0 {2f*cspread}
 .options klu
 
 .control
+* measure
 save v(vdd) v(clk2g) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(ds0) v(ds1) v(ds2) v(ds3) v(ds4) v(ds5) vdmx#branch
 tran 1p 7.2n 0 4p uic
 linearize
@@ -202,5 +203,6 @@ echo "slot3_first_ps = $&slot3_first_ps"
 echo "slot3_last_ps = $&slot3_last_ps"
 echo "latency_ps = $&latency_ps"
 echo "power_uW = $&power_uW"
+* end measure
 .endc
 .end

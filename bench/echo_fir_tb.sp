@@ -142,6 +142,7 @@ cln loadn vss 10f
 .options klu gmin=1e-15
 
 .control
+* measure
 tran 0.5p 7100p 0 4p
 
 meas tran vsupply find v(vdd) at=100p
@@ -378,6 +379,7 @@ let step_half_tap2_uA = step[6]*1e6
 echo "step_half_tap2_uA = $&step_half_tap2_uA"
 let step_half_tap3_uA = step[7]*1e6
 echo "step_half_tap3_uA = $&step_half_tap3_uA"
+* end measure
 .endc
 
 .end

@@ -1,5 +1,7 @@
 import json
 import resource
+import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -8,18 +10,33 @@ import numpy as np
 import chain as ch
 import measure as m
 
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from model import pulses as pp  # noqa: E402
+
 UI = m.UI
 FREQUENCIES = np.linspace(0.0, 8e9, 33)
 WEIGHTS = (ch.WEIGHT_REFERENCE, ch.WEIGHT_REFERENCE + ch.WEIGHT_STEP)
-VS_TRIM = 4
+RP_REFERENCE = 4
+RP_PROBE = 2
 LEVELS = (0, 1, 2, 3)
 TAPS, PRE = 10, 1
 PHASES = 16
 OUTBOUND_SYMBOLS = 48
 INBOUND_SYMBOLS = 28
+ECHO_SYMBOLS = 28
 # with no channel the launch lands whole on the pad, so the long route's main cursor stands for it
 INBOUND_VPPD = 0.32
+PULSE_LEVEL = 1
 WORKERS = 2
+
+# the bench has no clock receiver or threshold sweep, so the pulse set takes a straight delay line near the lane's
+# own slope with the reset code at the inbound peak, the chain's threshold step at tt, no slicer offsets, and an
+# inbound gain that follows (a - 1) / 2
+DELAY_STEP = 1.25e-12
+DELAY_RESET = 64
+THRESHOLD_STEP = 2.8e-3
+INBOUND_PER_CODE = 0.0082
 
 # every source steps at START + n UI with the same edge, clocks included, because ngspice cuts its step at each
 # corner of a source and corners a few ps apart cost more than the devices
@@ -40,7 +57,7 @@ def stop_time(symbols):
     return START + symbols * UI + EDGE
 
 
-def deck(corner, cwire, name, weight, ours, far):
+def deck(corner, cwire, name, weight, ours, far, rp=RP_REFERENCE):
     """Our driver sends `ours` and the termination's source sends `far` (None for a quiet source), one level a UI."""
     vdd, stop = corner.vdd, stop_time(len(ours))
     lines = [f"hybrid bench {name}", f".include {corner.header}", f".include {corner.netlist}", f".param cwire={cwire}",
@@ -49,7 +66,7 @@ def deck(corner, cwire, name, weight, ours, far):
     # driver, hybrid and the four taps at code 0
     lines += stream_lines(ours, vdd)
     lines += ["xdriver msb msbb lsb lsbb vsp vsn vdd 0 sst_driver"]
-    lines += ch.code_lines("w", m.bits_of(weight, 6), vdd) + ch.code_lines("rp", m.bits_of(VS_TRIM, 3), vdd)
+    lines += ch.code_lines("w", m.bits_of(weight, 6), vdd) + ch.code_lines("rp", m.bits_of(rp, 3), vdd)
     lines += ["xhybrid padp padn vsp vsn w0 w1 w2 w3 w4 w5 rp0 rp1 rp2 hyb_p hyb_n nb_hyb vdd 0 hybrid"]
     lines += [f"xtap{t} 0 vdd 0 vdd 0 0 0 0 0 0 hyb_p hyb_n nb_fir vdd 0 fir_tap" for t in range(4)]
 
@@ -63,10 +80,11 @@ def deck(corner, cwire, name, weight, ours, far):
                   f"xslicer{s} slp sln thp{s} thn{s} {'clk' if s < 3 else 'clkb'} d{s} vdd 0 slicer", f"cd{s} d{s} 0 1f"]
 
     # pads into the termination, whose source launches the inbound wave
+    # the termination stays at 50 ohm at every corner, as the far end's does, so the weight's null moves with our own r
     amplitude = [0] if far is None else list(m.level_amplitude(far))
     for side, sign in (("p", 1), ("n", -1)):
         wave = ch.symbol_pwl(amplitude, START, EDGE, ch.CM, sign * INBOUND_VPPD / 6)
-        lines += [f"vsrc{side} src{side} 0 pwl({ch.pwl(wave)})", f"rterm{side} src{side} pad{side} {{50*rspread}}",
+        lines += [f"vsrc{side} src{side} 0 pwl({ch.pwl(wave)})", f"rterm{side} src{side} pad{side} 50",
                   f"cpad{side} pad{side} 0 {{150f*cspread}}"]
     lines += [f"cw_{net} {net} 0 {{cwire}}" for net in ("vsp", "vsn", "hyb_p", "hyb_n", "slp", "sln")]
     return lines
@@ -83,12 +101,23 @@ def stream_lines(levels, vdd):
     return lines
 
 
-def simulate(corner, cwire, name, weight, ours, far):
-    """Transient from the operating point, Gear's method first and the trapezoidal rule where Gear stops short."""
+def simulate(corner, cwire, name, weight, ours, far, rp=RP_REFERENCE):
+    """Transient from the operating point, Gear's method first and the trapezoidal rule where Gear stops short.
+
+    At ss_cold the transient's own operating point can run out of source steps (trouble at iref) where a plain op
+    of the same deck solves, so a run that stops under both methods is repeated once from that op as a nodeset.
+    """
     stop = stop_time(len(ours))
-    body = deck(corner, cwire, name, weight, ours, far)
-    for method in ("gear", "trap"):
-        lines = [*body, f".options klu method={method}", f".tran {EDGE / 12:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
+    body = deck(corner, cwire, name, weight, ours, far, rp)
+    for attempt, method in enumerate(("gear", "trap", "gear")):
+        start = []
+        if attempt == 2:
+            try:
+                start = [ch.initial_conditions(ch.start_from(ch.operating_point(corner.folder, name, body), body),
+                                               card=".nodeset")]
+            except (ch.ChainError, m.MeasureError) as error:
+                raise HybridError(str(error)) from None
+        lines = [*body, *start, f".options klu method={method}", f".tran {EDGE / 12:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
                  ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "save " + " ".join(SAVES), "run",
                  f"wrdata {name}.data " + " ".join(SAVES), ".endc", ".end"]
         (corner.folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
@@ -96,19 +125,20 @@ def simulate(corner, cwire, name, weight, ours, far):
             return ch.run_deck(corner.folder, name, stop)
         except (ch.ChainError, m.MeasureError) as error:
             stopped = "timestep too small" in (corner.folder / f"{name}.log").read_text().lower()
-            if method == "trap" or not stopped:
+            if attempt == 2 or not stopped:
                 raise HybridError(str(error)) from None
-            (corner.folder / f"{name}.log").rename(corner.folder / f"{name}.gear.log")
+            (corner.folder / f"{name}.log").rename(corner.folder / f"{name}.{method}{attempt}.log")
 
 
 # responses and gains
 
-def fit(time, value, streams):
+def fit(time, value, streams, offsets=False):
     """Symbol responses of `value` to each stream, PHASES samples a UI from PRE UI before the symbol's edge, and the
     largest rms misfit of a phase.
 
     streams: amplitudes sent from START, one a UI, each held at its first value before START. Every phase has its
-    own offset in each half of the slicers' clock, because their kickback repeats every two UI.
+    own offset in each half of the slicers' clock, because their kickback repeats every two UI. With `offsets`
+    the two offsets of every phase are returned too, as rows of PHASES.
     """
     time, value = m.waveforms(time, value)
     count = int((time[-1] - START) / UI + 1e-6)
@@ -127,6 +157,7 @@ def fit(time, value, streams):
     columns = [m.stream_response(np.eye(TAPS)[k], history, index, PRE) for history in histories for k in range(TAPS)]
     matrix = np.array(columns + [parity == 0, parity == 1], dtype=float).T
     pulses = np.zeros((len(streams), TAPS * PHASES))
+    halves = np.zeros((2, PHASES))
     misfit = 0.0
     for p in range(PHASES):
         samples = np.interp(START + (np.arange(count) + p / PHASES) * UI, time, value)
@@ -134,7 +165,10 @@ def fit(time, value, streams):
         misfit = max(misfit, float(np.sqrt(np.mean((samples - matrix @ solution) ** 2))))
         for s in range(len(streams)):
             pulses[s, p::PHASES] = solution[s * TAPS:(s + 1) * TAPS]
+        halves[:, p] = solution[-2:]
     times = (np.arange(TAPS * PHASES) / PHASES - PRE) * UI
+    if offsets:
+        return [(times, pulse) for pulse in pulses], misfit, halves
     return [(times, pulse) for pulse in pulses], misfit
 
 
@@ -198,45 +232,157 @@ def differential(table, net):
     return table[f"v({net}p)"] - table[f"v({net}n)"]
 
 
-def outbound_run(corner, cwire, name, weight):
+def outbound_run(corner, cwire, name, weight, rp=RP_REFERENCE):
     """Our PRBS into the quiet termination: the residue's response at the equaliser's output and the outbound wave's
     at the pad, each to a symbol that steps both rails."""
     ours = m.pam4_symbols(OUTBOUND_SYMBOLS, ch.OUR_SEED, order=15)
-    table = simulate(corner, cwire, name, weight, ours, None)
+    table = simulate(corner, cwire, name, weight, ours, None, rp)
     rails = [2 * (ours >> 1) - 1, 2 * (ours & 1) - 1]
     residue, output_misfit = fit(table["time"], differential(table, "sl"), rails)
     wave, pad_misfit = fit(table["time"], differential(table, "pad"), rails)
-    return {"weight": weight, "residue": list(full_swing(residue)[1]), "wave": list(full_swing(wave)[1]),
+    return {"weight": weight, "rp": rp, "residue": list(full_swing(residue)[1]), "wave": list(full_swing(wave)[1]),
             "output_misfit_mV": output_misfit * 1e3, "pad_misfit_mV": pad_misfit * 1e3}
 
 
-def inbound_run(corner, cwire, weight, level):
+def echo_run(corner, cwire, name, weight, rp=RP_REFERENCE):
+    """Our PRBS into the quiet termination, shorter: the echo at the slicer input on our PAM4 amplitudes, and its
+    offset at every phase."""
+    ours = m.pam4_symbols(ECHO_SYMBOLS, ch.OUR_SEED, order=15)
+    table = simulate(corner, cwire, name, weight, ours, None, rp)
+    (echo,), misfit, halves = fit(table["time"], differential(table, "sl"), [m.level_amplitude(ours)], offsets=True)
+    return {"weight": weight, "rp": rp, "echo": list(echo[1]), "offset": list(halves.mean(axis=0)),
+            "output_misfit_mV": misfit * 1e3}
+
+
+def inbound_run(corner, cwire, weight, level, rp=RP_REFERENCE, name=None):
     """Our driver held at `level` and a PRBS from the termination's source: the responses at the equaliser's output
     and of the incident wave, half the source."""
     far = m.pam4_symbols(INBOUND_SYMBOLS, ch.FAR_SEED, order=7)
-    table = simulate(corner, cwire, f"inbound{level}", weight, [level] * INBOUND_SYMBOLS, far)
+    table = simulate(corner, cwire, name or f"inbound{level}", weight, [level] * INBOUND_SYMBOLS, far, rp)
     amplitude = m.level_amplitude(far)
     (output,), misfit = fit(table["time"], differential(table, "sl"), [amplitude])
     (wave,), _ = fit(table["time"], differential(table, "src") / 2, [amplitude])
-    return {"level": level, "output": list(output[1]), "wave": list(wave[1]), "output_misfit_mV": misfit * 1e3}
+    return {"level": level, "weight": weight, "rp": rp, "output": list(output[1]), "wave": list(wave[1]),
+            "output_misfit_mV": misfit * 1e3}
 
 
 def characterise(corner, cwire):
-    """The two runs that place the weight, then the outbound run and the four inbound runs at that weight."""
+    """The pulse set's runs with the far end silent, the least-squares weight and trim from it, then the outbound
+    run and the four inbound runs at those codes. The logic's weight-only bring-up runs on the same set, and its
+    codes or failure code are recorded beside them: it does not yet land on the null at every corner, so the row is
+    measured at the least-squares codes."""
+    reference = WEIGHTS[0]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        nulls = list(pool.map(lambda weight: outbound_run(corner, cwire, f"null{weight}", weight), WEIGHTS))
-        weight = weight_code(nulls, START_S, STEP_S)
-        outbound = pool.submit(outbound_run, corner, cwire, "outbound", weight)
-        inbound = list(pool.map(lambda level: inbound_run(corner, cwire, weight, level), LEVELS))
-        outbound = outbound.result()
-    return {"corner": corner.name, "start_s": START_S, "step_s": STEP_S, "null": nulls, "outbound": outbound,
-            "inbound": inbound}
+        nulls = pool.map(lambda weight: echo_run(corner, cwire, f"null{weight}", weight), WEIGHTS)
+        trim = pool.submit(echo_run, corner, cwire, f"trim{RP_PROBE}", reference, RP_PROBE)
+        inbound = pool.submit(inbound_run, corner, cwire, reference, PULSE_LEVEL, name="pulse_inbound")
+        record = {"corner": corner.name, "start_s": START_S, "step_s": STEP_S, "null": list(nulls),
+                  "trim": trim.result(), "pulse_inbound": inbound.result()}
+
+        pulses = pulse_set(record)
+        pp.save(pulses, corner.folder / "pulses.json")
+        record["logic"] = train(corner.folder, corner.folder / "pulses.json")
+        record["codes"] = standin_codes(pulses)
+        weight, rp = record["codes"]["weight"], record["codes"]["rp"]
+
+        outbound = pool.submit(outbound_run, corner, cwire, "outbound", weight, rp)
+        record["inbound"] = list(pool.map(lambda level: inbound_run(corner, cwire, weight, level, rp), LEVELS))
+        record["outbound"] = outbound.result()
+    return record
 
 
-def weight_code(nulls, start, step):
-    """The weight code nearest the residue's null; a code at a DAC end fails."""
-    found = null_weight([spectrum(pulse_of(run, "residue", start, step)) for run in nulls], [run["weight"] for run in nulls])
-    return m.unsigned_code(found, 6, "hybrid weight at the null of the outbound residue")
+# the pulse set and the logic's codes
+
+def table_of(part, key, start, step):
+    """A pulse of the record as the pulse set's table, one row a phase and one column a UI."""
+    times, values = pulse_of(part, key, start, step)
+    if values.size != TAPS * PHASES or not np.isclose(times[0], START_S) or not np.isclose(step, STEP_S):
+        raise HybridError(f"the pulse '{key}' is not on the bench's grid of {TAPS} UI at {PHASES} phases")
+    return values.reshape(TAPS, PHASES).T
+
+
+def pulse_set(record):
+    """The model's pulse set from the runs with the far end silent: echo at the reference weight and trim, and its
+    change per weight code and per trim code, with the inbound pulse of an inner level."""
+    try:
+        start, step = float(record["start_s"]), float(record["step_s"])
+        nulls, trim, inbound = record["null"], record["trim"], record["pulse_inbound"]
+        base = next(run for run in nulls if int(run["weight"]) == WEIGHTS[0] and int(run["rp"]) == RP_REFERENCE)
+        other = next(run for run in nulls if int(run["weight"]) != WEIGHTS[0] and int(run["rp"]) == RP_REFERENCE)
+        if int(trim["weight"]) != WEIGHTS[0] or int(trim["rp"]) == RP_REFERENCE:
+            raise ValueError("the trim run")
+    except (KeyError, TypeError, ValueError, StopIteration) as error:
+        found = str(error) or "no run at the reference codes"
+        raise HybridError(f"the pulse set's runs are missing or garbled ({found})") from None
+
+    echo = table_of(base, "echo", start, step)
+    per_weight = (table_of(other, "echo", start, step) - echo) / (int(other["weight"]) - WEIGHTS[0])
+    per_rp = (table_of(trim, "echo", start, step) - echo) / (int(trim["rp"]) - RP_REFERENCE)
+    inbound_table = table_of(inbound, "output", start, step)
+    offset = pulse_of(base, "offset", 0.0, 1.0)[1]
+
+    # the set's pre is the inbound peak's column, so its instants lie within a UI of the peak's own symbol
+    phase, cursor = (int(index) for index in np.unravel_index(np.argmax(inbound_table), inbound_table.shape))
+    codes = np.arange(pp.DELAY_CODES)
+    try:
+        return pp.PulseSet(corner=str(record["corner"]), route="long", ui=UI, pre=cursor, phases=PHASES,
+                           inbound=inbound_table, echo=echo, weight_ref=WEIGHTS[0], per_weight=per_weight,
+                           inbound_per_weight=INBOUND_PER_CODE * inbound_table,
+                           tap=np.zeros((pp.TAP_COUNT, 2, PHASES, TAPS)), offset=offset, our_offset=0.0,
+                           threshold_step=THRESHOLD_STEP, slicer_offset=np.zeros(pp.SLICERS), delay_code=codes,
+                           delay_time=DELAY_STEP * (codes - DELAY_RESET) + phase * STEP_S, rp_ref=RP_REFERENCE,
+                           per_rp=per_rp)
+    except pp.PulseError as error:
+        raise HybridError(f"the pulse set is not valid: {error}") from None
+
+
+def standin_codes(pulses):
+    """Weight and trim by least squares on the whole echo table."""
+    slope = pulses.per_weight.ravel()
+    best = None
+    for rp in range(pp.RP_CODES):
+        echo = (pulses.echo + (rp - pulses.rp_ref) * pulses.per_rp).ravel()
+        weight = int(np.clip(round(pulses.weight_ref - slope @ echo / (slope @ slope)), 0, pp.WEIGHT_CODES - 1))
+        residue = float(np.sum((echo + (weight - pulses.weight_ref) * slope) ** 2))
+        if best is None or residue < best[0]:
+            best = (residue, weight, rp)
+    return {"weight": best[1], "rp": best[2]}
+
+
+def train(folder, pulses_file):
+    """The logic's weight and trim from one weight-only bring-up on the pulse set, through cocotb and Icarus, or
+    its failure codes. A missing or garbled record fails the bench."""
+    record = Path(folder) / "trained.json"
+    record.unlink(missing_ok=True)
+    command = [sys.executable, str(ROOT / "tb/train.py"), "--weight-only", "--pulses", str(pulses_file), "--out",
+               str(record), "--work", str(Path(folder) / "train")]
+    done = subprocess.run(command, capture_output=True, text=True)
+    (Path(folder) / "train.log").write_text(done.stdout + done.stderr)
+    return trained_codes(record, done.returncode)
+
+
+def trained_codes(record, returncode=0):
+    """Weight and trim from the logic's record."""
+    if not Path(record).is_file():
+        raise HybridError(f"the logic's weight-only bring-up wrote no record (exit {returncode}); see train.log")
+    try:
+        trained = json.loads(Path(record).read_text())
+        done = bool(trained["trained"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise HybridError(f"the logic's record {record} is garbled ({error})") from None
+    if not done:
+        failures = [str(code) for code in trained.get("failures") or [trained.get("failure")]]
+        return {"trained": False, "failures": failures}
+    if returncode != 0:
+        raise HybridError(f"the logic's weight-only bring-up exited {returncode}; see train.log")
+    try:
+        weight, rp = trained["weight"], trained["hyb_rp"]
+        pp.check_codes(weight, [0] * pp.TAP_COUNT, 0, [0] * pp.SLICERS, 0)
+        if isinstance(rp, bool) or int(rp) != rp or not 0 <= rp < pp.RP_CODES:
+            raise pp.CodeError(f"hyb_rp code {rp!r} is not an integer in 0..{pp.RP_CODES - 1}")
+    except (KeyError, TypeError, ValueError, pp.CodeError) as error:
+        raise HybridError(f"the logic's codes are not usable: {error}") from None
+    return {"trained": True, "weight": int(weight), "rp": int(rp)}
 
 
 # the record
@@ -265,22 +411,33 @@ def judge(record):
         start, step, nulls = float(record["start_s"]), float(record["step_s"]), record["null"]
         outbound, inbound = record["outbound"], sorted(record["inbound"], key=lambda run: run["level"])
         weights = [int(run["weight"]) for run in [*nulls, outbound]]
+        trims = [int(run["rp"]) for run in [*nulls, outbound, *inbound]]
+        codes = (int(record["codes"]["weight"]), int(record["codes"]["rp"]))
     except (KeyError, TypeError, ValueError) as error:
         raise HybridError(f"the record lacks {error} or holds it garbled") from None
-    if not step > 0 or len(nulls) != 2 or weights[0] == weights[1]:
-        raise HybridError("the record needs a positive time step and two null runs at two weights")
+    if not step > 0 or len(nulls) != 2 or weights[0] == weights[1] or trims[0] != trims[1]:
+        raise HybridError("the record needs a positive time step and two null runs at two weights and one trim")
+    if (weights[2], trims[2]) != codes or any(int(run["weight"]) != codes[0] or trim != codes[1]
+                                              for run, trim in zip(inbound, trims[3:])):
+        raise HybridError(f"the outbound and inbound runs are not all at the measured weight {codes[0]} and trim "
+                          f"{codes[1]}")
     if [run["level"] for run in inbound] != list(LEVELS):
         raise HybridError(f"the inbound runs hold levels {[run['level'] for run in inbound]}, not each of "
                           f"{list(LEVELS)} once")
 
-    found = null_weight([spectrum(pulse_of(run, "residue", start, step)) for run in nulls], weights[:2])
+    # the null at the measured trim, from the residue there and the weight's own slope; a symbol that steps both
+    # rails is 3 on the PAM4 amplitudes of the echo runs
+    first, second = (spectrum(pulse_of(run, "echo", start, step)) for run in nulls)
+    slope = 3 * (second - first) / (weights[1] - weights[0])
+    found = null_weight([spectrum(pulse_of(outbound, "residue", start, step)),
+                         spectrum(pulse_of(outbound, "residue", start, step)) + slope], [weights[2], weights[2] + 1])
     outbound_gain = gain(pulse_of(outbound, "residue", start, step), pulse_of(outbound, "wave", start, step))
     inbound_gains = np.array([gain(pulse_of(run, "output", start, step), pulse_of(run, "wave", start, step))
                               for run in inbound])
     suppression, row, frequency = worst_ratio(inbound_gains, np.tile(outbound_gain, (len(LEVELS), 1)))
     column = int(np.argmin(np.abs(FREQUENCIES - frequency)))
     runs = [*nulls, outbound, *inbound]
-    return {"suppression_dB": suppression, "weight": weights[2], "weight_null": float(found),
+    return {"suppression_dB": suppression, "weight": weights[2], "rp": trims[2], "weight_null": float(found),
             "worst_GHz": frequency / 1e9, "worst_level": LEVELS[row],
             "inbound_gain_dc": float(abs(inbound_gains[row, 0])), "outbound_gain_dc": float(abs(outbound_gain[0])),
             "inbound_gain_worst": float(abs(inbound_gains[row, column])),
@@ -293,6 +450,12 @@ def run(corner, args):
     record = characterise(corner, args.wire)
     (corner.folder / "hybrid.json").write_text(json.dumps(record, indent=1) + "\n")
     figures = judge(record)
+    logic = record["logic"]
+    figures["logic_trained"] = int(logic["trained"])
+    if logic["trained"]:
+        figures |= {"logic_weight": logic["weight"], "logic_rp": logic["rp"]}
+    else:
+        figures["logic_failure_code"] = int(logic["failures"][-1], 16)
     children, own = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
     figures["cpu_s"] = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
     return figures

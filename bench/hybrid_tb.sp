@@ -112,6 +112,7 @@ X2 pad2p pad2n vs2p vs2n w0 w1 w2 w3 w4 w5 rp0 rp1 rp2 out2p out2n nb_hyb vdd 0 
 Vpg2 x2.pg 0 {vdd}
 
 .control
+* measure
 * a shunt on every node keeps the operating points from stalling on the taps' and dacs' idle nodes
 option rshunt=1e9
 
@@ -371,6 +372,8 @@ let comp_s = 100*(1 - $bigss/((small[1]-small[0])/0.01))
 echo compression_v_pct = $compv
 echo compression_vs_pct = $&comp_s
 
+* end measure
+* measure
 * both waves at full swing from the null code, margins kept after the first symbols
 let code = $nullcode
 let wgt = 1
@@ -765,5 +768,6 @@ echo ctle_out_swing_Vppd = $&swing
 echo pad_swing_Vppd = $&padswing
 echo vs_swing_Vppd = $&vsswing
 echo out_cm_tran_V = $&cm_tran
+* end measure
 .endc
 .end

@@ -15,10 +15,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import chain as ch  # noqa: E402
+import frontend as fe  # noqa: E402
 import measure as m  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import pulses as pp  # noqa: E402
+from model import stateye as se  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 UI = m.UI
@@ -39,6 +41,8 @@ TRANSMIT_PATH = ("xser2", "xsermsb", "xserlsb", "xdriver")
 FIR_REFERENCES = ("vhi", "vb", "vmid", "pref", "ven")
 HOLD_NODES = ("xlane.nb_hyb", "xlane.nb_fir", "xlane.nb_ctle", "xlane.nb_thr", "xlane.nb_clk", "xlane.xbias.pgate", "iref")
 HOLD_SWITCH = ".model holdsw sw vt={vt} vh=0 ron=1 roff=1e12"
+CLOCKS = ("clk", "clkb")
+EYES = ("low", "middle", "high")
 START_NODES = ("xbias.", "xhybrid.", "xctle.", "xclkrx.", "xthr", "nb_", "hyb_", "slp", "sln", "thp", "thn", "iref")
 
 
@@ -49,6 +53,17 @@ class LaneError(Exception):
 def fail(message):
     print(f"lane: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+def progress(message):
+    print(f"lane: {message}", file=sys.stderr, flush=True)
+
+
+def announced(name, function, *args):
+    progress(f"{name} started")
+    result = function(*args)
+    progress(f"{name} done")
+    return result
 
 
 class Corner:
@@ -146,9 +161,9 @@ class Lane:
                           f"rtxd_{rail}{i} txd_{rail}{i}s txd_{rail}{i} 200"]
         return lines
 
-    def run(self, name, lines, stop, saves, start="op"):
+    def run(self, name, lines, stop, saves, start="op", progress=None):
         try:
-            return ch.simulate(self.corner.folder, name, lines, stop, saves, start)
+            return ch.simulate(self.corner.folder, name, lines, stop, saves, start, progress=progress)
         except ch.ChainError as error:
             raise LaneError(str(error)) from None
 
@@ -220,7 +235,9 @@ class Lane:
         vdd = self.corner.vdd
         lines = self.header("lane") + [f".include {ROOT / 'ip/lane.sp'}", f"vsupply vdd 0 {vdd}", "iref vdd iref 10u"]
         lines += ch.far_end_lines(self.far, self.route, ("txrx_p", "txrx_n"), "far")
-        lines += ch.fclk_lines(self.stop, self.route, ("fclk_p", "fclk_n"), "fc")
+        lines += ch.fclk_lines(self.stop, self.route, ("fclk_line_p", "fclk_line_n"), "fc")
+        lines += [f"vsense_fclk_{side} fclk_line_{side} fclk_{side} 0" for side in "pn"]
+        start = start | {f"fclk_line_{side}": start[f"fclk_{side}"] for side in "pn" if f"fclk_{side}" in start}
         lines += self.clock_sources(self.stop) + self.reset_sources(["txrst", "rxrst"]) + self.txd_sources(rise, self.stop)
         lines += [f"vcode_{net} {net} 0 {vdd if bit else 0}" for net, bit in codes.items()]
         nodes = ["0" if port == "vss" else port for port in lane_ports()]
@@ -229,29 +246,43 @@ class Lane:
         lines.append(ch.initial_conditions(start))
         lines += self.hold_lines(start)
         saves = ["v(xlane.slp)", "v(xlane.sln)", "v(farp)", "v(farn)", "v(farsp)", "v(farsn)", "v(rx_clk2g)", "v(xlane.clk)",
-                 "i(vsupply)"] + [f"v(rxd{i})" for i in range(24)] + [f"v(xlane.d{s})" for s in range(6)]
-        return self.run("lane", lines, self.stop, saves, start="uic")
+                 "v(xlane.clkb)", "i(vsupply)"] + [f"v(rxd{i})" for i in range(24)] + [f"v(xlane.d{s})" for s in range(6)]
+        saves += [vector for port, current, _ in port_sources() for vector in (f"v({port})", current)]
+        return self.run("lane", lines, self.stop, saves, start="uic", progress=progress)
+
+
+def port_sources():
+    """The lane's ports that the bench drives, each with the source current that flows into it and its sign."""
+    ports = [(f"ck4_{phase}", f"i(vck{phase})", -1) for phase in (0, 90, 180, 270)]
+    ports += [(f"txd_{rail}{i}", f"i(vtxd_{rail}{i})", -1) for rail in ("msb", "lsb") for i in range(8)]
+    ports += [(reset, f"i(v{reset})", -1) for reset in ("txrst", "rxrst")]
+    return ports + [(f"fclk_{side}", f"i(vsense_fclk_{side})", 1) for side in "pn"]
 
 
 def characterise(lane, rise, workers=4):
-    """Transmit timing, clock table and the two chain runs, side by side, then the model's pulse set."""
+    """Transmit timing, clock table, the two chain runs and the two tap timing runs, side by side, then the model's
+    pulse set."""
     folder, corner = lane.corner.folder, lane.corner
     chain = ch.Chain(corner, lane.route, lane.cwire, folder)
     weights = (ch.WEIGHT_REFERENCE, ch.WEIGHT_REFERENCE + ch.WEIGHT_STEP)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        timing = pool.submit(lane.transmit_timing, rise)
-        clocks = pool.submit(ch.clock_table, corner, lane.route, lane.cwire, folder)
-        runs = [pool.submit(chain.run, f"chain_{key}", weight, ch.SLICER_CODES[key]) for key, weight in zip("ab", weights)]
+        timing = pool.submit(announced, "transmit timing run", lane.transmit_timing, rise)
+        clocks = pool.submit(announced, "clock table run", ch.clock_table, corner, lane.route, lane.cwire, folder)
+        runs = [pool.submit(announced, f"chain run {key}", chain.run, f"chain_{key}", weight, ch.SLICER_CODES[key])
+                for key, weight in zip("ab", weights)]
+        taps = [pool.submit(announced, f"tap timing run {half}", fe.timing_run, corner, lane.cwire, folder, half)
+                for half in (0, 1)]
         try:
             our_zero, table, runs = timing.result(), clocks.result(), [run.result() for run in runs]
-        except ch.ChainError as error:
+            tap_delays = fe.tap_delays([run.result() for run in taps])
+        except (ch.ChainError, fe.FrontendError) as error:
             raise LaneError(str(error)) from None
     try:
         model = ch.identify(chain, runs, weights)
     except ch.ChainError as error:
         raise LaneError(f"characterisation: {error}") from None
     try:
-        pulses = ch.pulse_set(model, table, our_zero, corner.name, lane.route)
+        pulses = ch.pulse_set(model, table, our_zero, corner.name, lane.route, tap_delays=tap_delays)
     except ValueError as error:
         raise LaneError(f"the pulse set is not valid: {error}") from None
     return pulses, (model, table), our_zero, chain
@@ -303,38 +334,85 @@ def train(lane, pulses):
                 thresholds=thresholds, delay=delay, cycles=trained["cycles"], attempts=trained["attempts"])
 
 
-def model_eye(pulses, codes, lane, our_zero, first, count, centre):
-    """The model's eye on the lane run's own symbols and codes: noise-free samples from the pulse set, scanned
-    like the transistor eye."""
+def predicted_instants(codes):
+    """The model's sampling instant of each clock after the far end's symbol boundary, both taken within half a
+    UI of their mean, which the cursor index belongs to."""
+    instants = [t * 1e-12 for t in codes["sample_ps"]]
+    centre = ch.circular_mean(instants, UI)
+    return {clock: centre + (t - centre + UI / 2) % UI - UI / 2 for clock, t in zip(CLOCKS, instants)}
+
+
+def model_samples(pulses, codes, lane, our_zero, instants):
+    """Noise-free slicer input from the pulse set at absolute instants."""
     weight, taps, half = codes["weight"], codes["taps"], codes["half"]
-    cursor = codes["cursor_index"] - pulses.pre
     k = np.arange(pulses.length)
     far, ours = m.level_amplitude(lane.far), m.level_amplitude(lane.ours)
-    openings = []
-    for offset in (np.arange(32) - 16) * UI / 32:
-        at = ch.FAR_START + (first + cursor + np.arange(count)) * UI + centre + offset
-        inbound, far_shift = pp.rows(pulses.inbound_at(weight), at - ch.FAR_START, UI)
-        echo, our_shift = pp.rows(pulses.echo_at(weight, taps, half), at - (our_zero - UI / 2), UI)
-        value = np.sum(inbound * far[far_shift[:, None] - k + pulses.pre], axis=1)
-        value += np.sum(echo * ours[our_shift[:, None] - k + pulses.pre], axis=1)
-        value += pp.phase_value(pulses.offset, at - ch.FAR_START, UI)
-        openings.append(m.eye_openings(value, lane.far[first:first + count]))
-    return m.eye_figures(np.array(openings), 1 / 32)
+    inbound, far_shift = pp.rows(pulses.inbound_at(weight), instants - ch.FAR_START, UI)
+    echo, our_shift = pp.rows(pulses.echo_at(weight, taps, half), instants - (our_zero - UI / 2), UI)
+    value = np.sum(inbound * far[far_shift[:, None] - k + pulses.pre], axis=1)
+    value += np.sum(echo * ours[our_shift[:, None] - k + pulses.pre], axis=1)
+    value += pulses.offset_at(weight, instants - ch.FAR_START)
+    return value + pulses.level_terms(far[far_shift], far[far_shift - 1], ours[our_shift - pulses.echo_cursor + pulses.pre],
+                                      instants - ch.FAR_START, value)
+
+
+def model_eye(pulses, codes, lane, our_zero, symbols, phases=32):
+    """The model's eye on the lane run's own symbols and codes, each clock scanned about its own predicted
+    instant like the transistor eye: (height, width in UI, figures per clock)."""
+    cursor = codes["cursor_index"] - pulses.pre
+    predicted = predicted_instants(codes)
+    offsets = (np.arange(phases) - phases // 2) * UI / phases
+    figures = {}
+    for clock, indices in symbols.items():
+        indices = np.asarray(indices, dtype=int)
+        at = ch.FAR_START + (indices + cursor) * UI + predicted[clock]
+        openings = [m.eye_openings(model_samples(pulses, codes, lane, our_zero, at + offset), lane.far[indices])
+                    for offset in offsets]
+        figures[clock] = m.eye_figures(np.array(openings), 1 / phases)
+    return (min(figure["height"] for figure in figures.values()), min(figure["width_UI"] for figure in figures.values()),
+            figures)
+
+
+def sampling_instants(table, codes, vdd, first, count):
+    """Each clock's sampling instants (its rising edges plus its slicers' aperture) and the far symbols that they
+    decide, from `first` to before `count`. An instant decides the symbol whose predicted instant on that clock lies
+    nearest, so the lane's own timing may stray up to half a UI from the model's."""
+    time = table["time"]
+    cursor = codes["cursor_index"] - ch.PRE
+    predicted = predicted_instants(codes)
+    instants, symbols = {}, {}
+    for c, clock in enumerate(CLOCKS):
+        at = m.crossings(time, table[f"v(xlane.{clock})"], vdd / 2, rising=True) + codes["aperture_ps"][c] * 1e-12
+        index = np.rint((at - ch.FAR_START - predicted[clock]) / UI).astype(int) - cursor
+        keep = (index >= first) & (index < count) & (at + UI < time[-1])
+        if not np.any(keep):
+            raise LaneError(f"{clock} has no edge in the eye's span")
+        instants[clock], symbols[clock] = at[keep], index[keep]
+    return instants, symbols
+
+
+def eye_rows(prefix, height, width, figures):
+    rows = {f"{prefix}_height_mV": height * 1e3, f"{prefix}_width_UI": width}
+    for clock, figure in figures.items():
+        rows[f"{prefix}_{clock}_height_mV"] = figure["height"] * 1e3
+        rows[f"{prefix}_{clock}_width_UI"] = figure["width_UI"]
+        for name, eye_height, eye_width in zip(EYES, figure["eye_heights"], figure["eye_widths_UI"]):
+            rows[f"{prefix}_{clock}_{name}_height_mV"] = eye_height * 1e3
+            rows[f"{prefix}_{clock}_{name}_width_UI"] = eye_width
+    return rows
 
 
 def judge(lane, table, codes, our_zero, pulses):
     time, vdd = table["time"], lane.corner.vdd
     cursor = codes["cursor_index"] - ch.PRE
-    centre = ch.circular_mean([t * 1e-12 for t in codes["sample_ps"]], UI)
 
-    # eye at the slicer input against the far end's symbols
+    # eye at the slicer input, each clock at its own edges
     slicer = table["v(xlane.slp)"] - table["v(xlane.sln)"]
     first = int(np.ceil((SETTLE_TIME - ch.FAR_START) / UI))
-    eye_start = ch.FAR_START + (first + cursor) * UI
-    count = int((time[-1] - eye_start) / UI) - 2
-    _, openings = m.eye_scan(time, slicer, eye_start, lane.far[first:first + count], phases=32, centre=centre)
-    height, width = m.eye_figures(openings, 1 / 32)
-    model_height, model_width = model_eye(pulses, codes, lane, our_zero, first, count, centre)
+    instants, symbols = sampling_instants(table, codes, vdd, first, len(lane.far))
+    levels = {clock: lane.far[indices] for clock, indices in symbols.items()}
+    height, width, eyes = m.receiver_eye(time, slicer, instants, levels)
+    model_height, model_width, model_eyes = model_eye(pulses, codes, lane, our_zero, symbols)
 
     # our decisions through the demultiplexer, against the far end's symbols
     clock = m.crossings(time, table["v(rx_clk2g)"], vdd / 2, rising=True)
@@ -352,13 +430,22 @@ def judge(lane, table, codes, our_zero, pulses):
     far_errors, far_symbols = m.far_decode(time, table["v(farp)"] - table["v(farn)"], table["v(farsp)"] - table["v(farsn)"],
                                            lane.ours, our_start, lane.far, ch.FAR_START, zero, pole, settle, lags=range(0, 4))
 
-    power = m.average_power(time, -table["i(vsupply)"], vdd, SETTLE_TIME, time[-1])
-    return {"errors": rx_errors + far_errors, "symbols": min(rx_symbols, far_symbols),
-            "rx_errors": rx_errors, "rx_symbols": rx_symbols, "far_errors": far_errors, "far_symbols": far_symbols,
-            "rx_latency_symbols": rx_lag, "eye_height_mV": height * 1e3, "eye_width_UI": width,
-            "model_eye_height_mV": model_height * 1e3, "model_eye_width_UI": model_width,
-            "model_error_pct": abs(model_height - height) / abs(height) * 100 if height else float("inf"),
-            "power_mW": power * 1e3, "energy_pJ_per_bit": power / 32e9 * 1e12}
+    # supply, and what the bench's sources deliver into the lane's ports
+    supply = m.average_power(time, -table["i(vsupply)"], vdd, SETTLE_TIME, time[-1])
+    ports = sum(m.average_power(time, sign * table[current], table[f"v({port})"], SETTLE_TIME, time[-1])
+                for port, current, sign in port_sources())
+    power = supply + ports
+
+    figures = {"errors": rx_errors + far_errors, "symbols": min(rx_symbols, far_symbols),
+               "rx_errors": rx_errors, "rx_symbols": rx_symbols, "far_errors": far_errors, "far_symbols": far_symbols,
+               "rx_latency_symbols": rx_lag}
+    figures |= eye_rows("eye", height, width, eyes)
+    figures |= {f"sample_offset_{clock}_UI": -eye["centre_UI"] for clock, eye in eyes.items()}
+    figures |= {"model_eye_height_mV": model_height * 1e3, "model_eye_width_UI": model_width}
+    figures |= {f"model_eye_{clock}_height_mV": eye["height"] * 1e3 for clock, eye in model_eyes.items()}
+    figures["model_error_pct"] = abs(model_height - height) / abs(height) * 100 if height else float("inf")
+    return figures | {"power_supply_mW": supply * 1e3, "power_ports_mW": ports * 1e3, "power_mW": power * 1e3,
+                      "energy_pJ_per_bit": power / 32e9 * 1e12}
 
 
 def expected_latency(lane, table, codes, received, cursor):
@@ -434,14 +521,27 @@ def pulses_only(lane, out):
 
 
 def run(lane):
-    rise = lane.ser2_clock()
+    rise = announced("ser2 clock run", lane.ser2_clock)
     pulses, (model, table), our_zero, chain = characterise(lane, rise)
-    codes = train(lane, pulses)
+    codes = announced("training", train, lane, pulses)
     codes |= ch.sampling(model, table, our_zero, codes)
     (lane.corner.folder / "codes.json").write_text(json.dumps(codes, indent=1) + "\n")
     nets = code_nets(**{key: codes[key] for key in ("weight", "rp", "long", "taps", "half", "thresholds", "delay")})
-    table = lane.deck(nets, rise, start_point(lane, chain, codes))
+    start = announced("start point", start_point, lane, chain, codes)
+
+    # the front end's noise at the trained codes, beside the lane run
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        noise = pool.submit(announced, "noise run", fe.noise_run, lane.corner, lane.route, lane.cwire, lane.corner.folder,
+                            codes)
+        table = announced("lane run", lane.deck, nets, rise, start)
+        try:
+            noise, _, _ = noise.result()
+        except fe.FrontendError as error:
+            raise LaneError(str(error)) from None
     figures = judge(lane, table, codes, our_zero, pulses)
+    figures |= {"noise_mV_rms": noise * 1e3,
+                "model_eye_1e12_at_noise_mV": se.eye(pulses, codes, noise=noise).smallest_height * 1e3,
+                "model_log10_error_rate_at_noise": float(np.log10(se.error_rate(pulses, codes, noise)))}
     figures |= {f"code_{key}": codes[key] for key in ("weight", "half", "delay")}
     figures |= {f"code_fir_c{t}": tap for t, tap in enumerate(codes["taps"])}
     figures |= {f"code_thr{s}": threshold for s, threshold in enumerate(codes["thresholds"])}

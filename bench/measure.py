@@ -5,8 +5,6 @@ import numpy as np
 UI = 62.5e-12
 GRAY_TO_LEVEL = {0b00: 0, 0b01: 1, 0b11: 2, 0b10: 3}
 PAD_POLE = 25 * 150e-15
-COARSE_PHASES = 16
-RECENTRE_PASSES = 4
 FIT_TAPS, FIT_PRE = 12, 2
 ALIGN_SLACK = 2
 KIT_MODEL = re.compile(r"^\s*\.model\s+[np]mos_(lvt|rvt|slvt|sram)\s+bsimcmg_va\b", re.IGNORECASE)
@@ -201,48 +199,50 @@ def open_run(flags, middle):
     return first, last
 
 
-def eye_scan(time, value, start, levels, phases=32, centre=None, period=UI):
-    """(phases, openings) over one UI centred on `centre`; rows of openings are phases, columns the three eyes.
-
-    levels[n] is sampled at start + n * period + phase. Without a centre the scan is placed on the largest summed
-    opening of a coarse pass over [0, period) and moved onto the open eye, so the waveform must cover one period
-    before start and one period after the last symbol.
-    """
+def eye_scan(time, value, instants, levels, phases=32, period=UI):
+    """(offsets, openings) of levels[n] sampled at instants[n] + offset, for offsets over one period centred on
+    the instants; rows of openings are offsets, columns the three eyes."""
     levels = symbol_array(levels, "the eye's levels")
+    instants = np.asarray(instants, dtype=float)
+    if instants.shape != levels.shape:
+        raise MeasureError(f"{instants.size} sampling instants for {levels.size} levels")
+    if not np.all(np.isfinite(instants)):
+        raise MeasureError("a sampling instant is not a number")
     if phases < 4:
         raise MeasureError(f"an eye scan needs at least 4 phases, not {phases}")
+    time, value = waveforms(time, value)
     offsets = (np.arange(phases) - phases // 2) * period / phases
+    if instants.min() + offsets[0] < time[0] or instants.max() + offsets[-1] > time[-1]:
+        raise MeasureError("the eye scan runs outside the waveform")
+    openings = np.array([eye_openings(np.interp(instants + offset, time, value), levels) for offset in offsets])
+    return offsets, openings
 
-    def scan(grid):
-        return np.array([eye_openings(sample_grid(time, value, start, levels.size, phase, period), levels)
-                         for phase in grid])
 
-    if centre is not None:
-        grid = centre + offsets
-        return grid, scan(grid)
+def open_span(opening, middle):
+    """(height, width, centre) in scan steps of one opening against phase.
 
-    # coarse pass
-    coarse = np.arange(COARSE_PHASES) * period / COARSE_PHASES
-    summed = scan(coarse).sum(axis=1)
-    best = np.isclose(summed, summed.max(), rtol=1e-6, atol=1e-9)
-    first, last = open_run(best, int(np.argmax(summed)))
-    centre = (coarse[first] + coarse[last]) / 2
-
-    # an eye with flat tops ties over a plateau that the coarse window may cut, so the scan follows the open run
-    for _ in range(RECENTRE_PASSES):
-        grid = centre + offsets
-        openings = scan(grid)
-        run = open_run(openings.min(axis=1) > 0, phases // 2)
-        if run is None or (run[0] > 0 and run[1] < phases - 1):
-            break
-        centre = (grid[run[0]] + grid[run[1]]) / 2
-    return grid, openings
+    The span is the open run around the best phase, its edges placed where the opening crosses zero between two
+    phases. A run cut by the end of the scan reaches half a step past its last phase, so a scan open throughout
+    is exactly its own length wide. The centre is counted from the row `middle`; a shut eye has no width and is
+    centred on its best phase.
+    """
+    best = int(np.argmax(opening))
+    height = float(opening[best])
+    run = open_run(opening > 0, best)
+    if run is None:
+        return height, 0.0, float(best - middle)
+    first, last = run
+    left = first - 0.5 if first == 0 else first - opening[first] / (opening[first] - opening[first - 1])
+    right = last + 0.5 if last == opening.size - 1 else last + opening[last] / (opening[last] - opening[last + 1])
+    return height, float(right - left), float((left + right) / 2 - middle)
 
 
 def eye_figures(openings, period_fraction):
-    """(smallest height, smallest width in UI) of the three eyes from an eye_scan.
+    """The eye of one clock's three slicers from an eye_scan whose middle row is the sampling instant.
 
-    Height is each eye's best opening. Width is the run of open phases that holds the scan's middle phase.
+    The slicers share the clock, so height is the largest, over phase, of the smallest opening at that phase and
+    width the run of phases over which all three are open. centre_UI is where that run's middle lies from the
+    sampling instant (positive when the eye centre comes after it). Each eye's own figures come from its column.
     """
     openings = np.asarray(openings, dtype=float)
     if openings.ndim != 2 or openings.shape[1] != 3 or openings.shape[0] < 2:
@@ -252,11 +252,24 @@ def eye_figures(openings, period_fraction):
     if not period_fraction > 0:
         raise MeasureError(f"phase step {period_fraction} UI is not positive")
     middle = openings.shape[0] // 2
-    widths = []
-    for eye in range(3):
-        run = open_run(openings[:, eye] > 0, middle)
-        widths.append(0 if run is None else run[1] - run[0] + 1)
-    return float(openings.max(axis=0).min()), float(min(widths) * period_fraction)
+    height, width, centre = open_span(openings.min(axis=1), middle)
+    eyes = [open_span(openings[:, eye], middle) for eye in range(3)]
+    return {"height": height, "width_UI": width * period_fraction, "centre_UI": centre * period_fraction,
+            "eye_heights": [eye[0] for eye in eyes], "eye_widths_UI": [eye[1] * period_fraction for eye in eyes]}
+
+
+def receiver_eye(time, value, instants, levels, phases=32, period=UI):
+    """(height, width in UI, figures per clock) of a receiver whose clocks sample levels[clock][n] at
+    instants[clock][n]; each of the two figures is the smallest over the clocks."""
+    if not instants or set(instants) != set(levels):
+        raise MeasureError("the eye needs instants and levels for the same clocks")
+    figures = {}
+    for clock in instants:
+        _, openings = eye_scan(time, value, instants[clock], levels[clock], phases, period)
+        figures[clock] = eye_figures(openings, 1 / phases)
+    height = min(figure["height"] for figure in figures.values())
+    width = min(figure["width_UI"] for figure in figures.values())
+    return height, width, figures
 
 
 def best_alignment(time, value, start, levels, lags, phases=16, period=UI):
@@ -280,11 +293,12 @@ def best_alignment(time, value, start, levels, lags, phases=16, period=UI):
 
 # responses
 
-def fit_pulses(samples, streams, taps, pre=2):
+def fit_pulses(samples, streams, taps, pre=2, terms=None):
     """Least-squares symbol responses: samples[n] = sum over streams and k of h[k] a[i[n] - k + pre] + c.
 
     streams is a list of (amplitudes, indices): the symbol index i[n] whose own cursor falls on sample n.
-    Symbols outside the amplitude sequence count as 0. Returns (list of h arrays, c, rms residue).
+    Symbols outside the amplitude sequence count as 0. Returns (list of h arrays, c, rms residue). terms, a list
+    of columns over the samples, are fitted alongside, and their coefficients then follow as a fourth item.
     """
     samples = np.asarray(samples, dtype=float)
     columns = []
@@ -294,6 +308,10 @@ def fit_pulses(samples, streams, taps, pre=2):
             raise MeasureError("a stream's indices and the samples differ in length")
         for k in range(taps):
             columns.append(stream_response(np.eye(taps)[k], amplitudes, indices, pre))
+    extra = [] if terms is None else [np.asarray(term, dtype=float) for term in terms]
+    if any(term.shape != samples.shape for term in extra):
+        raise MeasureError("a term's column and the samples differ in length")
+    columns += extra
     columns.append(np.ones(samples.size))
     matrix = np.array(columns).T
     if samples.size <= 2 * matrix.shape[1]:
@@ -303,7 +321,10 @@ def fit_pulses(samples, streams, taps, pre=2):
     solution, *_ = np.linalg.lstsq(matrix, samples, rcond=None)
     residue = samples - matrix @ solution
     pulses = [solution[i * taps:(i + 1) * taps] for i in range(len(streams))]
-    return pulses, float(solution[-1]), float(np.sqrt(np.mean(residue ** 2)))
+    found = pulses, float(solution[-1]), float(np.sqrt(np.mean(residue ** 2)))
+    if terms is None:
+        return found
+    return (*found, solution[len(streams) * taps:-1])
 
 
 def stream_response(pulse, amplitudes, indices, pre=2):
@@ -506,11 +527,16 @@ def parallel_rc(resistance, capacitance, frequency):
 
 
 def average_power(time, current, volts, start, stop):
-    """Mean supply power between start and stop from a supply current waveform (positive into the circuit)."""
+    """Mean power delivered between start and stop from a current waveform (positive into the circuit) and a
+    voltage, either fixed (a supply) or a waveform on the same time base (a port)."""
     time, current = waveforms(time, current)
+    if np.ndim(volts):
+        time, volts = waveforms(time, volts)
+    elif not np.isfinite(volts):
+        raise MeasureError("the voltage is not a number")
     if start < time[0] or stop > time[-1] or stop <= start:
         raise MeasureError("power window lies outside the waveform")
     inside = (time >= start) & (time <= stop)
     grid = np.concatenate([[start], time[inside], [stop]])
-    values = np.interp(grid, time, current)
-    return float(volts * np.trapezoid(values, grid) / (stop - start))
+    values = np.interp(grid, time, current * volts)
+    return float(np.trapezoid(values, grid) / (stop - start))

@@ -80,6 +80,7 @@ crl3 rl3 vss 1f
 .options klu
 
 .control
+* measure
 tran 0.5p 6575p 0 4p
 
 * thresholds and figures in the transient plot
@@ -201,6 +202,7 @@ while n < 64
 end
 echo "errors = $&errors"
 echo "bits = $&bits"
+* end measure
 .endc
 
 .end

@@ -75,15 +75,15 @@ Figures from each block's unit bench (``signoff sim signoff/lane.toml BENCH --co
      - 403 / 0.993 / 30.0 / 6.53
      - 510 / 0.995 / 21.4 / 11.45
    * - hybrid
-     - inbound gain pad to CTLE output at DC, 8 GHz / weight a at codes 0, 32, 63 / null code (hybrid_tb)
-     - 0.905, 1.656 / 2.429, 2.934, 3.423 / 37.4
-     - 1.112, 1.846 / 2.435, 2.941, 3.431 / 46.2
-     - 0.643, 1.187 / 2.430, 2.929, 3.413 / 28.5
+     - inbound gain pad to CTLE output at DC, 8 GHz / weight a at codes 0, 32, 63 / null code, Vs trim 4 (hybrid_tb)
+     - 0.940, 1.734 / 2.592, 3.130, 3.652 / 17.5
+     - 1.173, 1.985 / 2.668, 3.222, 3.759 / 22.0
+     - 0.658, 1.220 / 2.537, 3.058, 3.563 / 15.6
    * - hybrid
      - output CM V / smallest Vds margin mV / compression V, Vs % / own-symbol residue mV / weight step mV / CMFB phase margin deg / power mW (hybrid_tb)
-     - 0.461 / 61.9 / 2.00, 1.99 / 1.67 / 1.60 / 120.6 / 1.95
-     - 0.438 / 27.0 / 2.20, 2.01 / not measured / 1.78 / 120.0 / 1.54
-     - 0.486 / 62.4 / 1.81, 1.97 / 1.32 / 1.25 / 122.3 / 2.65
+     - 0.461 / 61.5 / 2.00, 7.10 / 4.42 / 1.55 / 120.7 / 1.95
+     - 0.438 / 26.6 / 2.20, 5.49 / 3.00 / 1.72 / 120.1 / 1.54
+     - 0.486 / 63.2 / 1.82, 5.95 / 3.14 / 1.22 / 122.4 / 2.65
    * - ctle
      - DC gain dB / peaking long, short dB from the pad / output CM V / level spacing at weight code 0 mV / compression % / power mW (ctle_tb)
      - 4.07 / 5.04, 1.71 / 0.511 / 71.8 / 1.33 / 1.38
@@ -122,43 +122,73 @@ Misses at the block level are open and listed in ``signoff/pending``: the hybrid
 Echo suppression
 ----------------
 
-The hybrid bench (``hybrid``, schematic) places our driver, the hybrid with Vs trim 4, the four FIR taps at code 0, the CTLE with short peaking and the six slicers with their DACs at code 0, clocked at 8 GHz, behind pads of 150 fF each into a 50 ohm termination, with no channel. Two runs of our PRBS15 into the quiet termination, at weight codes 32 and 24, give the residue at the CTLE output, and the code nearest the least-squares null of its spectrum from DC to 8 GHz is taken. At that code one more PRBS run gives the outbound gain, the CTLE output over the outbound wave at the pad, fitted to both driver rails. Four runs with our driver held at each PAM4 level, while the termination's source sends a PRBS7 incident wave of 0.32 Vppd, give the inbound gain, the CTLE output over the incident wave. Gains are ratios of the spectra of symbol responses fitted by least squares at 16 samples a UI, and the suppression is the smallest inbound-to-outbound ratio over the four levels and DC to 8 GHz. The weight is the bench's own null, because the logic trains its weight only within a bring-up that first waits for inbound activity.
+The hybrid bench (``hybrid``, schematic) places our driver, the hybrid, the four FIR taps at code 0, the CTLE with short peaking and the six slicers with their DACs at code 0, clocked at 8 GHz, behind pads of 150 fF each into a fixed 50 ohm termination, with no channel. With the far end silent, three PRBS15 runs give the echo at the slicer input on our symbols at weight codes 32 and 24 with trim code 4 and at trim code 2 with weight code 32, and one run with our driver held at level 1 gives the inbound pulse. These make the bench's pulse set, with the echo's change per weight code and per trim code. The bench has no clock receiver or threshold sweep, so the set carries a linear delay table of 1.25 ps a code with the reset code 64 at the inbound peak, a threshold step of 2.8 mV, no slicer offsets and no tap pulses.
+
+The weight and trim of the measurement are the least-squares codes on that pulse set, over the whole echo table and every trim code. At those codes one PRBS15 run gives the outbound gain, the CTLE output over the outbound wave at the pad, fitted to both driver rails. Four runs with our driver held at each PAM4 level, while the termination's source sends a PRBS7 incident wave of 0.32 Vppd, give the inbound gain, the CTLE output over the incident wave (half the source). Gains are ratios of the spectra of symbol responses fitted by least squares at 16 samples a UI, and the suppression is the smallest inbound-to-outbound ratio over the four levels and DC to 8 GHz. The weight's null is the least-squares null of the outbound residue from DC to 8 GHz at the measured trim.
+
+The logic's weight-only bring-up (CONTROL bit 12) runs on the same pulse set, and its weight and trim are printed beside the figures (``logic_weight``, ``logic_rp``, or ``logic_failure_code``). They are not yet the measured codes, because they miss the null at three corners (table below), so the specification's wording (the weight code that the logic found) is not yet met and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - suppression dB
-     - weight code
+     - weight code (null)
+     - trim code
+     - logic's weight, trim
      - worst point
      - inbound gain DC, worst point
      - outbound gain DC, worst point
    * - tt
-     - 23.7
-     - 33
-     - 8 GHz, level 3
-     - 0.840, 0.997
-     - 0.0065, 0.065
+     - 32.9
+     - 15 (14.6)
+     - 3
+     - 4, 1
+     - 8 GHz, level 1
+     - 0.781, 0.939
+     - 0.0051, 0.021
    * - ss_cold
-     - 24.1
-     - 33
-     - 8 GHz, level 3
-     - 1.025, 1.116
-     - 0.0093, 0.069
+     - 29.7
+     - 22 (20.6)
+     - 4
+     - 38, 7
+     - 7.25 GHz, level 1
+     - 1.060, 1.248
+     - 0.017, 0.041
    * - ss_hot
-     - 23.8
-     - 33
-     - 8 GHz, level 3
-     - 0.741, 0.774
-     - 0.0031, 0.050
+     - 29.4
+     - 29 (28.4)
+     - 4
+     - 30, 5
+     - 8 GHz, level 1
+     - 0.784, 0.852
+     - 0.0061, 0.029
    * - ff_hot
-     - 24.0
-     - 33
-     - 8 GHz, level 3
-     - 0.608, 0.750
-     - 0.0022, 0.047
+     - 34.6
+     - 12 (11.8)
+     - 3
+     - 24, 5
+     - 8 GHz, level 2
+     - 0.503, 0.627
+     - 0.0044, 0.012
 
-The limit is 20 dB, met at every corner, and the stretch goal of 26 dB is missed at every corner (hybrid bench in the sign-off run of CI on a clean clone, 301 to 338 CPU s a corner). The residue that is left grows with frequency, because the Vs path's pole still differs from the pad's pole that it must match. With the first 240 ohm Vs resistor the bench gave 17.4 to 20.2 dB (design failure note on the echo suppression).
+The limit of 20 dB and the stretch goal of 26 dB are met at every corner (working runs of ``signoff sim`` on the hybrid bench at each corner, 141 to 145 CPU s a corner). The Vs trim's fixed resistor is 1 kohm with fingers of 12, 24 and 48 fins, so that the best trim code lies at 3 to 5 over the corners (design failure note "Vs pole trim best at the end of its range"). The fingers now carry much of the Vs path's signal, which costs linearity: hybrid_tb gives the Vs pair's compression as 7.1 % at tt and 5.5 % at ss_cold (2.0 % before), and the residue tied to our own symbols as 4.4 mV at tt and 3.0 mV at ss_cold, against 3 % and 4 mV planned. Both stand in ``signoff/pending``. The trim also moves the weight's null by 15 to 20 codes over its range. The lane keeps the reset trim code 4.
+
+Noise
+-----
+
+A .noise run of the front end (``bench/frontend.py``: driver at a steady level, pads with the long route and the far end's 50 ohm and 150 fF, hybrid with the FIR taps, CTLE on the short setting, six slicers held in reset with their DACs as load) gives the differential noise at the slicer input over 1 MHz to 16 GHz. Contributors are ranked by integrating each device's own spectrum, because ngspice's integrated per-device totals for OSDI devices are wrong. The figures below are at the chain's reference codes (weight 32, tap 0 at 20, working runs of the run alone on the lane's netlists). The lane bench runs the same deck at its trained codes and prints the noise beside the model's eye at 1e-12 and the model's symbol error rate at that noise. These are model estimates at the simulated noise. The specification's ramp rows keep their own assumption of 0.6 mV rms.
+
+=======  ===========  ========  ============  ======  ======  ============
+corner   noise mVrms  dividers  load sources  CTLE    tails   degeneration
+=======  ===========  ========  ============  ======  ======  ============
+tt       5.22         38.2 %    19.2 %        14.3 %  11.9 %  8.3 %
+ss_cold  5.95         39.6 %    19.7 %        11.4 %  12.1 %  8.5 %
+ss_hot   4.98         37.7 %    18.2 %        16.1 %  10.4 %  8.2 %
+ff_hot   4.11         35.6 %    18.1 %        19.5 %  10.8 %  7.8 %
+=======  ===========  ========  ============  ======  ======  ============
+
+The dividers, load sources, tails and degeneration are the hybrid's, which makes 84 to 88 % of the noise. At 5.2 mV rms a 1e-12 eye loses far more than the noiseless eyes hold: the lane bench at tt prints 5.23 mV, a model eye of -40.8 mV at 1e-12 and a model error rate of 10^-4.5 per symbol at its trained codes (working run). The aim of 4 mV rms at tt on the short setting is open (``noise`` in ``signoff/pending``).
 
 Slicer offset
 -------------

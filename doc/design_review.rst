@@ -259,3 +259,89 @@ Review of the first lane
      - Documents cited other documents by file name.
      - Citations by title and section.
      - The datasheet and this table.
+
+Review of the lane at the corners
+---------------------------------
+
+The review of the lane at the corners raised the cases S1 to S5, N1, E1 to E3, H1 to H3, G1 to G5, T1 to T5, M1 to M4 and V1 to V3. The rows below are those taken so far. The front end's cases (S1 to S5, N1's redesign), the threshold DAC and slicer bench (T1, T3 to T5) and the ramps (M3, M4) are open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - case
+     - fix taken
+     - covering test or run, result
+   * - E1
+     - The eye took each of the three eyes at its own best phase, although the three slicers of a clock share one instant.
+     - For each clock the height is the largest, over the sampling phase, of the smallest of the three openings, and the width is the run of phases where all three are open, interpolated between scan points. The smaller clock's figures are the eye, and each eye's own figures are printed beside.
+     - ``tests/test_measure.py``: three staggered eyes in each order (20 mV each alone, 5 mV together), two clocks in both orders, an interpolated width of 19.6/32 UI. Lane at tt (working run): 41.8 mV and 0.31 UI, against 42.9 mV by the earlier definition.
+   * - E2
+     - The scan was centred on the model's predicted instant.
+     - The scan is centred on each clock's own edges in the lane run plus its slicers' aperture, and the trained instant's offset from each clock's eye centre is printed.
+     - ``tests/test_measure.py`` and ``tests/test_lane_judge.py``: eyes at known offsets of 0, +0.06 and -0.03 UI. Lane at tt: -0.059 UI on clk, -0.073 UI on clkb.
+   * - E3
+     - The energy counted the supply alone.
+     - The power that the clock and data sources deliver into the lane's ports is added, and both parts are printed.
+     - Lane at tt: 13.75 mW from the supply and 0.074 mW into the ports, 0.432 pJ/bit.
+   * - H1
+     - The suppression row was measured at the bench's own null, a weight the logic never sets.
+     - The bench builds a pulse set from its own runs with the far end silent, and the logic's weight-only mode (CONTROL bit 12) trains the weight and the Vs trim on it. The logic's codes miss the null at tt, ss_cold and ff_hot, so the row is still measured at the least-squares codes of that pulse set and the logic's codes are printed beside them.
+     - Hybrid bench (working runs): least-squares codes 15/3, 22/4, 29/4, 12/3 give 32.9, 29.7, 29.4 and 34.6 dB; the logic trains 4/1, 38/7, 30/5 and 24/5. Open (``hybrid-weight-from-logic``).
+   * - H2
+     - The bench's termination spread with our resistors.
+     - A fixed 50 ohm.
+     - Hybrid bench at every corner.
+   * - H3
+     - The best Vs trim code lay at the end of its range.
+     - The fixed resistor is 1 kohm and the fingers 12, 24 and 48 fins. The logic's trim search is built but does not yet find the best code.
+     - Best code 3 at tt and ff_hot and 5 at the slow corners (design failure note "Vs pole trim best at the end of its range"). Cost: the Vs pair compresses by 7.1 % at tt (``hybrid-vs-compression``).
+   * - G1
+     - The weight and tap 0 stepped on one shared correlation, so their end point depended on their start.
+     - Each code's moves at the eight lags are kept, and each code steps on the sign of its moves weighted by the correlations. Nearly parallel pairs are measured again a quarter UI away. Step 7 starts from step 5's codes.
+     - Logic cases on the lane's pulse sets, seeds 1 to 8: 18 of 64 within 1 mV of the least-squares codes' eye; the others are listed misses (``logic-lane-cases``).
+   * - G2
+     - The planted sign fault was caught by a code that a dead slicer also gives.
+     - A loop that never turns ends in its own cause 0x9. A crashed case prints "not run".
+     - Fault ``weight_loop_sign``: both cases end in 0x95.
+   * - G3
+     - One noisy code could win the coarse delay search.
+     - Each code is scored with its two neighbours' flags, an end code's missing neighbour counting as the worst. ss_hot is in the sweeps.
+     - Logic bench sweeps at ss_hot: 64 of 64 long, 57 of 64 short.
+   * - G4
+     - rx_valid ignored the far end's state.
+     - rx_valid is gated by far_trained.
+     - ``two_ends_joined`` watches rx_valid through the follower's bring-up.
+   * - G5
+     - The logic bench cost 3350 CPU s.
+     - Verilator for the cases, Icarus for the reset test, one wake-up a clk1g cycle with the logic's 2:1 stages kept, and the link engine vectorised over the ends.
+     - The 131 cases of the earlier version: 262 CPU s with identical results. The present 230 cases: 771 CPU s (``logic-bench-cpu``).
+   * - T2
+     - The threshold trim rounded down twice.
+     - The median and the midway code round to nearest, the midway code's ties to even.
+     - Logic case ``threshold_trim_ideal_dac``. The slicer bench's own search still rounds down (``slicer-bench-rounding``).
+   * - M1
+     - The pulse model was linear.
+     - The chain's least squares adds the far symbol's orthogonal PAM4 terms, their products with the previous far symbol, the far symbol times our own, and the compression of the slicer input. The offset moves with the weight. A set whose residue exceeds 10 % of the cursor fails.
+     - ``tests/test_chain.py``, ``tests/test_pulses.py``, ``tests/test_stateye.py`` with known cubic and transition terms. The model still misses the slow corners, mostly on the echo left after the taps (``lane:spec:model_agreement``).
+   * - M2
+     - The half select was modelled as exactly half a UI.
+     - A timing run of the real echo FIR at the bench's corner gives each tap's delay at both settings, carried in the pulse set.
+     - Select on: 27.0 to 28.0 ps at tt, 34.3 to 35.5 at ss_cold, 36.4 to 37.7 at ss_hot, 22.2 to 23.2 at ff_hot.
+   * - N1
+     - The front end's noise is about nine times what the ramp rows assume.
+     - The lane bench runs a .noise of its front end at its codes and prints the noise with the model's 1e-12 eye and error rate at it. The redesign for noise is open.
+     - Lane at tt: 5.23 mV rms, model eye at 1e-12 -40.8 mV, log10 error rate -4.51. Open (``noise``).
+   * - V1
+     - The echo fault crashed the bench.
+     - The Vs pole's capacitor at ten times its value, a slip that still measures.
+     - Fault ``hybrid_vs_pole_cap``: 4.3 dB at tt (working run).
+   * - V2
+     - Tests that could not fail, and unit-bench measurements without tests.
+     - Known-answer tests at the bench's own seeds and windows, limits by count, and known-signal tests of every unit bench's measurement section.
+     - ``tests/test_lane_judge.py``, ``tests/test_link.py``, ``tests/test_unit_benches.py``.
+   * - V3
+     - CI relied on the machine's packages.
+     - ``.ci/run`` installs every apt package it uses when absent, stops with one line on a missing tool, puts the Python packages in a virtual environment under ``build/``, and each xschem run has its own temporary folder.
+     - ``.ci/run`` on a clean clone with an empty HOME.

@@ -5,20 +5,22 @@ Rrp vsp padp {25*rspread}
 Rrn vsn padn {25*rspread}
 
 * vs pole match
-* the ideal resistor carries most of the pole so that it barely moves with the signal, and the fingers trim the rest
-Rmp vsp vfp {340*rspread}
-Rmn vsn vfn {340*rspread}
+* the ideal resistor carries the steady part of the pole and the fingers trim the rest
+* 1k with these fingers puts the best trim code at 3 to 5 over the corners, since the fingers spread far more than
+* the resistor; 340 ohm left it at code 0
+Rmp vsp vfp {1k*rspread}
+Rmn vsn vfn {1k*rspread}
 Cmp vfp vss {9.3f*cspread}
 Cmn vfn vss {9.3f*cspread}
 Xirp0 rp0 rpb0 vdd vss inv
 Xirp1 rp1 rpb1 vdd vss inv
 Xirp2 rp2 rpb2 vdd vss inv
-Ntp0 vsp rpb0 vfp vdd pmos_lvt l=20n nfin=4 $ 5.4k per side, lsb of the pole trim
-Ntn0 vsn rpb0 vfn vdd pmos_lvt l=20n nfin=4 $ 5.4k per side, lsb of the pole trim
-Ntp1 vsp rpb1 vfp vdd pmos_lvt l=20n nfin=8 $ twice bit 0
-Ntn1 vsn rpb1 vfn vdd pmos_lvt l=20n nfin=8 $ twice bit 0
-Ntp2 vsp rpb2 vfp vdd pmos_lvt l=20n nfin=16 $ four times bit 0
-Ntn2 vsn rpb2 vfn vdd pmos_lvt l=20n nfin=16 $ four times bit 0
+Ntp0 vsp rpb0 vfp vdd pmos_lvt l=20n nfin=12 $ 1.7k per side at tt, lsb of the pole trim
+Ntn0 vsn rpb0 vfn vdd pmos_lvt l=20n nfin=12 $ 1.7k per side at tt, lsb of the pole trim
+Ntp1 vsp rpb1 vfp vdd pmos_lvt l=20n nfin=24 $ twice bit 0
+Ntn1 vsn rpb1 vfn vdd pmos_lvt l=20n nfin=24 $ twice bit 0
+Ntp2 vsp rpb2 vfp vdd pmos_lvt l=20n nfin=48 $ four times bit 0
+Ntn2 vsn rpb2 vfn vdd pmos_lvt l=20n nfin=48 $ four times bit 0
 
 * dividers, k = 0.35
 * the leg to vss holds the gate common mode near 0.46 V, which keeps pair and tail margins alike at the trough of both waves

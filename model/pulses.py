@@ -17,6 +17,13 @@ DELAY_CODES = 128
 RP_CODES = 8
 SLICERS = 6
 
+# a pulse set whose fit leaves more than this rms at its worst phase, as a fraction of the cursor's peak, is
+# refused; the long-route chain runs leave 6.0 % (ss_cold) to 7.7 % (ff_hot) with the level terms and the
+# compression, and 12 % to 15 % with the linear pulses alone
+RESIDUE_FRACTION = 0.10
+
+LEVEL_TERMS = ("level_q2", "level_q3", "post_q2", "post_q3", "ours_q2", "square_gain", "cube_gain")
+
 
 class PulseError(ValueError):
     pass
@@ -49,6 +56,17 @@ class PulseSet:
     jitter: float = 0.008
     rp_ref: int = 4
     per_rp: np.ndarray = None
+    offset_per_weight: np.ndarray = None
+    level_q2: np.ndarray = None
+    level_q3: np.ndarray = None
+    post_q2: np.ndarray = None
+    post_q3: np.ndarray = None
+    ours_q2: np.ndarray = None
+    echo_cursor: int = 0
+    square_gain: np.ndarray = None
+    cube_gain: np.ndarray = None
+    residue: float = 0.0
+    tap_delay: np.ndarray = None
 
     def __post_init__(self):
         validate(self)
@@ -69,6 +87,24 @@ class PulseSet:
         for j, code in enumerate(taps):
             table = table + code * self.tap[j, half]
         return table
+
+    def offset_at(self, weight, instants):
+        """Slicer-input offset (V) at far-grid instants for a weight code."""
+        return (phase_value(self.offset, instants, self.ui)
+                + (weight - self.weight_ref) * phase_value(self.offset_per_weight, instants, self.ui))
+
+    def level_coefficients(self, instants):
+        """The LEVEL_TERMS tables at far-grid instants, one row each."""
+        return np.array([phase_value(getattr(self, name), instants, self.ui) for name in LEVEL_TERMS])
+
+    def level_terms(self, far_now, far_previous, ours_at_cursor, instants, linear=None):
+        """Voltage that the level terms add to linear samples at far-grid instants.
+
+        far_now is the far amplitude that the sample decides (table index pre), far_previous the one before it
+        (index pre + 1) and ours_at_cursor our own amplitude at index echo_cursor of the echo table. With the
+        linear sample values (offset included) the slicer input's compression is added as well.
+        """
+        return level_voltage(self.level_coefficients(instants), far_now, far_previous, ours_at_cursor, linear)
 
     def delay(self, code):
         """Sampling instant after a far-end symbol boundary (s) for a delay code."""
@@ -102,6 +138,67 @@ def check_codes(weight, taps, half, thresholds, delay):
             if not whole or not low <= value <= high:
                 raise CodeError(f"{name} code {value!r} is not an integer in {low}..{high}")
     return int(weight), [int(t) for t in taps], int(half), [int(t) for t in thresholds], int(delay)
+
+
+def q2(amplitude):
+    """The PAM4 level's second orthogonal term."""
+    return np.asarray(amplitude, dtype=float) ** 2 - 5.0
+
+
+def q3(amplitude):
+    """The PAM4 level's third orthogonal term."""
+    amplitude = np.asarray(amplitude, dtype=float)
+    return amplitude ** 3 - 8.2 * amplitude
+
+
+def turning_points(square_gain, cube_gain):
+    """Where the slope of x + square_gain x^2 + cube_gain x^3 falls to zero on either side of zero, or
+    infinity where it never does."""
+    square_gain, cube_gain = np.broadcast_arrays(np.asarray(square_gain, dtype=float), np.asarray(cube_gain, dtype=float))
+    folds = cube_gain < 0
+    root = np.sqrt(np.where(folds, square_gain ** 2 - 3 * cube_gain, 1.0))
+    scale = np.where(folds, 3 * cube_gain, -1.0)
+    low = np.where(folds, (-square_gain + root) / scale, -np.inf)
+    high = np.where(folds, (-square_gain - root) / scale, np.inf)
+    return low, high
+
+
+def compressed(values, square_gain, cube_gain):
+    """values + square_gain values^2 + cube_gain values^3, held at the curve's turning points beyond them.
+
+    The fitted curve is only valid over the swings of the chain runs, and its cubic folds back past the point
+    where its slope reaches zero, so values beyond that point take the turning point's value.
+    """
+    low, high = turning_points(square_gain, cube_gain)
+    held = np.clip(np.asarray(values, dtype=float), low, high)
+    return held + square_gain * held ** 2 + cube_gain * held ** 3
+
+
+def level_setup(coefficients, far_now, far_previous):
+    """The part of the level terms that the far symbols fix, ahead of our own symbol and the linear sample:
+    rows of the far terms' voltage, the gain on our q2, the square and cube gains and the compression's
+    turning points."""
+    level_q2, level_q3, post_q2, post_q3, ours_q2, square_gain, cube_gain = coefficients
+    a, before = np.asarray(far_now, dtype=float), np.asarray(far_previous, dtype=float)
+    fixed = level_q2 * q2(a) + level_q3 * q3(a) + (post_q2 * q2(a) + post_q3 * q3(a)) * before
+    return np.array(np.broadcast_arrays(fixed, ours_q2 * a, square_gain, cube_gain,
+                                        *turning_points(square_gain, cube_gain)))
+
+
+def level_apply(setup, ours_at_cursor, linear=None):
+    """Voltage added to linear samples from a level_setup and our own amplitude at the echo's cursor."""
+    fixed, ours_gain, square_gain, cube_gain, low, high = setup
+    b = np.asarray(ours_at_cursor, dtype=float)
+    added = fixed + ours_gain * (b * b - 5.0)
+    if linear is None:
+        return added
+    held = np.clip(linear + added, low, high)
+    return held + square_gain * held * held + cube_gain * held * held * held - linear
+
+
+def level_voltage(coefficients, far_now, far_previous, ours_at_cursor, linear=None):
+    """PulseSet.level_terms from coefficients that PulseSet.level_coefficients has read at the instants."""
+    return level_apply(level_setup(coefficients, far_now, far_previous), ours_at_cursor, linear)
 
 
 def timeline(table):
@@ -197,7 +294,23 @@ def validate(pulses):
     if pulses.per_rp is None:
         pulses.per_rp = np.zeros((phases, length))
     pulses.per_rp = _array("per_rp", pulses.per_rp, (phases, length))
+    for name in ("offset_per_weight", *LEVEL_TERMS):
+        if getattr(pulses, name) is None:
+            setattr(pulses, name, np.zeros(phases))
+        setattr(pulses, name, _array(name, getattr(pulses, name), (phases,)))
+    pulses.echo_cursor = _number("echo_cursor", pulses.echo_cursor, integer=True)
+    if not 0 <= pulses.echo_cursor < length:
+        raise PulseError(f"echo_cursor {pulses.echo_cursor} is outside the {length} taps")
+    pulses.residue = _number("residue", pulses.residue)
+    peak = float(np.max(inbound[:, pulses.pre]))
+    if pulses.residue < 0:
+        raise PulseError("residue must not be negative")
+    if pulses.residue > RESIDUE_FRACTION * peak:
+        raise PulseError(f"residue of the fit is {pulses.residue * 1e3:.2f} mV rms, more than "
+                         f"{RESIDUE_FRACTION:.0%} of the {peak * 1e3:.2f} mV cursor")
     pulses.tap = _array("tap", pulses.tap, (TAP_COUNT, 2, phases, length))
+    if pulses.tap_delay is not None:
+        pulses.tap_delay = _array("tap_delay", pulses.tap_delay, (TAP_COUNT, 2))
     pulses.offset = _array("offset", pulses.offset, (phases,))
     pulses.slicer_offset = _array("slicer_offset", pulses.slicer_offset, (SLICERS,))
 

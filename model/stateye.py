@@ -5,7 +5,7 @@ from scipy.signal import fftconvolve
 from scipy.special import ndtr
 
 from .pulses import AMPLITUDES, DELAY_CODES, SLICERS, TAP_COUNT, TAP_LIMIT, THRESHOLD_LIMIT, WEIGHT_CODES
-from .pulses import CodeError, check_codes, phase_value, rows
+from .pulses import CodeError, check_codes, compressed, phase_value, q2, q3, rows
 
 TARGET = 1e-12
 JITTER_SPAN = 7
@@ -121,27 +121,76 @@ def cursor_and_interference(pulses, inbound, echo, instant, skew, nodes, resolut
     return cursor, offsets, spreads
 
 
-def level_edges(pulses, inbound, echo, instant, skew, noise, nodes, weights, target, resolution):
-    """Lower and upper edge (V) of each of the four levels at one far-grid sampling instant."""
-    cursor, offsets, spreads = cursor_and_interference(pulses, inbound, echo, instant, skew, nodes, resolution)
+def widen(density, centre, values, resolution):
+    """A density convolved with one equiprobable symbol whose four amplitudes add `values` (V)."""
+    moves = np.round(np.asarray(values) / resolution).astype(int)
+    reach = int(np.abs(moves).max())
+    result = np.zeros(density.size + 2 * reach)
+    for move in moves:
+        result[reach + move:reach + move + density.size] += 0.25 * density
+    return result, centre + reach
+
+
+def level_parts(pulses, inbound, echo, instant, skew, nodes, resolution):
+    """As cursor_and_interference, with the far symbol before the decided one and our symbol at the echo's
+    cursor held apart, because their weights depend on the decided level. Returns the cursor, those two rows'
+    entries and the interference of the rest at every jitter node."""
+    ui, pre = pulses.ui, pulses.pre
+    far_rows, shift = rows(inbound, instant + nodes, ui)
+    our_rows, _ = rows(echo, instant + nodes - skew, ui)
+    length = far_rows.shape[1]
+    node = np.arange(nodes.size)
+    index = pre + shift
+    inside = (index >= 0) & (index < length)
+    cursor = np.where(inside, far_rows[node, np.clip(index, 0, length - 1)], 0.0)
+    after = (index + 1 >= 0) & (index + 1 < length)
+    post = np.where(after, far_rows[node, np.clip(index + 1, 0, length - 1)], 0.0)
+    ours = our_rows[:, pulses.echo_cursor].copy()
+    far_rows, our_rows = far_rows.copy(), our_rows.copy()
+    far_rows[node[inside], index[inside]] = 0.0
+    far_rows[node[after], index[after] + 1] = 0.0
+    our_rows[:, pulses.echo_cursor] = 0.0
+    spreads = [interference(np.concatenate([far_rows[i], our_rows[i]]), resolution) for i in node]
+    return cursor, post, ours, spreads
+
+
+def level_edges(pulses, inbound, echo, instant, skew, noise, nodes, weights, target, resolution, weight=None):
+    """Lower and upper edge (V) of each of the four levels at one far-grid sampling instant.
+
+    Each level has its own mean and its own weight on the symbol before it and on our symbol at the echo's
+    cursor, from the pulse set's level terms. The edges pass through the slicer input's compression at the
+    instant, noise and jitter being taken before it.
+    """
+    cursor, post, ours, spreads = level_parts(pulses, inbound, echo, instant, skew, nodes, resolution)
+    weight = pulses.weight_ref if weight is None else weight
+    offsets = pulses.offset_at(weight, instant + nodes)
+    terms = {name: phase_value(getattr(pulses, name), instant + nodes, pulses.ui)
+             for name in ("level_q2", "level_q3", "post_q2", "post_q3", "ours_q2")}
 
     centre_node = int(np.argmin(np.abs(nodes)))
     reach = int(np.ceil(NOISE_SPAN * noise / resolution)) + 1
     lower, upper = np.empty(4), np.empty(4)
     for level, amplitude in enumerate(AMPLITUDES):
-        means = cursor * amplitude + offsets
+        means = cursor * amplitude + offsets + terms["level_q2"] * q2(amplitude) + terms["level_q3"] * q3(amplitude)
+        before = post + terms["post_q2"] * q2(amplitude) + terms["post_q3"] * q3(amplitude)
+        parts = []
+        for i, (density, centre) in enumerate(spreads):
+            density, centre = widen(density, centre, before[i] * AMPLITUDES, resolution)
+            parts.append(widen(density, centre, ours[i] * AMPLITUDES + terms["ours_q2"][i] * amplitude * q2(AMPLITUDES),
+                               resolution))
         base = means[centre_node]
         moves = np.round((means - base) / resolution).astype(int)
-        span = max(c + abs(m) for (_, c), m in zip(spreads, moves)) + reach
+        span = max(c + abs(m) for (_, c), m in zip(parts, moves)) + reach
         mixture = np.zeros(2 * span + 1)
-        for weight, (density, centre), move in zip(weights, spreads, moves):
+        for share, (density, centre), move in zip(weights, parts, moves):
             start = span + move - centre
-            mixture[start:start + density.size] += weight * density
+            mixture[start:start + density.size] += share * density
         values = base + (np.arange(mixture.size) - span) * resolution
         smooth = noise > 0
         lower[level] = lower_edge(values, below(mixture, noise, resolution), target, smooth)
         upper[level] = -lower_edge(-values[::-1], below(mixture[::-1], noise, resolution), target, smooth)
-    return lower, upper
+    bend = [phase_value(getattr(pulses, name), instant, pulses.ui)[0] for name in ("square_gain", "cube_gain")]
+    return compressed(lower, *bend), compressed(upper, *bend)
 
 
 def open_widths(scan):
@@ -177,6 +226,15 @@ def open_widths(scan):
     return np.array(widths)
 
 
+def setting(pulses, codes, jitter):
+    """The codes, the pulse tables at them, the skew of our grid and the jitter's nodes."""
+    weight, taps, half, thresholds, delay, far_phase = unpack(codes)
+    jitter = pulses.jitter if jitter is None else float(jitter)
+    nodes, weights = jitter_nodes(jitter, pulses.ui)
+    return (weight, thresholds, delay, far_phase, pulses.inbound_at(weight), pulses.echo_at(weight, taps, half),
+            far_phase * pulses.ui + pulses.our_offset, nodes, weights)
+
+
 def eye(pulses, codes, target=TARGET, *, noise=None, jitter=None, resolution=10e-6, oversample=1):
     """Statistical PAM4 eye at the slicer input for one set of lane codes.
 
@@ -189,17 +247,12 @@ def eye(pulses, codes, target=TARGET, *, noise=None, jitter=None, resolution=10e
     instant, peak is the best height over the scan, and width is the longest open run of the scan
     over one UI. residue is the largest echo at that instant, our own symbols all at full amplitude.
     """
-    weight, taps, half, thresholds, delay, far_phase = unpack(codes)
+    weight, thresholds, delay, far_phase, inbound, echo, skew, nodes, weights = setting(pulses, codes, jitter)
     noise = pulses.noise if noise is None else float(noise)
-    jitter = pulses.jitter if jitter is None else float(jitter)
     ui = pulses.ui
-    inbound = pulses.inbound_at(weight)
-    echo = pulses.echo_at(weight, taps, half)
-    skew = far_phase * ui + pulses.our_offset
-    nodes, weights = jitter_nodes(jitter, ui)
 
     def edges(instant):
-        return level_edges(pulses, inbound, echo, instant, skew, noise, nodes, weights, target, resolution)
+        return level_edges(pulses, inbound, echo, instant, skew, noise, nodes, weights, target, resolution, weight)
 
     # eye at the sampling instant
     instant = np.mod(pulses.delay(delay) + far_phase * ui, ui)
@@ -246,10 +299,59 @@ def reference_codes(pulses, far_phase=0.0):
             if best is None or opening > best[0]:
                 best = (opening, delay, weight, taps, half, far[pre], instant)
     _, delay, weight, taps, half, cursor, instant = best
-    offset = float(phase_value(pulses.offset, instant, ui)[0])
+    offset = float(pulses.offset_at(weight, instant)[0])
+    terms = [phase_value(getattr(pulses, name), instant, ui)[0]
+             for name in ("level_q2", "level_q3", "square_gain", "cube_gain")]
+    means = compressed(cursor * AMPLITUDES + offset + terms[0] * q2(AMPLITUDES) + terms[1] * q3(AMPLITUDES), *terms[2:])
     thresholds = []
     for s in range(SLICERS):
-        level = cursor * (AMPLITUDES[s % 3] + 1) + offset
+        level = (means[s % 3] + means[s % 3 + 1]) / 2
         code = round((level - pulses.slicer_offset[s]) / pulses.threshold_step)
         thresholds.append(int(np.clip(code, -THRESHOLD_LIMIT, THRESHOLD_LIMIT)))
     return dict(weight=weight, taps=taps, half=half, thresholds=thresholds, delay=delay, far_phase=far_phase)
+
+
+def error_rate(pulses, codes, noise, *, jitter=None, resolution=10e-6, steps=14):
+    """Probability of a wrong decision at the codes' sampling instant with Gaussian noise of `noise` V rms.
+
+    Every level is equally likely and each clock phase's three slicers decide half the symbols. A level's
+    probability of falling past one of its thresholds is found by bisecting the target of its edges, so the
+    rate follows the eye's own level model. Rates below the noise span's reach (about 1e-17) are given as that
+    reach, and a level decided wrongly half the time or more counts as one half.
+    """
+    noise = float(noise)
+    if not noise > 0:
+        raise ValueError(f"noise must be positive, got {noise}")
+    weight, thresholds, delay, far_phase, inbound, echo, skew, nodes, weights = setting(pulses, codes, jitter)
+    ui = pulses.ui
+    instant = np.mod(pulses.delay(delay) + far_phase * ui, ui)
+    decision = pulses.thresholds(thresholds)
+    floor = float(np.log10(ndtr(-NOISE_SPAN)))
+
+    def beyond(log_target, level, threshold, upper):
+        lower, top = level_edges(pulses, inbound, echo, instant, skew, noise, nodes, weights, 10.0 ** log_target,
+                                 resolution, weight)
+        return top[level] <= threshold if upper else lower[level] >= threshold
+
+    def tail(level, threshold, upper):
+        low, high = floor, float(np.log10(0.5))
+        if not beyond(high, level, threshold, upper):
+            return 0.5
+        if beyond(low, level, threshold, upper):
+            return 10.0 ** low
+        for _ in range(steps):
+            middle = (low + high) / 2
+            if beyond(middle, level, threshold, upper):
+                high = middle
+            else:
+                low = middle
+        return 10.0 ** ((low + high) / 2)
+
+    rate = 0.0
+    for group in (0, 1):
+        for level in range(4):
+            if level > 0:
+                rate += tail(level, decision[3 * group + level - 1], False) / 8
+            if level < 3:
+                rate += tail(level, decision[3 * group + level], True) / 8
+    return rate

@@ -67,7 +67,8 @@ module tsu_logic #(
     logic [15:0] windows_done;
 
     logic        restart, retrain, follower, track_enable, track_now, clear_counters;
-    logic        force_half, forced_half, far_prbs15;
+    logic        force_half, forced_half, far_prbs15, weight_only;
+    logic [2:0]  control_rp, trim_rp;
     logic [15:0] track_interval;
     logic [7:0]  coarse_skew;
 
@@ -117,23 +118,25 @@ module tsu_logic #(
 
     tsu_train train (
         .clk1g, .rst_n(rst1g_n), .restart, .retrain, .follower, .far_prbs15, .force_half, .forced_half,
-        .coarse_skew, .track_enable, .track_now, .track_interval, .hits, .corr, .window_errors,
+        .coarse_skew, .weight_only, .control_rp, .track_enable, .track_now, .track_interval, .hits, .corr, .window_errors,
         .far_trained(far_sync[2]), .far_request(far_sync[1]), .far_acknowledge(far_sync[0]),
         .trained_out(sb_trained), .request_out(sb_request), .acknowledge_out(sb_acknowledge),
         .measure_clear, .measure_enable, .count_hits, .count_lags, .measure_subtract, .lag_select, .check_prbs15, .tx_prbs15,
-        .weight(hyb_w), .taps_sm, .half(fir_half), .thr_sm, .delay(ckdly), .step, .failure, .trained,
+        .weight(hyb_w), .taps_sm, .half(fir_half), .thr_sm, .delay(ckdly), .trim_rp, .step, .failure, .trained,
         .rx_valid, .window_timeout, .window_restore, .cursor_lag, .tap_lag, .windows_done
     );
 
     tsu_regs regs (
         .clk1g, .rst_n(rst1g_n), .bus_valid, .bus_write, .bus_address, .bus_wdata, .bus_rdata,
         .restart, .retrain, .follower, .ctle_long, .track_enable, .track_now, .clear_counters,
-        .force_half, .forced_half, .hyb_rp, .far_prbs15, .track_interval, .coarse_skew,
+        .force_half, .forced_half, .control_rp, .far_prbs15, .weight_only, .track_interval, .coarse_skew,
         .step, .trained, .rx_valid, .failure, .window_timeout, .window_restore, .fifo_error, .bubble,
-        .weight(hyb_w), .half(fir_half), .delay(ckdly), .taps_sm, .thr_sm, .errors7, .errors15, .symbols,
+        .weight(hyb_w), .half(fir_half), .delay(ckdly), .hyb_rp, .taps_sm, .thr_sm, .errors7, .errors15, .symbols,
         .cursor_lag, .tap_lag, .windows_done
     );
 
+    // the trim trained with the far end silent replaces the register's code
+    assign hyb_rp = weight_only ? trim_rp : control_rp;
     assign {fir_c3, fir_c2, fir_c1, fir_c0} = taps_sm;
     assign {thr5, thr4, thr3, thr2, thr1, thr0} = thr_sm;
 

@@ -17,8 +17,9 @@ module tsu_regs (
     output logic        clear_counters,
     output logic        force_half,
     output logic        forced_half,
-    output logic [2:0]  hyb_rp,
+    output logic [2:0]  control_rp,
     output logic        far_prbs15,
+    output logic        weight_only,
     output logic [15:0] track_interval,
     output logic [7:0]  coarse_skew,
 
@@ -33,6 +34,7 @@ module tsu_regs (
     input  logic [5:0]  weight,
     input  logic        half,
     input  logic [6:0]  delay,
+    input  logic [2:0]  hyb_rp,
     input  logic [3:0][5:0] taps_sm,
     input  logic [5:0][7:0] thr_sm,
     input  logic [31:0] errors7,
@@ -64,8 +66,9 @@ module tsu_regs (
             clear_counters <= 1'b0;
             force_half <= 1'b0;
             forced_half <= 1'b0;
-            hyb_rp <= 3'd4;
+            control_rp <= 3'd4;
             far_prbs15 <= 1'b0;
+            weight_only <= 1'b0;
             track_interval <= 16'h1000;
             coarse_skew <= '0;
             sticky <= '0;
@@ -82,8 +85,9 @@ module tsu_regs (
                 track_enable <= bus_wdata[3];
                 force_half <= bus_wdata[6];
                 forced_half <= bus_wdata[7];
-                hyb_rp <= bus_wdata[10:8];
+                control_rp <= bus_wdata[10:8];
                 far_prbs15 <= bus_wdata[11];
+                weight_only <= bus_wdata[12];
             end
             if (write && bus_address == TRACKING) begin
                 track_interval <= bus_wdata[15:0];
@@ -96,7 +100,7 @@ module tsu_regs (
 
             if (bus_valid && !bus_write)
                 case (bus_address)
-                    CONTROL: bus_rdata <= {20'd0, far_prbs15, hyb_rp, forced_half, force_half, 2'd0,
+                    CONTROL: bus_rdata <= {19'd0, weight_only, far_prbs15, control_rp, forced_half, force_half, 2'd0,
                                            track_enable, ctle_long, follower, 1'b0};
                     TRACKING: bus_rdata <= {8'd0, coarse_skew, track_interval};
                     STATUS: bus_rdata <= {10'd0, cursor_lag, failure, 2'd0, rx_valid, trained, step};

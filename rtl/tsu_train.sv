@@ -9,6 +9,8 @@ module tsu_train (
     input  logic        force_half,
     input  logic        forced_half,
     input  logic [7:0]  coarse_skew,
+    input  logic        weight_only,
+    input  logic [2:0]  control_rp,
     input  logic        track_enable,
     input  logic        track_now,
     input  logic [15:0] track_interval,
@@ -38,6 +40,7 @@ module tsu_train (
     output logic        half,
     output logic [5:0][7:0] thr_sm,
     output logic [6:0]  delay,
+    output logic [2:0]  trim_rp,
 
     output logic [3:0]  step,
     output logic [7:0]  failure,
@@ -52,15 +55,15 @@ module tsu_train (
 
     // operations of the bring-up program
     localparam logic [3:0] OP_SETTLE = 4'd0, OP_LEADER = 4'd1, OP_ACTIVITY = 4'd2, OP_THRESH = 4'd3,
-                           OP_COARSE = 4'd4, OP_FINE = 4'd5, OP_CURSOR = 4'd6, OP_TAPLAG = 4'd7,
+                           OP_COARSE = 4'd4, OP_FINE = 4'd5, OP_CURSOR = 4'd6, OP_MOVES = 4'd7,
                            OP_LOOP = 4'd8, OP_RESIDUE = 4'd9, OP_CHECK = 4'd10, OP_TRAINED = 4'd11,
-                           OP_WINDOW = 4'd12, OP_FAILED = 4'd13;
+                           OP_WINDOW = 4'd12, OP_FAILED = 4'd13, OP_TRIM = 4'd14;
 
     localparam logic [3:0] STEP_FAILED = 4'd9, STEP_WINDOW = 4'd10;
 
     localparam logic [7:0] FAIL_TIMEOUT = 8'h10, FAIL_THRESHOLD = 8'h20, FAIL_WEIGHT = 8'h30,
                            FAIL_TAP = 8'h40, FAIL_DELAY = 8'h50, FAIL_CURSOR = 8'h60,
-                           FAIL_WINDOW = 8'h70, FAIL_CHECK = 8'h80;
+                           FAIL_WINDOW = 8'h70, FAIL_CHECK = 8'h80, FAIL_CONVERGE = 8'h90;
 
     localparam int GUARD = 12;
     localparam int SETTLE_CYCLES = 64;
@@ -75,8 +78,15 @@ module tsu_train (
                            W_REFINE = 10'd512, W_TAP = 10'd256, W_LOOP = 10'd128, W_RESIDUE = 10'd128,
                            W_CHECK = 10'd256, W_TRACK = 10'd256, W_EDGE = 10'd256;
     localparam logic [15:0] CURSOR_FLOOR = 16'd1000, TAP_FLOOR = 16'd700, TRACK_DEAD_BAND = 16'd300;
+    localparam logic signed [8:0] MOVE_STEP = 9'sd8;
+
+    // delay codes of a quarter and a half UI, iteration limits of the two loop passes
+    localparam logic [6:0] QUARTER_UI = 7'd14, HALF_UI = 7'd28;
+    localparam logic [5:0] FIRST_LIMIT = 6'd24, SECOND_LIMIT = 6'd40;
+    localparam logic [3:0] RETRAIN_STEPS = 4'd8;
 
     localparam logic [1:0] THR_DATA = 2'd0, THR_SEARCH = 2'd1, THR_PARK = 2'd2, THR_PROBE = 2'd3;
+    localparam logic [1:0] STILL = 2'd0, UP = 2'd1, DOWN = 2'd2;
 
     // bring-up program as step, operation and argument (bit 0 half or a local search, bit 1 second pass)
     function automatic logic [9:0] program_entry(input logic [4:0] pc);
@@ -88,48 +98,53 @@ module tsu_train (
             5'd4:  return {4'd4, OP_COARSE, 2'd0};
             5'd5:  return {4'd5, OP_THRESH, 2'd0};
             5'd6:  return {4'd5, OP_CURSOR, 2'd0};
-            5'd7:  return {4'd5, OP_TAPLAG, 2'd0};
+            5'd7:  return {4'd5, OP_MOVES, 2'd0};
             5'd8:  return {4'd5, OP_LOOP, 2'd0};
             5'd9:  return {4'd5, OP_RESIDUE, 2'd0};
-            5'd10: return {4'd5, OP_TAPLAG, 2'd1};
+            5'd10: return {4'd5, OP_MOVES, 2'd1};
             5'd11: return {4'd5, OP_LOOP, 2'd1};
             5'd12: return {4'd5, OP_RESIDUE, 2'd1};
             5'd13: return {4'd6, OP_THRESH, 2'd0};
             5'd14: return {4'd6, OP_FINE, 2'd0};
             5'd15: return {4'd7, OP_THRESH, 2'd0};
             5'd16: return {4'd7, OP_CURSOR, 2'd1};
-            5'd17: return {4'd7, OP_TAPLAG, 2'd2};
+            5'd17: return {4'd7, OP_MOVES, 2'd2};
             5'd18: return {4'd7, OP_LOOP, 2'd2};
             5'd19: return {4'd7, OP_RESIDUE, 2'd2};
-            5'd20: return {4'd7, OP_TAPLAG, 2'd3};
+            5'd20: return {4'd7, OP_MOVES, 2'd3};
             5'd21: return {4'd7, OP_LOOP, 2'd3};
             5'd22: return {4'd7, OP_RESIDUE, 2'd3};
             5'd23: return {4'd7, OP_THRESH, 2'd0};
             5'd24: return {4'd7, OP_FINE, 2'd1};
             5'd25: return {4'd7, OP_THRESH, 2'd0};
             5'd26: return {4'd7, OP_CHECK, 2'd0};
-            5'd27: return {4'd8, OP_TRAINED, 2'd0};
+            5'd27: return {4'd7, OP_TRIM, 2'd0};
+            5'd28: return {4'd8, OP_TRAINED, 2'd0};
             default: return {STEP_FAILED, OP_FAILED, 2'd0};
         endcase
-    endfunction
-
-    // sign-sign steps of 4, 2 and 1 four times each, then 2 twice and 1 ten times
-    function automatic logic [2:0] loop_step(input logic second, input logic [4:0] iteration);
-        if (!second)
-            return iteration < 5'd4 ? 3'd4 : iteration < 5'd8 ? 3'd2 : 3'd1;
-        return iteration < 5'd2 ? 3'd2 : 3'd1;
     endfunction
 
     function automatic logic [15:0] magnitude(input logic [15:0] value);
         return value[15] ? -value : value;
     endfunction
 
-    function automatic logic [7:0] clamp_threshold(input logic signed [9:0] value);
-        return value > 10'sd127 ? 8'sd127 : value < -10'sd127 ? -8'sd127 : value[7:0];
+    function automatic logic [39:0] magnitude40(input logic signed [39:0] value);
+        return value < 0 ? 40'(-value) : 40'(value);
     endfunction
 
-    function automatic logic [5:0] clamp_tap(input logic signed [7:0] value);
-        return value > 8'sd31 ? 6'sd31 : value < -8'sd31 ? -6'sd31 : value[5:0];
+    // magnitude in units of 4096, which keeps the comparisons below narrow
+    function automatic logic [23:0] coarse_magnitude(input logic signed [39:0] value);
+        logic [39:0] size;
+        size = magnitude40(value) >> 12;
+        return size > 40'hffffff ? 24'hffffff : size[23:0];
+    endfunction
+
+    function automatic logic [1:0] descend(input logic signed [39:0] gradient);
+        return gradient > 0 ? DOWN : gradient < 0 ? UP : STILL;
+    endfunction
+
+    function automatic logic [7:0] clamp_threshold(input logic signed [9:0] value);
+        return value > 10'sd127 ? 8'sd127 : value < -10'sd127 ? -8'sd127 : value[7:0];
     endfunction
 
     function automatic logic [5:0] clamp_weight(input logic signed [7:0] value);
@@ -140,13 +155,29 @@ module tsu_train (
         return value > 9'sd127 ? 7'd127 : value < 9'sd0 ? 7'd0 : value[6:0];
     endfunction
 
+    // code 0 is the weight (0 to 63), codes 1 to 4 the taps (-31 to 31)
+    function automatic logic signed [8:0] clamp_code(input logic [2:0] c, input logic signed [8:0] value);
+        if (c == 3'd0)
+            return value > 9'sd63 ? 9'sd63 : value < 9'sd0 ? 9'sd0 : value;
+        return value > 9'sd31 ? 9'sd31 : value < -9'sd31 ? -9'sd31 : value;
+    endfunction
+
+    // midway between two medians, rounded to nearest with ties to even
+    function automatic logic [7:0] midway(input logic signed [7:0] low, input logic signed [7:0] high);
+        logic signed [9:0] total;
+        total = 10'(low) + 10'(high);
+        return 8'((total + (total[1] ? 10'sd1 : 10'sd0)) >>> 1);
+    endfunction
+
     // hit count that marks a level median in 256 decisions, the levels splitting them 1/8, 3/8, 5/8, 7/8
-    function automatic logic [15:0] median_target(input logic upper, input int level);
+    function automatic logic [15:0] median_target(input logic residue, input logic upper, input int level);
+        if (residue)
+            return 16'd128;
         return 16'(32 * (7 - 2 * level - (upper ? 2 : 0)));
     endfunction
 
     logic [4:0]  pc;
-    logic [3:0]  op;
+    logic [3:0]  program_op, op;
     logic [1:0]  arg;
     logic [3:0]  sub;
     logic [15:0] state_timer;
@@ -161,17 +192,20 @@ module tsu_train (
     logic signed [7:0] median_low [0:5];
     logic signed [7:0] median_high [0:5];
     logic [7:0]  search [0:5];
+    logic [7:0]  base_code [0:5];
+    logic [15:0] trial_hits [0:5];
+    logic        trial_pass [0:5];
     logic [1:0]  thr_mode;
 
-    logic [4:0]  iteration;
+    logic [5:0]  iteration;
     logic [2:0]  bit_index;
     logic        upper;
     logic [2:0]  group;
-    logic [1:0]  tap_index;
     logic [3:0]  scan;
     logic [6:0]  code;
     logic [6:0]  best_code;
-    logic [15:0] best_errors;
+    logic [17:0] best_score;
+    logic [15:0] errors_prior, errors_last;
     logic        in_run, run_at_end, have_window;
     logic [6:0]  run_start, run_last;
     logic [6:0]  best_distance;
@@ -179,27 +213,57 @@ module tsu_train (
     logic [5:0]  eye_half;
 
     logic [5:0]  start_weight;
-    logic signed [5:0] start_tap;
     logic [15:0] largest;
     logic [5:0]  largest_lag;
     logic        largest_sign;
     logic        found;
     logic [1:0]  attempt;
     logic [5:0]  cursor;
-    logic        weight_sign;
     logic [2:0]  lag_of [0:1][0:3];
-    logic        sign_of [0:1][0:3];
     logic        held [0:1][0:3];
     logic [15:0] residue [0:1];
     logic [15:0] sum;
     logic [5:0]  half_weight [0:1];
+    logic signed [5:0] half_tap [0:1][0:3];
     logic [9:0]  weight_sum;
     logic signed [9:0] tap_sum [0:3];
-    logic [5:0]  weight_next;
-    logic signed [5:0] tap_next [0:3];
     logic [1:0]  unusable, crowded;
     logic [7:0]  end_cause;
-    logic signed [5:0] half_tap [0:1][0:3];
+    logic [2:0]  end_rank;
+
+    // kept moves of every code at the eight lags, per half setting and sampling phase
+    logic signed [15:0] move [0:1][0:1][0:4][0:7];
+    logic signed [39:0] move_power [0:1][0:4];
+    logic        parallel [0:1];
+    logic signed [39:0] gram [0:4][0:4];
+    logic signed [15:0] corr_kept [0:7];
+    logic signed [39:0] gradient [0:4];
+    logic signed [39:0] term [0:4];
+    logic signed [39:0] gram_term [0:4];
+    logic [2:0]  code_index, gram_row;
+    logic        phase, gram_phase;
+    logic signed [8:0] start_code;
+    logic [2:0]  step_size [0:4];
+    logic [1:0]  last_dir [0:4];
+    logic        turned [0:4];
+    logic [39:0] first_error [0:4];
+    logic [39:0] last_error [0:4];
+    logic [1:0]  window_shift;
+    logic [3:0]  settled;
+    logic        averaged;
+    logic [6:0]  loop_delay, second_delay, transition_delay;
+    logic        free [0:4];
+    logic        moving [0:4];
+    logic        pair_parallel;
+    logic [1:0]  weight_dir;
+    logic        forced, forced_value;
+    logic        moves_stale, tracking_moves;
+    logic [6:0]  kept_delay;
+
+    logic [2:0]  trial_rp, best_rp;
+    logic [5:0]  best_weight;
+    logic [15:0] best_transition;
+    logic [3:0]  retrain_count;
 
     logic [15:0] track_timer;
     logic        pending;
@@ -215,44 +279,48 @@ module tsu_train (
 
     logic [15:0] selected;
     logic [5:0][7:0] kept;
-    logic        medians_at_end, taps_at_end, thresholds_at_end, window_at_end, hold;
-    logic        on_cursor, share, restart_pair, crowding;
+    logic        medians_at_end, taps_at_end, thresholds_at_end, window_at_end, crowding;
     logic        last_code, run_closes;
     logic [6:0]  placed, centre, moved;
-    logic [2:0]  size;
-    logic [7:0]  corr_negative, corr_zero, corr_large;
-    logic [7:0]  claimed;
-    logic signed [5:0] first_tap;
-    logic [127:0] corr_flat;
-
-    assign corr_flat = corr;
     logic [6:0]  probe_distance;
 
+    // a tracking window that must keep the moves again runs the move measurement in its place
     always_comb begin
-        {step, op, arg} = program_entry(pc);
-        if (op == OP_TRAINED && in_window)
+        {step, program_op, arg} = program_entry(pc);
+        op = program_op;
+        if (program_op == OP_TRAINED && in_window)
             step = STEP_WINDOW;
+        if (program_op == OP_TRAINED && in_window && tracking_moves) begin
+            op = OP_MOVES;
+            arg = {1'b0, half};
+        end
         if (failure != 8'd0)
             step = STEP_FAILED;
     end
 
     assign selected = corr[scan[2:0]];
+    assign forced = force_half || weight_only;
+    assign forced_value = forced_half && !weight_only;
 
     function automatic logic [6:0] from_mid(input logic [6:0] code);
         return code >= 7'd64 ? code - 7'd64 : 7'd64 - code;
     endfunction
 
+    function automatic logic [6:0] toward_mid(input logic [6:0] from, input logic [6:0] distance);
+        return from >= 7'd64 ? clamp_delay(9'(from) - 9'(distance)) : clamp_delay(9'(from) + 9'(distance));
+    endfunction
+
     // successive approximation, the trial bit stays where the slicer hits more often than the median's share
     always_comb
         for (int s = 0; s < 6; s++)
-            kept[s] = hits[s] > median_target(upper, s % 3) ? search[s] : search[s] & ~(8'd1 << bit_index);
+            kept[s] = hits[s] > median_target(weight_only, upper, s % 3) ? search[s] : search[s] & ~(8'd1 << bit_index);
 
     always_comb begin
         medians_at_end = 1'b0;
         thresholds_at_end = 1'b0;
         for (int s = 0; s < 6; s++) begin
-            if (median_low[s] <= -8'sd127 || median_low[s] == 8'sd127 || median_high[s] <= -8'sd127
-                    || median_high[s] == 8'sd127)
+            if ((!weight_only || s % 3 == 1) && (median_low[s] <= -8'sd127 || median_low[s] == 8'sd127
+                    || median_high[s] <= -8'sd127 || median_high[s] == 8'sd127))
                 medians_at_end = 1'b1;
             if (thr[s] == 8'sd127 || thr[s] == -8'sd127)
                 thresholds_at_end = 1'b1;
@@ -266,33 +334,35 @@ module tsu_train (
                 crowding = 1'b1;
         end
 
-        // lags taken by the weight and the lower free taps
-        claimed = 8'b0000_0010;
-        for (int j = 0; j < 3; j++)
-            if (2'(j) < tap_index && !held[arg[0]][j])
-                claimed[lag_of[arg[0]][j]] = 1'b1;
-
-        // a tap is held at zero when it barely moves anything, when its largest move on a free lag is under half
-        // its largest, or when that lag is more than one symbol from where the FIR puts it
-        hold = largest < TAP_FLOOR || sum < (largest >> 1) || lag_of[arg[0]][tap_index] < 3'(tap_index)
-               || lag_of[arg[0]][tap_index] > 3'(tap_index) + 3'd2;
-        first_tap = arg[1] ? half_tap[arg[0]][0] : tap[0];
-        share = arg == 2'd3 && tap_index == 2'd0 && on_cursor && largest >= TAP_FLOOR && sum < (largest >> 1);
-        restart_pair = op == OP_LOOP && arg[1] && !held[arg[0]][0] && lag_of[arg[0]][0] == 3'd1;
-
         placed = clamp_delay(9'(best_code) + 9'($signed(coarse_skew)));
         centre = 7'((8'(run_start) + 8'(run_last)) >> 1);
-        size = loop_step(arg[1], iteration);
+        second_delay = toward_mid(loop_delay, QUARTER_UI);
+        transition_delay = toward_mid(loop_delay, HALF_UI);
     end
 
+    // products of the kept moves with the correlations and with each other, one lag a cycle
     always_comb begin
-        weight_next = corr_zero[1] ? weight
-                    : clamp_weight((corr_negative[1] ^ weight_sign) ? 8'(weight) + 8'(size) : 8'(weight) - 8'(size));
-        for (int j = 0; j < 4; j++)
-            tap_next[j] = held[half][j] || corr_zero[lag_of[half][j]] ? tap[j]
-                        : clamp_tap((corr_negative[lag_of[half][j]] ^ sign_of[half][j]) ? 8'(tap[j]) + 8'(size)
-                                                                                     : 8'(tap[j]) - 8'(size));
+        for (int c = 0; c < 5; c++) begin
+            free[c] = c == 0 || !held[half][c - 1];
+            term[c] = 40'(32'(move[half][0][c][scan[2:0]]) * 32'(corr_kept[scan[2:0]]));
+            if (parallel[half])
+                term[c] = term[c] + 40'(32'(move[half][1][c][scan[2:0]]) * 32'($signed(corr[scan[2:0]])));
+            gram_term[c] = 40'(32'(move[half][gram_phase][gram_row][scan[2:0]]) * 32'(move[half][gram_phase][c][scan[2:0]]));
+            moving[c] = 48'(coarse_magnitude(gradient[c])) * 48'(coarse_magnitude(gradient[c]))
+                        > 48'((64'(TRACK_DEAD_BAND) * 64'(TRACK_DEAD_BAND) * 64'(magnitude40(move_power[half][c]))) >> 24);
+        end
+
+        // two free codes whose moves have a cosine above 0.95 share one error at this phase
+        pair_parallel = 1'b0;
+        for (int a = 0; a < 5; a++)
+            for (int b = 0; b < 5; b++)
+                if (b > a && free[a] && free[b] && 64'd400 * 64'(coarse_magnitude(gram[a][b])) * 64'(coarse_magnitude(gram[a][b]))
+                        > 64'd361 * 64'(coarse_magnitude(gram[a][a])) * 64'(coarse_magnitude(gram[b][b])))
+                    pair_parallel = 1'b1;
     end
+
+    // the weight steps against its own error like every code
+    assign weight_dir = descend(gradient[0]);
 
     always_comb begin
         local_first = delay > 7'(LOCAL_REACH) ? delay - 7'(LOCAL_REACH) : 7'd0;
@@ -309,13 +379,11 @@ module tsu_train (
                         || thresholds_at_end;
     end
 
-    always_comb
-        for (int k = 0; k < 8; k++) begin
-            corr_negative[k] = corr_flat[16 * k + 15];
-            corr_zero[k] = corr_flat[16 * k +: 16] == 16'd0;
-            corr_large[k] = magnitude(corr_flat[16 * k +: 16]) > TRACK_DEAD_BAND;
-        end
     assign probe_distance = 7'(eye_half) + 7'd2;
+
+    // The moves are kept again once the delay code lies two codes or more from where they were kept. A tracking
+    // delay that dithers by one code would otherwise make every window measure them.
+    assign moves_stale = (delay >= kept_delay ? delay - kept_delay : kept_delay - delay) >= 7'd2;
 
     task automatic measure(input logic [9:0] length, input logic keep_counts);
         measuring <= 1'b1;
@@ -335,6 +403,57 @@ module tsu_train (
         pc <= 5'd31;
     endtask
 
+    function automatic logic signed [8:0] code_of(input logic [2:0] c);
+        return c == 3'd0 ? $signed({3'b000, weight}) : 9'(tap[2'(c - 3'd1)]);
+    endfunction
+
+    task automatic set_code(input logic [2:0] c, input logic signed [8:0] value);
+        logic signed [8:0] limited;
+        limited = clamp_code(c, value);
+        if (c == 3'd0)
+            weight <= limited[5:0];
+        else
+            tap[2'(c - 3'd1)] <= limited[5:0];
+    endtask
+
+    // one lag of every code's error, summed over the eight lags
+    task automatic accumulate;
+        for (int c = 0; c < 5; c++)
+            gradient[c] <= gradient[c] + term[c];
+        scan <= scan + 4'd1;
+    endtask
+
+    task automatic keep_correlations;
+        for (int k = 0; k < 8; k++)
+            corr_kept[k] <= $signed(corr[k]);
+        for (int c = 0; c < 5; c++)
+            gradient[c] <= '0;
+        scan <= '0;
+    endtask
+
+    // run logic of the coarse search on one code's score
+    task automatic coarse_score(input logic [6:0] at, input logic [17:0] score);
+        if (score < best_score) begin
+            best_score <= score;
+            in_run <= 1'b1;
+            run_start <= at;
+            run_last <= at;
+            have_window <= 1'b0;
+        end else if (score == best_score) begin
+            if (!in_run)
+                run_start <= at;
+            in_run <= 1'b1;
+            run_last <= at;
+        end else if (in_run) begin
+            in_run <= 1'b0;
+            if (!have_window || from_mid(centre) < best_distance) begin
+                have_window <= 1'b1;
+                best_code <= centre;
+                best_distance <= from_mid(centre);
+            end
+        end
+    endtask
+
     always_ff @(posedge clk1g or negedge rst_n)
         if (!rst_n) begin
             pc <= '0;
@@ -348,6 +467,7 @@ module tsu_train (
             weight <= 6'd32;
             half <= 1'b0;
             delay <= 7'd64;
+            trim_rp <= 3'd4;
             lag_select <= '0;
             thr_mode <= THR_DATA;
             tx_prbs15 <= 1'b0;
@@ -361,28 +481,65 @@ module tsu_train (
                 median_low[s] <= '0;
                 median_high[s] <= '0;
                 search[s] <= '0;
+                base_code[s] <= '0;
+                trial_hits[s] <= '0;
+                trial_pass[s] <= 1'b0;
                 window_thr[s] <= '0;
             end
             for (int h = 0; h < 2; h++) begin
                 residue[h] <= '0;
                 half_weight[h] <= 6'd32;
-                for (int j = 0; j < 4; j++)
-                    half_tap[h][j] <= '0;
+                parallel[h] <= 1'b0;
                 for (int j = 0; j < 4; j++) begin
+                    half_tap[h][j] <= '0;
                     lag_of[h][j] <= 3'd2 + 3'(j);
-                    sign_of[h][j] <= 1'b0;
                     held[h][j] <= 1'b1;
                 end
+                for (int c = 0; c < 5; c++) begin
+                    move_power[h][c] <= '0;
+                    for (int p = 0; p < 2; p++)
+                        for (int k = 0; k < 8; k++)
+                            move[h][p][c][k] <= '0;
+                end
             end
+            for (int c = 0; c < 5; c++) begin
+                gradient[c] <= '0;
+                step_size[c] <= '0;
+                last_dir[c] <= STILL;
+                turned[c] <= 1'b0;
+                first_error[c] <= '0;
+                last_error[c] <= '0;
+                for (int b = 0; b < 5; b++)
+                    gram[c][b] <= '0;
+            end
+            for (int k = 0; k < 8; k++)
+                corr_kept[k] <= '0;
+            code_index <= '0;
+            gram_row <= '0;
+            phase <= 1'b0;
+            gram_phase <= 1'b0;
+            start_code <= '0;
+            window_shift <= '0;
+            settled <= '0;
+            averaged <= 1'b0;
+            loop_delay <= 7'd64;
+            kept_delay <= 7'd64;
+            tracking_moves <= 1'b0;
+            trial_rp <= '0;
+            best_rp <= '0;
+            best_weight <= '0;
+            best_transition <= '0;
+            retrain_count <= '0;
             iteration <= '0;
             bit_index <= '0;
             upper <= 1'b0;
             group <= '0;
-            tap_index <= '0;
             scan <= '0;
             code <= '0;
             best_code <= '0;
-            best_errors <= '0;
+            best_score <= '0;
+            errors_prior <= '0;
+            errors_last <= '0;
             in_run <= 1'b0;
             run_at_end <= 1'b0;
             have_window <= 1'b0;
@@ -391,15 +548,12 @@ module tsu_train (
             best_distance <= '0;
             eye_half <= '0;
             start_weight <= '0;
-            start_tap <= '0;
             largest <= '0;
             largest_lag <= '0;
             largest_sign <= 1'b0;
-            on_cursor <= 1'b0;
             found <= 1'b0;
             attempt <= '0;
             cursor <= 6'd1;
-            weight_sign <= 1'b0;
             sum <= '0;
             origin <= '0;
             edge_low <= '0;
@@ -408,6 +562,7 @@ module tsu_train (
             unusable <= '0;
             crowded <= '0;
             end_cause <= '0;
+            end_rank <= '0;
             track_timer <= '0;
             pending <= 1'b0;
             probe_slicer <= '0;
@@ -439,6 +594,7 @@ module tsu_train (
                 delay <= 7'd64;
                 thr_mode <= THR_DATA;
                 in_window <= 1'b0;
+                tracking_moves <= 1'b0;
                 request_out <= 1'b0;
                 acknowledge_out <= 1'b0;
                 pending <= 1'b0;
@@ -453,6 +609,7 @@ module tsu_train (
                 measuring <= 1'b0;
                 thr_mode <= THR_DATA;
                 in_window <= 1'b0;
+                tracking_moves <= 1'b0;
                 request_out <= 1'b0;
                 acknowledge_out <= 1'b0;
             end else if (op != OP_TRAINED && op != OP_FAILED && op != OP_LEADER && op != OP_ACTIVITY
@@ -475,13 +632,14 @@ module tsu_train (
                 case (op)
 
                     OP_SETTLE: begin
-                        tx_prbs15 <= follower ? 1'b0 : 1'b1;
+                        tx_prbs15 <= follower && !weight_only ? 1'b0 : 1'b1;
+                        trim_rp <= control_rp;
                         if (state_timer == 16'(SETTLE_CYCLES))
                             advance();
                     end
 
                     OP_LEADER:
-                        if (!follower || far_trained) begin
+                        if (!follower || far_trained || weight_only) begin
                             tx_prbs15 <= 1'b1;
                             advance();
                         end else if (state_timer == 16'(LEADER_LIMIT))
@@ -489,7 +647,9 @@ module tsu_train (
 
                     // inbound activity on the outer slicers of both phases
                     OP_ACTIVITY:
-                        if (sub == 4'd0) begin
+                        if (weight_only)
+                            advance();
+                        else if (sub == 4'd0) begin
                             thr_mode <= THR_DATA;
                             measure(W_ACTIVITY, 1'b0);
                             sub <= 4'd1;
@@ -502,7 +662,10 @@ module tsu_train (
                         else
                             sub <= 4'd0;
 
-                    // successive approximation of both level medians of every slicer
+                    // Successive approximation of both level medians of every slicer. After the last bit one more
+                    // window measures the code on the other side of the median, and the median goes to whichever
+                    // of the two codes lies nearer the target. With the far end silent only the residue's median
+                    // of the middle slicers is searched.
                     OP_THRESH:
                         case (sub)
                             4'd0: begin
@@ -518,25 +681,53 @@ module tsu_train (
                                 for (int s = 0; s < 6; s++)
                                     if (bit_index != 3'd0)
                                         search[s] <= kept[s] | (8'd1 << (bit_index - 3'd1));
-                                    else if (!upper) begin
-                                        median_low[s] <= kept[s] ^ 8'h80;
+                                    else begin
+                                        base_code[s] <= kept[s];
+                                        trial_hits[s] <= hits[s];
+                                        trial_pass[s] <= hits[s] > median_target(weight_only, upper, s % 3);
+                                        search[s] <= hits[s] > median_target(weight_only, upper, s % 3) && kept[s] != 8'hff
+                                                     ? kept[s] + 8'd1 : kept[s];
+                                    end
+                                if (bit_index != 3'd0)
+                                    bit_index <= bit_index - 3'd1;
+                                else
+                                    sub <= 4'd3;
+                                measure(W_THRESH, 1'b0);
+                            end
+                            4'd3: begin
+                                for (int s = 0; s < 6; s++) begin
+                                    logic [16:0] pair;
+                                    logic [7:0] nearest;
+                                    pair = trial_pass[s] ? 17'(trial_hits[s]) + 17'(hits[s]) : 17'(hits[s]) + 17'(trial_hits[s]);
+                                    nearest = pair > 17'(median_target(weight_only, upper, s % 3)) * 17'd2
+                                              && base_code[s] != 8'hff ? base_code[s] + 8'd1 : base_code[s];
+                                    if (!upper) begin
+                                        median_low[s] <= nearest ^ 8'h80;
                                         search[s] <= 8'h80;
                                     end else
-                                        median_high[s] <= kept[s] ^ 8'h80;
-                                if (bit_index != 3'd0) begin
-                                    bit_index <= bit_index - 3'd1;
-                                    measure(W_THRESH, 1'b0);
-                                end else if (!upper) begin
+                                        median_high[s] <= nearest ^ 8'h80;
+                                end
+                                if (!upper && !weight_only) begin
                                     upper <= 1'b1;
                                     bit_index <= 3'd7;
                                     measure(W_THRESH, 1'b0);
+                                    sub <= 4'd1;
                                 end else
                                     sub <= 4'd2;
                             end
                             default: begin
                                 thr_mode <= THR_DATA;
                                 for (int s = 0; s < 6; s++)
-                                    thr[s] <= 8'((10'(median_low[s]) + 10'(median_high[s])) >>> 1);
+                                    if (!weight_only)
+                                        thr[s] <= midway(median_low[s], median_high[s]);
+                                    else if (s % 3 == 1) begin
+                                        thr[s] <= median_low[s];
+                                        median_high[s] <= median_low[s];
+                                    end else begin
+                                        thr[s] <= s % 3 == 0 ? -8'sd45 : 8'sd45;
+                                        median_low[s] <= s % 3 == 0 ? -8'sd45 : 8'sd45;
+                                        median_high[s] <= s % 3 == 0 ? -8'sd45 : 8'sd45;
+                                    end
                                 if (medians_at_end)
                                     fail(FAIL_THRESHOLD);
                                 else
@@ -544,45 +735,43 @@ module tsu_train (
                             end
                         endcase
 
-                    // fewest errors in steps of 4 codes, then the run at the fewest that is centred nearest mid-range
+                    // Flags in steps of 4 codes, each code scored with the flags of its two neighbours so that one
+                    // noisy minimum cannot win, then the run at the lowest score that is centred nearest mid-range.
+                    // An end code scores its missing neighbour as a full window of flags, because a result at either
+                    // end fails anyway and an end code with one quiet neighbour would otherwise win on a closed eye.
                     OP_COARSE:
                         case (sub)
                             4'd0: begin
                                 thr_mode <= THR_DATA;
                                 code <= '0;
                                 delay <= '0;
-                                best_errors <= 16'hffff;
+                                best_score <= 18'h3ffff;
                                 in_run <= 1'b0;
                                 have_window <= 1'b0;
-                                measure(W_ERRORS, 1'b0);
-                                sub <= 4'd1;
+                                if (weight_only) begin
+                                    best_code <= 7'd64;
+                                    sub <= 4'd3;
+                                end else begin
+                                    measure(W_ERRORS, 1'b0);
+                                    sub <= 4'd1;
+                                end
                             end
                             4'd1: begin
-                                if (window_errors < best_errors) begin
-                                    best_errors <= window_errors;
-                                    in_run <= 1'b1;
-                                    run_start <= code;
-                                    run_last <= code;
-                                    have_window <= 1'b0;
-                                end else if (window_errors == best_errors) begin
-                                    if (!in_run)
-                                        run_start <= code;
-                                    in_run <= 1'b1;
-                                    run_last <= code;
-                                end else if (in_run) begin
-                                    in_run <= 1'b0;
-                                    if (!have_window || from_mid(centre) < best_distance) begin
-                                        have_window <= 1'b1;
-                                        best_code <= centre;
-                                        best_distance <= from_mid(centre);
-                                    end
-                                end
+                                if (code != 7'd0)
+                                    coarse_score(code - 7'd4, 18'(code == 7'd4 ? 16'hffff : errors_prior)
+                                                              + 18'(errors_last) + 18'(window_errors));
+                                errors_prior <= errors_last;
+                                errors_last <= window_errors;
                                 if (code != 7'd124) begin
                                     code <= code + 7'd4;
                                     delay <= code + 7'd4;
                                     measure(W_ERRORS, 1'b0);
                                 end else
-                                    sub <= 4'd2;
+                                    sub <= 4'd4;
+                            end
+                            4'd4: begin
+                                coarse_score(code, 18'(errors_prior) + 18'(errors_last) + 18'hffff);
+                                sub <= 4'd2;
                             end
                             4'd2: begin
                                 if (in_run && (!have_window || from_mid(centre) < best_distance))
@@ -603,7 +792,9 @@ module tsu_train (
                     // end inward until 256 cycles pass without a flag, because a 16-cycle window reads the slow side
                     // of an eye as clean for a code or two too far.
                     OP_FINE:
-                        if (sub == 4'd0) begin
+                        if (weight_only)
+                            advance();
+                        else if (sub == 4'd0) begin
                             thr_mode <= THR_DATA;
                             origin <= delay;
                             code <= arg[0] ? local_first : 7'd0;
@@ -743,7 +934,6 @@ module tsu_train (
                                 if (!found && selected[15] == largest_sign && magnitude(selected) >= (largest >> 1)) begin
                                     found <= 1'b1;
                                     cursor <= lag_select + 6'(scan[2:0]);
-                                    weight_sign <= selected[15];
                                 end
                                 scan <= scan + 4'd1;
                                 if (scan == 4'd7)
@@ -752,10 +942,8 @@ module tsu_train (
                             default: begin
                                 measure_subtract <= 1'b0;
                                 weight <= start_weight;
-                                if (!found) begin
+                                if (!found)
                                     cursor <= largest_lag;
-                                    weight_sign <= largest_sign;
-                                end
                                 // nothing moved, so try again from near either end of the weight range
                                 if (largest < CURSOR_FLOOR && !arg[0] && attempt != 2'd2) begin
                                     attempt <= attempt + 2'd1;
@@ -768,11 +956,13 @@ module tsu_train (
                             end
                         endcase
 
-                    // Each tap stepped by +8 and -8 at this half setting. The second pass starts from the codes
-                    // that this setting reached in the first, because the other setting's taps carry different
-                    // shares of the echo.
-                    OP_TAPLAG:
-                        if (force_half && forced_half != arg[0])
+
+                    // Every free code stepped by +8 and -8 at this half setting, and its move at the eight lags kept.
+                    // The second pass starts from the codes that this setting reached in the first. Codes whose
+                    // moves are nearly parallel are measured again a quarter UI away, and the loop then steps on
+                    // both phases.
+                    OP_MOVES:
+                        if (forced && forced_value != arg[0] && !tracking_moves)
                             advance();
                         else case (sub)
                             4'd0: begin
@@ -780,20 +970,37 @@ module tsu_train (
                                 tx_prbs15 <= 1'b1;
                                 half <= arg[0];
                                 lag_select <= cursor - 6'd1;
-                                tap_index <= '0;
-                                if (arg[1]) begin
-                                    weight <= half_weight[arg[0]];
-                                    for (int j = 1; j < 4; j++)
-                                        tap[j] <= half_tap[arg[0]][j];
+                                code_index <= '0;
+                                phase <= 1'b0;
+                                parallel[arg[0]] <= 1'b0;
+                                if (!tracking_moves) begin
+                                    loop_delay <= delay;
+                                    if (arg[1]) begin
+                                        weight <= half_weight[arg[0]];
+                                        for (int j = 0; j < 4; j++)
+                                            tap[j] <= half_tap[arg[0]][j];
+                                    end
+                                    if (weight_only)
+                                        for (int j = 0; j < 4; j++) begin
+                                            held[arg[0]][j] <= 1'b1;
+                                            tap[j] <= '0;
+                                        end
                                 end
-                                start_tap <= first_tap;
-                                tap[0] <= clamp_tap(8'(first_tap) + 8'sd8);
-                                measure_subtract <= 1'b0;
-                                measure(W_TAP, 1'b0);
-                                sub <= 4'd1;
+                                sub <= 4'd8;
                             end
+                            4'd8:
+                                if (code_index != 3'd0 && (weight_only || (phase || tracking_moves)
+                                                           && held[half][2'(code_index - 3'd1)]))
+                                    sub <= 4'd9;
+                                else begin
+                                    start_code <= code_of(code_index);
+                                    set_code(code_index, code_of(code_index) + MOVE_STEP);
+                                    measure_subtract <= 1'b0;
+                                    measure(W_TAP, 1'b0);
+                                    sub <= 4'd1;
+                                end
                             4'd1: begin
-                                tap[tap_index] <= clamp_tap(8'(start_tap) - 8'sd8);
+                                set_code(code_index, start_code - MOVE_STEP);
                                 measure_subtract <= 1'b1;
                                 measure(W_TAP, 1'b1);
                                 scan <= '0;
@@ -801,136 +1008,246 @@ module tsu_train (
                                 sub <= 4'd2;
                             end
                             4'd2: begin
+                                move[half][phase][code_index][scan[2:0]] <= $signed(selected);
                                 if (magnitude(selected) > largest) begin
                                     largest <= magnitude(selected);
-                                    largest_sign <= selected[15];
-                                    on_cursor <= scan == 4'd1;
-                                end
-                                scan <= scan + 4'd1;
-                                if (scan == 4'd7) begin
-                                    scan <= '0;
-                                    sum <= '0;
-                                    sub <= 4'd3;
-                                end
-                            end
-                            // A tap takes the lag of its own largest move among those that the weight and the lower
-                            // free taps leave. With the select on, a tap's pulse straddles two lags and the earlier
-                            // side is often the weaker, so the weight's earliest-lag rule would put two taps on one lag.
-                            4'd3: begin
-                                if (!claimed[scan[2:0]] && selected[15] == largest_sign && magnitude(selected) > sum) begin
-                                    sum <= magnitude(selected);
-                                    lag_of[arg[0]][tap_index] <= scan[2:0];
-                                    sign_of[arg[0]][tap_index] <= selected[15];
+                                    largest_lag <= 6'(scan[2:0]);
                                 end
                                 scan <= scan + 4'd1;
                                 if (scan == 4'd7)
-                                    sub <= 4'd4;
+                                    sub <= 4'd3;
                             end
-                            // In the second pass with the select on, a tap 0 whose pulse still sits on the cursor's lag
-                            // shares that lag with the weight instead of being held. Its pulse is half a UI later than
-                            // the weight's and follows the echo's edge there. With the select off it follows the
-                            // weight's own pulse and stays held.
-                            default: begin
-                                held[arg[0]][tap_index] <= hold && !share;
-                                if (share) begin
-                                    lag_of[arg[0]][0] <= 3'd1;
-                                    sign_of[arg[0]][0] <= largest_sign;
-                                end
-                                tap[tap_index] <= hold ? 6'sd0 : start_tap;
+                            // A tap that barely moves anything is held at zero, since its loop would only walk. With the far
+                            // end silent the weight keeps only its largest move. The residue then has no spread of its own,
+                            // so the parked slicer's correlation at one lag moves with the echo at the others as much as
+                            // with its own, and a loop on all eight lags settles off the null.
+                            4'd3: begin
                                 measure_subtract <= 1'b0;
-                                if (tap_index != 2'd3) begin
-                                    tap_index <= tap_index + 2'd1;
-                                    start_tap <= tap[tap_index + 2'd1];
-                                    tap[tap_index + 2'd1] <= clamp_tap(8'(tap[tap_index + 2'd1]) + 8'sd8);
-                                    measure(W_TAP, 1'b0);
-                                    sub <= 4'd1;
+                                if (weight_only)
+                                    for (int k = 0; k < 8; k++)
+                                        if (3'(k) != largest_lag[2:0])
+                                            move[half][phase][code_index][k] <= '0;
+                                if (code_index != 3'd0 && !phase && !tracking_moves) begin
+                                    held[half][2'(code_index - 3'd1)] <= largest < TAP_FLOOR;
+                                    lag_of[half][2'(code_index - 3'd1)] <= largest_lag[2:0];
+                                    set_code(code_index, largest < TAP_FLOOR ? 9'sd0 : start_code);
                                 end else
-                                    advance();
+                                    set_code(code_index, start_code);
+                                sub <= 4'd9;
                             end
+                            4'd9:
+                                if (code_index != 3'd4) begin
+                                    code_index <= code_index + 3'd1;
+                                    sub <= 4'd8;
+                                end else begin
+                                    for (int a = 0; a < 5; a++)
+                                        for (int b = 0; b < 5; b++)
+                                            gram[a][b] <= '0;
+                                    gram_row <= '0;
+                                    gram_phase <= 1'b0;
+                                    scan <= '0;
+                                    sub <= 4'd4;
+                                end
+                            4'd4: begin
+                                for (int b = 0; b < 5; b++)
+                                    gram[gram_row][b] <= gram[gram_row][b] + gram_term[b];
+                                scan <= scan + 4'd1;
+                                if (scan[2:0] == 3'd7) begin
+                                    scan <= '0;
+                                    gram_row <= gram_row + 3'd1;
+                                    if (gram_row == 3'd4) begin
+                                        gram_row <= '0;
+                                        if (gram_phase == phase)
+                                            sub <= 4'd5;
+                                        else
+                                            gram_phase <= 1'b1;
+                                    end
+                                end
+                            end
+                            default:
+                                if (!phase && pair_parallel && !weight_only) begin
+                                    parallel[half] <= 1'b1;
+                                    phase <= 1'b1;
+                                    code_index <= '0;
+                                    delay <= second_delay;
+                                    sub <= 4'd8;
+                                end else begin
+                                    for (int c = 0; c < 5; c++)
+                                        move_power[half][c] <= gram[c][c];
+                                    delay <= loop_delay;
+                                    kept_delay <= loop_delay;
+                                    if (tracking_moves) begin
+                                        tracking_moves <= 1'b0;
+                                        sub <= 4'd11;
+                                    end else
+                                        advance();
+                                end
                         endcase
 
-                    // sign-sign updates of the weight and the free taps
+                    // Sign-sign steps of every free code against its own error, the sum over the eight lags of its
+                    // kept move times the correlation there, whose fixed point is the least-squares null. Each code
+                    // halves its step when it turns. A loop ends once every code has turned on one-code steps, the
+                    // second pass after eight more steps whose mean it keeps.
                     OP_LOOP:
-                        if (force_half && forced_half != arg[0])
+                        if (forced && forced_value != arg[0])
                             advance();
-                        else if (sub == 4'd0) begin
-                            thr_mode <= THR_PARK;
-                            tx_prbs15 <= 1'b1;
-                            half <= arg[0];
-                            lag_select <= cursor - 6'd1;
-                            iteration <= '0;
-                            window_weight <= weight;
-                            for (int j = 0; j < 4; j++)
-                                window_tap[j] <= tap[j];
-                            if (!arg[0])
-                                unusable <= 2'b00;
-
-                            // a weight and tap 0 that share the cursor start from the reset weight and zero, so
-                            // that their equal steps split the cursor's echo between them
-                            if (restart_pair) begin
-                                weight <= 6'd32;
-                                tap[0] <= '0;
-                            end
-                            measure(W_LOOP, 1'b0);
-                            sub <= 4'd1;
-                        end else if (sub == 4'd1) begin
-                            weight <= weight_next;
-                            for (int j = 0; j < 4; j++)
-                                tap[j] <= tap_next[j];
-
-                            // The second pass ends on the mean of its last eight codes. Its steps of one code are
-                            // measured over 512 cycles, because the eye on a long route closes by several
-                            // millivolts for each code that a loop leaves off its null.
-                            if (iteration >= 5'd4) begin
-                                weight_sum <= weight_sum + 10'(weight_next);
-                                for (int j = 0; j < 4; j++)
-                                    tap_sum[j] <= tap_sum[j] + 10'(tap_next[j]);
-                            end else begin
+                        else case (sub)
+                            4'd0: begin
+                                thr_mode <= THR_PARK;
+                                tx_prbs15 <= 1'b1;
+                                half <= arg[0];
+                                lag_select <= cursor - 6'd1;
+                                iteration <= '0;
+                                settled <= '0;
+                                averaged <= 1'b0;
                                 weight_sum <= '0;
-                                for (int j = 0; j < 4; j++)
-                                    tap_sum[j] <= '0;
-                            end
-
-                            iteration <= iteration + 5'd1;
-                            if (iteration != 5'd11)
-                                measure(arg[1] && iteration != 5'd0 ? W_REFINE : W_LOOP, 1'b0);
-                            else
-                                sub <= 4'd2;
-                        end else if (sub == 4'd2) begin
-                            if (arg[1]) begin
-                                weight <= 6'((weight_sum + 10'd4) >> 3);
-                                for (int j = 0; j < 4; j++)
-                                    tap[j] <= 6'((tap_sum[j] + 10'sd4) >>> 3);
-                            end
-                            sub <= 4'd3;
-                        // a half setting that drives a code to its end is dropped and gets its starting codes
-                        // back. It fails bring-up only when forced or when the other half is dropped too.
-                        end else if (weight == 6'd0 || weight == 6'd63 || taps_at_end) begin
-                            end_cause <= (weight == 6'd0 || weight == 6'd63) ? FAIL_WEIGHT : FAIL_TAP;
-                            if (force_half)
-                                fail((weight == 6'd0 || weight == 6'd63) ? FAIL_WEIGHT : FAIL_TAP);
-                            else begin
-                                unusable[half] <= 1'b1;
-                                weight <= window_weight;
-                                half_weight[half] <= window_weight;
+                                window_weight <= weight;
                                 for (int j = 0; j < 4; j++) begin
-                                    tap[j] <= window_tap[j];
-                                    half_tap[half][j] <= window_tap[j];
+                                    window_tap[j] <= tap[j];
+                                    tap_sum[j] <= '0;
                                 end
-                                advance();
+                                for (int c = 0; c < 5; c++) begin
+                                    step_size[c] <= arg[1] ? 3'd2 : 3'd4;
+                                    last_dir[c] <= STILL;
+                                    turned[c] <= 1'b0;
+                                end
+                                if (!arg[0]) begin
+                                    unusable <= 2'b00;
+                                    end_rank <= '0;
+                                end
+                                window_shift <= 2'd0;
+                                measure(W_LOOP, 1'b0);
+                                sub <= 4'd1;
                             end
-                        end else begin
-                            crowded[half] <= crowding;
-                            half_weight[half] <= weight;
-                            for (int j = 0; j < 4; j++)
-                                half_tap[half][j] <= tap[j];
-                            advance();
-                        end
+                            4'd1: begin
+                                keep_correlations();
+                                if (parallel[half]) begin
+                                    delay <= second_delay;
+                                    measure(window_shift == 2'd0 ? W_LOOP : W_TAP, 1'b0);
+                                    sub <= 4'd2;
+                                end else
+                                    sub <= 4'd3;
+                            end
+                            4'd2: begin
+                                delay <= loop_delay;
+                                sub <= 4'd3;
+                            end
+                            4'd3: begin
+                                accumulate();
+                                if (scan == 4'd7)
+                                    sub <= 4'd4;
+                            end
+                            4'd4: begin
+                                logic all_turned, all_single;
+                                all_turned = 1'b1;
+                                all_single = 1'b1;
+                                for (int c = 0; c < 5; c++)
+                                    if (free[c]) begin
+                                        logic [1:0] direction;
+                                        logic turn;
+                                        logic [2:0] size;
+                                        logic signed [8:0] next;
+                                        direction = c == 0 ? weight_dir : descend(gradient[c]);
+                                        turn = direction == STILL || last_dir[c] != STILL && direction != last_dir[c];
+                                        size = turn && step_size[c] != 3'd1 ? step_size[c] >> 1 : step_size[c];
+                                        next = clamp_code(3'(c), code_of(3'(c)) + (direction == UP ? 9'(size)
+                                                                                   : direction == DOWN ? -9'(size) : 9'sd0));
+                                        set_code(3'(c), next);
+                                        step_size[c] <= size;
+                                        if (direction != STILL)
+                                            last_dir[c] <= direction;
+                                        if (turn && step_size[c] == 3'd1)
+                                            turned[c] <= 1'b1;
+                                        if (iteration == 6'd0)
+                                            first_error[c] <= magnitude40(gradient[c]) >> window_shift;
+                                        last_error[c] <= magnitude40(gradient[c]) >> window_shift;
+                                        all_turned = all_turned && (turned[c] || turn && step_size[c] == 3'd1);
+                                        all_single = all_single && size == 3'd1;
+                                        if (c == 0)
+                                            weight_sum <= weight_sum + 10'(next);
+                                        else
+                                            tap_sum[c - 1] <= tap_sum[c - 1] + 10'(next);
+                                    end
+                                if (!all_turned) begin
+                                    weight_sum <= '0;
+                                    for (int j = 0; j < 4; j++)
+                                        tap_sum[j] <= '0;
+                                end else
+                                    settled <= settled + 4'd1;
+                                iteration <= iteration + 6'd1;
+                                if (all_turned && (!arg[1] || settled == 4'd7)
+                                        || iteration == (arg[1] ? SECOND_LIMIT : FIRST_LIMIT) - 6'd1) begin
+                                    averaged <= arg[1] && all_turned && settled == 4'd7;
+                                    sub <= 4'd5;
+                                end else if (arg[1] && all_single) begin
+                                    window_shift <= parallel[half] ? 2'd1 : 2'd2;
+                                    measure(parallel[half] ? W_TAP : W_REFINE, 1'b0);
+                                    sub <= 4'd1;
+                                end else begin
+                                    window_shift <= 2'd0;
+                                    measure(W_LOOP, 1'b0);
+                                    sub <= 4'd1;
+                                end
+                            end
+                            4'd5: begin
+                                if (averaged) begin
+                                    weight <= 6'((weight_sum + 10'd4) >> 3);
+                                    for (int j = 0; j < 4; j++)
+                                        if (!held[half][j])
+                                            tap[j] <= 6'((tap_sum[j] + 10'sd4) >>> 3);
+                                end
+                                sub <= 4'd6;
+                            end
+                            // A code that never turned has not converged. When its error grew on the way the loop runs
+                            // away from its null, which outranks a code at its end. A half setting that fails here is
+                            // dropped and gets its starting codes back, and bring-up fails only when it was forced or
+                            // when both are dropped.
+                            default: begin
+                                logic diverged, slow;
+                                logic [2:0] rank;
+                                logic [7:0] cause;
+                                diverged = 1'b0;
+                                slow = 1'b0;
+                                for (int c = 0; c < 5; c++)
+                                    if (free[c] && !turned[c]) begin
+                                        slow = 1'b1;
+                                        if (last_error[c] >= first_error[c] >> 1)
+                                            diverged = 1'b1;
+                                    end
+                                rank = diverged ? 3'd4 : weight == 6'd0 || weight == 6'd63 ? 3'd3 : taps_at_end ? 3'd2
+                                     : slow ? 3'd1 : 3'd0;
+                                cause = rank == 3'd3 ? FAIL_WEIGHT : rank == 3'd2 ? FAIL_TAP : FAIL_CONVERGE;
+                                if (rank != 3'd0) begin
+                                    if (forced)
+                                        fail(cause);
+                                    else begin
+                                        unusable[half] <= 1'b1;
+                                        if (rank > end_rank) begin
+                                            end_rank <= rank;
+                                            end_cause <= cause;
+                                        end
+                                        weight <= window_weight;
+                                        half_weight[half] <= window_weight;
+                                        for (int j = 0; j < 4; j++) begin
+                                            tap[j] <= window_tap[j];
+                                            half_tap[half][j] <= window_tap[j];
+                                        end
+                                        advance();
+                                    end
+                                end else begin
+                                    crowded[half] <= crowding;
+                                    half_weight[half] <= weight;
+                                    for (int j = 0; j < 4; j++)
+                                        half_tap[half][j] <= tap[j];
+                                    advance();
+                                end
+                            end
+                        endcase
 
                     // Residue at the trained codes, the cleaner half setting is kept. A setting with a code within
                     // HEADROOM of its end loses to one without, since tracking would soon drive that code to the end.
                     OP_RESIDUE:
-                        if (force_half)
+                        if (forced)
                             advance();
                         else case (sub)
                             4'd0: begin
@@ -969,7 +1286,9 @@ module tsu_train (
                         endcase
 
                     OP_CHECK:
-                        if (sub == 4'd0) begin
+                        if (weight_only)
+                            advance();
+                        else if (sub == 4'd0) begin
                             thr_mode <= THR_DATA;
                             tx_prbs15 <= 1'b0;
                             measure(W_CHECK, 1'b0);
@@ -978,6 +1297,72 @@ module tsu_train (
                             fail(FAIL_CHECK);
                         else
                             advance();
+
+                    // With the far end silent, every Vs trim code in turn: the weight retrained by one-code steps,
+                    // then the correlation at the cursor's lag half a UI from the sampling instant, where the echo's
+                    // edge lies. The code with the smallest edge and its weight are kept.
+                    OP_TRIM:
+                        if (!weight_only)
+                            advance();
+                        else case (sub)
+                            4'd0: begin
+                                thr_mode <= THR_PARK;
+                                tx_prbs15 <= 1'b1;
+                                half <= 1'b0;
+                                lag_select <= cursor - 6'd1;
+                                trial_rp <= '0;
+                                trim_rp <= '0;
+                                best_transition <= 16'hffff;
+                                retrain_count <= '0;
+                                measure(W_LOOP, 1'b0);
+                                sub <= 4'd1;
+                            end
+                            4'd1: begin
+                                keep_correlations();
+                                sub <= 4'd2;
+                            end
+                            4'd2: begin
+                                accumulate();
+                                if (scan == 4'd7)
+                                    sub <= 4'd3;
+                            end
+                            4'd3: begin
+                                set_code(3'd0, code_of(3'd0) + (weight_dir == UP ? 9'sd1 : weight_dir == DOWN ? -9'sd1 : 9'sd0));
+                                retrain_count <= retrain_count + 4'd1;
+                                if (retrain_count != RETRAIN_STEPS - 4'd1) begin
+                                    measure(W_LOOP, 1'b0);
+                                    sub <= 4'd1;
+                                end else begin
+                                    delay <= transition_delay;
+                                    measure(W_REFINE, 1'b0);
+                                    sub <= 4'd4;
+                                end
+                            end
+                            4'd4: begin
+                                delay <= loop_delay;
+                                if (magnitude(corr[1]) < best_transition) begin
+                                    best_transition <= magnitude(corr[1]);
+                                    best_rp <= trial_rp;
+                                    best_weight <= weight;
+                                end
+                                if (trial_rp != 3'd7) begin
+                                    trial_rp <= trial_rp + 3'd1;
+                                    trim_rp <= trial_rp + 3'd1;
+                                    retrain_count <= '0;
+                                    measure(W_LOOP, 1'b0);
+                                    sub <= 4'd1;
+                                end else
+                                    sub <= 4'd5;
+                            end
+                            default: begin
+                                trim_rp <= best_rp;
+                                weight <= best_weight;
+                                if (best_weight == 6'd0 || best_weight == 6'd63)
+                                    fail(FAIL_WEIGHT);
+                                else
+                                    advance();
+                            end
+                        endcase
 
                     OP_TRAINED:
                         if (!in_window) begin
@@ -992,7 +1377,7 @@ module tsu_train (
                                 quiet <= 6'(QUIET_CYCLES);
                             else if (quiet != 6'd0)
                                 quiet <= quiet - 6'd1;
-                            if (!far_request && !acknowledge_out && quiet == 6'd0 && far_trained
+                            if (!far_request && !acknowledge_out && quiet == 6'd0 && far_trained && !weight_only
                                     && (pending || track_now || (track_enable && track_timer >= track_interval))) begin
                                 in_window <= 1'b1;
                                 request_out <= 1'b1;
@@ -1019,8 +1404,11 @@ module tsu_train (
                                         thr_mode <= THR_PARK;
                                         tx_prbs15 <= 1'b1;
                                         lag_select <= cursor - 6'd1;
-                                        measure(W_TRACK, 1'b0);
-                                        sub <= 4'd1;
+                                        loop_delay <= delay;
+                                        if (moves_stale)
+                                            tracking_moves <= 1'b1;
+                                        else
+                                            sub <= 4'd11;
                                     end else if (follower && far_request) begin
                                         request_out <= 1'b0;
                                         in_window <= 1'b0;
@@ -1030,23 +1418,45 @@ module tsu_train (
                                         in_window <= 1'b0;
                                         window_timeout <= 1'b1;
                                     end
+                                4'd11: begin
+                                    measure(W_TRACK, 1'b0);
+                                    sub <= 4'd1;
+                                end
                                 4'd1: begin
-                                    // a window moves a code only for a correlation past the dead band, so that
-                                    // codes at their null do not random-walk from window to window
-                                    if (corr_large[1])
-                                        weight <= clamp_weight((corr_negative[1] ^ weight_sign) ? 8'(weight) + 8'd1
-                                                                                               : 8'(weight) - 8'd1);
-                                    for (int j = 0; j < 4; j++)
-                                        if (!held[half][j] && corr_large[lag_of[half][j]])
-                                            tap[j] <= clamp_tap((corr_negative[lag_of[half][j]] ^ sign_of[half][j])
-                                                                ? 8'(tap[j]) + 8'd1 : 8'(tap[j]) - 8'd1);
+                                    keep_correlations();
+                                    if (parallel[half]) begin
+                                        delay <= second_delay;
+                                        measure(W_TRACK, 1'b0);
+                                        sub <= 4'd5;
+                                    end else
+                                        sub <= 4'd6;
+                                end
+                                4'd5: begin
+                                    delay <= loop_delay;
+                                    sub <= 4'd6;
+                                end
+                                4'd6: begin
+                                    accumulate();
+                                    if (scan == 4'd7)
+                                        sub <= 4'd7;
+                                end
+                                // a window moves a code only when its error exceeds the dead band, so that codes at
+                                // their null do not random-walk from window to window
+                                4'd7: begin
+                                    for (int c = 0; c < 5; c++)
+                                        if (free[c] && moving[c]) begin
+                                            logic [1:0] direction;
+                                            direction = c == 0 ? weight_dir : descend(gradient[c]);
+                                            set_code(3'(c), code_of(3'(c)) + (direction == UP ? 9'sd1
+                                                                              : direction == DOWN ? -9'sd1 : 9'sd0));
+                                        end
                                     thr_mode <= THR_PROBE;
                                     upper <= 1'b0;
                                     measure(W_THRESH, 1'b0);
                                     sub <= 4'd2;
                                 end
                                 4'd2: begin
-                                    if (hits[probe_slicer] > median_target(upper, probe_slicer >= 3'd3 ? 32'(probe_slicer) - 3 : 32'(probe_slicer))) begin
+                                    if (hits[probe_slicer] > median_target(1'b0, upper, probe_slicer >= 3'd3 ? 32'(probe_slicer) - 3 : 32'(probe_slicer))) begin
                                         if (!upper) window_low <= clamp_threshold(10'(window_low) + 10'sd1);
                                         else window_high <= clamp_threshold(10'(window_high) + 10'sd1);
                                     end else begin
@@ -1067,7 +1477,7 @@ module tsu_train (
                                 4'd3: begin
                                     median_low[probe_slicer] <= window_low;
                                     median_high[probe_slicer] <= window_high;
-                                    thr[probe_slicer] <= 8'((10'(window_low) + 10'(window_high)) >>> 1);
+                                    thr[probe_slicer] <= midway(window_low, window_high);
                                     errors_before <= window_errors;
                                     delay <= clamp_delay(9'(window_delay) + 9'(probe_distance));
                                     measure(W_ERRORS, 1'b0);
@@ -1118,12 +1528,13 @@ module tsu_train (
     assign measure_clear = measuring && guard != 5'd0 && !keep;
     assign measure_enable = measuring && guard == 5'd0 && left != 10'd0;
     assign count_hits = measure_enable && (op == OP_ACTIVITY || op == OP_THRESH || (op == OP_TRAINED && sub == 4'd2));
-    assign count_lags = measure_enable && (op == OP_CURSOR || op == OP_TAPLAG || op == OP_LOOP || op == OP_RESIDUE
-                                           || (op == OP_TRAINED && sub == 4'd1));
+    assign count_lags = measure_enable && (op == OP_CURSOR || op == OP_MOVES || op == OP_LOOP || op == OP_RESIDUE
+                                           || op == OP_TRIM || (op == OP_TRAINED && (sub == 4'd1 || sub == 4'd5)));
     assign check_prbs15 = far_prbs15;
-    assign trained = op == OP_TRAINED && failure == 8'd0;
+    assign trained = program_op == OP_TRAINED && failure == 8'd0;
     assign trained_out = trained;
-    assign rx_valid = trained && !in_window && !acknowledge_out && !far_request && quiet == 6'd0;
+    assign rx_valid = trained && far_trained && !weight_only && !in_window && !acknowledge_out && !far_request
+                      && quiet == 6'd0;
     assign cursor_lag = cursor;
     always_comb
         for (int j = 0; j < 4; j++)

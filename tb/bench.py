@@ -1,9 +1,12 @@
 import numpy as np
-from cocotb.triggers import ReadOnly, RisingEdge
+from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
+from model.link import Links
 from model.pulses import rows
 
-CODE_BITS = 86
+CODE_BITS = 89
+CLK1G_PS = 1000
 CONTROL, TRACKING, STATUS, STICKY = 0x00, 0x04, 0x08, 0x0C
 CODES, TAPS, THRESHOLDS_LOW, THRESHOLDS_HIGH = 0x10, 0x14, 0x18, 0x1C
 ERRORS7, ERRORS15, SYMBOLS, LAGS, WINDOWS = 0x20, 0x24, 0x28, 0x2C, 0x30
@@ -28,7 +31,7 @@ def sign_magnitude(value, width):
 
 
 def decode_codes(vector):
-    """Lane codes from the 86-bit port vector of one end, as the lane's integers."""
+    """Lane codes from the 89-bit port vector of one end, as the lane's integers."""
     field = lambda low, width: (vector >> low) & ((1 << width) - 1)
     return dict(
         weight=field(0, 6),
@@ -36,6 +39,7 @@ def decode_codes(vector):
         half=field(30, 1),
         thresholds=[sign_magnitude(field(31 + 8 * s, 8), 8) for s in range(6)],
         delay=field(79, 7),
+        rp=field(86, 3),
     )
 
 
@@ -65,7 +69,14 @@ class SymbolDelay:
 
 
 class Bench:
-    """Drives every logic end of the testbench, each closed around its own link engine."""
+    """Drives every logic end of the testbench, each closed around its own link engine.
+
+    The bench wakes once a clk1g cycle, when exchange rises, and trades two 2 GHz words an end each way
+    with tsu_bench. The words of our last two calls come in, and the decisions of the next two go out:
+    the second decision is made before our word of that call exists, which the link allows because its
+    latency keeps the decisions well behind our own symbols. The first word after attach is dropped,
+    since the links start one call later.
+    """
 
     def __init__(self, dut):
         self.dut = dut
@@ -78,6 +89,12 @@ class Bench:
         self.codes = [None] * self.ends
         self.vector = None
         self.monitor = None
+        self.group = None
+        self.active = []
+        self.partners = []
+        self.fresh = False
+        self.rise = None
+        dut.rx_pair.value = 0
 
     def attach(self, links, delays=(), joined=False):
         self.links = list(links) + [None] * (self.ends - len(links))
@@ -87,6 +104,10 @@ class Bench:
         self.dut.joined.value = int(joined)
         self.codes = [None] * self.ends
         self.vector = None
+        self.active = [e for e, link in enumerate(self.links) if link is not None]
+        self.partners = [1 - e if e < 2 else e for e in self.active]
+        self.group = Links([self.links[e] for e in self.active]) if self.active else None
+        self.fresh = True
         self.apply_codes()
 
     def apply_codes(self):
@@ -107,23 +128,52 @@ class Bench:
             await self.dut.codes.value_change
             self.apply_codes()
 
+    def exchange(self):
+        """Sends the two words of every end to its link and writes back the next two decisions."""
+        ends, group = self.ends, self.group
+        pairs = np.frombuffer(int(self.dut.tx_pair.value).to_bytes(4 * ends, "little"), dtype=np.uint8)
+        pairs = pairs.reshape(ends, 2, 2).astype(np.int64)
+        halves = slice(1, 2) if self.fresh else slice(0, 2)
+        self.fresh = False
+        ours = pairs[self.active, halves]
+        for row, e in enumerate(self.active):
+            if self.delays[e].symbols:
+                for half in range(ours.shape[1]):
+                    ours[row, half] = self.delays[e](int(ours[row, half, 0]), int(ours[row, half, 1]))
+        if self.joined:
+            theirs = pairs[self.partners, halves]
+            group.send(ours[:, :, 0], ours[:, :, 1], theirs[:, :, 0], theirs[:, :, 1])
+        else:
+            group.send(ours[:, :, 0], ours[:, :, 1])
+        words = np.zeros((ends, 2), dtype=np.uint64)
+        words[self.active] = group.decide(2)
+        packed = (words[:, 0] | words[:, 1] << np.uint64(24)).astype("<u8").view(np.uint8)
+        packed = packed.reshape(ends, 8)[:, :6]
+        self.dut.rx_pair.value = int.from_bytes(packed.tobytes(), "little")
+
     async def drive(self):
-        dut = self.dut
+        edge = RisingEdge(self.dut.exchange)
         while True:
-            await RisingEdge(dut.tx_clk2g)
-            txd = int(dut.txd.value)
-            words = [((txd >> (16 * e)) & 0xFF, (txd >> (16 * e + 8)) & 0xFF) for e in range(self.ends)]
-            rxd = 0
-            for e, link in enumerate(self.links):
-                if link is None:
-                    continue
-                ours = self.delays[e](*words[e])
-                theirs = words[1 - e] if self.joined and e < 2 else ()
-                rxd |= link.word(*ours, *theirs) << (24 * e)
-            dut.rxd.value = rxd
-            self.cycles += 1
+            await edge
+            self.rise = get_sim_time(unit="ps") - CLK1G_PS // 4
+            if self.group is not None:
+                self.exchange()
+            self.cycles += 2
             if self.monitor is not None:
                 self.monitor()
+
+    async def wait_cycles(self, count):
+        """Waits for count clk1g rising edges, as count awaits of RisingEdge(clk1g) would."""
+        # one timer to half a cycle before the last edge, from the edge that the driver saw last;
+        # edge by edge when the driver has not seen the latest one (clk1g stopped in reset)
+        clock = self.dut.clk1g
+        now = get_sim_time(unit="ps")
+        if count > 1 and self.rise is not None and now - self.rise < CLK1G_PS + CLK1G_PS // 4:
+            target = self.rise + CLK1G_PS * ((now - self.rise) // CLK1G_PS + count)
+            await Timer(target - CLK1G_PS // 2 - now, unit="ps")
+            count = 1
+        for _ in range(count):
+            await RisingEdge(clock)
 
     async def write(self, address, data, ends):
         dut = self.dut
@@ -207,8 +257,7 @@ class Bench:
         start = self.cycles
         elapsed = 0
         while elapsed < limit and len(done) < len(ends):
-            for _ in range(poll):
-                await RisingEdge(self.dut.clk1g)
+            await self.wait_cycles(poll)
             states = await self.status()
             elapsed = (self.cycles - start) // 2
             for e in ends:

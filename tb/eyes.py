@@ -1,6 +1,7 @@
 import numpy as np
 
 from model.link import Link
+from model.pulses import RP_CODES, TAP_COUNT, WEIGHT_CODES, rows
 
 DELAY_CODES = 128
 
@@ -60,3 +61,49 @@ def nearest_mid_range(windows):
     if not windows:
         raise EyeError("no error-free window in the delay range")
     return min(windows, key=lambda window: abs((window[0] + window[1]) / 2 - DELAY_CODES / 2))
+
+
+def shifted(table, steps):
+    """A pulse table moved later by `steps` phase steps along its timeline, zero-filled."""
+    phases, length = table.shape
+    line = np.asarray(table, dtype=float).T.reshape(-1)
+    out = np.zeros_like(line)
+    if steps >= 0:
+        out[steps:] = line[:line.size - steps]
+    else:
+        out[:steps] = line[-steps:]
+    return out.reshape(length, phases).T
+
+
+def cursor_column(pulses, instant):
+    """Column of the weight's cursor at our own sampling instant, by the lag search's earliest-half rule."""
+    row = rows(pulses.per_weight, [instant], pulses.ui)[0][0]
+    largest = int(np.argmax(np.abs(row)))
+    if row[largest] == 0:
+        raise EyeError("the weight moves nothing at this instant")
+    usable = (np.abs(row) >= abs(row[largest]) / 2) & (np.sign(row) == np.sign(row[largest]))
+    return int(np.argmax(usable))
+
+
+def weight_only_reference(pulses, delay, transition):
+    """Least-squares weight of each Vs trim code with the taps at 0, and the trim code whose echo edge is smallest.
+
+    The weight nulls the echo at the delay code's instant. The edge is the echo at the cursor's column at the
+    transition code's instant, with each trim code's own rounded weight, as the logic measures it.
+    """
+    ui = pulses.ui
+    main = pulses.delay(delay) - pulses.our_offset
+    edge = pulses.delay(transition) - pulses.our_offset
+    basis = rows(pulses.per_weight, [main], ui)[0][0]
+    if not np.any(basis):
+        raise EyeError("the weight moves nothing at the sampling instant")
+    cursor = cursor_column(pulses, main)
+    weights, edges = [], []
+    for rp in range(RP_CODES):
+        echo = rows(pulses.echo_at(pulses.weight_ref, [0] * TAP_COUNT, 0, rp=rp), [main], ui)[0][0]
+        weight = pulses.weight_ref - float(basis @ echo) / float(basis @ basis)
+        weights.append(weight)
+        code = int(np.clip(round(weight), 0, WEIGHT_CODES - 1))
+        table = pulses.echo_at(code, [0] * TAP_COUNT, 0, rp=rp)
+        edges.append(abs(float(rows(table, [edge], ui)[0][0][cursor])))
+    return dict(weights=weights, edges=edges, null=int(np.argmin(edges)))

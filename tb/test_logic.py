@@ -9,27 +9,93 @@ sys.path[:0] = [str(ROOT), str(ROOT / "tb")]
 
 import cocotb
 import numpy as np
-from cocotb.triggers import RisingEdge
 
-from bench import (CLEAR_COUNTERS, CTLE_LONG, ERRORS7, FOLLOWER, RP_RESET, SYMBOLS, TRACK_ENABLE, TRACK_NOW, TRACKING,
-                   WINDOWS, Bench, residue_volts)
+from bench import (CLEAR_COUNTERS, CODES, CTLE_LONG, ERRORS7, FOLLOWER, RP_RESET, SYMBOLS, TRACK_ENABLE, TRACK_NOW,
+                   TRACKING, WINDOWS, Bench, residue_volts)
 from cases import FAILS, all_cases
-from eyes import nearest_mid_range, open_windows
+from eyes import cursor_column, nearest_mid_range, open_windows, shifted, weight_only_reference
 from model.link import Link
-from model.pulses import synthetic
+from model.pulses import AMPLITUDES, PulseError, load, rows, synthetic
+from model.stateye import eye, reference_codes
 
-BRINGUP_LIMIT = 45000
+BRINGUP_LIMIT = 60000
 STEP_WINDOW = 10
 CHECK_CYCLES = 2048
 MARGIN = 4
 RESIDUE_LIMIT = 12e-3
 TRACK_WINDOWS = 500
 TRACK_INTERVAL = 32
-TRACK_LIMIT = 400000
+TRACK_LIMIT = 600000
+LANE_EYE_SLACK = 1e-3
+JOINED_POLLS = 20
+PULSE_DIR = Path(os.environ.get("TSU_PULSE_DIR", ROOT / "tests" / "cases"))
+
+# delay codes between the sampling instant and the edge that the Vs trim is judged at, as the logic moves them
+HALF_UI_CODES = 28
+IDEAL_CURSOR = 40e-3
+IDEAL_OFFSET = 1.5e-3
+IDEAL_SLICER_OFFSET = -0.1e-3
+
+
+def lane_pulses(route, corner):
+    path = PULSE_DIR / f"lane_pulses_{route}_{corner}.json"
+    if not path.is_file():
+        raise PulseError(f"no lane pulse set {path}")
+    return load(path)
+
+
+def ideal_dac_pulses(corner, route):
+    """No ISI and no echo: every far level sits at a known voltage wherever the eye is open.
+
+    The cursor is flat over 14 of the 16 phases and zero over the other two, so that the delay search finds a
+    window, and the weight leaves the inbound gain alone. With the slicer offsets given here every level
+    median lies 0.8 of a code above a whole code, which a search that rounds down misses by a code.
+    """
+    pulses = synthetic(corner, route, slicer_offset=[IDEAL_SLICER_OFFSET] * 6)
+    inbound = np.zeros_like(pulses.inbound)
+    inbound[2:, pulses.pre] = IDEAL_CURSOR
+    return dataclasses.replace(pulses, inbound=inbound, echo=np.zeros_like(pulses.echo),
+                               inbound_per_weight=np.zeros_like(pulses.inbound),
+                               offset=np.full_like(pulses.offset, IDEAL_OFFSET))
+
+
+def ideal_thresholds(pulses):
+    """Threshold codes of an ideal trim: each median and then the midway code rounded to nearest, ties to even."""
+    levels = IDEAL_CURSOR * AMPLITUDES + IDEAL_OFFSET
+    codes = []
+    for s in range(6):
+        low, high = (int(np.round((levels[s % 3 + i] - pulses.slicer_offset[s]) / pulses.threshold_step)) for i in (0, 1))
+        codes.append(int(np.round((low + high) / 2)))
+    return codes
+
+
+def trim_pulses(corner, route, rp_null):
+    """A silent far end and a Vs trim whose echo edge vanishes at code rp_null with the weight at its null."""
+    pulses = synthetic(corner, route)
+    shape = shifted(pulses.per_weight, 4) - shifted(pulses.per_weight, -4)
+    delay = 64
+    transition = delay - HALF_UI_CODES
+    ui = pulses.ui
+    main, edge = (pulses.delay(code) - pulses.our_offset for code in (delay, transition))
+    weight_main, weight_edge = (rows(pulses.per_weight, [t], ui)[0][0] for t in (main, edge))
+    echo_main, echo_edge = (rows(pulses.echo, [t], ui)[0][0] for t in (main, edge))
+    shape_main, shape_edge = (rows(shape, [t], ui)[0][0] for t in (main, edge))
+    cursor = cursor_column(pulses, main)
+    power = weight_main @ weight_main
+    left = echo_edge[cursor] - (weight_main @ echo_main) / power * weight_edge[cursor]
+    per_code = shape_edge[cursor] - (weight_main @ shape_main) / power * weight_edge[cursor]
+    scale = -left / ((rp_null - pulses.rp_ref) * per_code)
+    return dataclasses.replace(pulses, inbound=np.zeros_like(pulses.inbound), per_rp=scale * shape)
 
 
 def pulses_for(case):
     options = dict(case.pulses)
+    if options.pop("lane", False):
+        return lane_pulses(case.route, case.corner)
+    if options.pop("ideal_dac", False):
+        return ideal_dac_pulses(case.corner, case.route)
+    if "rp_null" in options:
+        return trim_pulses(case.corner, case.route, options.pop("rp_null"))
     no_echo = options.pop("no_echo", False)
     null_shift = options.pop("null_shift", 0)
     pulses = synthetic(case.corner, case.route, **options)
@@ -59,7 +125,8 @@ def margin_misses(codes):
 
 def describe(codes):
     return (f"weight {codes['weight']} taps {' '.join(map(str, codes['taps']))} half {codes['half']} "
-            f"delay {codes['delay']} thresholds {' '.join(map(str, codes['thresholds']))}")
+            f"delay {codes['delay']} thresholds {' '.join(map(str, codes['thresholds']))}"
+            + (f" hyb_rp {codes['rp']}" if "rp" in codes else ""))
 
 
 class Runner:
@@ -84,7 +151,7 @@ class Runner:
             self.running = True
         extra = list(extra) + [0] * (len(cases) - len(extra))
         for e, case in enumerate(cases):
-            bench.control[e] = CTLE_LONG | RP_RESET | case.control | extra[e]
+            bench.control[e] = (CTLE_LONG if case.ctle_long else 0) | RP_RESET | case.control | extra[e]
         await bench.write_control(ends)
         skews = {}
         for e, case in enumerate(cases):
@@ -100,20 +167,45 @@ class Runner:
             states = await self.bench.status()
             if all(states[e]["step"] != STEP_WINDOW for e in ends):
                 return
-            for _ in range(64):
-                await RisingEdge(self.dut.clk1g)
+            await self.bench.wait_cycles(64)
         raise RuntimeError("a tracking window stays open")
 
     async def prbs_errors(self, ends):
         bench = self.bench
         await bench.write_control(ends, CLEAR_COUNTERS)
-        for _ in range(CHECK_CYCLES):
-            await RisingEdge(self.dut.clk1g)
+        await bench.wait_cycles(CHECK_CYCLES)
         errors, symbols = await bench.read(ERRORS7), await bench.read(SYMBOLS)
         return {e: (errors[e], symbols[e]) for e in ends}
 
+    def lane_reference(self, pulses):
+        key = (pulses.route, pulses.corner)
+        references = self.__dict__.setdefault("references", {})
+        if key not in references:
+            references[key] = eye(pulses, reference_codes(pulses)).smallest_height
+        return references[key]
+
     def judge(self, case, codes, pulses, echo_scale, checks_done):
         misses = []
+        if "lane_eye" in case.checks:
+            trained, reference = eye(pulses, codes).smallest_height, self.lane_reference(pulses)
+            checks_done.append(f"eye {1e3 * trained:.2f} mV against {1e3 * reference:.2f} mV at the reference codes")
+            if trained < reference - LANE_EYE_SLACK:
+                misses.append(f"eye {1e3 * (reference - trained):.2f} mV below the reference codes' eye")
+        if "trim" in case.checks:
+            expected = ideal_thresholds(pulses)
+            checks_done.append(f"ideal thresholds {' '.join(map(str, expected))}")
+            if list(codes["thresholds"]) != expected:
+                misses.append("thresholds off the ideal trim")
+        if "weight_only" in case.checks:
+            transition = codes["delay"] - HALF_UI_CODES if codes["delay"] >= 64 else codes["delay"] + HALF_UI_CODES
+            reference = weight_only_reference(pulses, codes["delay"], transition)
+            weight = reference["weights"][codes["rp"]]
+            checks_done.append(f"hyb_rp {codes['rp']} against null {reference['null']}, "
+                               f"least-squares weight {weight:.1f}")
+            if abs(codes["weight"] - weight) > 1:
+                misses.append(f"weight {codes['weight']} more than 1 code from {weight:.1f}")
+            if abs(codes["rp"] - reference["null"]) > 1:
+                misses.append(f"hyb_rp {codes['rp']} more than 1 code from the null {reference['null']}")
         if "margins" in case.checks:
             misses += margin_misses(codes)
         if "residue" in case.checks:
@@ -134,11 +226,23 @@ class Runner:
         return misses
 
     async def bringup_batch(self, cases):
-        pulses = [pulses_for(case) for case in cases]
-        links = [Link(p, 1 + e, far_phase=case.far_phase, **case.link) for e, (p, case) in enumerate(zip(pulses, cases))]
+        runnable = []
+        for case in cases:
+            try:
+                runnable.append((case, pulses_for(case)))
+            except PulseError as error:
+                self.record(case, False, 0, f"no pulse set: {error}")
+        if not runnable:
+            return
+        cases, pulses = [case for case, _ in runnable], [p for _, p in runnable]
+        links = [Link(p, case.seed or 1 + e, far_phase=case.far_phase, **case.link)
+                 for e, (p, case) in enumerate(zip(pulses, cases))]
         ends = await self.start(cases, links, [case.delay_symbols for case in cases])
         outcomes = await self.bench.wait_trained(ends, BRINGUP_LIMIT)
         registers = await self.bench.registers()
+        trims = await self.bench.read(CODES)
+        for e, codes in enumerate(registers):
+            codes["rp"] = trims[e] >> 16 & 0x7
         prbs = await self.prbs_errors([e for e, case in enumerate(cases) if "prbs" in case.checks
                                        and outcomes[e] and outcomes[e][1]["trained"]])
         for e, case in enumerate(cases):
@@ -211,8 +315,7 @@ class Runner:
         start = bench.cycles
         windows = 0
         while windows < TRACK_WINDOWS and (bench.cycles - start) // 2 < TRACK_LIMIT:
-            for _ in range(4096):
-                await RisingEdge(self.dut.clk1g)
+            await bench.wait_cycles(4096)
             windows = (await bench.read(WINDOWS))[0] & 0xFFFF
         bench.monitor = None
         bench.control[0] &= ~TRACK_ENABLE
@@ -273,18 +376,32 @@ class Runner:
                 overlap[0] += 1
             if any(opened) and valid & 3:
                 invalid[0] += 1
+        early = [0]
+
+        def watch_bringup():
+            if int(self.dut.rx_valid.value) & 3 and int(self.dut.trained.value) & 3 != 3:
+                early[0] += 1
+        bench.monitor = watch_bringup
         outcomes = await bench.wait_trained(ends, 2 * BRINGUP_LIMIT)
+        bench.monitor = None
         misses = []
+        if early[0]:
+            misses.append(f"data flagged valid in {early[0]} cycles before both ends trained")
         if any(o is None or not o[1]["trained"] for o in outcomes):
             detail = ", ".join("time-out" if o is None else f"failure {o[1]['failure']:#04x}" if o[1]["failure"]
                                else "trained" for o in outcomes)
-            self.record(case, False, max(o[0] if o else 2 * BRINGUP_LIMIT for o in outcomes), detail)
+            self.record(case, False, max(o[0] if o else 2 * BRINGUP_LIMIT for o in outcomes), "; ".join([detail] + misses))
             return
         bench.monitor = watch
         before = (await bench.read(WINDOWS))
         await bench.write_control(ends, TRACK_NOW)
-        for _ in range(6000):
-            await RisingEdge(self.dut.clk1g)
+        # a first window keeps the moves again after the local delay search, so it can take some 6000 cycles
+        for _ in range(JOINED_POLLS):
+            await bench.wait_cycles(1000)
+            after = await bench.read(WINDOWS)
+            if all((a - b) & 0xFFFF for a, b in zip(after[:2], before[:2])):
+                break
+        await bench.wait_cycles(1000)
         after = await bench.read(WINDOWS)
         bench.monitor = None
         await self.settle(ends)

@@ -8,12 +8,13 @@ sys.path[:0] = [str(ROOT), str(ROOT / "tb")]
 
 import cocotb
 
-from bench import CTLE_LONG, RP_RESET, Bench
+from bench import CODES, CTLE_LONG, RP_RESET, Bench
 from model.link import Link
 from model.pulses import load
 
-LIMIT = 45000
+LIMIT = 60000
 RESTART = 1
+WEIGHT_ONLY = 1 << 12
 # bring-up is started again after a failure code, twice at most, as the link's firmware does
 ATTEMPTS = 3
 
@@ -23,11 +24,13 @@ async def train_once(dut):
     pulses = load(os.environ["TSU_PULSES"])
     bench = Bench(dut)
     await bench.reset([0])
-    bench.attach([Link(pulses, int(os.environ.get("TSU_SEED", "1")), far_phase=float(os.environ["TSU_FAR_PHASE"]))])
+    weight_only = os.environ.get("TSU_WEIGHT_ONLY", "0") == "1"
+    bench.attach([Link(pulses, int(os.environ.get("TSU_SEED", "1")), far_phase=float(os.environ["TSU_FAR_PHASE"]),
+                       far_silent=weight_only)])
     cocotb.start_soon(bench.drive())
     cocotb.start_soon(bench.follow_codes())
     long = int(os.environ.get("TSU_CTLE_LONG", "1"))
-    bench.control[0] = (CTLE_LONG if long else 0) | RP_RESET
+    bench.control[0] = (CTLE_LONG if long else 0) | RP_RESET | (WEIGHT_ONLY if weight_only else 0)
     await bench.write_control([0])
     failures, cycles = [], 0
     for attempt in range(ATTEMPTS):
@@ -41,9 +44,10 @@ async def train_once(dut):
         cycles += outcome[0]
         if outcome[1]["trained"]:
             codes = (await bench.registers())[0]
+            trim = (await bench.read(CODES))[0] >> 16 & 0x7
             record = dict(trained=True, cycles=cycles, attempts=attempt + 1, failures=failures, weight=codes["weight"],
                           taps=codes["taps"], half=codes["half"], thresholds=codes["thresholds"], delay=codes["delay"],
-                          hyb_rp=RP_RESET >> 8, ctle_long=long)
+                          hyb_rp=trim, ctle_long=long, weight_only=weight_only)
             break
         failures.append(f"{outcome[1]['failure']:#04x}")
         record = dict(trained=False, failure=failures[-1], cycles=cycles, attempts=attempt + 1, failures=failures)

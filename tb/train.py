@@ -16,6 +16,8 @@ def main():
     parser.add_argument("--out", type=Path, required=True, help="JSON file for the codes or the failure code")
     parser.add_argument("--ctle-long", type=int, choices=(0, 1), default=1, help="CTLE setting written before bring-up")
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--weight-only", action="store_true",
+                        help="trains the hybrid weight and Vs trim alone against a silent far end (CONTROL bit 12)")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "logic" / "train")
     args = parser.parse_args()
 
@@ -29,7 +31,8 @@ def main():
     build_dir = args.work / "build"
     build("tsu_bench", build_dir, {"ENDS": 1}, always=True)
     environment = {"TSU_PULSES": str(args.pulses.resolve()), "TSU_FAR_PHASE": repr(args.far_phase),
-                   "TSU_SEED": str(args.seed), "TSU_CTLE_LONG": str(args.ctle_long)}
+                   "TSU_SEED": str(args.seed), "TSU_CTLE_LONG": str(args.ctle_long),
+                   "TSU_WEIGHT_ONLY": "1" if args.weight_only else "0"}
     try:
         record = simulate("tsu_bench", {"ENDS": 1}, "test_train", build_dir, args.work / "run", environment)
     except Exception as error:
@@ -42,7 +45,7 @@ def main():
               f"{record['attempts']} attempts, {record['cycles']} cycles", file=sys.stderr)
         return 1
     print(f"trained at attempt {record['attempts']} in {record['cycles']} cycles: weight {record['weight']} taps {record['taps']} half {record['half']} "
-          f"delay {record['delay']} thresholds {record['thresholds']}")
+          f"delay {record['delay']} thresholds {record['thresholds']} hyb_rp {record['hyb_rp']}")
     return 0
 
 

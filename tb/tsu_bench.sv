@@ -6,24 +6,27 @@ module tsu_bench #(
 ) (
     input  logic [ENDS-1:0]      rst_n,
     input  logic                 joined,
-    input  logic [24*ENDS-1:0]   rxd,
+    input  logic [48*ENDS-1:0]   rx_pair,
     input  logic [ENDS-1:0]      bus_valid,
     input  logic                 bus_write,
     input  logic [7:0]           bus_address,
     input  logic [31:0]          bus_wdata,
     output logic [32*ENDS-1:0]   bus_rdata,
-    output logic [16*ENDS-1:0]   txd,
-    output logic [86*ENDS-1:0]   codes,
+    output logic [32*ENDS-1:0]   tx_pair,
+    output logic [89*ENDS-1:0]   codes,
     output logic [ENDS-1:0]      trained,
     output logic [ENDS-1:0]      rx_valid,
     output logic [ENDS-1:0]      request,
     output logic [ENDS-1:0]      acknowledge,
     output logic                 tx_clk2g,
     output logic                 rx_clk2g,
-    output logic                 clk1g
+    output logic                 clk1g,
+    output logic                 exchange
 );
 
     logic [ENDS-1:0] clocks1g, sb_trained, far_trained, far_request, far_acknowledge, bench_acknowledge;
+    logic [16*ENDS-1:0] txd, txd_last;
+    logic [24*ENDS-1:0] rxd;
 
     // 2 GHz clocks, the receive clock lagging by a fixed skew
     initial begin
@@ -38,6 +41,24 @@ module tsu_bench #(
     end
 
     assign clk1g = clocks1g[0];
+
+    // word pairs, two 2 GHz words an end each way per clk1g cycle.
+    // The bench trades them at the tx_clk2g falling edge after clk1g rises, when nothing here
+    // changes, and the first rx word of a pair goes out at the next tx_clk2g rising edge.
+    initial exchange = 1'b0;
+
+    always_ff @(negedge tx_clk2g)
+        exchange <= clk1g;
+
+    always_ff @(posedge tx_clk2g)
+        txd_last <= txd;
+
+    for (genvar e = 0; e < ENDS; e++) begin : pair
+        assign tx_pair[32 * e +: 32] = {txd[16 * e +: 16], txd_last[16 * e +: 16]};
+
+        always_ff @(posedge tx_clk2g)
+            rxd[24 * e +: 24] <= clk1g ? rx_pair[48 * e +: 24] : rx_pair[48 * e + 24 +: 24];
+    end
 
     // a bench far end grants every window request a cycle later
     initial bench_acknowledge = '0;
@@ -61,13 +82,13 @@ module tsu_bench #(
         tsu_logic #(.LAG_MIN(LAG_MIN)) dut (
             .rst_n(rst_n[e]), .tx_clk2g, .rx_clk2g, .clk1g(clocks1g[e]),
             .txd_msb(txd[16 * e +: 8]), .txd_lsb(txd[16 * e + 8 +: 8]), .rxd(rxd[24 * e +: 24]),
-            .hyb_w(codes[86 * e +: 6]), .hyb_rp(), .ctle_long(),
-            .fir_c0(codes[86 * e + 6 +: 6]), .fir_c1(codes[86 * e + 12 +: 6]),
-            .fir_c2(codes[86 * e + 18 +: 6]), .fir_c3(codes[86 * e + 24 +: 6]),
-            .fir_half(codes[86 * e + 30]),
-            .thr0(codes[86 * e + 31 +: 8]), .thr1(codes[86 * e + 39 +: 8]), .thr2(codes[86 * e + 47 +: 8]),
-            .thr3(codes[86 * e + 55 +: 8]), .thr4(codes[86 * e + 63 +: 8]), .thr5(codes[86 * e + 71 +: 8]),
-            .ckdly(codes[86 * e + 79 +: 7]),
+            .hyb_w(codes[89 * e +: 6]), .hyb_rp(codes[89 * e + 86 +: 3]), .ctle_long(),
+            .fir_c0(codes[89 * e + 6 +: 6]), .fir_c1(codes[89 * e + 12 +: 6]),
+            .fir_c2(codes[89 * e + 18 +: 6]), .fir_c3(codes[89 * e + 24 +: 6]),
+            .fir_half(codes[89 * e + 30]),
+            .thr0(codes[89 * e + 31 +: 8]), .thr1(codes[89 * e + 39 +: 8]), .thr2(codes[89 * e + 47 +: 8]),
+            .thr3(codes[89 * e + 55 +: 8]), .thr4(codes[89 * e + 63 +: 8]), .thr5(codes[89 * e + 71 +: 8]),
+            .ckdly(codes[89 * e + 79 +: 7]),
             .bus_valid(bus_valid[e]), .bus_write, .bus_address, .bus_wdata, .bus_rdata(bus_rdata[32 * e +: 32]),
             .trained(trained[e]), .rx_valid(rx_valid[e]),
             .sb_trained(sb_trained[e]), .sb_request(request[e]), .sb_acknowledge(acknowledge[e]),

@@ -88,7 +88,7 @@ def test_fit_run_recovers_each_stream_on_its_own_grid():
     inbound = lambda t: 0.05 * triangle(t - 1.2 * UI, UI)
     echo = lambda t: -0.004 * triangle(t - 0.4 * UI, UI)
     tap = lambda t: 0.002 * triangle(t, 0.8 * UI)
-    pulses, offsets, residues, zeros = ch.fit_run(stub, synthetic_table(stub, inbound, echo, tap))
+    pulses, offsets, residues, zeros, _ = ch.fit_run(stub, synthetic_table(stub, inbound, echo, tap))
     assert zeros[0] == pytest.approx(285e-12 + UI / 2, abs=2.5e-12)
     assert zeros[1] == pytest.approx(315e-12 + UI / 2, abs=2.5e-12)
     assert np.allclose(offsets, 0, atol=1e-4)
@@ -97,6 +97,97 @@ def test_fit_run_recovers_each_stream_on_its_own_grid():
     assert pulses["echo"].at(0.4 * UI).min() == pytest.approx(-0.004, rel=0.1)
     assert pulses["tap"].at(0.0).max() == pytest.approx(0.002, rel=0.1)
     assert np.argmax(pulses["tap"].at(0.0)) == ch.PRE
+
+
+# level terms and compression
+
+OUR_ZERO = ch.FAR_START + 5.5 * UI + UI / 32
+TAP_ZERO = ch.FAR_START + 6.5 * UI + UI / 32
+
+
+def level_table(stub, levels=None, ours_q2=0.0, square=0.0, cube=0.0, offset=0.0):
+    """Slicer samples from a triangular inbound pulse whose cursor is at index PRE + 1, the far symbol's
+    terms {name: volts}, the cursor times our q2 at index PRE + 1, an offset and a compression.
+
+    The terms step half a phase away from every sampling instant, so that no sample falls on a step."""
+    time = np.arange(0, stub.stop + 2 * UI, 1e-12)
+    linear = response(time, stub.far, ch.FAR_START, lambda t: 0.05 * triangle(t - 1.5 * UI, UI)) + offset
+    far, ours = m.level_amplitude(stub.far), m.level_amplitude(stub.ours)
+    now_index = np.clip(np.floor((time - ch.FAR_START + UI / 32) / UI).astype(int) - 1, 1, far.size - 1)
+    now, before = far[now_index], far[now_index - 1]
+    our_index = np.clip(np.floor((time - OUR_ZERO + UI / 2) / UI).astype(int) - 1, 0, ours.size - 1)
+    columns = {"level_q2": now ** 2 - 5, "level_q3": now ** 3 - 8.2 * now, "post_q2": (now ** 2 - 5) * before,
+               "post_q3": (now ** 3 - 8.2 * now) * before}
+    for name, value in (levels or {}).items():
+        linear += value * columns[name]
+    linear += ours_q2 * now * (ours[our_index] ** 2 - 5)
+    slicer = linear + square * linear ** 2 + cube * linear ** 3
+    quiet = 0 * time
+    return {"time": time, "v(slp)": slicer / 2, "v(sln)": -slicer / 2, "v(vsp)": quiet, "v(vsn)": quiet,
+            "i(vtapp)": quiet, "i(vtapn)": quiet}
+
+
+def fit_levels(table):
+    return ch.fit_run(chain_stub(), table, zeros=(OUR_ZERO, TAP_ZERO), lags=(ch.PRE + 1, ch.PRE + 1))
+
+
+LEVELS = {"level_q2": 0.8e-3, "level_q3": -0.3e-3, "post_q2": 0.25e-3, "post_q3": -0.12e-3}
+
+
+def test_fit_run_recovers_a_known_cubic_level_map():
+    pulses, offsets, residues, _, terms = fit_levels(level_table(chain_stub(), LEVELS, ours_q2=-0.15e-3))
+    for name, value in LEVELS.items():
+        assert terms[name] == pytest.approx(np.full(ch.PHASES, value), abs=2e-6), name
+    assert terms["ours_q2"] == pytest.approx(np.full(ch.PHASES, -0.15e-3), abs=2e-6)
+    assert terms["cube_gain"] == pytest.approx(np.zeros(ch.PHASES), abs=1e-3)
+    # the peak lies between two points of the 1 ps grid, which takes 0.375 ps of slope (0.6 %) off it; a level
+    # term that is not orthogonal to the linear one would move the cursor as well
+    assert pulses["inbound"].at(0.5 * UI)[ch.PRE + 1] == pytest.approx(0.05 * (1 - 0.375e-12 / UI), abs=2e-6)
+    assert residues.max() < 1e-5
+    assert terms["linear_residue"].min() > 1e-3
+
+
+@pytest.mark.parametrize("name, factor", [("level_q2", 2.0), ("level_q3", -1.0), ("post_q2", -1.0), ("post_q3", 2.0)])
+def test_a_doubled_or_flipped_level_term_is_told_apart(name, factor):
+    wrong = dict(LEVELS, **{name: factor * LEVELS[name]})
+    _, _, _, _, terms = fit_levels(level_table(chain_stub(), wrong))
+    assert not np.allclose(terms[name], LEVELS[name], atol=2e-6 + abs(LEVELS[name]) * 0.2)
+
+
+def test_fit_run_recovers_the_compression_beside_the_level_terms():
+    _, _, residues, _, terms = fit_levels(level_table(chain_stub(), LEVELS, square=-0.03, cube=-2.0))
+    assert terms["cube_gain"] == pytest.approx(np.full(ch.PHASES, -2.0), rel=0.02)
+    assert terms["square_gain"] == pytest.approx(np.full(ch.PHASES, -0.03), abs=0.005)
+    assert terms["level_q2"] == pytest.approx(np.full(ch.PHASES, LEVELS["level_q2"]), abs=2e-5)
+    assert residues.max() < 1e-4
+
+
+def test_fit_run_finds_the_cursor_and_echo_indices():
+    stub = chain_stub()
+    inbound = lambda t: 0.05 * triangle(t - 1.2 * UI, UI)
+    echo = lambda t: -0.004 * triangle(t - 0.4 * UI, UI)
+    tap = lambda t: 0.002 * triangle(t, 0.8 * UI)
+    _, _, _, _, terms = ch.fit_run(stub, synthetic_table(stub, inbound, echo, tap))
+    assert (terms["cursor"], terms["echo_cursor"]) == (ch.PRE + 1, ch.PRE)
+
+
+def identify_stubbed(monkeypatch, offsets):
+    """identify on two runs with the given slicer-input offsets, the slicer and clock tables left out."""
+    monkeypatch.setattr(ch, "slicer_thresholds", lambda table, codes, vdd: [])
+    monkeypatch.setattr(ch, "slicer_table", lambda first, second: dict(step=1.5e-3, offsets=[0.0] * 6, apertures=[0.0, 0.0]))
+    monkeypatch.setattr(ch, "edge_phases", lambda table, vdd: {"clk": 0.0, "clkb": UI})
+    stub = chain_stub()
+    runs = [(level_table(stub, offset=offset), None) for offset in offsets]
+    monkeypatch.setattr(ch, "grid_zero", lambda *args, **kwargs: OUR_ZERO)
+    return ch.identify(stub, runs, (ch.WEIGHT_REFERENCE, ch.WEIGHT_REFERENCE + ch.WEIGHT_STEP))
+
+
+@pytest.mark.parametrize("second, per_weight", [(1.4e-3, -50e-6), (0.6e-3, 50e-6)])
+def test_identify_keeps_the_offset_that_moves_with_the_weight(monkeypatch, second, per_weight):
+    # the second run is at WEIGHT_STEP = -8 codes from the first
+    model = identify_stubbed(monkeypatch, (1.0e-3, second))
+    assert model["offset"] == pytest.approx(np.full(ch.PHASES, 1.0e-3), abs=1e-6)
+    assert model["offset_per_weight"] == pytest.approx(np.full(ch.PHASES, per_weight), abs=1e-7)
 
 
 # slicers
@@ -220,7 +311,10 @@ def front_end(cursor_at=ch.PRE + 1, apertures=(2e-12, 5e-12)):
     inbound = ch.Pulse(dense, 0.06 * triangle(dense - peak, UI))
     quiet = ch.Pulse(dense, np.zeros_like(dense))
     return dict(weight_reference=32, inbound=inbound, inbound_per_weight=quiet, echo=quiet, per_weight=quiet,
-                tap=quiet, offset=np.zeros(ch.PHASES), offset_per_weight=np.zeros(ch.PHASES), residue=1e-3,
+                tap=quiet, offset=np.zeros(ch.PHASES), offset_per_weight=np.full(ch.PHASES, -40e-6), residue=1e-3,
+                cursor=cursor_at, echo_cursor=ch.PRE,
+                terms={name: np.full(ch.PHASES, -0.2e-3 if name == "level_q3" else 0.0)
+                       for name in (*ch.LEVEL_NAMES, "square_gain", "cube_gain")},
                 edges={"clk": 20e-12, "clkb": 20e-12 + UI},
                 slicers=dict(step=1.5e-3, offsets=[0.0] * 6, apertures=list(apertures)))
 
@@ -258,6 +352,9 @@ def test_pulse_set_puts_the_cursor_at_pre_and_keeps_what_each_instant_reads():
     model, table = front_end(cursor_at=ch.PRE + 1), clock_table()
     pulses = ch.pulse_set(model, table, 0.0, "tt", "long")
     assert pulses.pre == ch.PRE + 1
+    assert pulses.offset_per_weight == pytest.approx(np.full(ch.PHASES, -40e-6))
+    assert pulses.level_q3 == pytest.approx(np.full(ch.PHASES, -0.2e-3))
+    assert (pulses.echo_cursor, pulses.residue) == (ch.PRE, 1e-3)
     moved = ch.anchored(table, model["edges"])["clk"] + 2e-12
     assert pulses.delay(64) == pytest.approx(np.interp(64, ch.DELAY_CODES, moved) - UI, abs=1e-15)
 
@@ -267,6 +364,23 @@ def test_pulse_set_puts_the_cursor_at_pre_and_keeps_what_each_instant_reads():
     after, after_shift = pp.rows(pulses.inbound, [instant - UI], UI)
     assert before_shift[0] - (ch.PRE + 1) + ch.PRE == after_shift[0] - pulses.pre + pulses.pre
     assert after[0, pulses.pre] == pytest.approx(before[0, ch.PRE + 1])
+
+
+def test_pulse_set_refuses_level_terms_fitted_off_the_cursor():
+    model = front_end(cursor_at=ch.PRE + 1)
+    model["cursor"] = ch.PRE
+    with pytest.raises(ch.ChainError, match="level terms"):
+        ch.pulse_set(model, clock_table(), 0.0, "tt", "long")
+
+
+def test_pulse_set_with_too_large_a_residue_fails():
+    sys.path.insert(0, str(ROOT))
+    from model import pulses as pp
+
+    model = front_end(cursor_at=ch.PRE + 1)
+    model["residue"] = 0.11 * 0.06
+    with pytest.raises(pp.PulseError, match="residue"):
+        ch.pulse_set(model, clock_table(), 0.0, "tt", "long")
 
 
 def test_circular_mean_across_the_wrap():

@@ -1,3 +1,4 @@
+import json
 import re
 import sys
 from pathlib import Path
@@ -124,15 +125,142 @@ def test_null_weight_refuses_a_residue_that_the_weight_does_not_move():
         hy.null_weight([residue, residue], (32, 24))
 
 
-def test_weight_at_a_dac_end_fails_the_bench(monkeypatch):
-    wave = shape(TIMES, UI, UI)
+# the logic's codes
 
-    def outbound(corner, cwire, name, weight):
-        return {"weight": weight, "residue": list((weight + 59) * 0.002 * wave), "wave": list(wave)}
+def write_record(path, **fields):
+    path.write_text(json.dumps(fields) + "\n")
+    return path
 
-    monkeypatch.setattr(hy, "outbound_run", outbound)
-    with pytest.raises(m.MeasureError, match="lower end"):
-        hy.characterise(SimpleNamespace(name="tt"), 0.15e-15)
+
+def test_trained_record_gives_weight_and_trim(tmp_path):
+    record = write_record(tmp_path / "trained.json", trained=True, weight=29, hyb_rp=3, cycles=900, attempts=1)
+    assert hy.trained_codes(record) == {"trained": True, "weight": 29, "rp": 3}
+
+
+def test_failure_codes_are_recorded_in_order(tmp_path):
+    record = write_record(tmp_path / "trained.json", trained=False, failure="0x23", failures=["0x21", "0x23"])
+    assert hy.trained_codes(record, returncode=1) == {"trained": False, "failures": ["0x21", "0x23"]}
+    record = write_record(tmp_path / "trained.json", trained=False, failure="0x95")
+    assert hy.trained_codes(record, returncode=1) == {"trained": False, "failures": ["0x95"]}
+
+
+def test_missing_or_garbled_trained_record_fails(tmp_path):
+    with pytest.raises(hy.HybridError, match="no record"):
+        hy.trained_codes(tmp_path / "trained.json", returncode=2)
+    (tmp_path / "garbled.json").write_text('{"trained": true, "weight": 3')
+    with pytest.raises(hy.HybridError, match="garbled"):
+        hy.trained_codes(tmp_path / "garbled.json")
+    for fields in (dict(trained=True, weight=30), dict(trained=True, weight=30, hyb_rp=8),
+                   dict(trained=True, weight=30.5, hyb_rp=4), dict(weight=30, hyb_rp=4)):
+        with pytest.raises(hy.HybridError):
+            hy.trained_codes(write_record(tmp_path / "partial.json", **fields))
+
+
+def test_trained_record_with_a_failing_exit_fails(tmp_path):
+    record = write_record(tmp_path / "trained.json", trained=True, weight=29, hyb_rp=3)
+    with pytest.raises(hy.HybridError, match="exited 1"):
+        hy.trained_codes(record, returncode=1)
+
+
+def test_train_runs_the_weight_only_bring_up_and_reads_its_failure(tmp_path, monkeypatch):
+    seen = []
+
+    def logic(command, **options):
+        seen.append(command)
+        out = Path(command[command.index("--out") + 1])
+        out.write_text(json.dumps({"trained": False, "failure": "0x31", "failures": ["0x31"]}))
+        return SimpleNamespace(returncode=1, stdout="", stderr="bring-up failed: failure codes 0x31\n")
+
+    monkeypatch.setattr(hy.subprocess, "run", logic)
+    assert hy.train(tmp_path, tmp_path / "pulses.json") == {"trained": False, "failures": ["0x31"]}
+    assert "--weight-only" in seen[0] and seen[0][seen[0].index("--pulses") + 1] == str(tmp_path / "pulses.json")
+    assert "0x31" in (tmp_path / "train.log").read_text()
+
+
+def test_train_without_a_record_fails(tmp_path, monkeypatch):
+    (tmp_path / "trained.json").write_text(json.dumps({"trained": True, "weight": 30, "hyb_rp": 4}))
+    monkeypatch.setattr(hy.subprocess, "run", lambda command, **options: SimpleNamespace(
+        returncode=2, stdout="", stderr="error: unrecognized arguments: --weight-only\n"))
+    with pytest.raises(hy.HybridError, match="no record"):
+        hy.train(tmp_path, tmp_path / "pulses.json")
+
+
+# the pulse set
+
+def flat(table):
+    """A pulse table (phase, UI) as the bench's row of samples."""
+    return list(np.asarray(table).T.reshape(-1))
+
+
+ECHO = 2e-3 * shape(TIMES, 0.6 * UI, 1.2 * UI) - 0.5e-3 * shape(TIMES, 2 * UI, UI)
+PER_WEIGHT = -0.3e-3 * shape(TIMES, 0.5 * UI, UI)
+PER_RP = 0.15e-3 * shape(TIMES, 0.3 * UI, 0.5 * UI) - 0.1e-3 * shape(TIMES, 0.9 * UI, 0.6 * UI)
+INBOUND = 45e-3 * shape(TIMES, 2.4 * UI, 1.4 * UI)
+
+
+def silent_runs(echo=ECHO, per_weight=PER_WEIGHT, per_rp=PER_RP):
+    """The pulse set's runs of a bench whose echo is linear in the weight and the trim."""
+    def run(weight, rp):
+        values = echo + (weight - hy.WEIGHTS[0]) * per_weight + (rp - hy.RP_REFERENCE) * per_rp
+        return {"weight": weight, "rp": rp, "echo": list(values), "offset": list(np.full(hy.PHASES, 1.5e-3))}
+    return {"corner": "tt", "start_s": hy.START_S, "step_s": hy.STEP_S,
+            "null": [run(weight, hy.RP_REFERENCE) for weight in hy.WEIGHTS], "trim": run(hy.WEIGHTS[0], hy.RP_PROBE),
+            "pulse_inbound": {"level": hy.PULSE_LEVEL, "output": list(INBOUND)}}
+
+
+def test_pulse_set_gives_echo_and_its_changes_per_code():
+    pulses = hy.pulse_set(silent_runs())
+    table = lambda values: np.asarray(values).reshape(hy.TAPS, hy.PHASES).T
+    assert (pulses.weight_ref, pulses.rp_ref, pulses.phases) == (hy.WEIGHTS[0], hy.RP_REFERENCE, hy.PHASES)
+    assert np.allclose(pulses.echo, table(ECHO), atol=1e-12)
+    assert np.allclose(pulses.per_weight, table(PER_WEIGHT), atol=1e-12)
+    assert np.allclose(pulses.per_rp, table(PER_RP), atol=1e-12)
+    assert pulses.per_weight.min() < -0.29e-3 and pulses.per_rp.max() > 0.14e-3
+    assert np.allclose(pulses.offset, 1.5e-3)
+
+    # the table's entry (p, k) lies k - pre UI and p phases after the symbol's edge
+    peak = np.argmax(INBOUND)
+    assert pulses.pre == peak // hy.PHASES
+    assert pulses.inbound[peak % hy.PHASES, pulses.pre] == pytest.approx(INBOUND[peak], rel=1e-12)
+    assert pulses.delay(hy.DELAY_RESET) == pytest.approx((peak % hy.PHASES) * hy.STEP_S)
+    assert pulses.delay(hy.DELAY_RESET + 8) - pulses.delay(hy.DELAY_RESET) == pytest.approx(8 * hy.DELAY_STEP)
+
+
+def test_pulse_set_echo_at_the_probed_codes_is_the_run_there():
+    record = silent_runs()
+    pulses = hy.pulse_set(record)
+    for run in [*record["null"], record["trim"]]:
+        table = np.asarray(run["echo"]).reshape(hy.TAPS, hy.PHASES).T
+        assert np.allclose(pulses.echo_at(run["weight"], [0] * 4, 0, rp=run["rp"]), table, atol=1e-12)
+
+
+def test_pulse_set_without_its_trim_run_fails():
+    record = silent_runs()
+    del record["trim"]
+    with pytest.raises(hy.HybridError, match="trim"):
+        hy.pulse_set(record)
+    record = silent_runs()
+    record["null"][0]["rp"] = hy.RP_PROBE
+    with pytest.raises(hy.HybridError, match="reference codes"):
+        hy.pulse_set(record)
+
+
+def test_pulse_set_with_a_garbled_echo_fails():
+    record = silent_runs()
+    record["trim"]["echo"][12] = "nan"
+    with pytest.raises(hy.HybridError, match="echo"):
+        hy.pulse_set(record)
+    record = silent_runs()
+    record["null"][1]["echo"] = record["null"][1]["echo"][:-hy.PHASES]
+    with pytest.raises(hy.HybridError, match="grid"):
+        hy.pulse_set(record)
+
+
+@pytest.mark.parametrize("weight, rp", [(37, 3), (26, 6)])
+def test_standin_finds_the_codes_of_a_linear_echo(weight, rp):
+    """An echo that vanishes at a known weight and trim gives those codes."""
+    echo = -(weight - hy.WEIGHTS[0]) * PER_WEIGHT - (rp - hy.RP_REFERENCE) * PER_RP
+    assert hy.standin_codes(hy.pulse_set(silent_runs(echo=echo))) == {"weight": weight, "rp": rp}
 
 
 # symbol responses
@@ -186,12 +314,33 @@ def recorded():
 
 
 def test_recorded_tt_run_gives_its_figures():
+    """The record of a hybrid bench run at tt, at the least-squares weight and trim of its own pulse set."""
     figures = hy.judge(recorded())
-    assert figures["suppression_dB"] == pytest.approx(18.73, abs=0.01)
-    assert (figures["weight"], figures["worst_level"], figures["worst_GHz"]) == (37, 3, 8.0)
-    assert figures["weight_null"] == pytest.approx(37.0, abs=0.05)
-    assert figures["inbound_gain_dc"] == pytest.approx(0.852, abs=0.002)
-    assert figures["outbound_gain_worst"] == pytest.approx(0.1171, abs=0.0005)
+    assert figures["suppression_dB"] == pytest.approx(32.86, abs=0.01)
+    assert (figures["weight"], figures["rp"], figures["worst_level"], figures["worst_GHz"]) == (15, 3, 1, 8.0)
+    assert figures["weight_null"] == pytest.approx(14.61, abs=0.05)
+    assert figures["inbound_gain_dc"] == pytest.approx(0.781, abs=0.002)
+    assert figures["outbound_gain_worst"] == pytest.approx(0.0214, abs=0.0005)
+
+
+def test_recorded_tt_run_gives_its_pulse_set_and_codes():
+    record = recorded()
+    pulses = hy.pulse_set(record)
+    assert (pulses.weight_ref, pulses.rp_ref, pulses.pre) == (32, 4, 2)
+    assert hy.standin_codes(pulses) == record["codes"] == {"weight": 15, "rp": 3}
+    assert record["logic"] == {"trained": True, "weight": 4, "rp": 1}
+
+
+def test_record_not_at_the_measured_codes_fails():
+    record = recorded()
+    codes = record["codes"]
+    record["codes"] = {"weight": codes["weight"], "rp": (codes["rp"] + 1) % 8}
+    with pytest.raises(hy.HybridError, match=f"measured weight {codes['weight']} and trim {(codes['rp'] + 1) % 8}"):
+        hy.judge(record)
+    record = recorded()
+    record["inbound"][2]["weight"] = codes["weight"] + 1
+    with pytest.raises(hy.HybridError, match="not all at the measured"):
+        hy.judge(record)
 
 
 def test_record_without_a_level_fails():
@@ -233,7 +382,7 @@ def test_deck_holds_the_front_end_and_aligned_sources(tmp_path):
     assert re.search(r"(?m)^vrp2 rp2 0 0.7$", text) and re.search(r"(?m)^vrp0 rp0 0 0$", text)
     assert re.search(r"(?m)^vw0 w0 0 0.7$", text) and re.search(r"(?m)^vw5 w5 0 0.7$", text)
     for side in "pn":
-        assert f"rterm{side} src{side} pad{side} {{50*rspread}}" in lines
+        assert f"rterm{side} src{side} pad{side} 50" in lines
         assert f"cpad{side} pad{side} 0 {{150f*cspread}}" in lines
 
     # ngspice cuts its step at every corner of a source, so every corner falls on an edge's start or end
@@ -243,3 +392,112 @@ def test_deck_holds_the_front_end_and_aligned_sources(tmp_path):
     assert corners.size > 100
     assert np.all(np.isclose(offsets, 0, atol=1e-14) | np.isclose(offsets, UI, atol=1e-14)
                   | np.isclose(offsets, hy.EDGE, atol=1e-14))
+
+
+# the inbound reference
+
+def matched_run(gain_to_output):
+    """A simulate() stand-in for a pad matched to the termination: the pad carries half the source's swing, and
+    the slicer input is the pad voltage times `gain_to_output`."""
+    def simulate(corner, cwire, name, weight, ours, far, rp=hy.RP_REFERENCE):
+        lines = hy.deck(corner, cwire, name, weight, ours, far, rp)
+        stop = hy.stop_time(len(ours))
+        time = np.append(np.arange(0.0, stop, UI / 64), stop)
+        table = {"time": time}
+        for side in "pn":
+            source = next(line for line in lines if line.startswith(f"vsrc{side} "))
+            points = np.array(re.search(r"pwl\((.*)\)", source)[1].split(), dtype=float).reshape(-1, 2)
+            table[f"v(src{side})"] = np.interp(time, points[:, 0], points[:, 1])
+            table[f"v(pad{side})"] = hy.ch.CM + (table[f"v(src{side})"] - hy.ch.CM) / 2
+        pad = table["v(padp)"] - table["v(padn)"]
+        table["v(slp)"], table["v(sln)"] = 0.45 + gain_to_output * pad / 2, 0.45 - gain_to_output * pad / 2
+        return table
+    return simulate
+
+
+def test_inbound_reference_is_the_incident_wave_half_the_source(tmp_path, monkeypatch):
+    """Into a matched pad the incident wave is the pad voltage, so a slicer input at 0.8 times the pad reads an
+    inbound gain of 0.8 at every frequency, and the wave's pulse tops out at a sixth of the source's 0.32 Vppd."""
+    monkeypatch.setattr(hy, "simulate", matched_run(0.8))
+    corner = SimpleNamespace(vdd=0.7, header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", folder=tmp_path)
+    run = hy.inbound_run(corner, 0.15e-15, 32, 2)
+    times, wave = hy.pulse_of(run, "wave", hy.START_S, hy.STEP_S)
+    assert wave.max() == pytest.approx(hy.INBOUND_VPPD / 6, rel=1e-3)
+    assert times[np.argmax(wave)] == pytest.approx(UI / 2, abs=UI / 2)
+    gain = hy.gain(hy.pulse_of(run, "output", hy.START_S, hy.STEP_S), (times, wave))
+    assert np.allclose(gain, 0.8, rtol=1e-3, atol=1e-4)
+    assert run["output_misfit_mV"] < 0.01
+
+
+# the bench's sequence
+
+def test_characterise_measures_at_the_least_squares_codes(tmp_path, monkeypatch):
+    """The runs at the measured codes are at the least-squares null of the silent-end pulse set, whatever the
+    logic trained; the logic's codes are kept beside them."""
+    runs = silent_runs()
+    echoes = {(run["weight"], run["rp"]): run for run in [*runs["null"], runs["trim"]]}
+    seen = []
+
+    def echo(corner, cwire, name, weight, rp=hy.RP_REFERENCE):
+        seen.append(("echo", weight, rp))
+        return echoes[(weight, rp)]
+
+    def outbound(corner, cwire, name, weight, rp=hy.RP_REFERENCE):
+        seen.append(("outbound", weight, rp))
+        return {"weight": weight, "rp": rp}
+
+    def inbound(corner, cwire, weight, level, rp=hy.RP_REFERENCE, name=None):
+        seen.append(("inbound", weight, rp))
+        return {"level": level, "weight": weight, "rp": rp, "output": list(INBOUND)}
+
+    monkeypatch.setattr(hy, "echo_run", echo)
+    monkeypatch.setattr(hy, "outbound_run", outbound)
+    monkeypatch.setattr(hy, "inbound_run", inbound)
+    monkeypatch.setattr(hy, "train", lambda folder, pulses_file: {"trained": True, "weight": 40, "rp": 1})
+    monkeypatch.setattr(hy, "standin_codes", lambda pulses: {"weight": 27, "rp": 6})
+    record = hy.characterise(SimpleNamespace(name="tt", folder=tmp_path), 0.15e-15)
+    assert record["codes"] == {"weight": 27, "rp": 6}
+    assert record["logic"] == {"trained": True, "weight": 40, "rp": 1}
+    assert record["outbound"] == {"weight": 27, "rp": 6}
+    assert [(run["weight"], run["rp"]) for run in record["inbound"]] == [(27, 6)] * 4
+    assert sorted(kind for kind, *codes in seen if codes == [27, 6]) == ["inbound"] * 4 + ["outbound"]
+    assert (tmp_path / "pulses.json").is_file()
+
+
+def test_deck_sets_the_trim_code(tmp_path):
+    corner = SimpleNamespace(vdd=0.7, header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", folder=tmp_path)
+    lines = hy.deck(corner, 0.15e-15, "check", 20, [0, 3] * 16, None, rp=3)
+    assert {"vrp0 rp0 0 0.7", "vrp1 rp1 0 0.7", "vrp2 rp2 0 0"} <= set(lines)
+
+
+def test_run_that_stops_at_its_operating_point_restarts_from_a_nodeset(tmp_path, monkeypatch):
+    corner = SimpleNamespace(vdd=0.7, header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", folder=tmp_path)
+    decks = []
+
+    def run_deck(folder, name, stop):
+        decks.append((folder / f"{name}.sp").read_text())
+        if len(decks) < 3:
+            (folder / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; trouble with node \"iref\"\n")
+            raise hy.ch.ChainError("ngspice failed")
+        return {"time": np.array([0.0, stop])}
+
+    monkeypatch.setattr(hy.ch, "run_deck", run_deck)
+    monkeypatch.setattr(hy.ch, "operating_point", lambda folder, name, body: {"iref": 0.364, "hyb_p": 0.438, "vdd": 0.7})
+    hy.simulate(corner, 0.15e-15, "check", 20, [0, 3] * 16, None, rp=3)
+    assert ["method=gear" in deck for deck in decks] == [True, False, True]
+    assert [".nodeset" in deck for deck in decks] == [False, False, True]
+    assert re.search(r"(?m)^\.nodeset .*v\(iref\)=0\.364000 v\(hyb_p\)=0\.438000", decks[2])
+    assert (tmp_path / "check.gear0.log").is_file() and (tmp_path / "check.trap1.log").is_file()
+
+
+def test_run_that_fails_otherwise_is_not_repeated(tmp_path, monkeypatch):
+    corner = SimpleNamespace(vdd=0.7, header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", folder=tmp_path)
+
+    def run_deck(folder, name, stop):
+        (folder / f"{name}.log").write_text("Error: no such vector v(padp)\n")
+        raise hy.ch.ChainError("ngspice failed in run check")
+
+    monkeypatch.setattr(hy.ch, "run_deck", run_deck)
+    with pytest.raises(hy.HybridError, match="ngspice failed"):
+        hy.simulate(corner, 0.15e-15, "check", 20, [0, 3] * 16, None)
+    assert not (tmp_path / "check.gear0.log").exists()

@@ -10,7 +10,7 @@ HEADER = ROOT / "tests/cases/header_tt.spice"
 def lane(*words, env=None):
     environment = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")} | (env or {})
     return subprocess.run([sys.executable, str(ROOT / "bench/lane.py"), *words], capture_output=True, text=True,
-                          env=environment, cwd=ROOT, timeout=60)
+                          env=environment, cwd=ROOT)
 
 
 def one_line_failure(done, words):

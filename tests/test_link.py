@@ -1,5 +1,4 @@
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -8,9 +7,11 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT / "tb"))
 
 import measure  # noqa: E402
-from model.link import Link, LinkError, far_levels, prbs  # noqa: E402
+from bench import CODE_BITS, Bench, SymbolDelay, decode_codes  # noqa: E402
+from model.link import BLOCK, FIRST_CHUNK, Link, LinkError, Links, far_levels, prbs  # noqa: E402
 from model.pulses import CodeError, PulseSet, synthetic  # noqa: E402
 from model.stateye import reference_codes  # noqa: E402
 
@@ -288,15 +289,174 @@ def test_latency_too_short_for_the_echo_fails():
         Link(plain(), 1, tx_latency=0, rx_latency=0)
 
 
-def test_word_is_fast():
+def count_prepares(monkeypatch):
+    calls = [0]
+    prepare = Link._prepare
+
+    def counted(self):
+        calls[0] += 1
+        prepare(self)
+    monkeypatch.setattr(Link, "_prepare", counted)
+    return calls
+
+
+@pytest.mark.parametrize("grouped", [False, True])
+def test_prepared_words_are_shared(monkeypatch, grouped):
+    # the work that does not hang on our symbols is done once for a run of words; redoing it
+    # every word would make the logic's testbench many times slower
+    calls = count_prepares(monkeypatch)
     pulses = synthetic()
-    link = Link(pulses, 3)
-    apply(link, reference_codes(pulses))
-    sent = np.random.default_rng(1).integers(0, 256, (20000, 2)).tolist()
-    start = time.process_time()
+    codes = reference_codes(pulses)
+    links = [Link(pulses, 3 + e) for e in range(2 if grouped else 1)]
+    group = Links(links) if grouped else None
+    for link in links:
+        apply(link, codes)
+    sent = np.random.default_rng(1).integers(0, 256, (10000, 2, 2))
+    for w in range(10000):
+        if w % 100 == 50:
+            codes["thresholds"][1] = -codes["thresholds"][1]
+            for link in links:
+                apply(link, codes)
+        if grouped:
+            group.send(sent[w, :, 0], sent[w, :, 1])
+            group.decide()
+        else:
+            links[0].word(*sent[w, 0])
+    ramp = int(np.log2(BLOCK // FIRST_CHUNK)) + 1
+    assert calls[0] == len(links) * (ramp + 10000 // BLOCK)
+    codes["weight"] += 1
+    apply(links[0], codes)
+    if grouped:
+        group.send([0, 0], [0, 0])
+        group.decide()
+    else:
+        links[0].word(0, 0)
+    assert calls[0] == len(links) * (ramp + 10000 // BLOCK) + 1
+
+
+def group_of_ends(external=False):
+    links = []
+    for e in range(16):
+        pulses = synthetic(("tt", "ss_cold", "ff_hot")[e % 3], ("long", "short")[e % 2])
+        links.append(Link(pulses, 1 + e, far_phase=e / 16, noise=5e-3, far_silent=e == 5,
+                          far_external=external and e < 2))
+    return links
+
+
+@pytest.mark.parametrize("external", [False, True])
+def test_group_decides_as_single_links(external):
+    alone, grouped = group_of_ends(external), group_of_ends(external)
+    group = Links(grouped)
+    rng = np.random.default_rng(3)
+    codes = [reference_codes(link.pulses, link.far_phase) for link in alone]
+    expected, got = [], []
+    for w in range(0, 2000, 2):
+        for e in range(16):
+            if w == 0 or rng.random() < 0.05:
+                codes[e]["thresholds"] = [t + int(rng.integers(-2, 3)) for t in codes[e]["thresholds"]]
+                codes[e]["weight"] += int(rng.integers(-1, 2)) if w else 0
+                apply(alone[e], codes[e])
+                apply(grouped[e], codes[e])
+        words = rng.integers(0, 256, (16, 2, 4))
+        for half in range(2):
+            expected.append([link.word(*words[e, half, :2], *(words[e, half, 2:] if link.far_external else ()))
+                             for e, link in enumerate(alone)])
+        far = (words[:, :, 2], words[:, :, 3]) if external else ()
+        group.send(words[:, :, 0], words[:, :, 1], *far)
+        got += group.decide(2).T.tolist()
+    assert np.array_equal(expected, got)
+    assert len({tuple(row) for row in expected}) > 100
+
+
+def test_decision_ahead_of_our_word():
+    # a decision made before our word of that call is sent must not read it
+    late = Link(plain(inbound=0.0, echo=CURSOR), 1, far_silent=True)
+    late.set_codes(32, [0] * 4, 0, MIDDLE, 32)
+    early = Link(plain(inbound=0.0, echo=CURSOR), 1, far_silent=True)
+    early.set_codes(32, [0] * 4, 0, MIDDLE, 32)
+    sent = np.random.default_rng(2).integers(0, 256, (60, 2)).tolist()
+    decided = []
     for msb, lsb in sent:
-        link.word(msb, lsb)
-    assert (time.process_time() - start) / len(sent) < 150e-6
+        decided.append(early.decide())
+        early.send(msb, lsb)
+    assert decided == [late.word(msb, lsb) for msb, lsb in sent]
+    assert any(decided)
+
+    short = Link(plain(inbound=0.0, echo=CURSOR), 1, far_silent=True, tx_latency=0, rx_latency=1)
+    short.set_codes(32, [0] * 4, 0, MIDDLE, 32)
+    with pytest.raises(LinkError):
+        short.decide()
+
+
+def code_vector(codes):
+    magnitude = lambda value, width: (abs(value) | (1 << (width - 1) if value < 0 else 0))
+    vector = codes["weight"] | codes["half"] << 30 | codes["delay"] << 79 | codes["rp"] << 86
+    for j, tap in enumerate(codes["taps"]):
+        vector |= magnitude(tap, 6) << (6 + 6 * j)
+    for j, threshold in enumerate(codes["thresholds"]):
+        vector |= magnitude(threshold, 8) << (31 + 8 * j)
+    return vector
+
+
+def test_bench_codes_carry_rp():
+    codes = dict(weight=41, taps=[-3, 5, 0, -31], half=1, thresholds=[-45, 2, 44, -127, 0, 127], delay=100, rp=6)
+    assert decode_codes(code_vector(codes)) == codes
+
+
+class Port:
+    def __init__(self, value=0):
+        self.value = value
+
+
+class Shim:
+    """The word pairs of tsu_bench: per end the earlier word in bits 0 to 15 of a 32-bit field."""
+
+    def __init__(self, ends):
+        self.rst_n = [Port() for _ in range(ends)]
+        self.joined, self.tx_pair, self.rx_pair, self.codes = Port(), Port(), Port(), Port()
+
+
+@pytest.mark.parametrize("joined", [False, True])
+def test_bench_pairs_give_the_decisions_of_single_words(joined):
+    ends = 3
+    pulses = synthetic()
+    codes = {**reference_codes(pulses), "rp": 4}
+    # a larger echo than the codes expect makes the decisions hang on our own words
+    settings = dict(noise=5e-3, echo_scale=3.0, far_external=joined)
+    delays = [0, 0, 0] if joined else [0, 8, 3]
+    count = 2 if joined else ends
+    reference = [Link(pulses, 1 + e, **settings) for e in range(count)]
+    links = [Link(pulses, 1 + e, **settings) for e in range(count)]
+    delayed = [SymbolDelay(d) for d in delays]
+
+    dut = Shim(ends)
+    bench = Bench(dut)
+    dut.codes.value = sum(code_vector(codes) << (CODE_BITS * e) for e in range(ends))
+    bench.attach(links, delays, joined=joined)
+    for link in reference:
+        apply(link, codes)
+
+    words = np.random.default_rng(6).integers(0, 256, (401, ends, 2)).tolist()
+    expected, got = [], []
+    for k in range(400):
+        if k == 200:
+            codes["weight"] += 1
+            codes["thresholds"][0] -= 3
+            for link in reference:
+                apply(link, codes)
+            dut.codes.value = sum(code_vector(codes) << (CODE_BITS * e) for e in range(ends))
+            bench.apply_codes()
+        ours = words[k + 1]
+        expected.append([link.word(*delayed[e](*ours[e]), *(ours[1 - e] if joined else ()))
+                         for e, link in enumerate(reference)])
+        if k % 2 == 0:
+            dut.tx_pair.value = sum((words[k][e][0] | words[k][e][1] << 8 | ours[e][0] << 16 | ours[e][1] << 24)
+                                    << (32 * e) for e in range(ends))
+            bench.exchange()
+            pair = [(dut.rx_pair.value >> (48 * e + 24 * half)) & 0xFFFFFF for half in range(2) for e in range(count)]
+            got += [pair[:count], pair[count:]]
+    assert got == expected
+    assert len({tuple(row) for row in expected}) > 100
 
 
 # two ends joined

@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+import chain as ch  # noqa: E402
 import measure as m  # noqa: E402
 
 UI = m.UI
@@ -167,22 +168,7 @@ def test_align_errors_bubble_counts():
     assert m.align_errors(received, sent, range(0, 1), settle=0)[0] == 1
 
 
-OUR_SEED, FAR_SEED = 0x13, 0x5A
-
-
-def silent_far_end(kind, count):
-    """Decisions of a receiver that hears no far end: our own PRBS15 echo, its inverse, or a constant."""
-    ours = m.pam4_symbols(count + 8, OUR_SEED, order=15)
-    return {"own echo": ours[8:], "inverted own echo": 3 - ours[5:count + 5], "constant": np.full(count, 1),
-            "bubbles": np.full(count, -1)}[kind]
-
-
-@pytest.mark.parametrize("kind", ["own echo", "inverted own echo", "constant", "bubbles"])
-def test_align_errors_silent_far_end_gives_errors(kind):
-    far = m.pam4_symbols(260, FAR_SEED)
-    received = silent_far_end(kind, 200)
-    errors, compared, _ = m.align_errors(received, far, range(0, 40), settle=40)
-    assert compared == 160 and errors > compared / 2
+OUR_SEED, FAR_SEED = ch.OUR_SEED, ch.FAR_SEED
 
 
 @pytest.mark.parametrize("received, sent, lags, settle", [
@@ -235,61 +221,124 @@ def test_eye_openings_missing_level_fails():
 EDGE, OPEN_WIDTH, OPEN_MIDDLE = 0.3 * UI, 0.85, 0.65 * UI
 
 
-def placed_eye(centre, lead=4):
-    """Wave and start at which the eye of levels[n] is centred on start + n UI + centre."""
-    levels = m.pam4_symbols(127, 0x45)
+def placed_eye(spacings=(0.09,), lead=4, count=127):
+    """Wave, instants of the eye centres and levels; symbol n has level spacing spacings[n % len(spacings)]."""
+    levels = m.pam4_symbols(count, 0x45)
     everything = np.concatenate([levels[levels.size - lead:], levels, levels[:lead]])
-    time, value = pam4_wave(everything, 0.09, EDGE)
-    return time, value, lead * UI + OPEN_MIDDLE - centre, levels
+    corners, values = [0.0], [spacings[0] * (everything[0] - 1.5)]
+    for n, level in enumerate(everything):
+        value = spacings[(n - lead) % len(spacings)] * (level - 1.5)
+        corners += [n * UI + EDGE, (n + 1) * UI]
+        values += [value, value]
+    time = np.arange(0.0, corners[-1], 1e-12)
+    centres = (lead + np.arange(count)) * UI + OPEN_MIDDLE
+    return time, np.interp(time, corners, values), centres, levels
 
 
-@pytest.mark.parametrize("centre", [0.0, UI / 2, 0.9 * UI])
-@pytest.mark.parametrize("given", [True, False], ids=["given centre", "found centre"])
-def test_eye_width_does_not_depend_on_where_the_eye_falls(centre, given):
-    time, value, start, levels = placed_eye(centre)
-    grid, openings = m.eye_scan(time, value, start, levels, phases=32, centre=centre if given else None)
-    height, width = m.eye_figures(openings, 1 / 32)
-    assert height == pytest.approx(0.09, abs=1e-9)
-    assert abs(width - OPEN_WIDTH) <= 1 / 32
-    assert abs(grid[16] - centre) <= (UI / 32 if given else 0.1 * UI)
+@pytest.mark.parametrize("offset", [0.0, 0.06, -0.03])
+def test_eye_centre_lies_at_a_known_offset_from_the_instant(offset):
+    time, value, centres, levels = placed_eye()
+    offsets, openings = m.eye_scan(time, value, centres + offset * UI, levels, phases=32)
+    figures = m.eye_figures(openings, 1 / 32)
+    assert offsets[16] == 0
+    assert figures["height"] == pytest.approx(0.09, abs=1e-9)
+    assert figures["width_UI"] == pytest.approx(OPEN_WIDTH, abs=2e-3)
+    assert figures["centre_UI"] == pytest.approx(-offset, abs=2e-3)
+    assert figures["eye_heights"] == pytest.approx([0.09] * 3, abs=1e-9)
+
+
+@pytest.mark.parametrize("spacings", [(0.09, 0.06), (0.06, 0.09)], ids=["clkb smaller", "clk smaller"])
+def test_receiver_eye_takes_the_smaller_clock(spacings):
+    time, value, centres, levels = placed_eye(spacings)
+    instants = {"clk": centres[0::2], "clkb": centres[1::2]}
+    height, width, figures = m.receiver_eye(time, value, instants, {"clk": levels[0::2], "clkb": levels[1::2]})
+    assert figures["clk"]["height"] == pytest.approx(spacings[0], abs=1e-9)
+    assert figures["clkb"]["height"] == pytest.approx(spacings[1], abs=1e-9)
+    assert height == pytest.approx(0.06, abs=1e-9)
+    assert width == min(figures["clk"]["width_UI"], figures["clkb"]["width_UI"])
 
 
 def test_eye_scan_needs_the_waveform_around_every_symbol():
-    time, value, start, levels = placed_eye(UI / 2, lead=0)
+    time, value, centres, levels = placed_eye(lead=0)
     with pytest.raises(m.MeasureError):
-        m.eye_scan(time, value, start, levels, phases=32)
+        m.eye_scan(time, value, centres, levels, phases=32)
     with pytest.raises(m.MeasureError):
-        m.eye_scan(time, value, start + 4 * UI, levels, phases=32, centre=0.0)
+        m.eye_scan(time, value, centres[1:-1], levels[1:-1], phases=2)
+
+
+@pytest.mark.parametrize("change", ["nan in the wave", "nan instant", "short instants", "empty level", "no symbols"])
+def test_eye_scan_garbled_input_fails(change):
+    time, value, centres, levels = placed_eye(count=40)
+    if change == "nan in the wave":
+        value[500] = np.nan
+    elif change == "nan instant":
+        centres[3] = np.nan
+    elif change == "short instants":
+        centres = centres[:-1]
+    elif change == "empty level":
+        levels = np.where(levels == 3, 2, levels)
+    else:
+        centres, levels = centres[:0], levels[:0]
     with pytest.raises(m.MeasureError):
-        m.eye_scan(time, value, start - 4 * UI, levels, phases=2, centre=0.0)
+        m.eye_scan(time, value, centres, levels, phases=32)
 
 
-def scan_of(heights, runs, phases):
-    """Openings of three eyes, each of the given best height and open over its (first, last) run of phases."""
-    openings = np.full((phases, 3), -0.01)
-    for eye, (height, (first, last)) in enumerate(zip(heights, runs)):
-        openings[first:last + 1, eye] = np.linspace(0.5, 1.0, last - first + 1) * height
-    return openings
+def test_receiver_eye_needs_the_same_clocks():
+    time, value, centres, levels = placed_eye(count=40)
+    with pytest.raises(m.MeasureError):
+        m.receiver_eye(time, value, {"clk": centres}, {"clkb": levels})
+    with pytest.raises(m.MeasureError):
+        m.receiver_eye(time, value, {}, {})
 
 
-@pytest.mark.parametrize("heights", list(itertools.permutations([0.02, 0.035, 0.05])))
-def test_eye_figures_smallest_height_in_every_position(heights):
-    height, width = m.eye_figures(scan_of(heights, [(2, 13)] * 3, 16), 1 / 16)
-    assert height == pytest.approx(0.02) and width == pytest.approx(12 / 16)
+def staggered(heights, peaks, slope=0.0025, phases=32):
+    """Openings of three triangular eyes of the given heights peaking at the given phases."""
+    phase = np.arange(phases)[:, None]
+    return np.asarray(heights)[None, :] - slope * np.abs(phase - np.asarray(peaks)[None, :])
 
 
-@pytest.mark.parametrize("runs", list(itertools.permutations([(5, 10), (3, 12), (1, 14)])))
-def test_eye_figures_smallest_width_in_every_position(runs):
-    height, width = m.eye_figures(scan_of([0.03] * 3, runs, 16), 1 / 16)
-    assert width == pytest.approx(6 / 16) and height == pytest.approx(0.03)
+def test_staggered_eyes_open_less_together_than_apart():
+    figures = m.eye_figures(staggered([0.02] * 3, [10, 16, 22]), 1 / 32)
+    assert figures["eye_heights"] == pytest.approx([0.02] * 3)
+    assert figures["eye_widths_UI"] == pytest.approx([0.5] * 3)
+    assert figures["height"] == pytest.approx(0.005)
+    assert figures["width_UI"] == pytest.approx(4 / 32)
+    assert figures["centre_UI"] == pytest.approx(0.0)
 
 
-def test_eye_figures_width_is_the_run_at_the_middle_phase():
-    openings = scan_of([0.03] * 3, [(0, 7)] * 3, 8)
-    openings[2, 1] = -0.001
-    assert m.eye_figures(openings, 1 / 8)[1] == pytest.approx(5 / 8)
-    openings[4, 0] = -0.001
-    assert m.eye_figures(openings, 1 / 8)[1] == 0
+@pytest.mark.parametrize("heights", list(itertools.permutations([0.02, 0.025, 0.03])))
+def test_staggered_eyes_in_every_order(heights):
+    figures = m.eye_figures(staggered(heights, [10, 16, 22]), 1 / 32)
+    early, middle, late = heights
+
+    # the outer two eyes meet between their peaks, where the middle one is still higher
+    assert figures["height"] == pytest.approx((early + late) / 2 - 6 * 0.0025)
+    assert figures["width_UI"] == pytest.approx((min(10 + early / 0.0025, 16 + middle / 0.0025, 22 + late / 0.0025)
+                                                 - max(10 - early / 0.0025, 16 - middle / 0.0025, 22 - late / 0.0025)) / 32)
+    assert figures["eye_heights"] == pytest.approx(list(heights))
+    cut = [(min(peak + h / 0.0025, 31.5) - max(peak - h / 0.0025, -0.5)) / 32 for h, peak in zip(heights, [10, 16, 22])]
+    assert figures["eye_widths_UI"] == pytest.approx(cut)
+
+
+def test_eye_width_is_interpolated_between_phases():
+    phase = np.arange(32)
+    opening = np.minimum(0.002 * (phase - 5.7), 0.001 * (25.3 - phase))
+    figures = m.eye_figures(np.column_stack([opening, opening + 0.01, opening + 0.02]), 1 / 32)
+    assert figures["width_UI"] == pytest.approx(19.6 / 32, abs=1e-9)
+    assert figures["centre_UI"] == pytest.approx((15.5 - 16) / 32, abs=1e-9)
+    assert figures["height"] == pytest.approx(opening.max())
+
+
+def test_eye_open_over_the_whole_scan_is_one_ui_wide():
+    figures = m.eye_figures(np.full((32, 3), 0.01), 1 / 32)
+    assert figures["width_UI"] == pytest.approx(1.0) and figures["centre_UI"] == pytest.approx(-0.5 / 32)
+
+
+def test_shut_eye_has_no_width_and_a_negative_height():
+    figures = m.eye_figures(staggered([0.01, 0.01, -0.002], [16, 16, 20], phases=32), 1 / 32)
+    assert figures["height"] == pytest.approx(-0.002) and figures["centre_UI"] == pytest.approx(4 / 32)
+    assert figures["width_UI"] == 0 and figures["eye_widths_UI"][2] == 0
+    assert figures["eye_widths_UI"][0] == pytest.approx(8 / 32)
 
 
 @pytest.mark.parametrize("openings", [np.zeros((4, 2)), np.zeros((1, 3)), np.full((4, 3), np.nan)],
@@ -297,13 +346,6 @@ def test_eye_figures_width_is_the_run_at_the_middle_phase():
 def test_eye_figures_garbled_scan_fails(openings):
     with pytest.raises(m.MeasureError):
         m.eye_figures(openings, 0.25)
-
-
-def test_sample_grid_outside_fails():
-    with pytest.raises(m.MeasureError):
-        m.sample_grid([0, 1e-9], [0, 1], 0.5e-9, 20, 0)
-    with pytest.raises(m.MeasureError):
-        m.sample_grid([0, 2e-9, 1e-9], [0, 1, 2], 0, 2, 0)
 
 
 def test_best_alignment_finds_lag_and_sign():
@@ -576,6 +618,24 @@ def test_average_power():
     current = np.where(time < 0.5e-9, 1e-3, 3e-3)
     assert m.average_power(time, current, 0.7, 0.5e-9, 1e-9) == pytest.approx(2.1e-3, rel=0.02)
     assert m.average_power(time, current, 0.7, 0, 0.4e-9) == pytest.approx(0.7e-3)
+
+
+def test_port_power_is_voltage_times_current():
+    time = np.linspace(0, 2e-9, 2001)
+    volts = 0.35 + 0.35 * np.sin(2 * np.pi * 1e9 * time)
+    current = 1e-3 * np.sin(2 * np.pi * 1e9 * time)
+    assert m.average_power(time, current, volts, 0, 2e-9) == pytest.approx(0.175e-3, rel=1e-4)
+    assert m.average_power(time, -current, volts, 0, 2e-9) == pytest.approx(-0.175e-3, rel=1e-4)
+    quadrature = 1e-3 * np.cos(2 * np.pi * 1e9 * time)
+    assert abs(m.average_power(time, quadrature, volts, 0, 2e-9)) < 1e-9
+
+
+@pytest.mark.parametrize("volts", [np.full(100, 0.7), np.where(np.arange(101) == 7, np.nan, 0.7), np.nan],
+                         ids=["short", "nan in the wave", "nan"])
+def test_port_power_garbled_voltage_fails(volts):
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(m.MeasureError):
+        m.average_power(time, np.full(101, 1e-3), volts, 0, 1e-9)
 
 
 @pytest.mark.parametrize("start, stop", [(0.5e-9, 2e-9), (-0.1e-9, 0.5e-9), (0.6e-9, 0.4e-9)],

@@ -186,3 +186,97 @@ def test_synthetic_corners_differ():
 def test_synthetic_refuses_an_unknown_corner():
     with pytest.raises(pl.PulseError, match="nokit"):
         pl.synthetic("nokit")
+
+
+# level terms, compression and the offset at a weight
+
+def test_older_files_load_with_the_level_terms_at_zero():
+    pulses = small()
+    for name in ("offset_per_weight", *pl.LEVEL_TERMS):
+        assert np.array_equal(getattr(pulses, name), np.zeros(2)), name
+    assert (pulses.echo_cursor, pulses.residue) == (0, 0.0)
+    assert pulses.level_terms([3, -1], [1, 1], [3, 3], [0.0, 0.5 * UI], linear=[0.1, -0.05]) == pytest.approx([0, 0])
+
+
+def test_level_terms_round_trip(tmp_path):
+    record = fields_of_small()
+    record.update(level_q3=[-0.3e-3, -0.2e-3], cube_gain=[-2.0, -1.5], offset_per_weight=[-5e-5, 5e-5],
+                  echo_cursor=2, residue=1.5e-3)
+    pl.save(pl.PulseSet(**record), tmp_path / "set.json")
+    again = pl.load(tmp_path / "set.json")
+    assert again.level_q3 == pytest.approx([-0.3e-3, -0.2e-3]) and again.cube_gain == pytest.approx([-2.0, -1.5])
+    assert again.offset_per_weight == pytest.approx([-5e-5, 5e-5])
+    assert (again.echo_cursor, again.residue) == (2, 1.5e-3)
+
+
+@pytest.mark.parametrize("name, field", [
+    ("pulses_short_level_table.json", "level_q2"),
+    ("pulses_garbled_offset_per_weight.json", "offset_per_weight"),
+])
+def test_a_short_or_garbled_level_field_fails_to_load(name, field):
+    with pytest.raises(pl.PulseError, match=field):
+        pl.load(CASES / name)
+
+
+@pytest.mark.parametrize("field, value", [("echo_cursor", 3), ("echo_cursor", 1.5), ("ours_q2", [0.0, np.nan]),
+                                          ("residue", -1e-3), ("cube_gain", [[0.0, 0.0]])])
+def test_level_fields_are_checked(field, value):
+    record = fields_of_small()
+    record[field] = value
+    with pytest.raises(pl.PulseError, match=field):
+        pl.PulseSet(**record)
+
+
+def test_residue_above_the_fraction_of_the_cursor_fails():
+    # the cursor's peak in the small set is 45 mV
+    record = fields_of_small()
+    record["residue"] = 0.98 * pl.RESIDUE_FRACTION * 45e-3
+    pl.PulseSet(**record)
+    record["residue"] = 1.02 * pl.RESIDUE_FRACTION * 45e-3
+    with pytest.raises(pl.PulseError, match="residue of the fit"):
+        pl.PulseSet(**record)
+
+
+def levelled(**terms):
+    record = fields_of_small()
+    record.update({name: [value, value] for name, value in terms.items()})
+    return pl.PulseSet(**record)
+
+
+@pytest.mark.parametrize("now, q2, q3", [(-3, 4, -2.4), (-1, -4, 7.2), (1, -4, -7.2), (3, 4, 2.4)])
+def test_level_terms_use_the_orthogonal_pam4_terms(now, q2, q3):
+    pulses = levelled(level_q2=0.8e-3, level_q3=-0.3e-3, post_q2=0.25e-3, post_q3=-0.1e-3, ours_q2=-0.2e-3)
+    for before, ours in ((1, 3), (-3, -1)):
+        expected = 0.8e-3 * q2 - 0.3e-3 * q3 + (0.25e-3 * q2 - 0.1e-3 * q3) * before - 0.2e-3 * now * (ours ** 2 - 5)
+        assert pulses.level_terms([now], [before], [ours], [0.3 * UI])[0] == pytest.approx(expected, abs=1e-12)
+
+
+def test_level_terms_follow_the_phase():
+    record = fields_of_small()
+    record["level_q2"] = [1e-3, 3e-3]
+    pulses = pl.PulseSet(**record)
+    assert pulses.level_terms([3, 3], [0, 0], [1, 1], [0.0, 0.25 * UI])[0] == pytest.approx(4e-3)
+    assert pulses.level_terms([3], [0], [1], [0.25 * UI])[0] == pytest.approx(8e-3)
+
+
+def test_compression_is_added_on_the_linear_samples():
+    pulses = levelled(square_gain=-0.03, cube_gain=-2.0, level_q2=1e-3)
+    linear = np.array([0.15, -0.15, 0.05])
+    total = linear + 1e-3 * 4
+    expected = 4e-3 - 0.03 * total ** 2 - 2.0 * total ** 3
+    assert pulses.level_terms([3, 3, 3], [0, 0, 0], [1, 1, 1], [0.0] * 3, linear=linear) == pytest.approx(expected, abs=1e-12)
+
+
+def test_compression_holds_at_its_turning_point():
+    # the slope of x - 2 x^3 reaches zero at 0.408 V
+    turning = 1 / np.sqrt(6)
+    values = pl.compressed(np.array([0.3, turning, 0.6, -0.6]), 0.0, -2.0)
+    peak = turning - 2 * turning ** 3
+    assert values == pytest.approx([0.3 - 2 * 0.027, peak, peak, -peak])
+
+
+@pytest.mark.parametrize("weight, expected", [(40, 1.6e-3 - 8 * 50e-6), (24, 1.6e-3 + 8 * 50e-6), (32, 1.6e-3)])
+def test_offset_moves_with_the_weight(weight, expected):
+    record = fields_of_small()
+    record.update(offset=[1.6e-3, 1.6e-3], offset_per_weight=[-50e-6, -50e-6])
+    assert pl.PulseSet(**record).offset_at(weight, [0.1 * UI])[0] == pytest.approx(expected)

@@ -84,6 +84,65 @@ def test_fir_tap_nulls_a_lagged_echo_with_its_half_select():
     assert eye(pulses, codes(taps=(0, 4, 0, 0), half=0)).height == pytest.approx([2 * CURSOR - 6 * e] * 3, abs=STEP)
 
 
+def with_terms(pulses, **terms):
+    for name, value in terms.items():
+        setattr(pulses, name, np.full(PHASES, value))
+    return pulses
+
+
+@pytest.mark.parametrize("c2, c3", [(0.5e-3, 0.0), (-0.5e-3, 0.0), (1.0e-3, 0.0), (0.0, 0.2e-3), (0.0, -0.2e-3)])
+def test_each_level_has_its_own_cursor(c2, c3):
+    # q2 is 4 at the outer levels and -4 at the inner, q3 is -2.4, 7.2, -7.2 and 2.4 from the bottom level up
+    result = eye(with_terms(flat(), level_q2=c2, level_q3=c3), codes())
+    expected = [2 * CURSOR - 8 * c2 + 9.6 * c3, 2 * CURSOR - 14.4 * c3, 2 * CURSOR + 8 * c2 + 9.6 * c3]
+    assert result.height == pytest.approx(expected, abs=STEP)
+    means = (result.bottom + result.top) / 2
+    assert means == pytest.approx([-3 * CURSOR + 4 * c2 - 2.4 * c3, -CURSOR - 4 * c2 + 7.2 * c3,
+                                   CURSOR - 4 * c2 - 7.2 * c3, 3 * CURSOR + 4 * c2 + 2.4 * c3], abs=STEP)
+
+
+@pytest.mark.parametrize("d2, inner, outer", [(0.25e-3, 1e-3, 3e-3), (-0.25e-3, 3e-3, 1e-3), (0.5e-3, 0.0, 4e-3)])
+def test_first_post_cursor_follows_the_decided_level(d2, inner, outer):
+    # the post-cursor of 2 mV becomes 2 mV + d2 q2 for the level being decided
+    result = eye(with_terms(flat(isi={PRE + 1: 2e-3}), post_q2=d2), codes())
+    expected = [2 * CURSOR - 3 * (inner + outer), 2 * CURSOR - 6 * inner, 2 * CURSOR - 3 * (inner + outer)]
+    assert result.height == pytest.approx(expected, abs=2 * STEP)
+
+
+def test_our_q2_term_grows_with_the_decided_level():
+    # with echo e at the echo's cursor, our symbol b adds e b + g a (b^2 - 5) to level a
+    e, g = 1e-3, 0.2e-3
+    pulses = with_terms(flat(echo={PRE: e}), ours_q2=g)
+    pulses.echo_cursor = PRE
+    result = eye(pulses, codes())
+    ours = np.array([-3.0, -1.0, 1.0, 3.0])
+    added = [e * ours + g * a * (ours ** 2 - 5) for a in (-3, -1, 1, 3)]
+    assert result.bottom == pytest.approx([a * CURSOR + min(x) for a, x in zip((-3, -1, 1, 3), added)], abs=STEP)
+    assert result.top == pytest.approx([a * CURSOR + max(x) for a, x in zip((-3, -1, 1, 3), added)], abs=STEP)
+    flipped = eye(with_terms(pulses, ours_q2=-g), codes())
+    assert flipped.bottom[3] - result.bottom[3] == pytest.approx(-2.0e-3, abs=2 * STEP)
+
+
+def test_compression_bends_the_levels():
+    result = eye(with_terms(flat(), cube_gain=-2.0), codes())
+
+    def bent(x):
+        return x - 2.0 * x ** 3
+
+    assert result.bottom == pytest.approx([bent(a * CURSOR) for a in (-3, -1, 1, 3)], abs=STEP)
+    expected = [bent(-CURSOR) - bent(-3 * CURSOR), 2 * bent(CURSOR), bent(3 * CURSOR) - bent(CURSOR)]
+    assert result.height == pytest.approx(expected, abs=STEP)
+
+
+@pytest.mark.parametrize("weight, move", [(40, -0.4e-3), (24, 0.4e-3)])
+def test_offset_moves_with_the_weight_in_the_eye(weight, move):
+    pulses = flat()
+    pulses.offset = np.full(PHASES, 1e-3)
+    pulses.offset_per_weight = np.full(PHASES, -50e-6)
+    result = eye(pulses, codes(weight=weight))
+    assert result.bottom == pytest.approx([a * CURSOR + 1e-3 + move for a in (-3, -1, 1, 3)], abs=STEP)
+
+
 def test_noise_closes_each_side_by_the_gaussian_factor():
     sigma = 0.6e-3
     single = eye(flat(noise=sigma), codes())

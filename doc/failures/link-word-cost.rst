@@ -5,4 +5,32 @@ A bring-up through the cocotb bench calls the link engine about 100 000 times, o
 
 Cause. Every call interpolated both pulse tables at eight jittered instants, read the far PRBS, drew its noise and jitter and added the offsets, about thirty small NumPy operations of a few microseconds each. Only the echo depends on the symbols given in that call.
 
-Fix. Everything that does not depend on our own symbols (the inbound sum, offsets, noise, jitter and drift, the echo rows and where they read) is computed ahead for a run of words, and a call adds the echo and slices. The run is dropped when a weight, tap, half select or delay code changes, while threshold codes apply at once. Noise and jitter are drawn in fixed blocks of 1024 words, so a seed gives the same decisions whenever the codes change. A call now costs about 18 µs (25 µs with an external far end), and a weight change on every word about 220 µs.
+Fix. Everything that does not depend on our own symbols (the inbound sum, offsets, noise, jitter and drift, the echo rows and where they read) is computed ahead for a run of words, and a call adds the echo and slices. The run is dropped when a weight, tap, half select, delay or Vs trim code changes, while threshold codes apply at once. Noise and jitter are drawn in fixed blocks of 1024 words, so a seed gives the same decisions whenever the codes change. A call now costs about 18 µs (25 µs with an external far end), and a weight change on every word about 220 µs.
+
+Whole bench
+-----------
+
+With the faster call the whole bench still took 3348 s of CPU for its 131 cases. The driver woke at every 2 GHz edge and called the engine once for each end, and Icarus simulated all 16 ends at every edge. A cProfile run of four sweep bring-ups on that bench (52 s of CPU for 40 µs of simulated time) counted 18 s in the driver, 11 s of it in 323 000 link calls, and left the remainder to Icarus.
+
+Cause. The cost grew with the number of wake-ups and with the number of ends, and the simulator's own share was larger than the engine's.
+
+Fix. The bench wakes once a clk1g cycle and exchanges two words an end each way through a shim in tsu_bench, with the logic's own 2:1 stages and FIFO still in the simulated path.
+
+* The shim keeps the last two tx words of every end and raises ``exchange`` at the tx_clk2g falling edge after clk1g rises, when none of its signals change. The bench reads the pair and writes the next two rx words, and the shim presents the first at the next tx_clk2g rising edge and the second one edge later, where the former driver wrote them.
+* Our word launched at the edge before a wake-up is not yet known when the second decision is due. The engine therefore takes our words one call late, which leaves every symbol on the line where it was, because with the bench's latencies (2 words out, 4 words back) the decisions read our symbols several words behind the newest. The engine checks this on every decision and stops if a decision would read a symbol that has not been sent. The word before the first one after a new set of links is dropped.
+* The ``Links`` group holds the history and prepared words of every end in shared arrays and decides a pair of words for all ends in one NumPy pass. Each end keeps its own seed, codes and prepared runs, and with pulse sets of equal length the decisions are exactly those of its own ``Link`` called alone.
+* The cases run under Verilator and the reset test stays on Icarus, which keeps unknown bits that a two-state simulator would hide. The cocotb runner makes every signal public (``--public-flat-rw``), which cost 114 µs a clk1g cycle with one end out of reset. With only the top level public the model takes 10 µs a cycle with one end running and 32 µs with all 16. Procedural loops are kept as loops (``--unroll-count 1``). On the version of the logic with the larger training block this cut the build from 211 s to 78 s of CPU, and a cycle of 16 ends out of reset from 102 µs to 83 µs. One Verilator warning is waived (WIDTHEXPAND in the occupancy counter's lag index), and the build is limited to two jobs.
+* A wait of many clk1g cycles is one timer to half a cycle before the last edge, so the bench does not wake for every edge in between.
+
+The trained codes, cycle counts and judged details of trained_tt_long, sweep_long_tt_p05 and review9_tracking_500_windows were the same before and after, down to every character of their results. A whole run gave the same figures as before (131 cases passed, bring-up within 38544 cycles alone, 26004 with the half select forced, 76164 for two joined ends, and the tracking case's weight at 38 with tap 1 moving from -12 to -13). The case results of the whole run before the change were not kept, so the other cases were compared through these figures only. ``tb/train.py`` gave the same record on the synthetic tt long set before and after.
+
+=====================================================  ==============  ==============
+run (``python3 tb/run.py``)                             CPU before (s)  CPU after (s)
+=====================================================  ==============  ==============
+trained_tt_long, sweep_long_tt_p05 and tracking        180             108
+every case (131)                                       3348            262
+=====================================================  ==============  ==============
+
+The figures after the change include the Verilator build, about 45 s of CPU, which a run always repeats. A later version of the logic with 230 cases and a larger training block took 577 s, 78 s of it the build. ``tb/run.py`` prints its own CPU time and that of every simulator and compiler it started as ``cpu_s``.
+
+Where the time goes now. On the later version a batch of 16 bring-ups (47 000 cycles) takes 26 s of CPU. cProfile counted 17 s of it in the bench's exchange, 7 s of that in preparing runs of words, which happens about every 60 words an end because the training moves the weight, taps or delay often. The tracking case (about 277 000 cycles with one end) and one bring-up took 52 s together on the 131-case version.

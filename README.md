@@ -49,18 +49,18 @@ The project needs the machine's `signoff` command, the sign-off tool: it runs th
 
 ## Set-up and use
 
-The project needs `signoff`, ngspice 45 with OSDI, xschem, Icarus Verilog, the ASAP7 kit in `$PDK_ROOT/asap7`, GNU make and Python 3.11. `make` installs the Python packages that it uses (NumPy, SciPy, scikit-rf, matplotlib, pytest, cocotb) from the package registry by name before anything else.
+The project needs `signoff`, ngspice 45 with OSDI, xschem, Icarus Verilog, the ASAP7 kit in `$PDK_ROOT/asap7`, GNU make and Python 3.11 with a shared libpython, which cocotb loads. Before anything else, `make` creates a virtual environment in `build/venv` with the host's `python3` and installs the Python packages that the project uses (NumPy, SciPy, scikit-rf, matplotlib, pytest, cocotb) into it from the package registry by name. Every recipe runs with `build/venv/bin` first on PATH, so the `python3` of a bench command is the environment's.
 
 | command | what it does |
 |---|---|
 | `make lane-tt` | sets up, builds the netlists and channel ladders, and runs the transistor lane at the typical corner |
 | `make test` | sets up, builds, and runs the project's own tests (measurements, chain identification, model, channel model, bench command line) |
 
-`bash .ci/run` does both, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending`. `make cost` prints the transistors of each block and times a 1 ns slice of the lane at ss_cold.
+`bash .ci/run` runs as root and needs nothing in HOME. It installs the distribution packages whose tools are not on PATH (make, rsync, Icarus Verilog, Verilator, g++), so that builds already on the machine are used first, and it stops with a one-line message where signoff, xschem, ngspice with OSDI or the kit is missing. It then does both of the above, runs `signoff run` on every configuration in `signoff/`, prints after each run a table of every bench's CPU seconds as the bench printed them and its wall seconds from its log, and prints `signoff/pending`. `make cost` prints the transistors of each block and times a 1 ns slice of the lane at ss_cold.
 
 ## How the lane bench finds its codes
 
-`bench/lane.py` characterises the front end at the bench's own corner, builds the model's pulse set from it, trains the logic on that model and runs the transistor lane with the logic's codes. Two PRBS runs of the front-end chain (driver, hybrid with four FIR taps, CTLE, six slicers with their DACs clocked by the clock receiver behind the forwarded clock's route, pads, channel and far end) at two weight codes give the inbound, echo, weight and tap pulses by least squares, and the six slicers' own decisions give the threshold step and each slicer's offset. A clock-table run gives how the sampling instant moves with the delay code, anchored to the chain's own clock edges, and a run of the transmit path gives the timing of our symbols. `tb/train.py` then runs one bring-up of the logic (`rtl/`) in Icarus through cocotb on the link model with that pulse set, and the lane takes the weight, taps, half select, thresholds and delay that the logic reports as trained. A bring-up that ends in a failure code is started again through the control register, twice at most, as the link's firmware does; the bench prints the attempts, and a third failure, or a code at a DAC end, fails the bench with its codes. The Vs trim is fixed at code 4, and both routes run the CTLE's short peaking (see `ctle-long-setting` in `signoff/pending`).
+`bench/lane.py` characterises the front end at the bench's own corner, builds the model's pulse set from it, trains the logic on that model and runs the transistor lane with the logic's codes. Two PRBS runs of the front-end chain (driver, hybrid with four FIR taps, CTLE, six slicers with their DACs clocked by the clock receiver behind the forwarded clock's route, pads, channel and far end) at two weight codes give the inbound, echo, weight and tap pulses by least squares, and the six slicers' own decisions give the threshold step and each slicer's offset. A clock-table run gives how the sampling instant moves with the delay code, anchored to the chain's own clock edges, and a run of the transmit path gives the timing of our symbols. `tb/train.py` then runs one bring-up of the logic (`rtl/`) in Icarus through cocotb on the link model with that pulse set, and the lane takes the weight, taps, half select, thresholds and delay that the logic reports as trained. A bring-up that ends in a failure code is started again through the control register, twice at most, as the link's firmware does; the bench prints the attempts, and a third failure, or a code at a DAC end, fails the bench with its codes. The Vs trim is fixed at code 4, and both routes run the CTLE's short peaking (see `ctle-long-setting` in `signoff/pending`). While the bench runs it writes a line to stderr as each run starts and ends, and the lane run's simulated time every nanosecond, which signoff keeps in the run's `command.log` (for `make lane-tt`, `build/signoff/lane/spec/lane/tt/command.log`).
 
 ## Tree
 
