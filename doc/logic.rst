@@ -20,7 +20,7 @@ module                  function
 ``tsu_logic``           top level, reset synchronisers and the clk1g divider
 ======================  =====================================================================
 
-Yosys (``read_slang``, then ``synth -flatten -noabc``) maps the top level to 219431 generic gates and flip-flops, 6702 of them flip-flops, where the version before the least-squares loops took 25640 and 1752. The growth is in tsu_train: the kept moves (2560 flip-flops), the sums of their products, and the multipliers of the loop's errors and of the parallel and dead-band tests, which run on magnitudes cut to 24 bits. The modules were not mapped one by one for this version, and the technology mapping with abc was not run, so these counts are of generic cells and not of the kit's cells.
+Yosys (``read_slang``, then ``synth -flatten -noabc``) maps the top level to 85138 generic gates and flip-flops, 6178 of them flip-flops, where the version before the least-squares loops took 25640 and 1752. Mapped alone, tsu_train takes 74432 of them. Most of the growth is the kept moves (2560 flip-flops) and ten 16 x 16 multipliers, which form the loop's errors at one lag a cycle. The same multipliers form the Gram matrix in the move pass, test its pairs for parallel moves one pair a cycle in two rows of that pass that add nothing, and square the errors of a tracking window for its dead band. None of these has a multiplier of its own. The technology mapping with abc was not run, so these counts are of generic cells and not of the kit's cells.
 
 Ports
 -----

@@ -128,18 +128,20 @@ module tsu_train (
         return value[15] ? -value : value;
     endfunction
 
-    function automatic logic [39:0] magnitude40(input logic signed [39:0] value);
-        return value < 0 ? 40'(-value) : 40'(value);
+    // Sums over the eight lags of two 16-bit products reach 2^34 at most, so 36 bits hold them and their
+    // magnitude fits in 35.
+    function automatic logic [34:0] magnitude36(input logic signed [35:0] value);
+        return value < 0 ? 35'(-value) : 35'(value);
     endfunction
 
     // magnitude in units of 4096, which keeps the comparisons below narrow
-    function automatic logic [23:0] coarse_magnitude(input logic signed [39:0] value);
-        logic [39:0] size;
-        size = magnitude40(value) >> 12;
-        return size > 40'hffffff ? 24'hffffff : size[23:0];
+    function automatic logic [22:0] coarse_magnitude(input logic signed [35:0] value);
+        logic [34:0] size;
+        size = magnitude36(value);
+        return size[34:12];
     endfunction
 
-    function automatic logic [1:0] descend(input logic signed [39:0] gradient);
+    function automatic logic [1:0] descend(input logic signed [35:0] gradient);
         return gradient > 0 ? DOWN : gradient < 0 ? UP : STILL;
     endfunction
 
@@ -233,21 +235,38 @@ module tsu_train (
 
     // kept moves of every code at the eight lags, per half setting and sampling phase
     logic signed [15:0] move [0:1][0:1][0:4][0:7];
-    logic signed [39:0] move_power [0:1][0:4];
+    logic [26:0] dead_band [0:1][0:4];
+    logic [26:0] staged_band [0:4];
     logic        parallel [0:1];
-    logic signed [39:0] gram [0:4][0:4];
+    logic signed [35:0] gram [0:14];
     logic signed [15:0] corr_kept [0:7];
-    logic signed [39:0] gradient [0:4];
-    logic signed [39:0] term [0:4];
-    logic signed [39:0] gram_term [0:4];
+    logic signed [35:0] gradient [0:4];
+    logic signed [15:0] lag_move [0:1][0:4];
+    logic signed [31:0] kept_product [0:4];
+    logic signed [31:0] live_product [0:4];
+    logic signed [32:0] term [0:4];
+    logic signed [15:0] product_left [0:4];
+    logic signed [15:0] product_right [0:4];
+    logic signed [15:0] live_left [0:4];
+    logic signed [15:0] live_right [0:4];
+    logic signed [15:0] piece_left [0:6];
+    logic signed [15:0] piece_right [0:6];
+    logic        squaring;
+    logic [22:0] error_size [0:4];
+    logic [27:0] error_square [0:4];
+    logic [3:0]  pair_index;
+    logic [22:0] cross_size, left_size, right_size;
+    logic [45:0] cross_square, diagonal_product;
+    logic        pair_close;
+    logic [50:0] band_product;
     logic [2:0]  code_index, gram_row;
     logic        phase, gram_phase;
     logic signed [8:0] start_code;
     logic [2:0]  step_size [0:4];
     logic [1:0]  last_dir [0:4];
     logic        turned [0:4];
-    logic [39:0] first_error [0:4];
-    logic [39:0] last_error [0:4];
+    logic [34:0] first_error [0:4];
+    logic [34:0] last_error [0:4];
     logic [1:0]  window_shift;
     logic [3:0]  settled;
     logic        averaged;
@@ -340,25 +359,104 @@ module tsu_train (
         transition_delay = toward_mid(loop_delay, HALF_UI);
     end
 
-    // products of the kept moves with the correlations and with each other, one lag a cycle
+    // Entries 0 to 4 of the Gram matrix are its diagonal and entries 5 to 14 the ten products above it. Gram
+    // rows 0 to 2 of the move pass add entries 5r to 5r + 4, so the diagonal is complete after the first row
+    // and the whole matrix after the third.
+    function automatic logic [2:0] entry_left(input logic [3:0] entry);
+        case (entry)
+            4'd0, 4'd5, 4'd6, 4'd7, 4'd8: return 3'd0;
+            4'd1, 4'd10, 4'd11, 4'd12:    return 3'd1;
+            4'd2, 4'd13, 4'd14:           return 3'd2;
+            4'd3, 4'd9:                   return 3'd3;
+            default:                      return 3'd4;
+        endcase
+    endfunction
+
+    function automatic logic [2:0] entry_right(input logic [3:0] entry);
+        case (entry)
+            4'd0:                         return 3'd0;
+            4'd1, 4'd5:                   return 3'd1;
+            4'd2, 4'd6, 4'd10:            return 3'd2;
+            4'd3, 4'd7, 4'd11, 4'd13:     return 3'd3;
+            default:                      return 3'd4;
+        endcase
+    endfunction
+
+    // The multipliers of the loop also form the Gram matrix in the move pass, test its pairs in the rows that add
+    // nothing and square the errors of a tracking window, because none of these overlaps a scan of the loop.
+    assign squaring = op == OP_TRAINED && sub == 4'd7;
+
     always_comb begin
         for (int c = 0; c < 5; c++) begin
             free[c] = c == 0 || !held[half][c - 1];
-            term[c] = 40'(32'(move[half][0][c][scan[2:0]]) * 32'(corr_kept[scan[2:0]]));
-            if (parallel[half])
-                term[c] = term[c] + 40'(32'(move[half][1][c][scan[2:0]]) * 32'($signed(corr[scan[2:0]])));
-            gram_term[c] = 40'(32'(move[half][gram_phase][gram_row][scan[2:0]]) * 32'(move[half][gram_phase][c][scan[2:0]]));
-            moving[c] = 48'(coarse_magnitude(gradient[c])) * 48'(coarse_magnitude(gradient[c]))
-                        > 48'((64'(TRACK_DEAD_BAND) * 64'(TRACK_DEAD_BAND) * 64'(magnitude40(move_power[half][c]))) >> 24);
+            lag_move[0][c] = move[half][0][c][scan[2:0]];
+            lag_move[1][c] = move[half][1][c][scan[2:0]];
+            error_size[c] = coarse_magnitude(gradient[c]);
         end
 
         // two free codes whose moves have a cosine above 0.95 share one error at this phase
-        pair_parallel = 1'b0;
-        for (int a = 0; a < 5; a++)
-            for (int b = 0; b < 5; b++)
-                if (b > a && free[a] && free[b] && 64'd400 * 64'(coarse_magnitude(gram[a][b])) * 64'(coarse_magnitude(gram[a][b]))
-                        > 64'd361 * 64'(coarse_magnitude(gram[a][a])) * 64'(coarse_magnitude(gram[b][b])))
-                    pair_parallel = 1'b1;
+        pair_index = gram_row[0] ? 4'(scan[2:0]) : 4'd8 + 4'(scan[2:0]);
+        cross_size = coarse_magnitude(gram[4'd5 + pair_index]);
+        left_size = coarse_magnitude(gram[4'(entry_left(4'd5 + pair_index))]);
+        right_size = coarse_magnitude(gram[4'(entry_right(4'd5 + pair_index))]);
+
+        // 23-bit sizes split at bit 15, so that every piece is a positive 16-bit operand
+        piece_left[0] = 16'(cross_size[22:15]);
+        piece_right[0] = 16'(cross_size[22:15]);
+        piece_left[1] = 16'(cross_size[22:15]);
+        piece_right[1] = 16'(cross_size[14:0]);
+        piece_left[2] = 16'(cross_size[14:0]);
+        piece_right[2] = 16'(cross_size[14:0]);
+        piece_left[3] = 16'(left_size[22:15]);
+        piece_right[3] = 16'(right_size[22:15]);
+        piece_left[4] = 16'(left_size[22:15]);
+        piece_right[4] = 16'(right_size[14:0]);
+        piece_left[5] = 16'(left_size[14:0]);
+        piece_right[5] = 16'(right_size[22:15]);
+        piece_left[6] = 16'(left_size[14:0]);
+        piece_right[6] = 16'(right_size[14:0]);
+
+        for (int c = 0; c < 5; c++) begin
+            if (op == OP_MOVES && gram_row <= 3'd2) begin
+                product_left[c] = lag_move[gram_phase][entry_left(4'(5 * gram_row[1:0] + c))];
+                product_right[c] = lag_move[gram_phase][entry_right(4'(5 * gram_row[1:0] + c))];
+            end else if (op == OP_MOVES) begin
+                product_left[c] = piece_left[c];
+                product_right[c] = piece_right[c];
+            end else if (squaring) begin
+                product_left[c] = 16'(error_size[c][13:0]);
+                product_right[c] = 16'(error_size[c][13:0]);
+            end else begin
+                product_left[c] = lag_move[0][c];
+                product_right[c] = corr_kept[scan[2:0]];
+            end
+            if (op == OP_MOVES && c < 2) begin
+                live_left[c] = piece_left[5 + c];
+                live_right[c] = piece_right[5 + c];
+            end else begin
+                live_left[c] = lag_move[1][c];
+                live_right[c] = $signed(corr[scan[2:0]]);
+            end
+            kept_product[c] = product_left[c] * product_right[c];
+            live_product[c] = live_left[c] * live_right[c];
+            term[c] = parallel[half] ? 33'(kept_product[c]) + 33'(live_product[c]) : 33'(kept_product[c]);
+        end
+
+        // The dead band is kept as 300^2 times the move's power over 2^24, which stays below 2^27. An error of
+        // 2^14 or more lies outside it whatever the power, so only the low 14 bits are squared.
+        for (int c = 0; c < 5; c++) begin
+            error_square[c] = 28'(kept_product[c]);
+            moving[c] = error_size[c][22:14] != 9'd0 || error_square[c] > 28'(dead_band[half][c]);
+        end
+
+        band_product = 51'(gram[4'(scan[2:0])][34:0]) * 51'(TRACK_DEAD_BAND) * 51'(TRACK_DEAD_BAND);
+
+        cross_square = {kept_product[0][15:0], 30'd0} + {7'd0, kept_product[1][22:0], 16'd0}
+                       + 46'(kept_product[2][29:0]);
+        diagonal_product = {kept_product[3][15:0], 30'd0} + {8'd0, kept_product[4][22:0], 15'd0}
+                           + {8'd0, live_product[0][22:0], 15'd0} + 46'(live_product[1][29:0]);
+        pair_close = free[entry_left(4'd5 + pair_index)] && free[entry_right(4'd5 + pair_index)]
+                     && 55'd400 * 55'(cross_square) > 55'd361 * 55'(diagonal_product);
     end
 
     // the weight steps against its own error like every code
@@ -419,7 +517,7 @@ module tsu_train (
     // one lag of every code's error, summed over the eight lags
     task automatic accumulate;
         for (int c = 0; c < 5; c++)
-            gradient[c] <= gradient[c] + term[c];
+            gradient[c] <= gradient[c] + 36'(term[c]);
         scan <= scan + 4'd1;
     endtask
 
@@ -496,7 +594,7 @@ module tsu_train (
                     held[h][j] <= 1'b1;
                 end
                 for (int c = 0; c < 5; c++) begin
-                    move_power[h][c] <= '0;
+                    dead_band[h][c] <= '0;
                     for (int p = 0; p < 2; p++)
                         for (int k = 0; k < 8; k++)
                             move[h][p][c][k] <= '0;
@@ -509,9 +607,11 @@ module tsu_train (
                 turned[c] <= 1'b0;
                 first_error[c] <= '0;
                 last_error[c] <= '0;
-                for (int b = 0; b < 5; b++)
-                    gram[c][b] <= '0;
+                staged_band[c] <= '0;
             end
+            for (int e = 0; e < 15; e++)
+                gram[e] <= '0;
+            pair_parallel <= 1'b0;
             for (int k = 0; k < 8; k++)
                 corr_kept[k] <= '0;
             code_index <= '0;
@@ -1040,17 +1140,25 @@ module tsu_train (
                                     code_index <= code_index + 3'd1;
                                     sub <= 4'd8;
                                 end else begin
-                                    for (int a = 0; a < 5; a++)
-                                        for (int b = 0; b < 5; b++)
-                                            gram[a][b] <= '0;
+                                    for (int e = 0; e < 15; e++)
+                                        gram[e] <= '0;
+                                    pair_parallel <= 1'b0;
                                     gram_row <= '0;
                                     gram_phase <= 1'b0;
                                     scan <= '0;
                                     sub <= 4'd4;
                                 end
+                            // rows 3 and 4 of the last phase test one pair a cycle and scale the dead bands
                             4'd4: begin
-                                for (int b = 0; b < 5; b++)
-                                    gram[gram_row][b] <= gram[gram_row][b] + gram_term[b];
+                                if (gram_row <= 3'd2)
+                                    for (int m = 0; m < 5; m++)
+                                        gram[5 * gram_row + m] <= gram[5 * gram_row + m] + 36'(kept_product[m]);
+                                else if (gram_phase == phase) begin
+                                    if (pair_index <= 4'd9 && pair_close)
+                                        pair_parallel <= 1'b1;
+                                    if (gram_row == 3'd3 && scan[2:0] <= 3'd4)
+                                        staged_band[scan[2:0]] <= band_product[50:24];
+                                end
                                 scan <= scan + 4'd1;
                                 if (scan[2:0] == 3'd7) begin
                                     scan <= '0;
@@ -1073,7 +1181,7 @@ module tsu_train (
                                     sub <= 4'd8;
                                 end else begin
                                     for (int c = 0; c < 5; c++)
-                                        move_power[half][c] <= gram[c][c];
+                                        dead_band[half][c] <= staged_band[c];
                                     delay <= loop_delay;
                                     kept_delay <= loop_delay;
                                     if (tracking_moves) begin
@@ -1159,8 +1267,8 @@ module tsu_train (
                                         if (turn && step_size[c] == 3'd1)
                                             turned[c] <= 1'b1;
                                         if (iteration == 6'd0)
-                                            first_error[c] <= magnitude40(gradient[c]) >> window_shift;
-                                        last_error[c] <= magnitude40(gradient[c]) >> window_shift;
+                                            first_error[c] <= magnitude36(gradient[c]) >> window_shift;
+                                        last_error[c] <= magnitude36(gradient[c]) >> window_shift;
                                         all_turned = all_turned && (turned[c] || turn && step_size[c] == 3'd1);
                                         all_single = all_single && size == 3'd1;
                                         if (c == 0)

@@ -60,7 +60,7 @@ The project needs `signoff`, ngspice 45 with OSDI, xschem, Icarus Verilog, the A
 
 ## How the lane bench finds its codes
 
-`bench/lane.py` characterises the front end at the bench's own corner, builds the model's pulse set from it, trains the logic on that model and runs the transistor lane with the logic's codes. Two PRBS runs of the front-end chain (driver, hybrid with four FIR taps, CTLE, six slicers with their DACs clocked by the clock receiver behind the forwarded clock's route, pads, channel and far end) at two weight codes give the inbound, echo, weight and tap pulses by least squares, and the six slicers' own decisions give the threshold step and each slicer's offset. A clock-table run gives how the sampling instant moves with the delay code, anchored to the chain's own clock edges, and a run of the transmit path gives the timing of our symbols. `tb/train.py` then runs one bring-up of the logic (`rtl/`) in Icarus through cocotb on the link model with that pulse set, and the lane takes the weight, taps, half select, thresholds and delay that the logic reports as trained. A bring-up that ends in a failure code is started again through the control register, twice at most, as the link's firmware does; the bench prints the attempts, and a third failure, or a code at a DAC end, fails the bench with its codes. The Vs trim is fixed at code 4, and both routes run the CTLE's short peaking (see `ctle-long-setting` in `signoff/pending`). While the bench runs it writes a line to stderr as each run starts and ends, and the lane run's simulated time every nanosecond, which signoff keeps in the run's `command.log` (for `make lane-tt`, `build/signoff/lane/spec/lane/tt/command.log`).
+`bench/lane.py` characterises the front end at the bench's own corner, builds the model's pulse set from it, trains the logic on that model and runs the transistor lane with the logic's codes. Two PRBS runs of the front-end chain (driver, hybrid with four FIR taps, CTLE, six slicers with their DACs clocked by the clock receiver behind the forwarded clock's route, pads, channel and far end) at two weight codes give the inbound, echo, weight and tap pulses by least squares, with each far level's own cursor and first post-cursor, the compression of the slicer input and the offset that moves with the weight, and the six slicers' own decisions give the threshold step and each slicer's offset. Two short runs of the real echo FIR give each tap's delay with the half select off and on. A clock-table run gives how the sampling instant moves with the delay code, anchored to the chain's own clock edges, and a run of the transmit path gives the timing of our symbols. `tb/train.py` then runs one bring-up of the logic (`rtl/`) in Icarus through cocotb on the link model with that pulse set, and the lane takes the weight, taps, half select, thresholds and delay that the logic reports as trained. A bring-up that ends in a failure code is started again through the control register, twice at most, as the link's firmware does; the bench prints the attempts, and a third failure, or a code at a DAC end, fails the bench with its codes. Beside the lane run a .noise run of the front end at the trained codes gives the slicer-input noise, printed with the model's 1e-12 eye and error rate at that noise. The Vs trim is fixed at code 4, and both routes run the CTLE's short peaking (see `ctle-long-setting` in `signoff/pending`). While the bench runs it writes a line to stderr as each run starts and ends, and the lane run's simulated time every nanosecond, which signoff keeps in the run's `command.log` (for `make lane-tt`, `build/signoff/lane/spec/lane/tt/command.log`).
 
 ## Tree
 
@@ -68,11 +68,11 @@ The project needs `signoff`, ngspice 45 with OSDI, xschem, Icarus Verilog, the A
 |---|---|
 | `ip/` | blocks as hand-written SPICE, one block a file, and `lane.sp` above them |
 | `ip/leaf/` | leaf cells as xschem schematics, with the project's nfet and pfet symbols |
-| `bench/` | unit testbenches (ngspice decks), the lane bench `lane.py`, its characterisation chain `chain.py`, measurements `measure.py`, the cost script `cost.py` |
+| `bench/` | unit testbenches (ngspice decks), the lane bench `lane.py`, its characterisation chain `chain.py`, the FIR timing and noise runs `frontend.py`, the hybrid bench `hybrid.py`, measurements `measure.py`, the cost script `cost.py` |
 | `model/` | `channel.py`, the interposer lines as RLGC ladders; `pulses.py`, pulse sets and their files; `stateye.py`, the statistical eye; `link.py`, the symbol-rate engine that the logic bench drives |
 | `rtl/`, `tb/` | the logic in SystemVerilog and its cocotb bench |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and `pending` |
-| `tests/` | pytest tests; `cases/` holds inputs written for them |
+| `tests/` | pytest tests; `cases/` holds inputs written for them, `faults/` the planted test bugs |
 | `doc/` | datasheet, design review table, channel and logic documents, design failure notes, plots |
 
 ## Documents
