@@ -115,9 +115,9 @@ Figures from each block's unit bench (``signoff sim signoff/lane.toml BENCH --co
      - 9.257 / 44
      - 11.148 / 56
 
-At ss_hot the hybrid keeps 34.1 mV of Vds margin and the CTLE 60.8 mV of level spacing at weight code 0 (hybrid_tb, ctle_tb). The clock receiver's delay there is 150.6 ps at code 0 and its largest measured step 1.96 ps; codes 126 and 127 lose clock pulses while the line starts and are not measured (clk_rx_tb). The demultiplexer's outputs change twice a word: slots 0 and 1 change together 109 to 150 ps after a rising edge of rx_clk2g, and slots 2 and 3 together 105 to 132 ps before the next one (demux_tb, every corner).
+At ss_hot the hybrid keeps 33.8 mV of Vds margin, its Vs pair compresses by 5.5 %, and the CTLE 60.8 mV of level spacing at weight code 0 (hybrid_tb, ctle_tb). The clock receiver's delay there is 150.6 ps at code 0 and its largest measured step 1.96 ps; codes 126 and 127 lose clock pulses while the line starts and are not measured (clk_rx_tb). The demultiplexer's outputs change twice a word: slots 0 and 1 change together 109 to 150 ps after a rising edge of rx_clk2g, and slots 2 and 3 together 105 to 132 ps before the next one (demux_tb, every corner).
 
-Misses at the block level are open and listed in ``signoff/pending``: the hybrid's Vds margin at the slow corners, its weight step at tt and ss_cold, the CTLE's level spacing at ss_hot and its peaking at the slow corners, and the clock receiver's top codes at ss_hot.
+Misses at the block level are open and listed in ``signoff/pending``: the hybrid's Vds margin at the slow corners, its Vs pair's compression and its own-symbol residue at tt since the Vs trim was re-centred, its weight step at tt and ss_cold, the CTLE's level spacing at ss_hot and its peaking at the slow corners, and the clock receiver's top codes at ss_hot.
 
 Echo suppression
 ----------------
@@ -172,7 +172,7 @@ The logic's weight-only bring-up (CONTROL bit 12) runs on the same pulse set, an
      - 0.503, 0.627
      - 0.0044, 0.012
 
-The limit of 20 dB and the stretch goal of 26 dB are met at every corner (working runs of ``signoff sim`` on the hybrid bench at each corner, 141 to 145 CPU s a corner). The Vs trim's fixed resistor is 1 kohm with fingers of 12, 24 and 48 fins, so that the best trim code lies at 3 to 5 over the corners (design failure note "Vs pole trim best at the end of its range"). The fingers now carry much of the Vs path's signal, which costs linearity: hybrid_tb gives the Vs pair's compression as 7.1 % at tt and 5.5 % at ss_cold (2.0 % before), and the residue tied to our own symbols as 4.4 mV at tt and 3.0 mV at ss_cold, against 3 % and 4 mV planned. Both stand in ``signoff/pending``. The trim also moves the weight's null by 15 to 20 codes over its range. The lane keeps the reset trim code 4.
+The limit of 20 dB and the stretch goal of 26 dB are met at every corner (hybrid bench in the signoff run of .ci/run on a clean clone of f73cba2, 186 to 197 CPU s a corner; working runs gave the same figures). The Vs trim's fixed resistor is 1 kohm with fingers of 12, 24 and 48 fins, so that the best trim code lies at 3 to 5 over the corners (design failure note "Vs pole trim best at the end of its range"). The fingers now carry much of the Vs path's signal, which costs linearity: hybrid_tb gives the Vs pair's compression as 7.1 % at tt and 5.5 % at ss_cold (2.0 % before), and the residue tied to our own symbols as 4.4 mV at tt and 3.0 mV at ss_cold, against 3 % and 4 mV planned. Both stand in ``signoff/pending``. The trim also moves the weight's null by 15 to 20 codes over its range. The lane keeps the reset trim code 4.
 
 Noise
 -----
@@ -380,13 +380,15 @@ The lines are described in the document "Interposer channels". The long route lo
 Lane
 ----
 
-The lane (``ip/lane.sp``) holds every block of the data path in transistors, 2647 in all. ``bench/lane.py`` carries PAM4 both ways through the pads and the long ladder: the far end sends PRBS7 and our end PRBS15, with the far end's forwarded clock from the same timebase. Before the lane run it characterises the front end at the same corner (two chain runs, a clock table and a transmit timing run), builds the model's pulse set, and runs one bring-up of the logic on the model (``tb/train.py``, Icarus through cocotb), whose trained codes the lane takes (see the README). The lane run starts from the operating point of the characterisation chain at the lane's own codes, with the bias and the FIR taps' references held there through the first 200 ps (design failure note "Bias kicked at the start of every chain and lane run"), and simulates 12 ns. Received symbols are read from rxd at the rising edges of rx_clk2g, and our symbols are decoded at the far end by a reference receiver. Errors count over the whole span after settling, at the latency that the slicer decisions and the sampling instant give, searched three symbols either way.
+The lane (``ip/lane.sp``) holds every block of the data path in transistors, 2647 in all. ``bench/lane.py`` carries PAM4 both ways through the pads and the long ladder: the far end sends PRBS7 and our end PRBS15, with the far end's forwarded clock from the same timebase. Before the lane run it characterises the front end at the same corner (two chain runs, a clock table, a transmit timing run and two timing runs of the echo FIR), builds the model's pulse set, and runs one bring-up of the logic on the model (``tb/train.py``, Icarus through cocotb), whose trained codes the lane takes (see the README). The lane run starts from the operating point of the characterisation chain at the lane's own codes, with the bias and the FIR taps' references held there through the first 200 ps (design failure note "Bias kicked at the start of every chain and lane run"), and simulates 12 ns. Received symbols are read from rxd at the rising edges of rx_clk2g, and our symbols are decoded at the far end by a reference receiver. Errors count over the whole span after settling, at the latency that the slicer decisions and the sampling instant give, searched three symbols either way.
+
+The eye is the receiver's. Slicers 0 to 2 sample the even symbols on clk and slicers 3 to 5 the odd ones on clkb, each clock at its own edges in the lane run plus its slicers' aperture. For each clock the height is the largest, over the sampling phase, of the smallest of the three openings at that phase, and the width is the run of phases over which all three are open, interpolated between the 32 scan points. The smaller clock's figures are the eye, and the bench prints each clock's and each eye's own figures beside them, with the trained instant's offset from each clock's eye centre. The model's eye uses the same definition on the same symbols and codes. The energy counts the supply and the power that the bench's clock and data sources deliver into the lane's ports.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - figure (lane bench, long route, transistors, working runs of signoff sim on the committed sources)
+   * - figure (lane bench, long route, transistors, signoff run of .ci/run on a clean clone of f73cba2)
      - tt
      - ss_cold
      - ss_hot
@@ -401,40 +403,55 @@ The lane (``ip/lane.sp``) holds every block of the data path in transistors, 264
      - 152, 2
      - 152, 0
      - 152, 0
-   * - smallest slicer-input eye, height / width (limit 18 mV / 0.28 UI at ss_cold and ss_hot)
-     - 42.9 mV / 0.31 UI
-     - 22.7 mV / 0.25 UI
-     - 17.0 mV / 0.34 UI
-     - 27.9 mV / 0.31 UI
-   * - the pulse model's eye on the same symbols and codes / difference (limit 20 %)
-     - 51.1 mV / 19.0 %
-     - 55.8 mV / 146 %
-     - 44.8 mV / 164 %
-     - 35.1 mV / 25 %
-   * - supply power / energy (limit 0.8 pJ/bit at tt)
-     - 13.87 mW / 0.43 pJ/bit
-     - 10.76 mW / 0.34 pJ/bit
-     - 10.78 mW / 0.34 pJ/bit
-     - 17.91 mW / 0.56 pJ/bit
+   * - receiver's eye, height / width (limit 18 mV / 0.28 UI at ss_cold and ss_hot)
+     - 41.8 mV / 0.31 UI
+     - 28.2 mV / 0.24 UI
+     - 26.4 mV / 0.31 UI
+     - 27.4 mV / 0.42 UI
+   * - eye on clk, on clkb: height mV / width UI
+     - 41.8 / 0.37, 42.2 / 0.31
+     - 28.2 / 0.24, 31.7 / 0.33
+     - 34.8 / 0.33, 26.4 / 0.31
+     - 27.4 / 0.48, 29.2 / 0.42
+   * - trained instant from the eye's centre, clk, clkb (UI)
+     - -0.059, -0.073
+     - -0.069, -0.021
+     - +0.017, +0.009
+     - -0.050, -0.055
+   * - the model's eye on the same symbols and codes / difference (limit 20 %)
+     - 53.7 mV / 28.6 %
+     - 64.0 mV / 127 %
+     - 46.0 mV / 74 %
+     - 33.9 mV / 23.6 %
+   * - supply power + port power / energy (limit 0.8 pJ/bit at tt)
+     - 13.75 + 0.07 mW / 0.43 pJ/bit
+     - 10.68 + 0.07 mW / 0.34 pJ/bit
+     - 10.69 + 0.07 mW / 0.34 pJ/bit
+     - 17.88 + 0.07 mW / 0.56 pJ/bit
+   * - slicer-input noise (mV rms) / the model's 1e-12 eye at it (mV) / log10 of its symbol error rate
+     - 5.23 / -40.8 / -4.5
+     - 6.21 / -58.7 / -3.9
+     - 5.20 / -44.1 / -4.1
+     - 4.16 / -33.6 / -4.2
    * - logic's codes: weight / taps, half / delay
-     - 27 / 6, 5, -1, 0, 1 / 81
-     - 27 / 5, 5, -2, 1, 1 / 53
-     - 34 / 9, 2, -1, 1, 1 / 78
-     - 24 / 9, 5, -1, 0, 1 / 43
-   * - threshold step at the slicer input (chain)
-     - 2.80 mV
-     - 2.56 mV
-     - 2.65 mV
-     - 2.76 mV
+     - 19 / 10, 7, 1, 0, 0 / 31
+     - 8 / 3, 4, 1, 0, 0 / 53
+     - 14 / 6, 1, 0, 0, 1 / 78
+     - 19 / 11, 4, 0, 0, 1 / 46
+   * - bring-up cycles, attempts
+     - 51612, 1
+     - 46200, 1
+     - 42768, 1
+     - 46860, 1
    * - CPU of the whole bench
-     - 2326 s
-     - 2337 s
-     - 2242 s
-     - 2322 s
+     - 1347 s
+     - 1326 s
+     - 1272 s
+     - 1320 s
 
-The short route at tt (lane_short bench, same run) carries PRBS both ways with 0 errors in 152 received and 142 of our symbols. Its smallest eye is 54.4 mV and 0.44 UI, the model's 61.3 mV (12.7 %), and it takes 0.44 pJ/bit, with weight 36, taps 0, 7, 0, 0, half 0 and delay 81, in 2321 CPU s.
+The short route at tt (lane_short bench, same run) carries PRBS both ways with 0 errors in 152 received and 142 of our symbols. Its eye is 41.1 mV and 0.36 UI, the model's 61.7 mV (49.9 %), and it takes 0.44 pJ/bit, with weight 20, taps 7, 0, 0, 0, half 1 and delay 79, in 1311 CPU s.
 
-Every bring-up trained at its first attempt. Every error is a received symbol, and all of our symbols decode right at the far end. At ss_cold the three eyes open at different phases, the lowest one best 0.09 UI after the logic's sampling instant, where it is under 1 mV, and both errors fall there. At ss_hot the lowest eye peaks near 17 mV where the middle and upper ones reach about 51 and 41 mV, which points at compression of the outer levels at the hybrid's and CTLE's headroom. The linear pulse model leaves that compression and the late transitions of the outer levels out, and misses the slow corners' eyes by 146 and 164 %. These rows are open in ``signoff/pending``. Before the chain's and the lane's start was mended (design failure note "Bias kicked at the start of every chain and lane run") the same bench gave 2, 3, 0 and 2 errors, smallest eyes of 47.9, 21.8, 6.4 and 20.2 mV, and model differences of 1.3, 79, 548 and 56 %. The eye below is drawn from the tt waveform of the run in the table after 2.5 ns (``make plots-eye``).
+Every bring-up trained at its first attempt, with the Vs trim at code 4. Both errors at ss_cold are received symbols, and all of our symbols decode right at the far end. At ss_cold the eye on clk is 0.24 UI wide, and the trained instant lies 0.069 UI before its centre. The model misses the transistor eye at every corner, most at the slow ones, because the lane leaves 3.6 to 5.5 mV of echo after the taps where the model leaves 1.2 mV or less, and the chain's cursor is 7 to 8 % larger than the lane's (design failure note "Linear pulse set at the slow corners"). The noise figures are model estimates at the noise of the lane's own front end, given beside the specification's rows, which assume 0.6 mV rms. These rows are open in ``signoff/pending``. The eye below is drawn from the tt waveform of the run in the table after 2.5 ns, with each clock's mean sampling instant marked (``make plots-eye``).
 
 .. image:: img/eye_tt.png
 

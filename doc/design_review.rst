@@ -276,19 +276,19 @@ The review of the lane at the corners raised the cases S1 to S5, N1, E1 to E3, H
    * - E1
      - The eye took each of the three eyes at its own best phase, although the three slicers of a clock share one instant.
      - For each clock the height is the largest, over the sampling phase, of the smallest of the three openings, and the width is the run of phases where all three are open, interpolated between scan points. The smaller clock's figures are the eye, and each eye's own figures are printed beside.
-     - ``tests/test_measure.py``: three staggered eyes in each order (20 mV each alone, 5 mV together), two clocks in both orders, an interpolated width of 19.6/32 UI. Lane at tt (working run): 41.8 mV and 0.31 UI, against 42.9 mV by the earlier definition.
+     - ``tests/test_measure.py``: three staggered eyes in each order (20 mV each alone, 5 mV together), two clocks in both orders, an interpolated width of 19.6/32 UI. Lane in the signoff run of .ci/run on a clean clone of f73cba2: 41.8 mV / 0.31 UI at tt, 28.2 / 0.24 at ss_cold, 26.4 / 0.31 at ss_hot, 27.4 / 0.42 at ff_hot; the tt waveform gave 42.9 mV by the earlier definition.
    * - E2
      - The scan was centred on the model's predicted instant.
      - The scan is centred on each clock's own edges in the lane run plus its slicers' aperture, and the trained instant's offset from each clock's eye centre is printed.
-     - ``tests/test_measure.py`` and ``tests/test_lane_judge.py``: eyes at known offsets of 0, +0.06 and -0.03 UI. Lane at tt: -0.059 UI on clk, -0.073 UI on clkb.
+     - ``tests/test_measure.py`` and ``tests/test_lane_judge.py``: eyes at known offsets of 0, +0.06 and -0.03 UI. Lane at tt (same run): -0.059 UI on clk, -0.073 UI on clkb.
    * - E3
      - The energy counted the supply alone.
      - The power that the clock and data sources deliver into the lane's ports is added, and both parts are printed.
-     - Lane at tt: 13.75 mW from the supply and 0.074 mW into the ports, 0.432 pJ/bit.
+     - Lane at tt (same run): 13.75 mW from the supply and 0.074 mW into the ports, 0.432 pJ/bit.
    * - H1
      - The suppression row was measured at the bench's own null, a weight the logic never sets.
      - The bench builds a pulse set from its own runs with the far end silent, and the logic's weight-only mode (CONTROL bit 12) trains the weight and the Vs trim on it. The logic's codes miss the null at tt, ss_cold and ff_hot, so the row is still measured at the least-squares codes of that pulse set and the logic's codes are printed beside them.
-     - Hybrid bench (working runs): least-squares codes 15/3, 22/4, 29/4, 12/3 give 32.9, 29.7, 29.4 and 34.6 dB; the logic trains 4/1, 38/7, 30/5 and 24/5. Open (``hybrid-weight-from-logic``).
+     - Hybrid bench (same run): least-squares codes 15/3, 22/4, 29/4, 12/3 give 32.9, 29.7, 29.4 and 34.6 dB; the logic trains 4/1, 38/7, 30/5 and 24/5. Open (``hybrid-weight-from-logic``).
    * - H2
      - The bench's termination spread with our resistors.
      - A fixed 50 ohm.
@@ -304,7 +304,7 @@ The review of the lane at the corners raised the cases S1 to S5, N1, E1 to E3, H
    * - G2
      - The planted sign fault was caught by a code that a dead slicer also gives.
      - A loop that never turns ends in its own cause 0x9. A crashed case prints "not run".
-     - Fault ``weight_loop_sign``: both cases end in 0x95.
+     - Fault ``weight_loop_sign``: both cases end in 0x95, caught in the same run.
    * - G3
      - One noisy code could win the coarse delay search.
      - Each code is scored with its two neighbours' flags, an end code's missing neighbour counting as the worst. ss_hot is in the sweeps.
@@ -316,7 +316,7 @@ The review of the lane at the corners raised the cases S1 to S5, N1, E1 to E3, H
    * - G5
      - The logic bench cost 3350 CPU s.
      - Verilator for the cases, Icarus for the reset test, one wake-up a clk1g cycle with the logic's 2:1 stages kept, and the link engine vectorised over the ends.
-     - The 131 cases of the earlier version: 262 CPU s with identical results. The present 230 cases: 771 CPU s (``logic-bench-cpu``).
+     - The 131 cases of the earlier version: 262 CPU s with identical results. The present 230 cases: 881 CPU s in the same run (``logic-bench-cpu``).
    * - T2
      - The threshold trim rounded down twice.
      - The median and the midway code round to nearest, the midway code's ties to even.
@@ -332,11 +332,11 @@ The review of the lane at the corners raised the cases S1 to S5, N1, E1 to E3, H
    * - N1
      - The front end's noise is about nine times what the ramp rows assume.
      - The lane bench runs a .noise of its front end at its codes and prints the noise with the model's 1e-12 eye and error rate at it. The redesign for noise is open.
-     - Lane at tt: 5.23 mV rms, model eye at 1e-12 -40.8 mV, log10 error rate -4.51. Open (``noise``).
+     - Lane (same run): 5.23, 6.21, 5.20 and 4.16 mV rms at tt, ss_cold, ss_hot and ff_hot; at tt the model's 1e-12 eye at that noise is -40.8 mV and the log10 of its error rate -4.5. Open (``noise``).
    * - V1
      - The echo fault crashed the bench.
      - The Vs pole's capacitor at ten times its value, a slip that still measures.
-     - Fault ``hybrid_vs_pole_cap``: 4.3 dB at tt (working run).
+     - Fault ``hybrid_vs_pole_cap``: caught in the same run (4.3 dB at tt in a working run of the patched bench).
    * - V2
      - Tests that could not fail, and unit-bench measurements without tests.
      - Known-answer tests at the bench's own seeds and windows, limits by count, and known-signal tests of every unit bench's measurement section.
@@ -344,4 +344,4 @@ The review of the lane at the corners raised the cases S1 to S5, N1, E1 to E3, H
    * - V3
      - CI relied on the machine's packages.
      - ``.ci/run`` installs every apt package it uses when absent, stops with one line on a missing tool, puts the Python packages in a virtual environment under ``build/``, and each xschem run has its own temporary folder.
-     - ``.ci/run`` on a clean clone with an empty HOME.
+     - ``.ci/run`` on a clean clone with an empty HOME and nothing beside it: install, build and 549 tests in under 90 s, 1462 s in all.

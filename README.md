@@ -23,25 +23,26 @@ Tsunagi-duplex is one end of a simultaneous bidirectional die-to-die lane for ch
 
 ## Results
 
-"Transistors", "schematic" and "model" name what was simulated. Each figure names the bench that made it. Figures of the lane and lane_short benches come from working runs of `signoff sim` on the committed sources, and the logic bench's from a working run of `tb/run.py`; those of the hybrid, termination and channel benches come from the last `signoff run` of `.ci/run` on a clean clone, whose circuits they share; the slicer bench's figure comes from a working run, because that bench is not registered; block figures come from the unit benches listed in the datasheet.
+"Transistors", "schematic" and "model" name what was simulated. Each figure names the bench that made it. Figures of the lane, lane_short, hybrid, termination, channel and logic benches come from the `signoff run` of `.ci/run` on a clean clone of commit f73cba2, whose sources differ from the present ones only in documents and `signoff/pending`. The slicer bench's figure comes from a working run, because that bench is not registered, and block figures come from the unit benches listed in the datasheet.
 
 | figure | result | limit | source |
 |---|---|---|---|
-| PRBS both ways, long route, logic's codes | errors: 0 at tt, 2 at ss_cold, 0 at ss_hot, 0 at ff_hot, all in received symbols (152 compared), none in our 143 or 144 symbols decoded at the far end | 0 errors in 127 symbols or more | transistors, lane bench |
+| PRBS both ways, long route, logic's codes | errors: 0 at tt, 2 at ss_cold, 0 at ss_hot, 0 at ff_hot, both in received symbols (152 compared), none in our 143 or 144 symbols decoded at the far end | 0 errors in 127 symbols or more | transistors, lane bench |
 | PRBS both ways, short route, logic's codes, tt | 0 errors in 152 received and 142 of our symbols | 0 errors in 127 symbols or more | transistors, lane_short bench |
-| slicer-input eye, long route, smallest of three, height / width | 42.9 mV / 0.31 UI at tt, 22.7 mV / 0.25 UI at ss_cold, 17.0 mV / 0.34 UI at ss_hot, 27.9 mV / 0.31 UI at ff_hot | 18 mV and 0.28 UI at ss_cold and ss_hot | transistors, lane bench |
-| energy at tt | 0.43 pJ/bit (13.87 mW) | 0.8 pJ/bit | transistors, lane bench |
-| model against transistors, smallest eye height | 19.0 % at tt, 146 % at ss_cold, 164 % at ss_hot, 25 % at ff_hot | 20 % | model (pulses from the chain) and transistors, lane bench |
+| receiver's slicer-input eye, long route, height / width (the smaller clock's common opening of the three eyes) | 41.8 mV / 0.31 UI at tt, 28.2 mV / 0.24 UI at ss_cold, 26.4 mV / 0.31 UI at ss_hot, 27.4 mV / 0.42 UI at ff_hot | 18 mV and 0.28 UI at ss_cold and ss_hot | transistors, lane bench |
+| energy at tt | 0.43 pJ/bit (13.75 mW from the supply and 0.07 mW into the clock and data ports) | 0.8 pJ/bit | transistors, lane bench |
+| model against transistors, receiver's eye height | 28.6 % at tt, 127 % at ss_cold, 74 % at ss_hot, 23.6 % at ff_hot | 20 % | model (pulses from the chain) and transistors, lane bench |
+| slicer-input noise, 1 MHz to 16 GHz, and the model's 1e-12 eye at it | 5.23 mV rms and -40.8 mV at tt (6.21, 5.20 and 4.16 mV rms at ss_cold, ss_hot and ff_hot) | 0.6 mV assumed by the ramp rows; 4 mV aimed at | .noise of the front end and model, lane bench |
 | lane size | 2647 transistors | 3000 or fewer, 2500 aimed at | `bench/cost.py` |
 | channel loss at 8 GHz, long / short route | 3.10 / 1.05 dB | 3.0 to 3.2 / 1.0 to 1.1 dB | ngspice ac of the generated ladders, channel bench |
 | pad return loss, worst DC to 8 GHz | 14.4 (tt), 12.2 (ss_cold), 11.8 (ss_hot), 15.3 (ff_hot) dB | 10 dB or more | schematic, termination bench |
-| echo suppression, worst DC to 8 GHz and over the four outbound levels | 23.7 (tt), 24.1 (ss_cold), 23.8 (ss_hot), 24.0 (ff_hot) dB | 20 dB (26 dB stretch) | schematic, hybrid bench, weight at the bench's own null |
+| echo suppression, worst DC to 8 GHz and over the four outbound levels, fixed 50 ohm | 32.9 (tt), 29.7 (ss_cold), 29.4 (ss_hot), 34.6 (ff_hot) dB | 20 dB (26 dB stretch) | schematic, hybrid bench, at the least-squares weight and Vs trim of its own pulse set, since the logic's weight-only codes miss the null (see `signoff/pending`) |
 | slicer offset after trim, 16 seeds | 20.7 mV at tt (raw 66.3 mV); other corners not run | 5 mV | transistors, slicer bench, working run (not registered: 4725 CPU s a corner) |
-| logic bench | 131 cases, 0 failures, 0 unknown output bits after reset | 0 failures, 4 cases or more, 0 unknown bits | logic on the model |
+| logic bench | 230 cases, 0 failures, 57 listed misses, 0 unknown output bits after reset, 881 CPU s | 0 failures, 4 cases or more, 0 unknown bits | logic on the model |
 | ramps | not measured: the model bench stops in characterisation at one ramp end or more at every corner and is not registered | 4 mV and 0.08 UI at 1e-12 | model |
 | flow | not built | see `signoff/pending` | logic |
 
-The verdict of the sign-off run is `SIGNOFF OPEN`: every figure that fails stands in `signoff/pending` with its reason. Nothing is signed off yet.
+Every figure that fails stands in `signoff/pending` with its reason, so the verdict of the sign-off run is `SIGNOFF OPEN`. Nothing is signed off yet.
 
 ## Sign-off
 
