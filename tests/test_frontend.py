@@ -136,7 +136,7 @@ def test_spectrum_short_of_the_band_fails():
 
 
 def test_noise_figures_of_two_flat_sources():
-    rms, groups, devices = fe.noise_figures(*fe.read_raw(CASES / "noise_two_devices.raw"))
+    rms, groups, devices = fe.noise_figures(*fe.read_raw(CASES / "noise_two_devices_raw.txt"))
     assert rms == pytest.approx(5e-9 * np.sqrt(fe.NOISE_STOP - fe.NOISE_START), rel=1e-9)
     assert [device for device, _ in devices] == ["n.xctle.nip", "r.xhybrid.r1vp"]
     assert devices[0][1] == pytest.approx(16 / 25) and devices[1][1] == pytest.approx(9 / 25)
@@ -144,19 +144,19 @@ def test_noise_figures_of_two_flat_sources():
 
 
 def test_ranking_takes_the_larger_source_first_in_either_order():
-    _, groups, devices = fe.noise_figures(*fe.read_raw(CASES / "noise_two_devices_swapped.raw"))
+    _, groups, devices = fe.noise_figures(*fe.read_raw(CASES / "noise_two_devices_swapped_raw.txt"))
     assert [device for device, _ in devices] == ["r.xhybrid.r1vp", "n.xctle.nip"]
     assert [group for group, _ in groups] == ["hybrid dividers", "ctle"]
 
 
 def test_device_spectra_that_miss_the_total_fail():
-    names, values = fe.read_raw(CASES / "noise_two_devices.raw")
+    names, values = fe.read_raw(CASES / "noise_two_devices_raw.txt")
     values[:, names.index("onoise_spectrum")] *= np.sqrt(2)
     with pytest.raises(fe.FrontendError, match="add up"):
         fe.noise_figures(names, values)
 
 
-@pytest.mark.parametrize("case", ["noise_garbled.raw", "noise_truncated.raw", "noise_missing.raw"])
+@pytest.mark.parametrize("case", ["noise_garbled_raw.txt", "noise_truncated_raw.txt", "noise_missing_raw.txt"])
 def test_garbled_or_missing_noise_output_fails(case):
     with pytest.raises(fe.FrontendError):
         fe.read_raw(CASES / case)
