@@ -39,7 +39,7 @@ def rows(text):
 
 
 def test_printed_figure_and_wall_time(run):
-    place(run, "lane", "ss_cold", "bench_cpu_printed.log", "command.log", 1402)
+    place(run, "lane", "ss_cold", "bench_cpu_printed_log.txt", "command.log", 1402)
     place(run, "ctle_tb", "tt", "ngspice_bias_tt.txt", "run.log", 21)
     code, text, _ = table(run)
     assert code == 0 and "cpu_s is the figure that the bench printed" in text.splitlines()[0]
@@ -48,8 +48,8 @@ def test_printed_figure_and_wall_time(run):
 
 
 def test_missing_and_garbled_figures_are_never_zero(run):
-    place(run, "logic", "tt", "bench_cpu_absent.log", "command.log", 5)
-    place(run, "channel", "tt", "bench_cpu_garbled.log", "command.log")
+    place(run, "logic", "tt", "bench_cpu_absent_log.txt", "command.log", 5)
+    place(run, "channel", "tt", "bench_cpu_garbled_log.txt", "command.log")
     code, text, _ = table(run)
     assert code == 0
     assert rows(text)[("logic", "tt")] == ["command", "not", "printed", "5"]
@@ -60,7 +60,7 @@ def test_missing_and_garbled_figures_are_never_zero(run):
 
 def test_last_printed_figure_wins(run, tmp_path):
     log = tmp_path / "two.log"
-    log.write_text((CASES / "bench_cpu_printed.log").read_text() + "cpu_s = 2615\n")
+    log.write_text((CASES / "bench_cpu_printed_log.txt").read_text() + "cpu_s = 2615\n")
     where = run / "spec" / "lane" / "tt"
     where.mkdir(parents=True)
     shutil.copy(log, where / "command.log")
