@@ -86,9 +86,9 @@ Figures from each block's unit bench (``signoff sim signoff/lane.toml BENCH --co
      - 0.486 / 63.2 / 1.82, 5.95 / 3.14 / 1.22 / 122.4 / 2.65
    * - ctle
      - DC gain dB / peaking long, short dB from the pad / output CM V / level spacing at weight code 0 mV / compression % / power mW (ctle_tb)
-     - 4.07 / 5.04, 1.71 / 0.511 / 71.8 / 1.33 / 1.38
-     - 5.37 / 4.11, 0.93 / 0.472 / 87.4 / 1.72 / 1.16
-     - 2.15 / 5.20, 2.12 / 0.548 / 51.4 / 0.96 / 1.69
+     - 4.08 / 5.16, 1.83 / 0.511 / 75.8 / 1.49 / 1.38
+     - 5.38 / 4.36, 1.19 / 0.472 / 94.4 / 2.00 / 1.16
+     - 2.15 / 5.25, 2.17 / 0.548 / 53.2 / 1.04 / 1.69
    * - slicer
      - clock to q ps (20 mV) / 5 mV resolved ps / kickback mV (slicer_tb, first lane)
      - 16.5 / 19.4 / 1.78
@@ -115,7 +115,7 @@ Figures from each block's unit bench (``signoff sim signoff/lane.toml BENCH --co
      - 9.257 / 44
      - 11.148 / 56
 
-At ss_hot the hybrid keeps 33.8 mV of Vds margin, its Vs pair compresses by 5.5 %, and the CTLE 60.8 mV of level spacing at weight code 0 (hybrid_tb, ctle_tb). The clock receiver's delay there is 150.6 ps at code 0 and its largest measured step 1.96 ps; codes 126 and 127 lose clock pulses while the line starts and are not measured (clk_rx_tb). The demultiplexer's outputs change twice a word: slots 0 and 1 change together 109 to 150 ps after a rising edge of rx_clk2g, and slots 2 and 3 together 105 to 132 ps before the next one (demux_tb, every corner).
+At ss_hot the hybrid keeps 33.8 mV of Vds margin, its Vs pair compresses by 5.5 %, and the CTLE 64.4 mV of level spacing at weight code 0 (hybrid_tb, ctle_tb). The hybrid and CTLE rows come from runs with the re-centred Vs trim. The clock receiver's delay there is 150.6 ps at code 0 and its largest measured step 1.96 ps; codes 126 and 127 lose clock pulses while the line starts and are not measured (clk_rx_tb). The demultiplexer's outputs change twice a word: slots 0 and 1 change together 109 to 150 ps after a rising edge of rx_clk2g, and slots 2 and 3 together 105 to 132 ps before the next one (demux_tb, every corner).
 
 Misses at the block level are open and listed in ``signoff/pending``: the hybrid's Vds margin at the slow corners, its Vs pair's compression and its own-symbol residue at tt since the Vs trim was re-centred, its weight step at tt and ss_cold, the CTLE's level spacing at ss_hot and its peaking at the slow corners, and the clock receiver's top codes at ss_hot.
 
