@@ -178,6 +178,12 @@ def followed(folder, name, stop, progress):
 
 def run_deck(folder, name, stop, progress=None):
     """Run NAME.sp in folder; the log must be clean and its wrdata file NAME.data must reach `stop`."""
+    run_checked(folder, name, stop, progress)
+    return m.read_table(folder / f"{name}.data", stop)
+
+
+def run_checked(folder, name, stop=0.0, progress=None):
+    """Run NAME.sp in folder and keep its log as NAME.log; a failing exit or a voiding log line fails the run."""
     if progress is None:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
         code, log = done.returncode, done.stdout + done.stderr
@@ -191,7 +197,6 @@ def run_deck(folder, name, stop, progress=None):
     if code != 0 or bad:
         first = bad[0].strip() if bad else f"exit code {code}"
         raise ChainError(f"ngspice failed in run {name} ({first}); see {folder / (name + '.log')}")
-    return m.read_table(folder / f"{name}.data", stop)
 
 
 def simulate(folder, name, body, stop, saves, start="op", extra=(), progress=None):

@@ -1,5 +1,4 @@
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -399,16 +398,10 @@ def noise_run(corner, route, cwire, folder, codes, name="noise"):
     groups' and devices' shares, which are also written to NAME_contributors.txt."""
     folder = Path(folder)
     (folder / f"{name}.sp").write_text("\n".join(noise_deck(corner, route, cwire, codes, name)) + "\n")
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
     try:
-        bad = m.ngspice_errors(log)
-    except m.MeasureError as error:
-        raise FrontendError(f"noise run {name}: {error}") from None
-    if done.returncode != 0 or bad:
-        first = bad[0].strip() if bad else f"exit code {done.returncode}"
-        raise FrontendError(f"ngspice failed in noise run {name} ({first}); see {folder / (name + '.log')}")
+        ch.run_checked(folder, name)
+    except ch.ChainError as error:
+        raise FrontendError(f"noise run: {error}") from None
     rms, groups, devices = noise_figures(*read_raw(folder / f"{name}_spectra.raw"))
     lines = [f"slicer-input noise {rms * 1e3:.3f} mV rms, {NOISE_START:.3g} to {NOISE_STOP:.3g} Hz", "", "group share"]
     lines += [f"{group} {share * 100:.2f} %" for group, share in groups]
