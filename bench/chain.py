@@ -588,11 +588,15 @@ def edge_phases(table, vdd):
 
 # sampling
 
-def echo_residue(model, our_offset, weight, taps, half):
-    """Echo left at the slicer input (vector over k) after the weight and the taps, at one instant on our grid."""
+def echo_residue(model, our_offset, weight, taps, half, tap_delays=None):
+    """Echo left at the slicer input (vector over k) after the weight and the taps, at one instant on our grid.
+    tap_delays (4 x 2, s) places tap j's pulse after our symbol at the half select; without it (j + half / 2) UI."""
+    lags = [(j + half / 2) * UI for j in range(len(taps))]
+    if tap_delays is not None:
+        lags = np.asarray(tap_delays, dtype=float)[:, int(half)]
     residue = model["echo"].at(our_offset) + (weight - model["weight_reference"]) * model["per_weight"].at(our_offset)
-    for j, code in enumerate(taps):
-        residue = residue + code * model["tap"].at(our_offset - (j + half / 2) * UI)
+    for code, lag in zip(taps, lags):
+        residue = residue + code * model["tap"].at(our_offset - lag)
     return residue
 
 
@@ -617,7 +621,7 @@ def anchored(table, edges):
     return moved
 
 
-def sampling(model, table, lane_our_zero, codes):
+def sampling(model, table, lane_our_zero, codes, tap_delays=None):
     """Where the lane samples with a set of codes: both clock groups' instants (modulo a UI after the far end's
     symbol boundary), the cursor's index, size and residual ISI at their mean, and the echo left there."""
     moved = anchored(table, model["edges"])
@@ -627,7 +631,7 @@ def sampling(model, table, lane_our_zero, codes):
     middle = circular_mean(instants, UI)
     cursor, isi, _, cursor_index = levels_at(model, middle, codes["weight"])
     our_offset = (FAR_START + middle - lane_our_zero + UI / 2) % UI - UI / 2
-    residue = echo_residue(model, our_offset, codes["weight"], codes["taps"], codes["half"])
+    residue = echo_residue(model, our_offset, codes["weight"], codes["taps"], codes["half"], tap_delays)
     return dict(sample_ps=[t * 1e12 for t in instants], aperture_ps=[a * 1e12 for a in apertures],
                 cursor_index=cursor_index, cursor_mV=cursor * 1e3, isi_mV=isi * 1e3,
                 echo_residue_mV=float(np.sum(np.abs(residue))) * 1e3, fit_residue_mV=model["residue"] * 1e3)

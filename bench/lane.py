@@ -524,7 +524,7 @@ def run(lane):
     rise = announced("ser2 clock run", lane.ser2_clock)
     pulses, (model, table), our_zero, chain = characterise(lane, rise)
     codes = announced("training", train, lane, pulses)
-    codes |= ch.sampling(model, table, our_zero, codes)
+    codes |= ch.sampling(model, table, our_zero, codes, tap_delays=pulses.tap_delay)
     (lane.corner.folder / "codes.json").write_text(json.dumps(codes, indent=1) + "\n")
     nets = code_nets(**{key: codes[key] for key in ("weight", "rp", "long", "taps", "half", "thresholds", "delay")})
     start = announced("start point", start_point, lane, chain, codes)

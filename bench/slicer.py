@@ -341,24 +341,36 @@ def signed(value):
     return value - 256 if value & 0x80 else value
 
 
-def median_search(decides_high):
+def median_search(decides_high, nearer_upper=None):
     """Median code of one level by the logic's successive approximation: (code, trial codes in order).
 
     The search runs on offset binary from 0x80 down to bit 0, keeping a trial bit where the slicer decides the
-    level high; a trial is its value xor 0x80 read as signed, and -128 is applied as -127.
+    level high; a trial is its value xor 0x80 read as signed, and -128 is applied as -127. With `nearer_upper`
+    the result is rounded to nearest as the logic does: the code found and the one above are both tried, and
+    the one above is taken where `nearer_upper(code found)` says the level lies nearer it.
     """
     search, trials = 0x80, []
     for bit in range(7, -1, -1):
         code = max(signed(search ^ 0x80), -127)
         trials.append(code)
-        kept = search if decides_high(code) else search & ~(1 << bit)
+        passed = decides_high(code)
+        kept = search if passed else search & ~(1 << bit)
         search = kept | (1 << (bit - 1)) if bit else kept
-    return signed(search ^ 0x80), trials
+    if nearer_upper is None:
+        return signed(search ^ 0x80), trials
+
+    # the logic's last window is on the code that the last trial left untried
+    base = signed(search ^ 0x80)
+    trials.append(max(base + 1 if passed and search != 0xFF else base, -127))
+    if search != 0xFF and nearer_upper(base):
+        base += 1
+    return base, trials
 
 
 def midway(low, high):
-    """The logic's threshold between two medians: their sum shifted right by one, so halves round down."""
-    return (int(low) + int(high)) >> 1
+    """The logic's threshold between two medians: half their sum, rounded to nearest with halves to even."""
+    total = int(low) + int(high)
+    return (total + (1 if total & 2 else 0)) >> 1
 
 
 def at_end(code):
@@ -407,7 +419,8 @@ def search_slicer(model, slicer, margin):
     """Both medians, the threshold and the trial codes whose fitted trip point lies within `margin` of the level."""
     medians, close = [], set()
     for level in (LEVELS[i] for i in NEIGHBOURS[slicer % 3]):
-        median, trials = median_search(lambda code, level=level: model(code) < level)
+        median, trials = median_search(lambda code, level=level: model(code) < level,
+                                       lambda code, level=level: 2 * level > model(max(code, -127)) + model(code + 1))
         medians.append(median)
         close |= {code for code in trials if code not in model.points and abs(model(code) - level) < margin}
     return medians, midway(*medians), close

@@ -320,7 +320,7 @@ The review of the lane at the corners raised the cases S1 to S5, N1, E1 to E3, H
    * - T2
      - The threshold trim rounded down twice.
      - The median and the midway code round to nearest, the midway code's ties to even.
-     - Logic case ``threshold_trim_ideal_dac``. The slicer bench's own search still rounds down (``slicer-bench-rounding``).
+     - Logic case ``threshold_trim_ideal_dac``. The slicer bench's search takes the same two rounding steps (``tests/test_slicer.py``, ideal DAC with known trip points and halves both ways); the slicer bench itself has not been run since.
    * - M1
      - The pulse model was linear.
      - The chain's least squares adds the far symbol's orthogonal PAM4 terms, their products with the previous far symbol, the far symbol times our own, and the compression of the slicer input. The offset moves with the weight. A set whose residue exceeds 10 % of the cursor fails.
@@ -328,7 +328,7 @@ The review of the lane at the corners raised the cases S1 to S5, N1, E1 to E3, H
    * - M2
      - The half select was modelled as exactly half a UI.
      - A timing run of the real echo FIR at the bench's corner gives each tap's delay at both settings, carried in the pulse set.
-     - Select on: 27.0 to 28.0 ps at tt, 34.3 to 35.5 at ss_cold, 36.4 to 37.7 at ss_hot, 22.2 to 23.2 at ff_hot.
+     - Select on: 27.0 to 28.0 ps at tt, 34.3 to 35.5 at ss_cold, 36.4 to 37.7 at ss_hot, 22.2 to 23.2 at ff_hot. The lane bench's printed echo left by the chain at the trained codes places the taps at the same delays (``tests/test_chain.py``).
    * - N1
      - The front end's noise is about nine times what the ramp rows assume.
      - The lane bench runs a .noise of its front end at its codes and prints the noise with the model's 1e-12 eye and error rate at it. The redesign for noise is open.

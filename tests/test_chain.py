@@ -304,6 +304,21 @@ def test_echo_residue_shows_a_wrong_tap_sign_and_weight():
     assert np.max(np.abs(off)) == pytest.approx(7e-4 * triangle(np.array([0.5 * UI]), 4 * UI)[0], rel=0.05)
 
 
+def test_echo_residue_places_the_taps_at_their_measured_delays():
+    # taps built 1/4 UI late against the nominal lags null only where the same delays place them
+    dense = np.arange(-2 * UI, 10 * UI, UI / 16)
+    tap = ch.Pulse(dense, 1e-3 * triangle(dense, 0.6 * UI))
+    late = 0.25 * UI
+    echo = tap.scaled(0.0)
+    for j, code in enumerate([5, -3, 2, 0]):
+        echo = echo + ch.Pulse(dense + j * UI + late, -code * 1e-3 * triangle(dense, 0.6 * UI))
+    model = dict(weight_reference=32, echo=echo, per_weight=tap.scaled(0.0), tap=tap)
+    delays = np.array([[j * UI + late, (j + 0.5) * UI + late] for j in range(4)])
+    assert np.max(np.abs(ch.echo_residue(model, 0.0, 32, [5, -3, 2, 0], 0, delays))) < 1e-9
+    assert np.max(np.abs(ch.echo_residue(model, 0.0, 32, [5, -3, 2, 0], 0))) > 1e-3
+    assert np.max(np.abs(ch.echo_residue(model, 0.0, 32, [5, -3, 2, 0], 1, delays))) > 1e-3
+
+
 def front_end(cursor_at=ch.PRE + 1, apertures=(2e-12, 5e-12)):
     """A whole chain model: a triangular inbound pulse whose cursor falls `cursor_at` symbols back, no echo."""
     dense = np.arange(-3 * UI, 10 * UI, UI / 32)

@@ -143,10 +143,30 @@ def test_median_search_follows_a_dac_that_is_not_monotonic():
     assert median == 31
 
 
-@pytest.mark.parametrize("low, high, expected", [(10, 20, 15), (3, 6, 4), (-3, -6, -5), (-45, 20, -13), (-7, 8, 0)])
-def test_midway_rounds_halves_down(low, high, expected):
+@pytest.mark.parametrize("low, high, expected", [(10, 20, 15), (1, 2, 2), (3, 6, 4), (-3, -6, -4), (-1, -2, -2),
+                                                   (-45, 20, -12), (-7, 8, 0), (-7, 10, 2)])
+def test_midway_rounds_to_nearest_with_halves_to_even(low, high, expected):
     assert sl.midway(low, high) == expected
     assert sl.midway(high, low) == expected
+
+
+@pytest.mark.parametrize("trip, expected", [(36.2, 36), (36.8, 37), (-36.8, -37), (-36.2, -36), (0.4, 0), (0.6, 1)])
+def test_median_search_rounds_to_nearest_on_an_ideal_dac(trip, expected):
+    # an ideal DAC of one code a volt, the level at a known trip point between codes
+    median, trials = sl.median_search(lambda code: code < trip, lambda code: 2 * trip > code + (code + 1))
+    assert median == expected
+    assert len(trials) == 9 and abs(trials[-1] - trip) < 1
+
+
+def test_median_search_tries_the_code_its_last_trial_left():
+    _, passed = sl.median_search(lambda code: code < 37.5, lambda code: False)
+    _, failed = sl.median_search(lambda code: code < 36.5, lambda code: False)
+    assert passed[-2:] == [37, 38] and failed[-2:] == [37, 36]
+
+
+def test_median_search_does_not_round_past_the_top_code():
+    assert sl.median_search(lambda code: True, lambda code: True)[0] == 127
+    assert sl.median_search(lambda code: False, lambda code: True)[0] == -127
 
 
 # worst case

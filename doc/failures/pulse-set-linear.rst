@@ -32,3 +32,5 @@ ss_hot    level terms and compression          50.1            263        21.1
 ========  ===================================  ==============  =========  ==========================
 
 Open. The new terms do not close the gap, and with the compression the model eye grows. Two differences between the chain and the lane remain, and neither is a level term. After the FIR taps the lane leaves 3.6 to 5.5 mV of echo at the echo's cursor and at the lag after it, where the model leaves at most 1.2 mV, and this accounts for most of the gap at both corners. The lane's small-signal cursor, fitted with its own compression, is 7 % to 8 % smaller than the chain's at the lane's codes (77.5 against 83.1 mV at ss_cold, 53.4 against 57.5 mV at ss_hot). The linear fit hid part of that difference, because the chain's larger swings compress its cursor more than the lane's do. The cause of the gain difference was not traced.
+
+A later look at the lane's own waveform finds a third difference, which no symbol term carries. The slicer input of a working lane run at tt (codes of the logic, 147 far symbols after settling) was sampled at 16 phases of the far UI and fitted at each phase to the far and our symbols with 14 taps each. The fit leaves 6 to 26 mV rms, against 10 to 13 mV for the same fit of that run's first chain run, and the lane's excess sits 0.4 to 0.8 UI after the slicers' clock edges. The trained sampling instant lies where the lane's fit leaves 6 to 7 mV. An older lane run at ss_cold leaves 10 to 26 mV, 17 to 18 mV at its sampling instants, where a term in the slope of the waveform removes most of it. The far symbol's level terms and their products with the previous symbol, our serialiser's two bits as separate streams, our transitions at each quarter-rate phase and a drift in time each remove less than 2 mV. The edges of the lane's sampling clocks move by 0.06 to 0.13 ps rms about a straight line, so clock jitter does not explain it. Where in the lane the excess arises was not traced.
