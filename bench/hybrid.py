@@ -267,10 +267,9 @@ def inbound_run(corner, cwire, weight, level, rp=RP_REFERENCE, name=None):
 
 
 def characterise(corner, cwire):
-    """The pulse set's runs with the far end silent, the least-squares weight and trim from it, then the outbound
-    run and the four inbound runs at those codes. The logic's weight-only bring-up runs on the same set, and its
-    codes or failure code are recorded beside them: it does not yet land on the null at every corner, so the row is
-    measured at the least-squares codes."""
+    """The pulse set's runs with the far end silent, the logic's weight and trim from a weight-only bring-up on that
+    set, then the outbound run and the four inbound runs at those codes. The least-squares codes of the same set are
+    recorded beside them for comparison. A bring-up that ends in a failure code fails the bench."""
     reference = WEIGHTS[0]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         nulls = pool.map(lambda weight: echo_run(corner, cwire, f"null{weight}", weight), WEIGHTS)
@@ -282,7 +281,8 @@ def characterise(corner, cwire):
         pulses = pulse_set(record)
         pp.save(pulses, corner.folder / "pulses.json")
         record["logic"] = train(corner.folder, corner.folder / "pulses.json")
-        record["codes"] = standin_codes(pulses)
+        record["standin"] = standin_codes(pulses)
+        record["codes"] = logic_codes(record["logic"])
         weight, rp = record["codes"]["weight"], record["codes"]["rp"]
 
         outbound = pool.submit(outbound_run, corner, cwire, "outbound", weight, rp)
@@ -337,7 +337,7 @@ def pulse_set(record):
 
 
 def standin_codes(pulses):
-    """Weight and trim by least squares on the whole echo table."""
+    """Weight and trim by least squares on the whole echo table, the yardstick for the logic's codes."""
     slope = pulses.per_weight.ravel()
     best = None
     for rp in range(pp.RP_CODES):
@@ -383,6 +383,24 @@ def trained_codes(record, returncode=0):
     except (KeyError, TypeError, ValueError, pp.CodeError) as error:
         raise HybridError(f"the logic's codes are not usable: {error}") from None
     return {"trained": True, "weight": int(weight), "rp": int(rp)}
+
+
+def logic_codes(logic):
+    """The measured codes from the logic's record as trained_codes reads it. A failed bring-up fails the bench
+    with its failure codes."""
+    try:
+        trained = logic["trained"]
+        if trained is True:
+            weight, rp = logic["weight"], logic["rp"]
+            if not all(isinstance(code, int) and not isinstance(code, bool) for code in (weight, rp)):
+                raise ValueError(f"weight {weight!r} and trim {rp!r} are not both integers")
+            return {"weight": weight, "rp": rp}
+        if trained is not False:
+            raise ValueError(f"trained is {trained!r}")
+        failures = ", ".join(map(str, logic["failures"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise HybridError(f"the logic's codes are missing or garbled ({error})") from None
+    raise HybridError(f"the logic's weight-only bring-up ended in failure codes {failures or 'none recorded'}")
 
 
 # the record
@@ -450,12 +468,7 @@ def run(corner, args):
     record = characterise(corner, args.wire)
     (corner.folder / "hybrid.json").write_text(json.dumps(record, indent=1) + "\n")
     figures = judge(record)
-    logic = record["logic"]
-    figures["logic_trained"] = int(logic["trained"])
-    if logic["trained"]:
-        figures |= {"logic_weight": logic["weight"], "logic_rp": logic["rp"]}
-    else:
-        figures["logic_failure_code"] = int(logic["failures"][-1], 16)
+    figures |= {"standin_weight": record["standin"]["weight"], "standin_rp": record["standin"]["rp"]}
     children, own = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
     figures["cpu_s"] = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
     return figures

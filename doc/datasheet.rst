@@ -124,55 +124,53 @@ Echo suppression
 
 The hybrid bench (``hybrid``, schematic) places our driver, the hybrid, the four FIR taps at code 0, the CTLE with short peaking and the six slicers with their DACs at code 0, clocked at 8 GHz, behind pads of 150 fF each into a fixed 50 ohm termination, with no channel. With the far end silent, three PRBS15 runs give the echo at the slicer input on our symbols at weight codes 32 and 24 with trim code 4 and at trim code 2 with weight code 32, and one run with our driver held at level 1 gives the inbound pulse. These make the bench's pulse set, with the echo's change per weight code and per trim code. The bench has no clock receiver or threshold sweep, so the set carries a linear delay table of 1.25 ps a code with the reset code 64 at the inbound peak, a threshold step of 2.8 mV, no slicer offsets and no tap pulses.
 
-The weight and trim of the measurement are the least-squares codes on that pulse set, over the whole echo table and every trim code. At those codes one PRBS15 run gives the outbound gain, the CTLE output over the outbound wave at the pad, fitted to both driver rails. Four runs with our driver held at each PAM4 level, while the termination's source sends a PRBS7 incident wave of 0.32 Vppd, give the inbound gain, the CTLE output over the incident wave (half the source). Gains are ratios of the spectra of symbol responses fitted by least squares at 16 samples a UI, and the suppression is the smallest inbound-to-outbound ratio over the four levels and DC to 8 GHz. The weight's null is the least-squares null of the outbound residue from DC to 8 GHz at the measured trim.
-
-The logic's weight-only bring-up (CONTROL bit 12) runs on the same pulse set, and its weight and trim are printed beside the figures (``logic_weight``, ``logic_rp``, or ``logic_failure_code``). They are not yet the measured codes, because they miss the null at three corners (table below), so the specification's wording (the weight code that the logic found) is not yet met and stands in ``signoff/pending``.
+The weight and trim of the measurement are the logic's. Its weight-only bring-up (CONTROL bit 12, ``tb/train.py --weight-only``, Icarus through cocotb) trains them on that pulse set with the far end silent, and a bring-up that ends in a failure code fails the bench with that code. At those codes one PRBS15 run gives the outbound gain, the CTLE output over the outbound wave at the pad, fitted to both driver rails. Four runs with our driver held at each PAM4 level, while the termination's source sends a PRBS7 incident wave of 0.32 Vppd, give the inbound gain, the CTLE output over the incident wave (half the source). Gains are ratios of the spectra of symbol responses fitted by least squares at 16 samples a UI, and the suppression is the smallest inbound-to-outbound ratio over the four levels and DC to 8 GHz. The weight's null is the least-squares null of the outbound residue from DC to 8 GHz at the measured trim. The least-squares codes of the pulse set, over the whole echo table and every trim code, are printed beside the figures for comparison (``standin_weight``, ``standin_rp``).
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - suppression dB
-     - weight code (null)
-     - trim code
-     - logic's weight, trim
+     - logic's weight (null)
+     - logic's trim
+     - least-squares weight, trim
      - worst point
      - inbound gain DC, worst point
      - outbound gain DC, worst point
    * - tt
-     - 32.9
-     - 15 (14.6)
+     - 33.0
+     - 16 (14.6)
      - 3
-     - 4, 1
+     - 15, 3
      - 8 GHz, level 1
-     - 0.781, 0.939
-     - 0.0051, 0.021
+     - 0.786, 0.946
+     - 0.0125, 0.021
    * - ss_cold
      - 29.7
      - 22 (20.6)
      - 4
-     - 38, 7
+     - 22, 4
      - 7.25 GHz, level 1
      - 1.060, 1.248
      - 0.017, 0.041
    * - ss_hot
-     - 29.4
-     - 29 (28.4)
+     - 28.9
+     - 30 (28.5)
      - 4
-     - 30, 5
+     - 29, 4
      - 8 GHz, level 1
-     - 0.784, 0.852
-     - 0.0061, 0.029
+     - 0.788, 0.858
+     - 0.0125, 0.031
    * - ff_hot
      - 34.6
      - 12 (11.8)
      - 3
-     - 24, 5
+     - 12, 3
      - 8 GHz, level 2
      - 0.503, 0.627
      - 0.0044, 0.012
 
-The limit of 20 dB and the stretch goal of 26 dB are met at every corner (hybrid bench in the signoff run of .ci/run on a clean clone of f73cba2, 186 to 197 CPU s a corner; working runs gave the same figures). The Vs trim's fixed resistor is 1 kohm with fingers of 12, 24 and 48 fins, so that the best trim code lies at 3 to 5 over the corners (design failure note "Vs pole trim best at the end of its range"). The fingers now carry much of the Vs path's signal, which costs linearity: hybrid_tb gives the Vs pair's compression as 7.1 % at tt and 5.5 % at ss_cold (2.0 % before), and the residue tied to our own symbols as 4.4 mV at tt and 3.0 mV at ss_cold, against 3 % and 4 mV planned. Both stand in ``signoff/pending``. The trim also moves the weight's null by 15 to 20 codes over its range. The lane keeps the reset trim code 4.
+The limit of 20 dB and the stretch goal of 26 dB are met at every corner (signoff sim signoff/lane.toml hybrid --corner c, working run, 165 to 200 CPU s a corner). The logic trains the least-squares trim at every corner and a weight within one code of the least-squares weight. At tt and ss_hot its weight lies one code above. That costs 0.5 dB at ss_hot against the 29.4 dB measured at the least-squares codes (signoff run of .ci/run on a clean clone of f73cba2), and at tt the suppression stays within 0.1 dB of the 32.9 dB measured there. The Vs trim's fixed resistor is 1 kohm with fingers of 12, 24 and 48 fins, so that the best trim code lies at 3 to 5 over the corners (design failure note "Vs pole trim best at the end of its range"). The fingers now carry much of the Vs path's signal, which costs linearity: hybrid_tb gives the Vs pair's compression as 7.1 % at tt and 5.5 % at ss_cold (2.0 % before), and the residue tied to our own symbols as 4.4 mV at tt and 3.0 mV at ss_cold, against 3 % and 4 mV planned. Both stand in ``signoff/pending``. The trim also moves the weight's null by 15 to 20 codes over its range. The lane keeps the reset trim code 4.
 
 Noise
 -----

@@ -195,9 +195,13 @@ Both ends of a link are Tsunagi-duplex, so each trains against the other. The le
 Weight-only mode
 ----------------
 
-With CONTROL bit 12 set, bring-up trains the hybrid weight and the Vs trim alone, against a far end that is silent. It skips the follower's wait, the activity check, both delay searches and the final check, and the delay code stays at 64 plus the coarse offset of the TRACKING register. Each threshold search trims only the middle slicers, to the median of the residue (1/2 of their decisions), and the outer slicers stay at -45 and 45. The taps are held at zero and the half select is off. The lag search and the echo loop then run as in steps 5 and 7 with the weight as the only free code, and the weight keeps only its largest move. With no far-end signal the residue has no spread of its own, so the parked slicer's correlation at one lag moves with the echo at the others about as much as with its own, and a loop on all eight lags settled several codes below the least-squares weight on the synthetic test sets.
+With CONTROL bit 12 set, bring-up trains the hybrid weight and the Vs trim alone, against a far end that is silent. It skips the follower's wait, the activity check, both delay searches and the final check, and the delay code stays at 64 plus the coarse offset of the TRACKING register. Each threshold search trims only the middle slicers, to the median of the residue (1/2 of their decisions), and the outer slicers stay at -45 and 45. The taps are held at zero and the half select is off.
 
-The Vs trim is set last, by trying each code from 0 to 7. At each code the weight is retrained by eight one-code steps, and the correlation at the cursor's lag is measured over 512 cycles at the delay code half a UI (28 codes) toward code 64. There the parked slicer sees the echo at our symbols' transitions, which the trim moves. The code with the smallest correlation is kept with its weight. Bring-up then reports trained, without tracking windows and with rx_valid low. CODES reads the trained weight and trim, and the hyb_rp port drives the trained trim while bit 12 is set. The trim written in CONTROL drives the port otherwise and is the starting trim of a weight-only bring-up.
+With no far-end signal the residue has no spread of its own, so a parked slicer's sign correlation at one lag would follow the echo at the other lags about as much as its own. In this mode the parked middle slicers therefore take a new threshold code every cycle, from 8 codes below the residue's median to 7 above, drawn from a PRBS11 (x^11 + x^9 + 1) that runs apart from our data. Their decisions then average to a value in proportion to the residue, and the correlation at each lag is in proportion to the echo left there.
+
+The lag search runs as in step 5. The echo loops of steps 5 and 7 then run with two free codes, the weight and the Vs trim, and the trim takes tap 0's place in the loop. Their moves are measured over 512 cycles with the weight stepped by 8 codes and the trim by 2 codes each way (held to 0 to 7), at three sampling instants: the delay code of bring-up, and 14 and 28 codes (a quarter and half a UI) toward code 64. Each loop iteration measures the correlations at the same three instants over 128 cycles each, and each code steps against its error summed over the three instants and the eight lags, whose fixed point is the least-squares null of the echo there. A trim pushed against either end of its range counts as turned. The second loop ends like the first, once both codes have turned on one-code steps.
+
+The loop leaves the trim at one of the two codes about the joint null. The trim is then settled between that code and its neighbour on the side that its error points to. At each of the two the weight takes 12 one-code steps, and the trim's own error is summed over the last 8, in which the weight dithers about its null at that trim. That sum grows with the trim's distance from the joint null, so the code with the smaller sum is kept with the rounded mean weight of its 8 steps. A trim whose error points past the end of its range keeps its code. Bring-up then reports trained, without tracking windows and with rx_valid low. CODES reads the trained weight and trim, and the hyb_rp port drives the trained trim while bit 12 is set. The trim written in CONTROL drives the port otherwise and is the starting trim of a weight-only bring-up.
 
 Testbench
 ---------
@@ -217,7 +221,7 @@ reset_unknown_bits         output bits of ``tsu_logic`` that are x or z 32 tx_cl
 cpu_s, wall_s              CPU time of the simulator processes and the run's wall time
 =========================  ====================================================================
 
-The pulse sets are the model's synthetic ones for tt, ss_cold, ss_hot and ff_hot on both routes, special synthetic sets built by the cases themselves, and the lane bench's own sets of every corner and route. A case passes when its bring-up ends as expected and every check named for it holds.
+The pulse sets are the model's synthetic ones for tt, ss_cold, ss_hot and ff_hot on both routes, special synthetic sets built by the cases themselves, the lane bench's own sets of every corner and route, and the hybrid bench's silent-end sets of every corner (``tests/cases/hybrid_pulses.txt`` names the runs that wrote them). A case passes when its bring-up ends as expected and every check named for it holds.
 
 ====================  ==========================================================================================
 check                 condition
@@ -238,6 +242,10 @@ ideal trim            every threshold equal to the ideal trim of the set's known
 weight-only           the weight within 1 code of the least-squares weight (taps at 0) at the trained Vs trim,
                       and the trim within 1 code of the code whose echo at the cursor's column, 28 delay codes
                       from the sampling instant, is smallest
+table null            the Vs trim equal to the least-squares trim over the whole echo table (every phase and
+                      column, taps at 0, each trim with its own rounded least-squares weight) and the weight
+                      within 1 code of that trim's weight, or else the table's rms at the trained codes no more
+                      than 1.25 times that at the least-squares codes
 ====================  ==========================================================================================
 
 ===============================  ==============================================================  =====  ======
@@ -279,9 +287,12 @@ threshold_trim_ideal_dac         tt long without echo or ISI, a 40 mV cursor ove
                                  ideal trim
 weight_only_rp_null_N            CONTROL bit 12, a silent far end, tt long with a Vs trim        2      2
                                  whose echo edge vanishes at code 2 and at code 6, weight-only
+weight_only_hybrid_CORNER_sN     CONTROL bit 12, a silent far end, the hybrid bench's pulse set  16     16
+                                 at tt, ss_cold, ss_hot and ff_hot, link seeds 1 to 4, table
+                                 null
 ===============================  ==============================================================  =====  ======
 
-The table comes from one run of ``python3 tb/run.py`` on this version. Of the 230 cases 173 passed and 57 missed, no output bit was unknown after reset, and the simulator processes took 771 s of CPU in 426 s of wall time. Bring-up ended within 52536 cycles in every case that trained alone, within 29964 with the half select forced, within 28908 in weight-only mode, and within 85668 for two joined ends one after the other. In review9_tracking_500_windows the weight moved from 38 to 37 and tap 0 from -10 to -11 over 501 windows.
+The table comes from one run of ``python3 tb/run.py`` on this version. Of the 246 cases 189 passed and 57 missed, no output bit was unknown after reset, and the simulator processes took 1032 s of CPU in 556 s of wall time. Bring-up ended within 52536 cycles in every case that trained alone, within 29964 with the half select forced, within 36432 in weight-only mode, and within 85668 for two joined ends one after the other. In review9_tracking_500_windows the weight moved from 38 to 37 and tap 0 from -10 to -11 over 501 windows.
 
 The misses are listed here and stay in the bench.
 

@@ -78,12 +78,14 @@ module tsu_train (
                            W_REFINE = 10'd512, W_TAP = 10'd256, W_LOOP = 10'd128, W_RESIDUE = 10'd128,
                            W_CHECK = 10'd256, W_TRACK = 10'd256, W_EDGE = 10'd256;
     localparam logic [15:0] CURSOR_FLOOR = 16'd1000, TAP_FLOOR = 16'd700, TRACK_DEAD_BAND = 16'd300;
-    localparam logic signed [8:0] MOVE_STEP = 9'sd8;
+    localparam logic signed [8:0] MOVE_STEP = 9'sd8, TRIM_STEP = 9'sd2;
 
     // delay codes of a quarter and a half UI, iteration limits of the two loop passes
     localparam logic [6:0] QUARTER_UI = 7'd14, HALF_UI = 7'd28;
     localparam logic [5:0] FIRST_LIMIT = 6'd24, SECOND_LIMIT = 6'd40;
-    localparam logic [3:0] RETRAIN_STEPS = 4'd8;
+    localparam logic [3:0] SETTLE_STEPS = 4'd4, AVERAGE_STEPS = 4'd8;
+    localparam logic [3:0] DITHER_MID = 4'd8;
+    localparam logic [10:0] DITHER_SEED = 11'h7ff;
 
     localparam logic [1:0] THR_DATA = 2'd0, THR_SEARCH = 2'd1, THR_PARK = 2'd2, THR_PROBE = 2'd3;
     localparam logic [1:0] STILL = 2'd0, UP = 2'd1, DOWN = 2'd2;
@@ -157,10 +159,12 @@ module tsu_train (
         return value > 9'sd127 ? 7'd127 : value < 9'sd0 ? 7'd0 : value[6:0];
     endfunction
 
-    // code 0 is the weight (0 to 63), codes 1 to 4 the taps (-31 to 31)
+    // code 0 is the weight (0 to 63), codes 1 to 4 the taps (-31 to 31); in weight-only mode code 1 is the Vs trim
     function automatic logic signed [8:0] clamp_code(input logic [2:0] c, input logic signed [8:0] value);
         if (c == 3'd0)
             return value > 9'sd63 ? 9'sd63 : value < 9'sd0 ? 9'sd0 : value;
+        if (c == 3'd1 && weight_only)
+            return value > 9'sd7 ? 9'sd7 : value < 9'sd0 ? 9'sd0 : value;
         return value > 9'sd31 ? 9'sd31 : value < -9'sd31 ? -9'sd31 : value;
     endfunction
 
@@ -279,10 +283,15 @@ module tsu_train (
     logic        moves_stale, tracking_moves;
     logic [6:0]  kept_delay;
 
-    logic [2:0]  trial_rp, best_rp;
+    logic [2:0]  best_rp;
     logic [5:0]  best_weight;
-    logic [15:0] best_transition;
     logic [3:0]  retrain_count;
+    logic [1:0]  sweep;
+    logic        move_half;
+    logic [10:0] dither;
+    logic        second_trim;
+    logic signed [39:0] trim_sum;
+    logic [38:0] best_sum;
 
     logic [15:0] track_timer;
     logic        pending;
@@ -318,6 +327,9 @@ module tsu_train (
     end
 
     assign selected = corr[scan[2:0]];
+
+    // with the far end silent the half select stays off, so the second half's moves hold the third instant
+    assign move_half = weight_only ? sweep[1] : half;
     assign forced = force_half || weight_only;
     assign forced_value = forced_half && !weight_only;
 
@@ -389,8 +401,8 @@ module tsu_train (
     always_comb begin
         for (int c = 0; c < 5; c++) begin
             free[c] = c == 0 || !held[half][c - 1];
-            lag_move[0][c] = move[half][0][c][scan[2:0]];
-            lag_move[1][c] = move[half][1][c][scan[2:0]];
+            lag_move[0][c] = move[move_half][0][c][scan[2:0]];
+            lag_move[1][c] = move[move_half][1][c][scan[2:0]];
             error_size[c] = coarse_magnitude(gradient[c]);
         end
 
@@ -433,13 +445,17 @@ module tsu_train (
             if (op == OP_MOVES && c < 2) begin
                 live_left[c] = piece_left[5 + c];
                 live_right[c] = piece_right[5 + c];
+            end else if (weight_only && c < 2) begin
+                live_left[c] = lag_move[sweep[0]][c];
+                live_right[c] = $signed(corr[scan[2:0]]);
             end else begin
                 live_left[c] = lag_move[1][c];
                 live_right[c] = $signed(corr[scan[2:0]]);
             end
             kept_product[c] = product_left[c] * product_right[c];
             live_product[c] = live_left[c] * live_right[c];
-            term[c] = parallel[half] ? 33'(kept_product[c]) + 33'(live_product[c]) : 33'(kept_product[c]);
+            term[c] = weight_only ? 33'(live_product[c])
+                    : parallel[half] ? 33'(kept_product[c]) + 33'(live_product[c]) : 33'(kept_product[c]);
         end
 
         // The dead band is kept as 300^2 times the move's power over 2^24, which stays below 2^27. An error of
@@ -502,6 +518,8 @@ module tsu_train (
     endtask
 
     function automatic logic signed [8:0] code_of(input logic [2:0] c);
+        if (c == 3'd1 && weight_only)
+            return $signed({6'd0, trim_rp});
         return c == 3'd0 ? $signed({3'b000, weight}) : 9'(tap[2'(c - 3'd1)]);
     endfunction
 
@@ -510,9 +528,16 @@ module tsu_train (
         limited = clamp_code(c, value);
         if (c == 3'd0)
             weight <= limited[5:0];
+        else if (c == 3'd1 && weight_only)
+            trim_rp <= limited[2:0];
         else
             tap[2'(c - 3'd1)] <= limited[5:0];
     endtask
+
+    // weight-only sampling instants: the loop's own, a quarter UI and half a UI toward mid-range
+    function automatic logic [6:0] sweep_delay(input logic [1:0] index);
+        return index == 2'd0 ? loop_delay : index == 2'd1 ? second_delay : transition_delay;
+    endfunction
 
     // one lag of every code's error, summed over the eight lags
     task automatic accumulate;
@@ -625,11 +650,14 @@ module tsu_train (
             loop_delay <= 7'd64;
             kept_delay <= 7'd64;
             tracking_moves <= 1'b0;
-            trial_rp <= '0;
             best_rp <= '0;
             best_weight <= '0;
-            best_transition <= '0;
             retrain_count <= '0;
+            sweep <= '0;
+            dither <= DITHER_SEED;
+            second_trim <= 1'b0;
+            trim_sum <= '0;
+            best_sum <= '0;
             iteration <= '0;
             bit_index <= '0;
             upper <= 1'b0;
@@ -682,6 +710,7 @@ module tsu_train (
         end else begin
             window_timeout <= 1'b0;
             window_restore <= 1'b0;
+            dither <= {dither[9:0], dither[10] ^ dither[8]};
 
             if (restart) begin
                 pc <= '0;
@@ -1072,6 +1101,7 @@ module tsu_train (
                                 lag_select <= cursor - 6'd1;
                                 code_index <= '0;
                                 phase <= 1'b0;
+                                sweep <= '0;
                                 parallel[arg[0]] <= 1'b0;
                                 if (!tracking_moves) begin
                                     loop_delay <= delay;
@@ -1082,33 +1112,34 @@ module tsu_train (
                                     end
                                     if (weight_only)
                                         for (int j = 0; j < 4; j++) begin
-                                            held[arg[0]][j] <= 1'b1;
+                                            held[arg[0]][j] <= j != 0;
                                             tap[j] <= '0;
                                         end
                                 end
                                 sub <= 4'd8;
                             end
                             4'd8:
-                                if (code_index != 3'd0 && (weight_only || (phase || tracking_moves)
-                                                           && held[half][2'(code_index - 3'd1)]))
+                                if (code_index != 3'd0 && (weight_only ? code_index != 3'd1
+                                                           : (phase || tracking_moves) && held[half][2'(code_index - 3'd1)]))
                                     sub <= 4'd9;
                                 else begin
                                     start_code <= code_of(code_index);
-                                    set_code(code_index, code_of(code_index) + MOVE_STEP);
+                                    set_code(code_index, code_of(code_index) + (weight_only && code_index == 3'd1 ? TRIM_STEP
+                                                                                                                : MOVE_STEP));
                                     measure_subtract <= 1'b0;
-                                    measure(W_TAP, 1'b0);
+                                    measure(weight_only ? W_REFINE : W_TAP, 1'b0);
                                     sub <= 4'd1;
                                 end
                             4'd1: begin
-                                set_code(code_index, start_code - MOVE_STEP);
+                                set_code(code_index, start_code - (weight_only && code_index == 3'd1 ? TRIM_STEP : MOVE_STEP));
                                 measure_subtract <= 1'b1;
-                                measure(W_TAP, 1'b1);
+                                measure(weight_only ? W_REFINE : W_TAP, 1'b1);
                                 scan <= '0;
                                 largest <= '0;
                                 sub <= 4'd2;
                             end
                             4'd2: begin
-                                move[half][phase][code_index][scan[2:0]] <= $signed(selected);
+                                move[move_half][weight_only ? sweep[0] : phase][code_index][scan[2:0]] <= $signed(selected);
                                 if (magnitude(selected) > largest) begin
                                     largest <= magnitude(selected);
                                     largest_lag <= 6'(scan[2:0]);
@@ -1117,17 +1148,10 @@ module tsu_train (
                                 if (scan == 4'd7)
                                     sub <= 4'd3;
                             end
-                            // A tap that barely moves anything is held at zero, since its loop would only walk. With the far
-                            // end silent the weight keeps only its largest move. The residue then has no spread of its own,
-                            // so the parked slicer's correlation at one lag moves with the echo at the others as much as
-                            // with its own, and a loop on all eight lags settles off the null.
+                            // a tap that barely moves anything is held at zero, since its loop would only walk
                             4'd3: begin
                                 measure_subtract <= 1'b0;
-                                if (weight_only)
-                                    for (int k = 0; k < 8; k++)
-                                        if (3'(k) != largest_lag[2:0])
-                                            move[half][phase][code_index][k] <= '0;
-                                if (code_index != 3'd0 && !phase && !tracking_moves) begin
+                                if (code_index != 3'd0 && !phase && !tracking_moves && !weight_only) begin
                                     held[half][2'(code_index - 3'd1)] <= largest < TAP_FLOOR;
                                     lag_of[half][2'(code_index - 3'd1)] <= largest_lag[2:0];
                                     set_code(code_index, largest < TAP_FLOOR ? 9'sd0 : start_code);
@@ -1139,6 +1163,18 @@ module tsu_train (
                                 if (code_index != 3'd4) begin
                                     code_index <= code_index + 3'd1;
                                     sub <= 4'd8;
+                                end else if (weight_only) begin
+                                    code_index <= '0;
+                                    if (sweep != 2'd2) begin
+                                        sweep <= sweep + 2'd1;
+                                        delay <= sweep_delay(sweep + 2'd1);
+                                        sub <= 4'd8;
+                                    end else begin
+                                        sweep <= '0;
+                                        delay <= loop_delay;
+                                        kept_delay <= loop_delay;
+                                        advance();
+                                    end
                                 end else begin
                                     for (int e = 0; e < 15; e++)
                                         gram[e] <= '0;
@@ -1224,11 +1260,15 @@ module tsu_train (
                                     end_rank <= '0;
                                 end
                                 window_shift <= 2'd0;
+                                sweep <= '0;
                                 measure(W_LOOP, 1'b0);
                                 sub <= 4'd1;
                             end
                             4'd1: begin
-                                keep_correlations();
+                                if (sweep == 2'd0)
+                                    keep_correlations();
+                                else
+                                    scan <= '0;
                                 if (parallel[half]) begin
                                     delay <= second_delay;
                                     measure(window_shift == 2'd0 ? W_LOOP : W_TAP, 1'b0);
@@ -1240,10 +1280,21 @@ module tsu_train (
                                 delay <= loop_delay;
                                 sub <= 4'd3;
                             end
+                            // with the far end silent the error sums over the three instants of the move pass
                             4'd3: begin
                                 accumulate();
-                                if (scan == 4'd7)
+                                if (scan == 4'd7 && weight_only && sweep != 2'd2) begin
+                                    sweep <= sweep + 2'd1;
+                                    delay <= sweep_delay(sweep + 2'd1);
+                                    measure(W_LOOP, 1'b0);
+                                    sub <= 4'd1;
+                                end else if (scan == 4'd7) begin
+                                    if (weight_only) begin
+                                        sweep <= '0;
+                                        delay <= loop_delay;
+                                    end
                                     sub <= 4'd4;
+                                end
                             end
                             4'd4: begin
                                 logic all_turned, all_single;
@@ -1256,7 +1307,10 @@ module tsu_train (
                                         logic [2:0] size;
                                         logic signed [8:0] next;
                                         direction = c == 0 ? weight_dir : descend(gradient[c]);
-                                        turn = direction == STILL || last_dir[c] != STILL && direction != last_dir[c];
+                                        // a trim held at its end counts as turned, since its best code can be an end
+                                        turn = direction == STILL || last_dir[c] != STILL && direction != last_dir[c]
+                                               || weight_only && c == 1 && (direction == UP && trim_rp == 3'd7
+                                                                           || direction == DOWN && trim_rp == 3'd0);
                                         size = turn && step_size[c] != 3'd1 ? step_size[c] >> 1 : step_size[c];
                                         next = clamp_code(3'(c), code_of(3'(c)) + (direction == UP ? 9'(size)
                                                                                    : direction == DOWN ? -9'(size) : 9'sd0));
@@ -1283,11 +1337,11 @@ module tsu_train (
                                 end else
                                     settled <= settled + 4'd1;
                                 iteration <= iteration + 6'd1;
-                                if (all_turned && (!arg[1] || settled == 4'd7)
+                                if (all_turned && (!arg[1] || weight_only || settled == 4'd7)
                                         || iteration == (arg[1] ? SECOND_LIMIT : FIRST_LIMIT) - 6'd1) begin
                                     averaged <= arg[1] && all_turned && settled == 4'd7;
                                     sub <= 4'd5;
-                                end else if (arg[1] && all_single) begin
+                                end else if (arg[1] && all_single && !weight_only) begin
                                     window_shift <= parallel[half] ? 2'd1 : 2'd2;
                                     measure(parallel[half] ? W_TAP : W_REFINE, 1'b0);
                                     sub <= 4'd1;
@@ -1406,9 +1460,11 @@ module tsu_train (
                         else
                             advance();
 
-                    // With the far end silent, every Vs trim code in turn: the weight retrained by one-code steps,
-                    // then the correlation at the cursor's lag half a UI from the sampling instant, where the echo's
-                    // edge lies. The code with the smallest edge and its weight are kept.
+                    // With the far end silent the loop leaves the Vs trim at one of the two codes about its null. Each
+                    // of the two is held while the weight takes one-code steps, and the trim's own error is summed over
+                    // the last eight, when the weight dithers about its null at that trim. The error then follows the
+                    // trim's distance from the joint null, so the code with the smaller sum is kept, with the mean
+                    // weight of those steps.
                     OP_TRIM:
                         if (!weight_only)
                             advance();
@@ -1418,45 +1474,65 @@ module tsu_train (
                                 tx_prbs15 <= 1'b1;
                                 half <= 1'b0;
                                 lag_select <= cursor - 6'd1;
-                                trial_rp <= '0;
-                                trim_rp <= '0;
-                                best_transition <= 16'hffff;
+                                second_trim <= 1'b0;
                                 retrain_count <= '0;
+                                trim_sum <= '0;
+                                weight_sum <= '0;
+                                sweep <= '0;
+                                delay <= loop_delay;
                                 measure(W_LOOP, 1'b0);
                                 sub <= 4'd1;
                             end
                             4'd1: begin
-                                keep_correlations();
+                                if (sweep == 2'd0)
+                                    keep_correlations();
+                                else
+                                    scan <= '0;
                                 sub <= 4'd2;
                             end
                             4'd2: begin
                                 accumulate();
-                                if (scan == 4'd7)
-                                    sub <= 4'd3;
-                            end
-                            4'd3: begin
-                                set_code(3'd0, code_of(3'd0) + (weight_dir == UP ? 9'sd1 : weight_dir == DOWN ? -9'sd1 : 9'sd0));
-                                retrain_count <= retrain_count + 4'd1;
-                                if (retrain_count != RETRAIN_STEPS - 4'd1) begin
+                                if (scan == 4'd7 && sweep != 2'd2) begin
+                                    sweep <= sweep + 2'd1;
+                                    delay <= sweep_delay(sweep + 2'd1);
                                     measure(W_LOOP, 1'b0);
                                     sub <= 4'd1;
-                                end else begin
-                                    delay <= transition_delay;
-                                    measure(W_REFINE, 1'b0);
-                                    sub <= 4'd4;
+                                end else if (scan == 4'd7) begin
+                                    sweep <= '0;
+                                    delay <= loop_delay;
+                                    sub <= 4'd3;
                                 end
                             end
-                            4'd4: begin
-                                delay <= loop_delay;
-                                if (magnitude(corr[1]) < best_transition) begin
-                                    best_transition <= magnitude(corr[1]);
-                                    best_rp <= trial_rp;
-                                    best_weight <= weight;
+                            4'd3: begin
+                                if (retrain_count >= SETTLE_STEPS) begin
+                                    trim_sum <= trim_sum + 40'(gradient[1]);
+                                    weight_sum <= weight_sum + 10'(weight);
                                 end
-                                if (trial_rp != 3'd7) begin
-                                    trial_rp <= trial_rp + 3'd1;
-                                    trim_rp <= trial_rp + 3'd1;
+                                set_code(3'd0, code_of(3'd0) + (weight_dir == UP ? 9'sd1 : weight_dir == DOWN ? -9'sd1 : 9'sd0));
+                                retrain_count <= retrain_count + 4'd1;
+                                if (retrain_count != SETTLE_STEPS + AVERAGE_STEPS - 4'd1) begin
+                                    measure(W_LOOP, 1'b0);
+                                    sub <= 4'd1;
+                                end else
+                                    sub <= 4'd4;
+                            end
+                            4'd4: begin
+                                logic [38:0] size;
+                                logic [5:0] mean;
+                                size = trim_sum < 0 ? 39'(-trim_sum) : 39'(trim_sum);
+                                mean = 6'((weight_sum + 10'd4) >> 3);
+                                if (!second_trim || size < best_sum) begin
+                                    best_sum <= size;
+                                    best_rp <= trim_rp;
+                                    best_weight <= mean;
+                                end
+                                if (!second_trim && trim_sum != 0 && (trim_sum > 0 ? trim_rp != 3'd0 : trim_rp != 3'd7)) begin
+                                    second_trim <= 1'b1;
+                                    trim_rp <= trim_sum > 0 ? trim_rp - 3'd1 : trim_rp + 3'd1;
+                                    weight <= mean;
                                     retrain_count <= '0;
+                                    trim_sum <= '0;
+                                    weight_sum <= '0;
                                     measure(W_LOOP, 1'b0);
                                     sub <= 4'd1;
                                 end else
@@ -1615,6 +1691,14 @@ module tsu_train (
             end
         end
 
+    // With the far end silent the residue has no spread of its own, so the parked middle slicers take a new code
+    // each cycle, from 8 below the median to 7 above, drawn from a PRBS11 of their own. Their decisions then average
+    // to a value in proportion to the residue, and each lag's correlation to the echo left there. A plain ramp
+    // leaves a bias, because it correlates with our PRBS15 over a window.
+    function automatic logic signed [7:0] park_dithered(input logic signed [7:0] median);
+        return clamp_threshold(10'(median) + 10'({6'd0, dither[3:0]}) - 10'(DITHER_MID));
+    endfunction
+
     // outputs
     always_comb begin
         for (int j = 0; j < 4; j++)
@@ -1623,7 +1707,7 @@ module tsu_train (
             logic signed [7:0] value;
             case (thr_mode)
                 THR_SEARCH: value = search[s] ^ 8'h80;
-                THR_PARK: value = median_high[s];
+                THR_PARK: value = weight_only && s % 3 == 1 ? park_dithered(median_high[s]) : median_high[s];
                 THR_PROBE: value = 3'(s) != probe_slicer ? median_high[s] : upper ? window_high : window_low;
                 default: value = thr[s];
             endcase

@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 LANE_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 LANE_SEEDS = range(1, 9)
+HYBRID_SEEDS = range(1, 5)
 ROUTES = ("long", "short")
 PHASES = 16
 
@@ -104,6 +105,10 @@ def all_cases():
         Case("weight_only_rp_null_6", link=dict(far_silent=True), pulses=dict(rp_null=6), control=WEIGHT_ONLY,
              checks=("weight_only",), process=0),
     ]
+    for corner in CORNERS:
+        for seed in HYBRID_SEEDS:
+            cases.append(Case(f"weight_only_hybrid_{corner}_s{seed}", corner=corner, seed=seed, link=dict(far_silent=True),
+                              pulses=dict(hybrid=True), control=WEIGHT_ONLY, checks=("table_null",), process=seed % 2))
     cases += [
         Case("review9_tracking_500_windows", kind="tracking", checks=("margins", "tracking"), process=0),
         Case("ctle_long_write_retrains", kind="retrain", checks=("margins",), process=1),

@@ -4,6 +4,7 @@ from model.link import Link
 from model.pulses import RP_CODES, TAP_COUNT, WEIGHT_CODES, rows
 
 DELAY_CODES = 128
+TABLE_RMS_RATIO = 1.25
 
 
 class EyeError(ValueError):
@@ -107,3 +108,46 @@ def weight_only_reference(pulses, delay, transition):
         table = pulses.echo_at(code, [0] * TAP_COUNT, 0, rp=rp)
         edges.append(abs(float(rows(table, [edge], ui)[0][0][cursor])))
     return dict(weights=weights, edges=edges, null=int(np.argmin(edges)))
+
+
+def table_rms(pulses, weight, rp):
+    """Rms of the whole echo table, every phase and column, at a weight and Vs trim with the taps at 0."""
+    return float(np.sqrt(np.mean(pulses.echo_at(weight, [0] * TAP_COUNT, 0, rp=rp) ** 2)))
+
+
+def table_null(pulses):
+    """Weight and Vs trim that leave the least echo over the whole table, and the rms left there.
+
+    Each trim code takes its least-squares weight, rounded and held to the DAC's range, and the trim with the
+    least residue wins, as the hybrid bench chooses its comparison codes.
+    """
+    slope = pulses.per_weight.ravel()
+    if not np.any(slope):
+        raise EyeError("the weight moves nothing in the echo table")
+    best = None
+    for rp in range(RP_CODES):
+        echo = pulses.echo_at(pulses.weight_ref, [0] * TAP_COUNT, 0, rp=rp).ravel()
+        weight = int(np.clip(round(pulses.weight_ref - float(slope @ echo) / float(slope @ slope)), 0, WEIGHT_CODES - 1))
+        rms = table_rms(pulses, weight, rp)
+        if best is None or rms < best["rms"]:
+            best = dict(weight=weight, rp=rp, rms=rms)
+    return best
+
+
+def table_null_misses(pulses, codes, notes):
+    """The table_null check: the trained trim equal to the whole echo table's least-squares trim with the weight
+    within 1 code of its least-squares weight, or else the rms of the whole table at the trained weight and trim
+    no more than TABLE_RMS_RATIO times the rms at the least-squares codes."""
+    weight, rp = codes.get("weight"), codes.get("rp")
+    for name, value, top in (("weight", weight, WEIGHT_CODES - 1), ("hyb_rp", rp, RP_CODES - 1)):
+        if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value <= top:
+            raise EyeError(f"the trained {name} {value!r} is not a code in 0..{top}")
+    null = table_null(pulses)
+    trained = table_rms(pulses, weight, rp)
+    notes.append(f"least squares weight {null['weight']} hyb_rp {null['rp']}, table rms {1e3 * trained:.3f} mV "
+                 f"against {1e3 * null['rms']:.3f} mV there")
+    if rp == null["rp"] and abs(weight - null["weight"]) <= 1:
+        return []
+    if trained <= TABLE_RMS_RATIO * null["rms"]:
+        return []
+    return [f"weight {weight} hyb_rp {rp} off the least-squares codes, table rms {trained / null['rms']:.2f} times theirs"]

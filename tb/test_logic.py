@@ -13,7 +13,7 @@ import numpy as np
 from bench import (CLEAR_COUNTERS, CODES, CTLE_LONG, ERRORS7, FOLLOWER, RP_RESET, SYMBOLS, TRACK_ENABLE, TRACK_NOW,
                    TRACKING, WINDOWS, Bench, residue_volts)
 from cases import FAILS, all_cases
-from eyes import cursor_column, nearest_mid_range, open_windows, shifted, weight_only_reference
+from eyes import cursor_column, nearest_mid_range, open_windows, shifted, table_null_misses, weight_only_reference
 from model.link import Link
 from model.pulses import AMPLITUDES, PulseError, load, rows, synthetic
 from model.stateye import eye, reference_codes
@@ -41,6 +41,13 @@ def lane_pulses(route, corner):
     path = PULSE_DIR / f"lane_pulses_{route}_{corner}.json"
     if not path.is_file():
         raise PulseError(f"no lane pulse set {path}")
+    return load(path)
+
+
+def hybrid_pulses(corner):
+    path = PULSE_DIR / f"hybrid_pulses_{corner}.json"
+    if not path.is_file():
+        raise PulseError(f"no hybrid pulse set {path}")
     return load(path)
 
 
@@ -92,6 +99,8 @@ def pulses_for(case):
     options = dict(case.pulses)
     if options.pop("lane", False):
         return lane_pulses(case.route, case.corner)
+    if options.pop("hybrid", False):
+        return hybrid_pulses(case.corner)
     if options.pop("ideal_dac", False):
         return ideal_dac_pulses(case.corner, case.route)
     if "rp_null" in options:
@@ -206,6 +215,8 @@ class Runner:
                 misses.append(f"weight {codes['weight']} more than 1 code from {weight:.1f}")
             if abs(codes["rp"] - reference["null"]) > 1:
                 misses.append(f"hyb_rp {codes['rp']} more than 1 code from the null {reference['null']}")
+        if "table_null" in case.checks:
+            misses += table_null_misses(pulses, codes, checks_done)
         if "margins" in case.checks:
             misses += margin_misses(codes)
         if "residue" in case.checks:

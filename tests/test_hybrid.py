@@ -431,9 +431,9 @@ def test_inbound_reference_is_the_incident_wave_half_the_source(tmp_path, monkey
 
 # the bench's sequence
 
-def test_characterise_measures_at_the_least_squares_codes(tmp_path, monkeypatch):
-    """The runs at the measured codes are at the least-squares null of the silent-end pulse set, whatever the
-    logic trained; the logic's codes are kept beside them."""
+def fake_runs(monkeypatch, logic):
+    """Replaces the bench's simulations with the linear silent-end runs, and the logic's bring-up with `logic`;
+    returns the list of (kind, weight, rp) of every run made."""
     runs = silent_runs()
     echoes = {(run["weight"], run["rp"]): run for run in [*runs["null"], runs["trim"]]}
     seen = []
@@ -453,15 +453,59 @@ def test_characterise_measures_at_the_least_squares_codes(tmp_path, monkeypatch)
     monkeypatch.setattr(hy, "echo_run", echo)
     monkeypatch.setattr(hy, "outbound_run", outbound)
     monkeypatch.setattr(hy, "inbound_run", inbound)
-    monkeypatch.setattr(hy, "train", lambda folder, pulses_file: {"trained": True, "weight": 40, "rp": 1})
+    monkeypatch.setattr(hy, "train", lambda folder, pulses_file: logic)
     monkeypatch.setattr(hy, "standin_codes", lambda pulses: {"weight": 27, "rp": 6})
+    return seen
+
+
+def test_characterise_measures_at_the_logic_codes(tmp_path, monkeypatch):
+    """The runs at the measured codes are at the logic's codes, and the least-squares codes are kept beside them."""
+    seen = fake_runs(monkeypatch, {"trained": True, "weight": 40, "rp": 1})
     record = hy.characterise(SimpleNamespace(name="tt", folder=tmp_path), 0.15e-15)
-    assert record["codes"] == {"weight": 27, "rp": 6}
-    assert record["logic"] == {"trained": True, "weight": 40, "rp": 1}
-    assert record["outbound"] == {"weight": 27, "rp": 6}
-    assert [(run["weight"], run["rp"]) for run in record["inbound"]] == [(27, 6)] * 4
-    assert sorted(kind for kind, *codes in seen if codes == [27, 6]) == ["inbound"] * 4 + ["outbound"]
+    assert record["codes"] == {"weight": 40, "rp": 1}
+    assert record["standin"] == {"weight": 27, "rp": 6}
+    assert record["outbound"] == {"weight": 40, "rp": 1}
+    assert [(run["weight"], run["rp"]) for run in record["inbound"]] == [(40, 1)] * 4
+    assert sorted(kind for kind, *codes in seen if codes == [40, 1]) == ["inbound"] * 4 + ["outbound"]
+    assert not [codes for kind, *codes in seen if codes == [27, 6]]
     assert (tmp_path / "pulses.json").is_file()
+
+
+def test_characterise_fails_with_the_logic_failure_codes(tmp_path, monkeypatch):
+    seen = fake_runs(monkeypatch, {"trained": False, "failures": ["0x95", "0x35"]})
+    with pytest.raises(hy.HybridError, match="failure codes 0x95, 0x35"):
+        hy.characterise(SimpleNamespace(name="tt", folder=tmp_path), 0.15e-15)
+    assert not [kind for kind, *codes in seen if kind == "outbound"]
+
+
+def test_logic_codes_of_a_trained_record():
+    assert hy.logic_codes({"trained": True, "weight": 16, "rp": 3}) == {"weight": 16, "rp": 3}
+    assert hy.logic_codes({"trained": True, "weight": 3, "rp": 6}) == {"weight": 3, "rp": 6}
+
+
+def test_logic_codes_of_a_failed_record_fail():
+    with pytest.raises(hy.HybridError, match="failure codes 0x12$"):
+        hy.logic_codes({"trained": False, "failures": ["0x12"]})
+    with pytest.raises(hy.HybridError, match="none recorded"):
+        hy.logic_codes({"trained": False, "failures": []})
+
+
+@pytest.mark.parametrize("logic", [None, {}, {"trained": True, "weight": 16}, {"trained": True, "rp": 3},
+                                   {"trained": "yes", "weight": 16, "rp": 3}, {"trained": True, "weight": 16.5, "rp": 3},
+                                   {"trained": True, "weight": True, "rp": 3}, {"trained": False}, [16, 3]])
+def test_logic_codes_missing_or_garbled_fail(logic):
+    with pytest.raises(hy.HybridError, match="missing or garbled"):
+        hy.logic_codes(logic)
+
+
+def test_run_prints_the_least_squares_codes_beside(tmp_path, monkeypatch):
+    record = json.loads((CASES / "hybrid_tt.json").read_text())
+    record |= {"standin": {"weight": 31, "rp": 2}}
+    monkeypatch.setattr(hy, "characterise", lambda corner, cwire: record)
+    figures = hy.run(SimpleNamespace(name="tt", folder=tmp_path), SimpleNamespace(wire=0.15e-15))
+    assert (figures["standin_weight"], figures["standin_rp"]) == (31, 2)
+    assert (figures["weight"], figures["rp"]) == (record["codes"]["weight"], record["codes"]["rp"])
+    assert not {"logic_weight", "logic_rp", "logic_trained"} & set(figures)
 
 
 def test_deck_sets_the_trim_code(tmp_path):
