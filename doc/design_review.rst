@@ -287,8 +287,8 @@ The review of the lane at the corners raised the cases S1 to S5, N1, E1 to E3, H
      - Lane at tt (same run): 13.75 mW from the supply and 0.074 mW into the ports, 0.432 pJ/bit.
    * - H1
      - The suppression row was measured at the bench's own null, a weight the logic never sets.
-     - The bench builds a pulse set from its own runs with the far end silent, and the logic's weight-only mode (CONTROL bit 12) trains the weight and the Vs trim on it. The logic's codes miss the null at tt, ss_cold and ff_hot, so the row is still measured at the least-squares codes of that pulse set and the logic's codes are printed beside them.
-     - Hybrid bench (same run): least-squares codes 15/3, 22/4, 29/4, 12/3 give 32.9, 29.7, 29.4 and 34.6 dB; the logic trains 4/1, 38/7, 30/5 and 24/5. Open (``hybrid-weight-from-logic``).
+     - The bench builds a pulse set from its own runs with the far end silent, and the logic's weight-only mode (CONTROL bit 12) trains the weight and the Vs trim on it. The row is measured at the logic's codes. The weight-only loop steps the weight and the trim together on the moves at all eight lags and three instants, with the parked slicers' thresholds dithered so that the correlations follow the echo (design failure note "Weight-only trim search off the joint null").
+     - Hybrid bench at each corner (working runs): the logic trains 16/3, 22/4, 30/4 and 12/3 against least-squares codes 15/3, 22/4, 29/4 and 12/3, and the row reads 33.0, 29.7, 28.9 and 34.6 dB. Logic cases ``weight_only_hybrid_CORNER_s1`` to ``_s4`` on the same four sets.
    * - H2
      - The bench's termination spread with our resistors.
      - A fixed 50 ohm.
