@@ -20,7 +20,7 @@ module                  function
 ``tsu_logic``           top level, reset synchronisers and the clk1g divider
 ======================  =====================================================================
 
-Yosys (``read_slang``, then ``synth -flatten -noabc``) maps the top level to 85138 generic gates and flip-flops, 6178 of them flip-flops, where the version before the least-squares loops took 25640 and 1752. Mapped alone, tsu_train takes 74432 of them. Most of the growth is the kept moves (2560 flip-flops) and ten 16 x 16 multipliers, which form the loop's errors at one lag a cycle. The same multipliers form the Gram matrix in the move pass, test its pairs for parallel moves one pair a cycle in two rows of that pass that add nothing, and square the errors of a tracking window for its dead band. None of these has a multiplier of its own. The technology mapping with abc was not run, so these counts are of generic cells and not of the kit's cells.
+Yosys (``read_slang``, then ``synth -flatten -noabc``) maps the top level to 85272 generic gates and flip-flops, 6178 of them flip-flops, where the version before the least-squares loops took 25640 and 1752. Mapped alone, tsu_train takes 74568 of them. Most of the growth is the kept moves (2560 flip-flops) and ten 16 x 16 multipliers, which form the loop's errors at one lag a cycle. The same multipliers form the Gram matrix in the move pass, test its pairs for parallel moves one pair a cycle in two rows of that pass that add nothing, and square the errors of a tracking window for its dead band. None of these has a multiplier of its own. The technology mapping with abc was not run, so these counts are of generic cells and not of the kit's cells.
 
 Ports
 -----
@@ -136,7 +136,7 @@ step   work
 
 The threshold search ends each median with one more window at the code on the far side of the median from the successive approximation's result, and the median goes to whichever of the two codes has its hit count nearer the target (the lower one on a tie). The midway code between the two medians is rounded to nearest, a tie going to the even code.
 
-The lag search steps the weight by +8 and then -8 codes and takes the move of each correlator between the two windows. In step 5 it scans 48 lags in six groups of eight, then measures the eight lags that end at the largest move again with the longer window. The cursor is the earliest lag there whose move has the sign of the largest and at least half its size. A move of the other sign is taken for noise. If no move reaches 1000, the search starts again from weight 56 and then from weight 8, because near a distant null the echo pins every parked slicer and nothing moves. In step 7 the search measures only the eight lags from the cursor less 4.
+The lag search steps the weight up and then down and takes the move of each correlator between the two windows. In step 5 it scans 48 lags in six groups of eight with steps of 16 codes, then measures the eight lags that end at the largest move again with steps of 8 codes and the longer window. The scan steps twice as far because from the reset weight a short route's null lies some 15 codes away. There 8 codes move the cursor's correlator no more than the far end's data does, which correlates with our symbols over a 128-cycle window. The cursor is the lag of the largest move there, or the lag before it when that move has the same sign and at least half the size. The weight's pulse is one UI wide, so a move further back or of the other sign is taken for noise. If no move reaches 1000, the search starts again from weight 56 and then from weight 8, because near a distant null the echo pins every parked slicer and nothing moves. In step 7 the search measures only the eight lags from the cursor less 4, with steps of 8 codes, and takes the cursor by the same rule.
 
 Every loop works on the eight lags from the cursor less 1. For each half setting the weight and each tap in turn are stepped by +8 and -8 codes, and the move of each of the eight correlations is kept. A tap whose largest move is under 700 is held at zero, because a loop on a code that moves nothing only walks. The lag of a tap's largest move is reported in LAGS. When the kept moves of two free codes have a cosine above 0.95 (the weight and tap 0 on a route whose tap pulse covers the cursor's lag), the moves of every code are measured again at a second delay code a quarter UI (14 codes) toward code 64, and every loop iteration of that half setting measures the correlations at both delay codes. The moves are kept again whenever the half setting changes and whenever the delay code lies two codes or more from the code where they were kept.
 
@@ -250,7 +250,7 @@ weight_null_past_63              the weight's null moved 30 codes up, failure ca
 echo_scale_6_fails               the model's echo scaled by 6, any failure code                  1      1
 sweep_long_CORNER_pNN            long route at tt, ss_cold, ss_hot and ff_hot, far phase 0 to    64     64
                                  15/16 UI, margins and residue
-sweep_short_CORNER_pNN           short route, as the long one                                    64     57
+sweep_short_CORNER_pNN           short route, as the long one                                    64     64
 review2_outer_170mV_offset_40mV  ff_hot short with a 56.7 mV cursor (170 mV outer level) and     1      1
                                  -40 mV on every slicer, margins and PRBS7 check
 review3_offsets_CORNER           long route at ss_cold and ff_hot, slicer offsets of 25 mV       2      2
@@ -281,12 +281,11 @@ weight_only_rp_null_N            CONTROL bit 12, a silent far end, tt long with 
                                  whose echo edge vanishes at code 2 and at code 6, weight-only
 ===============================  ==============================================================  =====  ======
 
-The table comes from one run of ``python3 tb/run.py`` on this version. Of the 230 cases 173 passed and 57 missed, no output bit was unknown after reset, and the simulator processes took 771 s of CPU in 426 s of wall time. Bring-up ended within 52536 cycles in every case that trained alone, within 29964 with the half select forced, within 28908 in weight-only mode, and within 85668 for two joined ends one after the other. In review9_tracking_500_windows the weight moved from 38 to 37 and tap 0 from -10 to -11 over 501 windows.
+The table comes from one run of ``python3 tb/run.py`` on this version. Of the 230 cases 180 passed and 50 missed, no output bit was unknown after reset, and the simulator processes took 843 s of CPU in 459 s of wall time. Bring-up ended within 52536 cycles in every case that trained alone, within 29964 with the half select forced, within 28908 in weight-only mode, and within 85668 for two joined ends one after the other. In review9_tracking_500_windows the weight moved from 38 to 37 and tap 0 from -10 to -11 over 501 windows.
 
 The misses are listed here and stay in the bench.
 
-* Seven short-route sweep cases (tt at far phases 1/16 to 3/16, ss_cold at 4/16 to 6/16, ss_hot at 0) end in 0x67. Their lag search in step 5 sees no move above the noise (456 counts at most over the 48 lags, where a second bring-up of the same link finds 2024 at the cursor), so the echo loops run on a wrong cursor and step 7 finds nothing. The cause was not found.
-* Four of the same-weight cases train weights 37 to 40 against 35 at review4_far_offset_0. The loops settle anywhere along a shallow valley where the weight and tap 0 act alike, and the half select can differ between cases.
+* Four of the same-weight cases train weights 37 to 40 against 35 at review4_far_offset_0. With the half select off, tap 0 of the synthetic sets has exactly the weight's pulse, so the correlations fix only the sum of their echoes, and a loop at half 0 ends anywhere along that direction. In four traced cases half 0 ended at weights 35 to 40 with tap 0 at -5 to 3, where the weight alone would take about 38, and half 1 ended at weight 38 in all four. The residue kept half 0 in three of them and half 1 in review4_latency_2. Holding tap 0 at zero with the select off trained weight 37 or 38 in all seven same-weight cases, but in that full run 12 of the 18 lane cases that pass missed and 11 listed lane misses passed, so it was not kept.
 * On the lane bench's sets the trained eye falls short of the reference codes' eye by more than 1 mV in 46 of 64 cases.
 
 =======  =======  ======  ==================  =========

@@ -79,6 +79,9 @@ module tsu_train (
                            W_CHECK = 10'd256, W_TRACK = 10'd256, W_EDGE = 10'd256;
     localparam logic [15:0] CURSOR_FLOOR = 16'd1000, TAP_FLOOR = 16'd700, TRACK_DEAD_BAND = 16'd300;
     localparam logic signed [8:0] MOVE_STEP = 9'sd8;
+    // The lag scan steps the weight twice as far as the refine, because from the reset weight a short route's null
+    // lies some 15 codes away. There 8 codes move the cursor's correlator no more than the far end's data does.
+    localparam logic signed [7:0] SCAN_STEP = 8'sd16;
 
     // delay codes of a quarter and a half UI, iteration limits of the two loop passes
     localparam logic [6:0] QUARTER_UI = 7'd14, HALF_UI = 7'd28;
@@ -971,13 +974,13 @@ module tsu_train (
                                 largest <= '0;
                                 found <= 1'b0;
                                 lag_select <= !arg[0] ? 6'd1 : cursor > 6'd4 ? cursor - 6'd4 : 6'd1;
-                                weight <= clamp_weight(8'(weight) + 8'sd8);
+                                weight <= clamp_weight(8'(weight) + (arg[0] ? 8'sd8 : SCAN_STEP));
                                 measure_subtract <= 1'b0;
                                 measure(arg[0] ? W_REFINE : W_SCAN, 1'b0);
                                 sub <= 4'd1;
                             end
                             4'd1: begin
-                                weight <= clamp_weight(8'(start_weight) - 8'sd8);
+                                weight <= clamp_weight(8'(start_weight) - (arg[0] ? 8'sd8 : SCAN_STEP));
                                 measure_subtract <= 1'b1;
                                 measure(arg[0] ? W_REFINE : W_SCAN, 1'b1);
                                 scan <= '0;
@@ -997,6 +1000,7 @@ module tsu_train (
                                         scan <= '0;
                                         sub <= 4'd5;
                                     end else if (group != 3'd5) begin
+                                        weight <= clamp_weight(8'(start_weight) + SCAN_STEP);
                                         group <= group + 3'd1;
                                         lag_select <= lag_select + 6'd8;
                                         measure(W_SCAN, 1'b0);
@@ -1021,6 +1025,7 @@ module tsu_train (
                             4'd7: begin
                                 if (magnitude(selected) > largest) begin
                                     largest <= magnitude(selected);
+                                    largest_lag <= lag_select + 6'(scan[2:0]);
                                     largest_sign <= selected[15];
                                 end
                                 scan <= scan + 4'd1;
@@ -1029,9 +1034,12 @@ module tsu_train (
                                     sub <= 4'd5;
                                 end
                             end
-                            // only a move of the largest move's sign counts, which halves the chance of picking noise
+                            // Only moves of the largest move's sign count, and only on its lag or the one before. The
+                            // weight's pulse is one UI wide, so a move further back is the far end's data correlating
+                            // with ours.
                             4'd5: begin
-                                if (!found && selected[15] == largest_sign && magnitude(selected) >= (largest >> 1)) begin
+                                if (!found && selected[15] == largest_sign && magnitude(selected) >= (largest >> 1)
+                                        && lag_select + 6'(scan[2:0]) + 6'd1 >= largest_lag) begin
                                     found <= 1'b1;
                                     cursor <= lag_select + 6'(scan[2:0]);
                                 end

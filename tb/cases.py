@@ -16,8 +16,8 @@ WEIGHT_ONLY = 1 << 12
 
 # listed misses: cases that miss on this version of the logic, kept in the bench and counted apart from failures
 LANE_EYE_MISS = "the trained codes' 1e-12 eye lies more than 1 mV below the least-squares codes' eye on this pulse set"
-FIRST_LAG_MISS = "step 5's first lag search sees no lag on this set and bring-up ends in 0x67, where a restart trains"
-SHARED_DIRECTION_MISS = "weight and tap 0 act almost alike, so the loop settles elsewhere along their shared direction"
+SHARED_DIRECTION_MISS = ("with the half select off, tap 0 of the synthetic sets has the weight's own pulse, so a weight "
+                         "trained at half 0 (the baseline's too) lies anywhere along their shared direction")
 LISTED_MISSES = {
     **dict.fromkeys([
     "lane_long_ff_hot_s1", "lane_long_ff_hot_s3", "lane_long_ff_hot_s5", "lane_long_ff_hot_s6",
@@ -33,10 +33,6 @@ LISTED_MISSES = {
     "lane_short_tt_s1", "lane_short_tt_s2", "lane_short_tt_s4", "lane_short_tt_s6", "lane_short_tt_s7",
     "lane_short_tt_s8",
     ], LANE_EYE_MISS),
-    **dict.fromkeys([
-    "sweep_short_ss_cold_p04", "sweep_short_ss_cold_p05", "sweep_short_ss_cold_p06", "sweep_short_ss_hot_p00",
-    "sweep_short_tt_p01", "sweep_short_tt_p02", "sweep_short_tt_p03",
-    ], FIRST_LAG_MISS),
     **dict.fromkeys([
     "review4_far_offset_60", "review4_far_offset_64", "review4_latency_16", "review4_latency_2",
     ], SHARED_DIRECTION_MISS),
