@@ -308,7 +308,7 @@ The review of the lane at the corners raised the cases S1 to S5, N1, E1 to E3, H
    * - G3
      - One noisy code could win the coarse delay search.
      - Each code is scored with its two neighbours' flags, an end code's missing neighbour counting as the worst. ss_hot is in the sweeps.
-     - Logic bench sweeps at ss_hot: 64 of 64 long, 57 of 64 short.
+     - Logic bench sweeps at every corner, ss_hot included: 64 of 64 long, 64 of 64 short, after the lag scan's mend (design failure note "Lag scan outweighed by the far end's data").
    * - G4
      - rx_valid ignored the far end's state.
      - rx_valid is gated by far_trained.

@@ -20,7 +20,7 @@ module                  function
 ``tsu_logic``           top level, reset synchronisers and the clk1g divider
 ======================  =====================================================================
 
-Yosys (``read_slang``, then ``synth -flatten -noabc``) maps the top level to 85272 generic gates and flip-flops, 6178 of them flip-flops, where the version before the least-squares loops took 25640 and 1752. Mapped alone, tsu_train takes 74568 of them. Most of the growth is the kept moves (2560 flip-flops) and ten 16 x 16 multipliers, which form the loop's errors at one lag a cycle. The same multipliers form the Gram matrix in the move pass, test its pairs for parallel moves one pair a cycle in two rows of that pass that add nothing, and square the errors of a tracking window for its dead band. None of these has a multiplier of its own. The technology mapping with abc was not run, so these counts are of generic cells and not of the kit's cells.
+Yosys (``read_slang``, then ``synth -flatten -noabc``) maps the top level to 79483 generic gates and flip-flops, 6252 of them flip-flops, where the version before the least-squares loops took 25640 and 1752. Mapped alone, tsu_train takes 68764 of them. Most of the growth is the kept moves (2560 flip-flops) and ten 16 x 16 multipliers, which form the loop's errors at one lag a cycle. The same multipliers form the Gram matrix in the move pass, test its pairs for parallel moves one pair a cycle in two rows of that pass that add nothing, and square the errors of a tracking window for its dead band. None of these has a multiplier of its own. The technology mapping with abc was not run, so these counts are of generic cells and not of the kit's cells.
 
 Ports
 -----
@@ -292,7 +292,7 @@ weight_only_hybrid_CORNER_sN     CONTROL bit 12, a silent far end, the hybrid be
                                  null
 ===============================  ==============================================================  =====  ======
 
-The table comes from one run of ``python3 tb/run.py`` on this version. Of the 230 cases 180 passed and 50 missed, no output bit was unknown after reset, and the simulator processes took 843 s of CPU in 459 s of wall time. Bring-up ended within 52536 cycles in every case that trained alone, within 29964 with the half select forced, within 28908 in weight-only mode, and within 85668 for two joined ends one after the other. In review9_tracking_500_windows the weight moved from 38 to 37 and tap 0 from -10 to -11 over 501 windows.
+The table comes from one run of ``python3 tb/run.py`` on this version. Of the 246 cases 196 passed and 50 missed, no output bit was unknown after reset, and the simulator processes took 975 s of CPU in 534 s of wall time. Bring-up ended within 52536 cycles in every case that trained alone, within 29964 with the half select forced, within 36432 in weight-only mode, and within 85668 for two joined ends one after the other. In review9_tracking_500_windows the weight moved from 38 to 37 and tap 0 from -10 to -11 over 501 windows.
 
 The misses are listed here and stay in the bench.
 
