@@ -92,8 +92,10 @@ class Bench:
         self.group = None
         self.active = []
         self.partners = []
+        self.delayed = []
         self.fresh = False
         self.rise = None
+        self.tx_pair, self.rx_pair, self.code_port = dut.tx_pair, dut.rx_pair, dut.codes
         dut.rx_pair.value = 0
 
     def attach(self, links, delays=(), joined=False):
@@ -104,52 +106,58 @@ class Bench:
         self.dut.joined.value = int(joined)
         self.codes = [None] * self.ends
         self.vector = None
-        self.active = [e for e, link in enumerate(self.links) if link is not None]
-        self.partners = [1 - e if e < 2 else e for e in self.active]
-        self.group = Links([self.links[e] for e in self.active]) if self.active else None
+        active = [e for e, link in enumerate(self.links) if link is not None]
+        self.partners = [1 - e if e < 2 else e for e in active]
+        self.delayed = [(row, e) for row, e in enumerate(active) if self.delays[e].symbols]
+        self.group = Links([self.links[e] for e in active]) if active else None
+        # the usual ends 0 to n - 1 are taken as a slice, which saves a gather a cycle
+        self.active = slice(0, len(active)) if active == list(range(len(active))) else active
         self.fresh = True
         self.apply_codes()
 
     def apply_codes(self):
-        vector = int(self.dut.codes.value)
+        vector = int(self.code_port.value)
         if vector == self.vector:
             return
+        field = (1 << CODE_BITS) - 1
+        changed = -1 if self.vector is None else vector ^ self.vector
         for e, link in enumerate(self.links):
-            if link is None:
+            if link is None or (self.codes[e] is not None and not (changed >> (CODE_BITS * e)) & field):
                 continue
-            codes = decode_codes((vector >> (CODE_BITS * e)) & ((1 << CODE_BITS) - 1))
+            codes = decode_codes((vector >> (CODE_BITS * e)) & field)
             if codes != self.codes[e]:
                 link.set_codes(**codes)
                 self.codes[e] = codes
         self.vector = vector
 
     async def follow_codes(self):
+        change = self.code_port.value_change
         while True:
-            await self.dut.codes.value_change
+            await change
             self.apply_codes()
 
     def exchange(self):
         """Sends the two words of every end to its link and writes back the next two decisions."""
         ends, group = self.ends, self.group
-        pairs = np.frombuffer(int(self.dut.tx_pair.value).to_bytes(4 * ends, "little"), dtype=np.uint8)
+        pairs = np.frombuffer(int(self.tx_pair.value).to_bytes(4 * ends, "little"), dtype=np.uint8)
         pairs = pairs.reshape(ends, 2, 2).astype(np.int64)
         halves = slice(1, 2) if self.fresh else slice(0, 2)
         self.fresh = False
         ours = pairs[self.active, halves]
-        for row, e in enumerate(self.active):
-            if self.delays[e].symbols:
-                for half in range(ours.shape[1]):
-                    ours[row, half] = self.delays[e](int(ours[row, half, 0]), int(ours[row, half, 1]))
+        if self.delayed:
+            ours = ours.copy()
+        for row, e in self.delayed:
+            for half in range(ours.shape[1]):
+                ours[row, half] = self.delays[e](int(ours[row, half, 0]), int(ours[row, half, 1]))
         if self.joined:
             theirs = pairs[self.partners, halves]
             group.send(ours[:, :, 0], ours[:, :, 1], theirs[:, :, 0], theirs[:, :, 1])
         else:
             group.send(ours[:, :, 0], ours[:, :, 1])
-        words = np.zeros((ends, 2), dtype=np.uint64)
+        words = np.zeros((ends, 2), dtype=np.int64)
         words[self.active] = group.decide(2)
-        packed = (words[:, 0] | words[:, 1] << np.uint64(24)).astype("<u8").view(np.uint8)
-        packed = packed.reshape(ends, 8)[:, :6]
-        self.dut.rx_pair.value = int.from_bytes(packed.tobytes(), "little")
+        packed = (words[:, 0] | words[:, 1] << 24).astype("<i8", copy=False).view(np.uint8).reshape(ends, 8)[:, :6]
+        self.rx_pair.value = int.from_bytes(packed.tobytes(), "little")
 
     async def drive(self):
         edge = RisingEdge(self.dut.exchange)

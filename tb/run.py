@@ -71,7 +71,10 @@ def verilator_runner():
 
 
 def simulate(top, parameters, module, build_dir, folder, environment, simulator="icarus"):
-    # runs share a finished build but not the runner, whose test() keeps each run's settings
+    # runs share a finished build but not the runner, whose test() keeps each run's settings.
+    # OpenBLAS gets one thread, because its idle threads spin between the judging's small products.
+    # Assertion rewriting is off: the tests judge without assert, and rewriting every module that the
+    # tests import (NumPy and SciPy among them) cost about 5 s of CPU a run.
     built = BUILT.get((simulator, Path(build_dir).resolve()))
     runner = copy.copy(built) if built else build(top, build_dir, parameters, always=False, simulator=simulator)
     folder.mkdir(parents=True, exist_ok=True)
@@ -80,7 +83,8 @@ def simulate(top, parameters, module, build_dir, folder, environment, simulator=
     report = folder / "results.xml"
     report.unlink(missing_ok=True)
     runner.test(test_module=module, hdl_toplevel=top, build_dir=build_dir, test_dir=folder,
-                extra_env={**environment, "TSU_RESULTS": str(results), "PYTHONPATH": str(ROOT / "tb")},
+                extra_env={**environment, "TSU_RESULTS": str(results), "PYTHONPATH": str(ROOT / "tb"),
+                           "OPENBLAS_NUM_THREADS": "1", "COCOTB_REWRITE_ASSERTION_FILES": ""},
                 results_xml=str(report), log_file=folder / "sim.log")
     failed = failed_tests(report)
     if failed:

@@ -1,4 +1,5 @@
 import dataclasses
+import gc
 import json
 import os
 import sys
@@ -307,9 +308,10 @@ class Runner:
         bench.control[0] |= TRACK_ENABLE
         await bench.write_control(ends)
         invalid = [0]
+        request, valid = self.dut.request, self.dut.rx_valid
 
         def watch():
-            if int(self.dut.request.value) & int(self.dut.rx_valid.value) & 1:
+            if int(request.value) & 1 and int(valid.value) & 1:
                 invalid[0] += 1
         bench.monitor = watch
         start = bench.cycles
@@ -367,10 +369,10 @@ class Runner:
         links = [Link(p, 7 + e, far_phase=phase, far_external=True) for e, (p, phase) in enumerate(zip(pulses, phases))]
         ends = await self.start([case, case], links, joined=True, extra=[0, FOLLOWER])
         overlap, invalid = [0], [0]
+        ports = self.dut.request, self.dut.rx_valid, self.dut.acknowledge, self.dut.trained
 
         def watch():
-            request, valid, acknowledge = (int(self.dut.request.value), int(self.dut.rx_valid.value),
-                                           int(self.dut.acknowledge.value))
+            request, valid, acknowledge = (int(port.value) for port in ports[:3])
             opened = [request >> 0 & acknowledge >> 1 & 1, request >> 1 & acknowledge & 1]
             if all(opened):
                 overlap[0] += 1
@@ -379,7 +381,7 @@ class Runner:
         early = [0]
 
         def watch_bringup():
-            if int(self.dut.rx_valid.value) & 3 and int(self.dut.trained.value) & 3 != 3:
+            if int(ports[1].value) & 3 and int(ports[3].value) & 3 != 3:
                 early[0] += 1
         bench.monitor = watch_bringup
         outcomes = await bench.wait_trained(ends, 2 * BRINGUP_LIMIT)
@@ -437,6 +439,9 @@ async def logic_cases(dut):
     cases = [case for case in all_cases() if case.process == process and (not chosen or case.name in chosen.split(","))]
     runner = Runner(dut)
     ends = runner.bench.ends
+
+    # the modules loaded so far never become garbage, and leaving them out keeps the full collections short
+    gc.freeze()
 
     batch = [case for case in cases if case.kind == "bringup"]
     for first in range(0, len(batch), ends):

@@ -1,3 +1,5 @@
+import dataclasses
+import hashlib
 import sys
 from pathlib import Path
 
@@ -11,13 +13,17 @@ sys.path.insert(0, str(ROOT / "tb"))
 
 import measure  # noqa: E402
 from bench import CODE_BITS, Bench, SymbolDelay, decode_codes  # noqa: E402
-from model.link import BLOCK, FIRST_CHUNK, Link, LinkError, Links, far_levels, prbs  # noqa: E402
-from model.pulses import CodeError, PulseSet, synthetic  # noqa: E402
+import model.link  # noqa: E402
+from model.link import (BLOCK, FIRST_CHUNK, LAST_CHUNK, WORD, Link, LinkError, Links, far_levels,  # noqa: E402
+                        level_added, prbs)
+from model.pulses import (CodeError, PulseSet, level_apply, level_setup, load, phase_value,  # noqa: E402
+                          synthetic)
 from model.stateye import reference_codes  # noqa: E402
 
 UI = 62.5e-12
 PHASES = 16
 LENGTH = 6
+CASES = ROOT / "tests" / "cases"
 PRE = 2
 CURSOR = 40e-3
 
@@ -322,8 +328,9 @@ def test_prepared_words_are_shared(monkeypatch, grouped):
             group.decide()
         else:
             links[0].word(*sent[w, 0])
-    ramp = int(np.log2(BLOCK // FIRST_CHUNK)) + 1
-    assert calls[0] == len(links) * (ramp + 10000 // BLOCK)
+    # runs of 32, 64, 128, 256, 256, 256 and 32 words fill the first block, four of 256 every later one
+    assert (FIRST_CHUNK, LAST_CHUNK, BLOCK) == (32, 256, 1024)
+    assert calls[0] == len(links) * (7 + 8 * 4 + 4)
     codes["weight"] += 1
     apply(links[0], codes)
     if grouped:
@@ -331,13 +338,23 @@ def test_prepared_words_are_shared(monkeypatch, grouped):
         group.decide()
     else:
         links[0].word(0, 0)
-    assert calls[0] == len(links) * (ramp + 10000 // BLOCK) + 1
+    assert calls[0] == len(links) * (7 + 8 * 4 + 4) + 1
+
+
+def with_levels(pulses, fold):
+    """The pulse set with every level term, folding or not."""
+    phase = 2 * np.pi * np.arange(pulses.phases) / pulses.phases
+    tables = {name: scale * (1.0 + 0.3 * np.sin(phase + shift)) for name, scale, shift in (
+        ("level_q2", 0.4e-3, 0.0), ("level_q3", -0.2e-3, 1.0), ("post_q2", 0.1e-3, 2.0), ("post_q3", 0.05e-3, 3.0),
+        ("ours_q2", -0.3e-3, 4.0), ("square_gain", 0.4, 5.0), ("cube_gain", -12.0 if fold else 2.0, 6.0))}
+    return dataclasses.replace(pulses, **tables)
 
 
 def group_of_ends(external=False):
     links = []
     for e in range(16):
         pulses = synthetic(("tt", "ss_cold", "ff_hot")[e % 3], ("long", "short")[e % 2])
+        pulses = with_levels(pulses, e % 8 == 3) if e % 4 == 3 else pulses
         links.append(Link(pulses, 1 + e, far_phase=e / 16, noise=5e-3, far_silent=e == 5,
                           far_external=external and e < 2))
     return links
@@ -366,6 +383,100 @@ def test_group_decides_as_single_links(external):
         got += group.decide(2).T.tolist()
     assert np.array_equal(expected, got)
     assert len({tuple(row) for row in expected}) > 100
+
+
+@pytest.mark.parametrize("fold", [False, True])
+def test_level_terms_match_the_pulse_set_functions(fold):
+    # the engine's own forms of the per-phase tables and level terms must give the same bits as the pulse set's
+    pulses = with_levels(load(CASES / "lane_pulses_long_tt.json"), fold)
+    link = Link(pulses, 1)
+    assert link.levels and link.compress and link.folds == fold
+    rng = np.random.default_rng(8)
+    instants = rng.uniform(-pulses.ui, 3 * pulses.ui, 64)
+    values = link._phase_values(link._position(instants))
+    expected = np.array([phase_value(pulses.offset, instants, pulses.ui),
+                         phase_value(pulses.offset_per_weight, instants, pulses.ui),
+                         *pulses.level_coefficients(instants)])
+    assert values.tobytes() == expected.tobytes()
+
+    reads = rng.integers(0, link.amplitude_wrap.size, (64, 2))
+    setup = np.zeros((6, 64 // WORD, WORD))
+    link._level_setup(values[2:], reads, setup)
+    now, before = link.amplitude_wrap[reads].T
+    reference = level_setup(values[2:], now, before)
+    assert setup.reshape(6, -1).tobytes() == reference.tobytes()
+
+    ours = rng.choice([-3.0, -1.0, 1.0, 3.0], 64)
+    linear = rng.normal(0.0, 0.15, 64)
+    added, applied = level_added(reference, ours, linear, fold), level_apply(reference, ours, linear)
+    assert added.tobytes() == applied.tobytes()
+    if fold:
+        assert np.any((linear < reference[4]) | (linear > reference[5])), "no sample reaches a turning point"
+
+
+def test_zero_level_tables_add_nothing():
+    # the engine leaves out level terms whose tables are all zero; the pulse set's own functions add exact zeros
+    pulses = load(CASES / "lane_pulses_long_tt.json")
+    assert not Link(pulses, 1).levels
+    assert Link(with_levels(pulses, False), 1).levels
+    rng = np.random.default_rng(4)
+    instants = rng.uniform(0.0, 2 * pulses.ui, 256)
+    now, before, ours = (rng.choice([-3.0, -1.0, 1.0, 3.0], 256) for _ in range(3))
+    linear = rng.normal(0.0, 0.1, 256)
+    sample = linear + level_apply(level_setup(pulses.level_coefficients(instants), now, before), ours, linear)
+    assert sample.tobytes() == linear.tobytes()
+
+
+def test_folds_need_a_negative_cube_gain():
+    pulses = synthetic()
+    assert not Link(pulses, 1).folds
+    cube = np.zeros(pulses.phases)
+    cube[5] = -1e-9
+    assert Link(dataclasses.replace(pulses, cube_gain=cube), 1).folds
+
+
+RECORDED_DIGEST = "565ebe98e1a8da0aa8199aaa3d1f50ea4373df097327df22337f6813af5a8316"
+
+
+def recorded_run(engine, calls=300):
+    """Digest of the decisions of a group of six ends driven as the bench drives it, with codes that move."""
+    sets = [synthetic("tt", "long"), synthetic("ss_cold", "short"), load(CASES / "lane_pulses_long_tt.json"),
+            with_levels(synthetic("ff_hot", "long"), True), with_levels(synthetic("ss_hot", "short"), False),
+            load(CASES / "lane_pulses_short_ss_hot.json")]
+    options = [dict(far_external=True), dict(far_external=True, far_phase=0.4), dict(far_phase=0.3, far_offset=2),
+               dict(noise=4e-3), dict(far_silent=True), dict(far_phase=0.7, echo_scale=2.0)]
+    links = [engine.Link(pulses, 1 + e, **option) for e, (pulses, option) in enumerate(zip(sets, options))]
+    group = engine.Links(links)
+    names = ("weight", "taps", "half", "thresholds", "delay")
+    codes = [{name: value for name, value in reference_codes(pulses).items() if name in names} for pulses in sets]
+    for link, code in zip(links, codes):
+        link.set_codes(**code, rp=4)
+    rng = np.random.default_rng(12)
+    digest = hashlib.sha256()
+    for call in range(calls):
+        for link, code in zip(links, codes):
+            draw = rng.random()
+            if draw < 0.02:
+                code["weight"] = int(np.clip(code["weight"] + rng.integers(-1, 2), 0, 63))
+                code["delay"] = int(np.clip(code["delay"] + rng.integers(-2, 3), 0, 127))
+                code["taps"] = [int(np.clip(t + rng.integers(-1, 2), -31, 31)) for t in code["taps"]]
+                link.set_codes(**code, rp=int(rng.integers(3, 6)))
+            elif draw < 0.05:
+                code["thresholds"] = [int(np.clip(t + rng.integers(-1, 2), -127, 127)) for t in code["thresholds"]]
+                link.set_codes(**code, rp=link.codes["rp"])
+        words = rng.integers(0, 256, (len(links), 1 if call == 0 else 2, 2))
+        theirs = words[[1, 0, 2, 3, 4, 5]]
+        group.send(words[:, :, 0], words[:, :, 1], theirs[:, :, 0], theirs[:, :, 1])
+        digest.update(np.asarray(group.decide(2), dtype=np.int64).tobytes())
+    return digest.hexdigest()
+
+
+def test_decisions_match_the_recorded_engine():
+    # the digest was taken from the engine of commit 915af72, before its per-call work was cut, on this same run.
+    # A change of any decision means that the logic's testbench no longer reproduces its earlier results case by
+    # case. A change to the synthetic or recorded pulse sets or to reference_codes needs the digest taken again
+    # with that engine.
+    assert recorded_run(model.link) == RECORDED_DIGEST
 
 
 def test_decision_ahead_of_our_word():
@@ -406,6 +517,35 @@ def test_bench_codes_carry_rp():
 class Port:
     def __init__(self, value=0):
         self.value = value
+
+
+class Counted(Link):
+    def set_codes(self, **codes):
+        self.calls = getattr(self, "calls", 0) + 1
+        super().set_codes(**codes)
+
+
+def test_bench_sets_codes_only_where_they_changed():
+    pulses = synthetic()
+    first = dict(weight=30, taps=[1, -2, 0, 0], half=0, thresholds=[-40, 0, 40, -40, 0, 40], delay=60, rp=4)
+    second = dict(first, weight=31, thresholds=[-41, 1, 40, -40, 0, 40])
+    dut = Shim(3)
+    bench = Bench(dut)
+    links = [Counted(pulses, 1 + e) for e in range(3)]
+    dut.codes.value = sum(code_vector(first) << (CODE_BITS * e) for e in range(3))
+    bench.attach(links)
+    assert [link.calls for link in links] == [1, 1, 1]
+
+    dut.codes.value = code_vector(first) | code_vector(second) << CODE_BITS | code_vector(first) << 2 * CODE_BITS
+    bench.apply_codes()
+    assert [link.calls for link in links] == [1, 2, 1]
+    assert links[1].codes == second
+    assert bench.codes[1] == second and bench.codes[0] == bench.codes[2] == first
+
+    dut.codes.value = sum(code_vector(first) << (CODE_BITS * e) for e in range(3))
+    bench.apply_codes()
+    assert [link.calls for link in links] == [1, 3, 1]
+    assert links[1].codes["weight"] == 30
 
 
 class Shim:
