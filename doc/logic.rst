@@ -292,7 +292,7 @@ weight_only_hybrid_CORNER_sN     CONTROL bit 12, a silent far end, the hybrid be
                                  null
 ===============================  ==============================================================  =====  ======
 
-The table comes from one run of ``python3 tb/run.py`` on this version. Of the 246 cases 196 passed and 50 missed, no output bit was unknown after reset, and the simulator processes took 975 s of CPU in 534 s of wall time. Bring-up ended within 52536 cycles in every case that trained alone, within 29964 with the half select forced, within 36432 in weight-only mode, and within 85668 for two joined ends one after the other. In review9_tracking_500_windows the weight moved from 38 to 37 and tap 0 from -10 to -11 over 501 windows.
+The table comes from one run of ``python3 tb/run.py`` on this version. Of the 246 cases 196 passed and 50 missed, no output bit was unknown after reset, and the simulator processes took 567 s of CPU in 314 s of wall time. Bring-up ended within 52536 cycles in every case that trained alone, within 29964 with the half select forced, within 36432 in weight-only mode, and within 85668 for two joined ends one after the other. In review9_tracking_500_windows the weight moved from 38 to 37 and tap 0 from -10 to -11 over 501 windows.
 
 The misses are listed here and stay in the bench.
 

@@ -1,5 +1,5 @@
 Pulse set read the wrong symbol and the wrong sampling phase
-===========================================================
+============================================================
 
 The first time the logic trained on a pulse set measured by the chain (lane bench at tt), it chose delay code 42 where the least-squares solve had chosen 79, and the statistical eye of that pulse set was closed by more than 450 mV at every set of codes, including the least-squares codes with which the transistor lane had run without errors.
 

@@ -1,5 +1,5 @@
 Threshold DAC too short for the outer level at ss_cold
-=====================================================
+======================================================
 
 At ss_cold the logic's bring-up on the chain's pulse set ended in failure code 0x25 (threshold search at a DAC end) after 2640 cycles (lane bench at ss_cold). The CTLE gives its largest gain there, so the outer level's median lay near 221 mV at the slicer input, while 127 codes of 1.40 mV reached only 178 mV. The least-squares codes had not shown it, because they set each threshold midway between levels and never asked a slicer for the outer median.
 
