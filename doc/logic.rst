@@ -278,9 +278,9 @@ two_ends_joined                  tt and ss_cold ends joined at far phases 0.3 an
                                  rx_valid low until both ends are trained, both train with
                                  margins and a mid-range window, both ask for a window at once,
                                  each gets one, never both open, rx_valid low while one is open
-lane_long_CORNER_sN              the lane bench's long-route set at tt, ss_cold, ss_hot and      32     9
+lane_long_CORNER_sN              the lane bench's long-route set at tt, ss_cold, ss_hot and      32     2
                                  ff_hot, CTLE short, link seeds 1 to 8, lane eye
-lane_short_CORNER_sN             short route, as the long one                                    32     9
+lane_short_CORNER_sN             short route, as the long one                                    32     6
 threshold_trim_ideal_dac         tt long without echo or ISI, a 40 mV cursor over 14 of the 16   1      1
                                  phases, 1.5 mV offset and -0.1 mV on every slicer, so that
                                  every level median lies 0.8 of a code above a whole code,
@@ -292,27 +292,27 @@ weight_only_hybrid_CORNER_sN     CONTROL bit 12, a silent far end, the hybrid be
                                  null
 ===============================  ==============================================================  =====  ======
 
-The table comes from one run of ``python3 tb/run.py`` on this version. Of the 246 cases 196 passed and 50 missed, no output bit was unknown after reset, and the simulator processes took 567 s of CPU in 314 s of wall time. Bring-up ended within 52536 cycles in every case that trained alone, within 29964 with the half select forced, within 36432 in weight-only mode, and within 85668 for two joined ends one after the other. In review9_tracking_500_windows the weight moved from 38 to 37 and tap 0 from -10 to -11 over 501 windows.
+The table comes from one run of ``python3 tb/run.py`` on this version. Of the 246 cases 186 passed and 60 missed, no output bit was unknown after reset, and the simulator processes took 509 s of CPU in 277 s of wall time. Bring-up ended within 52536 cycles in every case that trained alone, within 29964 with the half select forced, within 36432 in weight-only mode, and within 85668 for two joined ends one after the other. In review9_tracking_500_windows the weight moved from 38 to 37 and tap 0 from -10 to -11 over 501 windows.
 
 The misses are listed here and stay in the bench.
 
 * Four of the same-weight cases train weights 37 to 40 against 35 at review4_far_offset_0. With the half select off, tap 0 of the synthetic sets has exactly the weight's pulse, so the correlations fix only the sum of their echoes, and a loop at half 0 ends anywhere along that direction. In four traced cases half 0 ended at weights 35 to 40 with tap 0 at -5 to 3, where the weight alone would take about 38, and half 1 ended at weight 38 in all four. The residue kept half 0 in three of them and half 1 in review4_latency_2. Holding tap 0 at zero with the select off trained weight 37 or 38 in all seven same-weight cases, but in that full run 12 of the 18 lane cases that pass missed and 11 listed lane misses passed, so it was not kept.
-* On the lane bench's sets the trained eye falls short of the reference codes' eye by more than 1 mV in 46 of 64 cases.
+* On the lane bench's sets the trained eye falls short of the reference codes' eye by more than 1 mV in 52 of 64 cases, and 4 more end in 0x76 (no error-free delay window) on the long ff_hot set, whose reference eye is itself closed at 1e-12.
 
-=======  =======  ======  ==================  =========
-route    corner   passed  trained eye (mV)    reference
-=======  =======  ======  ==================  =========
-long     tt       7 of 8  0.5 to 13.3         5.8
-long     ss_cold  0 of 8  -9.2 to 2.5         4.6
-long     ss_hot   0 of 8  -8.2 to 0.6         6.2
-long     ff_hot   2 of 8  -2.9 to 4.5         4.2
-short    tt       2 of 8  -6.1 to 9.5         5.0
-short    ss_cold  0 of 8  -22.2 to -12.2      -11.2
-short    ss_hot   0 of 8  -1.6 to 6.8         9.6
-short    ff_hot   7 of 8  -4.3 to 8.9         4.9
-=======  =======  ======  ==================  =========
+=======  =======  ======  ============================  =========
+route    corner   passed  trained eye (mV)              reference
+=======  =======  ======  ============================  =========
+long     tt       1 of 8  -8.4 to 3.9                   1.3
+long     ss_cold  0 of 8  -28.4 to -16.9                -9.1
+long     ss_hot   0 of 8  -5.0 to 1.1                   2.6
+long     ff_hot   1 of 8  -5.9 to -0.3, 4 end in 0x76   -1.4
+short    tt       1 of 8  -3.4 to 7.0                   7.6
+short    ss_cold  4 of 8  11.2 to 16.7                  15.5
+short    ss_hot   0 of 8  4.7 to 20.0                   21.0
+short    ff_hot   1 of 8  -5.5 to 2.6                   3.2
+=======  =======  ======  ============================  =========
 
-Eye heights are the smallest of the three at 1e-12, with the trained codes of seeds 1 to 8 and with the least-squares reference codes, which the model places at the delay code of the largest noiseless opening over the whole range, code 113 or above on three of the four long-route sets, while the logic takes the error-free window nearest code 64.
+Eye heights are the smallest of the three at 1e-12 with 0.6 mV of noise, with the trained codes of seeds 1 to 8 and with the least-squares reference codes, which the model places at the delay code of the largest noiseless opening over the whole range (codes 80 to 114 on the long route, 13 to 100 on the short), while the logic takes the error-free window nearest code 64. The sets carry the level terms, the compression and the measured tap delays of the present chain. On the sets written before the level terms the same logic passed 18 of 64.
 
 The link engine does not model the CTLE setting, so ctle_long_write_retrains checks the restart and not a change of codes.
 

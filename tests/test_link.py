@@ -16,7 +16,7 @@ from bench import CODE_BITS, Bench, SymbolDelay, decode_codes  # noqa: E402
 import model.link  # noqa: E402
 from model.link import (BLOCK, FIRST_CHUNK, LAST_CHUNK, WORD, Link, LinkError, Links, far_levels,  # noqa: E402
                         level_added, prbs)
-from model.pulses import (CodeError, PulseSet, level_apply, level_setup, load, phase_value,  # noqa: E402
+from model.pulses import (LEVEL_TERMS, CodeError, PulseSet, level_apply, level_setup, load, phase_value,  # noqa: E402
                           synthetic)
 from model.stateye import reference_codes  # noqa: E402
 
@@ -417,6 +417,8 @@ def test_level_terms_match_the_pulse_set_functions(fold):
 def test_zero_level_tables_add_nothing():
     # the engine leaves out level terms whose tables are all zero; the pulse set's own functions add exact zeros
     pulses = load(CASES / "lane_pulses_long_tt.json")
+    assert Link(pulses, 1).levels
+    pulses = dataclasses.replace(pulses, **{name: np.zeros(pulses.phases) for name in LEVEL_TERMS})
     assert not Link(pulses, 1).levels
     assert Link(with_levels(pulses, False), 1).levels
     rng = np.random.default_rng(4)
@@ -435,7 +437,7 @@ def test_folds_need_a_negative_cube_gain():
     assert Link(dataclasses.replace(pulses, cube_gain=cube), 1).folds
 
 
-RECORDED_DIGEST = "565ebe98e1a8da0aa8199aaa3d1f50ea4373df097327df22337f6813af5a8316"
+RECORDED_DIGEST = "691f8da3bc9d5479156daa02e0731ae157e0671b566fc8eaa4059c2b90fb12c2"
 
 
 def recorded_run(engine, calls=300):
@@ -472,7 +474,8 @@ def recorded_run(engine, calls=300):
 
 
 def test_decisions_match_the_recorded_engine():
-    # the digest was taken from the engine of commit 915af72, before its per-call work was cut, on this same run.
+    # the digest was taken from the engine of commit 915af72, before its per-call work was cut, on this same run
+    # with the lane pulse sets that carry level terms.
     # A change of any decision means that the logic's testbench no longer reproduces its earlier results case by
     # case. A change to the synthetic or recorded pulse sets or to reference_codes needs the digest taken again
     # with that engine.
