@@ -1,7 +1,8 @@
 from dataclasses import dataclass
+from functools import lru_cache
 
 import numpy as np
-from scipy.signal import fftconvolve
+import scipy.fft
 from scipy.special import ndtr
 
 from .pulses import AMPLITUDES, DELAY_CODES, SLICERS, TAP_COUNT, TAP_LIMIT, THRESHOLD_LIMIT, WEIGHT_CODES
@@ -66,20 +67,58 @@ def interference(taps, resolution):
     Returns (probabilities, centre index). Each tap is rounded to the grid, which puts at most half a
     step of error on every tap of an extreme pattern.
     """
-    steps = [(int(round(abs(h) / resolution)), int(round(3 * abs(h) / resolution))) for h in taps]
-    steps = [pair for pair in steps if pair[1] > 0]
+    frame, centre, scale, pad = pattern_counts(taps, resolution)
+    return frame[pad:pad + 2 * centre + 1] * scale, centre
+
+
+def pattern_counts(taps, resolution, pad=0):
+    """The interference as pattern counts, with its centre index and the scale to probabilities.
+
+    The counts sit in a zero-filled frame at least `pad` wide on each side and returned with it. The
+    counts are exact integers up to 26 taps, so the taps are then taken smallest first, which keeps the
+    live span short and does not change a bit of the result.
+    """
+    size = np.abs(np.asarray(taps, dtype=float))
+    if not np.isfinite(size).all():
+        raise ValueError("interference taps must be finite")
+    inner = np.round(size / resolution).astype(int)
+    outer = np.round(3 * size / resolution).astype(int)
+    keep = outer > 0
+    steps = list(zip(inner[keep].tolist(), outer[keep].tolist()))
+    if len(steps) <= 26:
+        steps.sort(key=lambda pair: pair[1])
     centre = sum(outer for _, outer in steps)
-    density = np.zeros(2 * centre + 1)
-    density[centre] = 1.0
+    pad = max([pad] + [outer for _, outer in steps])
+
+    # ping-pong frames, zero outside the live span
+    current = np.zeros(2 * (centre + pad) + 1)
+    spare = np.zeros_like(current)
+    low = high = centre + pad
+    current[low] = 1.0
     for inner, outer in steps:
-        spread = np.zeros_like(density)
-        for move in (-outer, -inner, inner, outer):
-            if move >= 0:
-                spread[move:] += density[:density.size - move]
-            else:
-                spread[:move] += density[-move:]
-        density = 0.25 * spread
-    return density, centre
+        low, high = low - outer, high + outer
+        out = spare[low:high + 1]
+        np.add(current[low + outer:high + 1 + outer], current[low + inner:high + 1 + inner], out=out)
+        out += current[low - inner:high + 1 - inner]
+        out += current[low - outer:high + 1 - outer]
+        current, spare = spare, current
+    return current, centre, 0.25 ** len(steps), pad
+
+
+@lru_cache(maxsize=16)
+def noise_kernel(noise, resolution):
+    reach = int(np.ceil(NOISE_SPAN * noise / resolution))
+    m = np.arange(-reach, reach + 1)
+    kernel = ndtr(m * resolution / noise) - (m >= 1)
+    kernel.setflags(write=False)
+    return kernel
+
+
+@lru_cache(maxsize=64)
+def kernel_spectrum(noise, resolution, length):
+    spectrum = scipy.fft.rfftn(noise_kernel(noise, resolution), [length], axes=[0])
+    spectrum.setflags(write=False)
+    return spectrum
 
 
 def below(density, noise, resolution):
@@ -87,11 +126,18 @@ def below(density, noise, resolution):
     total = np.cumsum(density)
     if noise <= 0:
         return total
-    reach = int(np.ceil(NOISE_SPAN * noise / resolution))
-    m = np.arange(-reach, reach + 1)
-    kernel = ndtr(m * resolution / noise) - (m >= 1)
-    before = np.insert(total[:-1], 0, 0.0)
-    return np.clip(before + fftconvolve(density, kernel, mode="same"), 0.0, None)
+    kernel = noise_kernel(float(noise), float(resolution))
+
+    # fftconvolve(density, kernel, mode="same") with the kernel's spectrum kept between calls
+    length = scipy.fft.next_fast_len(density.size + kernel.size - 1, True)
+    spectrum = scipy.fft.rfftn(density, [length], axes=[0]) * kernel_spectrum(float(noise), float(resolution), length)
+    smoothed = scipy.fft.irfftn(spectrum, [length], axes=[0])
+    start = (kernel.size - 1) // 2
+
+    result = np.empty_like(total)
+    result[0] = 0.0 + smoothed[start]
+    np.add(total[:-1], smoothed[start + 1:start + density.size], out=result[1:])
+    return np.clip(result, 0.0, None, out=result)
 
 
 def lower_edge(values, probability, target, smooth):
@@ -121,20 +167,10 @@ def cursor_and_interference(pulses, inbound, echo, instant, skew, nodes, resolut
     return cursor, offsets, spreads
 
 
-def widen(density, centre, values, resolution):
-    """A density convolved with one equiprobable symbol whose four amplitudes add `values` (V)."""
-    moves = np.round(np.asarray(values) / resolution).astype(int)
-    reach = int(np.abs(moves).max())
-    result = np.zeros(density.size + 2 * reach)
-    for move in moves:
-        result[reach + move:reach + move + density.size] += 0.25 * density
-    return result, centre + reach
-
-
-def level_parts(pulses, inbound, echo, instant, skew, nodes, resolution):
+def level_parts(pulses, inbound, echo, instant, skew, nodes):
     """As cursor_and_interference, with the far symbol before the decided one and our symbol at the echo's
     cursor held apart, because their weights depend on the decided level. Returns the cursor, those two rows'
-    entries and the interference of the rest at every jitter node."""
+    entries and the remaining taps at every jitter node, one row each."""
     ui, pre = pulses.ui, pulses.pre
     far_rows, shift = rows(inbound, instant + nodes, ui)
     our_rows, _ = rows(echo, instant + nodes - skew, ui)
@@ -150,8 +186,7 @@ def level_parts(pulses, inbound, echo, instant, skew, nodes, resolution):
     far_rows[node[inside], index[inside]] = 0.0
     far_rows[node[after], index[after] + 1] = 0.0
     our_rows[:, pulses.echo_cursor] = 0.0
-    spreads = [interference(np.concatenate([far_rows[i], our_rows[i]]), resolution) for i in node]
-    return cursor, post, ours, spreads
+    return cursor, post, ours, np.concatenate([far_rows, our_rows], axis=1)
 
 
 def level_edges(pulses, inbound, echo, instant, skew, noise, nodes, weights, target, resolution, weight=None):
@@ -161,36 +196,96 @@ def level_edges(pulses, inbound, echo, instant, skew, noise, nodes, weights, tar
     cursor, from the pulse set's level terms. The edges pass through the slicer input's compression at the
     instant, noise and jitter being taken before it.
     """
-    cursor, post, ours, spreads = level_parts(pulses, inbound, echo, instant, skew, nodes, resolution)
+    model = level_model(pulses, inbound, echo, instant, skew, noise, nodes, weights, resolution, weight)
+    return edges_of(model, target, noise > 0)
+
+
+@dataclass
+class LevelModel:
+    """Each level's voltage grid, the probability at or below every grid point and the same from the top."""
+    values: list
+    below: list
+    above: list
+    bend: list
+
+
+def level_model(pulses, inbound, echo, instant, skew, noise, nodes, weights, resolution, weight=None):
+    """The part of level_edges that does not depend on the target."""
+    cursor, post, ours, taps = level_parts(pulses, inbound, echo, instant, skew, nodes)
     weight = pulses.weight_ref if weight is None else weight
     offsets = pulses.offset_at(weight, instant + nodes)
     terms = {name: phase_value(getattr(pulses, name), instant + nodes, pulses.ui)
              for name in ("level_q2", "level_q3", "post_q2", "post_q3", "ours_q2")}
 
+    # both symbols' moves (grid steps) for every level and node
+    means, previous_moves, our_moves = [], [], []
+    for amplitude in AMPLITUDES:
+        means.append(cursor * amplitude + offsets + terms["level_q2"] * q2(amplitude)
+                     + terms["level_q3"] * q3(amplitude))
+        before = post + terms["post_q2"] * q2(amplitude) + terms["post_q3"] * q3(amplitude)
+        previous_moves.append(np.round(before[:, None] * AMPLITUDES / resolution).astype(int))
+        our_moves.append(np.round((ours[:, None] * AMPLITUDES + (terms["ours_q2"][:, None] * amplitude)
+                                   * q2(AMPLITUDES)) / resolution).astype(int))
+    previous_reach = np.abs(np.array(previous_moves)).max(axis=2)
+    our_reach = np.abs(np.array(our_moves)).max(axis=2)
+    pads = (2 * (previous_reach + our_reach)).max(axis=0)
+
+    # each node's interference in a frame wide enough for both symbols
+    frames = [pattern_counts(row, resolution, pad) for row, pad in zip(taps, pads.tolist())]
+    largest = max(frame.size for frame, *_ in frames)
+    widened, summed = np.empty(largest), np.empty(largest)
+
     centre_node = int(np.argmin(np.abs(nodes)))
     reach = int(np.ceil(NOISE_SPAN * noise / resolution)) + 1
-    lower, upper = np.empty(4), np.empty(4)
-    for level, amplitude in enumerate(AMPLITUDES):
-        means = cursor * amplitude + offsets + terms["level_q2"] * q2(amplitude) + terms["level_q3"] * q3(amplitude)
-        before = post + terms["post_q2"] * q2(amplitude) + terms["post_q3"] * q3(amplitude)
-        parts = []
-        for i, (density, centre) in enumerate(spreads):
-            density, centre = widen(density, centre, before[i] * AMPLITUDES, resolution)
-            parts.append(widen(density, centre, ours[i] * AMPLITUDES + terms["ours_q2"][i] * amplitude * q2(AMPLITUDES),
-                               resolution))
-        base = means[centre_node]
-        moves = np.round((means - base) / resolution).astype(int)
-        span = max(c + abs(m) for (_, c), m in zip(parts, moves)) + reach
+    model = LevelModel([], [], [], [])
+    for level in range(4):
+        base = means[level][centre_node]
+        moves = np.round((means[level] - base) / resolution).astype(int)
+        centres = [centre + first + second for (_, centre, _, _), first, second
+                   in zip(frames, previous_reach[level].tolist(), our_reach[level].tolist())]
+        span = max(centre + abs(move) for centre, move in zip(centres, moves)) + reach
         mixture = np.zeros(2 * span + 1)
-        for share, (density, centre), move in zip(weights, parts, moves):
-            start = span + move - centre
-            mixture[start:start + density.size] += share * density
+
+        # symbol before, then our symbol
+        # the factors of 1/4 of both symbols and of the interference are powers of two, which the node's
+        # share takes on exactly
+        for i, (frame, centre, scale, pad) in enumerate(frames):
+            first, second = int(previous_reach[level, i]), int(our_reach[level, i])
+            low, high = pad - first, pad + 2 * centre + 1 + first
+            shifts = previous_moves[level][i].tolist()
+            out = widened[low:high]
+            np.add(frame[low - shifts[0]:high - shifts[0]], frame[low - shifts[1]:high - shifts[1]], out=out)
+            out += frame[low - shifts[2]:high - shifts[2]]
+            out += frame[low - shifts[3]:high - shifts[3]]
+            widened[low - 2 * second:low] = 0.0
+            widened[high:high + 2 * second] = 0.0
+
+            low, high = low - second, high + second
+            shifts = our_moves[level][i].tolist()
+            out = summed[low:high]
+            np.add(widened[low - shifts[0]:high - shifts[0]], widened[low - shifts[1]:high - shifts[1]], out=out)
+            out += widened[low - shifts[2]:high - shifts[2]]
+            out += widened[low - shifts[3]:high - shifts[3]]
+
+            out *= weights[i] * (0.0625 * scale)
+            start = span + moves[i] - centres[i]
+            mixture[start:start + out.size] += out
         values = base + (np.arange(mixture.size) - span) * resolution
-        smooth = noise > 0
-        lower[level] = lower_edge(values, below(mixture, noise, resolution), target, smooth)
-        upper[level] = -lower_edge(-values[::-1], below(mixture[::-1], noise, resolution), target, smooth)
-    bend = [phase_value(getattr(pulses, name), instant, pulses.ui)[0] for name in ("square_gain", "cube_gain")]
-    return compressed(lower, *bend), compressed(upper, *bend)
+        model.values.append(values)
+        model.below.append(below(mixture, noise, resolution))
+        model.above.append(below(mixture[::-1], noise, resolution))
+    model.bend = [phase_value(getattr(pulses, name), instant, pulses.ui)[0] for name in ("square_gain", "cube_gain")]
+    return model
+
+
+def edges_of(model, target, smooth, levels=range(4)):
+    """Lower and upper edges of a level model at one target, compressed."""
+    lower, upper = np.zeros(4), np.zeros(4)
+    for level in levels:
+        values = model.values[level]
+        lower[level] = lower_edge(values, model.below[level], target, smooth)
+        upper[level] = -lower_edge(-values[::-1], model.above[level], target, smooth)
+    return compressed(lower, *model.bend), compressed(upper, *model.bend)
 
 
 def open_widths(scan):
@@ -328,9 +423,10 @@ def error_rate(pulses, codes, noise, *, jitter=None, resolution=10e-6, steps=14)
     decision = pulses.thresholds(thresholds)
     floor = float(np.log10(ndtr(-NOISE_SPAN)))
 
+    model = level_model(pulses, inbound, echo, instant, skew, noise, nodes, weights, resolution, weight)
+
     def beyond(log_target, level, threshold, upper):
-        lower, top = level_edges(pulses, inbound, echo, instant, skew, noise, nodes, weights, 10.0 ** log_target,
-                                 resolution, weight)
+        lower, top = edges_of(model, 10.0 ** log_target, True, levels=[level])
         return top[level] <= threshold if upper else lower[level] >= threshold
 
     def tail(level, threshold, upper):

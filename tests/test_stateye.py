@@ -3,6 +3,8 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.signal import fftconvolve
+from scipy.special import ndtr
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -10,6 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from model.link import Link  # noqa: E402
 from model.pulses import CodeError, PulseError, PulseSet, load, synthetic  # noqa: E402
+from model import stateye as se  # noqa: E402
+from model.pulses import AMPLITUDES, q2, q3  # noqa: E402
 from model.stateye import Eye, eye, open_widths, reference_codes  # noqa: E402
 
 UI = 62.5e-12
@@ -321,3 +325,130 @@ def test_link_errors_follow_the_statistical_edge(level, slicer):
     fired = np.array([(rxd >> (3 * j + slicer)) & 1 for j in range(8)]).T.reshape(-1)
     chosen = (far == level) & (np.arange(far.size) % 2 == 0)
     assert 1 - fired[chosen].mean() == pytest.approx(rate, abs=0.012)
+
+
+# direct sums against the fast paths
+
+def direct_interference(taps, resolution):
+    steps = [(int(round(abs(h) / resolution)), int(round(3 * abs(h) / resolution))) for h in taps]
+    steps = [pair for pair in steps if pair[1] > 0]
+    centre = sum(outer for _, outer in steps)
+    density = np.zeros(2 * centre + 1)
+    density[centre] = 1.0
+    for inner, outer in steps:
+        spread = np.zeros_like(density)
+        for move in (-outer, -inner, inner, outer):
+            spread[max(move, 0):density.size + min(move, 0)] += density[max(-move, 0):density.size - max(move, 0)]
+        density = 0.25 * spread
+    return density, centre
+
+
+def direct_widen(density, centre, values, resolution):
+    moves = np.round(np.asarray(values) / resolution).astype(int)
+    reach = int(np.abs(moves).max())
+    result = np.zeros(density.size + 2 * reach)
+    for move in moves:
+        result[reach + move:reach + move + density.size] += 0.25 * density
+    return result, centre + reach
+
+
+def direct_below(density, noise, resolution):
+    total = np.cumsum(density)
+    if noise <= 0:
+        return total
+    reach = int(np.ceil(se.NOISE_SPAN * noise / resolution))
+    m = np.arange(-reach, reach + 1)
+    kernel = ndtr(m * resolution / noise) - (m >= 1)
+    return np.clip(np.insert(total[:-1], 0, 0.0) + fftconvolve(density, kernel, mode="same"), 0.0, None)
+
+
+def direct_level_edges(pulses, trained, instant, noise, targets):
+    weight, _, _, _, inbound, echo, skew, nodes, weights = se.setting(pulses, trained, None)
+    cursor, post, ours, taps = se.level_parts(pulses, inbound, echo, instant, skew, nodes)
+    spreads = [direct_interference(row, STEP) for row in taps]
+    offsets = pulses.offset_at(weight, instant + nodes)
+    terms = {name: se.phase_value(getattr(pulses, name), instant + nodes, pulses.ui)
+             for name in ("level_q2", "level_q3", "post_q2", "post_q3", "ours_q2")}
+    centre_node = int(np.argmin(np.abs(nodes)))
+    reach = int(np.ceil(se.NOISE_SPAN * noise / STEP)) + 1
+    mixtures = []
+    for amplitude in AMPLITUDES:
+        means = cursor * amplitude + offsets + terms["level_q2"] * q2(amplitude) + terms["level_q3"] * q3(amplitude)
+        before = post + terms["post_q2"] * q2(amplitude) + terms["post_q3"] * q3(amplitude)
+        parts = []
+        for i, (density, centre) in enumerate(spreads):
+            density, centre = direct_widen(density, centre, before[i] * AMPLITUDES, STEP)
+            parts.append(direct_widen(density, centre,
+                                      ours[i] * AMPLITUDES + terms["ours_q2"][i] * amplitude * q2(AMPLITUDES), STEP))
+        base = means[centre_node]
+        moves = np.round((means - base) / STEP).astype(int)
+        span = max(c + abs(m) for (_, c), m in zip(parts, moves)) + reach
+        mixture = np.zeros(2 * span + 1)
+        for share, (density, centre), move in zip(weights, parts, moves):
+            start = span + move - centre
+            mixture[start:start + density.size] += share * density
+        mixtures.append((base + (np.arange(mixture.size) - span) * STEP, mixture))
+    bend = [se.phase_value(getattr(pulses, name), instant, pulses.ui)[0] for name in ("square_gain", "cube_gain")]
+    edges = []
+    for target in targets:
+        lower, upper = np.empty(4), np.empty(4)
+        for level, (values, mixture) in enumerate(mixtures):
+            lower[level] = se.lower_edge(values, direct_below(mixture, noise, STEP), target, noise > 0)
+            upper[level] = -se.lower_edge(-values[::-1], direct_below(mixture[::-1], noise, STEP), target, noise > 0)
+        edges.append((se.compressed(lower, *bend), se.compressed(upper, *bend)))
+    return edges
+
+
+def test_one_tap_spreads_to_four_equal_points():
+    density, centre = se.interference([2 * STEP], STEP)
+    assert centre == 6
+    assert np.array_equal(np.nonzero(density)[0], [0, 4, 8, 12])
+    assert np.array_equal(density[[0, 4, 8, 12]], [0.25] * 4)
+    frame, centre, scale, pad = se.pattern_counts([2 * STEP, -1 * STEP], STEP, pad=5)
+    assert (centre, scale, pad) == (9, 0.0625, 6)
+    assert frame.sum() == 16 and not frame[:pad].any() and not frame[pad + 2 * centre + 1:].any()
+
+
+@pytest.mark.parametrize("count, seed", [(20, 3), (24, 4), (30, 5)])
+def test_interference_is_the_direct_sum_to_the_bit(count, seed):
+    # 30 taps pass the exact-integer limit, so they keep their own order
+    taps = np.random.default_rng(seed).normal(0.0, 2e-3, count)
+    taps[::7] = 0.0
+    taps[1] = 0.2 * STEP
+    for order in (taps, taps[::-1]):
+        density, centre = se.interference(order, STEP)
+        expected, expected_centre = direct_interference(order, STEP)
+        assert centre == expected_centre
+        assert np.array_equal(density, expected)
+
+
+def test_interference_of_a_missing_tap_fails():
+    with pytest.raises(ValueError):
+        se.interference([1e-3, float("nan")], STEP)
+    with pytest.raises(ValueError):
+        se.pattern_counts([float("inf")], STEP)
+
+
+@pytest.mark.parametrize("noise", [0.0, 0.6e-3, 5e-3])
+def test_noise_is_the_direct_convolution_to_the_bit(noise):
+    density, _ = direct_interference(np.random.default_rng(6).normal(0.0, 3e-3, 12), STEP)
+    assert np.array_equal(se.below(density, noise, STEP), direct_below(density, noise, STEP))
+    assert np.array_equal(se.below(density[::-1], noise, STEP), direct_below(density[::-1], noise, STEP))
+
+
+@pytest.mark.parametrize("corner, route, phase", [("tt", "long", 0.0), ("ss_cold", "short", 0.37)])
+@pytest.mark.parametrize("noise", [0.6e-3, 5e-3])
+def test_level_edges_are_the_direct_sums_to_the_bit(corner, route, phase, noise):
+    pulses = synthetic(corner, route)
+    trained = reference_codes(pulses)
+    weight, _, _, _, inbound, echo, skew, nodes, weights = se.setting(pulses, trained, None)
+    instant = phase * pulses.ui
+    targets = (1e-12, 1e-4)
+    expected = direct_level_edges(pulses, trained, instant, noise, targets)
+    model = se.level_model(pulses, inbound, echo, instant, skew, noise, nodes, weights, STEP, weight)
+    for target, (lower, upper) in zip(targets, expected):
+        edges = se.level_edges(pulses, inbound, echo, instant, skew, noise, nodes, weights, target, STEP, weight)
+        assert np.array_equal(edges[0], lower) and np.array_equal(edges[1], upper)
+        for level in range(4):
+            alone = se.edges_of(model, target, True, levels=[level])
+            assert alone[0][level] == lower[level] and alone[1][level] == upper[level]
