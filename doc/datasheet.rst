@@ -170,7 +170,7 @@ The weight and trim of the measurement are the logic's. Its weight-only bring-up
      - 0.503, 0.627
      - 0.0044, 0.012
 
-The limit of 20 dB and the stretch goal of 26 dB are met at every corner (signoff run of .ci/run on a clean clone of fad999e, 219 to 222 CPU s a corner; the working runs before it gave the same codes and figures). The logic trains the least-squares trim at every corner and a weight within one code of the least-squares weight. At tt and ss_hot its weight lies one code above. That costs 0.5 dB at ss_hot against the 29.4 dB measured at the least-squares codes (signoff run of .ci/run on a clean clone of f73cba2), and at tt the suppression stays within 0.1 dB of the 32.9 dB measured there. The Vs trim's fixed resistor is 1 kohm with fingers of 12, 24 and 48 fins, so that the best trim code lies at 3 to 5 over the corners (design failure note "Vs pole trim best at the end of its range"). The fingers now carry much of the Vs path's signal, which costs linearity: hybrid_tb gives the Vs pair's compression as 7.1 % at tt and 5.5 % at ss_cold (2.0 % before), and the residue tied to our own symbols as 4.4 mV at tt and 3.0 mV at ss_cold, against 3 % and 4 mV planned. Both stand in ``signoff/pending``. The trim also moves the weight's null by 15 to 20 codes over its range. The lane keeps the reset trim code 4.
+The limit of 20 dB and the stretch goal of 26 dB are met at every corner (signoff run of .ci/run on a clean clone of e33b157, 182 to 218 CPU s a corner; the working runs before it gave the same codes and figures). The logic trains the least-squares trim at every corner and a weight within one code of the least-squares weight. At tt and ss_hot its weight lies one code above. That costs 0.5 dB at ss_hot against the 29.4 dB measured at the least-squares codes (signoff run of .ci/run on a clean clone of f73cba2), and at tt the suppression stays within 0.1 dB of the 32.9 dB measured there. The Vs trim's fixed resistor is 1 kohm with fingers of 12, 24 and 48 fins, so that the best trim code lies at 3 to 5 over the corners (design failure note "Vs pole trim best at the end of its range"). The fingers now carry much of the Vs path's signal, which costs linearity: hybrid_tb gives the Vs pair's compression as 7.1 % at tt and 5.5 % at ss_cold (2.0 % before), and the residue tied to our own symbols as 4.4 mV at tt and 3.0 mV at ss_cold, against 3 % and 4 mV planned. Both stand in ``signoff/pending``. The trim also moves the weight's null by 15 to 20 codes over its range. The lane keeps the reset trim code 4.
 
 Noise
 -----
@@ -386,7 +386,7 @@ The eye is the receiver's. Slicers 0 to 2 sample the even symbols on clk and sli
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - figure (lane bench, long route, transistors, signoff run of .ci/run on a clean clone of fad999e)
+   * - figure (lane bench, long route, transistors, signoff run of .ci/run on a clean clone of e33b157)
      - tt
      - ss_cold
      - ss_hot
@@ -442,12 +442,12 @@ The eye is the receiver's. Slicers 0 to 2 sample the even symbols on clk and sli
      - 42768, 1
      - 46860, 1
    * - CPU of the whole bench
-     - 1549 s
-     - 1571 s
-     - 1442 s
-     - 1496 s
+     - 1508 s
+     - 1454 s
+     - 1401 s
+     - 1456 s
 
-The short route at tt (lane_short bench, same run) carries PRBS both ways with 0 errors in 152 received and 142 of our symbols. Its eye is 41.1 mV and 0.36 UI, the model's 61.7 mV (49.9 %), and it takes 0.44 pJ/bit, with weight 20, taps 7, 0, 0, 0, half 1 and delay 79, in 1553 CPU s.
+The short route at tt (lane_short bench, same run) carries PRBS both ways with 0 errors in 152 received and 142 of our symbols. Its eye is 41.1 mV and 0.36 UI, the model's 61.7 mV (49.9 %), and it takes 0.44 pJ/bit, with weight 20, taps 7, 0, 0, 0, half 1 and delay 79, in 1490 CPU s.
 
 Every bring-up trained at its first attempt, with the Vs trim at code 4. Both errors at ss_cold are received symbols, and all of our symbols decode right at the far end. At ss_cold the eye on clk is 0.24 UI wide, and the trained instant lies 0.069 UI before its centre. The model misses the transistor eye at every corner, most at the slow ones. The lane leaves 3.6 to 5.5 mV of echo after the taps where the model leaves 1.2 mV or less, the chain's cursor is 7 to 8 % larger than the lane's, and the lane's slicer input carries 6 to 26 mV rms that no fit in the far and our symbols removes, against 10 to 13 mV for the chain's own run (design failure note "Linear pulse set at the slow corners"). The echo that the chain leaves at the trained codes, with the taps at their measured delays, is 4.1, 8.4, 1.9 and 3.0 mV at tt, ss_cold, ss_hot and ff_hot (``chain_echo_residue_mV``). The noise figures are model estimates at the noise of the lane's own front end, given beside the specification's rows, which assume 0.6 mV rms. These rows are open in ``signoff/pending``. The eye below is drawn from the tt waveform of the run in the table after 2.5 ns, with each clock's mean sampling instant marked (``make plots-eye``).
 

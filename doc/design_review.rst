@@ -316,7 +316,7 @@ The review of the lane at the corners raised the cases S1 to S5, N1, E1 to E3, H
    * - G5
      - The logic bench cost 3350 CPU s.
      - Verilator for the cases, Icarus for the reset test, one wake-up a clk1g cycle with the logic's 2:1 stages kept, and the link engine vectorised over the ends. The engine then interpolates each table once a run of words, skips level terms whose tables are zero and writes into its rings in place; the driver keeps its signal handles and decodes only the codes that changed; the simulators start without cocotb's assertion rewriting (design failure note "Symbol-rate link too slow for the logic bench").
-     - The 131 cases of the earlier version: 262 CPU s with identical results. The present 246 cases: 606 CPU s in the signoff run of CI, beside the lane benches (``logic-bench-cpu``), and 509 CPU s alone, every case's result and codes identical to the run before the engine's last changes (975 CPU s); ``tests/test_link.py`` pins the engine's decisions.
+     - The 131 cases of the earlier version: 262 CPU s with identical results. The present 246 cases: 557 CPU s in the signoff run of CI on a clean clone of e33b157, beside the lane benches, after the statistical eye that judges the lane cases was made about twice as fast with identical results (606 CPU s before it), every case's result and codes identical to the run before the engine's last changes (975 CPU s); ``tests/test_link.py`` pins the engine's decisions.
    * - T2
      - The threshold trim rounded down twice.
      - The median and the midway code round to nearest, the midway code's ties to even.

@@ -23,7 +23,7 @@ Tsunagi-duplex is one end of a simultaneous bidirectional die-to-die lane for ch
 
 ## Results
 
-"Transistors", "schematic" and "model" name what was simulated. Each figure names the bench that made it. Figures of the lane, lane_short, hybrid, termination, channel and logic benches come from the `signoff run` of `.ci/run` on a clean clone of commit fad999e, whose sources differ from the present ones only in documents and `signoff/pending`. The slicer bench's figure comes from a working run, because that bench is not registered, and block figures come from the unit benches listed in the datasheet.
+"Transistors", "schematic" and "model" name what was simulated. Each figure names the bench that made it. Figures of the lane, lane_short, hybrid, termination, channel and logic benches come from the `signoff run` of `.ci/run` on a clean clone of commit e33b157, whose sources differ from the present ones only in documents and `signoff/pending`. The slicer bench's figure comes from a working run, because that bench is not registered, and block figures come from the unit benches listed in the datasheet.
 
 | figure | result | limit | source |
 |---|---|---|---|
@@ -38,7 +38,7 @@ Tsunagi-duplex is one end of a simultaneous bidirectional die-to-die lane for ch
 | pad return loss, worst DC to 8 GHz | 14.4 (tt), 12.2 (ss_cold), 11.8 (ss_hot), 15.3 (ff_hot) dB | 10 dB or more | schematic, termination bench |
 | echo suppression, worst DC to 8 GHz and over the four outbound levels, fixed 50 ohm | 33.0 (tt), 29.7 (ss_cold), 28.9 (ss_hot), 34.6 (ff_hot) dB | 20 dB (26 dB stretch) | schematic, hybrid bench, at the weight and Vs trim that the logic's weight-only bring-up trains on the bench's own pulse set |
 | slicer offset after trim, 16 seeds | 20.7 mV at tt (raw 66.3 mV); other corners not run | 5 mV | transistors, slicer bench, working run (not registered: 4725 CPU s a corner) |
-| logic bench | 246 cases, 0 failures, 60 listed misses, 0 unknown output bits after reset, 606 CPU s (509 in a working run alone) | 0 failures, 4 cases or more, 0 unknown bits | logic on the model |
+| logic bench | 246 cases, 0 failures, 60 listed misses, 0 unknown output bits after reset, 557 CPU s | 0 failures, 4 cases or more, 0 unknown bits | logic on the model |
 | ramps | not measured: the model bench stops in characterisation at one ramp end or more at every corner and is not registered | 4 mV and 0.08 UI at 1e-12 | model |
 | flow | not built | see `signoff/pending` | logic |
 
