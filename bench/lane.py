@@ -120,10 +120,12 @@ def code_nets(weight, rp, long, taps, half, thresholds, delay):
 
 
 class Lane:
-    def __init__(self, corner, route, cwire, stop):
+    def __init__(self, corner, route, cwire, stop, far_negated=False):
         self.corner, self.route, self.cwire, self.stop = corner, route, cwire, stop
         count = int(stop / UI) + 64
         self.far = m.pam4_symbols(count, ch.FAR_SEED, order=7)
+        if far_negated:
+            self.far = 3 - self.far
         self.ours = m.pam4_symbols(count, ch.OUR_SEED, order=15)
 
     def header(self, title):
@@ -490,6 +492,9 @@ def main():
     parser.add_argument("--netlist")
     parser.add_argument("--folder")
     parser.add_argument("--out", type=Path, help="pulse set file written by --part pulses")
+    parser.add_argument("--far-negated", action="store_true",
+                        help="the far end sends its PRBS7 symbols negated, so that an eye that moves with the pattern "
+                             "can be told from one that stays with a slicer")
     args = parser.parse_args()
     try:
         corner = Corner(args)
@@ -498,7 +503,7 @@ def main():
         if not (ROOT / "build/channel" / f"channel_{args.route}.sp").is_file():
             raise LaneError(f"build/channel/channel_{args.route}.sp is missing; run make channels")
         if args.part == "lane":
-            figures = run(Lane(corner, args.route, args.wire, args.stop))
+            figures = run(Lane(corner, args.route, args.wire, args.stop, args.far_negated))
         elif args.part == "pulses":
             figures = pulses_only(Lane(corner, args.route, args.wire, args.stop), args.out)
         else:
