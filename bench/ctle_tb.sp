@@ -13,16 +13,26 @@ Iref vdd iref 10u
 Xbias iref nb_hyb nb_fir nb_ctle nb_thr nb_clk vdd 0 bias
 
 * weight at code 0, the low end near a = 2.45, pole trim 4, route set in the control part
+Vw0 w0 0 0
+Vw1 w1 0 0
+Vw2 w2 0 0
+Vw3 w3 0 0
+Vw4 w4 0 0
+Vw5 w5 0 0
 Vrp2 rp2 0 {vdd}
 Vlong long 0 {vdd}
 
-* our driver held at +1
-Xdrv vdd 0 0 vdd vsp vsn vdd 0 sst_driver
+* our driver held at +1, at +3 and -3 for the margins
+Vmsb msb 0 {vdd}
+Vmsbb msbb 0 0
+Vlsb lsb 0 0
+Vlsbb lsbb 0 {vdd}
+Xdrv msb msbb lsb lsbb vsp vsn vdd 0 sst_driver
 
 * far end launching far_vppd into 100 ohm at level fd, its pins straight on our pads
 * with no channel the launch lands whole on the pad, so 0.32 Vppd stands for the long route's cursor
 Vfc fc 0 {vdd/2}
-Vfd fd 0 dc 0 ac 1
+Vfd fd 0 dc 0 ac 1 pwl(0 -1 50p -1 69p 1)
 Efp fp0 fc fd 0 {far_vppd/6}
 Efn fn0 fc fd 0 {-far_vppd/6}
 Rfp fp0 padp 50
@@ -32,7 +42,7 @@ Cfn padn 0 150f
 Cpp padp 0 {150f*cspread}
 Cpn padn 0 {150f*cspread}
 
-X1 padp padn vsp vsn 0 0 0 0 0 0 0 0 rp2 inp inn nb_hyb vdd 0 hybrid
+X1 padp padn vsp vsn w0 w1 w2 w3 w4 w5 0 0 rp2 inp inn nb_hyb vdd 0 hybrid
 Xt0 0 vdd 0 vdd 0 0 0 0 0 0 inp inn nb_fir vdd 0 fir_tap
 Xt1 0 vdd 0 vdd 0 0 0 0 0 0 inp inn nb_fir vdd 0 fir_tap
 Xt2 0 vdd 0 vdd 0 0 0 0 0 0 inp inn nb_fir vdd 0 fir_tap
@@ -113,6 +123,97 @@ echo compression_pct = $&compression
 noise v(outp,outn) vfd dec 20 1meg 16g 1
 let noise_out = onoise_total*1e6
 echo noise_out_uVrms = $&noise_out
+* end measure
+* measure
+* vds - vdsat of every ctle device at the four inbound levels, our outbound at +3 and -3, weight codes 0 and 20
+* the long-peaking switch works in triode by design and is left out
+save all @n.xctle.nip[vdssat] @n.xctle.nin[vdssat] @n.xctle.ntp[vdssat] @n.xctle.ntn[vdssat]
++ @n.xctle.ngp[vdssat] @n.xctle.ngn[vdssat] @n.xctle.nt2p[vdssat] @n.xctle.nt2n[vdssat]
+set worst = 1e3
+set worstdev = none
+foreach code 0 20
+  if $code eq 20
+    alter vw2 dc=$&vddc
+    alter vw4 dc=$&vddc
+  end
+  foreach outbound 3 -3
+    if $outbound eq 3
+      alter vmsb dc=$&vddc
+      alter vmsbb dc=0
+      alter vlsb dc=$&vddc
+      alter vlsbb dc=0
+    else
+      alter vmsb dc=0
+      alter vmsbb dc=$&vddc
+      alter vlsb dc=0
+      alter vlsbb dc=$&vddc
+    end
+    dc vfd -3 3 2
+    let m_nip = vecmin(v(xctle.m1n) - v(xctle.s1p) - @n.xctle.nip[vdssat])
+    let m_nin = vecmin(v(xctle.m1p) - v(xctle.s1n) - @n.xctle.nin[vdssat])
+    let m_ntp = vecmin(v(xctle.s1p) - @n.xctle.ntp[vdssat])
+    let m_ntn = vecmin(v(xctle.s1n) - @n.xctle.ntn[vdssat])
+    let m_ngp = vecmin(v(outn) - v(xctle.s2p) - @n.xctle.ngp[vdssat])
+    let m_ngn = vecmin(v(outp) - v(xctle.s2n) - @n.xctle.ngn[vdssat])
+    let m_nt2p = vecmin(v(xctle.s2p) - @n.xctle.nt2p[vdssat])
+    let m_nt2n = vecmin(v(xctle.s2n) - @n.xctle.nt2n[vdssat])
+    foreach dev nip nin ntp ntn ngp ngn nt2p nt2n
+      let mg = 1000*m_{$dev}
+      if mg lt $worst
+        set worst = "$&mg"
+        set worstdev = "$dev at code $code, outbound $outbound"
+      end
+    end
+  end
+end
+echo ctle_vds_margin_mV = $worst
+echo least vds margin on $worstdev
+alter vmsb dc=$&vddc
+alter vmsbb dc=0
+alter vlsb dc=0
+alter vlsbb dc=$&vddc
+
+* step linearity at weight code 20, our outbound at +1
+* each far-end step starts from its own operating point and takes a 19 ps edge; its size is the peak of the
+* differential output after the edge less the value before it, and a +/-3 step is compared with three +/-1 steps
+set linearity = 0
+foreach setting 1 0
+  let lng = $setting*vddc
+  alter vlong dc=$&lng
+  foreach direction 1 -1
+    foreach size 1 3
+      let from = -1*$direction*$size
+      let to = $direction*$size
+      alter @vfd[pwl] = [ 0 $&from 50p $&from 69p $&to ]
+      tran 1p 400p 0 1p
+      let vd = $direction*(v(outp) - v(outn))
+      let rise = vecmax(vd) - vd[0]
+      set rise_$size = "$&rise"
+    end
+    let ratio = $rise_3/(3*$rise_1)
+    let deviation = 100*(1 - ratio)
+    echo step linearity with long at $setting, direction $direction: $&deviation %
+    if abs(deviation) gt $linearity
+      let worstdev = abs(deviation)
+      set linearity = "$&worstdev"
+    end
+  end
+end
+echo ctle_step_linearity_pct = $linearity
+alter vlong dc=$&vddc
+alter vw2 dc=0
+alter vw4 dc=0
+
+* slicer-input noise spectra on both settings, at weight code 0; the post script integrates and ranks them
+set filetype=ascii
+alter vlong dc=0
+noise v(outp,outn) vfd dec 20 1meg 18g 1
+setplot previous
+write ctle_noise_short.raw all
+alter vlong dc=$&vddc
+noise v(outp,outn) vfd dec 20 1meg 18g 1
+setplot previous
+write ctle_noise_long.raw all
 * end measure
 .endc
 .end
