@@ -131,6 +131,14 @@ save all @n.xctle.nip[vdssat] @n.xctle.nin[vdssat] @n.xctle.ntp[vdssat] @n.xctle
 + @n.xctle.ngp[vdssat] @n.xctle.ngn[vdssat] @n.xctle.nt2p[vdssat] @n.xctle.nt2n[vdssat]
 set worst = 1e3
 set worstdev = none
+set least_nip = 1e3
+set least_nin = 1e3
+set least_ntp = 1e3
+set least_ntn = 1e3
+set least_ngp = 1e3
+set least_ngn = 1e3
+set least_nt2p = 1e3
+set least_nt2n = 1e3
 foreach code 0 20
   if $code eq 20
     alter vw2 dc=$&vddc
@@ -157,6 +165,38 @@ foreach code 0 20
     let m_ngn = vecmin(v(outp) - v(xctle.s2n) - @n.xctle.ngn[vdssat])
     let m_nt2p = vecmin(v(xctle.s2p) - @n.xctle.nt2p[vdssat])
     let m_nt2n = vecmin(v(xctle.s2n) - @n.xctle.nt2n[vdssat])
+    if 1000*m_nip lt $least_nip
+      let mg = 1000*m_nip
+      set least_nip = "$&mg"
+    end
+    if 1000*m_nin lt $least_nin
+      let mg = 1000*m_nin
+      set least_nin = "$&mg"
+    end
+    if 1000*m_ntp lt $least_ntp
+      let mg = 1000*m_ntp
+      set least_ntp = "$&mg"
+    end
+    if 1000*m_ntn lt $least_ntn
+      let mg = 1000*m_ntn
+      set least_ntn = "$&mg"
+    end
+    if 1000*m_ngp lt $least_ngp
+      let mg = 1000*m_ngp
+      set least_ngp = "$&mg"
+    end
+    if 1000*m_ngn lt $least_ngn
+      let mg = 1000*m_ngn
+      set least_ngn = "$&mg"
+    end
+    if 1000*m_nt2p lt $least_nt2p
+      let mg = 1000*m_nt2p
+      set least_nt2p = "$&mg"
+    end
+    if 1000*m_nt2n lt $least_nt2n
+      let mg = 1000*m_nt2n
+      set least_nt2n = "$&mg"
+    end
     foreach dev nip nin ntp ntn ngp ngn nt2p nt2n
       let mg = 1000*m_{$dev}
       if mg lt $worst
@@ -168,6 +208,7 @@ foreach code 0 20
 end
 echo ctle_vds_margin_mV = $worst
 echo least vds margin on $worstdev
+echo vds margins mV: nip $least_nip nin $least_nin ntp $least_ntp ntn $least_ntn ngp $least_ngp ngn $least_ngn nt2p $least_nt2p nt2n $least_nt2n
 alter vmsb dc=$&vddc
 alter vmsbb dc=0
 alter vlsb dc=0
@@ -176,7 +217,9 @@ alter vlsbb dc=$&vddc
 * step linearity at weight code 20, our outbound at +1
 * each far-end step starts from its own operating point and takes a 19 ps edge; its size is the peak of the
 * differential output after the edge less the value before it, and a +/-3 step is compared with three +/-1 steps
-set linearity = 0
+* the worse direction counts, on the short setting that the lane runs and on the long one apart
+set linearity_0 = 0
+set linearity_1 = 0
 foreach setting 1 0
   let lng = $setting*vddc
   alter vlong dc=$&lng
@@ -189,17 +232,32 @@ foreach setting 1 0
       let vd = $direction*(v(outp) - v(outn))
       let rise = vecmax(vd) - vd[0]
       set rise_$size = "$&rise"
+      let vd = $direction*(v(inp) - v(inn))
+      let rise = vecmax(vd) - vd[0]
+      set in_$size = "$&rise"
+      let vd = $direction*(v(xctle.m1p) - v(xctle.m1n))
+      let rise = vecmax(vd) - vd[0]
+      set first_$size = "$&rise"
     end
     let ratio = $rise_3/(3*$rise_1)
     let deviation = 100*(1 - ratio)
-    echo step linearity with long at $setting, direction $direction: $&deviation %
-    if abs(deviation) gt $linearity
-      let worstdev = abs(deviation)
-      set linearity = "$&worstdev"
+    let at_input = 100*(1 - $in_3/(3*$in_1))
+    let at_first = 100*(1 - $first_3/(3*$first_1))
+    echo step linearity with long at $setting, direction $direction: $&deviation %, at the ctle input $&at_input %, first stage $&at_first %
+    let worstdev = abs(deviation)
+    if $setting eq 0
+      if worstdev gt $linearity_0
+        set linearity_0 = "$&worstdev"
+      end
+    else
+      if worstdev gt $linearity_1
+        set linearity_1 = "$&worstdev"
+      end
     end
   end
 end
-echo ctle_step_linearity_pct = $linearity
+echo ctle_step_linearity_pct = $linearity_0
+echo ctle_step_linearity_long_pct = $linearity_1
 alter vlong dc=$&vddc
 alter vw2 dc=0
 alter vw4 dc=0

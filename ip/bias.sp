@@ -21,7 +21,7 @@ Cpc pcell vdd {200f*cspread}
 
 * start-up
 * the weak pull-up holds st high only while the cell carries no current, so nsu then pulls the mirror on
-Nsw st vss vdd vdd pmos_lvt l=200n nfin=1 $ weak pull-up, about 1 uA once the cell runs
+Nsw st vss vdd vdd pmos_lvt l=200n nfin=1 $ weak pull-up, 7 uA into nss once the cell runs
 Nss st gd vss vss nmos_lvt l=20n nfin=2 $ pulls st low as soon as the gm diode conducts
 Nsu pcell st gd vss nmos_lvt l=20n nfin=2 $ off in operation, its gate sits below its source
 

@@ -1,21 +1,21 @@
 .subckt ctle inp inn long outp outn nb_ctle vdd vss
 
 * peaking stage load
-Rl1p m1p vdd {500*rspread} $ 0.45 mA drop puts the gain stage input near 0.48 V
-Rl1n m1n vdd {500*rspread} $ 0.45 mA drop puts the gain stage input near 0.48 V
+Rl1p m1p vdd {410*rspread} $ held low for the input pair and gain stage margins at the hot corners
+Rl1n m1n vdd {410*rspread} $ held low for the input pair and gain stage margins at the hot corners
 
 * input pair
-Nip m1n inp s1p vss nmos_slvt l=20n nfin=80 $ low vgs keeps the tail in saturation under a 0.44 V input
-Nin m1p inn s1n vss nmos_slvt l=20n nfin=80 $ low vgs keeps the tail in saturation under a 0.44 V input
+Nip m1n inp s1p vss nmos_slvt l=20n nfin=160 $ weak inversion, low vgs leaves the tail 47 mV at ss_hot
+Nin m1p inn s1n vss nmos_slvt l=20n nfin=160 $ weak inversion, low vgs leaves the tail 47 mV at ss_hot
 
 * split tails, same fin density as the bias diode
-Ntp s1p nb_ctle vss vss nmos_lvt l=20n nfin=90 $ 0.45 mA at 5 uA per fin
-Ntn s1n nb_ctle vss vss nmos_lvt l=20n nfin=90 $ 0.45 mA at 5 uA per fin
+Ntp s1p nb_ctle vss vss nmos_lvt l=20n nfin=180 $ 0.46 mA at tt, 2.5 uA per fin for a low vdsat
+Ntn s1n nb_ctle vss vss nmos_lvt l=20n nfin=180 $ 0.46 mA at tt, 2.5 uA per fin for a low vdsat
 
 * degeneration and short peaking
-Rs s1p s1n {1500*rspread}
-Rzs s1p zs {700*rspread}
-Cs zs s1n {80f*cspread}
+Rs s1p s1n {700*rspread}
+Rzs s1p zs {280*rspread}
+Cs zs s1n {103f*cspread}
 
 * long peaking
 Rzlp s1p pzp {70*rspread}
@@ -27,13 +27,14 @@ Rbp pkp vss {20k*rspread}
 Rbn pkn vss {20k*rspread}
 
 * gain stage
-Rl2p outp vdd {330*rspread} $ keeps the slicer common mode at 0.45 V or more at ss
-Rl2n outn vdd {330*rspread} $ keeps the slicer common mode at 0.45 V or more at ss
-Ngp outn m1p s2p vss nmos_slvt l=20n nfin=160 $ low density for gm, its gate load is small beside the first stage
-Ngn outp m1n s2n vss nmos_slvt l=20n nfin=160 $ low density for gm, its gate load is small beside the first stage
-Nt2p s2p nb_ctle vss vss nmos_lvt l=20n nfin=120 $ 0.6 mA at 5 uA per fin, the larger share for the larger swing
-Nt2n s2n nb_ctle vss vss nmos_lvt l=20n nfin=120 $ 0.6 mA at 5 uA per fin, the larger share for the larger swing
-Rs2 s2p s2n {30*rspread}
+Rl2p outp vdd {310*rspread} $ slicer common mode 0.44 V at ss_hot, 0.48 V at ff_hot
+Rl2n outn vdd {310*rspread} $ slicer common mode 0.44 V at ss_hot, 0.48 V at ff_hot
+Ngp outn m1p s2p vss nmos_slvt l=20n nfin=160 $ 35 mV of margin at ss_hot, fewer fins cost its tail's
+Ngn outp m1n s2n vss nmos_slvt l=20n nfin=160 $ 35 mV of margin at ss_hot, fewer fins cost its tail's
+Nt2p s2p nb_ctle vss vss nmos_lvt l=20n nfin=240 $ 0.6 mA at tt, 53 mV of margin at ss_hot
+Nt2n s2n nb_ctle vss vss nmos_lvt l=20n nfin=240 $ 0.6 mA at tt, 53 mV of margin at ss_hot
+* light degeneration, since more costs the spacing at the hot corners and the weakly inverted pair limits linearity anyway
+Rs2 s2p s2n {60*rspread}
 
 Cw_m1p m1p vss {cwire}
 Cw_m1n m1n vss {cwire}
