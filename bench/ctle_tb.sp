@@ -220,6 +220,8 @@ alter vlsbb dc=$&vddc
 * the worse direction counts, on the short setting that the lane runs and on the long one apart
 set linearity_0 = 0
 set linearity_1 = 0
+alter vw2 dc=$&vddc
+alter vw4 dc=$&vddc
 foreach setting 1 0
   let lng = $setting*vddc
   alter vlong dc=$&lng
