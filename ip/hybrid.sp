@@ -5,38 +5,40 @@ Rrp vsp padp {25*rspread}
 Rrn vsn padn {25*rspread}
 
 * vs pole match
-* the ideal resistor carries the steady part of the pole and the fingers trim the rest
-* 1k with these fingers puts the best trim code at 3 to 5 over the corners, since the fingers spread far more than
-* the resistor; 340 ohm left it at code 0
-Rmp vsp vfp {1k*rspread}
-Rmn vsn vfn {1k*rspread}
-Cmp vfp vss {9.3f*cspread}
-Cmn vfn vss {9.3f*cspread}
+* the ideal resistor carries the steady part of the pole and the fingers trim the rest, since the fingers spread far
+* more than the resistor
+* the network is scaled with the vs dividers (a third of an earlier 1k, 9.3 fF and 12 to 48 fins), so its pole and
+* the weight of each trim step stay as they were
+Rmp vsp vfp {300*rspread}
+Rmn vsn vfn {300*rspread}
+Cmp vfp vss {31f*cspread}
+Cmn vfn vss {31f*cspread}
 Xirp0 rp0 rpb0 vdd vss inv
 Xirp1 rp1 rpb1 vdd vss inv
 Xirp2 rp2 rpb2 vdd vss inv
-Ntp0 vsp rpb0 vfp vdd pmos_lvt l=20n nfin=12 $ 1.7k per side at tt, lsb of the pole trim
-Ntn0 vsn rpb0 vfn vdd pmos_lvt l=20n nfin=12 $ 1.7k per side at tt, lsb of the pole trim
-Ntp1 vsp rpb1 vfp vdd pmos_lvt l=20n nfin=24 $ twice bit 0
-Ntn1 vsn rpb1 vfn vdd pmos_lvt l=20n nfin=24 $ twice bit 0
-Ntp2 vsp rpb2 vfp vdd pmos_lvt l=20n nfin=48 $ four times bit 0
-Ntn2 vsn rpb2 vfn vdd pmos_lvt l=20n nfin=48 $ four times bit 0
+Ntp0 vsp rpb0 vfp vdd pmos_lvt l=20n nfin=40 $ 510 ohm per side at tt, lsb of the pole trim
+Ntn0 vsn rpb0 vfn vdd pmos_lvt l=20n nfin=40 $ 510 ohm per side at tt, lsb of the pole trim
+Ntp1 vsp rpb1 vfp vdd pmos_lvt l=20n nfin=80 $ twice bit 0
+Ntn1 vsn rpb1 vfn vdd pmos_lvt l=20n nfin=80 $ twice bit 0
+Ntp2 vsp rpb2 vfp vdd pmos_lvt l=20n nfin=160 $ four times bit 0
+Ntn2 vsn rpb2 vfn vdd pmos_lvt l=20n nfin=160 $ four times bit 0
 
 * dividers, k = 0.35
-* the leg to vss holds the gate common mode near 0.46 V, which keeps pair and tail margins alike at the trough of both waves
-R1vp padp gvp {2k*rspread}
-R2vp gvp vdd {1.45k*rspread}
-R3vp gvp vss {4.17k*rspread}
-R1vn padn gvn {2k*rspread}
-R2vn gvn vdd {1.45k*rspread}
-R3vn gvn vss {4.17k*rspread}
+* the low legs meet at vr, which carries no differential current, so it needs no low impedance and its own noise is
+* common mode
+* rvr puts the gate common mode near 0.48 V at tt and 0.46 V at the slow corners, which shares the headroom between
+* pairs and tails at the trough of both waves
+R1vp padp gvp {602*rspread} $ 210 ohm at the gate for a third of the earlier dividers' noise
+R2vp gvp vr {324*rspread} $ 210 ohm at the gate for a third of the earlier dividers' noise
+R1vn padn gvn {602*rspread} $ 210 ohm at the gate for a third of the earlier dividers' noise
+R2vn gvn vr {324*rspread} $ 210 ohm at the gate for a third of the earlier dividers' noise
 * the vs dividers are 1.38 times the v dividers, as the v pair carries 1.38 times the gate load, so both gate poles match
-R1sp vfp gsp {2.76k*rspread}
-R2sp gsp vdd {2.0k*rspread}
-R3sp gsp vss {5.75k*rspread}
-R1sn vfn gsn {2.76k*rspread}
-R2sn gsn vdd {2.0k*rspread}
-R3sn gsn vss {5.75k*rspread}
+R1sp vfp gsp {831*rspread} $ 290 ohm at the gate, as the vs pair's lower gain allows more
+R2sp gsp vr {447*rspread} $ 290 ohm at the gate, as the vs pair's lower gain allows more
+R1sn vfn gsn {831*rspread} $ 290 ohm at the gate, as the vs pair's lower gain allows more
+R2sn gsn vr {447*rspread} $ 290 ohm at the gate, as the vs pair's lower gain allows more
+Rvr vdd vr {202*rspread}
+Cvr vr vss {1p*cspread}
 
 * miller neutralisation, equal to the pairs' gate-drain overlap
 Cnvp gvp outp {4.4f*cspread}
@@ -118,17 +120,20 @@ Ntsn ssn ntail vss vss nmos_lvt l=20n nfin=402 $ 3 fins a unit, 430 uA
 * shared load
 Rlp vdd outp {1k*rspread}
 Rln vdd outn {1k*rspread}
-Nlp outp pg vdd vdd pmos_lvt l=20n nfin=900 $ about 0.8 mA at 0.9 uA per fin for a low vdsat
-Nln outn pg vdd vdd pmos_lvt l=20n nfin=900 $ about 0.8 mA at 0.9 uA per fin for a low vdsat
+Nlp outp pg vdd vdd pmos_lvt l=20n nfin=900 $ weak inversion keeps vdsat low, as 150 fins would halve the noise but cost 75 mV of margin
+Nln outn pg vdd vdd pmos_lvt l=20n nfin=900 $ weak inversion keeps vdsat low, as 150 fins would halve the noise but cost 75 mV of margin
 
-* cmfb, reference at 0.655 vdd
+* cmfb, reference near 0.63 vdd
+* nrf lifts the reference in weak inversion, about 18 mV more at ff_hot than at ss_hot, because the pairs' sources
+* sit higher at the fast corner and the pairs need the higher output there to keep their margin
 Rcp outp cm {8k*rspread}
 Rcn outn cm {8k*rspread}
-Rft vdd ref {17.25k*rspread}
-Rfb ref vss {32.75k*rspread}
+Rft vdd ref {19.25k*rspread}
+Rfb ref vss {30.75k*rspread}
+Nrf vdd vdd ref vss nmos_lvt l=20n nfin=3
 Nct ta ntail vss vss nmos_lvt l=20n nfin=16 $ 20 uA tail
-Nc1 cd cm ta vss nmos_lvt l=20n nfin=4 $ sense side
-Nc2 pg ref ta vss nmos_lvt l=20n nfin=4 $ reference side
+Nc1 cd cm ta vss nmos_lvt l=20n nfin=8 $ sense side, wide to keep the tail's margin at ss_cold
+Nc2 pg ref ta vss nmos_lvt l=20n nfin=8 $ reference side
 Ncd cd cd vdd vdd pmos_lvt l=20n nfin=4 $ mirror diode
 Ncm pg cd vdd vdd pmos_lvt l=20n nfin=4 $ mirror output
 
@@ -141,6 +146,7 @@ Cw_gvp gvp vss {cwire}
 Cw_gvn gvn vss {cwire}
 Cw_gsp gsp vss {cwire}
 Cw_gsn gsn vss {cwire}
+Cw_vr vr vss {cwire}
 Cw_pbias pbias vss {cwire}
 Cw_ntail ntail vss {cwire}
 Cw_svbp svbp vss {cwire}
