@@ -7,8 +7,8 @@ Rrn vsn padn {25*rspread}
 * vs pole match
 * the ideal resistor carries the steady part of the pole and the fingers trim the rest, since the fingers spread far
 * more than the resistor
-* the network is scaled with the vs dividers (a third of an earlier 1k, 9.3 fF and 12 to 48 fins), so its pole and
-* the weight of each trim step stay as they were
+* the network is an earlier 1k, 9.3 fF and 12 to 48 fins scaled by 0.3 with the vs dividers, which keeps its time
+* constants
 Rmp vsp vfp {300*rspread}
 Rmn vsn vfn {300*rspread}
 Cmp vfp vss {31f*cspread}
@@ -26,7 +26,7 @@ Ntn2 vsn rpb2 vfn vdd pmos_lvt l=20n nfin=160 $ four times bit 0
 * dividers, k = 0.35
 * the low legs meet at vr, which carries no differential current, so it needs no low impedance and its own noise is
 * common mode
-* rvr puts the gate common mode near 0.48 V at tt and 0.46 V at the slow corners, which shares the headroom between
+* rvr puts the gate common mode near 0.49 V at tt and 0.46 V at the slow corners, which shares the headroom between
 * pairs and tails at the trough of both waves
 R1vp padp gvp {602*rspread} $ 210 ohm at the gate for a third of the earlier dividers' noise
 R2vp gvp vr {324*rspread} $ 210 ohm at the gate for a third of the earlier dividers' noise
@@ -120,8 +120,8 @@ Ntsn ssn ntail vss vss nmos_lvt l=20n nfin=402 $ 3 fins a unit, 430 uA
 * shared load
 Rlp vdd outp {1k*rspread}
 Rln vdd outn {1k*rspread}
-Nlp outp pg vdd vdd pmos_lvt l=20n nfin=900 $ weak inversion keeps vdsat low, as 150 fins would halve the noise but cost 75 mV of margin
-Nln outn pg vdd vdd pmos_lvt l=20n nfin=900 $ weak inversion keeps vdsat low, as 150 fins would halve the noise but cost 75 mV of margin
+Nlp outp pg vdd vdd pmos_lvt l=20n nfin=900 $ weak inversion keeps vdsat low, as 150 fins would halve the noise power but cost 73 mV of margin
+Nln outn pg vdd vdd pmos_lvt l=20n nfin=900 $ weak inversion keeps vdsat low, as 150 fins would halve the noise power but cost 73 mV of margin
 
 * cmfb, reference near 0.63 vdd
 * nrf lifts the reference in weak inversion, about 18 mV more at ff_hot than at ss_hot, because the pairs' sources
