@@ -3,8 +3,12 @@ clk_rx testbench
 
 * far-end clock, 0.6 Vppd open circuit about 0.35 V, 20 ps edges
 * the first half-edge falls, so the n-th rising crossing of the source makes the n-th rising edge of clk
-Vsp srcp 0 pwl(0 0.35 10p 0.2 52.5p 0.2 72.5p 0.5 115p 0.5 125p 0.35 r=0)
-Vsn srcn 0 pwl(0 0.35 10p 0.5 52.5p 0.5 72.5p 0.2 115p 0.2 125p 0.35 r=0)
+* the source stops low after its 26th pulse, so once the line has drained every code shows exactly 26 rising edges
+Vrp rawp 0 pwl(0 0.35 10p 0.2 52.5p 0.2 72.5p 0.5 115p 0.5 125p 0.35 r=0)
+Vrn rawn 0 pwl(0 0.35 10p 0.5 52.5p 0.5 72.5p 0.2 115p 0.2 125p 0.35 r=0)
+Vgate gate 0 pwl(0 1 3260p 1 3261p 0)
+Bsp srcp 0 v=0.2+(v(rawp)-0.2)*v(gate)
+Bsn srcn 0 v=0.5+(v(rawn)-0.5)*v(gate)
 Esrc srcd 0 srcp srcn 1
 
 * lumped long route, 50 ohm, 20 ps, 3 dB at 8 GHz
@@ -234,7 +238,8 @@ Cdn127 clkb127 0 4.5f
 
 * measure
 * klu is left off because the operating point at ff_hot diverges under it
-* a 4 ps cap moved duty and steps by up to 0.5 ps, and the loaded line at ss needs about 3 ns to settle
+* a 4 ps cap moved duty and steps by up to 0.5 ps
+* the receiver's input bias settles over about 2 ns at ss, and the 26th rising edge of code 127 must come before the end
 .tran 0.5p 3.7n 0 1p
 
 * delay from the source's rising zero crossing
@@ -265,6 +270,34 @@ Cdn127 clkb127 0 4.5f
 .meas tran tn127 when v(clk127)={vdd/2} rise=26
 .meas tran bf127 when v(clkb127)={vdd/2} fall=25
 .meas tran br127 when v(clkb127)={vdd/2} rise=25
+* pulse count: a lost pulse leaves the 26th rising edge unmeasured, an extra one puts edges after it
+.meas tran tn1 when v(clk1)={vdd/2} rise=26
+.meas tran tn7 when v(clk7)={vdd/2} rise=26
+.meas tran tn8 when v(clk8)={vdd/2} rise=26
+.meas tran tn15 when v(clk15)={vdd/2} rise=26
+.meas tran tn16 when v(clk16)={vdd/2} rise=26
+.meas tran tn31 when v(clk31)={vdd/2} rise=26
+.meas tran tn32 when v(clk32)={vdd/2} rise=26
+.meas tran tn63 when v(clk63)={vdd/2} rise=26
+.meas tran tn95 when v(clk95)={vdd/2} rise=26
+.meas tran tn96 when v(clk96)={vdd/2} rise=26
+.meas tran tn126 when v(clk126)={vdd/2} rise=26
+.meas tran tl0 when v(clk0)={vdd/2} rise=last
+.meas tran tl1 when v(clk1)={vdd/2} rise=last
+.meas tran tl7 when v(clk7)={vdd/2} rise=last
+.meas tran tl8 when v(clk8)={vdd/2} rise=last
+.meas tran tl15 when v(clk15)={vdd/2} rise=last
+.meas tran tl16 when v(clk16)={vdd/2} rise=last
+.meas tran tl31 when v(clk31)={vdd/2} rise=last
+.meas tran tl32 when v(clk32)={vdd/2} rise=last
+.meas tran tl63 when v(clk63)={vdd/2} rise=last
+.meas tran tl64 when v(clk64)={vdd/2} rise=last
+.meas tran tl95 when v(clk95)={vdd/2} rise=last
+.meas tran tl96 when v(clk96)={vdd/2} rise=last
+.meas tran tl126 when v(clk126)={vdd/2} rise=last
+.meas tran tl127 when v(clk127)={vdd/2} rise=last
+.meas tran extra_rise_ps param='max(max(max(max(tl0-tn0,tl1-tn1),max(tl7-tn7,tl8-tn8)),max(max(tl15-tn15,tl16-tn16),max(tl31-tn31,tl32-tn32))),max(max(max(tl63-tn63,tl64-tn64),max(tl95-tn95,tl96-tn96)),max(tl126-tn126,tl127-tn127)))*1e12'
+
 .meas tran delay_code0_ps param='(tr0-tsrc)*1e12'
 .meas tran delay_code64_ps param='(tr64-tsrc)*1e12'
 .meas tran delay_code127_ps param='(tr127-tsrc)*1e12'
@@ -300,7 +333,8 @@ Cdn127 clkb127 0 4.5f
 .meas tran fall64 trig v(clk64) val={0.8*vdd} fall=25 targ v(clk64) val={0.2*vdd} fall=25
 .meas tran edge_rise_ps param='rise64*1e12'
 .meas tran edge_fall_ps param='fall64*1e12'
-.meas tran ivdd avg i(Vdd64) from=2.625n to=3.625n
+* eight periods that end before the source stops
+.meas tran ivdd avg i(Vdd64) from=2.25n to=3.25n
 .meas tran power_mW param='-ivdd*vdd*1e3'
 * end measure
 .end
