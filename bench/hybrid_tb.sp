@@ -191,6 +191,7 @@ foreach code 0 32 63
 end
 
 * outbound echo at our outer levels with the far end at mid level
+* ld in quarter steps: a whole step loses the sweep's operating point at ss_cold
 foreach code 0 31 32 63
   let code = $code
   let wgt = 1
@@ -199,8 +200,8 @@ foreach code 0 31 32 63
     alter vw$bit dc = $&lvl
     let wgt = 2*wgt
   end
-  dc vld 0 1 1 vmd 0 1 1
-  let echo = 500*(v(cp)[3]-v(cn)[3]-v(cp)[0]+v(cn)[0])
+  dc vld 0 1 0.25 vmd 0 1 1
+  let echo = 500*(v(cp)[9]-v(cn)[9]-v(cp)[0]+v(cn)[0])
   set echo$code = "$&echo"
 end
 alter vmd dc=1
@@ -232,11 +233,11 @@ end
 set ylist = ""
 foreach fl -3 -1 1 3
   alter vfd dc=$fl
-  dc vld 0 1 1 vmd 0 1 1
+  dc vld 0 1 0.25 vmd 0 1 1
   let y0 = 1000*(v(cp)[0]-v(cn)[0])
-  let y1 = 1000*(v(cp)[1]-v(cn)[1])
-  let y2 = 1000*(v(cp)[2]-v(cn)[2])
-  let y3 = 1000*(v(cp)[3]-v(cn)[3])
+  let y1 = 1000*(v(cp)[4]-v(cn)[4])
+  let y2 = 1000*(v(cp)[5]-v(cn)[5])
+  let y3 = 1000*(v(cp)[9]-v(cn)[9])
   set ylist = "$ylist ($&y0) ($&y1) ($&y2) ($&y3)"
 end
 alter vfd dc=0
