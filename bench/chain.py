@@ -217,16 +217,41 @@ def simulate(folder, name, body, stop, saves, start="op", extra=(), progress=Non
             (folder / f"{name}.log").rename(folder / f"{name}.gear.log")
 
 
-def operating_point(folder, name, body):
-    """Node voltages of the deck lines `body` at their operating point (ngspice's op, with its own stepping)."""
-    lines = [*body, ".options klu", ".control", "op", f"print all > {name}.op", ".endc", ".end"]
-    (folder / f"{name}_op.sp").write_text("\n".join(lines) + "\n")
-    done = subprocess.run(["ngspice", "-b", f"{name}_op.sp"], cwd=folder, capture_output=True, text=True)
+BIAS_CARD = "xbias iref nb_hyb nb_fir nb_ctle nb_thr nb_clk vdd 0 bias"
+BIAS_NODES = ("iref", "nb_", "xbias.")
+
+
+def solved_op(folder, stem, lines, failure):
+    """Run the op deck `lines` as STEM.sp, its log kept as STEM.log, and read the node voltages it prints to
+    STEM.op; a failing exit or a voiding log line raises `failure`."""
+    (folder / f"{stem}.sp").write_text("\n".join([*lines, ".control", "op", f"print all > {stem}.op", ".endc", ".end"]) + "\n")
+    done = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
-    (folder / f"{name}_op.log").write_text(log)
+    (folder / f"{stem}.log").write_text(log)
     if done.returncode != 0 or m.ngspice_errors(log):
-        raise ChainError(f"the operating point of {name} did not solve; see {folder / (name + '_op.log')}")
-    return read_operating_point(folder / f"{name}.op")
+        raise ChainError(f"{failure}; see {folder / (stem + '.log')}")
+    return read_operating_point(folder / f"{stem}.op")
+
+
+def bias_nodeset(folder, name, body):
+    """.nodeset lines for the bias from the cell's own operating point. The constant-gm cell has a second, off
+    state, and a whole front end's op can lose its way between the two (trouble at iref, fir_timing_0 at tt),
+    while the cell alone at the same corner solves."""
+    if BIAS_CARD not in body:
+        return []
+    kept = [line for line in body[1:] if line.startswith((".include", ".param", ".temp", ".option", ".csparam"))
+            or line.split()[:1] in (["vsupply"], ["iref"])]
+    point = solved_op(folder, f"{name}_bias", [f"bias of {name}", *kept, BIAS_CARD],
+                      f"the bias of {name} did not solve alone")
+    return [initial_conditions({node: volts for node, volts in point.items() if node.startswith(BIAS_NODES)},
+                               card=".nodeset")]
+
+
+def operating_point(folder, name, body):
+    """Node voltages of the deck lines `body` at their operating point (ngspice's op, with its own stepping),
+    the bias guided to its on state."""
+    return solved_op(folder, f"{name}_op", [*body, *bias_nodeset(folder, name, body), ".options klu"],
+                     f"the operating point of {name} did not solve")
 
 
 def held_nodes(lines):

@@ -435,3 +435,34 @@ def test_held_nodes_are_those_only_sources_touch():
     assert ch.held_nodes(lines) == {"level"}
     start = ch.start_from({"level": 1.0, "far": 0.4, "out": 0.45, "vdd": 0.7}, lines)
     assert start == {"far": 0.4, "out": 0.45, "vdd": 0.7}
+
+
+# bias guide
+
+def test_a_deck_without_the_bias_gets_no_nodeset(tmp_path):
+    assert ch.bias_nodeset(tmp_path, "plain", ["plain", "r1 a 0 1k", "v1 a 0 1"]) == []
+    assert not list(tmp_path.iterdir())
+
+
+def test_the_bias_alone_keeps_the_corner_and_supply(tmp_path, monkeypatch):
+    runs = []
+
+    def fake_run(command, cwd, capture_output, text):
+        runs.append((cwd / command[-1]).read_text())
+        (cwd / "deck_bias.op").write_text("iref = 3.4e-01\nxbias.gd = 3.3e-01\nxbias.gd#t = 9\nslp = 0.4\n")
+        return SimpleNamespace(returncode=0, stdout="Circuit: bias of deck\nDoing analysis at TEMP = 25.000000 and TNOM = 27.000000\n", stderr="")
+
+    monkeypatch.setattr(ch.subprocess, "run", fake_run)
+    body = ["deck", ".include corner.sp", ".param cwire=0.15f", "vsupply vdd 0 0.7", "iref vdd iref 10u",
+            ch.BIAS_CARD, "xctle a b c d e nb_ctle vdd 0 ctle", "vfar far 0 1"]
+    lines = ch.bias_nodeset(tmp_path, "deck", body)
+    assert runs[0].splitlines()[1:6] == [".include corner.sp", ".param cwire=0.15f", "vsupply vdd 0 0.7",
+                                         "iref vdd iref 10u", ch.BIAS_CARD]
+    assert "xctle" not in runs[0] and "vfar" not in runs[0]
+    assert lines == [".nodeset v(iref)=0.340000 v(xbias.gd)=0.330000"]
+
+
+def test_a_bias_that_does_not_solve_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ch.subprocess, "run", lambda *a, **k: SimpleNamespace(returncode=1, stdout="", stderr=""))
+    with pytest.raises(ch.ChainError, match="did not solve alone"):
+        ch.bias_nodeset(tmp_path, "deck", ["deck", "vsupply vdd 0 0.7", ch.BIAS_CARD])
