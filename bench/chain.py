@@ -249,9 +249,17 @@ def bias_nodeset(folder, name, body):
 
 def operating_point(folder, name, body):
     """Node voltages of the deck lines `body` at their operating point (ngspice's op, with its own stepping),
-    the bias guided to its on state."""
-    return solved_op(folder, f"{name}_op", [*body, *bias_nodeset(folder, name, body), ".options klu"],
-                     f"the operating point of {name} did not solve")
+    the bias guided to its on state. The op runs under the sparse solver first, because under KLU the FIR
+    timing deck at tt loses every stepping method from its first iteration (nan at iref), with or without
+    the bias nodeset; an op that stops is tried once more under KLU."""
+    guided = [*body, *bias_nodeset(folder, name, body)]
+    for solver in (".options", ".options klu"):
+        try:
+            return solved_op(folder, f"{name}_op", [*guided, solver], f"the operating point of {name} did not solve")
+        except ChainError:
+            if solver != ".options":
+                raise
+            (folder / f"{name}_op.log").rename(folder / f"{name}_op.sparse.log")
 
 
 def held_nodes(lines):

@@ -466,3 +466,27 @@ def test_a_bias_that_does_not_solve_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(ch.subprocess, "run", lambda *a, **k: SimpleNamespace(returncode=1, stdout="", stderr=""))
     with pytest.raises(ch.ChainError, match="did not solve alone"):
         ch.bias_nodeset(tmp_path, "deck", ["deck", "vsupply vdd 0 0.7", ch.BIAS_CARD])
+
+
+def test_an_op_that_stops_under_the_sparse_solver_is_tried_under_klu(tmp_path, monkeypatch):
+    solvers = []
+
+    def fake_run(command, cwd, capture_output, text):
+        deck = (cwd / command[-1]).read_text()
+        solvers.append(".options klu" in deck)
+        if ".options klu" in deck:
+            (cwd / "deck_op.op").write_text("a = 0.5\n")
+            return SimpleNamespace(returncode=0, stdout="Circuit: deck\n", stderr="")
+        return SimpleNamespace(returncode=0, stdout="Circuit: deck\nError: Transient op failed, timestep too small\n",
+                               stderr="")
+
+    monkeypatch.setattr(ch.subprocess, "run", fake_run)
+    assert ch.operating_point(tmp_path, "deck", ["deck", "r1 a 0 1k", "v1 a 0 1"]) == {"a": 0.5}
+    assert solvers == [False, True]
+    assert (tmp_path / "deck_op.sparse.log").is_file()
+
+
+def test_an_op_that_stops_under_both_solvers_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ch.subprocess, "run", lambda *a, **k: SimpleNamespace(returncode=1, stdout="x\n", stderr=""))
+    with pytest.raises(ch.ChainError, match="operating point of deck did not solve"):
+        ch.operating_point(tmp_path, "deck", ["deck", "r1 a 0 1k", "v1 a 0 1"])
