@@ -29,12 +29,12 @@ Rbn pkn vss {20k*rspread}
 * gain stage
 Rl2p outp vdd {310*rspread} $ slicer common mode 0.44 V at ss_hot, 0.48 V at ff_hot
 Rl2n outn vdd {310*rspread} $ slicer common mode 0.44 V at ss_hot, 0.48 V at ff_hot
-Ngp outn m1p s2p vss nmos_slvt l=20n nfin=160 $ 35 mV of margin at ss_hot, fewer fins cost its tail's
-Ngn outp m1n s2n vss nmos_slvt l=20n nfin=160 $ 35 mV of margin at ss_hot, fewer fins cost its tail's
-Nt2p s2p nb_ctle vss vss nmos_lvt l=20n nfin=240 $ 0.6 mA at tt, 53 mV of margin at ss_hot
-Nt2n s2n nb_ctle vss vss nmos_lvt l=20n nfin=240 $ 0.6 mA at tt, 53 mV of margin at ss_hot
-* light degeneration, since more costs the spacing at the hot corners and the weakly inverted pair limits linearity anyway
-Rs2 s2p s2n {60*rspread}
+Ngp outn m1p s2p vss nmos_slvt l=20n nfin=140 $ 140 fins split the ss_hot headroom evenly with the tail, 46 mV each
+Ngn outp m1n s2n vss nmos_slvt l=20n nfin=140 $ 140 fins split the ss_hot headroom evenly with the tail, 46 mV each
+Nt2p s2p nb_ctle vss vss nmos_lvt l=20n nfin=240 $ 0.6 mA at tt, 46 mV of margin at ss_hot
+Nt2n s2n nb_ctle vss vss nmos_lvt l=20n nfin=240 $ 0.6 mA at tt, 46 mV of margin at ss_hot
+* light degeneration, since more costs the level spacing at ss_hot and ff_hot
+Rs2 s2p s2n {45*rspread}
 
 Cw_m1p m1p vss {cwire}
 Cw_m1n m1n vss {cwire}
