@@ -115,7 +115,7 @@ Figures from each block's unit bench (``signoff sim signoff/lane.toml BENCH --co
      - 9.257 / 44
      - 11.148 / 56
 
-At ss_hot the hybrid keeps 33.8 mV of Vds margin, its Vs pair compresses by 5.5 %, and the CTLE 64.4 mV of level spacing at weight code 0 (hybrid_tb, ctle_tb). The hybrid and CTLE rows come from runs with the re-centred Vs trim. The clock receiver's delay there is 150.6 ps at code 0 and its largest measured step 1.96 ps; codes 126 and 127 lose clock pulses while the line starts and are not measured (clk_rx_tb). The demultiplexer's outputs change twice a word: slots 0 and 1 change together 109 to 150 ps after a rising edge of rx_clk2g, and slots 2 and 3 together 105 to 132 ps before the next one (demux_tb, every corner).
+At ss_hot the hybrid keeps 33.8 mV of Vds margin, its Vs pair compresses by 5.5 %, and the CTLE 64.4 mV of level spacing at weight code 0 (hybrid_tb, ctle_tb). The hybrid and CTLE rows come from runs with the re-centred Vs trim. The clock receiver keeps every pulse at every code there, with a range of 220.7 ps over codes 0 to 127, a largest step of 2.05 ps and a duty error of 0.73 ps at code 127 (clk_rx_tb, working run on the delay line of 24 nodes). The demultiplexer's outputs change twice a word: slots 0 and 1 change together 109 to 150 ps after a rising edge of rx_clk2g, and slots 2 and 3 together 105 to 132 ps before the next one (demux_tb, every corner).
 
 Misses at the block level are open and listed in ``signoff/pending``: the hybrid's Vds margin at the slow corners, its Vs pair's compression and its own-symbol residue at tt since the Vs trim was re-centred, its weight step at tt and ss_cold, the CTLE's level spacing at ss_hot and its peaking at the slow corners, and the clock receiver's top codes at ss_hot.
 
@@ -378,7 +378,7 @@ The lines are described in the document "Interposer channels". The long route lo
 Lane
 ----
 
-The lane (``ip/lane.sp``) holds every block of the data path in transistors, 2647 in all. ``bench/lane.py`` carries PAM4 both ways through the pads and the long ladder: the far end sends PRBS7 and our end PRBS15, with the far end's forwarded clock from the same timebase. Before the lane run it characterises the front end at the same corner (two chain runs, a clock table, a transmit timing run and two timing runs of the echo FIR), builds the model's pulse set, and runs one bring-up of the logic on the model (``tb/train.py``, Icarus through cocotb), whose trained codes the lane takes (see the README). The lane run starts from the operating point of the characterisation chain at the lane's own codes, with the bias and the FIR taps' references held there through the first 200 ps (design failure note "Bias kicked at the start of every chain and lane run"), and simulates 12 ns. Received symbols are read from rxd at the rising edges of rx_clk2g, and our symbols are decoded at the far end by a reference receiver. Errors count over the whole span after settling, at the latency that the slicer decisions and the sampling instant give, searched three symbols either way.
+The lane (``ip/lane.sp``) holds every block of the data path in transistors, 2687 in all. ``bench/lane.py`` carries PAM4 both ways through the pads and the long ladder: the far end sends PRBS7 and our end PRBS15, with the far end's forwarded clock from the same timebase. Before the lane run it characterises the front end at the same corner (two chain runs, a clock table, a transmit timing run and two timing runs of the echo FIR), builds the model's pulse set, and runs one bring-up of the logic on the model (``tb/train.py``, Icarus through cocotb), whose trained codes the lane takes (see the README). The lane run starts from the operating point of the characterisation chain at the lane's own codes, with the bias and the FIR taps' references held there through the first 200 ps (design failure note "Bias kicked at the start of every chain and lane run"), and simulates 12 ns. Received symbols are read from rxd at the rising edges of rx_clk2g, and our symbols are decoded at the far end by a reference receiver. Errors count over the whole span after settling, at the latency that the slicer decisions and the sampling instant give, searched three symbols either way.
 
 The eye is the receiver's. Slicers 0 to 2 sample the even symbols on clk and slicers 3 to 5 the odd ones on clkb, each clock at its own edges in the lane run plus its slicers' aperture. For each clock the height is the largest, over the sampling phase, of the smallest of the three openings at that phase, and the width is the run of phases over which all three are open, interpolated between the 32 scan points. The smaller clock's figures are the eye, and the bench prints each clock's and each eye's own figures beside them, with the trained instant's offset from each clock's eye centre. The model's eye uses the same definition on the same symbols and codes. The energy counts the supply and the power that the bench's clock and data sources deliver into the lane's ports.
 
@@ -473,7 +473,7 @@ Every bring-up trained at its first attempt, with the Vs trim at code 4. Both er
      - 370
      - 1
    * - clk_rx
-     - 204
+     - 236
      - 1
    * - thr_dac
      - 30
@@ -482,19 +482,19 @@ Every bring-up trained at its first attempt, with the Vs trim at code 4. Both er
      - 25
      - 6
    * - hybrid
-     - 79
+     - 80
      - 1
    * - sst_driver
      - 36
      - 1
    * - bias
-     - 13
+     - 20
      - 1
    * - ctle
      - 9
      - 1
    * - lane
-     - 2647
+     - 2687
      - 
 
-The counts come from ``make cost`` (``bench/cost.py``), which reads the built netlists. The same script timed a 1 ns slice of the lane at ss_cold with mid-range codes: 98.3 CPU seconds, 37.1 ms a transistor for each simulated ns under the 2 ps step cap.
+The counts come from ``make cost`` (``bench/cost.py``), which reads the built netlists. The same script timed a 1 ns slice of the lane at ss_cold with mid-range codes: 115.8 CPU seconds, 43.1 ms a transistor for each simulated ns under the 2 ps step cap (``make cost``, working run on the present netlists; 98.3 CPU seconds before the constant-gm bias and the clock receiver's longer delay line).

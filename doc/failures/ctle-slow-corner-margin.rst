@@ -10,7 +10,7 @@ Fix. The ``nb_ctle`` diode in ``bias`` has 4 fins, so the tails run at 2.5 µA a
 Gain pair rebalanced
 --------------------
 
-At ss_hot the gain pair and its tail share a fixed headroom, 38 and 54 mV with a pair of 160 fins. A pair of fewer fins needs more Vgs, so its source and its tail's drain sit lower. With 140 fins both keep 46 mV at ss_hot, and the gain pair gains 5 mV at tt and ss_cold, where its tail has over 140 mV. The degeneration came down from 60 to 45 ohm to hold the level spacing. Figures from signoff sim ctle_tb at each corner (runs ``/work/runs/c3/ctle_<corner>``):
+At ss_hot the gain pair and its tail share a fixed headroom, 38 and 54 mV with a pair of 160 fins. A pair of fewer fins needs more Vgs, so its source and its tail's drain sit lower. With 140 fins both keep 46 mV at ss_hot, and the gain pair gains 5 mV at tt and ss_cold, where its tail has over 140 mV. The degeneration came down from 60 to 45 ohm to hold the level spacing. Figures from signoff sim ctle_tb at each corner, working runs:
 
 ==========================  =====  =======  ======  ======
 Figure                      tt     ss_cold  ss_hot  ff_hot
@@ -23,6 +23,6 @@ level_spacing_mV, after     91.9   96.0     72.9    69.6
 
 The peaking rose by 0.04 to 0.05 dB on both settings, which raised the short-setting noise by at most 22 µV (tt, 5355 µV) with the CTLE's share unchanged at 10 %. The power fell by at most 0.011 mW and the slicer common mode rose by at most 2.2 mV (ss_hot).
 
-At ff_hot the input pair still sets the margin. A smaller input pair moves the first stage's headroom the same way, but its tail keeps only 48 mV at ss_hot. In working runs (``/work/runs/c3/working/vd2`` and ``vd1``, gain pair of 140 fins and 40 ohm) with 132 fins the ff_hot margin rose to 38.8 mV while the first-stage tail fell to 36.4 mV at ss_hot, and with 120 fins to 43.7 and 30.6 mV. Both also lowered the ff_hot spacing (69.3 and 68.5 mV) and the long peaking (3.82 dB at ss_hot with 132 fins), so the input pair keeps 160 fins.
+At ff_hot the input pair still sets the margin. A smaller input pair moves the first stage's headroom the same way, but its tail keeps only 48 mV at ss_hot. In working runs with a gain pair of 140 fins and 40 ohm, with 132 fins the ff_hot margin rose to 38.8 mV while the first-stage tail fell to 36.4 mV at ss_hot, and with 120 fins to 43.7 and 30.6 mV. Both also lowered the ff_hot spacing (69.3 and 68.5 mV) and the long peaking (3.82 dB at ss_hot with 132 fins), so the input pair keeps 160 fins.
 
 The 50 mV aimed at cannot be met by sizing alone. At ss_hot each stage has about 92 to 101 mV of headroom to split between a pair and its tail, and the input pair at ff_hot wants the first stage's share moved the other way. PMOS sources beside the gain-stage loads (ctle-step-linearity) do not help either, since they fall into triode within the 0.19 V load drop.

@@ -10,7 +10,7 @@ No fix is taken. The gain stage is degenerated lightly (60 ohm) so that the leve
 PMOS sources beside the gain-stage loads
 ----------------------------------------
 
-A PMOS source was placed beside each gain-stage load so that the loads could be larger for the same slicer common mode and the pair more strongly degenerated for the same gain. An 8-fin lvt copy of ``nb_ctle`` fed an 8-fin PMOS diode inside the CTLE, and each output had a PMOS source at the same 2.5 µA a fin. Two sizings were run at tt and ss_hot as working runs of ctle_tb without its noise analyses, with the 160-fin gain pair (``/work/runs/c3/working/v1a`` and ``v1b``):
+A PMOS source was placed beside each gain-stage load so that the loads could be larger for the same slicer common mode and the pair more strongly degenerated for the same gain. An 8-fin lvt copy of ``nb_ctle`` fed an 8-fin PMOS diode inside the CTLE, and each output had a PMOS source at the same 2.5 µA a fin. Two sizings were run at tt and ss_hot as working runs of ctle_tb without its noise analyses, with the 160-fin gain pair:
 
 =========================  ==========  =============  ==============  ================
 PMOS fins (share of tail)  loads, Rs2  spacing (mV)   short / long %  worst margin
@@ -25,7 +25,7 @@ The PMOS sources themselves kept -7 and -21 mV of Vds - Vdsat at tt. At this cur
 Gain pair headroom at the step peak
 -----------------------------------
 
-A check of the gain pair's Vds - Vdsat through the steps (``/work/runs/c3/working/bt``) shows that the pair also runs out of headroom. With 160 fins the rising-side transistor keeps 92 mV on the ±1 step at tt, but at the peak of the ±3 step it falls to -10 mV on the short setting and -45 mV on the long one, and to -14 and -46 mV at ss_cold. The long setting, whose peak is larger, therefore compresses more. A larger pair makes it worse (320 fins with 120 ohm kept 18 mV of DC margin and gave 10.1 % at tt), and 120 fins raised the short-setting minimum to 8 mV and cut the figure to 7.8 % at tt but lowered the spacing at ss_hot to 64.9 mV.
+A check of the gain pair's Vds - Vdsat through the steps (a working copy of ctle_tb) shows that the pair also runs out of headroom. With 160 fins the rising-side transistor keeps 92 mV on the ±1 step at tt, but at the peak of the ±3 step it falls to -10 mV on the short setting and -45 mV on the long one, and to -14 and -46 mV at ss_cold. The long setting, whose peak is larger, therefore compresses more. A larger pair makes it worse (320 fins with 120 ohm kept 18 mV of DC margin and gave 10.1 % at tt), and 120 fins raised the short-setting minimum to 8 mV and cut the figure to 7.8 % at tt but lowered the spacing at ss_hot to 64.9 mV.
 
 The gain pair now has 140 fins and 45 ohm of degeneration (see ctle-slow-corner-margin), which moves the short-setting minimum at tt to -5 mV and changes the figures only slightly:
 
@@ -38,4 +38,4 @@ ctle_step_linearity_long_pct, before  16.3  22.1     13.2    8.77
 ctle_step_linearity_long_pct, after   16.1  22.0     12.7    8.51
 ====================================  ====  =======  ======  ======
 
-The figures come from signoff sim ctle_tb at each corner (runs ``/work/runs/c3/ctle_<corner>``). Both causes come from the 0.51 V slicer common mode, which leaves the gain stage about 0.19 V of load drop for the swing at the step peak. Meeting 3 % needs more load drop than that, for example slicers with a lower input common mode or a higher supply for the gain stage.
+The figures come from signoff sim ctle_tb at each corner, working runs. Both causes come from the 0.51 V slicer common mode, which leaves the gain stage about 0.19 V of load drop for the swing at the step peak. Meeting 3 % needs more load drop than that, for example slicers with a lower input common mode or a higher supply for the gain stage.

@@ -33,7 +33,7 @@ Tsunagi-duplex is one end of a simultaneous bidirectional die-to-die lane for ch
 | energy at tt | 0.43 pJ/bit (13.75 mW from the supply and 0.07 mW into the clock and data ports) | 0.8 pJ/bit | transistors, lane bench |
 | model against transistors, receiver's eye height | 28.6 % at tt, 127 % at ss_cold, 74 % at ss_hot, 23.6 % at ff_hot | 20 % | model (pulses from the chain) and transistors, lane bench |
 | slicer-input noise, 1 MHz to 16 GHz, and the model's 1e-12 eye at it | 5.23 mV rms and -40.8 mV at tt (6.21, 5.20 and 4.16 mV rms at ss_cold, ss_hot and ff_hot) | 0.6 mV assumed by the ramp rows; 4 mV aimed at | .noise of the front end and model, lane bench |
-| lane size | 2647 transistors | 3000 or fewer, 2500 aimed at | `bench/cost.py` |
+| lane size | 2687 transistors | 3000 or fewer, 2500 aimed at | `bench/cost.py` |
 | channel loss at 8 GHz, long / short route | 3.10 / 1.05 dB | 3.0 to 3.2 / 1.0 to 1.1 dB | ngspice ac of the generated ladders, channel bench |
 | pad return loss, worst DC to 8 GHz | 14.4 (tt), 12.2 (ss_cold), 11.8 (ss_hot), 15.3 (ff_hot) dB | 10 dB or more | schematic, termination bench |
 | echo suppression, worst DC to 8 GHz and over the four outbound levels, fixed 50 ohm | 33.0 (tt), 29.7 (ss_cold), 28.9 (ss_hot), 34.6 (ff_hot) dB | 20 dB (26 dB stretch) | schematic, hybrid bench, at the weight and Vs trim that the logic's weight-only bring-up trains on the bench's own pulse set |
