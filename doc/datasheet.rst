@@ -48,7 +48,7 @@ slicer input, short peaking    residue after the taps      main cursor 55.3 mV a
 Blocks
 ------
 
-Figures from each block's unit bench (``signoff sim signoff/lane.toml BENCH --corner C``, transistors). The hybrid and CTLE benches drive the hybrid from the real driver with both waves at the pads and load it with four FIR taps, the CTLE and six slicers.
+Figures from each block's unit bench (``signoff sim signoff/lane.toml BENCH --corner C``, transistors). The hybrid, CTLE and bias rows come from the signoff run of .ci/run on a clean clone of 2211768, where these benches run at every corner for their goals, and the clock receiver's from working runs on its present delay line. The hybrid and CTLE benches drive the hybrid from the real driver with both waves at the pads and load it with four FIR taps, the CTLE and six slicers.
 
 .. list-table::
    :header-rows: 1
@@ -76,19 +76,24 @@ Figures from each block's unit bench (``signoff sim signoff/lane.toml BENCH --co
      - 510 / 0.995 / 21.4 / 11.45
    * - hybrid
      - inbound gain pad to CTLE output at DC, 8 GHz / weight a at codes 0, 32, 63 / null code, Vs trim 4 (hybrid_tb)
-     - 0.940, 1.734 / 2.592, 3.130, 3.652 / 17.5
-     - 1.173, 1.985 / 2.668, 3.222, 3.759 / 22.0
-     - 0.658, 1.220 / 2.537, 3.058, 3.563 / 15.6
+     - 1.137, 1.932 / 2.614, 3.158, 3.684 / 18.7
+     - 1.196, 1.824 / 2.696, 3.256, 3.799 / 22.3
+     - 0.845, 1.545 / 2.553, 3.079, 3.587 / 18.0
    * - hybrid
-     - output CM V / smallest Vds margin mV / compression V, Vs % / own-symbol residue mV / weight step mV / CMFB phase margin deg / power mW (hybrid_tb)
-     - 0.461 / 61.5 / 2.00, 7.10 / 4.42 / 1.55 / 120.7 / 1.95
-     - 0.438 / 26.6 / 2.20, 5.49 / 3.00 / 1.72 / 120.1 / 1.54
-     - 0.486 / 63.2 / 1.82, 5.95 / 3.14 / 1.22 / 122.4 / 2.65
+     - output CM V / smallest Vds margin mV (pair, tail, load) / compression V, Vs % / own-symbol residue mV / weight step mV / CMFB phase margin deg / power mW (hybrid_tb)
+     - 0.457 / 67.1, 86.6, 97.0 / 1.91, 7.31 / 5.29 / 1.81 / 110.6 / 2.10
+     - 0.423 / 68.5, 62.0, 99.3 / 3.10, 6.15 / 3.35 / 1.70 / 109.7 / 1.45
+     - 0.504 / 67.1, 99.3, 62.2 / 1.08, 5.76 / 3.95 / 1.51 / 115.8 / 3.63
    * - ctle
      - DC gain dB / peaking long, short dB from the pad / output CM V / level spacing at weight code 0 mV / compression % / power mW (ctle_tb)
-     - 4.08 / 5.16, 1.83 / 0.511 / 75.8 / 1.49 / 1.38
-     - 5.38 / 4.36, 1.19 / 0.472 / 94.4 / 2.00 / 1.16
-     - 2.15 / 5.25, 2.17 / 0.548 / 53.2 / 1.04 / 1.69
+     - 5.81 / 4.46, 2.67 / 0.513 / 91.9 / 2.80 / 1.47
+     - 5.41 / 3.57, 1.93 / 0.505 / 96.0 / 4.03 / 1.03
+     - 5.50 / 5.10, 3.26 / 0.479 / 69.6 / 1.80 / 2.54
+   * - ctle
+     - smallest Vds margin mV / step linearity short, long % / slicer-input noise short, long mV rms (ctle_tb)
+     - 45.4 / 9.67, 16.1 / 5.36, 6.46
+     - 44.1 / 13.8, 22.0 / 5.17, 6.19
+     - 29.4 / 5.37, 8.51 / 4.90, 5.84
    * - slicer
      - clock to q ps (20 mV) / 5 mV resolved ps / kickback mV (slicer_tb, first lane)
      - 16.5 / 19.4 / 1.78
@@ -100,24 +105,25 @@ Figures from each block's unit bench (``signoff sim signoff/lane.toml BENCH --co
      - 3.38 / ±429 / 1.73, 0.49 / 725
      - 2.59 / ±329 / 0.49, 0.01 / 440
    * - clk_rx
-     - delay code 0 / range / largest step / duty error, ps (clk_rx_tb)
-     - 120.0 / 159.2 / 1.41 / 0.42
-     - 141.5 / 211.9 / 1.94 / 0.67
-     - 107.9 / 124.0 / 1.08 / 0.23
+     - range / largest step / duty error at code 127, ps (clk_rx_tb)
+     - 152.2 / 1.50 / 0.39
+     - 205.6 / 2.06 / 0.31
+     - 119.1 / 1.23 / 0.23
    * - demux
      - errors in 288 bits / q setup, hold margin about rx_clk2g ps / power uW (demux_tb)
      - 0 / 72, 74 / 49.6
      - 0 / 66, 71 / 44.3
      - 0 / 75, 74 / 60.1
    * - bias
-     - current of each output uA / power uW (bias_tb)
-     - 10.005 / 49
-     - 9.257 / 44
-     - 11.148 / 56
+     - constant-gm cell current uA / gm·R of the cell / output current after a supply ramp, against its operating point (bias_tb)
+     - 10.08 / 1.063 / 1.000 to 1.010
+     - 7.57 / 1.005 / 1.000 to 1.008
+     - 16.52 / 1.100 / 1.000 to 1.012
 
-At ss_hot the hybrid keeps 33.8 mV of Vds margin, its Vs pair compresses by 5.5 %, and the CTLE 64.4 mV of level spacing at weight code 0 (hybrid_tb, ctle_tb). The hybrid and CTLE rows come from runs with the re-centred Vs trim. The clock receiver keeps every pulse at every code there, with a range of 220.7 ps over codes 0 to 127, a largest step of 2.05 ps and a duty error of 0.73 ps at code 127 (clk_rx_tb, working run on the delay line of 24 nodes). The demultiplexer's outputs change twice a word: slots 0 and 1 change together 109 to 150 ps after a rising edge of rx_clk2g, and slots 2 and 3 together 105 to 132 ps before the next one (demux_tb, every corner).
+At ss_hot the hybrid keeps 54.8, 48.9 and 42.0 mV of Vds margin on its pairs, tails and load sources, its Vs pair compresses by 5.4 %, and the CTLE keeps 45.9 mV of Vds margin and 72.9 mV of level spacing at weight code 0, with 8.16 % of step linearity (hybrid_tb, ctle_tb, same run). The constant-gm cell carries 10.8 uA there with gm·R at 0.983. The clock receiver keeps every pulse at every code there, with a range of 220.7 ps over codes 0 to 127, a largest step of 2.05 ps and a duty error of 0.73 ps at code 127 (clk_rx_tb, working run on the delay line of 24 nodes). The demultiplexer's outputs change twice a word: slots 0 and 1 change together 109 to 150 ps after a rising edge of rx_clk2g, and slots 2 and 3 together 105 to 132 ps before the next one (demux_tb, every corner).
 
-Misses at the block level are open and listed in ``signoff/pending``: the hybrid's Vds margin at the slow corners, its Vs pair's compression and its own-symbol residue at tt since the Vs trim was re-centred, its weight step at tt and ss_cold, the CTLE's level spacing at ss_hot and its peaking at the slow corners, and the clock receiver's top codes at ss_hot.
+Misses at the block level are open and held by the goals in ``signoff/lane.toml``, listed in ``signoff/pending``: the CTLE's Vds margin at every corner (worst 29.4 mV at ff_hot on the input pair), its step linearity at every corner, its level spacing at ff_hot and its noise at tt, and the hybrid's load-source and tail margins at ss_hot, its pad pair's compression at ss_cold, its Vs pair's compression at every corner and its own-symbol residue at tt. The hybrid's weight step and range, the CTLE's peaking and its compression at ss_cold are listed there too.
+
 
 Echo suppression
 ----------------
@@ -138,55 +144,57 @@ The weight and trim of the measurement are the logic's. Its weight-only bring-up
      - inbound gain DC, worst point
      - outbound gain DC, worst point
    * - tt
-     - 33.0
-     - 16 (14.6)
-     - 3
-     - 15, 3
-     - 8 GHz, level 1
-     - 0.786, 0.946
-     - 0.0125, 0.021
+     - 30.5
+     - 18 (16.0)
+     - 4
+     - 17, 4
+     - DC, level 2
+     - 0.892, 0.892
+     - 0.0266, 0.0266
    * - ss_cold
-     - 29.7
-     - 22 (20.6)
-     - 4
-     - 22, 4
+     - 28.7
+     - 24 (21.3)
+     - 5
+     - 23, 5
      - 7.25 GHz, level 1
-     - 1.060, 1.248
-     - 0.017, 0.041
+     - 1.003, 1.276
+     - 0.032, 0.047
    * - ss_hot
-     - 28.9
-     - 30 (28.5)
-     - 4
-     - 29, 4
+     - 30.2
+     - 33 (31.3)
+     - 5
+     - 33, 5
      - 8 GHz, level 1
-     - 0.788, 0.858
-     - 0.0125, 0.031
+     - 0.845, 1.101
+     - 0.014, 0.034
    * - ff_hot
-     - 34.6
-     - 12 (11.8)
+     - 32.4
+     - 14 (12.8)
      - 3
-     - 12, 3
-     - 8 GHz, level 2
-     - 0.503, 0.627
-     - 0.0044, 0.012
+     - 16, 4
+     - 8 GHz, level 1
+     - 0.634, 0.907
+     - 0.011, 0.022
 
-The limit of 20 dB and the stretch goal of 26 dB are met at every corner (signoff run of .ci/run on a clean clone of e33b157, 182 to 218 CPU s a corner; the working runs before it gave the same codes and figures). The logic trains the least-squares trim at every corner and a weight within one code of the least-squares weight. At tt and ss_hot its weight lies one code above. That costs 0.5 dB at ss_hot against the 29.4 dB measured at the least-squares codes (signoff run of .ci/run on a clean clone of f73cba2), and at tt the suppression stays within 0.1 dB of the 32.9 dB measured there. The Vs trim's fixed resistor is 1 kohm with fingers of 12, 24 and 48 fins, so that the best trim code lies at 3 to 5 over the corners (design failure note "Vs pole trim best at the end of its range"). The fingers now carry much of the Vs path's signal, which costs linearity: hybrid_tb gives the Vs pair's compression as 7.1 % at tt and 5.5 % at ss_cold (2.0 % before), and the residue tied to our own symbols as 4.4 mV at tt and 3.0 mV at ss_cold, against 3 % and 4 mV planned. Both stand in ``signoff/pending``. The trim also moves the weight's null by 15 to 20 codes over its range. The lane keeps the reset trim code 4.
+The limit of 20 dB and the stretch goal of 26 dB are met at every corner (signoff run of .ci/run on a clean clone of 2211768, 206 to 259 CPU s a corner). The logic trains the least-squares codes at ss_hot, a weight one code above them at tt and ss_cold, and at ff_hot trim 3 with weight 14 where the least squares take trim 4 with weight 16. The Vs trim's fixed resistor and fingers were scaled with the Vs dividers to 300 ohm and 40, 80 and 160 fins, which keeps the earlier network's time constants (design failure note "Vs pole trim best at the end of its range"). The fingers carry much of the Vs path's signal, which costs linearity: hybrid_tb gives the Vs pair's compression as 7.3 % at tt and 5.4 to 6.1 % at the other corners, and the residue tied to our own symbols as 5.3 mV at tt, against 3 % and 4 mV planned. Both stand in ``signoff/pending``. The lane keeps the reset trim code 4.
 
 Noise
 -----
 
-A .noise run of the front end (``bench/frontend.py``: driver at a steady level, pads with the long route and the far end's 50 ohm and 150 fF, hybrid with the FIR taps, CTLE on the short setting, six slicers held in reset with their DACs as load) gives the differential noise at the slicer input over 1 MHz to 16 GHz. Contributors are ranked by integrating each device's own spectrum, because ngspice's integrated per-device totals for OSDI devices are wrong. The figures below are at the chain's reference codes (weight 32, tap 0 at 20, working runs of the run alone on the lane's netlists). The lane bench runs the same deck at its trained codes and prints the noise beside the model's eye at 1e-12 and the model's symbol error rate at that noise. These are model estimates at the simulated noise. The specification's ramp rows keep their own assumption of 0.6 mV rms.
+ctle_tb runs a .noise of the front end at rest over 1 MHz to 16 GHz on both CTLE settings: our driver at a steady level, pads with the far end's 50 ohm and 150 fF, the hybrid at weight code 0 and Vs trim 4 with the four FIR taps, the CTLE, and the six slicers with their DACs as load. ``bench/ctle_noise.py`` reads the spectra and ranks every contributor by integrating its own spectrum, because ngspice's integrated per-device totals for OSDI devices are wrong. The figures below are differential noise at the slicer input (signoff run of .ci/run on a clean clone of 2211768, schematic).
 
-=======  ===========  ========  ============  ======  ======  ============
-corner   noise mVrms  dividers  load sources  CTLE    tails   degeneration
-=======  ===========  ========  ============  ======  ======  ============
-tt       5.22         38.2 %    19.2 %        14.3 %  11.9 %  8.3 %
-ss_cold  5.95         39.6 %    19.7 %        11.4 %  12.1 %  8.5 %
-ss_hot   4.98         37.7 %    18.2 %        16.1 %  10.4 %  8.2 %
-ff_hot   4.11         35.6 %    18.1 %        19.5 %  10.8 %  7.8 %
-=======  ===========  ========  ============  ======  ======  ============
+=======  ==========  =========  ============  ======  ========  ============  ===========
+corner   short mVrms long mVrms load sources  tails   dividers  degeneration  CTLE
+=======  ==========  =========  ============  ======  ========  ============  ===========
+tt       5.36        6.46       29.3 %        19.8 %  18.7 %    13.9 %        10.0 %
+ss_cold  5.17        6.19       27.4 %        18.1 %  20.1 %    15.0 %        9.8 %
+ss_hot   5.22        6.15       28.4 %        18.4 %  18.6 %    13.3 %        12.4 %
+ff_hot   4.90        5.84       30.5 %        21.4 %  16.0 %    11.5 %        13.7 %
+=======  ==========  =========  ============  ======  ========  ============  ===========
 
-The dividers, load sources, tails and degeneration are the hybrid's, which makes 84 to 88 % of the noise. At 5.2 mV rms a 1e-12 eye loses far more than the noiseless eyes hold: the lane bench at tt prints 5.23 mV, a model eye of -40.8 mV at 1e-12 and a model error rate of 10^-4.5 per symbol at its trained codes (working run). The aim of 4 mV rms at tt on the short setting is open (``noise`` in ``signoff/pending``).
+Shares are of the short setting's mean square. The load sources, tails, dividers and degeneration are the hybrid's, which makes 86 to 90 % of the noise. The dividers went to 210 and 290 ohm at the gates (design failure note "Slicer-input noise from the hybrid"), so the PMOS load sources and the tails, both in weak inversion to keep their Vds margins, now lead. The aim of 4 mV rms at tt on the short setting is held by the goal ``spec.front_end_noise`` and is open (``signoff/pending``).
+
+The lane bench runs the same kind of .noise at its trained codes (``bench/frontend.py``) and prints the noise beside the model's eye at 1e-12 and the model's symbol error rate at that noise (see Lane). These are model estimates at the simulated noise. The specification's ramp rows keep their own assumption of 0.6 mV rms.
 
 Slicer offset
 -------------
@@ -234,7 +242,7 @@ From the cold end to the hot end, the receive clock arrives later by 0.27, 0.52 
 Crossed corners
 ---------------
 
-Each block's shortest unit bench was run once outside CI at the crossings of the supply, temperature and passive ranges (``make crossed-corners``, ``bench/crossed.py``, transistors), and at the locked corners that they leave, with the same script. The 88 runs took 14479 CPU seconds. ss_cold_high is ss at 0 °C and 0.735 V, ff_hot_low is ff at 105 °C and 0.665 V, ss_cold_rc_low and ss_hot_rc_low are ss at 0.665 V with R and C at -15 %, and ff_hot_rc_high is ff at 0.735 V and 105 °C with R and C at +15 %. The targets are the block budgets of the plan. Every block runs and keeps its function there, and return loss keeps 12.4 dB or more. With the passives low at the slow corner the CTLE's level spacing and the hybrid's compression miss their targets (design failure notes "Level spacing lost with the passives low at the slow corner" and "Hybrid pairs compress with the passives low at the slow corner"), and the cases are listed in ``signoff/pending``. The hybrid, thr_dac and slicer rows come from a second run of the same script on those three benches alone, after the threshold DAC and the hybrid's Vs resistor changed (24 runs, 7035 CPU seconds, ``bench/crossed.py --benches hybrid_tb,thr_dac_tb,slicer_tb``). The threshold range, short with the first DAC (design failure note "Threshold range short with the passives low at the slow corner"), now reaches ±349 mV or more at every case. hybrid_tb at ss_cold_high stopped in an operating point of its weight sweep (trouble at iref, as at the locked corners now and then), so its figures, in parentheses, are not judged. The weight a at code 0 reads 2.47 to 2.49 at every case, above the plan's 2.45, since the Vs resistor went to 340 ohm.
+Each block's shortest unit bench was run once outside CI at the crossings of the supply, temperature and passive ranges (``make crossed-corners``, ``bench/crossed.py``, transistors, one ngspice thread a run), and at the locked corners that they leave, with the same script. The 88 runs took 10676 CPU seconds (working run on the constant-gm bias, the hybrid with its lower-impedance dividers, the clock receiver's line of 24 nodes, and the CTLE before its gain pair went to 140 fins and 45 ohm). ss_cold_high is ss at 0 °C and 0.735 V, ff_hot_low is ff at 105 °C and 0.665 V, ss_cold_rc_low and ss_hot_rc_low are ss at 0.665 V with R and C at -15 %, and ff_hot_rc_high is ff at 0.735 V and 105 °C with R and C at +15 %. The targets are the block budgets of the plan. Every block runs and keeps its function there, and return loss keeps 12.4 dB or more. The constant-gm bias starts from a supply ramp at every crossing and lifts the CTLE's level spacing with the passives low at ss_cold from 55.1 to 81.9 mV, but at ss_hot_rc_low it reaches 60.6 mV only. The CTLE's Vds margins fall to 5.4 mV at ss_hot_rc_low and 2.4 mV at ff_hot_rc_high, its long peaking misses 5 dB at every crossing, and the hybrid's tail keeps 27.0 mV at ss_hot_rc_low, its Vs pair compresses by 4.5 to 6.3 % and its weight a at code 0 reads 2.51 to 2.67. hybrid_tb at ss_cold_high and ss_cold_rc_low stopped in operating points of its weight and level sweeps (trouble at iref and the bias cell's nodes), so their figures, in parentheses, are not judged. The cases are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -273,45 +281,53 @@ Each block's shortest unit bench was run once outside CI at the crossings of the
      - 461.5 / 22.12
      - 442.8 / 26.03
    * - hybrid (hybrid_tb)
-     - smallest Vds margin mV
+     - smallest Vds margin mV (pair / tail / load)
      - 50 or more
-     - (61.2)
-     - 31.73
-     - 38.49
-     - 63.25
-     - 55.63
+     - (43.88 / 97.09 / 82.0)
+     - (42.19 / 41.73 / 61.2)
+     - 70.12 / 27.04 / 46.6
+     - 58.39 / 66.75 / 55.42
+     - 56.24 / 119.0 / 55.07
    * - hybrid (hybrid_tb)
      - compression V, Vs %
      - 3 or less
-     - (1.537 / 1.455)
-     - 3.991 / 3.579
-     - 3.069 / 3.031
-     - 2.299 / 2.298
-     - 1.111 / 1.442
+     - (2.033 / 7.830)
+     - (2.434 / 4.212)
+     - 1.296 / 4.497
+     - 1.263 / 5.903
+     - 1.197 / 6.258
    * - hybrid (hybrid_tb)
      - weight step mV / a at codes 0, 63
      - 1.5 or less / 2.45, 3.4
-     - (1.458 / 2.481 / none)
-     - 1.361 / 2.490 / 3.508
-     - 0.945 / 2.482 / 3.492
-     - 1.099 / 2.481 / 3.485
-     - 1.453 / 2.471 / 3.468
+     - (none / 2.613 / 3.682)
+     - (0.121 / 2.748 / 3.872)
+     - 1.264 / 2.668 / 3.754
+     - 1.357 / 2.593 / 3.643
+     - 1.584 / 2.511 / 3.525
    * - ctle (ctle_tb)
      - level spacing at weight code 0 mV
-     - 72 or more at ss
-     - 83.81
-     - 55.06
-     - 38.09
-     - 49.76
-     - 70.03
+     - 72 or more
+     - 99.88
+     - 81.88
+     - 60.55
+     - 69.30
+     - 81.80
    * - ctle (ctle_tb)
      - peaking long, short dB from the pad
      - 5, 2
-     - 5.123 / 1.68
-     - 4.039 / 1.431
-     - 3.512 / 1.21
-     - 4.665 / 1.729
-     - 5.253 / 1.558
+     - 4.037 / 2.289
+     - 3.931 / 2.330
+     - 3.785 / 2.348
+     - 4.706 / 2.932
+     - 4.851 / 2.955
+   * - ctle (ctle_tb)
+     - smallest Vds margin mV / step linearity %
+     - 50 / 3
+     - 31.46 / 13.52
+     - 22.24 / 5.793
+     - 5.355 / 3.609
+     - 43.32 / 5.572
+     - 2.405 / 12.82
    * - slicer (slicer_tb)
      - threshold at codes +127, -127 mV / 5 mV resolved ps
      - ±254 / 40 or less
@@ -331,11 +347,11 @@ Each block's shortest unit bench was run once outside CI at the crossings of the
    * - clk_rx (clk_rx_tb)
      - range / largest step / duty error ps
      - 112.5 / 2.5 / 2
-     - 191.2 / 1.741 / 0.3737
-     - 185.6 / 1.641 / 0.2376
-     - 196.6 / 1.908 / 1.14
-     - 136.7 / 1.178 / 0.2986
-     - 141.7 / 1.249 / 0.3841
+     - 183.2 / 1.829 / 0.3687
+     - 178.8 / 1.822 / 0.1576
+     - 192.9 / 1.856 / 0.5295
+     - 131.6 / 1.356 / 0.2153
+     - 135.9 / 1.372 / 0.3397
    * - demux (demux_tb)
      - errors in 288 bits / setup, hold ps
      - 0 / positive
@@ -345,13 +361,13 @@ Each block's shortest unit bench was run once outside CI at the crossings of the
      - 0 / 74 / 74
      - 0 / 72 / 75
    * - bias (bias_tb)
-     - current of each output uA
+     - hybrid output uA / gm·R of the cell / start ratio
      - \
-     - 9.857
-     - 9.257
-     - 9.56
-     - 10.48
-     - 11.15
+     - 8.446 / 1.056 / 1.00
+     - 11.66 / 0.888 / 1.00
+     - 15.77 / 0.836 / 1.00
+     - 14.80 / 1.049 / 1.00
+     - 11.37 / 1.253 / 1.00
    * - termination (termination)
      - return loss dB
      - 10 or more
@@ -386,70 +402,75 @@ The eye is the receiver's. Slicers 0 to 2 sample the even symbols on clk and sli
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - figure (lane bench, long route, transistors, signoff run of .ci/run on a clean clone of e33b157)
+   * - figure (lane bench, long route, transistors, signoff run of .ci/run on a clean clone of 2211768)
      - tt
      - ss_cold
      - ss_hot
      - ff_hot
    * - errors both ways / symbols compared (limit 0 / 127 or more)
-     - 0 / 143
-     - 2 / 144
+     - 2 / 143
      - 0 / 144
-     - 0 / 143
+     - 0 / 144
+     - 1 / 143
    * - received symbols compared, errors
-     - 152, 0
      - 152, 2
      - 152, 0
      - 152, 0
+     - 152, 1
    * - receiver's eye, height / width (limit 18 mV / 0.28 UI at ss_cold and ss_hot)
-     - 41.8 mV / 0.31 UI
-     - 28.2 mV / 0.24 UI
-     - 26.4 mV / 0.31 UI
-     - 27.4 mV / 0.42 UI
+     - 37.6 mV / 0.42 UI
+     - 41.7 mV / 0.35 UI
+     - 37.0 mV / 0.43 UI
+     - 22.8 mV / 0.37 UI
    * - eye on clk, on clkb: height mV / width UI
-     - 41.8 / 0.37, 42.2 / 0.31
-     - 28.2 / 0.24, 31.7 / 0.33
-     - 34.8 / 0.33, 26.4 / 0.31
-     - 27.4 / 0.48, 29.2 / 0.42
+     - 37.6 / 0.42, 38.1 / 0.44
+     - 43.8 / 0.40, 41.7 / 0.35
+     - 37.0 / 0.52, 38.7 / 0.43
+     - 22.8 / 0.37, 28.3 / 0.47
    * - trained instant from the eye's centre, clk, clkb (UI)
-     - -0.059, -0.073
-     - -0.069, -0.021
-     - +0.017, +0.009
-     - -0.050, -0.055
+     - -0.082, -0.164
+     - -0.020, -0.011
+     - -0.014, -0.092
+     - -0.019, -0.056
    * - the model's eye on the same symbols and codes / difference (limit 20 %)
-     - 53.7 mV / 28.6 %
-     - 64.0 mV / 127 %
-     - 46.0 mV / 74 %
-     - 33.9 mV / 23.6 %
+     - 57.8 mV / 53.7 %
+     - 68.7 mV / 64.8 %
+     - 61.4 mV / 65.8 %
+     - 34.2 mV / 49.6 %
    * - supply power + port power / energy (limit 0.8 pJ/bit at tt)
-     - 13.75 + 0.07 mW / 0.43 pJ/bit
-     - 10.68 + 0.07 mW / 0.34 pJ/bit
-     - 10.69 + 0.07 mW / 0.34 pJ/bit
-     - 17.88 + 0.07 mW / 0.56 pJ/bit
+     - 14.02 + 0.07 mW / 0.44 pJ/bit
+     - 10.29 + 0.07 mW / 0.32 pJ/bit
+     - 11.30 + 0.07 mW / 0.36 pJ/bit
+     - 20.34 + 0.07 mW / 0.64 pJ/bit
    * - slicer-input noise (mV rms) / the model's 1e-12 eye at it (mV) / log10 of its symbol error rate
-     - 5.23 / -40.8 / -4.5
-     - 6.21 / -58.7 / -3.9
-     - 5.20 / -44.1 / -4.1
-     - 4.16 / -33.6 / -4.2
-   * - logic's codes: weight / taps, half / delay
-     - 19 / 10, 7, 1, 0, 0 / 31
-     - 8 / 3, 4, 1, 0, 0 / 53
-     - 14 / 6, 1, 0, 0, 1 / 78
-     - 19 / 11, 4, 0, 0, 1 / 46
+     - 4.72 / -31.9 / -5.5
+     - 4.83 / -21.4 / -6.0
+     - 4.84 / -27.5 / -5.9
+     - 4.43 / -34.0 / -4.5
+   * - logic's codes: weight / taps, half / delay / upper and lower clk threshold
+     - 26 / 14, 6, 1, 0, 0 / 56 / 56, -52
+     - 8 / 3, 5, 1, 0, 0 / 72 / 58, -56
+     - 27 / 7, 5, 1, 0, 0 / 60 / 48, -51
+     - 24 / 14, 6, 0, 1, 0 / 76 / 37, -36
+   * - threshold step from the chain (mV a code)
+     - 2.43
+     - 2.55
+     - 2.55
+     - 2.94
    * - bring-up cycles, attempts
-     - 51612, 1
-     - 46200, 1
-     - 42768, 1
-     - 46860, 1
+     - 44220, 1
+     - 51348, 1
+     - 43692, 1
+     - 100452, 2
    * - CPU of the whole bench
-     - 1508 s
-     - 1454 s
-     - 1401 s
-     - 1456 s
+     - 1811 s
+     - 1844 s
+     - 1717 s
+     - 1790 s
 
-The short route at tt (lane_short bench, same run) carries PRBS both ways with 0 errors in 152 received and 142 of our symbols. Its eye is 41.1 mV and 0.36 UI, the model's 61.7 mV (49.9 %), and it takes 0.44 pJ/bit, with weight 20, taps 7, 0, 0, 0, half 1 and delay 79, in 1490 CPU s.
+The short route at tt (lane_short bench, same run) carries PRBS both ways with 0 errors in 152 received and 142 of our symbols. Its eye is 56.5 mV and 0.50 UI, the model's 61.2 mV (8.3 %), and it takes 0.44 pJ/bit, with weight 18, taps 6, 1, 1, 0, half 1 and delay 56, in 1788 CPU s.
 
-Every bring-up trained at its first attempt, with the Vs trim at code 4. Both errors at ss_cold are received symbols, and all of our symbols decode right at the far end. At ss_cold the eye on clk is 0.24 UI wide, and the trained instant lies 0.069 UI before its centre. The model misses the transistor eye at every corner, most at the slow ones. The lane leaves 3.6 to 5.5 mV of echo after the taps where the model leaves 1.2 mV or less, the chain's cursor is 7 to 8 % larger than the lane's, and the lane's slicer input carries 6 to 26 mV rms that no fit in the far and our symbols removes, against 10 to 13 mV for the chain's own run (design failure note "Linear pulse set at the slow corners"). The echo that the chain leaves at the trained codes, with the taps at their measured delays, is 4.1, 8.4, 1.9 and 3.0 mV at tt, ss_cold, ss_hot and ff_hot (``chain_echo_residue_mV``). The noise figures are model estimates at the noise of the lane's own front end, given beside the specification's rows, which assume 0.6 mV rms. These rows are open in ``signoff/pending``. The eye below is drawn from the tt waveform of the run in the table after 2.5 ns, with each clock's mean sampling instant marked (``make plots-eye``).
+At ff_hot the first bring-up ended in a failure code and the second trained. Every error is a level-3 symbol that the upper slicer on clk decided as level 2, at the same two places of the far end's PRBS7 at tt and ff_hot, and all of our symbols decode right at the far end (design failure note "Upper slicer errors at tt on the merged front end"). The thresholds are trained on the model, whose eye is 50 to 66 % larger than the lane's, and the chain's threshold step of 2.43 mV a code at tt lies below the 3.11 mV that slicer_tb gives. The chain leaves 3.5 to 7.1 mV of echo after the taps at the trained codes (``chain_echo_residue_mV``). The noise figures are model estimates at the noise of the lane's own front end, given beside the specification's rows, which assume 0.6 mV rms. The errors and the model's agreement are open in ``signoff/pending``. The eye below is drawn from the tt waveform of the run in the table after 2.5 ns, with each clock's mean sampling instant marked (``make plots-eye``). Both instants lie before their eyes' centres, by 0.08 UI on clk and 0.16 UI on clkb, where the upper eye is narrower.
 
 .. image:: img/eye_tt.png
 

@@ -320,19 +320,19 @@ The review of the lane at the corners raised the cases S1 to S5, N1, E1 to E3, H
    * - S1
      - The CTLE's first-stage tails left saturation at both slow corners, so its peaking fell there, and ctle_tb measured no Vds margin.
      - The input pair at 160 fins, the tails at 180 and 240 fins at 2.5 uA a fin from a 4-fin bias diode, first-stage loads of 410 ohm, and the gain pair at 140 fins with 45 ohm of degeneration.
-     - ctle_tb prints every device's least Vds - Vdsat over the four inbound levels with our outbound at ±3, held by the goal ``spec.ctle_vds_margin``: 45.4, 44.1, 45.9 and 29.4 mV at tt, ss_cold, ss_hot and ff_hot (working runs), against 50 mV. Open (``lane:goals:spec.ctle_vds_margin``, three recorded attempts).
+     - ctle_tb prints every device's least Vds - Vdsat over the four inbound levels with our outbound at ±3, held by the goal ``spec.ctle_vds_margin``: 45.4, 44.1, 45.9 and 29.4 mV at tt, ss_cold, ss_hot and ff_hot (signoff run of .ci/run on a clean clone of 2211768), against 50 mV. Open (``lane:goals:spec.ctle_vds_margin``, three recorded attempts).
    * - S2
      - The CTLE's gain stage compressed the outer levels during transitions.
      - The gain stage is degenerated (45 ohm) as far as the level spacing at the hot corners allows. Strong inversion and PMOS sources beside the loads were tried and not kept (design failure note "CTLE compresses the outer levels at the step peak").
-     - ctle_tb step linearity at weight code 20, goal ``spec.ctle_step_linearity``: 9.67, 13.8, 8.16 and 5.37 % on the short setting (working runs), against 3 %. Open, with three recorded attempts.
+     - ctle_tb step linearity at weight code 20, goal ``spec.ctle_step_linearity``: 9.67, 13.8, 8.16 and 5.37 % on the short setting (signoff run of .ci/run on a clean clone of 2211768), against 3 %. Open, with three recorded attempts.
    * - S3
      - Every bias output copied a flat reference, so the gain followed temperature and not the resistors.
      - A constant-gm cell with its own resistor (``bias``, 20 transistors with its start-up and outputs) feeds the hybrid, the CTLE and the threshold DACs. Its current is 10.1 uA at tt, 7.6 at ss_cold, 10.8 at ss_hot and 16.5 at ff_hot, with gm·R between 0.98 and 1.10.
-     - bias_tb ramps the supply from 0 V at every corner, goal ``spec.bias_start``: every output reaches its operating point (ratio 1.00 to 1.01). ctle_tb level spacing at weight code 0, goal ``spec.ctle_level_spacing``: 91.9, 96.0, 72.9 and 69.6 mV (working runs), so ff_hot misses 72 mV. The crossed corners are in the datasheet.
+     - bias_tb ramps the supply from 0 V at every corner, goal ``spec.bias_start``: every output reaches its operating point (ratio 1.00 to 1.01). ctle_tb level spacing at weight code 0, goal ``spec.ctle_level_spacing``: 91.9, 96.0, 72.9 and 69.6 mV (signoff run of .ci/run on a clean clone of 2211768), so ff_hot misses 72 mV. At the crossed corners the spacing reaches 60.6 mV at ss_hot_rc_low (datasheet, Crossed corners).
    * - S4
      - The hybrid's tails kept 27 to 34 mV of Vds margin while its pairs kept 77 to 111 mV.
      - The gate common mode rose by about 25 mV with k held at 0.35, through a shared low node ``vr`` whose feed sets it, and the CMFB reference gained a weak lift at ff_hot (design failure note "Hybrid pairs out of headroom and compressing").
-     - hybrid_tb with both waves at full swing, goals ``spec.hybrid_vds_margin_pair`` and ``_tail``: pairs 67.1, 68.4, 54.8 and 67.1 mV, tails 86.6, 62.0, 48.9 and 99.3 mV at tt, ss_cold, ss_hot and ff_hot (working runs). The tails at ss_hot and the load sources there (42.0 mV) stay open.
+     - hybrid_tb with both waves at full swing, goals ``spec.hybrid_vds_margin_pair`` and ``_tail``: pairs 67.1, 68.4, 54.8 and 67.1 mV, tails 86.6, 62.0, 48.9 and 99.3 mV at tt, ss_cold, ss_hot and ff_hot (signoff run of .ci/run on a clean clone of 2211768). The tails at ss_hot and the load sources there (42.0 mV) stay open.
    * - S5
      - The lowest eye at ss_hot was much smaller than the upper one, and the pending note blamed static compression.
      - None at the slicers: the ss_hot lane with the far end's symbols negated moved the eyes with the pattern (design failure note "Small lowest eye at ss_hot").
@@ -352,7 +352,7 @@ The review of the lane at the corners raised the cases S1 to S5, N1, E1 to E3, H
    * - N1
      - The front end's noise is about nine times what the ramp rows assume.
      - The lane bench runs a .noise of its front end at its codes and prints the noise with the model's 1e-12 eye and error rate at it. The hybrid's dividers went to 210 and 290 ohm at the gates, and ctle_tb prints the noise on both settings at every corner, ranked by contributor (``bench/ctle_noise.py``).
-     - Lane (same run): 5.23, 6.21, 5.20 and 4.16 mV rms at tt, ss_cold, ss_hot and ff_hot; at tt the model's 1e-12 eye at that noise is -40.8 mV and the log10 of its error rate -4.5. Open (``noise``).
+     - ctle_tb, short setting (signoff run of .ci/run on a clean clone of 2211768): 5.36, 5.17, 5.22 and 4.90 mV rms at tt, ss_cold, ss_hot and ff_hot, 86 to 90 % from the hybrid, led by its load sources and tails. The lane bench at its trained codes (same run): 4.72 mV rms at tt, where the model's 1e-12 eye is -31.9 mV. Open (``lane:goals:spec.front_end_noise``, three recorded attempts).
    * - V1
      - The echo fault crashed the bench.
      - The Vs pole's capacitor at ten times its value, a slip that still measures.

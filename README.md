@@ -23,22 +23,23 @@ Tsunagi-duplex is one end of a simultaneous bidirectional die-to-die lane for ch
 
 ## Results
 
-"Transistors", "schematic" and "model" name what was simulated. Each figure names the bench that made it. Figures of the lane, lane_short, hybrid, termination, channel and logic benches come from the `signoff run` of `.ci/run` on a clean clone of commit e33b157, whose sources differ from the present ones only in documents and `signoff/pending`. The slicer bench's figure comes from a working run, because that bench is not registered, and block figures come from the unit benches listed in the datasheet.
+"Transistors", "schematic" and "model" name what was simulated. Each figure names the bench that made it. Figures of the lane, lane_short, hybrid, termination, channel and logic benches and of the front-end unit benches come from the `signoff run` of `.ci/run` on a clean clone of commit 2211768, whose sources differ from the present ones only in documents and `signoff/pending`. The slicer bench's figure comes from a working run, because that bench is not registered, and the other block figures come from the unit benches listed in the datasheet.
 
 | figure | result | limit | source |
 |---|---|---|---|
-| PRBS both ways, long route, logic's codes | errors: 0 at tt, 2 at ss_cold, 0 at ss_hot, 0 at ff_hot, both in received symbols (152 compared), none in our 143 or 144 symbols decoded at the far end | 0 errors in 127 symbols or more | transistors, lane bench |
+| PRBS both ways, long route, logic's codes | errors: 2 at tt, 0 at ss_cold, 0 at ss_hot, 1 at ff_hot, all in received symbols (152 compared), a level 3 decided as 2 by the upper slicer on clk; none in our 143 or 144 symbols decoded at the far end | 0 errors in 127 symbols or more | transistors, lane bench |
 | PRBS both ways, short route, logic's codes, tt | 0 errors in 152 received and 142 of our symbols | 0 errors in 127 symbols or more | transistors, lane_short bench |
-| receiver's slicer-input eye, long route, height / width (the smaller clock's common opening of the three eyes) | 41.8 mV / 0.31 UI at tt, 28.2 mV / 0.24 UI at ss_cold, 26.4 mV / 0.31 UI at ss_hot, 27.4 mV / 0.42 UI at ff_hot | 18 mV and 0.28 UI at ss_cold and ss_hot | transistors, lane bench |
-| energy at tt | 0.43 pJ/bit (13.75 mW from the supply and 0.07 mW into the clock and data ports) | 0.8 pJ/bit | transistors, lane bench |
-| model against transistors, receiver's eye height | 28.6 % at tt, 127 % at ss_cold, 74 % at ss_hot, 23.6 % at ff_hot | 20 % | model (pulses from the chain) and transistors, lane bench |
-| slicer-input noise, 1 MHz to 16 GHz, and the model's 1e-12 eye at it | 5.23 mV rms and -40.8 mV at tt (6.21, 5.20 and 4.16 mV rms at ss_cold, ss_hot and ff_hot) | 0.6 mV assumed by the ramp rows; 4 mV aimed at | .noise of the front end and model, lane bench |
+| receiver's slicer-input eye, long route, height / width (the smaller clock's common opening of the three eyes) | 37.6 mV / 0.42 UI at tt, 41.7 mV / 0.35 UI at ss_cold, 37.0 mV / 0.43 UI at ss_hot, 22.8 mV / 0.37 UI at ff_hot | 18 mV and 0.28 UI at ss_cold and ss_hot | transistors, lane bench |
+| energy at tt | 0.44 pJ/bit (14.02 mW from the supply and 0.07 mW into the clock and data ports) | 0.8 pJ/bit | transistors, lane bench |
+| model against transistors, receiver's eye height | 53.7 % at tt, 64.8 % at ss_cold, 65.8 % at ss_hot, 49.6 % at ff_hot (8.3 % on the short route at tt) | 20 % | model (pulses from the chain) and transistors, lane bench |
+| slicer-input noise, 1 MHz to 16 GHz, short setting | 5.36 mV rms at tt (5.17, 5.22 and 4.90 at ss_cold, ss_hot and ff_hot), 86 to 90 % from the hybrid; at the lane's trained codes 4.72 mV rms at tt, where the model's 1e-12 eye is -31.9 mV | 0.6 mV assumed by the ramp rows; 4 mV aimed at | .noise of the front end (ctle_tb, schematic) and model, lane bench |
+| front-end unit benches: CTLE Vds margin / step linearity / level spacing; hybrid Vds margin on pairs, tails, loads | CTLE 29.4 mV (ff_hot) / 13.8 % (ss_cold) / 69.6 mV (ff_hot); hybrid 54.8, 48.9 and 42.0 mV (ss_hot) | 50 mV / 3 % / 72 mV; 50 mV | schematic, ctle_tb and hybrid_tb at every corner, held by goals |
 | lane size | 2687 transistors | 3000 or fewer, 2500 aimed at | `bench/cost.py` |
 | channel loss at 8 GHz, long / short route | 3.10 / 1.05 dB | 3.0 to 3.2 / 1.0 to 1.1 dB | ngspice ac of the generated ladders, channel bench |
-| pad return loss, worst DC to 8 GHz | 14.4 (tt), 12.2 (ss_cold), 11.8 (ss_hot), 15.3 (ff_hot) dB | 10 dB or more | schematic, termination bench |
-| echo suppression, worst DC to 8 GHz and over the four outbound levels, fixed 50 ohm | 33.0 (tt), 29.7 (ss_cold), 28.9 (ss_hot), 34.6 (ff_hot) dB | 20 dB (26 dB stretch) | schematic, hybrid bench, at the weight and Vs trim that the logic's weight-only bring-up trains on the bench's own pulse set |
+| pad return loss, worst DC to 8 GHz | 14.2 (tt), 12.3 (ss_cold), 12.0 (ss_hot), 14.6 (ff_hot) dB | 10 dB or more | schematic, termination bench |
+| echo suppression, worst DC to 8 GHz and over the four outbound levels, fixed 50 ohm | 30.5 (tt), 28.7 (ss_cold), 30.2 (ss_hot), 32.4 (ff_hot) dB | 20 dB (26 dB stretch) | schematic, hybrid bench, at the weight and Vs trim that the logic's weight-only bring-up trains on the bench's own pulse set |
 | slicer offset after trim, 16 seeds | 20.7 mV at tt (raw 66.3 mV); other corners not run | 5 mV | transistors, slicer bench, working run (not registered: 4725 CPU s a corner) |
-| logic bench | 246 cases, 0 failures, 60 listed misses, 0 unknown output bits after reset, 557 CPU s | 0 failures, 4 cases or more, 0 unknown bits | logic on the model |
+| logic bench | 246 cases, 0 failures, 60 listed misses, 0 unknown output bits after reset, 656 CPU s | 0 failures, 4 cases or more, 0 unknown bits | logic on the model |
 | ramps | not measured: the model bench stops in characterisation at one ramp end or more at every corner and is not registered | 4 mV and 0.08 UI at 1e-12 | model |
 | flow | not built | see `signoff/pending` | logic |
 
