@@ -242,7 +242,7 @@ From the cold end to the hot end, the receive clock arrives later by 0.27, 0.52 
 Crossed corners
 ---------------
 
-Each block's shortest unit bench was run once outside CI at the crossings of the supply, temperature and passive ranges (``make crossed-corners``, ``bench/crossed.py``, transistors, one ngspice thread a run), and at the locked corners that they leave, with the same script. The 88 runs took 10676 CPU seconds (working run on the constant-gm bias, the hybrid with its lower-impedance dividers, the clock receiver's line of 24 nodes, and the CTLE before its gain pair went to 140 fins and 45 ohm). ss_cold_high is ss at 0 °C and 0.735 V, ff_hot_low is ff at 105 °C and 0.665 V, ss_cold_rc_low and ss_hot_rc_low are ss at 0.665 V with R and C at -15 %, and ff_hot_rc_high is ff at 0.735 V and 105 °C with R and C at +15 %. The targets are the block budgets of the plan. Every block runs and keeps its function there, and return loss keeps 12.4 dB or more. The constant-gm bias starts from a supply ramp at every crossing and lifts the CTLE's level spacing with the passives low at ss_cold from 55.1 to 81.9 mV, but at ss_hot_rc_low it reaches 60.6 mV only. The CTLE's Vds margins fall to 5.4 mV at ss_hot_rc_low and 2.4 mV at ff_hot_rc_high, its long peaking misses 5 dB at every crossing, and the hybrid's tail keeps 27.0 mV at ss_hot_rc_low, its Vs pair compresses by 4.5 to 6.3 % and its weight a at code 0 reads 2.51 to 2.67. hybrid_tb at ss_cold_high and ss_cold_rc_low stopped in operating points of its weight and level sweeps (trouble at iref and the bias cell's nodes), so their figures, in parentheses, are not judged. The cases are listed in ``signoff/pending``.
+Each block's shortest unit bench was run once outside CI at the crossings of the supply, temperature and passive ranges (``make crossed-corners``, ``bench/crossed.py``, transistors, one ngspice thread a run), and at the locked corners that they leave, with the same script. The 88 runs took 10676 CPU seconds (working run on the constant-gm bias, the hybrid with its lower-impedance dividers, the clock receiver's line of 24 nodes, and the CTLE before its gain pair went to 140 fins and 45 ohm). ss_cold_high is ss at 0 °C and 0.735 V, ff_hot_low is ff at 105 °C and 0.665 V, ss_cold_rc_low and ss_hot_rc_low are ss at 0.665 V with R and C at -15 %, and ff_hot_rc_high is ff at 0.735 V and 105 °C with R and C at +15 %. The targets are the block budgets of the plan. Every block runs and keeps its function there, and return loss keeps 12.4 dB or more. The constant-gm bias starts from a supply ramp at every crossing and lifts the CTLE's level spacing with the passives low at ss_cold from 55.1 to 81.9 mV, but at ss_hot_rc_low it reaches 60.6 mV only. The CTLE's Vds margins fall to 5.4 mV at ss_hot_rc_low and 2.4 mV at ff_hot_rc_high, its long peaking misses 5 dB at every crossing, and the hybrid's tail keeps 27.0 mV at ss_hot_rc_low, its Vs pair compresses by 4.5 to 6.3 % and its weight a at code 0 reads 2.51 to 2.67. hybrid_tb at ss_cold_high and ss_cold_rc_low stopped in operating points of its weight and level sweeps (trouble at iref and the bias cell's nodes), so their figures, in parentheses, are not judged. A copy of the ss_cold_high deck under the sparse solver in place of KLU solved every sweep (622 CPU s) and gave a weight step of 1.98 mV, 7.83 % of Vs pair compression and 70.7 mV of pair margin (working run). The cases are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
