@@ -470,7 +470,7 @@ The eye is the receiver's. Slicers 0 to 2 sample the even symbols on clk and sli
 
 The short route at tt (lane_short bench, same run) carries PRBS both ways with 0 errors in 152 received and 142 of our symbols. Its eye is 56.5 mV and 0.50 UI, the model's 61.2 mV (8.3 %), and it takes 0.44 pJ/bit, with weight 18, taps 6, 1, 1, 0, half 1 and delay 56, in 1788 CPU s.
 
-At ff_hot the first bring-up ended in a failure code and the second trained. Every error is a level-3 symbol that the upper slicer on clk decided as level 2, at the same two places of the far end's PRBS7 at tt and ff_hot, and all of our symbols decode right at the far end (design failure note "Upper slicer errors at tt on the merged front end"). The thresholds are trained on the model, whose eye is 50 to 66 % larger than the lane's, and the chain's threshold step of 2.43 mV a code at tt lies below the 3.11 mV that slicer_tb gives. The chain leaves 3.5 to 7.1 mV of echo after the taps at the trained codes (``chain_echo_residue_mV``). The noise figures are model estimates at the noise of the lane's own front end, given beside the specification's rows, which assume 0.6 mV rms. The errors and the model's agreement are open in ``signoff/pending``. The eye below is drawn from the tt waveform of the run in the table after 2.5 ns, with each clock's mean sampling instant marked (``make plots-eye``). Both instants lie before their eyes' centres, by 0.08 UI on clk and 0.16 UI on clkb, where the upper eye is narrower.
+At ff_hot the first bring-up ended in a failure code and the second trained. Every error is a level-3 symbol that the upper slicer on clk decided as level 2, at the same two places of the far end's PRBS7 at tt and ff_hot, and all of our symbols decode right at the far end (design failure note "Upper slicer errors at tt on the merged front end"). The thresholds are trained on the model, whose eye is 50 to 66 % larger than the lane's, and the pulse set carries one threshold step for all six slicers (2.43 mV a code at tt) where the chain's own measurements show the upper clk slicer stepping 3.32 mV a code between codes 20 and 48, so the model places its trained code 56 about 30 mV too low. The chain leaves 3.5 to 7.1 mV of echo after the taps at the trained codes (``chain_echo_residue_mV``). The noise figures are model estimates at the noise of the lane's own front end, given beside the specification's rows, which assume 0.6 mV rms. The errors and the model's agreement are open in ``signoff/pending``. The eye below is drawn from the tt waveform of the run in the table after 2.5 ns, with each clock's mean sampling instant marked (``make plots-eye``). Both instants lie before their eyes' centres, by 0.08 UI on clk and 0.16 UI on clkb, where the upper eye is narrower.
 
 .. image:: img/eye_tt.png
 

@@ -9,4 +9,19 @@ slicer_tb at tt gives 3.11 mV a code near zero and 422 mV at code +127 (working 
 
 The trained instants also lie early, 0.08 UI before clk's eye centre and 0.16 UI before clkb's (lane bench, same run), where the upper eye is narrower than at its centre.
 
-No fix is taken yet. A chain run with the outer slicers at codes inside the level-3 cluster, or a threshold search by the logic on the lane's own decisions, would show whether the step or the instant is wrong.
+The chain's own threshold measurements at tt (``slicer_thresholds`` on the two chain runs of the same lane bench) show that the step bends. Each slicer is measured at two codes:
+
+=======  ===========  ==================  ==============
+slicer   codes        thresholds (mV)     step (mV/code)
+=======  ===========  ==================  ==============
+0        -48, -20     -130.0, -69.2       2.17
+1        -20, 20      -38.0, 49.2         2.18
+2        20, 48       45.9, 138.8         3.32
+3        -48, -20     -133.8, -60.2       2.63
+4        20, -20      44.7, -45.9         2.27
+5        48, 20       137.4, 57.7         2.85
+=======  ===========  ==================  ==============
+
+The pulse set carries one step for all six slicers and an offset for each, fitted with every threshold weighted by the narrowness of its gap, so the step of 2.43 mV a code comes mostly from codes ±20. Slicer 2's own line puts code 56 at about 165 mV, above the two failing symbols, while the model puts it at 136 mV. The logic then trains the upper threshold about 10 codes too high.
+
+No fix is taken yet. A threshold table with each slicer's own step (or a step that grows with the code, as slicer_tb's 422 mV at code 127 shows), carried by the pulse set, the model and the logic's training, should move the trained code to the eye's centre.
