@@ -234,9 +234,9 @@ def solved_op(folder, stem, lines, failure):
 
 
 def bias_nodeset(folder, name, body):
-    """.nodeset lines for the bias from the cell's own operating point. The constant-gm cell has a second, off
-    state, and a whole front end's op can lose its way between the two (trouble at iref, fir_timing_0 at tt),
-    while the cell alone at the same corner solves."""
+    """.nodeset lines for the bias from the cell's own operating point, which solves alone at every corner. The
+    constant-gm cell has a second state with no current, so a whole front end's op is guided to the cell's on
+    state; the FIR timing deck's failure at tt was mended by the solver order below, not by this guide."""
     if BIAS_CARD not in body:
         return []
     kept = [line for line in body[1:] if line.startswith((".include", ".param", ".temp", ".option", ".csparam"))
