@@ -67,6 +67,10 @@ class PulseSet:
     cube_gain: np.ndarray = None
     residue: float = 0.0
     tap_delay: np.ndarray = None
+    # loop timing (s): from the tx_clk2g edge that launches a word to its first symbol's boundary on the echo's grid,
+    # and from the sampling instant of a received word's first symbol to the rx_clk2g edge that captures the word
+    tx_delay: float = None
+    rx_delay: float = None
 
     def __post_init__(self):
         validate(self)
@@ -311,6 +315,11 @@ def validate(pulses):
     pulses.tap = _array("tap", pulses.tap, (TAP_COUNT, 2, phases, length))
     if pulses.tap_delay is not None:
         pulses.tap_delay = _array("tap_delay", pulses.tap_delay, (TAP_COUNT, 2))
+    for name in ("tx_delay", "rx_delay"):
+        if getattr(pulses, name) is not None:
+            setattr(pulses, name, _number(name, getattr(pulses, name)))
+            if not getattr(pulses, name) > 0:
+                raise PulseError(f"{name} must be positive")
     pulses.offset = _array("offset", pulses.offset, (phases,))
     pulses.slicer_offset = _array("slicer_offset", pulses.slicer_offset, (SLICERS,))
 
