@@ -7,6 +7,7 @@ GRAY_TO_LEVEL = {0b00: 0, 0b01: 1, 0b11: 2, 0b10: 3}
 PAD_POLE = 25 * 150e-15
 FIT_TAPS, FIT_PRE = 12, 2
 ALIGN_SLACK = 2
+CAPTURE_SPREAD = 5e-12
 KIT_MODEL = re.compile(r"^\s*\.model\s+[np]mos_(lvt|rvt|slvt|sram)\s+bsimcmg_va\b", re.IGNORECASE)
 VOIDING = re.compile(r"error|fatal|unknown subckt|undefined parameter|simulation\(s\) aborted|timestep too small|"
                      r"could not find|unable to find|no such vector|unrecognized|not found", re.IGNORECASE)
@@ -414,6 +415,51 @@ def crossings(time, value, level, rising):
     index = np.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
     fraction = (level - value[index]) / (value[index + 1] - value[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def capture_delay(time, clocks, decisions, outputs, word_clock, threshold, start, read=UI):
+    """(delay, words): from the clk edge that samples a word's slot 0 to the word clock's rising edge that
+    captures the word, for every word captured after `start`.
+
+    Slicers 0..2 decide on clk's rising edges and 3..5 on clkb's, each read `read` after its edge. A captured word
+    must repeat the decisions of exactly one run of four clk slots before its edge, bit 6t + 3p + s being slicer s
+    of phase p in slot t, and all words must give one delay within CAPTURE_SPREAD.
+    """
+    if len(clocks) != 2 or len(decisions) != 6 or len(outputs) != 24:
+        raise MeasureError(f"capture timing needs clk and clkb, six decisions and 24 outputs, not {len(clocks)}, "
+                           f"{len(decisions)} and {len(outputs)}")
+    time, clk, clkb, word_clock, *rest = waveforms(time, *clocks, word_clock, *decisions, *outputs)
+    decisions, outputs = rest[:6], rest[6:]
+
+    # the six decisions of every clk slot
+    clkb_edges = crossings(time, clkb, threshold, rising=True)
+    edges, slots = [], []
+    for edge in crossings(time, clk, threshold, rising=True):
+        following = clkb_edges[clkb_edges > edge]
+        if following.size == 0 or following[0] + read > time[-1]:
+            break
+        reads = [edge + read] * 3 + [following[0] + read] * 3
+        slots.append([int(np.interp(t, time, d) > threshold) for t, d in zip(reads, decisions)])
+        edges.append(edge)
+    edges, slots = np.array(edges), np.array(slots, dtype=int).reshape(-1, 6)
+
+    captures = crossings(time, word_clock, threshold, rising=True)
+    captures = captures[captures > start]
+    if captures.size < 2:
+        raise MeasureError(f"the word clock rises {captures.size} times after the start, too few to show one delay")
+    delays = []
+    for capture in captures:
+        word = np.array([int(np.interp(capture, time, q) > threshold) for q in outputs]).reshape(4, 6)
+        runs = [k for k in range(edges.size - 3) if edges[k + 3] < capture and np.array_equal(slots[k:k + 4], word)]
+        if len(runs) != 1:
+            raise MeasureError(f"the word captured at {capture * 1e9:.3f} ns repeats {len(runs)} runs of four slots, "
+                               f"not one")
+        delays.append(capture - edges[runs[0]])
+    delays = np.array(delays)
+    if delays.max() - delays.min() > CAPTURE_SPREAD:
+        raise MeasureError(f"the words lie {delays.min() * 1e12:.1f} to {delays.max() * 1e12:.1f} ps after their "
+                           f"slot 0 edges, not at one delay")
+    return float(delays.mean()), int(delays.size)
 
 
 def read_table(path, stop):

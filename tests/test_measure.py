@@ -490,6 +490,101 @@ def test_crossings_of_a_known_ramp():
         m.crossings(time, value[:3], 0.25, rising=True)
 
 
+
+# demultiplexer capture timing
+
+CAPTURE_VDD = 0.7
+CAPTURE_EDGES = 100e-12 + 2 * UI * np.arange(28)
+
+
+def rail(time, changes, first=0.0):
+    """A 0/CAPTURE_VDD wave from `first`, crossing mid-swing at each (instant, level) of changes with 10 ps edges."""
+    points, values = [0.0], [first]
+    for at, level in sorted(changes):
+        points += [at - 5e-12, at + 5e-12]
+        values += [values[-1], level]
+    return np.interp(time, points, values)
+
+
+def demux_run(delay, first=2, words=5, word_of=None):
+    """clk and clkb at 8 GHz, a PRBS7 on each slicer 20 ps after its edge, and words captured `delay` after the clk
+    edge of their slot 0, word w starting at edge first + 4 w. word_of(w, k) may move word w to slot k."""
+    time = np.arange(0.0, 3.6e-9, 1e-12)
+    clk = rail(time, [(t, CAPTURE_VDD) for t in CAPTURE_EDGES] + [(t + UI, 0.0) for t in CAPTURE_EDGES])
+    clkb = CAPTURE_VDD - clk
+    bits = m.prbs7(CAPTURE_EDGES.size + 6 * 19, 0x01)
+    decided = np.array([bits[19 * s:19 * s + CAPTURE_EDGES.size] for s in range(6)]).T
+    decisions = [rail(time, [(t + UI * (s > 2) + 20e-12, CAPTURE_VDD * bit)
+                             for t, bit in zip(CAPTURE_EDGES, decided[:, s])]) for s in range(6)]
+    captures = [CAPTURE_EDGES[first + 4 * w] + delay for w in range(words)]
+    slots = [first + 4 * w if word_of is None else word_of(w, first + 4 * w) for w in range(words)]
+    outputs = [rail(time, [(at - 250e-12, CAPTURE_VDD * decided[k + b // 6, b % 6]) for at, k in zip(captures, slots)])
+               for b in range(24)]
+    word_clock = rail(time, [(t, CAPTURE_VDD) for t in captures] + [(t + 250e-12, 0.0) for t in captures])
+    return time, [clk, clkb], decisions, outputs, word_clock
+
+
+def capture(run, start=0.6e-9):
+    time, clocks, decisions, outputs, word_clock = run
+    return m.capture_delay(time, clocks, decisions, outputs, word_clock, CAPTURE_VDD / 2, start, read=95e-12)
+
+
+@pytest.mark.parametrize("delay, first", [(689e-12, 2), (564e-12, 3), (460e-12, 1)])
+def test_capture_delay_of_a_known_demux(delay, first):
+    found, words = capture(demux_run(delay, first))
+    assert found == pytest.approx(delay, abs=0.5e-12)
+    assert words == 5
+
+
+def test_capture_delay_counts_only_words_after_the_start():
+    found, words = capture(demux_run(689e-12), start=1.6e-9)
+    assert found == pytest.approx(689e-12, abs=0.5e-12)
+    assert words == 3
+
+
+def test_capture_delay_takes_slots_in_phase_order():
+    """A word whose clk and clkb slicers trade places matches no run of slots."""
+    time, clocks, decisions, outputs, word_clock = demux_run(689e-12)
+    swapped = [outputs[6 * t + 3 * (1 - p) + s] for t in range(4) for p in range(2) for s in range(3)]
+    with pytest.raises(m.MeasureError, match="repeats 0 runs"):
+        capture((time, clocks, decisions, swapped, word_clock))
+
+
+def test_capture_delay_of_a_word_a_slot_late_fails():
+    run = demux_run(689e-12, word_of=lambda w, k: k + (w == 3))
+    with pytest.raises(m.MeasureError, match="not at one delay"):
+        capture(run)
+
+
+def test_capture_delay_of_a_garbled_word_fails():
+    time, clocks, decisions, outputs, word_clock = demux_run(689e-12)
+    outputs[13] = CAPTURE_VDD - outputs[13]
+    with pytest.raises(m.MeasureError, match="repeats 0 runs"):
+        capture((time, clocks, decisions, outputs, word_clock))
+
+
+def test_capture_delay_of_steady_decisions_fails():
+    time, clocks, decisions, outputs, word_clock = demux_run(689e-12)
+    quiet = [np.zeros_like(time)] * 6
+    with pytest.raises(m.MeasureError, match="runs of four slots, not one"):
+        capture((time, clocks, quiet, [np.zeros_like(time)] * 24, word_clock))
+
+
+def test_capture_delay_of_missing_or_garbled_waves_fails():
+    time, clocks, decisions, outputs, word_clock = demux_run(689e-12)
+    with pytest.raises(m.MeasureError, match="24 outputs"):
+        capture((time, clocks, decisions, outputs[:23], word_clock))
+    with pytest.raises(m.MeasureError, match="six decisions"):
+        capture((time, clocks, decisions[:5], outputs, word_clock))
+    broken = word_clock.copy()
+    broken[2000] = np.nan
+    with pytest.raises(m.MeasureError, match="not a number"):
+        capture((time, clocks, decisions, outputs, broken))
+    with pytest.raises(m.MeasureError, match="too few"):
+        capture((time, clocks, decisions, outputs, np.zeros_like(time)))
+    with pytest.raises(m.MeasureError, match="too few"):
+        capture((time, clocks, decisions, outputs, word_clock), start=3e-9)
+
 def test_read_table_columns():
     table = m.read_table(CASES / "table_healthy.data", 1e-9)
     assert list(table) == ["time", "v(out)", "i(vsupply)"]
