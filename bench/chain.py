@@ -439,7 +439,7 @@ def grid_zero(time, wave, levels, start, lags=range(0, 24), phases=64):
     run of phases about it whose correlation stays within 1 % of the correlation's swing from the peak. The
     scan spans a UI either side, because the first phase of a flat-topped eye already correlates best."""
     lag, phase, score = m.best_alignment(time, wave, start, levels, lags, phases=16)
-    if score < 0.8:
+    if not score >= 0.8:
         raise ChainError(f"a symbol stream is not found in its waveform (correlation {score:.2f})")
     amplitude = m.level_amplitude(levels).astype(float)
     grid = (np.arange(2 * phases) - phases) * UI / phases
