@@ -672,10 +672,12 @@ def sampling(model, table, lane_our_zero, codes, tap_delays=None):
 
 # the model's pulse set
 
-def pulse_set(model, table, lane_our_zero, corner, route, tap_delays=None):
+def pulse_set(model, table, lane_our_zero, corner, route, tap_delays=None, tx_delay=None, rx_delay=None):
     """The characterisation as the model's pulse set: rows on the far grid for the inbound wave and on our grid
     for the echo, at PHASES phases, in the lane's own timing. tap_delays (4 x 2, s) places each tap's pulse after
-    our symbol with the half select off and on; without it tap j lies (j + half / 2) UI after it."""
+    our symbol with the half select off and on; without it tap j lies (j + half / 2) UI after it. tx_delay and
+    rx_delay (s) are the loop timing: from the launching tx_clk2g edge to our grid, and from the sampling instant
+    on clk to the capturing rx_clk2g edge."""
     sys.path.insert(0, str(ROOT))
     from model import pulses as pp
 
@@ -708,4 +710,4 @@ def pulse_set(model, table, lane_our_zero, corner, route, tap_delays=None):
         delay_code=np.arange(128), delay_time=np.interp(np.arange(128), DELAY_CODES, instants - (cursor - PRE) * UI),
         offset_per_weight=np.array(model["offset_per_weight"]), echo_cursor=model["echo_cursor"], residue=model["residue"],
         **{name: np.array(values) for name, values in model["terms"].items()},
-        tap_delay=None if tap_delays is None else lags)
+        tap_delay=None if tap_delays is None else lags, tx_delay=tx_delay, rx_delay=rx_delay)

@@ -33,6 +33,16 @@ CK4_START = 50e-12
 RESET_RELEASE = 400e-12
 TX_TIMING_STOP = 3.5e-9
 SER2_CLOCK_STOP = 3e-9
+# clk crosses mid-swing at 100 ps + n 125 ps, and rxrst's release 60 ps after the edge at 225 ps
+RX_CLOCK_START = 92.5e-12
+RX_RESET_RELEASE = 275e-12
+RX_TIMING_STOP = 2.1e-9
+RX_SETTLE = 0.65e-9
+# a decision leaves the slicer 15 to 40 ps after its edge (clock to q over the inputs it resolves)
+DECISION_DELAYS = (15e-12, 40e-12)
+DECISION_READ = 95e-12
+# the clock gates of three slicers on each phase, as devices with their channels at the rails
+SLICER_CLOCK_FINS = (3 * 32, 3 * 8)
 SETTLE_TIME = 2.5e-9
 FAR_SETTLE = 8
 LATENCY_SLACK = 3
@@ -128,9 +138,11 @@ class Lane:
             self.far = 3 - self.far
         self.ours = m.pam4_symbols(count, ch.OUR_SEED, order=15)
 
-    def header(self, title):
-        return [title, f".include {self.corner.header}", f".include {self.corner.netlist}",
-                f".include {ROOT / 'build/channel' / f'channel_{self.route}.sp'}", f".param cwire={self.cwire}"]
+    def header(self, title, route=True):
+        lines = [title, f".include {self.corner.header}", f".include {self.corner.netlist}", f".param cwire={self.cwire}"]
+        if route:
+            lines.insert(3, f".include {ROOT / 'build/channel' / f'channel_{self.route}.sp'}")
+        return lines
 
     def clock_sources(self, stop):
         """Quarter-rate clocks in phase from the first instant: ck4_180 and ck4_270 start high, because with
@@ -142,10 +154,10 @@ class Lane:
             lines += [f"vck{phase} ck{phase}s 0 pwl({ch.pwl(wave)})", f"rck{phase} ck{phase}s ck4_{phase} 50"]
         return lines
 
-    def reset_sources(self, names):
+    def reset_sources(self, names, release=RESET_RELEASE):
         vdd = self.corner.vdd
         return [line for reset in names for line in
-                (f"v{reset} {reset}s 0 pwl(0 {vdd} {RESET_RELEASE:.4e} {vdd} {RESET_RELEASE + 20e-12:.4e} 0)",
+                (f"v{reset} {reset}s 0 pwl(0 {vdd} {release:.4e} {vdd} {release + 20e-12:.4e} 0)",
                  f"r{reset} {reset}s {reset} 1k")]
 
     def txd_sources(self, rise, stop):
@@ -171,15 +183,15 @@ class Lane:
 
     # transmit timing
 
-    def ser2_clock(self):
-        """Rising edges of tx_clk2g from a run of ser2 alone at this corner."""
+    def ser2_clock(self, stop=SER2_CLOCK_STOP, release=RESET_RELEASE):
+        """Rising edges of tx_clk2g from a run of ser2 alone at this corner, txrst released at `release`."""
         lines = self.header("lane ser2 clock") + [f"vsupply vdd 0 {self.corner.vdd}"]
-        lines += self.clock_sources(SER2_CLOCK_STOP) + self.reset_sources(["txrst"])
+        lines += self.clock_sources(stop) + self.reset_sources(["txrst"], release)
         lines += ["x1 " + " ".join(["0"] * 16) + " ck4_0 ck4_90 ck4_180 ck4_270 txrst q0 q1 q2 q3 q4 q5 q6 q7 clk2g vdd 0 ser2",
                   *[f"cq{i} q{i} 0 2f" for i in range(8)], "cclk clk2g 0 2f"]
-        table = self.run("ser2clock", lines, SER2_CLOCK_STOP, ["v(clk2g)"])
+        table = self.run("ser2clock", lines, stop, ["v(clk2g)"])
         edges = m.crossings(table["time"], table["v(clk2g)"], self.corner.vdd / 2, rising=True)
-        edges = edges[edges > RESET_RELEASE + 100e-12]
+        edges = edges[edges > release + 100e-12]
         if edges.size < 3:
             raise LaneError("tx_clk2g does not toggle after reset in the ser2 clock run")
         period = float(np.median(np.diff(edges)))
@@ -187,19 +199,64 @@ class Lane:
             raise LaneError(f"tx_clk2g period is {period * 1e12:.1f} ps, not 500 ps")
         return edges[0] + period * np.arange(int((self.stop + 2e-9 - edges[0]) / period) + 3)
 
-    def transmit_timing(self, rise):
+    def transmit_timing(self, rise, stop=TX_TIMING_STOP, release=RESET_RELEASE):
         """Centre of our symbol 0 at the driver output, from the transmit path alone into a matched pad."""
         lines = self.header("lane transmit timing") + [f"vsupply vdd 0 {self.corner.vdd}"]
-        lines += self.clock_sources(TX_TIMING_STOP) + self.reset_sources(["txrst"]) + self.txd_sources(rise, TX_TIMING_STOP)
+        lines += self.clock_sources(stop) + self.reset_sources(["txrst"], release) + self.txd_sources(rise, stop)
         lines += lane_instances(TRANSMIT_PATH)
         lines += ["rrp vsp padp {25*rspread}", "rrn vsn padn {25*rspread}", "cpadp padp 0 {150f*cspread}",
                   "cpadn padn 0 {150f*cspread}", f"vterm term 0 {ch.CM}", "rtp padp term 50", "rtn padn term 50"]
-        table = self.run("transmit", lines, TX_TIMING_STOP, ["v(vsp)", "v(vsn)"])
+        table = self.run("transmit", lines, stop, ["v(vsp)", "v(vsn)"])
         driver = table["v(vsp)"] - table["v(vsn)"]
         try:
             return ch.grid_zero(table["time"], driver, self.ours, CK4_START, lags=range(0, 40))
         except ch.ChainError as error:
             raise LaneError(f"transmit timing: {error}") from None
+
+    # receive timing
+
+    def decision_sources(self, stop):
+        """A PRBS7 on each slicer output, 19 bits apart, through 200 ohm: a clk slicer's decision follows its clk
+        edge, a clkb slicer's its clkb edge, each 15 or 40 ps later by a draw with seed 1."""
+        vdd, lines = self.corner.vdd, []
+        draw = np.random.default_rng(1)
+        count = int((stop - RX_CLOCK_START) / (2 * UI)) + 1
+        bits = m.prbs7(count + 19 * 6, 0x01)
+        for s in range(6):
+            edges = RX_CLOCK_START + ch.CLOCK_EDGE / 2 + UI * (s > 2) + 2 * UI * np.arange(count)
+            points = [(0.0, 0.0)]
+            for edge, bit in zip(edges, bits[19 * s:19 * s + count]):
+                t = edge + draw.choice(DECISION_DELAYS)
+                if vdd * bit != points[-1][1] and t + ch.CLOCK_EDGE < stop:
+                    points += [(t, points[-1][1]), (t + ch.CLOCK_EDGE, vdd * bit)]
+            lines += [f"vd{s} d{s}s 0 pwl({ch.pwl(points)})", f"rd{s} d{s}s d{s} 200", f"cw_d{s} d{s} 0 {{cwire}}"]
+        return lines
+
+    def receive_deck(self):
+        """The lane's demultiplexer alone on 8 GHz clocks through 50 ohm, with the lane's loads. Its supply ramps
+        up under reset, because the operating point of its keepers and stacks does not solve."""
+        vdd = self.corner.vdd
+        lines = self.header("lane receive timing", route=False) + [f"vsupply vdd 0 pwl(0 0 100p {vdd})"]
+        for net, start in (("clk", RX_CLOCK_START), ("clkb", RX_CLOCK_START + UI)):
+            wave = ch.clock_pwl(start, 2 * UI, RX_TIMING_STOP, vdd, 0, ch.CLOCK_EDGE)
+            lines += [f"v{net} {net}s 0 pwl({ch.pwl(wave)})", f"r{net} {net}s {net} 50", f"cw_{net} {net} 0 {{cwire}}",
+                      f"Nload_{net}_n 0 {net} 0 0 nmos_lvt l=20n nfin={SLICER_CLOCK_FINS[0]}",
+                      f"Nload_{net}_p vdd {net} vdd vdd pmos_lvt l=20n nfin={SLICER_CLOCK_FINS[1]}"]
+        lines += self.reset_sources(["rxrst"], RX_RESET_RELEASE) + self.decision_sources(RX_TIMING_STOP)
+        lines += lane_instances(["xdemux"]) + ["crx_clk2g rx_clk2g 0 2f", *[f"crxd{i} rxd{i} 0 2f" for i in range(24)]]
+        return lines
+
+    def receive_timing(self):
+        """Delay from the clk edge that samples a word's slot 0 to the rx_clk2g edge that captures the word."""
+        saves = ["v(clk)", "v(clkb)", "v(rx_clk2g)"] + [f"v(d{s})" for s in range(6)] + [f"v(rxd{i})" for i in range(24)]
+        table = self.run("receive", self.receive_deck(), RX_TIMING_STOP, saves, start="uic")
+        try:
+            delay, _ = m.capture_delay(table["time"], [table["v(clk)"], table["v(clkb)"]],
+                                       [table[f"v(d{s})"] for s in range(6)], [table[f"v(rxd{i})"] for i in range(24)],
+                                       table["v(rx_clk2g)"], self.corner.vdd / 2, RX_SETTLE, DECISION_READ)
+        except m.MeasureError as error:
+            raise LaneError(f"receive timing: {error}") from None
+        return delay
 
     # the lane
 
@@ -262,13 +319,14 @@ def port_sources():
 
 
 def characterise(lane, rise, workers=4):
-    """Transmit timing, clock table, the two chain runs and the two tap timing runs, side by side, then the model's
-    pulse set."""
+    """Transmit and receive timing, clock table, the two chain runs and the two tap timing runs, side by side, then
+    the model's pulse set."""
     folder, corner = lane.corner.folder, lane.corner
     chain = ch.Chain(corner, lane.route, lane.cwire, folder)
     weights = (ch.WEIGHT_REFERENCE, ch.WEIGHT_REFERENCE + ch.WEIGHT_STEP)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         timing = pool.submit(announced, "transmit timing run", lane.transmit_timing, rise)
+        receive = pool.submit(announced, "receive timing run", lane.receive_timing)
         clocks = pool.submit(announced, "clock table run", ch.clock_table, corner, lane.route, lane.cwire, folder)
         runs = [pool.submit(announced, f"chain run {key}", chain.run, f"chain_{key}", weight, ch.SLICER_CODES[key])
                 for key, weight in zip("ab", weights)]
@@ -277,6 +335,7 @@ def characterise(lane, rise, workers=4):
         try:
             our_zero, table, runs = timing.result(), clocks.result(), [run.result() for run in runs]
             tap_delays = fe.tap_delays([run.result() for run in taps])
+            capture = receive.result()
         except (ch.ChainError, fe.FrontendError) as error:
             raise LaneError(str(error)) from None
     try:
@@ -284,7 +343,8 @@ def characterise(lane, rise, workers=4):
     except ch.ChainError as error:
         raise LaneError(f"characterisation: {error}") from None
     try:
-        pulses = ch.pulse_set(model, table, our_zero, corner.name, lane.route, tap_delays=tap_delays)
+        pulses = ch.pulse_set(model, table, our_zero, corner.name, lane.route, tap_delays=tap_delays,
+                              tx_delay=our_zero - UI / 2 - rise[0], rx_delay=capture - model["slicers"]["apertures"][0])
     except ValueError as error:
         raise LaneError(f"the pulse set is not valid: {error}") from None
     return pulses, (model, table), our_zero, chain
@@ -521,8 +581,12 @@ def pulses_only(lane, out):
     out.parent.mkdir(parents=True, exist_ok=True)
     pp.save(pulses, out)
     children, own = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
-    return {"threshold_step_mV": pulses.threshold_step * 1e3,
+    return {"threshold_step_mV": pulses.threshold_step * 1e3, **timing_rows(pulses),
             "cpu_s": children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime}
+
+
+def timing_rows(pulses):
+    return {"tx_delay_ps": pulses.tx_delay * 1e12, "rx_delay_ps": pulses.rx_delay * 1e12}
 
 
 def run(lane):
@@ -552,7 +616,7 @@ def run(lane):
     figures |= {f"code_thr{s}": threshold for s, threshold in enumerate(codes["thresholds"])}
     figures |= {"train_cycles": codes["cycles"], "train_attempts": codes["attempts"], "chain_cursor_mV": codes["cursor_mV"], "chain_isi_mV": codes["isi_mV"],
                 "chain_echo_residue_mV": codes["echo_residue_mV"], "chain_fit_residue_mV": codes["fit_residue_mV"],
-                "threshold_step_mV": pulses.threshold_step * 1e3}
+                "threshold_step_mV": pulses.threshold_step * 1e3, **timing_rows(pulses)}
     children, own = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
     figures["cpu_s"] = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
     return figures

@@ -381,6 +381,17 @@ def test_pulse_set_puts_the_cursor_at_pre_and_keeps_what_each_instant_reads():
     assert after[0, pulses.pre] == pytest.approx(before[0, ch.PRE + 1])
 
 
+def test_pulse_set_carries_the_loop_timing():
+    sys.path.insert(0, str(ROOT))
+    from model import pulses as pp
+
+    model, table = front_end(cursor_at=ch.PRE + 1), clock_table()
+    pulses = ch.pulse_set(model, table, 0.0, "tt", "long", tx_delay=640.2e-12, rx_delay=685.3e-12)
+    assert (pulses.tx_delay, pulses.rx_delay) == (640.2e-12, 685.3e-12)
+    assert ch.pulse_set(model, table, 0.0, "tt", "long").tx_delay is None
+    with pytest.raises(pp.PulseError, match="rx_delay must be positive"):
+        ch.pulse_set(model, table, 0.0, "tt", "long", tx_delay=640.2e-12, rx_delay=-685.3e-12)
+
 def test_pulse_set_refuses_level_terms_fitted_off_the_cursor():
     model = front_end(cursor_at=ch.PRE + 1)
     model["cursor"] = ch.PRE
