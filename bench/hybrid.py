@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 import chain as ch
+import lane as ln
 import measure as m
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,6 +38,9 @@ DELAY_STEP = 1.25e-12
 DELAY_RESET = 64
 THRESHOLD_STEP = 2.8e-3
 INBOUND_PER_CODE = 0.0082
+# the chain's clk aperture at tt stands in for the slicers' own, because the bench's few dozen sign decisions
+# leave every aperture of the chain's scan open
+CLK_APERTURE = 3e-12
 
 # every source steps at START + n UI with the same edge, clocks included, because ngspice cuts its step at each
 # corner of a source and corners a few ps apart cost more than the devices
@@ -45,6 +49,13 @@ EDGE = 12e-12
 MAX_STEP = ch.MAX_STEP
 START_S, STEP_S = -PRE * UI, UI / PHASES
 SAVES = ["v(padp)", "v(padn)", "v(srcp)", "v(srcn)", "v(slp)", "v(sln)"]
+DRIVER_SAVES = ["v(vsp)", "v(vsn)"]
+
+# the lane's launch runs release txrst one quarter-rate period earlier than the lane does, at the same clock phase,
+# and stop once the measurement has what it needs
+LAUNCH_RELEASE = ln.RESET_RELEASE - 4 * UI
+SER2_CLOCK_STOP = 2e-9
+TX_TIMING_STOP = 2.75e-9
 
 
 class HybridError(ch.ChainError):
@@ -101,7 +112,7 @@ def stream_lines(levels, vdd):
     return lines
 
 
-def simulate(corner, cwire, name, weight, ours, far, rp=RP_REFERENCE):
+def simulate(corner, cwire, name, weight, ours, far, rp=RP_REFERENCE, saves=SAVES):
     """Transient from the operating point, Gear's method first and the trapezoidal rule where Gear stops short.
 
     At ss_cold the transient's own operating point can run out of source steps (trouble at iref) where a plain op
@@ -118,8 +129,8 @@ def simulate(corner, cwire, name, weight, ours, far, rp=RP_REFERENCE):
             except (ch.ChainError, m.MeasureError) as error:
                 raise HybridError(str(error)) from None
         lines = [*body, *start, f".options klu method={method}", f".tran {EDGE / 12:.3e} {stop:.4e} 0 {MAX_STEP:.3e}",
-                 ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "save " + " ".join(SAVES), "run",
-                 f"wrdata {name}.data " + " ".join(SAVES), ".endc", ".end"]
+                 ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "save " + " ".join(saves), "run",
+                 f"wrdata {name}.data " + " ".join(saves), ".endc", ".end"]
         (corner.folder / f"{name}.sp").write_text("\n".join(lines) + "\n")
         try:
             return ch.run_deck(corner.folder, name, stop)
@@ -245,13 +256,22 @@ def outbound_run(corner, cwire, name, weight, rp=RP_REFERENCE):
 
 
 def echo_run(corner, cwire, name, weight, rp=RP_REFERENCE):
-    """Our PRBS into the quiet termination, shorter: the echo at the slicer input on our PAM4 amplitudes, and its
-    offset at every phase."""
+    """Our PRBS into the quiet termination, shorter: the echo at the slicer input on our PAM4 amplitudes, its
+    offset at every phase, and the delay from the streams' symbol boundaries to the driver output's."""
     ours = m.pam4_symbols(ECHO_SYMBOLS, ch.OUR_SEED, order=15)
-    table = simulate(corner, cwire, name, weight, ours, None, rp)
+    table = simulate(corner, cwire, name, weight, ours, None, rp, saves=SAVES + DRIVER_SAVES)
     (echo,), misfit, halves = fit(table["time"], differential(table, "sl"), [m.level_amplitude(ours)], offsets=True)
     return {"weight": weight, "rp": rp, "echo": list(echo[1]), "offset": list(halves.mean(axis=0)),
-            "output_misfit_mV": misfit * 1e3}
+            "output_misfit_mV": misfit * 1e3, "driver_delay_s": driver_delay(table, ours)}
+
+
+def driver_delay(table, ours):
+    """From a symbol boundary of the driver's input streams (START + n UI) to the same boundary at its output."""
+    try:
+        zero = ch.grid_zero(table["time"], differential(table, "vs"), ours, START - UI, lags=range(0, 4))
+    except (ch.ChainError, m.MeasureError) as error:
+        raise HybridError(f"the driver output of the echo run: {error}") from None
+    return zero - UI / 2 - START
 
 
 def inbound_run(corner, cwire, weight, level, rp=RP_REFERENCE, name=None):
@@ -266,17 +286,41 @@ def inbound_run(corner, cwire, weight, level, rp=RP_REFERENCE, name=None):
             "output_misfit_mV": misfit * 1e3}
 
 
+def launch_timing(corner, cwire):
+    """From the tx_clk2g edge that launches a word to its first symbol's boundary at the driver output, from the
+    lane's own ser2 clock and transmit timing runs."""
+    lane = ln.Lane(corner, "long", cwire, TX_TIMING_STOP)
+    try:
+        rise = lane.ser2_clock(SER2_CLOCK_STOP, LAUNCH_RELEASE)
+        return lane.transmit_timing(rise, TX_TIMING_STOP, LAUNCH_RELEASE) - UI / 2 - rise[0]
+    except ln.LaneError as error:
+        raise HybridError(str(error)) from None
+
+
+def capture_timing(corner, cwire):
+    """From the clk edge that samples a word's slot 0 to the rx_clk2g edge that captures the word, from the lane's
+    own receive timing run."""
+    try:
+        return ln.Lane(corner, "long", cwire, TX_TIMING_STOP).receive_timing()
+    except ln.LaneError as error:
+        raise HybridError(str(error)) from None
+
+
 def characterise(corner, cwire):
-    """The pulse set's runs with the far end silent, the logic's weight and trim from a weight-only bring-up on that
-    set, then the outbound run and the four inbound runs at those codes. The least-squares codes of the same set are
-    recorded beside them for comparison. A bring-up that ends in a failure code fails the bench."""
+    """The pulse set's runs with the far end silent and the lane's loop timing, the logic's weight and trim from a
+    weight-only bring-up on that set, then the outbound run and the four inbound runs at those codes. The
+    least-squares codes of the same set are recorded beside them for comparison. A bring-up that ends in a failure
+    code fails the bench."""
     reference = WEIGHTS[0]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        launch = pool.submit(launch_timing, corner, cwire)
+        capture = pool.submit(capture_timing, corner, cwire)
         nulls = pool.map(lambda weight: echo_run(corner, cwire, f"null{weight}", weight), WEIGHTS)
         trim = pool.submit(echo_run, corner, cwire, f"trim{RP_PROBE}", reference, RP_PROBE)
         inbound = pool.submit(inbound_run, corner, cwire, reference, PULSE_LEVEL, name="pulse_inbound")
         record = {"corner": corner.name, "start_s": START_S, "step_s": STEP_S, "null": list(nulls),
-                  "trim": trim.result(), "pulse_inbound": inbound.result()}
+                  "trim": trim.result(), "pulse_inbound": inbound.result(),
+                  "timing": {"launch_s": launch.result(), "capture_s": capture.result(), "aperture_s": CLK_APERTURE}}
 
         pulses = pulse_set(record)
         pp.save(pulses, corner.folder / "pulses.json")
@@ -303,7 +347,9 @@ def table_of(part, key, start, step):
 
 def pulse_set(record):
     """The model's pulse set from the runs with the far end silent: echo at the reference weight and trim, and its
-    change per weight code and per trim code, with the inbound pulse of an inner level."""
+    change per weight code and per trim code, with the inbound pulse of an inner level. The echo refers to the
+    driver's input streams, so tx_delay is the lane's launch to the driver output less the streams' own delay to
+    it, and rx_delay is the lane's capture delay less the clk aperture."""
     try:
         start, step = float(record["start_s"]), float(record["step_s"])
         nulls, trim, inbound = record["null"], record["trim"], record["pulse_inbound"]
@@ -311,6 +357,9 @@ def pulse_set(record):
         other = next(run for run in nulls if int(run["weight"]) != WEIGHTS[0] and int(run["rp"]) == RP_REFERENCE)
         if int(trim["weight"]) != WEIGHTS[0] or int(trim["rp"]) == RP_REFERENCE:
             raise ValueError("the trim run")
+        timing = record["timing"]
+        tx_delay = float(timing["launch_s"]) - float(base["driver_delay_s"])
+        rx_delay = float(timing["capture_s"]) - float(timing["aperture_s"])
     except (KeyError, TypeError, ValueError, StopIteration) as error:
         found = str(error) or "no run at the reference codes"
         raise HybridError(f"the pulse set's runs are missing or garbled ({found})") from None
@@ -331,7 +380,7 @@ def pulse_set(record):
                            tap=np.zeros((pp.TAP_COUNT, 2, PHASES, TAPS)), offset=offset, our_offset=0.0,
                            threshold_step=THRESHOLD_STEP, slicer_offset=np.zeros(pp.SLICERS), delay_code=codes,
                            delay_time=DELAY_STEP * (codes - DELAY_RESET) + phase * STEP_S, rp_ref=RP_REFERENCE,
-                           per_rp=per_rp)
+                           per_rp=per_rp, tx_delay=tx_delay, rx_delay=rx_delay)
     except pp.PulseError as error:
         raise HybridError(f"the pulse set is not valid: {error}") from None
 
@@ -469,6 +518,8 @@ def run(corner, args):
     (corner.folder / "hybrid.json").write_text(json.dumps(record, indent=1) + "\n")
     figures = judge(record)
     figures |= {"standin_weight": record["standin"]["weight"], "standin_rp": record["standin"]["rp"]}
+    pulses = pulse_set(record)
+    figures |= {"tx_delay_ps": pulses.tx_delay * 1e12, "rx_delay_ps": pulses.rx_delay * 1e12}
     children, own = resource.getrusage(resource.RUSAGE_CHILDREN), resource.getrusage(resource.RUSAGE_SELF)
     figures["cpu_s"] = children.ru_utime + children.ru_stime + own.ru_utime + own.ru_stime
     return figures

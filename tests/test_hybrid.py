@@ -196,16 +196,26 @@ ECHO = 2e-3 * shape(TIMES, 0.6 * UI, 1.2 * UI) - 0.5e-3 * shape(TIMES, 2 * UI, U
 PER_WEIGHT = -0.3e-3 * shape(TIMES, 0.5 * UI, UI)
 PER_RP = 0.15e-3 * shape(TIMES, 0.3 * UI, 0.5 * UI) - 0.1e-3 * shape(TIMES, 0.9 * UI, 0.6 * UI)
 INBOUND = 45e-3 * shape(TIMES, 2.4 * UI, 1.4 * UI)
+TIMING = {"launch_s": 640e-12, "capture_s": 688e-12, "aperture_s": 3e-12}
+DRIVER_DELAY = 21e-12
 
 
 def silent_runs(echo=ECHO, per_weight=PER_WEIGHT, per_rp=PER_RP):
     """The pulse set's runs of a bench whose echo is linear in the weight and the trim."""
     def run(weight, rp):
         values = echo + (weight - hy.WEIGHTS[0]) * per_weight + (rp - hy.RP_REFERENCE) * per_rp
-        return {"weight": weight, "rp": rp, "echo": list(values), "offset": list(np.full(hy.PHASES, 1.5e-3))}
+        return {"weight": weight, "rp": rp, "echo": list(values), "offset": list(np.full(hy.PHASES, 1.5e-3)),
+                "driver_delay_s": DRIVER_DELAY + 1e-12 * (weight != hy.WEIGHTS[0] or rp != hy.RP_REFERENCE)}
     return {"corner": "tt", "start_s": hy.START_S, "step_s": hy.STEP_S,
             "null": [run(weight, hy.RP_REFERENCE) for weight in hy.WEIGHTS], "trim": run(hy.WEIGHTS[0], hy.RP_PROBE),
-            "pulse_inbound": {"level": hy.PULSE_LEVEL, "output": list(INBOUND)}}
+            "pulse_inbound": {"level": hy.PULSE_LEVEL, "output": list(INBOUND)}, "timing": dict(TIMING)}
+
+
+def timed(record):
+    """A record of an earlier bench, with the loop timing of silent_runs."""
+    for run in record["null"]:
+        run["driver_delay_s"] = DRIVER_DELAY
+    return record | {"timing": dict(TIMING)}
 
 
 def test_pulse_set_gives_echo_and_its_changes_per_code():
@@ -255,6 +265,92 @@ def test_pulse_set_with_a_garbled_echo_fails():
     with pytest.raises(hy.HybridError, match="grid"):
         hy.pulse_set(record)
 
+
+def test_pulse_set_carries_the_loop_timing():
+    """The echo refers to the driver's input streams, so the launch is counted to them; the capture is counted from
+    the sampling instant, one aperture after the clk edge."""
+    pulses = hy.pulse_set(silent_runs())
+    assert pulses.tx_delay == pytest.approx(619e-12, abs=1e-15)
+    assert pulses.rx_delay == pytest.approx(685e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("drop", ["timing", "launch_s", "capture_s", "aperture_s", "driver_delay_s"])
+def test_pulse_set_without_its_timing_fails(drop):
+    record = silent_runs()
+    if drop == "timing":
+        del record["timing"]
+    elif drop == "driver_delay_s":
+        del record["null"][0]["driver_delay_s"]
+    else:
+        del record["timing"][drop]
+    with pytest.raises(hy.HybridError, match=f"missing or garbled .*{drop}"):
+        hy.pulse_set(record)
+
+
+@pytest.mark.parametrize("key, value", [("launch_s", 15e-12), ("aperture_s", 700e-12), ("capture_s", "nan")])
+def test_pulse_set_with_a_loop_delay_that_is_not_positive_fails(key, value):
+    record = silent_runs()
+    record["timing"][key] = value
+    with pytest.raises(hy.HybridError, match="not valid"):
+        hy.pulse_set(record)
+
+
+
+def driver_table(delay, ours, swing=0.3):
+    """The driver output of an echo run, each symbol boundary `delay` after the streams' own, mid-edge."""
+    time = np.arange(0.0, hy.stop_time(len(ours)), 0.25e-12)
+    wave = np.array(hy.ch.symbol_pwl(m.level_amplitude(ours), hy.START + delay - 7.5e-12, 15e-12)).T
+    differential = swing / 6 * np.interp(time, *wave)
+    return {"time": time, "v(vsp)": 0.35 + differential / 2, "v(vsn)": 0.35 - differential / 2}
+
+
+@pytest.mark.parametrize("delay", [23e-12, 41e-12, 70e-12])
+def test_driver_delay_of_a_known_wave(delay):
+    ours = m.pam4_symbols(hy.ECHO_SYMBOLS, hy.ch.OUR_SEED, order=15)
+    assert hy.driver_delay(driver_table(delay, ours), ours) == pytest.approx(delay, abs=1e-12)
+
+
+def test_driver_delay_of_a_silent_or_garbled_driver_fails():
+    ours = m.pam4_symbols(hy.ECHO_SYMBOLS, hy.ch.OUR_SEED, order=15)
+    table = driver_table(23e-12, ours)
+    with pytest.raises(hy.HybridError, match="driver output .*not found"):
+        with np.errstate(invalid="ignore"):
+            hy.driver_delay(table | {"v(vsp)": table["v(vsn)"]}, ours)
+    garbled = table["v(vsp)"].copy()
+    garbled[1000] = np.nan
+    with pytest.raises(hy.HybridError, match="not a number"):
+        hy.driver_delay(table | {"v(vsp)": garbled}, ours)
+    with pytest.raises(KeyError):
+        hy.driver_delay({"time": table["time"], "v(vsp)": table["v(vsp)"]}, ours)
+
+
+def test_launch_timing_counts_from_the_launching_edge_to_the_driver_boundary(tmp_path, monkeypatch):
+    """ser2's first edge after reset launches word 0, whose first symbol is centred half a UI past its boundary."""
+    calls = []
+    rise = 852e-12 + 500e-12 * np.arange(8)
+
+    def ser2_clock(lane, stop, release):
+        calls.append(("ser2", stop, release))
+        return rise
+
+    def transmit_timing(lane, edges, stop, release):
+        calls.append(("transmit", stop, release))
+        assert edges is rise
+        return 1523.6e-12
+
+    monkeypatch.setattr(hy.ln.Lane, "ser2_clock", ser2_clock)
+    monkeypatch.setattr(hy.ln.Lane, "transmit_timing", transmit_timing)
+    corner = SimpleNamespace(vdd=0.7, header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice", folder=tmp_path)
+    assert hy.launch_timing(corner, 0.15e-15) == pytest.approx(1523.6e-12 - UI / 2 - 852e-12, abs=1e-16)
+    assert calls == [("ser2", hy.SER2_CLOCK_STOP, hy.LAUNCH_RELEASE), ("transmit", hy.TX_TIMING_STOP, hy.LAUNCH_RELEASE)]
+    assert (hy.ln.RESET_RELEASE - hy.LAUNCH_RELEASE) % (4 * UI) == pytest.approx(0, abs=1e-16)
+
+    def stopped(lane):
+        raise hy.ln.LaneError("receive timing: the word clock rises 1 times after the start, too few to show one delay")
+
+    monkeypatch.setattr(hy.ln.Lane, "receive_timing", stopped)
+    with pytest.raises(hy.HybridError, match="receive timing"):
+        hy.capture_timing(corner, 0.15e-15)
 
 @pytest.mark.parametrize("weight, rp", [(37, 3), (26, 6)])
 def test_standin_finds_the_codes_of_a_linear_echo(weight, rp):
@@ -324,7 +420,7 @@ def test_recorded_tt_run_gives_its_figures():
 
 
 def test_recorded_tt_run_gives_its_pulse_set_and_codes():
-    record = recorded()
+    record = timed(recorded())
     pulses = hy.pulse_set(record)
     assert (pulses.weight_ref, pulses.rp_ref, pulses.pre) == (32, 4, 2)
     assert hy.standin_codes(pulses) == record["codes"] == {"weight": 15, "rp": 3}
@@ -451,6 +547,8 @@ def fake_runs(monkeypatch, logic):
         return {"level": level, "weight": weight, "rp": rp, "output": list(INBOUND)}
 
     monkeypatch.setattr(hy, "echo_run", echo)
+    monkeypatch.setattr(hy, "launch_timing", lambda corner, cwire: TIMING["launch_s"])
+    monkeypatch.setattr(hy, "capture_timing", lambda corner, cwire: TIMING["capture_s"])
     monkeypatch.setattr(hy, "outbound_run", outbound)
     monkeypatch.setattr(hy, "inbound_run", inbound)
     monkeypatch.setattr(hy, "train", lambda folder, pulses_file: logic)
@@ -468,6 +566,7 @@ def test_characterise_measures_at_the_logic_codes(tmp_path, monkeypatch):
     assert [(run["weight"], run["rp"]) for run in record["inbound"]] == [(40, 1)] * 4
     assert sorted(kind for kind, *codes in seen if codes == [40, 1]) == ["inbound"] * 4 + ["outbound"]
     assert not [codes for kind, *codes in seen if codes == [27, 6]]
+    assert record["timing"] == {**TIMING, "aperture_s": hy.CLK_APERTURE}
     assert (tmp_path / "pulses.json").is_file()
 
 
@@ -499,11 +598,12 @@ def test_logic_codes_missing_or_garbled_fail(logic):
 
 
 def test_run_prints_the_least_squares_codes_beside(tmp_path, monkeypatch):
-    record = json.loads((CASES / "hybrid_tt.json").read_text())
+    record = timed(json.loads((CASES / "hybrid_tt.json").read_text()))
     record |= {"standin": {"weight": 31, "rp": 2}}
     monkeypatch.setattr(hy, "characterise", lambda corner, cwire: record)
     figures = hy.run(SimpleNamespace(name="tt", folder=tmp_path), SimpleNamespace(wire=0.15e-15))
     assert (figures["standin_weight"], figures["standin_rp"]) == (31, 2)
+    assert figures["tx_delay_ps"] == pytest.approx(619.0) and figures["rx_delay_ps"] == pytest.approx(685.0)
     assert (figures["weight"], figures["rp"]) == (record["codes"]["weight"], record["codes"]["rp"])
     assert not {"logic_weight", "logic_rp", "logic_trained"} & set(figures)
 
