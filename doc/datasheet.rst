@@ -130,6 +130,8 @@ Echo suppression
 
 The hybrid bench (``hybrid``, schematic) places our driver, the hybrid, the four FIR taps at code 0, the CTLE with short peaking and the six slicers with their DACs at code 0, clocked at 8 GHz, behind pads of 150 fF each into a fixed 50 ohm termination, with no channel. With the far end silent, three PRBS15 runs give the echo at the slicer input on our symbols at weight codes 32 and 24 with trim code 4 and at trim code 2 with weight code 32, and one run with our driver held at level 1 gives the inbound pulse. These make the bench's pulse set, with the echo's change per weight code and per trim code. The bench has no clock receiver or threshold sweep, so the set carries a linear delay table of 1.25 ps a code with the reset code 64 at the inbound peak, a threshold step of 2.8 mV, no slicer offsets and no tap pulses.
 
+The set's loop timing is the lane's, from runs of the lane's own blocks in the bench's folder. A ser2 clock run and a transmit timing run, as in the lane bench but with txrst released one quarter-rate period earlier at the same clock phase and shorter spans, give the delay from the launching tx_clk2g edge to the driver output. The echo table refers to the driver's input streams, so ``tx_delay`` is that delay less the driver's own delay from its streams, measured on the driver output of the echo run at weight code 32. A receive timing run of the demultiplexer, the same as the lane bench's, gives the capture delay, and ``rx_delay`` is that delay less 3 ps, the chain's clk aperture at tt, which stands in because the bench's few dozen sign decisions leave every aperture of the chain's scan open. At tt ``tx_delay`` is 602.6 ps (640.2 ps from the edge to the driver output, 37.6 ps from the streams to the driver output) and ``rx_delay`` 685.3 ps. The ser2 clock, transmit timing and receive timing runs cost 15.2, 62.1 and 14.9 CPU s, and the bench 336 CPU s in all (working run at tt, the other corners not run).
+
 The weight and trim of the measurement are the logic's. Its weight-only bring-up (CONTROL bit 12, ``tb/train.py --weight-only``, Icarus through cocotb) trains them on that pulse set with the far end silent, and a bring-up that ends in a failure code fails the bench with that code. At those codes one PRBS15 run gives the outbound gain, the CTLE output over the outbound wave at the pad, fitted to both driver rails. Four runs with our driver held at each PAM4 level, while the termination's source sends a PRBS7 incident wave of 0.32 Vppd, give the inbound gain, the CTLE output over the incident wave (half the source). Gains are ratios of the spectra of symbol responses fitted by least squares at 16 samples a UI, and the suppression is the smallest inbound-to-outbound ratio over the four levels and DC to 8 GHz. The weight's null is the least-squares null of the outbound residue from DC to 8 GHz at the measured trim. The least-squares codes of the pulse set, over the whole echo table and every trim code, are printed beside the figures for comparison (``standin_weight``, ``standin_rp``).
 
 .. list-table::
@@ -394,7 +396,9 @@ The lines are described in the document "Interposer channels". The long route lo
 Lane
 ----
 
-The lane (``ip/lane.sp``) holds every block of the data path in transistors, 2687 in all. ``bench/lane.py`` carries PAM4 both ways through the pads and the long ladder: the far end sends PRBS7 and our end PRBS15, with the far end's forwarded clock from the same timebase. Before the lane run it characterises the front end at the same corner (two chain runs, a clock table, a transmit timing run and two timing runs of the echo FIR), builds the model's pulse set, and runs one bring-up of the logic on the model (``tb/train.py``, Icarus through cocotb), whose trained codes the lane takes (see the README). The lane run starts from the operating point of the characterisation chain at the lane's own codes, with the bias and the FIR taps' references held there through the first 200 ps (design failure note "Bias kicked at the start of every chain and lane run"), and simulates 12 ns. Received symbols are read from rxd at the rising edges of rx_clk2g, and our symbols are decoded at the far end by a reference receiver. Errors count over the whole span after settling, at the latency that the slicer decisions and the sampling instant give, searched three symbols either way.
+The lane (``ip/lane.sp``) holds every block of the data path in transistors, 2687 in all. ``bench/lane.py`` carries PAM4 both ways through the pads and the long ladder: the far end sends PRBS7 and our end PRBS15, with the far end's forwarded clock from the same timebase. Before the lane run it characterises the front end at the same corner (two chain runs, a clock table, a transmit and a receive timing run and two timing runs of the echo FIR), builds the model's pulse set, and runs one bring-up of the logic on the model (``tb/train.py``, Icarus through cocotb), whose trained codes the lane takes (see the README). The lane run starts from the operating point of the characterisation chain at the lane's own codes, with the bias and the FIR taps' references held there through the first 200 ps (design failure note "Bias kicked at the start of every chain and lane run"), and simulates 12 ns. Received symbols are read from rxd at the rising edges of rx_clk2g, and our symbols are decoded at the far end by a reference receiver. Errors count over the whole span after settling, at the latency that the slicer decisions and the sampling instant give, searched three symbols either way.
+
+The pulse set carries the loop timing that the logic closes its echo loops with. ``tx_delay`` runs from the tx_clk2g edge that launches a word (the word changes 60 to 80 ps after it, as from the logic's flop) to the boundary of the word's first symbol at the driver output, half a UI before the centre that the transmit timing run finds. ``rx_delay`` runs from the sampling instant of a received word's first symbol, its clk edge plus the clk slicers' aperture from the chain, to the rx_clk2g edge that captures the word. The receive timing run gives the edge-to-capture delay. It clocks the demultiplexer alone at 8 GHz through 50 ohm with 15 ps edges, drives each slicer output with its own PRBS7 through 200 ohm, each decision 15 or 40 ps after its edge, and keeps the lane's loads (the three slicers' clock gates on each phase, 2 fF on rxd and rx_clk2g). Every word captured after 0.65 ns must repeat the decisions of one run of four clk slots, and all of them at one delay within 5 ps, or the bench fails. On the long route at tt ``tx_delay`` is 640.2 ps and ``rx_delay`` 685.3 ps, a capture delay of 688.3 ps (demux_tb reports 689 ps) less an aperture of 3.0 ps, and the receive run costs 15 CPU s of the pulses part's 939 (lane_pulses, working run at tt). The lane bench at tt printed the same two values in 1856 CPU s (working run). The other corners and the short route were not run.
 
 The eye is the receiver's. Slicers 0 to 2 sample the even symbols on clk and slicers 3 to 5 the odd ones on clkb, each clock at its own edges in the lane run plus its slicers' aperture. For each clock the height is the largest, over the sampling phase, of the smallest of the three openings at that phase, and the width is the run of phases over which all three are open, interpolated between the 32 scan points. The smaller clock's figures are the eye, and the bench prints each clock's and each eye's own figures beside them, with the trained instant's offset from each clock's eye centre. The model's eye uses the same definition on the same symbols and codes. The energy counts the supply and the power that the bench's clock and data sources deliver into the lane's ports.
 
