@@ -2,7 +2,8 @@ from functools import lru_cache
 
 import numpy as np
 
-from .pulses import AMPLITUDES, LEVEL_TERMS, RP_CODES, check_codes, level_setup, q2, q3, timeline, turning_points
+from .pulses import (AMPLITUDES, DELAY_CODES, LEVEL_TERMS, RP_CODES, check_codes, level_setup, q2, q3, timeline,
+                     turning_points)
 
 GRAY_TO_LEVEL = {0b00: 0, 0b01: 1, 0b11: 2, 0b10: 3}
 WORD = 8
@@ -11,11 +12,15 @@ BLOCK = 1024
 
 BITS = (np.arange(256)[:, None] >> np.arange(WORD)) & 1
 RXD_WEIGHTS = np.int64(1) << np.arange(3 * WORD, dtype=np.int64)
-SYMBOL_PHASE = np.arange(WORD) % 2
+SYMBOLS = np.arange(WORD)
+SYMBOL_PHASE = SYMBOLS % 2
 SYMBOL_STEPS = WORD * np.arange(BLOCK)[:, None] + np.arange(WORD)
 FIRST_CHUNK = 32
 LOWEST, HIGHEST = np.iinfo(np.int64).min, np.iinfo(np.int64).max
 LAST_CHUNK = 256
+
+# the logic's delay code out of reset, at which its receive FIFO starts
+RESET_DELAY_CODE = 64
 
 # amplitude 2 * level - 3 with level = 2 * msb + lsb
 MSB_AMPLITUDE = 4.0 * BITS - 3.0
@@ -63,15 +68,37 @@ def far_levels(order, seed):
     return levels
 
 
+def loop_latency(pulses, clock_phase=0.0):
+    """(tx_latency, rx_latency) in symbols of the lane whose loop timing the pulse set carries, with the forwarded
+    clock clock_phase UI later against our transmit clock than in the runs that made the set.
+
+    Call w carries the word that tx_clk2g edge w launches and returns the word that rx_clk2g captures between
+    tx_clk2g edges w + 1 and w + 2. Our symbols and the slicers' decisions share one index, so the whole loop is
+    carried by rx_latency. The receive FIFO starts at the reset delay code, where a slicer samples our symbol tau
+    after its boundary. The demultiplexer's words start at the sample of our words' first symbols and move with
+    the forwarded clock, so the word sampled first tx_delay + tau after edge m is captured rx_delay later, in the
+    period that call m + K returns, and K = floor((tx_delay + tau + rx_delay) / 8 UI) - 1.
+    """
+    if pulses.tx_delay is None or pulses.rx_delay is None:
+        raise LinkError("the pulse set carries no loop timing, so the link's latencies must be given")
+    ui = pulses.ui
+    tau = pulses.delay(RESET_DELAY_CODE) - pulses.our_offset + clock_phase * ui
+    words = int(np.floor((pulses.tx_delay + tau + pulses.rx_delay) / (WORD * ui))) - 1
+    return 0, WORD * words
+
+
 class Link:
     """Symbol-rate model of the lane, one 2 GHz word of 8 symbols each way per call.
 
-    Our symbol j of call w reaches the slicers as symbol 8 (w + tx_latency) + j, and call w returns the
-    decisions on symbols 8 (w - rx_latency) to 8 (w - rx_latency) + 7. Slicer symbol i meets the far end's
-    PRBS level (i - far_offset) modulo its period. With far_external the caller gives the far end's words
-    instead, and far symbol j of call w arrives as symbol 8 (w + tx_latency) + j + far_offset. Symbols
-    before the first word are silent. The sampling instant is the delay code's time plus far_phase UI
-    after a far-end boundary, and the delay code's time less our_offset after one of ours.
+    Our symbol j of call w reaches the slicers as symbol 8 w + j + tx_latency, and call w returns the
+    decisions on symbols 8 w - rx_latency to 8 w - rx_latency + 7, both latencies in symbols. Slicer symbol i
+    meets the far end's PRBS level (i - far_offset) modulo its period. With far_external the caller gives the
+    far end's words instead, and far symbol j of call w arrives as symbol 8 w + j + tx_latency + far_offset.
+    Symbols before the first word are silent. The sampling instant is the delay code's time plus far_phase UI
+    after a far-end boundary, and the delay code's time less our_offset plus clock_phase UI after one of ours:
+    far_phase moves the far end's data against its forwarded clock, clock_phase moves the forwarded clock and
+    the far end together against our own transmit clock. Without latencies given they come from the pulse
+    set's loop timing at clock_phase (see loop_latency).
 
     A call is send() followed by decide(). The two may also be called apart, for example to decide a
     word before our own word of that call is known, which holds as long as the decisions read no symbol
@@ -79,20 +106,26 @@ class Link:
     """
 
     def __init__(self, pulses, seed, *, far_seed=0x5A, far_order=7, far_offset=0, far_silent=False,
-                 far_phase=0.0, tx_latency=2, rx_latency=4, slicer_offset=None, echo_scale=1.0,
-                 drift_ps_per_word=0.0, noise=None, jitter=None, far_external=False):
+                 far_phase=0.0, clock_phase=0.0, tx_latency=None, rx_latency=None, slicer_offset=None,
+                 echo_scale=1.0, drift_ps_per_word=0.0, noise=None, jitter=None, far_external=False):
+        if (tx_latency is None) != (rx_latency is None):
+            raise LinkError("tx_latency and rx_latency are given together or not at all")
+        if tx_latency is None:
+            tx_latency, rx_latency = loop_latency(pulses, clock_phase)
         if tx_latency < 0 or rx_latency < 0:
             raise LinkError("latencies must not be negative")
         if far_silent and far_external:
             raise LinkError("a far end cannot be both silent and external")
 
-        # the echo's precursors and a late sampling instant read symbols up to pre + 3 ahead
-        if WORD * (tx_latency + rx_latency) < pulses.pre + 3:
-            raise LinkError("tx_latency + rx_latency leaves too few of our symbols ahead of the decisions")
+        # the echo's precursors and the latest sampling instant of the delay range read symbols ahead
+        ahead = pulses.pre + int(np.floor((pulses.delay(DELAY_CODES - 1) - pulses.our_offset) / pulses.ui + clock_phase))
+        if tx_latency + rx_latency < ahead:
+            raise LinkError(f"tx_latency + rx_latency of {tx_latency + rx_latency} symbols leaves too few of our "
+                            f"symbols ahead of the decisions, which read {ahead} ahead")
 
         self.pulses = pulses
         self.tx_latency, self.rx_latency = int(tx_latency), int(rx_latency)
-        self.far_offset, self.far_phase = int(far_offset), float(far_phase)
+        self.far_offset, self.far_phase, self.clock_phase = int(far_offset), float(far_phase), float(clock_phase)
         self.far_silent, self.far_external, self.echo_scale = bool(far_silent), bool(far_external), float(echo_scale)
         self.drift = drift_ps_per_word * 1e-12
         self.noise = pulses.noise if noise is None else float(noise)
@@ -120,8 +153,8 @@ class Link:
         # the far levels with their last `length` ahead, so a read up to length - 1 before the start needs no wrap
         size = self.amplitude_far.size
         self.amplitude_wrap = np.concatenate([self.amplitude_far[np.arange(-length, 0) % size], self.amplitude_far])
-        self.skew = self.far_phase * pulses.ui + pulses.our_offset
-        self.held = WORD * self.tx_latency - 1
+        self.skew = (self.far_phase - self.clock_phase) * pulses.ui + pulses.our_offset
+        self.held = self.tx_latency - 1
         self.decided = np.minimum(pulses.pre + np.arange(2), length - 1)
         self.decided_inside = (pulses.pre + np.arange(2) < length)[:, None]
         self.phase_tables = np.array([pulses.offset, pulses.offset_per_weight]
@@ -311,7 +344,7 @@ class Link:
         jitter = self.jitter_block[ring].reshape(-1)
 
         # sampling instants after far and our boundaries
-        symbols = SYMBOL_STEPS[ring].reshape(-1) + WORD * (block * BLOCK - self.rx_latency)
+        symbols = SYMBOL_STEPS[ring].reshape(-1) + WORD * block * BLOCK - self.rx_latency
         far_instant = self.instant + self.drift_block[WORD * first:WORD * (first + count)] + jitter
         our_instant = far_instant - self.skew
 
@@ -367,13 +400,13 @@ class Link:
             raise LinkError("txd_msb and txd_lsb are 8-bit words")
         if self.far_external != (far_msb is not None and far_lsb is not None):
             raise LinkError("far_msb and far_lsb are given exactly when the far end is external")
-        start = self.base + (WORD * (self.sent + self.tx_latency)) % HISTORY
-        self.ours[start:start + WORD] = MSB_AMPLITUDE[msb] + LSB_AMPLITUDE[lsb]
+        at = self.base + (WORD * self.sent + self.tx_latency + SYMBOLS) % HISTORY
+        self.ours[at] = MSB_AMPLITUDE[msb] + LSB_AMPLITUDE[lsb]
         if self.far_external:
             far_msb, far_lsb = int(far_msb), int(far_lsb)
             if not (0 <= far_msb < 256 and 0 <= far_lsb < 256):
                 raise LinkError("far_msb and far_lsb are 8-bit words")
-            self.theirs[start:start + WORD] = MSB_AMPLITUDE[far_msb] + LSB_AMPLITUDE[far_lsb]
+            self.theirs[at] = MSB_AMPLITUDE[far_msb] + LSB_AMPLITUDE[far_lsb]
         self.sent += 1
 
     def _ready(self):
@@ -452,8 +485,8 @@ class Links:
         self.decided_inside = np.array([link.decided_inside[:, 0] for link in self.links])[:, None, None, :]
         self.index = np.arange(ends)
         self.external = np.array([link.far_external for link in self.links])
-        self.origin = (self.index * HISTORY)[:, None] + np.arange(WORD)
-        self.lead = WORD * np.array([link.tx_latency for link in self.links])
+        self.origin = self.index * HISTORY
+        self.lead = np.array([link.tx_latency for link in self.links])
         self.folds = any(link.folds or link.far_external for link in self.links)
         self.compress = any(link.compress for link in self.links)
         self.levels = any(link.levels for link in self.links)
@@ -469,7 +502,8 @@ class Links:
         key = (self.sent % (HISTORY // WORD), count)
         if key not in self.places:
             calls = self.sent + np.arange(count)
-            self.places[key] = self.origin[:, None] + ((WORD * calls + self.lead[:, None]) % HISTORY)[:, :, None]
+            ahead = (WORD * calls + self.lead[:, None])[:, :, None] + SYMBOLS
+            self.places[key] = self.origin[:, None, None] + ahead % HISTORY
         return self.places[key]
 
     def send(self, txd_msb, txd_lsb, far_msb=None, far_lsb=None):

@@ -379,15 +379,16 @@ def load(path):
 
 # synthetic sets
 
+# tx_delay and rx_delay are the lane bench's loop timing at each corner (long route)
 CORNERS = {
     "tt": dict(cursor=45e-3, spread=1.0, echo=1.0, delay_start=18e-12, delay_step=0.9e-12,
-               half=0.5, step=2.0e-3, our_offset=0.37, seed=1),
+               half=0.5, step=2.0e-3, our_offset=0.37, seed=1, tx_delay=640.2e-12, rx_delay=685.3e-12),
     "ss_cold": dict(cursor=41e-3, spread=1.15, echo=1.1, delay_start=24e-12, delay_step=1.15e-12,
-                    half=0.7, step=1.92e-3, our_offset=0.21, seed=2),
+                    half=0.7, step=1.92e-3, our_offset=0.21, seed=2, tx_delay=640.9e-12, rx_delay=699.0e-12),
     "ss_hot": dict(cursor=40e-3, spread=1.2, echo=1.1, delay_start=26e-12, delay_step=1.2e-12,
-                   half=0.65, step=1.95e-3, our_offset=0.58, seed=3),
+                   half=0.65, step=1.95e-3, our_offset=0.58, seed=3, tx_delay=643.6e-12, rx_delay=707.4e-12),
     "ff_hot": dict(cursor=50e-3, spread=0.9, echo=0.9, delay_start=14e-12, delay_step=0.89e-12,
-                   half=0.4, step=2.08e-3, our_offset=0.83, seed=4),
+                   half=0.4, step=2.08e-3, our_offset=0.83, seed=4, tx_delay=639.9e-12, rx_delay=681.0e-12),
 }
 
 ROUTE_SHAPES = {
@@ -459,4 +460,5 @@ def synthetic(corner="tt", route="long", *, phases=16, length=8, pre=2, cursor=N
         inbound_per_weight=inbound_per_weight, tap=tap, offset=offset,
         our_offset=settings["our_offset"] * ui, threshold_step=settings["step"],
         slicer_offset=slicers, delay_code=delay_code, delay_time=delay_time,
+        tx_delay=settings["tx_delay"], rx_delay=settings["rx_delay"],
     )

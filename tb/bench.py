@@ -1,5 +1,5 @@
 import numpy as np
-from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from model.link import Links
@@ -7,6 +7,8 @@ from model.pulses import rows
 
 CODE_BITS = 89
 CLK1G_PS = 1000
+# the bench trades words this long after clk1g rises
+EXCHANGE_PS = 550
 CONTROL, TRACKING, STATUS, STICKY = 0x00, 0x04, 0x08, 0x0C
 CODES, TAPS, THRESHOLDS_LOW, THRESHOLDS_HIGH = 0x10, 0x14, 0x18, 0x1C
 ERRORS7, ERRORS15, SYMBOLS, LAGS, WINDOWS = 0x20, 0x24, 0x28, 0x2C, 0x30
@@ -72,10 +74,9 @@ class Bench:
     """Drives every logic end of the testbench, each closed around its own link engine.
 
     The bench wakes once a clk1g cycle, when exchange rises, and trades two 2 GHz words an end each way
-    with tsu_bench. The words of our last two calls come in, and the decisions of the next two go out:
-    the second decision is made before our word of that call exists, which the link allows because its
-    latency keeps the decisions well behind our own symbols. The first word after attach is dropped,
-    since the links start one call later.
+    with tsu_bench. The two words that the logic has just launched come in as two calls, and the decisions
+    of the same two calls go out, each captured in the tx_clk2g period after its own word's launch as the
+    link's loop timing has it.
     """
 
     def __init__(self, dut):
@@ -93,7 +94,6 @@ class Bench:
         self.active = []
         self.partners = []
         self.delayed = []
-        self.fresh = False
         self.rise = None
         self.tx_pair, self.rx_pair, self.code_port = dut.tx_pair, dut.rx_pair, dut.codes
         dut.rx_pair.value = 0
@@ -112,7 +112,6 @@ class Bench:
         self.group = Links([self.links[e] for e in active]) if active else None
         # the usual ends 0 to n - 1 are taken as a slice, which saves a gather a cycle
         self.active = slice(0, len(active)) if active == list(range(len(active))) else active
-        self.fresh = True
         self.apply_codes()
 
     def apply_codes(self):
@@ -141,16 +140,14 @@ class Bench:
         ends, group = self.ends, self.group
         pairs = np.frombuffer(int(self.tx_pair.value).to_bytes(4 * ends, "little"), dtype=np.uint8)
         pairs = pairs.reshape(ends, 2, 2).astype(np.int64)
-        halves = slice(1, 2) if self.fresh else slice(0, 2)
-        self.fresh = False
-        ours = pairs[self.active, halves]
+        ours = pairs[self.active]
         if self.delayed:
             ours = ours.copy()
         for row, e in self.delayed:
             for half in range(ours.shape[1]):
                 ours[row, half] = self.delays[e](int(ours[row, half, 0]), int(ours[row, half, 1]))
         if self.joined:
-            theirs = pairs[self.partners, halves]
+            theirs = pairs[self.partners]
             group.send(ours[:, :, 0], ours[:, :, 1], theirs[:, :, 0], theirs[:, :, 1])
         else:
             group.send(ours[:, :, 0], ours[:, :, 1])
@@ -163,7 +160,7 @@ class Bench:
         edge = RisingEdge(self.dut.exchange)
         while True:
             await edge
-            self.rise = get_sim_time(unit="ps") - CLK1G_PS // 4
+            self.rise = get_sim_time(unit="ps") - EXCHANGE_PS
             if self.group is not None:
                 self.exchange()
             self.cycles += 2
@@ -176,7 +173,7 @@ class Bench:
         # edge by edge when the driver has not seen the latest one (clk1g stopped in reset)
         clock = self.dut.clk1g
         now = get_sim_time(unit="ps")
-        if count > 1 and self.rise is not None and now - self.rise < CLK1G_PS + CLK1G_PS // 4:
+        if count > 1 and self.rise is not None and now - self.rise < CLK1G_PS + EXCHANGE_PS:
             target = self.rise + CLK1G_PS * ((now - self.rise) // CLK1G_PS + count)
             await Timer(target - CLK1G_PS // 2 - now, unit="ps")
             count = 1
@@ -244,8 +241,10 @@ class Bench:
             ))
         return result
 
-    async def reset(self, ends):
-        """Every end held in reset, then the listed ones released; bus idle."""
+    async def reset(self, ends, pairing=()):
+        """Every end held in reset, then the listed ones released; bus idle. The ends whose entry of `pairing` is
+        1 leave reset half a tx_clk2g period later, after the receive clock's edge, so that their receive side
+        starts one rx_clk2g edge later and pairs its words the other way round against clk1g."""
         dut = self.dut
         dut.rst_n.value = 0
         dut.bus_valid.value = 0
@@ -254,6 +253,9 @@ class Bench:
         dut.bus_wdata.value = 0
         for _ in range(8):
             await RisingEdge(dut.tx_clk2g)
+        pairing = list(pairing) + [0] * (len(ends) - len(pairing))
+        dut.rst_n.value = sum(1 << e for e, late in zip(ends, pairing) if not late)
+        await FallingEdge(dut.tx_clk2g)
         dut.rst_n.value = sum(1 << e for e in ends)
         self.cycles = 0
         for _ in range(8):

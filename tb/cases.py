@@ -6,6 +6,8 @@ LANE_SEEDS = range(1, 9)
 HYBRID_SEEDS = range(1, 5)
 ROUTES = ("long", "short")
 PHASES = 16
+# forwarded-clock phases (UI) of the loop cases, each with the receive side paired both ways
+LOOP_PHASES = (0, 2, 4, 6)
 
 # failure causes in the high nibble of the failure code, the step in the low nibble
 TIMEOUT, THRESHOLD, WEIGHT, TAP, DELAY, CURSOR, WINDOW, CHECK, CONVERGE = (0x10, 0x20, 0x30, 0x40, 0x50, 0x60, 0x70, 0x80,
@@ -52,6 +54,8 @@ class Case:
     corner: str = "tt"
     route: str = "long"
     far_phase: float = 0.0
+    clock_phase: float = 0.0
+    pairing: int = 0
     pulses: dict = field(default_factory=dict)
     link: dict = field(default_factory=dict)
     control: int = 0
@@ -110,6 +114,15 @@ def all_cases():
         for seed in HYBRID_SEEDS:
             cases.append(Case(f"weight_only_hybrid_{corner}_s{seed}", corner=corner, seed=seed, link=dict(far_silent=True),
                               pulses=dict(hybrid=True), control=WEIGHT_ONLY, checks=("table_null",), process=seed % 2))
+    for corner in LANE_CORNERS:
+        for phase in LOOP_PHASES:
+            for pairing in (0, 1):
+                cases.append(Case(f"loop_lane_{corner}_c{phase}_r{pairing}", corner=corner, clock_phase=phase,
+                                  pairing=pairing, ctle_long=0, pulses=dict(lane=True), checks=("margins",),
+                                  process=pairing))
+                cases.append(Case(f"loop_hybrid_{corner}_c{phase}_r{pairing}", corner=corner, clock_phase=phase,
+                                  pairing=pairing, link=dict(far_silent=True), pulses=dict(hybrid=True),
+                                  control=WEIGHT_ONLY, checks=("weight_margin",), process=1 - pairing))
     cases += [
         Case("review9_tracking_500_windows", kind="tracking", checks=("margins", "tracking"), process=0),
         Case("ctle_long_write_retrains", kind="retrain", checks=("margins",), process=1),

@@ -38,7 +38,7 @@ def symbol_errors(pulses, codes, far_phase=0.0, words=48, settle=8, seed=11, **o
         word = link.word(int(msb), int(lsb))
         if w >= settle:
             received += levels_of(word)
-    first = 8 * (settle - link.rx_latency)
+    first = 8 * settle - link.rx_latency
     received = np.array(received)
     return min(int(np.sum(received != link.far_symbols(first + shift, received.size))) for shift in range(-1, 4))
 

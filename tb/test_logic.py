@@ -136,7 +136,7 @@ def margin_misses(codes):
 def describe(codes):
     return (f"weight {codes['weight']} taps {' '.join(map(str, codes['taps']))} half {codes['half']} "
             f"delay {codes['delay']} thresholds {' '.join(map(str, codes['thresholds']))}"
-            + (f" hyb_rp {codes['rp']}" if "rp" in codes else ""))
+            + (f" hyb_rp {codes['rp']}" if "rp" in codes else "") + (f" cursor {codes['cursor']}" if "cursor" in codes else ""))
 
 
 class Runner:
@@ -153,7 +153,7 @@ class Runner:
     async def start(self, cases, links, delays=(), joined=False, extra=()):
         bench = self.bench
         ends = list(range(len(cases)))
-        await bench.reset(ends)
+        await bench.reset(ends, [case.pairing for case in cases])
         bench.attach(links, delays, joined)
         if not self.running:
             cocotb.start_soon(bench.drive())
@@ -220,6 +220,8 @@ class Runner:
             misses += table_null_misses(pulses, codes, checks_done)
         if "margins" in case.checks:
             misses += margin_misses(codes)
+        if "weight_margin" in case.checks and not MARGIN <= codes["weight"] <= 63 - MARGIN:
+            misses.append(f"weight {codes['weight']}")
         if "residue" in case.checks:
             residue = residue_volts(pulses, codes, echo_scale)
             checks_done.append(f"residue {1e3 * residue:.1f} mV")
@@ -230,7 +232,7 @@ class Runner:
         if "forced_half" in case.checks and codes["half"] != 1:
             misses.append("half select not kept on")
         if "mid_window" in case.checks:
-            windows = open_windows(pulses, codes, case.far_phase)
+            windows = open_windows(pulses, codes, case.far_phase, clock_phase=case.clock_phase)
             first, last = nearest_mid_range(windows)
             checks_done.append(f"eye {first}..{last}")
             if not first <= codes["delay"] <= last or abs(codes["delay"] - (first + last) / 2) > 3:
@@ -247,7 +249,7 @@ class Runner:
         if not runnable:
             return
         cases, pulses = [case for case, _ in runnable], [p for _, p in runnable]
-        links = [Link(p, case.seed or 1 + e, far_phase=case.far_phase, **case.link)
+        links = [Link(p, case.seed or 1 + e, far_phase=case.far_phase, clock_phase=case.clock_phase, **case.link)
                  for e, (p, case) in enumerate(zip(pulses, cases))]
         ends = await self.start(cases, links, [case.delay_symbols for case in cases])
         outcomes = await self.bench.wait_trained(ends, BRINGUP_LIMIT)
@@ -275,7 +277,7 @@ class Runner:
                 self.record(case, hit, cycles, f"failure code {code:#04x}" if code else f"trained, {describe(codes)}")
                 continue
             if not state["trained"]:
-                self.record(case, False, cycles, f"failure code {state['failure']:#04x}")
+                self.record(case, False, cycles, f"failure code {state['failure']:#04x}, cursor {state['cursor']}")
                 continue
             notes = []
             try:

@@ -26,7 +26,7 @@ async def train_once(dut):
     await bench.reset([0])
     weight_only = os.environ.get("TSU_WEIGHT_ONLY", "0") == "1"
     bench.attach([Link(pulses, int(os.environ.get("TSU_SEED", "1")), far_phase=float(os.environ["TSU_FAR_PHASE"]),
-                       far_silent=weight_only)])
+                       clock_phase=float(os.environ.get("TSU_CLOCK_PHASE", "0")), far_silent=weight_only)])
     cocotb.start_soon(bench.drive())
     cocotb.start_soon(bench.follow_codes())
     long = int(os.environ.get("TSU_CTLE_LONG", "1"))

@@ -12,7 +12,10 @@ from run import build, simulate
 def main():
     parser = argparse.ArgumentParser(description="One bring-up of the logic on a pulse set; writes the trained codes.")
     parser.add_argument("--pulses", type=Path, required=True, help="pulse set file written by model/pulses.py")
-    parser.add_argument("--far-phase", type=float, default=0.0, help="far end's phase against ours, in UI")
+    parser.add_argument("--far-phase", type=float, default=0.0, help="far end's data against its forwarded clock, in UI")
+    parser.add_argument("--clock-phase", type=float, default=0.0,
+                        help="forwarded clock against our transmit clock, in UI later than in the runs that made the "
+                             "pulse set")
     parser.add_argument("--out", type=Path, required=True, help="JSON file for the codes or the failure code")
     parser.add_argument("--ctle-long", type=int, choices=(0, 1), default=1, help="CTLE setting written before bring-up")
     parser.add_argument("--seed", type=int, default=1)
@@ -31,6 +34,7 @@ def main():
     build_dir = args.work / "build"
     build("tsu_bench", build_dir, {"ENDS": 1}, always=True)
     environment = {"TSU_PULSES": str(args.pulses.resolve()), "TSU_FAR_PHASE": repr(args.far_phase),
+                   "TSU_CLOCK_PHASE": repr(args.clock_phase),
                    "TSU_SEED": str(args.seed), "TSU_CTLE_LONG": str(args.ctle_long),
                    "TSU_WEIGHT_ONLY": "1" if args.weight_only else "0"}
     try:

@@ -1,8 +1,7 @@
 `timescale 1ps / 1ps
 
 module tsu_bench #(
-    parameter int ENDS = 2,
-    parameter int LAG_MIN = 54
+    parameter int ENDS = 2
 ) (
     input  logic [ENDS-1:0]      rst_n,
     input  logic                 joined,
@@ -27,8 +26,10 @@ module tsu_bench #(
     logic [ENDS-1:0] clocks1g, sb_trained, far_trained, far_request, far_acknowledge, bench_acknowledge;
     logic [16*ENDS-1:0] txd, txd_last;
     logic [24*ENDS-1:0] rxd;
+    logic second = 1'b0;
 
-    // 2 GHz clocks, the receive clock lagging by a fixed skew
+    // 2 GHz clocks, the receive clock lagging by a fixed skew. Its edge stands for any capture within a
+    // tx_clk2g period, because the logic's receive stages and FIFO then meet the same clk1g edges.
     initial begin
         tx_clk2g = 1'b0;
         forever #250 tx_clk2g = ~tx_clk2g;
@@ -42,22 +43,25 @@ module tsu_bench #(
 
     assign clk1g = clocks1g[0];
 
-    // word pairs, two 2 GHz words an end each way per clk1g cycle.
-    // The bench trades them at the tx_clk2g falling edge after clk1g rises, when nothing here
-    // changes, and the first rx word of a pair goes out at the next tx_clk2g rising edge.
+    // Word pairs, two 2 GHz words an end each way per clk1g cycle. The bench trades them 50 ps after the
+    // tx_clk2g edge where clk1g falls, once both words of the pair are launched. The first rx word of a
+    // pair reaches rxd at once, ahead of the receive clock's next edge, and the second at the next tx_clk2g
+    // edge, so each is captured in the tx_clk2g period after its own word's launch.
     initial exchange = 1'b0;
 
-    always_ff @(negedge tx_clk2g)
-        exchange <= clk1g;
+    always @(negedge clk1g) begin
+        #50 exchange = 1'b1;
+        #250 exchange = 1'b0;
+    end
 
-    always_ff @(posedge tx_clk2g)
+    always_ff @(posedge tx_clk2g) begin
         txd_last <= txd;
+        second <= !clk1g;
+    end
 
     for (genvar e = 0; e < ENDS; e++) begin : pair
         assign tx_pair[32 * e +: 32] = {txd[16 * e +: 16], txd_last[16 * e +: 16]};
-
-        always_ff @(posedge tx_clk2g)
-            rxd[24 * e +: 24] <= clk1g ? rx_pair[48 * e +: 24] : rx_pair[48 * e + 24 +: 24];
+        assign rxd[24 * e +: 24] = second ? rx_pair[48 * e + 24 +: 24] : rx_pair[48 * e +: 24];
     end
 
     // a bench far end grants every window request a cycle later
@@ -79,7 +83,7 @@ module tsu_bench #(
     end
 
     for (genvar e = 0; e < ENDS; e++) begin : lane
-        tsu_logic #(.LAG_MIN(LAG_MIN)) dut (
+        tsu_logic dut (
             .rst_n(rst_n[e]), .tx_clk2g, .rx_clk2g, .clk1g(clocks1g[e]),
             .txd_msb(txd[16 * e +: 8]), .txd_lsb(txd[16 * e + 8 +: 8]), .rxd(rxd[24 * e +: 24]),
             .hyb_w(codes[89 * e +: 6]), .hyb_rp(codes[89 * e + 86 +: 3]), .ctle_long(),

@@ -13,7 +13,7 @@ from eyes import EyeError, table_null, table_null_misses, table_rms  # noqa: E40
 from model.pulses import load, synthetic  # noqa: E402
 
 CASES = ROOT / "tests/cases"
-RECORDED = {"tt": (15, 3), "ss_cold": (22, 4), "ss_hot": (29, 4), "ff_hot": (12, 3)}
+RECORDED = {"tt": (17, 4), "ss_cold": (23, 5), "ss_hot": (33, 5), "ff_hot": (16, 4)}
 
 
 def linear_set(weight, rp, sign=1.0):
@@ -63,11 +63,12 @@ def test_judge_passes_the_null_and_a_weight_one_code_off():
 
 def test_judge_weighs_other_codes_by_their_rms():
     pulses = load(CASES / "hybrid_pulses_tt.json")
-    # trim 3 at weight 16 leaves 1.09 times the null's rms, trim 4 at weight 17 1.34 times
-    assert table_null_misses(pulses, {"weight": 16, "rp": 3}, []) == []
-    assert table_null_misses(pulses, {"weight": 13, "rp": 3}, []) != []
-    misses = table_null_misses(pulses, {"weight": 17, "rp": 4}, [])
-    assert misses and "1.34 times" in misses[0]
+    # the null is weight 17 at trim 4; weight 19 there leaves 1.253 times its rms, trim 5 at weight 17 2.62 times
+    assert table_null_misses(pulses, {"weight": 16, "rp": 4}, []) == []
+    misses = table_null_misses(pulses, {"weight": 19, "rp": 4}, [])
+    assert misses and "1.25 times" in misses[0]
+    misses = table_null_misses(pulses, {"weight": 17, "rp": 5}, [])
+    assert misses and "2.62 times" in misses[0]
 
 
 def test_judge_order_of_two_trims():

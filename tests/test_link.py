@@ -15,7 +15,7 @@ import measure  # noqa: E402
 from bench import CODE_BITS, Bench, SymbolDelay, decode_codes  # noqa: E402
 import model.link  # noqa: E402
 from model.link import (BLOCK, FIRST_CHUNK, LAST_CHUNK, WORD, Link, LinkError, Links, far_levels,  # noqa: E402
-                        level_added, prbs)
+                        level_added, loop_latency, prbs)
 from model.pulses import (LEVEL_TERMS, CodeError, PulseSet, level_apply, level_setup, load, phase_value,  # noqa: E402
                           synthetic)
 from model.stateye import reference_codes  # noqa: E402
@@ -26,6 +26,8 @@ LENGTH = 6
 CASES = ROOT / "tests" / "cases"
 PRE = 2
 CURSOR = 40e-3
+# a loop of 640 + 62.5 + 684 ps at the reset code, captured in the second tx_clk2g period after its launch
+TX_DELAY, RX_DELAY = 640e-12, 684e-12
 
 
 def plain(inbound=CURSOR, echo=0.0, our_offset=0.0):
@@ -39,7 +41,7 @@ def plain(inbound=CURSOR, echo=0.0, our_offset=0.0):
         inbound=inbound_table, echo=echo_table, weight_ref=32, per_weight=table, inbound_per_weight=table,
         tap=np.zeros((4, 2, PHASES, LENGTH)), offset=np.zeros(PHASES), our_offset=our_offset,
         threshold_step=2e-3, slicer_offset=np.zeros(6), delay_code=[0, 127], delay_time=[0.0, 127 * UI / 64],
-        noise=0.0, jitter=0.0,
+        noise=0.0, jitter=0.0, tx_delay=TX_DELAY, rx_delay=RX_DELAY,
     )
 
 
@@ -68,7 +70,7 @@ def errors_against_far(link, pulses, codes, rxd, far_phase=0.0):
     """Symbol errors of every decision against the far symbol that its sampling instant falls on."""
     levels = received(rxd)
     shift = int(np.floor((pulses.delay(codes["delay"]) + far_phase * pulses.ui) / pulses.ui))
-    first = -8 * link.rx_latency + shift
+    first = -link.rx_latency + shift
     return int(np.count_nonzero(levels != link.far_symbols(first, levels.size))), levels.size
 
 
@@ -97,7 +99,7 @@ def test_far_order_15_is_sent():
     link = Link(plain(), 1, far_order=15, far_seed=0x4321)
     link.set_codes(32, [0] * 4, 0, MIDDLE, 32)
     rxd, _ = run(link, 200)
-    assert np.array_equal(received(rxd), far_levels(15, 0x4321)[np.arange(1600) - 32])
+    assert np.array_equal(received(rxd), far_levels(15, 0x4321)[np.arange(1600) - link.rx_latency])
 
 
 # bit order and latency
@@ -106,7 +108,7 @@ def test_far_symbols_land_on_documented_bits():
     link = Link(plain(), 1, far_seed=0x2B)
     link.set_codes(32, [0] * 4, 0, MIDDLE, 32)
     rxd, _ = run(link, 40)
-    far = link.far_symbols(-8 * link.rx_latency, 8 * 40)
+    far = link.far_symbols(-link.rx_latency, 8 * 40)
     for w, word in enumerate(rxd):
         for t in range(4):
             for p in range(2):
@@ -115,31 +117,62 @@ def test_far_symbols_land_on_documented_bits():
                     assert (word >> (6 * t + 3 * p + s)) & 1 == int(level > s)
 
 
-def test_our_symbols_land_on_documented_bits():
-    link = Link(plain(inbound=0.0, echo=CURSOR), 1, far_silent=True, tx_latency=2, rx_latency=4)
+@pytest.mark.parametrize("tx_latency, rx_latency, word, first", [(16, 32, 16, 0), (3, 13, 12, 0), (3, 14, 12, 1)])
+def test_our_symbols_land_on_documented_bits(tx_latency, rx_latency, word, first):
+    # symbols 3 and 6 of call 10 arrive tx_latency + rx_latency symbols later
+    link = Link(plain(inbound=0.0, echo=CURSOR), 1, far_silent=True, tx_latency=tx_latency, rx_latency=rx_latency)
     link.set_codes(32, [0] * 4, 0, MIDDLE, 32)
     words = [(0, 0)] * 20
     words[10] = (0b00001000, 0b01000000)
     rxd = [link.word(msb, lsb) for msb, lsb in words]
-    assert rxd[16] == (0b011 << 9) | (0b001 << 18)
-    assert all(word == 0 for w, word in enumerate(rxd[6:], 6) if w != 16)
+    assert rxd[word] == (0b011 << 3 * (3 + first)) | (0b001 << 3 * (6 + first))
+    assert all(value == 0 for w, value in enumerate(rxd[6:], 6) if w != word)
 
 
-@pytest.mark.parametrize("our_offset, far_phase, heard", [
-    (0.25, 0.0, True),
-    (0.25, 0.5, True),
-    (0.75, 0.0, False),
+@pytest.mark.parametrize("our_offset, far_phase, clock_phase, heard", [
+    (0.25, 0.0, 0.0, True),
+    (0.25, 0.5, 0.0, True),
+    (0.75, 0.0, 0.0, False),
+    (0.25, 0.0, 0.25, False),
+    (0.75, 0.0, 0.5, True),
 ])
-def test_echo_is_sampled_on_our_own_grid(our_offset, far_phase, heard):
+def test_echo_is_sampled_on_our_own_grid(our_offset, far_phase, clock_phase, heard):
+    # the echo is heard where the sampling instant, half a UI less our_offset plus clock_phase after our
+    # boundary, lies in the first half of the UI
     pulses = plain(inbound=0.0, echo=CURSOR, our_offset=our_offset * UI)
     pulses.echo[PHASES // 2:, PRE] = 0.0
-    link = Link(pulses, 1, far_silent=True, far_phase=far_phase)
+    link = Link(pulses, 1, far_silent=True, far_phase=far_phase, clock_phase=clock_phase, tx_latency=16, rx_latency=32)
     link.set_codes(32, [0] * 4, 0, MIDDLE, 32)
     rxd, sent = run(link, 60)
     ours = words_to_levels(sent)
-    latency = 8 * (link.tx_latency + link.rx_latency)
+    latency = link.tx_latency + link.rx_latency
     matches = np.array_equal(received(rxd)[latency:], ours[:-latency])
     assert matches == heard
+
+
+def test_loop_latency_follows_the_measured_loop():
+    # at the reset code the slicer samples our symbol one UI after its boundary, so the loop is
+    # 640 + 62.5 + 684 ps and lands in the second tx_clk2g period after its launch
+    pulses = plain()
+    assert loop_latency(pulses) == (0, 8)
+    assert loop_latency(pulses, 1.8) == (0, 8)
+    assert loop_latency(pulses, 1.9) == (0, 16)
+    assert loop_latency(pulses, -6.4) == (0, 0)
+    assert loop_latency(dataclasses.replace(pulses, rx_delay=2 * RX_DELAY)) == (0, 24)
+    assert loop_latency(dataclasses.replace(pulses, tx_delay=TX_DELAY - 300e-12, rx_delay=RX_DELAY + 300e-12)) == (0, 8)
+    assert loop_latency(dataclasses.replace(pulses, our_offset=-2 * UI)) == (0, 16)
+    assert Link(pulses, 1, clock_phase=1.9).rx_latency == 16
+
+
+def test_loop_latency_needs_the_loop_timing():
+    bare = dataclasses.replace(plain(), tx_delay=None)
+    with pytest.raises(LinkError):
+        loop_latency(bare)
+    with pytest.raises(LinkError):
+        Link(bare, 1)
+    with pytest.raises(LinkError):
+        Link(plain(), 1, tx_latency=3)
+    assert Link(bare, 1, tx_latency=0, rx_latency=8).rx_latency == 8
 
 
 def test_far_offset_delays_the_far_sequence():
@@ -201,7 +234,7 @@ def test_threshold_past_the_outer_level_gives_errors():
     rxd, _ = run(link, 300)
     levels = received(rxd)
     shift = int(np.floor(pulses.delay(codes["delay"]) / UI))
-    far = link.far_symbols(-8 * link.rx_latency + shift, levels.size)
+    far = link.far_symbols(-link.rx_latency + shift, levels.size)
     wrong = levels != far
     even = np.arange(levels.size) % 2 == 0
     assert np.array_equal(wrong, even & (far == 3))
@@ -240,7 +273,7 @@ def test_noise_rms_sets_the_error_rate():
     link.set_codes(32, [0] * 4, 0, thresholds, 32)
     rxd, _ = run(link, 3000)
     levels = received(rxd)
-    far = link.far_symbols(-8 * link.rx_latency, levels.size)
+    far = link.far_symbols(-link.rx_latency, levels.size)
     on_clk = np.arange(levels.size) % 2 == 0
     target = on_clk & (far == 2)
     rate = np.count_nonzero(levels[target] != 2) / target.sum()
@@ -254,7 +287,7 @@ def test_jitter_closes_a_narrow_eye():
         link = Link(pulses, 5, jitter=jitter)
         link.set_codes(32, [0] * 4, 0, MIDDLE, 24)
         rxd, _ = run(link, 300)
-        errors = np.count_nonzero(received(rxd) != link.far_symbols(-32, 2400))
+        errors = np.count_nonzero(received(rxd) != link.far_symbols(-link.rx_latency, 2400))
         assert (errors > 0) == expect_errors
 
 
@@ -265,7 +298,7 @@ def test_drift_moves_the_sampling_instant():
     link = Link(pulses, 5, drift_ps_per_word=drift)
     link.set_codes(32, [0] * 4, 0, MIDDLE, 8)
     rxd, _ = run(link, 100)
-    wrong = (received(rxd) != link.far_symbols(-32, 800)).reshape(100, 8).any(axis=1)
+    wrong = (received(rxd) != link.far_symbols(-link.rx_latency, 800)).reshape(100, 8).any(axis=1)
     assert not wrong[:51].any()
     assert wrong[60:].all()
 
@@ -355,8 +388,10 @@ def group_of_ends(external=False):
     for e in range(16):
         pulses = synthetic(("tt", "ss_cold", "ff_hot")[e % 3], ("long", "short")[e % 2])
         pulses = with_levels(pulses, e % 8 == 3) if e % 4 == 3 else pulses
+        # some ends take a latency that is no whole word, so their words straddle the history's end
+        latency = dict(tx_latency=5, rx_latency=19) if e % 5 == 2 else {}
         links.append(Link(pulses, 1 + e, far_phase=e / 16, noise=5e-3, far_silent=e == 5,
-                          far_external=external and e < 2))
+                          far_external=external and e < 2, **latency))
     return links
 
 
@@ -437,7 +472,7 @@ def test_folds_need_a_negative_cube_gain():
     assert Link(dataclasses.replace(pulses, cube_gain=cube), 1).folds
 
 
-RECORDED_DIGEST = "691f8da3bc9d5479156daa02e0731ae157e0671b566fc8eaa4059c2b90fb12c2"
+RECORDED_DIGEST = "0759d9d554b4d8e8b228b440c323f19bfd1b502da2210a1071db431fca20a1b9"
 
 
 def recorded_run(engine, calls=300):
@@ -447,7 +482,9 @@ def recorded_run(engine, calls=300):
             load(CASES / "lane_pulses_short_ss_hot.json")]
     options = [dict(far_external=True), dict(far_external=True, far_phase=0.4), dict(far_phase=0.3, far_offset=2),
                dict(noise=4e-3), dict(far_silent=True), dict(far_phase=0.7, echo_scale=2.0)]
-    links = [engine.Link(pulses, 1 + e, **option) for e, (pulses, option) in enumerate(zip(sets, options))]
+    # the recorded engine's latencies, two and four words
+    links = [engine.Link(pulses, 1 + e, tx_latency=16, rx_latency=32, **option)
+             for e, (pulses, option) in enumerate(zip(sets, options))]
     group = engine.Links(links)
     names = ("weight", "taps", "half", "thresholds", "delay")
     codes = [{name: value for name, value in reference_codes(pulses).items() if name in names} for pulses in sets]
@@ -475,7 +512,7 @@ def recorded_run(engine, calls=300):
 
 def test_decisions_match_the_recorded_engine():
     # the digest was taken from the engine of commit 915af72, before its per-call work was cut, on this same run
-    # with the lane pulse sets that carry level terms.
+    # with the lane pulse sets that carry level terms and the loop timing, its latencies in words.
     # A change of any decision means that the logic's testbench no longer reproduces its earlier results case by
     # case. A change to the synthetic or recorded pulse sets or to reference_codes needs the digest taken again
     # with that engine.
@@ -484,9 +521,9 @@ def test_decisions_match_the_recorded_engine():
 
 def test_decision_ahead_of_our_word():
     # a decision made before our word of that call is sent must not read it
-    late = Link(plain(inbound=0.0, echo=CURSOR), 1, far_silent=True)
+    late = Link(plain(inbound=0.0, echo=CURSOR), 1, far_silent=True, tx_latency=16, rx_latency=32)
     late.set_codes(32, [0] * 4, 0, MIDDLE, 32)
-    early = Link(plain(inbound=0.0, echo=CURSOR), 1, far_silent=True)
+    early = Link(plain(inbound=0.0, echo=CURSOR), 1, far_silent=True, tx_latency=16, rx_latency=32)
     early.set_codes(32, [0] * 4, 0, MIDDLE, 32)
     sent = np.random.default_rng(2).integers(0, 256, (60, 2)).tolist()
     decided = []
@@ -496,7 +533,7 @@ def test_decision_ahead_of_our_word():
     assert decided == [late.word(msb, lsb) for msb, lsb in sent]
     assert any(decided)
 
-    short = Link(plain(inbound=0.0, echo=CURSOR), 1, far_silent=True, tx_latency=0, rx_latency=1)
+    short = Link(plain(inbound=0.0, echo=CURSOR), 1, far_silent=True, tx_latency=0, rx_latency=4)
     short.set_codes(32, [0] * 4, 0, MIDDLE, 32)
     with pytest.raises(LinkError):
         short.decide()
@@ -579,7 +616,7 @@ def test_bench_pairs_give_the_decisions_of_single_words(joined):
     for link in reference:
         apply(link, codes)
 
-    words = np.random.default_rng(6).integers(0, 256, (401, ends, 2)).tolist()
+    words = np.random.default_rng(6).integers(0, 256, (400, ends, 2)).tolist()
     expected, got = [], []
     for k in range(400):
         if k == 200:
@@ -589,11 +626,11 @@ def test_bench_pairs_give_the_decisions_of_single_words(joined):
                 apply(link, codes)
             dut.codes.value = sum(code_vector(codes) << (CODE_BITS * e) for e in range(ends))
             bench.apply_codes()
-        ours = words[k + 1]
+        ours = words[k]
         expected.append([link.word(*delayed[e](*ours[e]), *(ours[1 - e] if joined else ()))
                          for e, link in enumerate(reference)])
-        if k % 2 == 0:
-            dut.tx_pair.value = sum((words[k][e][0] | words[k][e][1] << 8 | ours[e][0] << 16 | ours[e][1] << 24)
+        if k % 2 == 1:
+            dut.tx_pair.value = sum((words[k - 1][e][0] | words[k - 1][e][1] << 8 | ours[e][0] << 16 | ours[e][1] << 24)
                                     << (32 * e) for e in range(ends))
             bench.exchange()
             pair = [(dut.rx_pair.value >> (48 * e + 24 * half)) & 0xFFFFFF for half in range(2) for e in range(count)]
@@ -611,7 +648,7 @@ def test_external_far_end_is_heard_after_the_latency(far_offset):
     link.set_codes(32, [0] * 4, 0, MIDDLE, 32)
     theirs = np.random.default_rng(9).integers(0, 256, (80, 2))
     rxd = [link.word(0x55, 0x0F, msb, lsb) for msb, lsb in theirs.tolist()]
-    latency = 8 * (link.tx_latency + link.rx_latency) + far_offset
+    latency = link.tx_latency + link.rx_latency + far_offset
     assert np.array_equal(received(rxd)[latency:], words_to_levels(theirs)[:-latency])
 
 
@@ -628,7 +665,7 @@ def test_joined_ends_hear_each_other():
         rxd[0].append(ends[0].word(*a, *b))
         rxd[1].append(ends[1].word(*b, *a))
     shift = int(np.floor(pulses.delay(trained["delay"]) / UI))
-    latency = 8 * (2 + 4) - shift
+    latency = ends[0].tx_latency + ends[0].rx_latency - shift
     for end in (0, 1):
         heard = received(rxd[end])[latency:]
         assert np.array_equal(heard, words_to_levels(sent[1 - end])[:heard.size])

@@ -302,7 +302,7 @@ def test_noiseless_margin_bounds_the_link():
     sent = np.random.default_rng(2).integers(0, 256, (400, 2)).tolist()
     rxd = [link.word(msb, lsb) for msb, lsb in sent]
     shift = int(np.floor(pulses.delay(trained["delay"]) / pulses.ui))
-    far = link.far_symbols(-8 * link.rx_latency + shift, 8 * len(rxd))
+    far = link.far_symbols(-link.rx_latency + shift, 8 * len(rxd))
     bits = np.array([[(word >> b) & 1 for b in range(24)] for word in rxd]).reshape(-1, 3)
     assert np.array_equal(bits.sum(axis=1), far)
 
@@ -321,7 +321,7 @@ def test_link_errors_follow_the_statistical_edge(level, slicer):
     sent = np.random.default_rng(8).integers(0, 256, (3000, 2)).tolist()
     rxd = np.array([link.word(msb, lsb) for msb, lsb in sent])
     shift = int(np.floor(pulses.delay(trained["delay"]) / pulses.ui))
-    far = link.far_symbols(-8 * link.rx_latency + shift, 8 * rxd.size)
+    far = link.far_symbols(-link.rx_latency + shift, 8 * rxd.size)
     fired = np.array([(rxd >> (3 * j + slicer)) & 1 for j in range(8)]).T.reshape(-1)
     chosen = (far == level) & (np.arange(far.size) % 2 == 0)
     assert 1 - fired[chosen].mean() == pytest.approx(rate, abs=0.012)
