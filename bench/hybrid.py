@@ -57,6 +57,9 @@ LAUNCH_RELEASE = ln.RESET_RELEASE - 4 * UI
 SER2_CLOCK_STOP = 2e-9
 TX_TIMING_STOP = 2.75e-9
 
+# forwarded-clock phases (UI, against our transmit clock) of the logic's weight-only bring-ups, over the word
+CLOCK_PHASES = (0.0, 2.0, 4.0, 6.0)
+
 
 class HybridError(ch.ChainError):
     pass
@@ -308,9 +311,9 @@ def capture_timing(corner, cwire):
 
 def characterise(corner, cwire):
     """The pulse set's runs with the far end silent and the lane's loop timing, the logic's weight and trim from a
-    weight-only bring-up on that set, then the outbound run and the four inbound runs at those codes. The
-    least-squares codes of the same set are recorded beside them for comparison. A bring-up that ends in a failure
-    code fails the bench."""
+    weight-only bring-up on that set at each forwarded-clock phase, then the outbound run and the four inbound runs
+    at each set of codes that the bring-ups trained. The least-squares codes of the same set are recorded beside
+    them for comparison. A bring-up that ends in a failure code fails the bench."""
     reference = WEIGHTS[0]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         launch = pool.submit(launch_timing, corner, cwire)
@@ -324,15 +327,31 @@ def characterise(corner, cwire):
 
         pulses = pulse_set(record)
         pp.save(pulses, corner.folder / "pulses.json")
-        record["logic"] = train(corner.folder, corner.folder / "pulses.json")
         record["standin"] = standin_codes(pulses)
-        record["codes"] = logic_codes(record["logic"])
-        weight, rp = record["codes"]["weight"], record["codes"]["rp"]
+        record["logic"] = list(pool.map(lambda phase: train(corner.folder, corner.folder / "pulses.json", phase),
+                                        CLOCK_PHASES))
+        record["sets"] = code_sets(CLOCK_PHASES, [logic_codes(logic) for logic in record["logic"]])
 
-        outbound = pool.submit(outbound_run, corner, cwire, "outbound", weight, rp)
-        record["inbound"] = list(pool.map(lambda level: inbound_run(corner, cwire, weight, level, rp), LEVELS))
-        record["outbound"] = outbound.result()
+        for found in record["sets"]:
+            weight, rp = found["codes"]["weight"], found["codes"]["rp"]
+            name = f"w{weight}r{rp}"
+            outbound = pool.submit(outbound_run, corner, cwire, f"outbound_{name}", weight, rp)
+            found["inbound"] = list(pool.map(
+                lambda level: inbound_run(corner, cwire, weight, level, rp, name=f"inbound{level}_{name}"), LEVELS))
+            found["outbound"] = outbound.result()
     return record
+
+
+def code_sets(phases, codes):
+    """The distinct sets of trained codes, each with the phases that trained it, in the order first trained."""
+    sets = []
+    for phase, found in zip(phases, codes):
+        same = next((entry for entry in sets if entry["codes"] == found), None)
+        if same is None:
+            sets.append({"codes": dict(found), "phases": [phase]})
+        else:
+            same["phases"].append(phase)
+    return sets
 
 
 # the pulse set and the logic's codes
@@ -398,22 +417,24 @@ def standin_codes(pulses):
     return {"weight": best[1], "rp": best[2]}
 
 
-def train(folder, pulses_file):
-    """The logic's weight and trim from one weight-only bring-up on the pulse set, through cocotb and Icarus, or
-    its failure codes. A missing or garbled record fails the bench."""
-    record = Path(folder) / "trained.json"
+def train(folder, pulses_file, clock_phase=0.0):
+    """The logic's weight and trim from one weight-only bring-up on the pulse set at a forwarded-clock phase (UI),
+    through cocotb and Icarus, or its failure codes. A missing or garbled record fails the bench."""
+    name = f"train_c{clock_phase:g}"
+    record = Path(folder) / f"{name}.json"
     record.unlink(missing_ok=True)
-    command = [sys.executable, str(ROOT / "tb/train.py"), "--weight-only", "--pulses", str(pulses_file), "--out",
-               str(record), "--work", str(Path(folder) / "train")]
+    command = [sys.executable, str(ROOT / "tb/train.py"), "--weight-only", "--pulses", str(pulses_file),
+               "--clock-phase", repr(float(clock_phase)), "--out", str(record), "--work", str(Path(folder) / name)]
     done = subprocess.run(command, capture_output=True, text=True)
-    (Path(folder) / "train.log").write_text(done.stdout + done.stderr)
-    return trained_codes(record, done.returncode)
+    (Path(folder) / f"{name}.log").write_text(done.stdout + done.stderr)
+    return {**trained_codes(record, done.returncode, Path(folder) / f"{name}.log"), "clock_phase": float(clock_phase)}
 
 
-def trained_codes(record, returncode=0):
+def trained_codes(record, returncode=0, log="train.log"):
     """Weight and trim from the logic's record."""
+    log = Path(log).name
     if not Path(record).is_file():
-        raise HybridError(f"the logic's weight-only bring-up wrote no record (exit {returncode}); see train.log")
+        raise HybridError(f"the logic's weight-only bring-up wrote no record (exit {returncode}); see {log}")
     try:
         trained = json.loads(Path(record).read_text())
         done = bool(trained["trained"])
@@ -423,7 +444,7 @@ def trained_codes(record, returncode=0):
         failures = [str(code) for code in trained.get("failures") or [trained.get("failure")]]
         return {"trained": False, "failures": failures}
     if returncode != 0:
-        raise HybridError(f"the logic's weight-only bring-up exited {returncode}; see train.log")
+        raise HybridError(f"the logic's weight-only bring-up exited {returncode}; see {log}")
     try:
         weight, rp = trained["weight"], trained["hyb_rp"]
         pp.check_codes(weight, [0] * pp.TAP_COUNT, 0, [0] * pp.SLICERS, 0)
@@ -447,9 +468,10 @@ def logic_codes(logic):
         if trained is not False:
             raise ValueError(f"trained is {trained!r}")
         failures = ", ".join(map(str, logic["failures"]))
+        phase = f" at clock phase {logic['clock_phase']:g} UI" if "clock_phase" in logic else ""
     except (KeyError, TypeError, ValueError) as error:
         raise HybridError(f"the logic's codes are missing or garbled ({error})") from None
-    raise HybridError(f"the logic's weight-only bring-up ended in failure codes {failures or 'none recorded'}")
+    raise HybridError(f"the logic's weight-only bring-up{phase} ended in failure codes {failures or 'none recorded'}")
 
 
 # the record
@@ -513,10 +535,30 @@ def judge(record):
             "pad_misfit_mV": max(float(run.get("pad_misfit_mV", 0.0)) for run in runs)}
 
 
+def judge_sets(record):
+    """The bench's figures at the set of trained codes whose suppression is least, each phase's own suppression and
+    codes beside them."""
+    try:
+        sets = record["sets"]
+        shared = {key: value for key, value in record.items() if key != "sets"}
+        judged = [(found["phases"], judge({**shared, "codes": found["codes"], "outbound": found["outbound"],
+                                            "inbound": found["inbound"]})) for found in sets]
+    except (KeyError, TypeError) as error:
+        raise HybridError(f"the record's sets of trained codes lack {error} or hold it garbled") from None
+    if not judged:
+        raise HybridError("the record holds no set of trained codes")
+    figures = dict(min(judged, key=lambda entry: entry[1]["suppression_dB"])[1])
+    for phases, found in judged:
+        for phase in phases:
+            figures |= {f"suppression_c{phase:g}_dB": found["suppression_dB"], f"weight_c{phase:g}": found["weight"],
+                        f"rp_c{phase:g}": found["rp"]}
+    return figures | {"code_sets": len(judged)}
+
+
 def run(corner, args):
     record = characterise(corner, args.wire)
     (corner.folder / "hybrid.json").write_text(json.dumps(record, indent=1) + "\n")
-    figures = judge(record)
+    figures = judge_sets(record)
     figures |= {"standin_weight": record["standin"]["weight"], "standin_rp": record["standin"]["rp"]}
     pulses = pulse_set(record)
     figures |= {"tx_delay_ps": pulses.tx_delay * 1e12, "rx_delay_ps": pulses.rx_delay * 1e12}

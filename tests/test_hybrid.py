@@ -172,13 +172,25 @@ def test_train_runs_the_weight_only_bring_up_and_reads_its_failure(tmp_path, mon
         return SimpleNamespace(returncode=1, stdout="", stderr="bring-up failed: failure codes 0x31\n")
 
     monkeypatch.setattr(hy.subprocess, "run", logic)
-    assert hy.train(tmp_path, tmp_path / "pulses.json") == {"trained": False, "failures": ["0x31"]}
+    assert hy.train(tmp_path, tmp_path / "pulses.json", 2.0) == {"trained": False, "failures": ["0x31"],
+                                                               "clock_phase": 2.0}
     assert "--weight-only" in seen[0] and seen[0][seen[0].index("--pulses") + 1] == str(tmp_path / "pulses.json")
-    assert "0x31" in (tmp_path / "train.log").read_text()
+    assert float(seen[0][seen[0].index("--clock-phase") + 1]) == 2.0
+    assert "0x31" in (tmp_path / "train_c2.log").read_text()
+    with pytest.raises(hy.HybridError, match="at clock phase 2 UI ended in failure codes 0x31"):
+        hy.logic_codes(hy.train(tmp_path, tmp_path / "pulses.json", 2.0))
+
+
+def test_code_sets_group_the_phases_that_trained_alike():
+    codes = [{"weight": 20, "rp": 4}, {"weight": 21, "rp": 4}, {"weight": 20, "rp": 4}, {"weight": 20, "rp": 5}]
+    assert hy.code_sets((0.0, 2.0, 4.0, 6.0), codes) == [
+        {"codes": {"weight": 20, "rp": 4}, "phases": [0.0, 4.0]}, {"codes": {"weight": 21, "rp": 4}, "phases": [2.0]},
+        {"codes": {"weight": 20, "rp": 5}, "phases": [6.0]}]
+    assert hy.code_sets((0.0, 2.0), codes[:1] * 2) == [{"codes": {"weight": 20, "rp": 4}, "phases": [0.0, 2.0]}]
 
 
 def test_train_without_a_record_fails(tmp_path, monkeypatch):
-    (tmp_path / "trained.json").write_text(json.dumps({"trained": True, "weight": 30, "hyb_rp": 4}))
+    (tmp_path / "train_c0.json").write_text(json.dumps({"trained": True, "weight": 30, "hyb_rp": 4}))
     monkeypatch.setattr(hy.subprocess, "run", lambda command, **options: SimpleNamespace(
         returncode=2, stdout="", stderr="error: unrecognized arguments: --weight-only\n"))
     with pytest.raises(hy.HybridError, match="no record"):
@@ -439,6 +451,40 @@ def test_record_not_at_the_measured_codes_fails():
         hy.judge(record)
 
 
+def two_sets(first_outbound_scale, second_outbound_scale):
+    """The recorded run as two sets of trained codes, the second's outbound residue scaled."""
+    record = recorded()
+    sets = []
+    for phases, scale in (([0.0, 4.0], first_outbound_scale), ([2.0], second_outbound_scale)):
+        outbound = dict(record["outbound"], residue=list(scale * np.asarray(record["outbound"]["residue"])))
+        sets.append({"codes": dict(record["codes"]), "phases": phases, "outbound": outbound,
+                     "inbound": record["inbound"]})
+    return {key: value for key, value in record.items() if key not in ("codes", "outbound", "inbound")} | {"sets": sets}
+
+
+@pytest.mark.parametrize("scales, worst", [((1.0, 2.0), [2.0]), ((2.0, 1.0), [0.0, 4.0])])
+def test_sets_give_the_least_suppression_in_either_order(scales, worst):
+    # a residue twice as large is 6.02 dB less suppression
+    figures = hy.judge_sets(two_sets(*scales))
+    assert figures["suppression_dB"] == pytest.approx(32.86 - 6.02, abs=0.01)
+    assert figures["code_sets"] == 2
+    for phase in (0.0, 2.0, 4.0):
+        expected = 32.86 - 6.02 * (phase in worst)
+        assert figures[f"suppression_c{phase:g}_dB"] == pytest.approx(expected, abs=0.01)
+        assert (figures[f"weight_c{phase:g}"], figures[f"rp_c{phase:g}"]) == (15, 3)
+
+
+def test_sets_missing_or_garbled_fail():
+    record = two_sets(1.0, 1.0)
+    with pytest.raises(hy.HybridError, match="no set"):
+        hy.judge_sets({**record, "sets": []})
+    del record["sets"][1]["outbound"]
+    with pytest.raises(hy.HybridError, match="outbound"):
+        hy.judge_sets(record)
+    with pytest.raises(hy.HybridError, match="sets"):
+        hy.judge_sets(recorded())
+
+
 def test_record_without_a_level_fails():
     record = recorded()
     record["inbound"] = [run for run in record["inbound"] if run["level"] != 2]
@@ -551,28 +597,38 @@ def fake_runs(monkeypatch, logic):
     monkeypatch.setattr(hy, "capture_timing", lambda corner, cwire: TIMING["capture_s"])
     monkeypatch.setattr(hy, "outbound_run", outbound)
     monkeypatch.setattr(hy, "inbound_run", inbound)
-    monkeypatch.setattr(hy, "train", lambda folder, pulses_file: logic)
+    monkeypatch.setattr(hy, "train", lambda folder, pulses_file, phase: {**logic(phase), "clock_phase": phase})
     monkeypatch.setattr(hy, "standin_codes", lambda pulses: {"weight": 27, "rp": 6})
     return seen
 
 
 def test_characterise_measures_at_the_logic_codes(tmp_path, monkeypatch):
-    """The runs at the measured codes are at the logic's codes, and the least-squares codes are kept beside them."""
-    seen = fake_runs(monkeypatch, {"trained": True, "weight": 40, "rp": 1})
+    """The runs at the measured codes are at the codes that the logic trained at each phase, once a set, and the
+    least-squares codes are kept beside them."""
+    trained = {0.0: (40, 1), 2.0: (41, 1), 4.0: (40, 1), 6.0: (40, 2)}
+    seen = fake_runs(monkeypatch, lambda phase: {"trained": True, "weight": trained[phase][0], "rp": trained[phase][1]})
     record = hy.characterise(SimpleNamespace(name="tt", folder=tmp_path), 0.15e-15)
-    assert record["codes"] == {"weight": 40, "rp": 1}
+    assert [(found["codes"], found["phases"]) for found in record["sets"]] == [
+        ({"weight": 40, "rp": 1}, [0.0, 4.0]), ({"weight": 41, "rp": 1}, [2.0]), ({"weight": 40, "rp": 2}, [6.0])]
+    assert [logic["clock_phase"] for logic in record["logic"]] == list(hy.CLOCK_PHASES)
     assert record["standin"] == {"weight": 27, "rp": 6}
-    assert record["outbound"] == {"weight": 40, "rp": 1}
-    assert [(run["weight"], run["rp"]) for run in record["inbound"]] == [(40, 1)] * 4
-    assert sorted(kind for kind, *codes in seen if codes == [40, 1]) == ["inbound"] * 4 + ["outbound"]
+    for found in record["sets"]:
+        codes = [found["codes"]["weight"], found["codes"]["rp"]]
+        assert found["outbound"] == {"weight": codes[0], "rp": codes[1]}
+        assert [(run["weight"], run["rp"]) for run in found["inbound"]] == [tuple(codes)] * 4
+        assert sorted(kind for kind, *made in seen if made == codes) == ["inbound"] * 4 + ["outbound"]
     assert not [codes for kind, *codes in seen if codes == [27, 6]]
     assert record["timing"] == {**TIMING, "aperture_s": hy.CLK_APERTURE}
     assert (tmp_path / "pulses.json").is_file()
 
 
 def test_characterise_fails_with_the_logic_failure_codes(tmp_path, monkeypatch):
-    seen = fake_runs(monkeypatch, {"trained": False, "failures": ["0x95", "0x35"]})
-    with pytest.raises(hy.HybridError, match="failure codes 0x95, 0x35"):
+    def logic(phase):
+        if phase == 4.0:
+            return {"trained": False, "failures": ["0x95", "0x35"]}
+        return {"trained": True, "weight": 40, "rp": 1}
+    seen = fake_runs(monkeypatch, logic)
+    with pytest.raises(hy.HybridError, match="at clock phase 4 UI ended in failure codes 0x95, 0x35"):
         hy.characterise(SimpleNamespace(name="tt", folder=tmp_path), 0.15e-15)
     assert not [kind for kind, *codes in seen if kind == "outbound"]
 
@@ -598,13 +654,14 @@ def test_logic_codes_missing_or_garbled_fail(logic):
 
 
 def test_run_prints_the_least_squares_codes_beside(tmp_path, monkeypatch):
-    record = timed(json.loads((CASES / "hybrid_tt.json").read_text()))
+    record = timed(two_sets(1.0, 2.0))
     record |= {"standin": {"weight": 31, "rp": 2}}
     monkeypatch.setattr(hy, "characterise", lambda corner, cwire: record)
     figures = hy.run(SimpleNamespace(name="tt", folder=tmp_path), SimpleNamespace(wire=0.15e-15))
     assert (figures["standin_weight"], figures["standin_rp"]) == (31, 2)
     assert figures["tx_delay_ps"] == pytest.approx(619.0) and figures["rx_delay_ps"] == pytest.approx(685.0)
-    assert (figures["weight"], figures["rp"]) == (record["codes"]["weight"], record["codes"]["rp"])
+    assert (figures["weight"], figures["rp"]) == (15, 3)
+    assert figures["suppression_c2_dB"] < figures["suppression_c0_dB"] == figures["suppression_c4_dB"]
     assert not {"logic_weight", "logic_rp", "logic_trained"} & set(figures)
 
 
