@@ -1,5 +1,5 @@
 module tsu_logic #(
-    parameter int LAG_MIN = 54
+    parameter int LAG_MIN = 12
 ) (
     input  logic        rst_n,
     input  logic        tx_clk2g,

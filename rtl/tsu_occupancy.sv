@@ -1,5 +1,5 @@
 module tsu_occupancy #(
-    parameter int LAG_MIN = 54
+    parameter int LAG_MIN = 12
 ) (
     input  logic        clk1g,
     input  logic        rst_n,

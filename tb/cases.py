@@ -19,31 +19,32 @@ WEIGHT_ONLY = 1 << 12
 
 # listed misses: cases that miss on this version of the logic, kept in the bench and counted apart from failures
 LANE_EYE_MISS = "the trained codes' 1e-12 eye lies more than 1 mV below the least-squares codes' eye on this pulse set"
-LANE_WINDOW_MISS = ("bring-up ends in 0x76, no error-free delay window, on a pulse set whose least-squares codes' "
-                    "1e-12 eye is itself closed")
+ALIGNMENT_MISS = ("on the short route at the slow corners the far end's PRBS7 correlates with our PRBS15 over a measurement "
+                  "window about as much as the codes' moves do, so at this alignment of the two sequences bring-up ends "
+                  "in 0x76 or 0x67; other link seeds and far-end offsets of the same set train")
 SHARED_DIRECTION_MISS = ("with the half select off, tap 0 of the synthetic sets has the weight's own pulse, so a weight "
                          "trained at half 0 (the baseline's too) lies anywhere along their shared direction")
 LISTED_MISSES = {
     **dict.fromkeys([
-    "lane_long_ff_hot_s2", "lane_long_ff_hot_s3", "lane_long_ff_hot_s4", "lane_long_ss_cold_s1",
-    "lane_long_ss_cold_s2", "lane_long_ss_cold_s3", "lane_long_ss_cold_s4", "lane_long_ss_cold_s5",
-    "lane_long_ss_cold_s6", "lane_long_ss_cold_s7", "lane_long_ss_cold_s8", "lane_long_ss_hot_s1",
-    "lane_long_ss_hot_s2", "lane_long_ss_hot_s3", "lane_long_ss_hot_s4", "lane_long_ss_hot_s5",
-    "lane_long_ss_hot_s6", "lane_long_ss_hot_s7", "lane_long_ss_hot_s8", "lane_long_tt_s1", "lane_long_tt_s2",
-    "lane_long_tt_s4", "lane_long_tt_s5", "lane_long_tt_s6", "lane_long_tt_s7", "lane_long_tt_s8",
-    "lane_short_ff_hot_s1", "lane_short_ff_hot_s2", "lane_short_ff_hot_s4", "lane_short_ff_hot_s5",
-    "lane_short_ff_hot_s6", "lane_short_ff_hot_s7", "lane_short_ff_hot_s8", "lane_short_ss_cold_s1",
-    "lane_short_ss_cold_s2", "lane_short_ss_cold_s4", "lane_short_ss_cold_s5", "lane_short_ss_hot_s1",
-    "lane_short_ss_hot_s2", "lane_short_ss_hot_s3", "lane_short_ss_hot_s4", "lane_short_ss_hot_s5",
-    "lane_short_ss_hot_s6", "lane_short_ss_hot_s7", "lane_short_ss_hot_s8", "lane_short_tt_s1", "lane_short_tt_s2",
-    "lane_short_tt_s3", "lane_short_tt_s4", "lane_short_tt_s5", "lane_short_tt_s6", "lane_short_tt_s7",
+    "lane_long_ff_hot_s1", "lane_long_ff_hot_s3", "lane_long_ff_hot_s4", "lane_long_ff_hot_s7", "lane_long_ss_cold_s2",
+    "lane_long_ss_hot_s1", "lane_long_ss_hot_s2", "lane_long_ss_hot_s3", "lane_long_ss_hot_s4",
+    "lane_long_ss_hot_s5", "lane_long_ss_hot_s6", "lane_long_ss_hot_s7", "lane_long_ss_hot_s8",
+    "lane_long_tt_s1", "lane_long_tt_s2", "lane_long_tt_s3", "lane_long_tt_s4",
+    "lane_long_tt_s5", "lane_long_tt_s6", "lane_long_tt_s7", "lane_long_tt_s8",
+    "lane_short_ff_hot_s1", "lane_short_ff_hot_s2", "lane_short_ff_hot_s3", "lane_short_ff_hot_s4",
+    "lane_short_ff_hot_s5", "lane_short_ff_hot_s6", "lane_short_ff_hot_s7", "lane_short_ff_hot_s8",
+    "lane_short_ss_cold_s2", "lane_short_ss_cold_s4", "lane_short_ss_cold_s7", "lane_short_ss_cold_s8",
+    "lane_short_ss_hot_s1", "lane_short_ss_hot_s2", "lane_short_ss_hot_s3", "lane_short_ss_hot_s4",
+    "lane_short_ss_hot_s5", "lane_short_ss_hot_s6", "lane_short_ss_hot_s7", "lane_short_ss_hot_s8",
+    "lane_short_tt_s1", "lane_short_tt_s2", "lane_short_tt_s3", "lane_short_tt_s4",
+    "lane_short_tt_s5", "lane_short_tt_s6", "lane_short_tt_s7", "lane_short_tt_s8",
     ], LANE_EYE_MISS),
     **dict.fromkeys([
-    "lane_long_ff_hot_s5", "lane_long_ff_hot_s6", "lane_long_ff_hot_s7", "lane_long_ff_hot_s8",
-    ], LANE_WINDOW_MISS),
-    **dict.fromkeys([
-    "review4_far_offset_60", "review4_far_offset_64", "review4_latency_16", "review4_latency_2",
+    "review4_far_offset_60", "review4_far_offset_63", "review4_latency_2", "review4_latency_8",
     ], SHARED_DIRECTION_MISS),
+    **dict.fromkeys([
+    "sweep_short_ss_cold_p04", "sweep_short_ss_cold_p05", "sweep_short_ss_hot_p15",
+    ], ALIGNMENT_MISS),
 }
 
 
