@@ -328,8 +328,7 @@ def characterise(corner, cwire):
         pulses = pulse_set(record)
         pp.save(pulses, corner.folder / "pulses.json")
         record["standin"] = standin_codes(pulses)
-        record["logic"] = list(pool.map(lambda phase: train(corner.folder, corner.folder / "pulses.json", phase),
-                                        CLOCK_PHASES))
+        record["logic"] = train(corner.folder, corner.folder / "pulses.json")
         record["sets"] = code_sets(CLOCK_PHASES, [logic_codes(logic) for logic in record["logic"]])
 
         for found in record["sets"]:
@@ -417,34 +416,42 @@ def standin_codes(pulses):
     return {"weight": best[1], "rp": best[2]}
 
 
-def train(folder, pulses_file, clock_phase=0.0):
-    """The logic's weight and trim from one weight-only bring-up on the pulse set at a forwarded-clock phase (UI),
-    through cocotb and Icarus, or its failure codes. A missing or garbled record fails the bench."""
-    name = f"train_c{clock_phase:g}"
-    record = Path(folder) / f"{name}.json"
+def train(folder, pulses_file, phases=CLOCK_PHASES):
+    """The logic's weight and trim from weight-only bring-ups on the pulse set, one at each forwarded-clock phase
+    (UI) and all in one run through cocotb and Icarus, or their failure codes. A missing or garbled record fails
+    the bench."""
+    record = Path(folder) / "trained.json"
     record.unlink(missing_ok=True)
     command = [sys.executable, str(ROOT / "tb/train.py"), "--weight-only", "--pulses", str(pulses_file),
-               "--clock-phase", repr(float(clock_phase)), "--out", str(record), "--work", str(Path(folder) / name)]
+               "--clock-phase", *[repr(float(phase)) for phase in phases], "--out", str(record), "--work",
+               str(Path(folder) / "train")]
     done = subprocess.run(command, capture_output=True, text=True)
-    (Path(folder) / f"{name}.log").write_text(done.stdout + done.stderr)
-    return {**trained_codes(record, done.returncode, Path(folder) / f"{name}.log"), "clock_phase": float(clock_phase)}
-
-
-def trained_codes(record, returncode=0, log="train.log"):
-    """Weight and trim from the logic's record."""
-    log = Path(log).name
-    if not Path(record).is_file():
-        raise HybridError(f"the logic's weight-only bring-up wrote no record (exit {returncode}); see {log}")
+    (Path(folder) / "train.log").write_text(done.stdout + done.stderr)
+    if not record.is_file():
+        raise HybridError(f"the logic's weight-only bring-up wrote no record (exit {done.returncode}); see train.log")
     try:
-        trained = json.loads(Path(record).read_text())
-        done = bool(trained["trained"])
-    except (OSError, ValueError, KeyError, TypeError) as error:
+        records = json.loads(record.read_text())
+    except (OSError, ValueError) as error:
         raise HybridError(f"the logic's record {record} is garbled ({error})") from None
+    records = records if isinstance(records, list) else [records]
+    if len(records) != len(phases):
+        raise HybridError(f"the logic's record holds {len(records)} bring-ups for {len(phases)} phases")
+    failed = any(isinstance(entry, dict) and entry.get("trained") is False for entry in records)
+    return [{**trained_codes(entry, 0 if failed else done.returncode), "clock_phase": float(phase)}
+            for entry, phase in zip(records, phases)]
+
+
+def trained_codes(trained, returncode=0):
+    """Weight and trim from one bring-up of the logic's record."""
+    try:
+        done = bool(trained["trained"])
+    except (KeyError, TypeError) as error:
+        raise HybridError(f"the logic's record is garbled ({error})") from None
     if not done:
         failures = [str(code) for code in trained.get("failures") or [trained.get("failure")]]
         return {"trained": False, "failures": failures}
     if returncode != 0:
-        raise HybridError(f"the logic's weight-only bring-up exited {returncode}; see {log}")
+        raise HybridError(f"the logic's weight-only bring-up exited {returncode}; see train.log")
     try:
         weight, rp = trained["weight"], trained["hyb_rp"]
         pp.check_codes(weight, [0] * pp.TAP_COUNT, 0, [0] * pp.SLICERS, 0)

@@ -130,9 +130,9 @@ Echo suppression
 
 The hybrid bench (``hybrid``, schematic) places our driver, the hybrid, the four FIR taps at code 0, the CTLE with short peaking and the six slicers with their DACs at code 0, clocked at 8 GHz, behind pads of 150 fF each into a fixed 50 ohm termination, with no channel. With the far end silent, three PRBS15 runs give the echo at the slicer input on our symbols at weight codes 32 and 24 with trim code 4 and at trim code 2 with weight code 32, and one run with our driver held at level 1 gives the inbound pulse. These make the bench's pulse set, with the echo's change per weight code and per trim code. The bench has no clock receiver or threshold sweep, so the set carries a linear delay table of 1.25 ps a code with the reset code 64 at the inbound peak, a threshold step of 2.8 mV, no slicer offsets and no tap pulses.
 
-The set's loop timing is the lane's, from runs of the lane's own blocks in the bench's folder. A ser2 clock run and a transmit timing run, as in the lane bench but with txrst released one quarter-rate period earlier at the same clock phase and shorter spans, give the delay from the launching tx_clk2g edge to the driver output. The echo table refers to the driver's input streams, so ``tx_delay`` is that delay less the driver's own delay from its streams, measured on the driver output of the echo run at weight code 32. A receive timing run of the demultiplexer, the same as the lane bench's, gives the capture delay, and ``rx_delay`` is that delay less 3 ps, the chain's clk aperture at tt, which stands in because the bench's few dozen sign decisions leave every aperture of the chain's scan open. At tt ``tx_delay`` is 602.6 ps (640.2 ps from the edge to the driver output, 37.6 ps from the streams to the driver output) and ``rx_delay`` 685.3 ps. The ser2 clock, transmit timing and receive timing runs cost 15.2, 62.1 and 14.9 CPU s, and the bench 336 CPU s in all (working run at tt, the other corners not run).
+The set's loop timing is the lane's, from runs of the lane's own blocks in the bench's folder. A ser2 clock run and a transmit timing run, as in the lane bench but with txrst released one quarter-rate period earlier at the same clock phase and shorter spans, give the delay from the launching tx_clk2g edge to the driver output. The echo table refers to the driver's input streams, so ``tx_delay`` is that delay less the driver's own delay from its streams, measured on the driver output of the echo run at weight code 32. A receive timing run of the demultiplexer, the same as the lane bench's, gives the capture delay, and ``rx_delay`` is that delay less 3 ps, the chain's clk aperture at tt, which stands in because the bench's few dozen sign decisions leave every aperture of the chain's scan open. ``tx_delay`` is 602.6, 598.5, 597.7 and 604.7 ps and ``rx_delay`` 685.3, 698.5, 704.9 and 677.5 ps at tt, ss_cold, ss_hot and ff_hot, with 37.6 ps from the streams to the driver output at tt. At tt the ser2 clock, transmit timing and receive timing runs cost 15.2, 62.1 and 14.9 CPU s (working run).
 
-The weight and trim of the measurement are the logic's. Its weight-only bring-up (CONTROL bit 12, ``tb/train.py --weight-only``, Icarus through cocotb) trains them on that pulse set with the far end silent, and a bring-up that ends in a failure code fails the bench with that code. At those codes one PRBS15 run gives the outbound gain, the CTLE output over the outbound wave at the pad, fitted to both driver rails. Four runs with our driver held at each PAM4 level, while the termination's source sends a PRBS7 incident wave of 0.32 Vppd, give the inbound gain, the CTLE output over the incident wave (half the source). Gains are ratios of the spectra of symbol responses fitted by least squares at 16 samples a UI, and the suppression is the smallest inbound-to-outbound ratio over the four levels and DC to 8 GHz. The weight's null is the least-squares null of the outbound residue from DC to 8 GHz at the measured trim. The least-squares codes of the pulse set, over the whole echo table and every trim code, are printed beside the figures for comparison (``standin_weight``, ``standin_rp``).
+The weight and trim of the measurement are the logic's. Its weight-only bring-up (CONTROL bit 12, ``tb/train.py --weight-only``, Icarus through cocotb) trains them on that pulse set with the far end silent, four times side by side with the forwarded clock 0, 2, 4 and 6 UI later against our transmit clock, and a bring-up that ends in a failure code fails the bench with that code. The bench measures at every set of codes that the four bring-ups give, and its figures are those of the set with the least suppression, with each phase's suppression and codes beside them (``suppression_cP_dB``, ``weight_cP``, ``rp_cP``). At each set one PRBS15 run gives the outbound gain, the CTLE output over the outbound wave at the pad, fitted to both driver rails. Four runs with our driver held at each PAM4 level, while the termination's source sends a PRBS7 incident wave of 0.32 Vppd, give the inbound gain, the CTLE output over the incident wave (half the source). Gains are ratios of the spectra of symbol responses fitted by least squares at 16 samples a UI, and the suppression is the smallest inbound-to-outbound ratio over the four levels and DC to 8 GHz. The weight's null is the least-squares null of the outbound residue from DC to 8 GHz at the measured trim. The least-squares codes of the pulse set, over the whole echo table and every trim code, are printed beside the figures for comparison (``standin_weight``, ``standin_rp``).
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +145,7 @@ The weight and trim of the measurement are the logic's. Its weight-only bring-up
      - worst point
      - inbound gain DC, worst point
      - outbound gain DC, worst point
+     - phases 0, 2, 4, 6 UI: weight, trim, dB
    * - tt
      - 30.5
      - 18 (16.0)
@@ -153,6 +154,7 @@ The weight and trim of the measurement are the logic's. Its weight-only bring-up
      - DC, level 2
      - 0.892, 0.892
      - 0.0266, 0.0266
+     - 18, 4, 30.5 at every phase
    * - ss_cold
      - 28.7
      - 24 (21.3)
@@ -161,24 +163,27 @@ The weight and trim of the measurement are the logic's. Its weight-only bring-up
      - 7.25 GHz, level 1
      - 1.003, 1.276
      - 0.032, 0.047
+     - 24, 5, 28.7 at every phase
    * - ss_hot
-     - 30.2
-     - 33 (31.3)
+     - 28.8
+     - 34 (31.3)
      - 5
      - 33, 5
      - 8 GHz, level 1
-     - 0.845, 1.101
-     - 0.014, 0.034
+     - 0.848, 1.108
+     - 0.021, 0.040
+     - 33, 5, 30.2 at 0 and 4 UI; 34, 5, 28.8 at 2 and 6 UI
    * - ff_hot
-     - 32.4
-     - 14 (12.8)
-     - 3
+     - 33.5
+     - 16 (14.9)
+     - 4
      - 16, 4
-     - 8 GHz, level 1
-     - 0.634, 0.907
-     - 0.011, 0.022
+     - DC, level 2
+     - 0.634, 0.634
+     - 0.013, 0.013
+     - 13, 3, 34.5 at 0 UI; 16, 4, 33.5 at 2, 4 and 6 UI
 
-The limit of 20 dB and the stretch goal of 26 dB are met at every corner (signoff run of .ci/run on a clean clone of 2211768, 206 to 259 CPU s a corner). The logic trains the least-squares codes at ss_hot, a weight one code above them at tt and ss_cold, and at ff_hot trim 3 with weight 14 where the least squares take trim 4 with weight 16. The Vs trim's fixed resistor and fingers were scaled with the Vs dividers to 300 ohm and 40, 80 and 160 fins, which keeps the earlier network's time constants (design failure note "Vs pole trim best at the end of its range"). The fingers carry much of the Vs path's signal, which costs linearity: hybrid_tb gives the Vs pair's compression as 7.3 % at tt and 5.4 to 6.1 % at the other corners, and the residue tied to our own symbols as 5.3 mV at tt, against 3 % and 4 mV planned. Both stand in ``signoff/pending``. The lane keeps the reset trim code 4.
+The limit of 20 dB and the stretch goal of 26 dB are met at every corner and at every code that the logic trains (working runs of ``signoff sim signoff/lane.toml hybrid`` at the four corners on commit 4e7f6e6, whose four bring-ups each ran in a simulator of its own, and at ss_hot again with the four in one simulator, which gave the same figures). The logic trains the least-squares codes at ff_hot from three of the four phases and at ss_hot from two, and a weight one code above them at tt, at ss_cold and at the other two phases of ss_hot. At ff_hot the forwarded clock at 0 UI trains trim 3 with weight 13. That run at ss_hot took 497 CPU s with nothing else on the machine, with two sets of codes, against the 400 s of the bench's budget (``hybrid-bench-cpu`` in ``signoff/pending``). The Vs trim's fixed resistor and fingers were scaled with the Vs dividers to 300 ohm and 40, 80 and 160 fins, which keeps the earlier network's time constants (design failure note "Vs pole trim best at the end of its range"). The fingers carry much of the Vs path's signal, which costs linearity: hybrid_tb gives the Vs pair's compression as 7.3 % at tt and 5.4 to 6.1 % at the other corners, and the residue tied to our own symbols as 5.3 mV at tt, against 3 % and 4 mV planned. Both stand in ``signoff/pending``. The lane keeps the reset trim code 4.
 
 Noise
 -----
@@ -398,7 +403,7 @@ Lane
 
 The lane (``ip/lane.sp``) holds every block of the data path in transistors, 2687 in all. ``bench/lane.py`` carries PAM4 both ways through the pads and the long ladder: the far end sends PRBS7 and our end PRBS15, with the far end's forwarded clock from the same timebase. Before the lane run it characterises the front end at the same corner (two chain runs, a clock table, a transmit and a receive timing run and two timing runs of the echo FIR), builds the model's pulse set, and runs one bring-up of the logic on the model (``tb/train.py``, Icarus through cocotb), whose trained codes the lane takes (see the README). The lane run starts from the operating point of the characterisation chain at the lane's own codes, with the bias and the FIR taps' references held there through the first 200 ps (design failure note "Bias kicked at the start of every chain and lane run"), and simulates 12 ns. Received symbols are read from rxd at the rising edges of rx_clk2g, and our symbols are decoded at the far end by a reference receiver. Errors count over the whole span after settling, at the latency that the slicer decisions and the sampling instant give, searched three symbols either way.
 
-The pulse set carries the loop timing that the logic closes its echo loops with. ``tx_delay`` runs from the tx_clk2g edge that launches a word (the word changes 60 to 80 ps after it, as from the logic's flop) to the boundary of the word's first symbol at the driver output, half a UI before the centre that the transmit timing run finds. ``rx_delay`` runs from the sampling instant of a received word's first symbol, its clk edge plus the clk slicers' aperture from the chain, to the rx_clk2g edge that captures the word. The receive timing run gives the edge-to-capture delay. It clocks the demultiplexer alone at 8 GHz through 50 ohm with 15 ps edges, drives each slicer output with its own PRBS7 through 200 ohm, each decision 15 or 40 ps after its edge, and keeps the lane's loads (the three slicers' clock gates on each phase, 2 fF on rxd and rx_clk2g). Every word captured after 0.65 ns must repeat the decisions of one run of four clk slots, and all of them at one delay within 5 ps, or the bench fails. On the long route at tt ``tx_delay`` is 640.2 ps and ``rx_delay`` 685.3 ps, a capture delay of 688.3 ps (demux_tb reports 689 ps) less an aperture of 3.0 ps, and the receive run costs 15 CPU s of the pulses part's 939 (lane_pulses, working run at tt). The lane bench at tt printed the same two values in 1856 CPU s (working run). The other corners and the short route were not run.
+The pulse set carries the loop timing that the logic closes its echo loops with. ``tx_delay`` runs from the tx_clk2g edge that launches a word (the word changes 60 to 80 ps after it, as from the logic's flop) to the boundary of the word's first symbol at the driver output, half a UI before the centre that the transmit timing run finds. ``rx_delay`` runs from the sampling instant of a received word's first symbol, its clk edge plus the clk slicers' aperture from the chain, to the rx_clk2g edge that captures the word. The receive timing run gives the edge-to-capture delay. It clocks the demultiplexer alone at 8 GHz through 50 ohm with 15 ps edges, drives each slicer output with its own PRBS7 through 200 ohm, each decision 15 or 40 ps after its edge, and keeps the lane's loads (the three slicers' clock gates on each phase, 2 fF on rxd and rx_clk2g). Every word captured after 0.65 ns must repeat the decisions of one run of four clk slots, and all of them at one delay within 5 ps, or the bench fails. On the long route ``tx_delay`` is 640.2, 640.9, 643.6 and 639.9 ps and ``rx_delay`` 685.3, 699.0, 707.4 and 681.0 ps at tt, ss_cold, ss_hot and ff_hot, so a word whose first symbol is sampled just after our word's first symbol reaches the logic about 1.37 ns after its launch. At tt the capture delay is 688.3 ps (demux_tb reports 689 ps) and the aperture 3.0 ps, and the receive run costs 15 CPU s (lane_pulses, working run at tt). The short route's values differ by 1 ps or less. The logic trains on the model with the forwarded clock at the bench's own phase.
 
 The eye is the receiver's. Slicers 0 to 2 sample the even symbols on clk and slicers 3 to 5 the odd ones on clkb, each clock at its own edges in the lane run plus its slicers' aperture. For each clock the height is the largest, over the sampling phase, of the smallest of the three openings at that phase, and the width is the run of phases over which all three are open, interpolated between the 32 scan points. The smaller clock's figures are the eye, and the bench prints each clock's and each eye's own figures beside them, with the trained instant's offset from each clock's eye centre. The model's eye uses the same definition on the same symbols and codes. The energy counts the supply and the power that the bench's clock and data sources deliver into the lane's ports.
 
@@ -406,75 +411,75 @@ The eye is the receiver's. Slicers 0 to 2 sample the even symbols on clk and sli
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - figure (lane bench, long route, transistors, signoff run of .ci/run on a clean clone of 2211768)
+   * - figure (lane bench, long route, transistors, working runs of commit 4e7f6e6)
      - tt
      - ss_cold
      - ss_hot
      - ff_hot
    * - errors both ways / symbols compared (limit 0 / 127 or more)
-     - 2 / 143
-     - 0 / 144
-     - 0 / 144
      - 1 / 143
+     - 0 / 144
+     - 0 / 144
+     - 3 / 143
    * - received symbols compared, errors
-     - 152, 2
-     - 152, 0
-     - 152, 0
      - 152, 1
+     - 152, 0
+     - 152, 0
+     - 152, 3
    * - receiver's eye, height / width (limit 18 mV / 0.28 UI at ss_cold and ss_hot)
-     - 37.6 mV / 0.42 UI
-     - 41.7 mV / 0.35 UI
-     - 37.0 mV / 0.43 UI
-     - 22.8 mV / 0.37 UI
+     - 35.2 mV / 0.38 UI
+     - 41.5 mV / 0.38 UI
+     - 35.2 mV / 0.43 UI
+     - 23.9 mV / 0.51 UI
    * - eye on clk, on clkb: height mV / width UI
-     - 37.6 / 0.42, 38.1 / 0.44
-     - 43.8 / 0.40, 41.7 / 0.35
-     - 37.0 / 0.52, 38.7 / 0.43
-     - 22.8 / 0.37, 28.3 / 0.47
+     - 35.2 / 0.38, 42.5 / 0.43
+     - 47.4 / 0.44, 41.5 / 0.38
+     - 39.7 / 0.51, 35.2 / 0.43
+     - 23.9 / 0.51, 29.4 / 0.59
    * - trained instant from the eye's centre, clk, clkb (UI)
-     - -0.082, -0.164
-     - -0.020, -0.011
-     - -0.014, -0.092
-     - -0.019, -0.056
+     - -0.073, -0.160
+     - 0.015, 0.013
+     - -0.040, -0.109
+     - -0.012, -0.050
    * - the model's eye on the same symbols and codes / difference (limit 20 %)
-     - 57.8 mV / 53.7 %
-     - 68.7 mV / 64.8 %
-     - 61.4 mV / 65.8 %
-     - 34.2 mV / 49.6 %
+     - 55.7 mV / 58.3 %
+     - 70.6 mV / 70.2 %
+     - 59.9 mV / 69.9 %
+     - 39.2 mV / 64.2 %
    * - supply power + port power / energy (limit 0.8 pJ/bit at tt)
-     - 14.02 + 0.07 mW / 0.44 pJ/bit
-     - 10.29 + 0.07 mW / 0.32 pJ/bit
-     - 11.30 + 0.07 mW / 0.36 pJ/bit
-     - 20.34 + 0.07 mW / 0.64 pJ/bit
+     - 14.08 + 0.07 mW / 0.44 pJ/bit
+     - 10.28 + 0.07 mW / 0.32 pJ/bit
+     - 11.29 + 0.07 mW / 0.36 pJ/bit
+     - 20.20 + 0.07 mW / 0.63 pJ/bit
    * - slicer-input noise (mV rms) / the model's 1e-12 eye at it (mV) / log10 of its symbol error rate
-     - 4.72 / -31.9 / -5.5
-     - 4.83 / -21.4 / -6.0
-     - 4.84 / -27.5 / -5.9
-     - 4.43 / -34.0 / -4.5
+     - 4.39 / -33.7 / -5.3
+     - 4.88 / -19.0 / -6.7
+     - 4.85 / -28.7 / -5.8
+     - 4.65 / -36.3 / -4.1
    * - logic's codes: weight / taps, half / delay / upper and lower clk threshold
-     - 26 / 14, 6, 1, 0, 0 / 56 / 56, -52
-     - 8 / 3, 5, 1, 0, 0 / 72 / 58, -56
-     - 27 / 7, 5, 1, 0, 0 / 60 / 48, -51
-     - 24 / 14, 6, 0, 1, 0 / 76 / 37, -36
+     - 36 / 19, 7, 1, 1, 0 / 55 / 58, -55
+     - 7 / 2, 4, 1, 0, 0 / 73 / 60, -56
+     - 25 / 6, 5, 1, 1, 0 / 59 / 46, -50
+     - 11 / 7, 5, 0, 1, 1 / 78 / 35, -34
    * - threshold step from the chain (mV a code)
      - 2.43
      - 2.55
      - 2.55
      - 2.94
    * - bring-up cycles, attempts
-     - 44220, 1
-     - 51348, 1
-     - 43692, 1
-     - 100452, 2
+     - 46728, 1
+     - 53592, 1
+     - 40128, 1
+     - 52404, 1
    * - CPU of the whole bench
-     - 1811 s
-     - 1844 s
-     - 1717 s
-     - 1790 s
+     - 2396 s
+     - 2430 s
+     - 2264 s
+     - 2365 s
 
-The short route at tt (lane_short bench, same run) carries PRBS both ways with 0 errors in 152 received and 142 of our symbols. Its eye is 56.5 mV and 0.50 UI, the model's 61.2 mV (8.3 %), and it takes 0.44 pJ/bit, with weight 18, taps 6, 1, 1, 0, half 1 and delay 56, in 1788 CPU s.
+The short route at tt (lane_short bench, working run of the same commit) carries PRBS both ways with 0 errors in 152 received and 142 of our symbols. Its eye is 64.8 mV and 0.51 UI, the model's 64.6 mV (0.4 %), and it takes 0.44 pJ/bit, with weight 20, taps 6, 0, 0, 0, half 1 and delay 59, in 2102 CPU s. The lane runs above ran four at a time with the hybrid bench beside them, and the CPU figures carry that load.
 
-At ff_hot the first bring-up ended in a failure code and the second trained. Every error is a level-3 symbol that the upper slicer on clk decided as level 2, at the same two places of the far end's PRBS7 at tt and ff_hot, and all of our symbols decode right at the far end (design failure note "Upper slicer errors at tt on the merged front end"). The thresholds are trained on the model, whose eye is 50 to 66 % larger than the lane's, and the pulse set carries one threshold step for all six slicers (2.43 mV a code at tt) where the chain's own measurements show the upper clk slicer stepping 3.32 mV a code between codes 20 and 48, so the model places its trained code 56 about 30 mV too low. The chain leaves 3.5 to 7.1 mV of echo after the taps at the trained codes (``chain_echo_residue_mV``). The noise figures are model estimates at the noise of the lane's own front end, given beside the specification's rows, which assume 0.6 mV rms. The errors and the model's agreement are open in ``signoff/pending``. The eye below is drawn from the tt waveform of the run in the table after 2.5 ns, with each clock's mean sampling instant marked (``make plots-eye``). Both instants lie before their eyes' centres, by 0.08 UI on clk and 0.16 UI on clkb, where the upper eye is narrower.
+Every error is a level-3 symbol decided as level 2, on clk at tt and twice on clk and once on clkb at ff_hot, one of them at the same place of the far end's PRBS7 at both corners, and all of our symbols decode right at the far end (design failure note "Upper slicer errors at tt on the merged front end"). The thresholds are trained on the model, whose eye is 58 to 70 % larger than the lane's, and the pulse set carries one threshold step for all six slicers (2.43 mV a code at tt) where the chain's own measurements show the upper clk slicer stepping 3.32 mV a code between codes 20 and 48, so the model places a trained code of 56 about 30 mV too low. The chain leaves 2.7 to 8.3 mV of echo after the taps at the trained codes (``chain_echo_residue_mV``). The noise figures are model estimates at the noise of the lane's own front end, given beside the specification's rows, which assume 0.6 mV rms. The errors and the model's agreement are open in ``signoff/pending``. The eye below is drawn from the tt waveform of the signoff run of .ci/run on a clean clone of 2211768, after 2.5 ns, with each clock's mean sampling instant marked (``make plots-eye``), and was not redrawn from the runs in the table.
 
 .. image:: img/eye_tt.png
 

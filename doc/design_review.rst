@@ -263,7 +263,7 @@ Review of the first lane
 Review of the lane at the corners
 ---------------------------------
 
-The review of the lane at the corners raised the cases S1 to S5, N1, E1 to E3, H1 to H3, G1 to G5, T1 to T5, M1 to M4 and V1 to V3. The rows below are those taken so far. The threshold DAC and slicer bench (T1, T3 to T5) and the ramps (M3, M4) are open in ``signoff/pending``, and so are the front end's figures that S1 to S4 and N1 still miss.
+The review of the lane at the corners raised the cases S1 to S5, N1, E1 to E3, H1 to H3, G1 to G5, T1 to T5, M1 to M4 and V1 to V3. The rows below are those taken so far, and the row ``loop`` keeps a later fault of the logic's timing. The threshold DAC and slicer bench (T1, T3 to T5) and the ramps (M3, M4) are open in ``signoff/pending``, and so are the front end's figures that S1 to S4 and N1 still miss.
 
 .. list-table::
    :header-rows: 1
@@ -317,6 +317,10 @@ The review of the lane at the corners raised the cases S1 to S5, N1, E1 to E3, H
      - The logic bench cost 3350 CPU s.
      - Verilator for the cases, Icarus for the reset test, one wake-up a clk1g cycle with the logic's 2:1 stages kept, and the link engine vectorised over the ends. The engine then interpolates each table once a run of words, skips level terms whose tables are zero and writes into its rings in place; the driver keeps its signal handles and decodes only the codes that changed; the simulators start without cocotb's assertion rewriting (design failure note "Symbol-rate link too slow for the logic bench").
      - The 131 cases of the earlier version: 262 CPU s with identical results. The present 246 cases: 557 CPU s in the signoff run of CI on a clean clone of e33b157, beside the lane benches, after the statistical eye that judges the lane cases was made about twice as fast with identical results (606 CPU s before it), every case's result and codes identical to the run before the engine's last changes (975 CPU s); ``tests/test_link.py`` pins the engine's decisions.
+   * - loop
+     - The lag window lay on the model's loop latency, not the lane's, so bring-up ended in 0x65.
+     - The model takes the lane's measured loop. LAG_MIN 12.
+     - Logic loop cases, every corner, four phases, both pairings: all train, cursor at lags 29 to 45.
    * - S1
      - The CTLE's first-stage tails left saturation at both slow corners, so its peaking fell there, and ctle_tb measured no Vds margin.
      - The input pair at 160 fins, the tails at 180 and 240 fins at 2.5 uA a fin from a 4-fin bias diode, first-stage loads of 410 ohm, and the gain pair at 140 fins with 45 ohm of degeneration.

@@ -107,7 +107,7 @@ final check                   256     checker flags (4096 symbols)
 tracking echo loop            256     correlation at eight lags, at each delay code
 ============================  ======  ==========================================================
 
-The correlators use the 16 symbols of each word. A symbol adds (2s - 1)(2h - 3), where s is the sign of our symbol at the correlator's lag and h the number of slicers (0 to 3) that decided high. During the echo steps every slicer is parked at its upper level median, so a symbol of the far end's level that straddles a parked slicer moves h with our echo. Subtracting the mean 3/2 from h halves the variance that the far end's other levels add. Lags count symbols from our transmitted word to the received word inside the logic. The correlator window starts at LAG_MIN + 1 + lag_select, with the parameter LAG_MIN at 54, so the lag search covers lags 55 to 102.
+The correlators use the 16 symbols of each word. A symbol adds (2s - 1)(2h - 3), where s is the sign of our symbol at the correlator's lag and h the number of slicers (0 to 3) that decided high. During the echo steps every slicer is parked at its upper level median, so a symbol of the far end's level that straddles a parked slicer moves h with our echo. Subtracting the mean 3/2 from h halves the variance that the far end's other levels add. Lags count symbols from our transmitted word to the received word inside the logic. The correlator window starts at LAG_MIN + 1 + lag_select, with the parameter LAG_MIN at 12, so the lag search covers lags 13 to 60. On the lane's own loop the cursor lies at lags 29 to 45. It moves by one lag a UI of forwarded-clock phase over a word, by 8 lags between the two ways a reset can pair the received words, and the demultiplexer's start and the FIFO's start move it within the same range. The window leaves 16 lags before that range and 15 after it.
 
 Bring-up
 --------
@@ -206,7 +206,9 @@ The loop leaves the trim at one of the two codes about the joint null. The trim 
 Testbench
 ---------
 
-The testbench is a cocotb bench. Its cases run under Verilator and the reset test under Icarus Verilog, because only Icarus shows an unknown output as x. Its top level (``tb/tsu_bench.sv``) holds 16 instances of ``tsu_logic`` on common 2 GHz clocks, with rx_clk2g 170 ps behind tx_clk2g, and each instance has its own reset and its own link engine from ``model/link.py``. Once every clk1g cycle a small stage in the top level hands the bench two txd words of each instance and takes two rxd words back, so the logic's own 2:1 stages and FIFO stay in the simulated path. One NumPy pass of the engines decides both words for every instance, and an instance's code ports are applied to its engine whenever they change. Cases with the same needs run side by side in the instances, and the bench reads every result over the register bus. Two instances can face each other through engines whose far end is the other instance's txd, with the sideband crossed. A bench far end acknowledges every window request one cycle later.
+The testbench is a cocotb bench. Its cases run under Verilator and the reset test under Icarus Verilog, because only Icarus shows an unknown output as x. Its top level (``tb/tsu_bench.sv``) holds 16 instances of ``tsu_logic`` on common 2 GHz clocks, with rx_clk2g 170 ps behind tx_clk2g, and each instance has its own reset and its own link engine from ``model/link.py``. Once every clk1g cycle, 50 ps after the tx_clk2g edge where clk1g falls, a small stage in the top level hands the bench the two txd words that each instance has just launched and takes their two rxd words back. The first reaches rxd at once and the second at the next tx_clk2g edge, so each is captured in the tx_clk2g period after its own word's launch, and the logic's own 2:1 stages and FIFO stay in the simulated path. The receive clock's edge stands for any capture within that period, because the logic's receive stages and FIFO then meet the same clk1g edges. One NumPy pass of the engines decides both words for every instance, and an instance's code ports are applied to its engine whenever they change.
+
+Each engine takes its loop latency from its pulse set's loop timing (``tx_delay``, from the launching tx_clk2g edge to our symbol's grid, and ``rx_delay``, from the sampling instant of a word's first symbol to the capturing rx_clk2g edge), with the forwarded clock at a case's phase against our transmit clock. A case can also release its instance's reset after the receive clock's edge, which makes the receive side pair its words the other way round. Cases with the same needs run side by side in the instances, and the bench reads every result over the register bus. Two instances can face each other through engines whose far end is the other instance's txd, with the sideband crossed. A bench far end acknowledges every window request one cycle later.
 
 ``python3 tb/run.py`` builds the bench, runs the cases in two simulator processes and the reset test in a third short one, and prints one line for each case and the figures below. ``--cases`` runs a named subset, and ``--strict`` also exits non-zero when a case misses that is not a listed miss. A simulation that cannot run, a case with no result and a case that reaches its cycle limit (60000 cycles for a bring-up) count as failures, and a simulation that cannot run makes the script exit non-zero. A listed miss is a case that misses on this version of the logic and stays in the bench. It is named with its reason in ``LISTED_MISSES`` of ``tb/cases.py``, printed with that reason and counted in ``listed_misses`` rather than in ``failures``.
 
@@ -258,7 +260,7 @@ weight_null_past_63              the weight's null moved 30 codes up, failure ca
 echo_scale_6_fails               the model's echo scaled by 6, any failure code                  1      1
 sweep_long_CORNER_pNN            long route at tt, ss_cold, ss_hot and ff_hot, far phase 0 to    64     64
                                  15/16 UI, margins and residue
-sweep_short_CORNER_pNN           short route, as the long one                                    64     64
+sweep_short_CORNER_pNN           short route, as the long one                                    64     61
 review2_outer_170mV_offset_40mV  ff_hot short with a 56.7 mV cursor (170 mV outer level) and     1      1
                                  -40 mV on every slicer, margins and PRBS7 check
 review3_offsets_CORNER           long route at ss_cold and ff_hot, slicer offsets of 25 mV       2      2
@@ -278,9 +280,9 @@ two_ends_joined                  tt and ss_cold ends joined at far phases 0.3 an
                                  rx_valid low until both ends are trained, both train with
                                  margins and a mid-range window, both ask for a window at once,
                                  each gets one, never both open, rx_valid low while one is open
-lane_long_CORNER_sN              the lane bench's long-route set at tt, ss_cold, ss_hot and      32     2
+lane_long_CORNER_sN              the lane bench's long-route set at tt, ss_cold, ss_hot and      32     11
                                  ff_hot, CTLE short, link seeds 1 to 8, lane eye
-lane_short_CORNER_sN             short route, as the long one                                    32     6
+lane_short_CORNER_sN             short route, as the long one                                    32     4
 threshold_trim_ideal_dac         tt long without echo or ISI, a 40 mV cursor over 14 of the 16   1      1
                                  phases, 1.5 mV offset and -0.1 mV on every slicer, so that
                                  every level median lies 0.8 of a code above a whole code,
@@ -290,30 +292,37 @@ weight_only_rp_null_N            CONTROL bit 12, a silent far end, tt long with 
 weight_only_hybrid_CORNER_sN     CONTROL bit 12, a silent far end, the hybrid bench's pulse set  16     16
                                  at tt, ss_cold, ss_hot and ff_hot, link seeds 1 to 4, table
                                  null
+loop_lane_CORNER_cP_rR           the lane bench's long-route set at each corner, CTLE short,     32     32
+                                 forwarded clock P = 0, 2, 4 and 6 UI later, each with both
+                                 receive pairings R, margins
+loop_hybrid_CORNER_cP_rR         CONTROL bit 12, a silent far end, the hybrid bench's pulse set  32     32
+                                 at each corner, phases and pairings as loop_lane, weight at
+                                 least 4 codes from either end
 ===============================  ==============================================================  =====  ======
 
-The table comes from one run of ``python3 tb/run.py`` on this version. Of the 246 cases 186 passed and 60 missed, no output bit was unknown after reset, and the simulator processes took 509 s of CPU in 277 s of wall time. Bring-up ended within 52536 cycles in every case that trained alone, within 29964 with the half select forced, within 36432 in weight-only mode, and within 85668 for two joined ends one after the other. In review9_tracking_500_windows the weight moved from 38 to 37 and tap 0 from -10 to -11 over 501 windows.
+The table comes from one run of ``python3 tb/run.py`` on this version. Of the 310 cases 254 passed and 56 missed, all of them listed misses, no output bit was unknown after reset, and the run took 916 s of CPU in 467 s of wall time. Bring-up ended within 55176 cycles in every case that trained alone, within 30096 with the half select forced, within 36036 in weight-only mode, and within 80652 for two joined ends one after the other. In review9_tracking_500_windows the weight moved from 37 to 38 and tap 0 from -10 to -11 over 508 windows. The loop cases put the cursor at lags 29 to 45.
 
 The misses are listed here and stay in the bench.
 
-* Four of the same-weight cases train weights 37 to 40 against 35 at review4_far_offset_0. With the half select off, tap 0 of the synthetic sets has exactly the weight's pulse, so the correlations fix only the sum of their echoes, and a loop at half 0 ends anywhere along that direction. In four traced cases half 0 ended at weights 35 to 40 with tap 0 at -5 to 3, where the weight alone would take about 38, and half 1 ended at weight 38 in all four. The residue kept half 0 in three of them and half 1 in review4_latency_2. Holding tap 0 at zero with the select off trained weight 37 or 38 in all seven same-weight cases, but in that full run 12 of the 18 lane cases that pass missed and 11 listed lane misses passed, so it was not kept.
-* On the lane bench's sets the trained eye falls short of the reference codes' eye by more than 1 mV in 52 of 64 cases, and 4 more end in 0x76 (no error-free delay window) on the long ff_hot set, whose reference eye is itself closed at 1e-12.
+* Four of the same-weight cases (review4_far_offset_60 and _63, review4_latency_2 and _8) train weights 1 to 3 codes from the 39 of review4_far_offset_0. With the half select off, tap 0 of the synthetic sets has exactly the weight's pulse, so the correlations fix only the sum of their echoes, and a loop at half 0 ends anywhere along that direction. On an earlier version with the link's former latency, four traced cases ended half 0 at weights 35 to 40 with tap 0 at -5 to 3, where the weight alone would take about 38, and half 1 at weight 38 in all four. Holding tap 0 at zero with the select off trained weight 37 or 38 in all seven same-weight cases there, but in that full run 12 of the 18 lane cases that passed missed and 11 listed lane misses passed, so it was not kept.
+* Three short-route sweep cases at the slow corners (sweep_short_ss_cold_p04 and _p05, sweep_short_ss_hot_p15) end in 0x76 or 0x67. The far end's PRBS7 meets our PRBS15 in the correlators at an alignment where it moves them about as much as the codes do, and other link seeds and far-end offsets of the same sets train (design failure note "Lag window placed on the model's loop instead of the lane's").
+* On the lane bench's sets the trained eye falls short of the reference codes' eye by more than 1 mV in 49 of 64 cases.
 
-=======  =======  ======  ============================  =========
-route    corner   passed  trained eye (mV)              reference
-=======  =======  ======  ============================  =========
-long     tt       1 of 8  -8.4 to 3.9                   1.3
-long     ss_cold  0 of 8  -28.4 to -16.9                -9.1
-long     ss_hot   0 of 8  -5.0 to 1.1                   2.6
-long     ff_hot   1 of 8  -5.9 to -0.3, 4 end in 0x76   -1.4
-short    tt       1 of 8  -3.4 to 7.0                   7.6
-short    ss_cold  4 of 8  11.2 to 16.7                  15.5
-short    ss_hot   0 of 8  4.7 to 20.0                   21.0
-short    ff_hot   1 of 8  -5.5 to 2.6                   3.2
-=======  =======  ======  ============================  =========
+=======  =======  ======  ==================  =========
+route    corner   passed  trained eye (mV)    reference
+=======  =======  ======  ==================  =========
+long     tt       0 of 8  -8.1 to 3.5         11.8
+long     ss_cold  7 of 8  8.0 to 17.1         11.7
+long     ss_hot   0 of 8  2.0 to 11.2         19.1
+long     ff_hot   4 of 8  -2.2 to 3.5         3.8
+short    tt       0 of 8  -7.4 to 6.0         19.8
+short    ss_cold  4 of 8  9.3 to 15.1         15.3
+short    ss_hot   0 of 8  1.0 to 14.5         21.1
+short    ff_hot   0 of 8  -363.6 to -347.8    2.9
+=======  =======  ======  ==================  =========
 
-Eye heights are the smallest of the three at 1e-12 with 0.6 mV of noise, with the trained codes of seeds 1 to 8 and with the least-squares reference codes, which the model places at the delay code of the largest noiseless opening over the whole range (codes 80 to 114 on the long route, 13 to 100 on the short), while the logic takes the error-free window nearest code 64. The sets carry the level terms, the compression and the measured tap delays of the present chain. On the sets written before the level terms the same logic passed 18 of 64.
+Eye heights are the smallest of the three at 1e-12 with 0.6 mV of noise, with the trained codes of seeds 1 to 8 and with the least-squares reference codes, which the model places at the delay code of the largest noiseless opening over the whole range (codes 18 to 106 on the long route, 24 to 100 on the short), while the logic takes the error-free window nearest code 64. The sets carry the level terms, the compression, the measured tap delays and the loop timing of the present chain. On the short ff_hot set every seed trains the delay codes 66 to 68, where the model's eye is -348 to -364 mV, against 2.9 mV at the reference codes' code 24, and the model's eye there without its compression terms is as closed. The cause was not traced. The lane cases run at forwarded-clock phase 0 with the receive side paired one way.
 
 The link engine does not model the CTLE setting, so ctle_long_write_retrains checks the restart and not a change of codes.
 
-``tb/train.py --pulses FILE --far-phase X --out codes.json`` runs one bring-up on a pulse set file and writes the trained codes, or the failure code and a non-zero exit. With ``--weight-only`` it sets CONTROL bit 12 before bring-up, runs the link with a silent far end, and writes the weight and hyb_rp read from CODES.
+``tb/train.py --pulses FILE --far-phase X --clock-phase Y --out codes.json`` runs one bring-up on a pulse set file and writes the trained codes, or the failure code and a non-zero exit. With ``--weight-only`` it sets CONTROL bit 12 before bring-up, runs the link with a silent far end, and writes the weight and hyb_rp read from CODES. Several phases after ``--clock-phase`` train side by side, one instance each, and the record is then a list in their order.

@@ -22,33 +22,47 @@ ATTEMPTS = 3
 @cocotb.test()
 async def train_once(dut):
     pulses = load(os.environ["TSU_PULSES"])
+    phases = [float(phase) for phase in os.environ.get("TSU_CLOCK_PHASE", "0").split(",")]
+    ends = list(range(len(phases)))
     bench = Bench(dut)
-    await bench.reset([0])
+    await bench.reset(ends)
     weight_only = os.environ.get("TSU_WEIGHT_ONLY", "0") == "1"
-    bench.attach([Link(pulses, int(os.environ.get("TSU_SEED", "1")), far_phase=float(os.environ["TSU_FAR_PHASE"]),
-                       clock_phase=float(os.environ.get("TSU_CLOCK_PHASE", "0")), far_silent=weight_only)])
+    seed, far_phase = int(os.environ.get("TSU_SEED", "1")), float(os.environ["TSU_FAR_PHASE"])
+    bench.attach([Link(pulses, seed, far_phase=far_phase, clock_phase=phase, far_silent=weight_only) for phase in phases])
     cocotb.start_soon(bench.drive())
     cocotb.start_soon(bench.follow_codes())
     long = int(os.environ.get("TSU_CTLE_LONG", "1"))
-    bench.control[0] = (CTLE_LONG if long else 0) | RP_RESET | (WEIGHT_ONLY if weight_only else 0)
-    await bench.write_control([0])
-    failures, cycles = [], 0
+    for e in ends:
+        bench.control[e] = (CTLE_LONG if long else 0) | RP_RESET | (WEIGHT_ONLY if weight_only else 0)
+    await bench.write_control(ends)
+    records = [None] * len(ends)
+    failures, cycles = [[] for _ in ends], [0] * len(ends)
     for attempt in range(ATTEMPTS):
+        waiting = [e for e in ends if records[e] is None]
+        if not waiting:
+            break
         if attempt:
-            await bench.write_control([0], extra=RESTART)
-        outcome = (await bench.wait_trained([0], LIMIT))[0]
-        if outcome is None:
-            record = dict(trained=False, failure=None, cycles=cycles + LIMIT, attempts=attempt + 1, failures=failures,
-                          reason="no result within the cycle limit")
-            break
-        cycles += outcome[0]
-        if outcome[1]["trained"]:
-            codes = (await bench.registers())[0]
-            trim = (await bench.read(CODES))[0] >> 16 & 0x7
-            record = dict(trained=True, cycles=cycles, attempts=attempt + 1, failures=failures, weight=codes["weight"],
-                          taps=codes["taps"], half=codes["half"], thresholds=codes["thresholds"], delay=codes["delay"],
-                          hyb_rp=trim, ctle_long=long, weight_only=weight_only)
-            break
-        failures.append(f"{outcome[1]['failure']:#04x}")
-        record = dict(trained=False, failure=failures[-1], cycles=cycles, attempts=attempt + 1, failures=failures)
-    Path(os.environ["TSU_RESULTS"]).write_text(json.dumps(record, indent=1) + "\n")
+            await bench.write_control(waiting, extra=RESTART)
+        outcomes = await bench.wait_trained(waiting, LIMIT)
+        registers = await bench.registers()
+        trims = await bench.read(CODES)
+        for e, outcome in zip(waiting, outcomes):
+            if outcome is None:
+                records[e] = dict(trained=False, failure=None, cycles=cycles[e] + LIMIT, attempts=attempt + 1,
+                                  failures=failures[e], reason="no result within the cycle limit")
+                continue
+            cycles[e] += outcome[0]
+            if outcome[1]["trained"]:
+                codes = registers[e]
+                records[e] = dict(trained=True, cycles=cycles[e], attempts=attempt + 1, failures=failures[e],
+                                  weight=codes["weight"], taps=codes["taps"], half=codes["half"],
+                                  thresholds=codes["thresholds"], delay=codes["delay"], hyb_rp=trims[e] >> 16 & 0x7,
+                                  ctle_long=long, weight_only=weight_only)
+                continue
+            failures[e].append(f"{outcome[1]['failure']:#04x}")
+            if attempt == ATTEMPTS - 1:
+                records[e] = dict(trained=False, failure=failures[e][-1], cycles=cycles[e], attempts=attempt + 1,
+                                  failures=failures[e])
+    for record, phase in zip(records, phases):
+        record["clock_phase"] = phase
+    Path(os.environ["TSU_RESULTS"]).write_text(json.dumps(records, indent=1) + "\n")

@@ -127,58 +127,79 @@ def test_null_weight_refuses_a_residue_that_the_weight_does_not_move():
 
 # the logic's codes
 
-def write_record(path, **fields):
-    path.write_text(json.dumps(fields) + "\n")
-    return path
+def test_trained_record_gives_weight_and_trim():
+    assert hy.trained_codes(dict(trained=True, weight=29, hyb_rp=3, cycles=900, attempts=1)) == \
+        {"trained": True, "weight": 29, "rp": 3}
 
 
-def test_trained_record_gives_weight_and_trim(tmp_path):
-    record = write_record(tmp_path / "trained.json", trained=True, weight=29, hyb_rp=3, cycles=900, attempts=1)
-    assert hy.trained_codes(record) == {"trained": True, "weight": 29, "rp": 3}
+def test_failure_codes_are_recorded_in_order():
+    assert hy.trained_codes(dict(trained=False, failure="0x23", failures=["0x21", "0x23"]), returncode=1) == \
+        {"trained": False, "failures": ["0x21", "0x23"]}
+    assert hy.trained_codes(dict(trained=False, failure="0x95"), returncode=1) == {"trained": False, "failures": ["0x95"]}
 
 
-def test_failure_codes_are_recorded_in_order(tmp_path):
-    record = write_record(tmp_path / "trained.json", trained=False, failure="0x23", failures=["0x21", "0x23"])
-    assert hy.trained_codes(record, returncode=1) == {"trained": False, "failures": ["0x21", "0x23"]}
-    record = write_record(tmp_path / "trained.json", trained=False, failure="0x95")
-    assert hy.trained_codes(record, returncode=1) == {"trained": False, "failures": ["0x95"]}
+@pytest.mark.parametrize("fields", [dict(trained=True, weight=30), dict(trained=True, weight=30, hyb_rp=8),
+                                    dict(trained=True, weight=30.5, hyb_rp=4), dict(weight=30, hyb_rp=4), None, [30, 4]])
+def test_garbled_trained_record_fails(fields):
+    with pytest.raises(hy.HybridError):
+        hy.trained_codes(fields)
 
 
-def test_missing_or_garbled_trained_record_fails(tmp_path):
-    with pytest.raises(hy.HybridError, match="no record"):
-        hy.trained_codes(tmp_path / "trained.json", returncode=2)
-    (tmp_path / "garbled.json").write_text('{"trained": true, "weight": 3')
-    with pytest.raises(hy.HybridError, match="garbled"):
-        hy.trained_codes(tmp_path / "garbled.json")
-    for fields in (dict(trained=True, weight=30), dict(trained=True, weight=30, hyb_rp=8),
-                   dict(trained=True, weight=30.5, hyb_rp=4), dict(weight=30, hyb_rp=4)):
-        with pytest.raises(hy.HybridError):
-            hy.trained_codes(write_record(tmp_path / "partial.json", **fields))
-
-
-def test_trained_record_with_a_failing_exit_fails(tmp_path):
-    record = write_record(tmp_path / "trained.json", trained=True, weight=29, hyb_rp=3)
+def test_trained_record_with_a_failing_exit_fails():
     with pytest.raises(hy.HybridError, match="exited 1"):
-        hy.trained_codes(record, returncode=1)
+        hy.trained_codes(dict(trained=True, weight=29, hyb_rp=3), returncode=1)
 
 
-def test_train_runs_the_weight_only_bring_up_and_reads_its_failure(tmp_path, monkeypatch):
+def fake_logic(monkeypatch, records, returncode):
     seen = []
 
     def logic(command, **options):
         seen.append(command)
-        out = Path(command[command.index("--out") + 1])
-        out.write_text(json.dumps({"trained": False, "failure": "0x31", "failures": ["0x31"]}))
-        return SimpleNamespace(returncode=1, stdout="", stderr="bring-up failed: failure codes 0x31\n")
-
+        Path(command[command.index("--out") + 1]).write_text(json.dumps(records))
+        return SimpleNamespace(returncode=returncode, stdout="", stderr="bring-up at clock phase 2 UI failed\n")
     monkeypatch.setattr(hy.subprocess, "run", logic)
-    assert hy.train(tmp_path, tmp_path / "pulses.json", 2.0) == {"trained": False, "failures": ["0x31"],
-                                                               "clock_phase": 2.0}
-    assert "--weight-only" in seen[0] and seen[0][seen[0].index("--pulses") + 1] == str(tmp_path / "pulses.json")
-    assert float(seen[0][seen[0].index("--clock-phase") + 1]) == 2.0
-    assert "0x31" in (tmp_path / "train_c2.log").read_text()
+    return seen
+
+
+def test_train_runs_the_weight_only_bring_ups_and_reads_each_phase(tmp_path, monkeypatch):
+    records = [dict(trained=True, weight=18, hyb_rp=4, clock_phase=0.0),
+               dict(trained=False, failure="0x31", failures=["0x31"], clock_phase=2.0)]
+    seen = fake_logic(monkeypatch, records, 1)
+    trained = hy.train(tmp_path, tmp_path / "pulses.json", (0.0, 2.0))
+    assert trained == [{"trained": True, "weight": 18, "rp": 4, "clock_phase": 0.0},
+                       {"trained": False, "failures": ["0x31"], "clock_phase": 2.0}]
+    command = seen[0]
+    assert "--weight-only" in command and command[command.index("--pulses") + 1] == str(tmp_path / "pulses.json")
+    at = command.index("--clock-phase")
+    assert [float(word) for word in command[at + 1:at + 3]] == [0.0, 2.0] and command[at + 3] == "--out"
+    assert "failed" in (tmp_path / "train.log").read_text()
     with pytest.raises(hy.HybridError, match="at clock phase 2 UI ended in failure codes 0x31"):
-        hy.logic_codes(hy.train(tmp_path, tmp_path / "pulses.json", 2.0))
+        [hy.logic_codes(entry) for entry in trained]
+
+
+def test_train_of_one_phase_reads_a_single_record(tmp_path, monkeypatch):
+    fake_logic(monkeypatch, dict(trained=True, weight=20, hyb_rp=5), 0)
+    assert hy.train(tmp_path, tmp_path / "pulses.json", (4.0,)) == [
+        {"trained": True, "weight": 20, "rp": 5, "clock_phase": 4.0}]
+
+
+def test_train_with_a_short_or_garbled_record_fails(tmp_path, monkeypatch):
+    fake_logic(monkeypatch, [dict(trained=True, weight=20, hyb_rp=5)], 0)
+    with pytest.raises(hy.HybridError, match="1 bring-ups for 2 phases"):
+        hy.train(tmp_path, tmp_path / "pulses.json", (0.0, 2.0))
+    monkeypatch.setattr(hy.subprocess, "run", lambda command, **options: (
+        Path(command[command.index("--out") + 1]).write_text('[{"trained": true, "weight": 3'),
+        SimpleNamespace(returncode=0, stdout="", stderr=""))[1])
+    with pytest.raises(hy.HybridError, match="garbled"):
+        hy.train(tmp_path, tmp_path / "pulses.json", (0.0,))
+
+
+def test_train_without_a_record_fails(tmp_path, monkeypatch):
+    (tmp_path / "trained.json").write_text(json.dumps({"trained": True, "weight": 30, "hyb_rp": 4}))
+    monkeypatch.setattr(hy.subprocess, "run", lambda command, **options: SimpleNamespace(
+        returncode=2, stdout="", stderr="error: unrecognized arguments: --weight-only\n"))
+    with pytest.raises(hy.HybridError, match="no record"):
+        hy.train(tmp_path, tmp_path / "pulses.json")
 
 
 def test_code_sets_group_the_phases_that_trained_alike():
@@ -187,14 +208,6 @@ def test_code_sets_group_the_phases_that_trained_alike():
         {"codes": {"weight": 20, "rp": 4}, "phases": [0.0, 4.0]}, {"codes": {"weight": 21, "rp": 4}, "phases": [2.0]},
         {"codes": {"weight": 20, "rp": 5}, "phases": [6.0]}]
     assert hy.code_sets((0.0, 2.0), codes[:1] * 2) == [{"codes": {"weight": 20, "rp": 4}, "phases": [0.0, 2.0]}]
-
-
-def test_train_without_a_record_fails(tmp_path, monkeypatch):
-    (tmp_path / "train_c0.json").write_text(json.dumps({"trained": True, "weight": 30, "hyb_rp": 4}))
-    monkeypatch.setattr(hy.subprocess, "run", lambda command, **options: SimpleNamespace(
-        returncode=2, stdout="", stderr="error: unrecognized arguments: --weight-only\n"))
-    with pytest.raises(hy.HybridError, match="no record"):
-        hy.train(tmp_path, tmp_path / "pulses.json")
 
 
 # the pulse set
@@ -597,7 +610,8 @@ def fake_runs(monkeypatch, logic):
     monkeypatch.setattr(hy, "capture_timing", lambda corner, cwire: TIMING["capture_s"])
     monkeypatch.setattr(hy, "outbound_run", outbound)
     monkeypatch.setattr(hy, "inbound_run", inbound)
-    monkeypatch.setattr(hy, "train", lambda folder, pulses_file, phase: {**logic(phase), "clock_phase": phase})
+    monkeypatch.setattr(hy, "train", lambda folder, pulses_file: [{**logic(phase), "clock_phase": phase}
+                                                                  for phase in hy.CLOCK_PHASES])
     monkeypatch.setattr(hy, "standin_codes", lambda pulses: {"weight": 27, "rp": 6})
     return seen
 

@@ -71,3 +71,5 @@ Four runs of the whole bench in the last stage of the change gave 503 to 541 s, 
 Where the time goes now. In the batch perf puts 37 % of the process in NumPy, 31 % in the Python interpreter, 13 % in Verilator's model and 9 % in the C library. cProfile counts 37 % of the Python time in preparing runs of words, 47 % in the rest of the engine and the bench's exchange, and the remainder in cocotb. The whole run splits into the Verilator build (about 85 s), 15 batches of 16 bring-ups (about 18 s each), the tracking case (about 65 s alone), the lane cases' eye judging (``model/stateye.py``, 0.6 to 0.8 s an eye, about 50 s over the 64 lane cases and their eight references) and the retrain and joined cases.
 
 Two changes to the build were tried and left out. A Verilator configuration that keeps ``tsu_logic`` out of line still writes a function for every instance (13.6 MB of C++) and took 83 s of CPU to build, and the model's C++ at ``-O1`` took 86 s. The eye judging was not changed.
+
+Later. The lane's measured loop is too short for a second decision made before its own word exists, so the shim now trades each pair once both words are launched, and the engine's latencies come from the pulse set's loop timing (design failure note "Lag window placed on the model's loop instead of the lane's").

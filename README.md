@@ -23,23 +23,23 @@ Tsunagi-duplex is one end of a simultaneous bidirectional die-to-die lane for ch
 
 ## Results
 
-"Transistors", "schematic" and "model" name what was simulated. Each figure names the bench that made it. Figures of the lane, lane_short, hybrid, termination, channel and logic benches and of the front-end unit benches come from the `signoff run` of `.ci/run` on a clean clone of commit 2211768, whose sources differ from the present ones only in documents and `signoff/pending`. The slicer bench's figure comes from a working run, because that bench is not registered, and the other block figures come from the unit benches listed in the datasheet.
+"Transistors", "schematic" and "model" name what was simulated. Each figure names the bench that made it. Figures of the lane, lane_short and hybrid benches come from working runs (`signoff sim`) of commit 4e7f6e6, those of the logic bench from a working run of `python3 tb/run.py` on it, and those of the termination and channel benches and of the front-end unit benches from the `signoff run` of `.ci/run` on a clean clone of commit 2211768, whose circuits are the present ones. The slicer bench's figure comes from a working run, because that bench is not registered, and the other block figures come from the unit benches listed in the datasheet.
 
 | figure | result | limit | source |
 |---|---|---|---|
-| PRBS both ways, long route, logic's codes | errors: 2 at tt, 0 at ss_cold, 0 at ss_hot, 1 at ff_hot, all in received symbols (152 compared), a level 3 decided as 2 by the upper slicer on clk; none in our 143 or 144 symbols decoded at the far end | 0 errors in 127 symbols or more | transistors, lane bench |
+| PRBS both ways, long route, logic's codes | errors: 1 at tt, 0 at ss_cold, 0 at ss_hot, 3 at ff_hot, all in received symbols (152 compared), a level 3 decided as 2; none in our 143 or 144 symbols decoded at the far end | 0 errors in 127 symbols or more | transistors, lane bench |
 | PRBS both ways, short route, logic's codes, tt | 0 errors in 152 received and 142 of our symbols | 0 errors in 127 symbols or more | transistors, lane_short bench |
-| receiver's slicer-input eye, long route, height / width (the smaller clock's common opening of the three eyes) | 37.6 mV / 0.42 UI at tt, 41.7 mV / 0.35 UI at ss_cold, 37.0 mV / 0.43 UI at ss_hot, 22.8 mV / 0.37 UI at ff_hot | 18 mV and 0.28 UI at ss_cold and ss_hot | transistors, lane bench |
-| energy at tt | 0.44 pJ/bit (14.02 mW from the supply and 0.07 mW into the clock and data ports) | 0.8 pJ/bit | transistors, lane bench |
-| model against transistors, receiver's eye height | 53.7 % at tt, 64.8 % at ss_cold, 65.8 % at ss_hot, 49.6 % at ff_hot (8.3 % on the short route at tt) | 20 % | model (pulses from the chain) and transistors, lane bench |
-| slicer-input noise, 1 MHz to 16 GHz, short setting | 5.36 mV rms at tt (5.17, 5.22 and 4.90 at ss_cold, ss_hot and ff_hot), 86 to 90 % from the hybrid; at the lane's trained codes 4.72 mV rms at tt, where the model's 1e-12 eye is -31.9 mV | 0.6 mV assumed by the ramp rows; 4 mV aimed at | .noise of the front end (ctle_tb, schematic) and model, lane bench |
+| receiver's slicer-input eye, long route, height / width (the smaller clock's common opening of the three eyes) | 35.2 mV / 0.38 UI at tt, 41.5 mV / 0.38 UI at ss_cold, 35.2 mV / 0.43 UI at ss_hot, 23.9 mV / 0.51 UI at ff_hot | 18 mV and 0.28 UI at ss_cold and ss_hot | transistors, lane bench |
+| energy at tt | 0.44 pJ/bit (14.08 mW from the supply and 0.07 mW into the clock and data ports) | 0.8 pJ/bit | transistors, lane bench |
+| model against transistors, receiver's eye height | 58.3 % at tt, 70.2 % at ss_cold, 69.9 % at ss_hot, 64.2 % at ff_hot (0.4 % on the short route at tt) | 20 % | model (pulses from the chain) and transistors, lane bench |
+| slicer-input noise, 1 MHz to 16 GHz, short setting | 5.36 mV rms at tt (5.17, 5.22 and 4.90 at ss_cold, ss_hot and ff_hot), 86 to 90 % from the hybrid; at the lane's trained codes 4.39 mV rms at tt, where the model's 1e-12 eye is -33.7 mV | 0.6 mV assumed by the ramp rows; 4 mV aimed at | .noise of the front end (ctle_tb, schematic) and model, lane bench |
 | front-end unit benches: CTLE Vds margin / step linearity / level spacing; hybrid Vds margin on pairs, tails, loads | CTLE 29.4 mV (ff_hot) / 13.8 % (ss_cold) / 69.6 mV (ff_hot); hybrid 54.8, 48.9 and 42.0 mV (ss_hot) | 50 mV / 3 % / 72 mV; 50 mV | schematic, ctle_tb and hybrid_tb at every corner, held by goals |
 | lane size | 2687 transistors | 3000 or fewer, 2500 aimed at | `bench/cost.py` |
 | channel loss at 8 GHz, long / short route | 3.10 / 1.05 dB | 3.0 to 3.2 / 1.0 to 1.1 dB | ngspice ac of the generated ladders, channel bench |
 | pad return loss, worst DC to 8 GHz | 14.2 (tt), 12.3 (ss_cold), 12.0 (ss_hot), 14.6 (ff_hot) dB | 10 dB or more | schematic, termination bench |
-| echo suppression, worst DC to 8 GHz and over the four outbound levels, fixed 50 ohm | 30.5 (tt), 28.7 (ss_cold), 30.2 (ss_hot), 32.4 (ff_hot) dB | 20 dB (26 dB stretch) | schematic, hybrid bench, at the weight and Vs trim that the logic's weight-only bring-up trains on the bench's own pulse set |
+| echo suppression, worst DC to 8 GHz and over the four outbound levels, fixed 50 ohm | 30.5 (tt), 28.7 (ss_cold), 28.8 (ss_hot), 33.5 (ff_hot) dB | 20 dB (26 dB stretch) | schematic, hybrid bench, the least over the weights and Vs trims that the logic's weight-only bring-up trains on the bench's own pulse set with the forwarded clock at 0, 2, 4 and 6 UI |
 | slicer offset after trim, 16 seeds | 20.7 mV at tt (raw 66.3 mV); other corners not run | 5 mV | transistors, slicer bench, working run (not registered: 4725 CPU s a corner) |
-| logic bench | 246 cases, 0 failures, 60 listed misses, 0 unknown output bits after reset, 656 CPU s | 0 failures, 4 cases or more, 0 unknown bits | logic on the model |
+| logic bench | 310 cases, 0 failures, 56 listed misses, 0 unknown output bits after reset, 916 CPU s; on the lane's measured loop the cursor lies at lags 29 to 45 of the searched 13 to 60 | 0 failures, 4 cases or more, 0 unknown bits | logic on the model |
 | ramps | not measured: the model bench stops in characterisation at one ramp end or more at every corner and is not registered | 4 mV and 0.08 UI at 1e-12 | model |
 | flow | not built | see `signoff/pending` | logic |
 
@@ -62,7 +62,7 @@ The project needs `signoff`, ngspice 45 with OSDI, xschem, Icarus Verilog, the A
 
 ## How the lane bench finds its codes
 
-`bench/lane.py` characterises the front end at the bench's own corner, builds the model's pulse set from it, trains the logic on that model and runs the transistor lane with the logic's codes. Two PRBS runs of the front-end chain (driver, hybrid with four FIR taps, CTLE, six slicers with their DACs clocked by the clock receiver behind the forwarded clock's route, pads, channel and far end) at two weight codes give the inbound, echo, weight and tap pulses by least squares, with each far level's own cursor and first post-cursor, the compression of the slicer input and the offset that moves with the weight, and the six slicers' own decisions give the threshold step and each slicer's offset. Two short runs of the real echo FIR give each tap's delay with the half select off and on. A clock-table run gives how the sampling instant moves with the delay code, anchored to the chain's own clock edges, and a run of the transmit path gives the timing of our symbols. `tb/train.py` then runs one bring-up of the logic (`rtl/`) in Icarus through cocotb on the link model with that pulse set, and the lane takes the weight, taps, half select, thresholds and delay that the logic reports as trained. A bring-up that ends in a failure code is started again through the control register, twice at most, as the link's firmware does; the bench prints the attempts, and a third failure, or a code at a DAC end, fails the bench with its codes. Beside the lane run a .noise run of the front end at the trained codes gives the slicer-input noise, printed with the model's 1e-12 eye and error rate at that noise. The Vs trim is fixed at code 4, and both routes run the CTLE's short peaking (see `ctle-long-setting` in `signoff/pending`). While the bench runs it writes a line to stderr as each run starts and ends, and the lane run's simulated time every nanosecond, which signoff keeps in the run's `command.log` (for `make lane-tt`, `build/signoff/lane/spec/lane/tt/command.log`).
+`bench/lane.py` characterises the front end at the bench's own corner, builds the model's pulse set from it, trains the logic on that model and runs the transistor lane with the logic's codes. Two PRBS runs of the front-end chain (driver, hybrid with four FIR taps, CTLE, six slicers with their DACs clocked by the clock receiver behind the forwarded clock's route, pads, channel and far end) at two weight codes give the inbound, echo, weight and tap pulses by least squares, with each far level's own cursor and first post-cursor, the compression of the slicer input and the offset that moves with the weight, and the six slicers' own decisions give the threshold step and each slicer's offset. Two short runs of the real echo FIR give each tap's delay with the half select off and on. A clock-table run gives how the sampling instant moves with the delay code, anchored to the chain's own clock edges, a run of the transmit path gives the timing of our symbols, and a run of the demultiplexer that of the received words, so that the link model closes the logic's loops with the lane's own loop latency. `tb/train.py` then runs one bring-up of the logic (`rtl/`) in Icarus through cocotb on the link model with that pulse set, and the lane takes the weight, taps, half select, thresholds and delay that the logic reports as trained. A bring-up that ends in a failure code is started again through the control register, twice at most, as the link's firmware does; the bench prints the attempts, and a third failure, or a code at a DAC end, fails the bench with its codes. Beside the lane run a .noise run of the front end at the trained codes gives the slicer-input noise, printed with the model's 1e-12 eye and error rate at that noise. The Vs trim is fixed at code 4, and both routes run the CTLE's short peaking (see `ctle-long-setting` in `signoff/pending`). While the bench runs it writes a line to stderr as each run starts and ends, and the lane run's simulated time every nanosecond, which signoff keeps in the run's `command.log` (for `make lane-tt`, `build/signoff/lane/spec/lane/tt/command.log`).
 
 ## Tree
 
