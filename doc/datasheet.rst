@@ -183,7 +183,7 @@ The weight and trim of the measurement are the logic's. Its weight-only bring-up
      - 0.013, 0.013
      - 13, 3, 34.5 at 0 UI; 16, 4, 33.5 at 2, 4 and 6 UI
 
-The limit of 20 dB and the stretch goal of 26 dB are met at every corner and at every code that the logic trains (working runs of ``signoff sim signoff/lane.toml hybrid`` at the four corners on commit 4e7f6e6, whose four bring-ups each ran in a simulator of its own, and at ss_hot again with the four in one simulator, which gave the same figures). The logic trains the least-squares codes at ff_hot from three of the four phases and at ss_hot from two, and a weight one code above them at tt, at ss_cold and at the other two phases of ss_hot. At ff_hot the forwarded clock at 0 UI trains trim 3 with weight 13. That run at ss_hot took 497 CPU s with nothing else on the machine, with two sets of codes, against the 400 s of the bench's budget (``hybrid-bench-cpu`` in ``signoff/pending``). The Vs trim's fixed resistor and fingers were scaled with the Vs dividers to 300 ohm and 40, 80 and 160 fins, which keeps the earlier network's time constants (design failure note "Vs pole trim best at the end of its range"). The fingers carry much of the Vs path's signal, which costs linearity: hybrid_tb gives the Vs pair's compression as 7.3 % at tt and 5.4 to 6.1 % at the other corners, and the residue tied to our own symbols as 5.3 mV at tt, against 3 % and 4 mV planned. Both stand in ``signoff/pending``. The lane keeps the reset trim code 4.
+The limit of 20 dB and the stretch goal of 26 dB are met at every corner and at every code that the logic trains (signoff run of .ci/run on a clean clone of 77afa06, 505, 517, 641 and 661 CPU s at tt, ss_cold, ss_hot and ff_hot beside the other benches). The logic trains the least-squares codes at ff_hot from three of the four phases and at ss_hot from two, and a weight one code above them at tt, at ss_cold and at the other two phases of ss_hot. At ff_hot the forwarded clock at 0 UI trains trim 3 with weight 13. A working run at ss_hot with nothing else on the machine took 497 CPU s with its two sets of codes, against the 400 s of the bench's budget (``hybrid-bench-cpu`` in ``signoff/pending``). The Vs trim's fixed resistor and fingers were scaled with the Vs dividers to 300 ohm and 40, 80 and 160 fins, which keeps the earlier network's time constants (design failure note "Vs pole trim best at the end of its range"). The fingers carry much of the Vs path's signal, which costs linearity: hybrid_tb gives the Vs pair's compression as 7.3 % at tt and 5.4 to 6.1 % at the other corners, and the residue tied to our own symbols as 5.3 mV at tt, against 3 % and 4 mV planned. Both stand in ``signoff/pending``. The lane keeps the reset trim code 4.
 
 Noise
 -----
@@ -411,7 +411,7 @@ The eye is the receiver's. Slicers 0 to 2 sample the even symbols on clk and sli
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - figure (lane bench, long route, transistors, working runs of commit 4e7f6e6)
+   * - figure (lane bench, long route, transistors, signoff run of .ci/run on a clean clone of 77afa06)
      - tt
      - ss_cold
      - ss_hot
@@ -472,12 +472,12 @@ The eye is the receiver's. Slicers 0 to 2 sample the even symbols on clk and sli
      - 40128, 1
      - 52404, 1
    * - CPU of the whole bench
-     - 2396 s
-     - 2430 s
-     - 2264 s
-     - 2365 s
+     - 2305 s
+     - 2315 s
+     - 2187 s
+     - 2315 s
 
-The short route at tt (lane_short bench, working run of the same commit) carries PRBS both ways with 0 errors in 152 received and 142 of our symbols. Its eye is 64.8 mV and 0.51 UI, the model's 64.6 mV (0.4 %), and it takes 0.44 pJ/bit, with weight 20, taps 6, 0, 0, 0, half 1 and delay 59, in 2102 CPU s. The lane runs above ran four at a time with the hybrid bench beside them, and the CPU figures carry that load.
+The short route at tt (lane_short bench, same run) carries PRBS both ways with 0 errors in 152 received and 142 of our symbols. Its eye is 64.8 mV and 0.51 UI, the model's 64.6 mV (0.4 %), and it takes 0.44 pJ/bit, with weight 20, taps 6, 0, 0, 0, half 1 and delay 59, in 2352 CPU s. Every bench of the run shared the machine, and the CPU figures carry that load.
 
 Every error is a level-3 symbol decided as level 2, on clk at tt and twice on clk and once on clkb at ff_hot, one of them at the same place of the far end's PRBS7 at both corners, and all of our symbols decode right at the far end (design failure note "Upper slicer errors at tt on the merged front end"). The thresholds are trained on the model, whose eye is 58 to 70 % larger than the lane's, and the pulse set carries one threshold step for all six slicers (2.43 mV a code at tt) where the chain's own measurements show the upper clk slicer stepping 3.32 mV a code between codes 20 and 48, so the model places a trained code of 56 about 30 mV too low. The chain leaves 2.7 to 8.3 mV of echo after the taps at the trained codes (``chain_echo_residue_mV``). The noise figures are model estimates at the noise of the lane's own front end, given beside the specification's rows, which assume 0.6 mV rms. The errors and the model's agreement are open in ``signoff/pending``. The eye below is drawn from the tt waveform of the signoff run of .ci/run on a clean clone of 2211768, after 2.5 ns, with each clock's mean sampling instant marked (``make plots-eye``), and was not redrawn from the runs in the table.
 

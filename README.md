@@ -23,7 +23,7 @@ Tsunagi-duplex is one end of a simultaneous bidirectional die-to-die lane for ch
 
 ## Results
 
-"Transistors", "schematic" and "model" name what was simulated. Each figure names the bench that made it. Figures of the lane, lane_short and hybrid benches come from working runs (`signoff sim`) of commit 4e7f6e6, those of the logic bench from a working run of `python3 tb/run.py` on it, and those of the termination and channel benches and of the front-end unit benches from the `signoff run` of `.ci/run` on a clean clone of commit 2211768, whose circuits are the present ones. The slicer bench's figure comes from a working run, because that bench is not registered, and the other block figures come from the unit benches listed in the datasheet.
+"Transistors", "schematic" and "model" name what was simulated. Each figure names the bench that made it. Figures of the lane, lane_short, hybrid, termination, channel and logic benches and of the front-end unit benches come from the `signoff run` of `.ci/run` on a clean clone of commit 77afa06, whose sources differ from the present ones only in documents and `signoff/pending`. The slicer bench's figure comes from a working run, because that bench is not registered, and the other block figures come from the unit benches listed in the datasheet.
 
 | figure | result | limit | source |
 |---|---|---|---|
@@ -39,7 +39,7 @@ Tsunagi-duplex is one end of a simultaneous bidirectional die-to-die lane for ch
 | pad return loss, worst DC to 8 GHz | 14.2 (tt), 12.3 (ss_cold), 12.0 (ss_hot), 14.6 (ff_hot) dB | 10 dB or more | schematic, termination bench |
 | echo suppression, worst DC to 8 GHz and over the four outbound levels, fixed 50 ohm | 30.5 (tt), 28.7 (ss_cold), 28.8 (ss_hot), 33.5 (ff_hot) dB | 20 dB (26 dB stretch) | schematic, hybrid bench, the least over the weights and Vs trims that the logic's weight-only bring-up trains on the bench's own pulse set with the forwarded clock at 0, 2, 4 and 6 UI |
 | slicer offset after trim, 16 seeds | 20.7 mV at tt (raw 66.3 mV); other corners not run | 5 mV | transistors, slicer bench, working run (not registered: 4725 CPU s a corner) |
-| logic bench | 310 cases, 0 failures, 56 listed misses, 0 unknown output bits after reset, 916 CPU s; on the lane's measured loop the cursor lies at lags 29 to 45 of the searched 13 to 60 | 0 failures, 4 cases or more, 0 unknown bits | logic on the model |
+| logic bench | 310 cases, 0 failures, 56 listed misses, 0 unknown output bits after reset, 1309 CPU s beside the other benches (916 s alone); on the lane's measured loop the cursor lies at lags 29 to 45 of the searched 13 to 60 | 0 failures, 4 cases or more, 0 unknown bits | logic on the model |
 | ramps | not measured: the model bench stops in characterisation at one ramp end or more at every corner and is not registered | 4 mV and 0.08 UI at 1e-12 | model |
 | flow | not built | see `signoff/pending` | logic |
 
