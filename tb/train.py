@@ -10,7 +10,8 @@ from run import build, simulate
 
 
 def main():
-    parser = argparse.ArgumentParser(description="One bring-up of the logic on a pulse set; writes the trained codes.")
+    parser = argparse.ArgumentParser(description="Bring-ups of the logic on a pulse set, one a forwarded-clock phase; "
+                                                 "writes the trained codes.")
     parser.add_argument("--pulses", type=Path, required=True, help="pulse set file written by model/pulses.py")
     parser.add_argument("--far-phase", type=float, default=0.0, help="far end's data against its forwarded clock, in UI")
     parser.add_argument("--clock-phase", type=float, nargs="+", default=[0.0],
