@@ -128,7 +128,7 @@ Misses at the block level are open and held by the goals in ``signoff/lane.toml`
 Echo suppression
 ----------------
 
-The hybrid bench (``hybrid``, schematic) places our driver, the hybrid, the four FIR taps at code 0, the CTLE with short peaking and the six slicers with their DACs at code 0, clocked at 8 GHz, behind pads of 150 fF each into a fixed 50 ohm termination, with no channel. With the far end silent, three PRBS15 runs give the echo at the slicer input on our symbols at weight codes 32 and 24 with trim code 4 and at trim code 2 with weight code 32, and one run with our driver held at level 1 gives the inbound pulse. These make the bench's pulse set, with the echo's change per weight code and per trim code. The bench has no clock receiver or threshold sweep, so the set carries a linear delay table of 1.25 ps a code with the reset code 64 at the inbound peak, a threshold step of 2.8 mV, no slicer offsets and no tap pulses.
+The hybrid bench (``hybrid``, schematic) places our driver, the hybrid, the four FIR taps at code 0, the CTLE with short peaking and the six slicers with their DACs at code 0, clocked at 8 GHz, behind pads of 150 fF each into a fixed 50 ohm termination at 0.35 V, with no channel. With the far end silent, three PRBS15 runs give the echo at the slicer input on our symbols at weight codes 32 and 24 with trim code 4 and at trim code 2 with weight code 32, and one run with our driver held at level 1 gives the inbound pulse. These make the bench's pulse set, with the echo's change per weight code and per trim code. The bench has no clock receiver or threshold sweep, so the set carries a linear delay table of 1.25 ps a code with the reset code 64 at the inbound peak, a threshold step of 2.8 mV, no slicer offsets and no tap pulses.
 
 The set's loop timing is the lane's, from runs of the lane's own blocks in the bench's folder. A ser2 clock run and a transmit timing run, as in the lane bench but with txrst released one quarter-rate period earlier at the same clock phase and shorter spans, give the delay from the launching tx_clk2g edge to the driver output. The echo table refers to the driver's input streams, so ``tx_delay`` is that delay less the driver's own delay from its streams, measured on the driver output of the echo run at weight code 32. A receive timing run of the demultiplexer, the same as the lane bench's, gives the capture delay, and ``rx_delay`` is that delay less 3 ps, the chain's clk aperture at tt, which stands in because the bench's few dozen sign decisions leave every aperture of the chain's scan open. ``tx_delay`` is 602.6, 598.5, 597.7 and 604.7 ps and ``rx_delay`` 685.3, 698.5, 704.9 and 677.5 ps at tt, ss_cold, ss_hot and ff_hot, with 37.6 ps from the streams to the driver output at tt. At tt the ser2 clock, transmit timing and receive timing runs cost 15.2, 62.1 and 14.9 CPU s (working run).
 
@@ -183,7 +183,7 @@ The weight and trim of the measurement are the logic's. Its weight-only bring-up
      - 0.013, 0.013
      - 13, 3, 34.5 at 0 UI; 16, 4, 33.5 at 2, 4 and 6 UI
 
-The limit of 20 dB and the stretch goal of 26 dB are met at every corner and at every code that the logic trains (signoff run of .ci/run on a clean clone of 77afa06, 505, 517, 641 and 661 CPU s at tt, ss_cold, ss_hot and ff_hot beside the other benches). The logic trains the least-squares codes at ff_hot from three of the four phases and at ss_hot from two, and a weight one code above them at tt, at ss_cold and at the other two phases of ss_hot. At ff_hot the forwarded clock at 0 UI trains trim 3 with weight 13. A working run at ss_hot with nothing else on the machine took 497 CPU s with its two sets of codes, against the 400 s of the bench's budget (``hybrid-bench-cpu`` in ``signoff/pending``). The Vs trim's fixed resistor and fingers were scaled with the Vs dividers to 300 ohm and 40, 80 and 160 fins, which keeps the earlier network's time constants (design failure note "Vs pole trim best at the end of its range"). The fingers carry much of the Vs path's signal, which costs linearity: hybrid_tb gives the Vs pair's compression as 7.3 % at tt and 5.4 to 6.1 % at the other corners, and the residue tied to our own symbols as 5.3 mV at tt, against 3 % and 4 mV planned. Both stand in ``signoff/pending``. The lane keeps the reset trim code 4.
+The limit of 20 dB and the stretch goal of 26 dB are met at every corner on this termination and at every code that the logic trains (signoff run of .ci/run on a clean clone of 77afa06, 505, 517, 641 and 661 CPU s at tt, ss_cold, ss_hot and ff_hot beside the other benches). The logic trains the least-squares codes at ff_hot from three of the four phases and at ss_hot from two, and a weight one code above them at tt, at ss_cold and at the other two phases of ss_hot. At ff_hot the forwarded clock at 0 UI trains trim 3 with weight 13. A working run at ss_hot with nothing else on the machine took 497 CPU s with its two sets of codes, against the 400 s of the bench's budget (``hybrid-bench-cpu`` in ``signoff/pending``). The Vs trim's fixed resistor and fingers were scaled with the Vs dividers to 300 ohm and 40, 80 and 160 fins, which keeps the earlier network's time constants (design failure note "Vs pole trim best at the end of its range"). The fingers carry much of the Vs path's signal, which costs linearity: hybrid_tb gives the Vs pair's compression as 7.3 % at tt and 5.4 to 6.1 % at the other corners, and the residue tied to our own symbols as 5.3 mV at tt, against 3 % and 4 mV planned. Both stand in ``signoff/pending``. The lane keeps the reset trim code 4.
 
 Noise
 -----

@@ -291,7 +291,7 @@ The review of the lane at the corners raised the cases S1 to S5, N1, E1 to E3, H
      - Hybrid bench at each corner (working runs): the logic trains 16/3, 22/4, 30/4 and 12/3 against least-squares codes 15/3, 22/4, 29/4 and 12/3, and the row reads 33.0, 29.7, 28.9 and 34.6 dB. Logic cases ``weight_only_hybrid_CORNER_s1`` to ``_s4`` on the same four sets.
    * - H2
      - The bench's termination spread with our resistors.
-     - A fixed 50 ohm.
+     - A fixed 50 ohm at 0.35 V.
      - Hybrid bench at every corner.
    * - H3
      - The best Vs trim code lay at the end of its range.

@@ -23,7 +23,7 @@ Tsunagi-duplex is one end of a simultaneous bidirectional die-to-die lane for ch
 
 ## Results
 
-"Transistors", "schematic" and "model" name what was simulated. Each figure names the bench that made it. Figures of the lane, lane_short, hybrid, termination, channel and logic benches and of the front-end unit benches come from the `signoff run` of `.ci/run` on a clean clone of commit 77afa06, whose sources differ from the present ones only in documents and `signoff/pending`. The slicer bench's figure comes from a working run, because that bench is not registered, and the other block figures come from the unit benches listed in the datasheet.
+"Transistors", "schematic" and "model" name what was simulated. Each figure names the bench that made it. Figures of the lane, lane_short, hybrid, termination, channel and logic benches and of the front-end unit benches come from the `signoff run` of `.ci/run` on a clean clone of commit 77afa06, whose sources differ from the present ones only in documents, `signoff/pending` and the help text of `tb/train.py`. The slicer bench's figure comes from a working run, because that bench is not registered, and the other block figures come from the unit benches listed in the datasheet.
 
 | figure | result | limit | source |
 |---|---|---|---|
@@ -37,10 +37,10 @@ Tsunagi-duplex is one end of a simultaneous bidirectional die-to-die lane for ch
 | lane size | 2687 transistors | 3000 or fewer, 2500 aimed at | `bench/cost.py` |
 | channel loss at 8 GHz, long / short route | 3.10 / 1.05 dB | 3.0 to 3.2 / 1.0 to 1.1 dB | ngspice ac of the generated ladders, channel bench |
 | pad return loss, worst DC to 8 GHz | 14.2 (tt), 12.3 (ss_cold), 12.0 (ss_hot), 14.6 (ff_hot) dB | 10 dB or more | schematic, termination bench |
-| echo suppression, worst DC to 8 GHz and over the four outbound levels, fixed 50 ohm | 30.5 (tt), 28.7 (ss_cold), 28.8 (ss_hot), 33.5 (ff_hot) dB | 20 dB (26 dB stretch) | schematic, hybrid bench, the least over the weights and Vs trims that the logic's weight-only bring-up trains on the bench's own pulse set with the forwarded clock at 0, 2, 4 and 6 UI |
+| echo suppression, worst DC to 8 GHz and over the four outbound levels, fixed 50 ohm at 0.35 V | 30.5 (tt), 28.7 (ss_cold), 28.8 (ss_hot), 33.5 (ff_hot) dB | 20 dB (26 dB stretch) | schematic, hybrid bench, the least over the weights and Vs trims that the logic's weight-only bring-up trains on the bench's own pulse set with the forwarded clock at 0, 2, 4 and 6 UI |
 | slicer offset after trim, 16 seeds | 20.7 mV at tt (raw 66.3 mV); other corners not run | 5 mV | transistors, slicer bench, working run (not registered: 4725 CPU s a corner) |
 | logic bench | 310 cases, 0 failures, 56 listed misses, 0 unknown output bits after reset, 1309 CPU s beside the other benches (916 s alone); on the lane's measured loop the cursor lies at lags 29 to 45 of the searched 13 to 60 | 0 failures, 4 cases or more, 0 unknown bits | logic on the model |
-| ramps | not measured: the model bench stops in characterisation at one ramp end or more at every corner and is not registered | 4 mV and 0.08 UI at 1e-12 | model |
+| ramps | failing where measured: at four of the five ramp ends that trained, the logic's codes gave 1e-12 eyes of -36.7 to 0.0 mV (0 to 0.077 UI), and at the fifth 10.6 mV (0.281 UI); no whole ramp has run, because the model bench stopped in characterisation at one end or more in every run (tt, ss_cold and ff_hot; ss_hot not run), and it is not registered | 4 mV and 0.08 UI at 1e-12 | model, working runs of the model bench (the tt run with an earlier version of it), datasheet, Ramps |
 | flow | not built | see `signoff/pending` | logic |
 
 Every figure that fails stands in `signoff/pending` with its reason, so the verdict of the sign-off run is `SIGNOFF OPEN`. Nothing is signed off yet.
