@@ -221,10 +221,10 @@ module tsu_train (
     logic [6:0]  origin, local_first, local_last, scan_last, run_end, run_centre, run_distance, edge_low, edge_high;
     logic [5:0]  eye_half;
 
-    logic [5:0]  start_weight;
+    logic [5:0]  start_weight, scan_lag;
     logic [15:0] largest;
     logic [5:0]  largest_lag;
-    logic        largest_sign;
+    logic        largest_sign, scan_sign;
     logic        found;
     logic [1:0]  attempt;
     logic [5:0]  cursor;
@@ -679,6 +679,8 @@ module tsu_train (
             best_distance <= '0;
             eye_half <= '0;
             start_weight <= '0;
+            scan_lag <= '0;
+            scan_sign <= 1'b0;
             largest <= '0;
             largest_lag <= '0;
             largest_sign <= 1'b0;
@@ -1039,6 +1041,8 @@ module tsu_train (
                                 end
                             end
                             4'd3: begin
+                                scan_lag <= largest_lag;
+                                scan_sign <= largest_sign;
                                 lag_select <= largest_lag > 6'd8 ? largest_lag - 6'd7 : 6'd1;
                                 measure(W_REFINE, 1'b0);
                                 sub <= 4'd4;
@@ -1076,17 +1080,24 @@ module tsu_train (
                                 if (scan == 4'd7)
                                     sub <= 4'd6;
                             end
+                            // The refine's cursor must lie on the scan's lag or the one before, with the scan's sign,
+                            // because the two come from windows of their own and the far end's data correlating with
+                            // ours in one window moves only that window.
                             default: begin
+                                logic [5:0] lag;
+                                logic moved_here;
+                                lag = found ? cursor : largest_lag;
+                                moved_here = largest >= CURSOR_FLOOR
+                                             && (arg[0] || lag <= scan_lag && lag + 6'd1 >= scan_lag && largest_sign == scan_sign);
                                 measure_subtract <= 1'b0;
                                 weight <= start_weight;
-                                if (!found)
-                                    cursor <= largest_lag;
-                                // nothing moved, so try again from near either end of the weight range
-                                if (largest < CURSOR_FLOOR && !arg[0] && attempt != 2'd2) begin
+                                cursor <= lag;
+                                // nothing moved, so try again nearer the low end of the range, then nearer the high end
+                                if (!moved_here && !arg[0] && attempt != 2'd2) begin
                                     attempt <= attempt + 2'd1;
-                                    weight <= attempt == 2'd0 ? 6'd56 : 6'd8;
+                                    weight <= attempt == 2'd0 ? 6'd16 : 6'd56;
                                     sub <= 4'd0;
-                                end else if (largest < CURSOR_FLOOR)
+                                end else if (!moved_here)
                                     fail(FAIL_CURSOR);
                                 else
                                     advance();
@@ -1368,20 +1379,23 @@ module tsu_train (
                                 end
                                 sub <= 4'd6;
                             end
-                            // A code that never turned has not converged. When its error grew on the way the loop runs
-                            // away from its null, which outranks a code at its end. A half setting that fails here is
-                            // dropped and gets its starting codes back, and bring-up fails only when it was forced or
-                            // when both are dropped.
+                            // A code that never turned has not converged. When its error did not fall to half the loop
+                            // runs away from its null, which outranks a code at its end. The second pass starts from codes
+                            // that converged in the first, so there a code held at its end is short of range instead. A
+                            // half setting that fails here is dropped and gets its starting codes back, and bring-up fails
+                            // only when it was forced or when both are dropped.
                             default: begin
-                                logic diverged, slow;
+                                logic diverged, slow, pressed;
                                 logic [2:0] rank;
                                 logic [7:0] cause;
                                 diverged = 1'b0;
                                 slow = 1'b0;
                                 for (int c = 0; c < 5; c++)
                                     if (free[c] && !turned[c]) begin
+                                        pressed = c == 0 ? weight == 6'd0 || weight == 6'd63
+                                                : tap[c - 1] == 6'sd31 || tap[c - 1] == -6'sd31;
                                         slow = 1'b1;
-                                        if (last_error[c] >= first_error[c] >> 1)
+                                        if (last_error[c] >= first_error[c] >> 1 && !(arg[1] && pressed))
                                             diverged = 1'b1;
                                     end
                                 rank = diverged ? 3'd4 : weight == 6'd0 || weight == 6'd63 ? 3'd3 : taps_at_end ? 3'd2

@@ -8,6 +8,11 @@ ROUTES = ("long", "short")
 PHASES = 16
 # forwarded-clock phases (UI) of the loop cases, each with the receive side paired both ways
 LOOP_PHASES = (0, 2, 4, 6)
+# alignment cases on the lane bench's long tt set: every phase of a word at one far-end offset (symbols), and more
+# offsets at 4 UI
+ALIGN_PHASES = range(8)
+ALIGN_OFFSET = 96
+ALIGN_OFFSETS = (16, 32, 48, 64, 80)
 
 # failure causes in the high nibble of the failure code, the step in the low nibble
 TIMEOUT, THRESHOLD, WEIGHT, TAP, DELAY, CURSOR, WINDOW, CHECK, CONVERGE = (0x10, 0x20, 0x30, 0x40, 0x50, 0x60, 0x70, 0x80,
@@ -26,7 +31,8 @@ SHARED_DIRECTION_MISS = ("with the half select off, tap 0 of the synthetic sets 
                          "trained at half 0 (the baseline's too) lies anywhere along their shared direction")
 LISTED_MISSES = {
     **dict.fromkeys([
-    "lane_long_ff_hot_s1", "lane_long_ff_hot_s3", "lane_long_ff_hot_s4", "lane_long_ff_hot_s7", "lane_long_ss_cold_s2",
+    "lane_long_ff_hot_s1", "lane_long_ff_hot_s3", "lane_long_ff_hot_s4", "lane_long_ff_hot_s7",
+    "lane_long_ss_cold_s1", "lane_long_ss_cold_s4", "lane_long_ss_cold_s7", "lane_long_ss_cold_s8",
     "lane_long_ss_hot_s1", "lane_long_ss_hot_s2", "lane_long_ss_hot_s3", "lane_long_ss_hot_s4",
     "lane_long_ss_hot_s5", "lane_long_ss_hot_s6", "lane_long_ss_hot_s7", "lane_long_ss_hot_s8",
     "lane_long_tt_s1", "lane_long_tt_s2", "lane_long_tt_s3", "lane_long_tt_s4",
@@ -124,6 +130,12 @@ def all_cases():
                 cases.append(Case(f"loop_hybrid_{corner}_c{phase}_r{pairing}", corner=corner, clock_phase=phase,
                                   pairing=pairing, link=dict(far_silent=True), pulses=dict(hybrid=True),
                                   control=WEIGHT_ONLY, checks=("weight_margin",), process=1 - pairing))
+    for phase in ALIGN_PHASES:
+        cases.append(Case(f"align_tt_c{phase}_o{ALIGN_OFFSET}", clock_phase=phase, ctle_long=0, pulses=dict(lane=True),
+                          link=dict(far_offset=ALIGN_OFFSET), seed=1, checks=("margins",), process=1))
+    for offset in ALIGN_OFFSETS:
+        cases.append(Case(f"align_tt_c4_o{offset}", clock_phase=4, ctle_long=0, pulses=dict(lane=True),
+                          link=dict(far_offset=offset), seed=1, checks=("margins",), process=1))
     cases += [
         Case("review9_tracking_500_windows", kind="tracking", checks=("margins", "tracking"), process=0),
         Case("ctle_long_write_retrains", kind="retrain", checks=("margins",), process=1),
