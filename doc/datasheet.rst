@@ -183,7 +183,7 @@ The weight and trim of the measurement are the logic's. Its weight-only bring-up
      - 0.013, 0.013
      - 13, 3, 34.5 at 0 UI; 16, 4, 33.5 at 2, 4 and 6 UI
 
-The limit of 20 dB and the stretch goal of 26 dB are met at every corner on this termination and at every code that the logic trains (signoff run of .ci/run on a clean clone of 77afa06, 505, 517, 641 and 661 CPU s at tt, ss_cold, ss_hot and ff_hot beside the other benches). The logic trains the least-squares codes at ff_hot from three of the four phases and at ss_hot from two, and a weight one code above them at tt, at ss_cold and at the other two phases of ss_hot. At ff_hot the forwarded clock at 0 UI trains trim 3 with weight 13. A working run at ss_hot with nothing else on the machine took 497 CPU s with its two sets of codes, against the 400 s of the bench's budget (``hybrid-bench-cpu`` in ``signoff/pending``). The Vs trim's fixed resistor and fingers were scaled with the Vs dividers to 300 ohm and 40, 80 and 160 fins, which keeps the earlier network's time constants (design failure note "Vs pole trim best at the end of its range"). The fingers carry much of the Vs path's signal, which costs linearity: hybrid_tb gives the Vs pair's compression as 7.3 % at tt and 5.4 to 6.1 % at the other corners, and the residue tied to our own symbols as 5.3 mV at tt, against 3 % and 4 mV planned. Both stand in ``signoff/pending``. The lane keeps the reset trim code 4.
+The limit of 20 dB and the stretch goal of 26 dB are met at every corner on this termination and at every code that the logic trains (signoff run of .ci/run on a clean clone of 77afa06, 505, 517, 641 and 661 CPU s at tt, ss_cold, ss_hot and ff_hot beside the other benches). A working run of ``signoff sim`` on commit e785c28, whose logic changes the lag search, gave the same codes and figures at every phase, in 332, 339, 455 and 457 CPU s beside working runs of the lane and logic benches. The logic trains the least-squares codes at ff_hot from three of the four phases and at ss_hot from two, and a weight one code above them at tt, at ss_cold and at the other two phases of ss_hot. At ff_hot the forwarded clock at 0 UI trains trim 3 with weight 13. A working run at ss_hot with nothing else on the machine took 497 CPU s with its two sets of codes, against the 400 s of the bench's budget (``hybrid-bench-cpu`` in ``signoff/pending``). The Vs trim's fixed resistor and fingers were scaled with the Vs dividers to 300 ohm and 40, 80 and 160 fins, which keeps the earlier network's time constants (design failure note "Vs pole trim best at the end of its range"). The fingers carry much of the Vs path's signal, which costs linearity: hybrid_tb gives the Vs pair's compression as 7.3 % at tt and 5.4 to 6.1 % at the other corners, and the residue tied to our own symbols as 5.3 mV at tt, against 3 % and 4 mV planned. Both stand in ``signoff/pending``. The lane keeps the reset trim code 4.
 
 Noise
 -----
@@ -401,7 +401,7 @@ The lines are described in the document "Interposer channels". The long route lo
 Lane
 ----
 
-The lane (``ip/lane.sp``) holds every block of the data path in transistors, 2687 in all. ``bench/lane.py`` carries PAM4 both ways through the pads and the long ladder: the far end sends PRBS7 and our end PRBS15, with the far end's forwarded clock from the same timebase. Before the lane run it characterises the front end at the same corner (two chain runs, a clock table, a transmit and a receive timing run and two timing runs of the echo FIR), builds the model's pulse set, and runs one bring-up of the logic on the model (``tb/train.py``, Icarus through cocotb), whose trained codes the lane takes (see the README). The lane run starts from the operating point of the characterisation chain at the lane's own codes, with the bias and the FIR taps' references held there through the first 200 ps (design failure note "Bias kicked at the start of every chain and lane run"), and simulates 12 ns. Received symbols are read from rxd at the rising edges of rx_clk2g, and our symbols are decoded at the far end by a reference receiver. Errors count over the whole span after settling, at the latency that the slicer decisions and the sampling instant give, searched three symbols either way.
+The lane (``ip/lane.sp``) holds every block of the data path in transistors, 2687 in all. ``bench/lane.py`` carries PAM4 both ways through the pads and the long ladder: the far end sends PRBS7 and our end PRBS15, with the far end's forwarded clock from the same timebase. Before the lane run it characterises the front end at the same corner (two chain runs, a clock table, a transmit and a receive timing run and two timing runs of the echo FIR), builds the model's pulse set, and runs one bring-up of the logic on the model (``tb/train.py``, Icarus through cocotb), whose trained codes the lane takes (see the README). A bring-up that ends in a failure code is started again, twice at most, as the firmware must do: on the long-route sets 2 of 512 first attempts over the forwarded clock's phases and the far end's alignments ended in 0x76, and both trained at the second (document "Logic", section Failure codes). The lane run starts from the operating point of the characterisation chain at the lane's own codes, with the bias and the FIR taps' references held there through the first 200 ps (design failure note "Bias kicked at the start of every chain and lane run"), and simulates 12 ns. Received symbols are read from rxd at the rising edges of rx_clk2g, and our symbols are decoded at the far end by a reference receiver. Errors count over the whole span after settling, at the latency that the slicer decisions and the sampling instant give, searched three symbols either way.
 
 The pulse set carries the loop timing that the logic closes its echo loops with. ``tx_delay`` runs from the tx_clk2g edge that launches a word (the word changes 60 to 80 ps after it, as from the logic's flop) to the boundary of the word's first symbol at the driver output, half a UI before the centre that the transmit timing run finds. ``rx_delay`` runs from the sampling instant of a received word's first symbol, its clk edge plus the clk slicers' aperture from the chain, to the rx_clk2g edge that captures the word. The receive timing run gives the edge-to-capture delay. It clocks the demultiplexer alone at 8 GHz through 50 ohm with 15 ps edges, drives each slicer output with its own PRBS7 through 200 ohm, each decision 15 or 40 ps after its edge, and keeps the lane's loads (the three slicers' clock gates on each phase, 2 fF on rxd and rx_clk2g). Every word captured after 0.65 ns must repeat the decisions of one run of four clk slots, and all of them at one delay within 5 ps, or the bench fails. On the long route ``tx_delay`` is 640.2, 640.9, 643.6 and 639.9 ps and ``rx_delay`` 685.3, 699.0, 707.4 and 681.0 ps at tt, ss_cold, ss_hot and ff_hot, so a word whose first symbol is sampled just after our word's first symbol reaches the logic about 1.37 ns after its launch. At tt the capture delay is 688.3 ps (demux_tb reports 689 ps) and the aperture 3.0 ps, and the receive run costs 15 CPU s (lane_pulses, working run at tt). The short route's values differ by 1 ps or less. The logic trains on the model with the forwarded clock at the bench's own phase.
 
@@ -411,54 +411,54 @@ The eye is the receiver's. Slicers 0 to 2 sample the even symbols on clk and sli
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - figure (lane bench, long route, transistors, signoff run of .ci/run on a clean clone of 77afa06)
+   * - figure (lane bench, long route, transistors, working run of signoff sim on commit e785c28)
      - tt
      - ss_cold
      - ss_hot
      - ff_hot
    * - errors both ways / symbols compared (limit 0 / 127 or more)
-     - 1 / 143
-     - 0 / 144
+     - 2 / 143
+     - 1 / 144
      - 0 / 144
      - 3 / 143
    * - received symbols compared, errors
+     - 152, 2
      - 152, 1
-     - 152, 0
      - 152, 0
      - 152, 3
    * - receiver's eye, height / width (limit 18 mV / 0.28 UI at ss_cold and ss_hot)
-     - 35.2 mV / 0.38 UI
-     - 41.5 mV / 0.38 UI
+     - 30.9 mV / 0.47 UI
+     - 36.8 mV / 0.38 UI
      - 35.2 mV / 0.43 UI
      - 23.9 mV / 0.51 UI
    * - eye on clk, on clkb: height mV / width UI
-     - 35.2 / 0.38, 42.5 / 0.43
-     - 47.4 / 0.44, 41.5 / 0.38
+     - 30.9 / 0.48, 40.7 / 0.47
+     - 58.3 / 0.44, 36.8 / 0.38
      - 39.7 / 0.51, 35.2 / 0.43
      - 23.9 / 0.51, 29.4 / 0.59
    * - trained instant from the eye's centre, clk, clkb (UI)
-     - -0.073, -0.160
-     - 0.015, 0.013
+     - -0.002, -0.070
+     - 0.023, 0.006
      - -0.040, -0.109
      - -0.012, -0.050
    * - the model's eye on the same symbols and codes / difference (limit 20 %)
-     - 55.7 mV / 58.3 %
-     - 70.6 mV / 70.2 %
+     - 66.4 mV / 115.1 %
+     - 68.4 mV / 86.0 %
      - 59.9 mV / 69.9 %
      - 39.2 mV / 64.2 %
    * - supply power + port power / energy (limit 0.8 pJ/bit at tt)
-     - 14.08 + 0.07 mW / 0.44 pJ/bit
+     - 13.94 + 0.07 mW / 0.44 pJ/bit
      - 10.28 + 0.07 mW / 0.32 pJ/bit
      - 11.29 + 0.07 mW / 0.36 pJ/bit
      - 20.20 + 0.07 mW / 0.63 pJ/bit
    * - slicer-input noise (mV rms) / the model's 1e-12 eye at it (mV) / log10 of its symbol error rate
-     - 4.39 / -33.7 / -5.3
-     - 4.88 / -19.0 / -6.7
+     - 5.02 / -37.6 / -5.2
+     - 4.88 / -22.2 / -6.2
      - 4.85 / -28.7 / -5.8
      - 4.65 / -36.3 / -4.1
    * - logic's codes: weight / taps, half / delay / upper and lower clk threshold
-     - 36 / 19, 7, 1, 1, 0 / 55 / 58, -55
-     - 7 / 2, 4, 1, 0, 0 / 73 / 60, -56
+     - 13 / 9, 3, 0, 1, 1 / 58 / 52, -49
+     - 7 / 5, 1, 1, 0, 1 / 73 / 58, -56
      - 25 / 6, 5, 1, 1, 0 / 59 / 46, -50
      - 11 / 7, 5, 0, 1, 1 / 78 / 35, -34
    * - threshold step from the chain (mV a code)
@@ -467,19 +467,19 @@ The eye is the receiver's. Slicers 0 to 2 sample the even symbols on clk and sli
      - 2.55
      - 2.94
    * - bring-up cycles, attempts
-     - 46728, 1
-     - 53592, 1
+     - 50292, 1
+     - 49764, 1
      - 40128, 1
      - 52404, 1
    * - CPU of the whole bench
-     - 2305 s
-     - 2315 s
-     - 2187 s
-     - 2315 s
+     - 1579 s
+     - 1597 s
+     - 1500 s
+     - 1553 s
 
-The short route at tt (lane_short bench, same run) carries PRBS both ways with 0 errors in 152 received and 142 of our symbols. Its eye is 64.8 mV and 0.51 UI, the model's 64.6 mV (0.4 %), and it takes 0.44 pJ/bit, with weight 20, taps 6, 0, 0, 0, half 1 and delay 59, in 2352 CPU s. Every bench of the run shared the machine, and the CPU figures carry that load.
+The short route at tt (lane_short bench, working run on the same commit) carries PRBS both ways with 0 errors in 152 received and 142 of our symbols. Its eye is 64.8 mV and 0.51 UI, the model's 64.6 mV (0.4 %), and it takes 0.44 pJ/bit, with weight 20, taps 6, 0, 0, 0, half 1 and delay 59, in 1602 CPU s. The lane, lane_short, hybrid and logic benches ran at once on the machine, and the CPU figures carry that load. At ss_hot and ff_hot, and on the short route, the logic trains the same codes as before its lag search took the agreement rule, and every figure but the CPU equals that of the signoff run of .ci/run on a clean clone of 77afa06. At tt the codes were weight 36, taps 19, 7, 1, 1, half 0 and delay 55 there, with 1 error, an eye of 35.2 mV over 0.38 UI and the model's 55.7 mV, and at ss_cold weight 7, taps 2, 4, 1, 0, half 0 and delay 73, with 0 errors and an eye of 41.5 mV over 0.38 UI.
 
-Every error is a level-3 symbol decided as level 2, on clk at tt and twice on clk and once on clkb at ff_hot, one of them at the same place of the far end's PRBS7 at both corners, and all of our symbols decode right at the far end (design failure note "Upper slicer errors at tt on the merged front end"). The thresholds are trained on the model, whose eye is 58 to 70 % larger than the lane's, and the pulse set carries one threshold step for all six slicers (2.43 mV a code at tt) where the chain's own measurements show the upper clk slicer stepping 3.32 mV a code between codes 20 and 48, so the model places a trained code of 56 about 30 mV too low. The chain leaves 2.7 to 8.3 mV of echo after the taps at the trained codes (``chain_echo_residue_mV``). The noise figures are model estimates at the noise of the lane's own front end, given beside the specification's rows, which assume 0.6 mV rms. The errors and the model's agreement are open in ``signoff/pending``. The eye below is drawn from the tt waveform of the signoff run of .ci/run on a clean clone of 2211768, after 2.5 ns, with each clock's mean sampling instant marked (``make plots-eye``), and was not redrawn from the runs in the table.
+All of our symbols decode right at the far end. In the signoff run of .ci/run on a clean clone of 77afa06 every error was a level-3 symbol decided as level 2, on clk at tt and twice on clk and once on clkb at ff_hot (design failure note "Upper slicer errors at tt on the merged front end"); the errors of the runs in the table were not sorted by level. The thresholds are trained on the model, whose eye is 64 to 115 % larger than the lane's, and the pulse set carries one threshold step for all six slicers (2.43 mV a code at tt) where the chain's own measurements show the upper clk slicer stepping 3.32 mV a code between codes 20 and 48, so the model places a trained code of 56 about 30 mV too low. The chain leaves 2.7 to 4.2 mV of echo after the taps at the trained codes (``chain_echo_residue_mV``). The noise figures are model estimates at the noise of the lane's own front end, given beside the specification's rows, which assume 0.6 mV rms. The errors and the model's agreement are open in ``signoff/pending``. The eye below is drawn from the tt waveform of the signoff run of .ci/run on a clean clone of 2211768, after 2.5 ns, with each clock's mean sampling instant marked (``make plots-eye``), and was not redrawn from the runs in the table.
 
 .. image:: img/eye_tt.png
 

@@ -263,7 +263,7 @@ Review of the first lane
 Review of the lane at the corners
 ---------------------------------
 
-The review of the lane at the corners raised the cases S1 to S5, N1, E1 to E3, H1 to H3, G1 to G5, T1 to T5, M1 to M4 and V1 to V3. The rows below are those taken so far, and the row ``loop`` keeps a later fault of the logic's timing. The threshold DAC and slicer bench (T1, T3 to T5) and the ramps (M3, M4) are open in ``signoff/pending``, and so are the front end's figures that S1 to S4 and N1 still miss.
+The review of the lane at the corners raised the cases S1 to S5, N1, E1 to E3, H1 to H3, G1 to G5, T1 to T5, M1 to M4 and V1 to V3. The rows below are those taken so far, and the rows ``loop`` and ``align`` keep later faults of the logic's bring-up. The threshold DAC and slicer bench (T1, T3 to T5) and the ramps (M3, M4) are open in ``signoff/pending``, and so are the front end's figures that S1 to S4 and N1 still miss.
 
 .. list-table::
    :header-rows: 1
@@ -321,6 +321,10 @@ The review of the lane at the corners raised the cases S1 to S5, N1, E1 to E3, H
      - The lag window lay on the model's loop latency, not the lane's, so bring-up ended in 0x65.
      - The model takes the lane's measured loop. LAG_MIN 12.
      - Logic loop cases, every corner, four phases, both pairings: all train, cursor at lags 29 to 45.
+   * - align
+     - Far-end data placed the lag search's cursor at some phases and alignments (0x76).
+     - Scan and refine agree in lag and sign; retries from weights 16, then 56.
+     - Logic alignment cases at tt: 13 of 13 train.
    * - S1
      - The CTLE's first-stage tails left saturation at both slow corners, so its peaking fell there, and ctle_tb measured no Vds margin.
      - The input pair at 160 fins, the tails at 180 and 240 fins at 2.5 uA a fin from a 4-fin bias diode, first-stage loads of 410 ohm, and the gain pair at 140 fins with 45 ohm of degeneration.

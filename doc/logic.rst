@@ -20,7 +20,7 @@ module                  function
 ``tsu_logic``           top level, reset synchronisers and the clk1g divider
 ======================  =====================================================================
 
-Yosys (``read_slang``, then ``synth -flatten -noabc``) maps the top level to 79483 generic gates and flip-flops, 6252 of them flip-flops, where the version before the least-squares loops took 25640 and 1752. Mapped alone, tsu_train takes 68764 of them. Most of the growth is the kept moves (2560 flip-flops) and ten 16 x 16 multipliers, which form the loop's errors at one lag a cycle. The same multipliers form the Gram matrix in the move pass, test its pairs for parallel moves one pair a cycle in two rows of that pass that add nothing, and square the errors of a tracking window for its dead band. None of these has a multiplier of its own. The technology mapping with abc was not run, so these counts are of generic cells and not of the kit's cells.
+Yosys (``read_slang``, then ``synth -flatten -noabc``) maps the top level to 79567 generic gates and flip-flops, 6217 of them flip-flops, where the version before the least-squares loops took 25640 and 1752, and the version before the lag search's agreement rule 79441 and 6210 with the same command. Mapped alone, tsu_train takes 68890 of them. Most of the growth is the kept moves (2560 flip-flops) and ten 16 x 16 multipliers, which form the loop's errors at one lag a cycle. The same multipliers form the Gram matrix in the move pass, test its pairs for parallel moves one pair a cycle in two rows of that pass that add nothing, and square the errors of a tracking window for its dead band. None of these has a multiplier of its own. The technology mapping with abc was not run, so these counts are of generic cells and not of the kit's cells.
 
 Ports
 -----
@@ -136,13 +136,13 @@ step   work
 
 The threshold search ends each median with one more window at the code on the far side of the median from the successive approximation's result, and the median goes to whichever of the two codes has its hit count nearer the target (the lower one on a tie). The midway code between the two medians is rounded to nearest, a tie going to the even code.
 
-The lag search steps the weight up and then down and takes the move of each correlator between the two windows. In step 5 it scans 48 lags in six groups of eight with steps of 16 codes, then measures the eight lags that end at the largest move again with steps of 8 codes and the longer window. The scan steps twice as far because from the reset weight a short route's null lies some 15 codes away. There 8 codes move the cursor's correlator no more than the far end's data does, which correlates with our symbols over a 128-cycle window. The cursor is the lag of the largest move there, or the lag before it when that move has the same sign and at least half the size. The weight's pulse is one UI wide, so a move further back or of the other sign is taken for noise. If no move reaches 1000, the search starts again from weight 56 and then from weight 8, because near a distant null the echo pins every parked slicer and nothing moves. In step 7 the search measures only the eight lags from the cursor less 4, with steps of 8 codes, and takes the cursor by the same rule.
+The lag search steps the weight up and then down and takes the move of each correlator between the two windows. In step 5 it scans 48 lags in six groups of eight with steps of 16 codes, then measures the eight lags that end at the largest move again with steps of 8 codes and the longer window. The scan steps twice as far because from the reset weight a short route's null lies some 15 codes away. There 8 codes move the cursor's correlator no more than the far end's data does, which correlates with our symbols over a 128-cycle window. The cursor is the lag of the largest move there, or the lag before it when that move has the same sign and at least half the size. The weight's pulse is one UI wide, so a move further back or of the other sign is taken for noise. In step 5 the result counts only when that cursor is the scan's lag of the largest move or the lag before it, with the same sign, because the scan and the refine measure in windows of their own, and the far end's data that correlates with ours in one window moves only that window. If no move reaches 1000, or the two disagree, the search starts again from weight 16 and then from weight 56, because near a distant null the echo pins every parked slicer and the weight's own move falls to the size of the far end's. On the lane bench's long-route sets the weight's null at the cursor, with the taps at zero, lies between codes 0 and 16, and at tt and ss_cold the reset weight moved the cursor's correlator by 600 to 770 in traced bring-ups. The loop that follows starts from the weight whose search found the cursor. In step 7 the search measures only the eight lags from the cursor less 4, with steps of 8 codes, and takes the cursor by the same rule.
 
 Every loop works on the eight lags from the cursor less 1. For each half setting the weight and each tap in turn are stepped by +8 and -8 codes, and the move of each of the eight correlations is kept. A tap whose largest move is under 700 is held at zero, because a loop on a code that moves nothing only walks. The lag of a tap's largest move is reported in LAGS. When the kept moves of two free codes have a cosine above 0.95 (the weight and tap 0 on a route whose tap pulse covers the cursor's lag), the moves of every code are measured again at a second delay code a quarter UI (14 codes) toward code 64, and every loop iteration of that half setting measures the correlations at both delay codes. The moves are kept again whenever the half setting changes and whenever the delay code lies two codes or more from the code where they were kept.
 
 The echo loop steps every free code against its own error, the sum over the eight lags (and both delay codes when there are two) of its kept move times the correlation. The loop therefore settles where every error is zero, at the least-squares null of the correlations over those lags. Each code starts with steps of 4 codes in step 5 and of 2 codes in step 7, and halves its step whenever it turns. A code has converged once it turns on steps of one code. The loop of step 5 ends when every free code has converged. The loop of step 7 starts each half setting from the codes it reached in step 5 and runs eight more iterations once every code has converged, with its one-code steps measured over 512 cycles, and it ends on the mean of those eight codes, rounded. The iteration limits are 24 in step 5 and 40 in step 7, so that a loop can reach either end of its DAC from its start.
 
-A loop that reaches its limit with a code that never turned ends with cause 0x9 when that code's error did not fall to half its first value, because the loop then runs away from its null. Otherwise a weight at 0 or 63 ends with cause 0x3, a tap at -31 or 31 with cause 0x4, and a code that turned too late with cause 0x9. A half setting whose loop fails is dropped and its starting codes come back. Bring-up fails only when both half settings are dropped, or the forced one is, and then with the first of these causes in the order given.
+A loop that reaches its limit with a code that never turned ends with cause 0x9 when that code's error did not fall to half its first value, because the loop then runs away from its null. In step 7 a code held at its end is excepted, since that loop starts from codes that converged in step 5, so the code is short of range. Otherwise a weight at 0 or 63 ends with cause 0x3, a tap at -31 or 31 with cause 0x4, and a code that turned too late with cause 0x9. A half setting whose loop fails is dropped and its starting codes come back. Bring-up fails only when both half settings are dropped, or the forced one is, and then with the first of these causes in the order given.
 
 The residue of a half setting is the sum of the magnitudes of the eight correlations at its trained codes. The setting with the smaller residue is kept, unless its loop left the weight or a tap within 4 codes of either end and the other setting's loop did not. Tracking windows move a code by one a window, so a code that close to its end soon reaches it.
 
@@ -170,6 +170,8 @@ cause  meaning
 =====  ======================================================================================
 
 A silent far end ends in 0x12, and a link whose weight null lies past code 63 ends with cause 0x3 in step 5 or 7. A weight loop with its sign reversed ends in 0x95.
+
+A first attempt does not train at every phase and alignment. Of 512 bring-ups on the lane bench's long-route sets (the four corners, the forwarded clock 0 to 7 UI later, far-end offsets of 0 to 112 symbols in steps of 16, both receive pairings; working run of the logic bench with these cases added), 2 ended in 0x76, 0.4 % an attempt: ss_cold at 5 UI, offset 32, and ff_hot at 0 UI, offset 64, both with the second pairing. Started again through CONTROL bit 0, each trained at its second attempt, in 67848 and 71148 cycles in all (a copy of the bench of ``tb/train.py`` with the far-end offset and pairing set, Icarus). Firmware starts bring-up again after a failure code, twice at most, as the lane bench does.
 
 Tracking windows
 ----------------
@@ -280,7 +282,7 @@ two_ends_joined                  tt and ss_cold ends joined at far phases 0.3 an
                                  rx_valid low until both ends are trained, both train with
                                  margins and a mid-range window, both ask for a window at once,
                                  each gets one, never both open, rx_valid low while one is open
-lane_long_CORNER_sN              the lane bench's long-route set at tt, ss_cold, ss_hot and      32     11
+lane_long_CORNER_sN              the lane bench's long-route set at tt, ss_cold, ss_hot and      32     8
                                  ff_hot, CTLE short, link seeds 1 to 8, lane eye
 lane_short_CORNER_sN             short route, as the long one                                    32     4
 threshold_trim_ideal_dac         tt long without echo or ISI, a 40 mV cursor over 14 of the 16   1      1
@@ -298,21 +300,25 @@ loop_lane_CORNER_cP_rR           the lane bench's long-route set at each corner,
 loop_hybrid_CORNER_cP_rR         CONTROL bit 12, a silent far end, the hybrid bench's pulse set  32     32
                                  at each corner, phases and pairings as loop_lane, weight at
                                  least 4 codes from either end
+align_tt_cP_oO                   the lane bench's long-route set at tt, CTLE short, link seed    13     13
+                                 1, receive pairing 0, forwarded clock P = 0 to 7 UI later at
+                                 far-end offset O = 96 symbols, and P = 4 at O = 16, 32, 48,
+                                 64 and 80, margins
 ===============================  ==============================================================  =====  ======
 
-The table comes from one run of ``python3 tb/run.py`` on this version. Of the 310 cases 254 passed and 56 missed, all of them listed misses, no output bit was unknown after reset, and the run took 916 s of CPU in 467 s of wall time. Bring-up ended within 55176 cycles in every case that trained alone, within 30096 with the half select forced, within 36036 in weight-only mode, and within 80652 for two joined ends one after the other. In review9_tracking_500_windows the weight moved from 37 to 38 and tap 0 from -10 to -11 over 508 windows. The loop cases put the cursor at lags 29 to 45.
+The table comes from one run of ``python3 tb/run.py`` on this version, beside working runs of the lane and hybrid benches. Of the 323 cases 264 passed and 59 missed, all of them listed misses, no output bit was unknown after reset, and the run took 715 s of CPU in 897 s of wall time. Bring-up ended within 54648 cycles in every case that trained alone, within 30096 with the half select forced, within 36036 in weight-only mode, and within 80652 for two joined ends one after the other. In review9_tracking_500_windows the weight moved from 37 to 38 and tap 0 from -10 to -11 over 508 windows. The loop cases put the cursor at lags 29 to 45, and the alignment cases at lags 38 to 45.
 
 The misses are listed here and stay in the bench.
 
 * Four of the same-weight cases (review4_far_offset_60 and _63, review4_latency_2 and _8) train weights 1 to 3 codes from the 39 of review4_far_offset_0. With the half select off, tap 0 of the synthetic sets has exactly the weight's pulse, so the correlations fix only the sum of their echoes, and a loop at half 0 ends anywhere along that direction. On an earlier version with the link's former latency, four traced cases ended half 0 at weights 35 to 40 with tap 0 at -5 to 3, where the weight alone would take about 38, and half 1 at weight 38 in all four. Holding tap 0 at zero with the select off trained weight 37 or 38 in all seven same-weight cases there, but in that full run 12 of the 18 lane cases that passed missed and 11 listed lane misses passed, so it was not kept.
 * Three short-route sweep cases at the slow corners (sweep_short_ss_cold_p04 and _p05, sweep_short_ss_hot_p15) end in 0x76 or 0x67. The far end's PRBS7 meets our PRBS15 in the correlators at an alignment where it moves them about as much as the codes do, and other link seeds and far-end offsets of the same sets train (design failure note "Lag window placed on the model's loop instead of the lane's").
-* On the lane bench's sets the trained eye falls short of the reference codes' eye by more than 1 mV in 49 of 64 cases.
+* On the lane bench's sets the trained eye falls short of the reference codes' eye by more than 1 mV in 52 of 64 cases. On the long ss_cold set a one-code step of a tap moves that eye by several millivolts: at weight 7, taps 5, 1, 0, 0, half 1 and delay 73 it is 17.1 mV, and with tap 2 at 1 it is 7.8 mV.
 
 =======  =======  ======  ==================  =========
 route    corner   passed  trained eye (mV)    reference
 =======  =======  ======  ==================  =========
-long     tt       0 of 8  -8.1 to 3.5         11.8
-long     ss_cold  7 of 8  8.0 to 17.1         11.7
+long     tt       0 of 8  -6.0 to 3.2         11.8
+long     ss_cold  4 of 8  2.0 to 17.1         11.7
 long     ss_hot   0 of 8  2.0 to 11.2         19.1
 long     ff_hot   4 of 8  -2.2 to 3.5         3.8
 short    tt       0 of 8  -7.4 to 6.0         19.8

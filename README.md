@@ -23,23 +23,23 @@ Tsunagi-duplex is one end of a simultaneous bidirectional die-to-die lane for ch
 
 ## Results
 
-"Transistors", "schematic" and "model" name what was simulated. Each figure names the bench that made it. Figures of the lane, lane_short, hybrid, termination, channel and logic benches and of the front-end unit benches come from the `signoff run` of `.ci/run` on a clean clone of commit 77afa06, whose sources differ from the present ones only in documents, `signoff/pending` and the help text of `tb/train.py`. The slicer bench's figure comes from a working run, because that bench is not registered, and the other block figures come from the unit benches listed in the datasheet.
+"Transistors", "schematic" and "model" name what was simulated. Each figure names the bench that made it. Figures of the lane, lane_short and hybrid benches come from working runs of `signoff sim` on commit e785c28, run at once on the machine, and those of the logic bench from a working run of `python3 tb/run.py` on the same commit beside them. Figures of the termination and channel benches and of the front-end unit benches come from the `signoff run` of `.ci/run` on a clean clone of commit 77afa06, whose sources differ from the present ones in the logic's lag search and echo loop (`rtl/tsu_train.sv`), the logic bench's cases (`tb/cases.py`), documents, `signoff/pending` and the help text of `tb/train.py`, none of which those benches read. The slicer bench's figure comes from a working run, because that bench is not registered, and the other block figures come from the unit benches listed in the datasheet.
 
 | figure | result | limit | source |
 |---|---|---|---|
-| PRBS both ways, long route, logic's codes | errors: 1 at tt, 0 at ss_cold, 0 at ss_hot, 3 at ff_hot, all in received symbols (152 compared), a level 3 decided as 2; none in our 143 or 144 symbols decoded at the far end | 0 errors in 127 symbols or more | transistors, lane bench |
+| PRBS both ways, long route, logic's codes | errors: 2 at tt, 1 at ss_cold, 0 at ss_hot, 3 at ff_hot, all in received symbols (152 compared); none in our 143 or 144 symbols decoded at the far end | 0 errors in 127 symbols or more | transistors, lane bench |
 | PRBS both ways, short route, logic's codes, tt | 0 errors in 152 received and 142 of our symbols | 0 errors in 127 symbols or more | transistors, lane_short bench |
-| receiver's slicer-input eye, long route, height / width (the smaller clock's common opening of the three eyes) | 35.2 mV / 0.38 UI at tt, 41.5 mV / 0.38 UI at ss_cold, 35.2 mV / 0.43 UI at ss_hot, 23.9 mV / 0.51 UI at ff_hot | 18 mV and 0.28 UI at ss_cold and ss_hot | transistors, lane bench |
-| energy at tt | 0.44 pJ/bit (14.08 mW from the supply and 0.07 mW into the clock and data ports) | 0.8 pJ/bit | transistors, lane bench |
-| model against transistors, receiver's eye height | 58.3 % at tt, 70.2 % at ss_cold, 69.9 % at ss_hot, 64.2 % at ff_hot (0.4 % on the short route at tt) | 20 % | model (pulses from the chain) and transistors, lane bench |
-| slicer-input noise, 1 MHz to 16 GHz, short setting | 5.36 mV rms at tt (5.17, 5.22 and 4.90 at ss_cold, ss_hot and ff_hot), 86 to 90 % from the hybrid; at the lane's trained codes 4.39 mV rms at tt, where the model's 1e-12 eye is -33.7 mV | 0.6 mV assumed by the ramp rows; 4 mV aimed at | .noise of the front end (ctle_tb, schematic) and model, lane bench |
+| receiver's slicer-input eye, long route, height / width (the smaller clock's common opening of the three eyes) | 30.9 mV / 0.47 UI at tt, 36.8 mV / 0.38 UI at ss_cold, 35.2 mV / 0.43 UI at ss_hot, 23.9 mV / 0.51 UI at ff_hot | 18 mV and 0.28 UI at ss_cold and ss_hot | transistors, lane bench |
+| energy at tt | 0.44 pJ/bit (13.94 mW from the supply and 0.07 mW into the clock and data ports) | 0.8 pJ/bit | transistors, lane bench |
+| model against transistors, receiver's eye height | 115.1 % at tt, 86.0 % at ss_cold, 69.9 % at ss_hot, 64.2 % at ff_hot (0.4 % on the short route at tt) | 20 % | model (pulses from the chain) and transistors, lane bench |
+| slicer-input noise, 1 MHz to 16 GHz, short setting | 5.36 mV rms at tt (5.17, 5.22 and 4.90 at ss_cold, ss_hot and ff_hot), 86 to 90 % from the hybrid; at the lane's trained codes 5.02 mV rms at tt, where the model's 1e-12 eye is -37.6 mV | 0.6 mV assumed by the ramp rows; 4 mV aimed at | .noise of the front end (ctle_tb, schematic) and model, lane bench |
 | front-end unit benches: CTLE Vds margin / step linearity / level spacing; hybrid Vds margin on pairs, tails, loads | CTLE 29.4 mV (ff_hot) / 13.8 % (ss_cold) / 69.6 mV (ff_hot); hybrid 54.8, 48.9 and 42.0 mV (ss_hot) | 50 mV / 3 % / 72 mV; 50 mV | schematic, ctle_tb and hybrid_tb at every corner, held by goals |
 | lane size | 2687 transistors | 3000 or fewer, 2500 aimed at | `bench/cost.py` |
 | channel loss at 8 GHz, long / short route | 3.10 / 1.05 dB | 3.0 to 3.2 / 1.0 to 1.1 dB | ngspice ac of the generated ladders, channel bench |
 | pad return loss, worst DC to 8 GHz | 14.2 (tt), 12.3 (ss_cold), 12.0 (ss_hot), 14.6 (ff_hot) dB | 10 dB or more | schematic, termination bench |
 | echo suppression, worst DC to 8 GHz and over the four outbound levels, fixed 50 ohm at 0.35 V | 30.5 (tt), 28.7 (ss_cold), 28.8 (ss_hot), 33.5 (ff_hot) dB | 20 dB (26 dB stretch) | schematic, hybrid bench, the least over the weights and Vs trims that the logic's weight-only bring-up trains on the bench's own pulse set with the forwarded clock at 0, 2, 4 and 6 UI |
 | slicer offset after trim, 16 seeds | 20.7 mV at tt (raw 66.3 mV); other corners not run | 5 mV | transistors, slicer bench, working run (not registered: 4725 CPU s a corner) |
-| logic bench | 310 cases, 0 failures, 56 listed misses, 0 unknown output bits after reset, 1309 CPU s beside the other benches (916 s alone); on the lane's measured loop the cursor lies at lags 29 to 45 of the searched 13 to 60 | 0 failures, 4 cases or more, 0 unknown bits | logic on the model |
+| logic bench | 323 cases, 0 failures, 59 listed misses, 0 unknown output bits after reset, 715 CPU s beside working runs of the lane and hybrid benches; on the lane's measured loop the cursor lies at lags 29 to 45 of the searched 13 to 60, and the lane's tt set trains with the forwarded clock at every UI of a word and at six far-end offsets | 0 failures, 4 cases or more, 0 unknown bits | logic on the model |
 | ramps | failing where measured: at four of the five ramp ends that trained, the logic's codes gave 1e-12 eyes of -36.7 to 0.0 mV (0 to 0.077 UI), and at the fifth 10.6 mV (0.281 UI); no whole ramp has run, because the model bench stopped in characterisation at one end or more in every run (tt, ss_cold and ff_hot; ss_hot not run), and it is not registered | 4 mV and 0.08 UI at 1e-12 | model, working runs of the model bench (the tt run with an earlier version of it), datasheet, Ramps |
 | flow | not built | see `signoff/pending` | logic |
 
