@@ -130,11 +130,8 @@ def all_cases():
                 cases.append(Case(f"loop_hybrid_{corner}_c{phase}_r{pairing}", corner=corner, clock_phase=phase,
                                   pairing=pairing, link=dict(far_silent=True), pulses=dict(hybrid=True),
                                   control=WEIGHT_ONLY, checks=("weight_margin",), process=1 - pairing))
-    for phase in ALIGN_PHASES:
-        cases.append(Case(f"align_tt_c{phase}_o{ALIGN_OFFSET}", clock_phase=phase, ctle_long=0, pulses=dict(lane=True),
-                          link=dict(far_offset=ALIGN_OFFSET), seed=1, checks=("margins",), process=1))
-    for offset in ALIGN_OFFSETS:
-        cases.append(Case(f"align_tt_c4_o{offset}", clock_phase=4, ctle_long=0, pulses=dict(lane=True),
+    for phase, offset in [(phase, ALIGN_OFFSET) for phase in ALIGN_PHASES] + [(4, offset) for offset in ALIGN_OFFSETS]:
+        cases.append(Case(f"align_tt_c{phase}_o{offset}", clock_phase=phase, ctle_long=0, pulses=dict(lane=True),
                           link=dict(far_offset=offset), seed=1, checks=("margins",), process=1))
     cases += [
         Case("review9_tracking_500_windows", kind="tracking", checks=("margins", "tracking"), process=0),
